@@ -1,0 +1,93 @@
+# ------------------------------------------------------------------------------
+# Makefile    Build, test and run the Bulvane PLL
+# ------------------------------------------------------------------------------
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
+
+SHELL      := /bin/bash
+XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+BUILD      := build
+CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS   := $(CELLS:%=$(BUILD)/cells/%.spice)
+RTL        := $(wildcard rtl/*.sv)
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists rtl test unit signoff loop phasesel-sweep plots clean
+
+all: netlists rtl
+
+# ------------------------------------------------------------------------------
+# Leaf cells
+# ------------------------------------------------------------------------------
+# xschem runs started together can exit with no netlist unless undo is kept in
+# memory, and it needs its own folder under HOME, which may be empty in CI.
+
+netlists: $(NETLISTS)
+
+$(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(CURDIR)/$(@D) --netlist_filename $(@F) $< > $(@D)/$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; echo "no netlist for $*"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Control logic for d_cosim
+# ------------------------------------------------------------------------------
+
+# d_cosim loads the compiled image through ivlng.so and ivlng.vpi, which must
+# sit beside ngspice's code models. Only the wrapper carries a timescale, and
+# the design files inherit it, so that warning is turned off.
+
+NGSPICE_LIB := $(abspath $(dir $(shell command -v ngspice))../lib/ngspice)
+
+rtl: $(BUILD)/rtl/ctrl_cosim.vvp
+
+$(BUILD)/rtl/ctrl_cosim.vvp: $(RTL)
+	@mkdir -p $(@D)
+	@for library in ivlng.so ivlng.vpi; do \
+	    test -f $(NGSPICE_LIB)/$$library || \
+	        { echo "$$library not found in $(NGSPICE_LIB)"; exit 1; }; \
+	done
+	iverilog -g2012 -Wall -Wno-timescale -s ctrl_cosim -o $@ $(RTL)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: all unit signoff
+
+unit:
+	tclsh tests/run.tcl
+
+signoff: all
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
+# Longer runs, recorded under doc/
+# ------------------------------------------------------------------------------
+
+loop: all
+	signoff sim signoff/bulvane.toml loop --corner tt | tee $(BUILD)/loop_tt.log
+	python3 scripts/plot_lock.py $(BUILD)/loop_tt.log doc/lock_transient_tt.png
+
+phasesel-sweep: all
+	tclsh benches/phasesel_sweep.tcl doc/phasesel_sweep.txt
+
+clean:
+	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Behavioural closed loop with the real logic
+# ------------------------------------------------------------------------------
+
+.PHONY: loop-behavioural
+
+loop-behavioural: rtl
+	tclsh benches/loop_behavioural.tcl
