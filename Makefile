@@ -28,7 +28,7 @@ netlists: $(NETLISTS)
 
 $(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(CURDIR)/$(@D) --netlist_filename $(@F) $< > $(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; echo "no netlist for $*"; exit 1; }
 

@@ -5,6 +5,12 @@
 set here [file dirname [file normalize [info script]]]
 set failed {}
 
+# Tests write their scratch files in the folder they run in, so give them one
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] bulvane_tests.[pid]]
+file delete -force $scratch
+file mkdir $scratch
+cd $scratch
+
 # Each file runs in its own tclsh, so an error while sourcing one is
 # reported against it instead of stopping the others.
 foreach file [lsort [glob -directory $here *.test.tcl]] {
@@ -24,6 +30,9 @@ foreach file [lsort [glob -nocomplain -directory $here *.test.py]] {
     puts $output
     if {$status != 0 || ![regexp {\nOK} $output]} { lappend failed "$name" }
 }
+
+cd $here
+file delete -force $scratch
 
 if {[llength $failed] > 0} {
     puts "unit tests failed: [join $failed {, }]"
