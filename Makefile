@@ -74,8 +74,9 @@ signoff: all
 # ------------------------------------------------------------------------------
 
 loop: all
-	signoff sim signoff/bulvane.toml loop --corner tt | tee $(BUILD)/loop_tt.log
-	python3 scripts/plot_lock.py $(BUILD)/loop_tt.log doc/lock_transient_tt.png
+	signoff sim signoff/bulvane.toml loop_full --corner tt | tee $(BUILD)/loop_full_tt.log
+	python3 scripts/plot_lock.py $$(find $(BUILD)/signoff -path '*loop_full*' -name history.txt | head -1) \
+	    doc/lock_transient_tt.png "Transistor loop at tt, 30 ps start error (schematic)"
 
 phasesel-sweep: all
 	tclsh benches/phasesel_sweep.tcl doc/phasesel_sweep.txt

@@ -8,7 +8,8 @@ Bulvane behavioural closed loop around the ctrl logic
 * ------------------------------------------------------------------------------
 * The oscillator gives 4.000 GHz at coarse 8, fine 64.4 and four proportional
 * units, so the preset fine code of 62 with the sub-step cells at half a step
-* starts it 1.9 MHz low.
+* starts it 1.9 MHz low. fbase is the frequency at coarse 8 and fine 64 with
+* no quarter cell or unit on. A bench fitted to a corner overrides these.
 
 .param vdd      = 1.2
 .param tref     = 8n
@@ -19,8 +20,15 @@ Bulvane behavioural closed loop around the ctrl logic
 .param kcoarse  = 40e6
 .param kfine    = 1e6
 .param kunit    = 0.25e6
-.param fpreset  = {fbase + kfine*(62 - 64) + kunit*(2 + 4)}
+.param kprop    = 0.25e6
+.param pcoarse  = 8
+.param pfine    = 62
+.param pgear    = 1
 .param tlate    = 30p
+.param tstop    = 4.4u
+.param fpreset  = {fbase + kcoarse*(pcoarse - 8) + kfine*(pfine - 64) + kunit*2 + kprop*4}
+.csparam tstop  = {tstop}
+.csparam tcut   = {tstop - 20*tref}
 
 * DIV rises where the oscillator has run a multiple of 32 cycles. The offset
 * puts the fourth DIV edge, the first one the filter uses, tlate after REF,
@@ -40,18 +48,33 @@ vrst    rstsrc  0  pwl(0 0 3n 0 3.05n {vdd})
 rrst    rstsrc  rst_n  1k
 crst    rst_n   0      10f
 
-vhigh   high    0  {vdd}
 vlow    low     0  0
+vhigh   high    0  {vdd}
+
+* preset codes, most significant bit first
+vpc3    pc3  0  {vdd*(floor(pcoarse/8) - 2*floor(pcoarse/16))}
+vpc2    pc2  0  {vdd*(floor(pcoarse/4) - 2*floor(pcoarse/8))}
+vpc1    pc1  0  {vdd*(floor(pcoarse/2) - 2*floor(pcoarse/4))}
+vpc0    pc0  0  {vdd*(floor(pcoarse)   - 2*floor(pcoarse/2))}
+vpf6    pf6  0  {vdd*(floor(pfine/64) - 2*floor(pfine/128))}
+vpf5    pf5  0  {vdd*(floor(pfine/32) - 2*floor(pfine/64))}
+vpf4    pf4  0  {vdd*(floor(pfine/16) - 2*floor(pfine/32))}
+vpf3    pf3  0  {vdd*(floor(pfine/8)  - 2*floor(pfine/16))}
+vpf2    pf2  0  {vdd*(floor(pfine/4)  - 2*floor(pfine/8))}
+vpf1    pf1  0  {vdd*(floor(pfine/2)  - 2*floor(pfine/4))}
+vpf0    pf0  0  {vdd*(floor(pfine)    - 2*floor(pfine/2))}
+vpg1    pg1  0  {vdd*(floor(pgear/2) - 2*floor(pgear/4))}
+vpg0    pg0  0  {vdd*(floor(pgear)   - 2*floor(pgear/2))}
 
 * ------------------------------------------------------------------------------
 * Control logic through d_cosim
 * ------------------------------------------------------------------------------
-* Presets: coarse 8, fine 62, gear 1. Program: P 7, S 4.
+* Program: P 7, S 4.
 
 abits [ref rst_n early low low low
-+      high low low low
-+      low high high high high high low
-+      low high
++      pc3 pc2 pc1 pc0
++      pf6 pf5 pf4 pf3 pf2 pf1 pf0
++      pg1 pg0
 +      high high high high low low]
 +     [dref drst_n dearly dmon2 dmon1 dmon0
 +      dpc3 dpc2 dpc1 dpc0
@@ -100,8 +123,8 @@ bfreq   0  cycles  i = 1n * (time < 1n ? fpreset : fbase
 +   + kfine   * ((64*v(f6) + 32*v(f5) + 16*v(f4) + 8*v(f3)
 +                 + 4*v(f2) + 2*v(f1) + v(f0)) / vdd - 64)
 +   + kunit   * (v(q2) + v(q1) + v(q0) + v(dith)) / vdd
-+   + kunit   * (v(p7) + v(p6) + v(p5) + v(p4) + v(p3) + v(p2) + v(p1)) / vdd
-+   + kunit   * v(p0) * v(pw) / (vdd * vdd)))
++   + kprop   * (v(p7) + v(p6) + v(p5) + v(p4) + v(p3) + v(p2) + v(p1)) / vdd
++   + kprop   * v(p0) * v(pw) / (vdd * vdd)))
 ccycles cycles  0  1n
 rcycles cycles  0  1e15
 
@@ -149,19 +172,19 @@ adecide [dlead] [early] fromlogic
 +     v(restart) v(rstb)
 
 .control
-tran 1p 4.4u 0 2p uic
+tran 1p $&tstop 0 2p uic
 
 set wr_vecnames
 set wr_singlescale
 
-let cut-tstart = 4.24u
-let cut-tstop  = 4.4u
+let cut-tstart = tcut
+let cut-tstop  = tstop
 cutout v(ref) v(div) v(osc)
 wrdata tail.txt v(ref) v(div) v(osc)
 
 setplot tran1
 let lin-tstart = 0
-let lin-tstop  = 4.4u
+let lin-tstop  = tstop
 let lin-tstep  = 10p
 linearize v(ref) v(div) v(early)
 wrdata history.txt v(ref) v(div) v(early)
