@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] lock.tcl]
 
 namespace eval loop {
     variable root    [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable kick    "pulse(0 4m 0 10p 10p 100p 1)"
+    variable kick    "pulse(0 8m 0 10p 10p 100p 1)"
     variable step    2e-12
     variable edge    50e-12
     variable t_first 1e-9
@@ -96,11 +96,11 @@ xfix lp ln vdda vdd 0 c3 c2 c1 c0 f6 f5 f4 f3 f2 f1 f0 q2 q1 q0 d
 ikick lp ln $kick
 .control
 save lp ln
-tran 2p 6.3n 0 2p
+tran 2p 4n 0 2p
 let vdiff = v(lp) - v(ln)
-meas tran t_first when vdiff=0 rise=1 td=4.5n
-meas tran t_last  when vdiff=0 rise=6 td=4.5n
-let freq = 5/(t_last - t_first)
+meas tran t_first when vdiff=0 rise=1 td=1.5n
+meas tran t_last  when vdiff=0 rise=9 td=1.5n
+let freq = 8/(t_last - t_first)
 print freq
 .endc"
     set name [format "fixture_%02d_%03d_%d_%d_%03d" $band $fine {*}[dict values $codes]]
@@ -235,7 +235,7 @@ xfww fwd 0 cparasitic c=100f
 xtop vdda vdd 0 refin clkout rstn pc3 pc2 pc1 pc0 pf6 pf5 pf4 pf3 pf2 pf1 pf0
 + pg1 pg0 pp2 pp1 pp0 ps2 ps1 ps0 bulvane
 
-* bench source that starts the tank, 0.4 V differential at t=0
+* bench source that starts the tank, 0.8 V differential at t=0
 ikick xtop.xanalog.lp xtop.xanalog.ln $kick
 
 .control

@@ -1,0 +1,33 @@
+# dco: design failures
+
+## 1 Tank far above band on the first assembly
+
+The first oscillator assembled from the coil, the core and the banks ran at 6.27 GHz with every code at its low end. The banks and loads add only about 0.4 pF differential, against the 1.21 pF that 3.62 GHz needs with 1.6 nH. A fixed MIM of about 0.56 pF across the tank was added to capcoarse, and it sets the lowest band.
+
+## 2 Coarse bank tuned the wrong way
+
+A switched MIM with an NMOS switch driven by the code adds capacitance when the code is high, so the frequency fell with the code. An inverter for each bit would have cost 8 more devices. The switch gate was tied to VDDA instead, and the code lifts both switch terminals to VDD through a pair of rppd resistors. A high bit then opens the switch and raises the frequency, with no extra device. The open switch terminals sit at VDD and follow the swing, so the gate voltage of the switch stays near the swing alone.
+
+## 3 MOS capacitors over the stress limit with the code at ground
+
+With source and drain of a MOS capacitor driven straight from a code buffer, a low bit puts VDDA plus the swing across the gate oxide, about 1.9 V at ff_cold in the top band. Each bit now drives its capacitors through a divider to VDDA that holds the low level near VDD/3. The worst gate-source voltage at ff_cold is then about 1.43 V.
+
+## 4 Core pair too small for the low bands
+
+With 20 um devices the swing in band 0 was 0.29 V a side against 0.43 V with 40 um. The smaller pair did not steer the whole tail current at the low swing of the lower bands, where the coil's parallel resistance falls with frequency. The pair is 40 um at twice the minimum length.
+
+## 5 Fine bank carries short of the mean step
+
+With the same divider on every fine bit, the 63 to 64 carry came out at 0.45 of the mean step at tt and the 15 to 16 carry at 0.64. Two effects add up. The MOS capacitors rectify part of the swing onto their shared node, which lifts the low level by up to 18 mV on a wide bit. On the narrow bits the capacitance of their own rppd damps that ripple, so they keep a larger step per device. A divider that halves with each bit does not cure this, because the long rppd of the low bits damp their ripple still more, and the 63 to 64 carry fell to a tenth of the step.
+
+The top legs of bits 0 to 4 are now trimmed so that each device gives the same step, and bits 0 to 4 carry MIM pads (section 6) that hold their ripple low, so the trim is set against bits 5 and 6 alone.
+
+The first trim was made with stand-in loads in place of div2fast and div2ms. With the real divider on the tank the 31 to 32 and 63 to 64 carries fell to 0.72 and 0.67 of the mean step, because the divider input adds common-mode second harmonic to the tank and so more ripple on bits 5 and 6. The trim was set again with the real loads. The largest carry deviation in the osc bench is now 0.05 of the mean step at tt, 0.17 at ss_hot and 0.33 at ff_cold. What remains at the corners comes from the code buffer's own resistance (1.4 k hot, 0.8 k cold against 1.0 k typical), which moves bit 6 against the others.
+
+## 6 Unequal settling of the fine bits
+
+Before the trim, bit 6 settled with about 2.6 ns and bit 0 with 0.3 ns, so a 63 to 64 carry would have left a phase error of some 15 ps while the bits moved. Bits 0 to 4 now carry a MIM pad from their node to VSS that brings each to the time constant of bits 5 and 6.
+
+## 7 Bench over its time budget
+
+The first osc deck read five periods after 4.5 ns in each of its 44 runs and took about 18 minutes a corner, most of it in the code buffers and loads. With an 8 mA kick for 100 ps the frequency is within about 0.3 MHz of its settled value from 1.5 ns on, so each run now reads four periods from 1.5 ns and ends at 3 ns. A corner then takes 11 to 14 minutes on a shared machine, still over the 10 minutes aimed at.
