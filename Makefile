@@ -14,7 +14,7 @@ NETLISTS   := $(CELLS:%=$(BUILD)/cells/%.spice)
 RTL        := $(wildcard rtl/*.sv)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl test unit signoff loop phasesel-sweep plots clean
+.PHONY: all netlists rtl test unit signoff loop phasesel-sweep fine-carry plots clean
 
 all: netlists rtl
 
@@ -80,6 +80,9 @@ loop: all
 
 phasesel-sweep: all
 	tclsh benches/phasesel_sweep.tcl doc/phasesel_sweep.txt
+
+fine-carry: all
+	tclsh benches/fine_carry.tcl doc/fine_carry.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -23,7 +23,7 @@ Bulvane bang-bang detector testbench
 * Reference through refbuf, loaded as in the loop
 * ------------------------------------------------------------------------------
 * The REF net also clocks the counters' restart flop and the logic's input
-* inverter, and crosses the block on about 10 fF of wire.
+* inverter, and carries the 20 fF of wire estimated for it in the loop.
 
 vref   refin 0 pulse(0 {vdd} {tfirst} 50p 50p {tref/2 - 50p} {tref})
 rref   refin refsrc 100
@@ -31,20 +31,23 @@ xrefb  refsrc REF vdd 0 refbuf
 xgo    rstl REF gol vdd 0 cnt_dff
 vrstl  rstl 0 0
 xrefl  refl REF vdd 0 sg13g2_inv_1
-xwref  REF 0 cparasitic C=10f
+xwref  REF 0 cparasitic C=20f
 
 * ------------------------------------------------------------------------------
 * DIV and DIVB as from the counters' output pair
 * ------------------------------------------------------------------------------
 * DIV moves by slide against REF each cycle. The source leads by 80 ps, the
 * extra delay of the REF path, so that DIV first reaches the detector near
-* start after REF. The two inverters stand for the counters' output stage.
+* start after REF. The two inverters are the counters' output pair, and each
+* net carries its 2 fF in the counters and 10 fF of wire to the detector.
 
 vdiv   divsrc 0 pulse(0 {vdd} {tfirst + start + 80p} 30p 30p {divhigh} {divper + slide})
-xdivb  DIVB divsrc vdd 0 sg13g2_inv_1
-xdiv   DIV DIVB vdd 0 sg13g2_inv_1
-xwdiv  DIV 0 cparasitic C=5f
-xwdivb DIVB 0 cparasitic C=5f
+xdivbp DIVB divsrc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=1
+xdivbn DIVB divsrc 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xdivp  DIV DIVB vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=1
+xdivn  DIV DIVB 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xwdiv  DIV 0 cparasitic C=12f
+xwdivb DIVB 0 cparasitic C=12f
 
 * ------------------------------------------------------------------------------
 * Detector and its load

@@ -136,12 +136,17 @@ set compared [lrange $ref_edges $first end-1]
 set offsets [waves::offsets $compared $div_edges]
 set codes [loop::codes_after $table $compared $period $vdd]
 set corrections [loop::corrections $offsets $codes]
+set moves [loop::phase_corrections $offsets]
+set checked [expr {[dict get $corrections checked] + [dict get $moves checked]}]
+set wrong [expr {[dict get $corrections wrong] + [dict get $moves wrong]}]
 
 set counts_right [expr {[dict get $held worst_count] == $ratio && [llength [dict get $held counts]] == $in_lock}]
-set signs_right [expr {[dict get $corrections wrong] == 0 && [dict get $corrections checked] >= 2}]
+set signs_right [expr {$wrong == 0 && $checked >= 2}]
 puts "hold_count_worst = [dict get $held worst_count]"
 puts [format "hold_phase_worst_ps = %.2f" [expr {1e12 * [lock::worst $offsets]}]]
-puts "hold_corrections_checked = [dict get $corrections checked]"
-puts "hold_corrections_wrong = [dict get $corrections wrong]"
+puts "hold_code_steps_checked = [dict get $corrections checked]"
+puts "hold_code_steps_wrong = [dict get $corrections wrong]"
+puts "hold_phase_moves_checked = [dict get $moves checked]"
+puts "hold_phase_moves_wrong = [dict get $moves wrong]"
 puts [format "run_minutes = %.1f" [expr {([clock milliseconds] - $started) / 60000.0}]]
 puts "locked = [expr {[dict get $settling locked] && $counts_right && $signs_right}]"

@@ -274,13 +274,13 @@ C {lab_pin.sym} -680 150 0 1 {name=ld1a sig_type=std_logic lab=div_a}
 C {lab_pin.sym} -720 180 0 0 {name=ld1b sig_type=std_logic lab=DIV}
 C {lab_pin.sym} -680 210 0 1 {name=ld1c sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -680 180 0 1 {name=ld1d sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 360 0 0 {name=M40 l=0.45u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 360 0 0 {name=M40 l=0.48u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 330 0 1 {name=ld2a sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -720 360 0 0 {name=ld2b sig_type=std_logic lab=div_a}
 C {lab_pin.sym} -680 390 0 1 {name=ld2c sig_type=std_logic lab=div_d}
 C {lab_pin.sym} -680 360 0 1 {name=ld2d sig_type=std_logic lab=VDD}
 T {long channel for the delay, wide PMOS for equal edges} -630 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 540 0 0 {name=M41 l=0.45u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 540 0 0 {name=M41 l=0.48u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -680 510 0 1 {name=ld3a sig_type=std_logic lab=div_d}
 C {lab_pin.sym} -720 540 0 0 {name=ld3b sig_type=std_logic lab=div_a}
 C {lab_pin.sym} -680 570 0 1 {name=ld3c sig_type=std_logic lab=VSS}
@@ -296,13 +296,13 @@ C {lab_pin.sym} -680 870 0 1 {name=ld5a sig_type=std_logic lab=divb_a}
 C {lab_pin.sym} -720 900 0 0 {name=ld5b sig_type=std_logic lab=DIVB}
 C {lab_pin.sym} -680 930 0 1 {name=ld5c sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -680 900 0 1 {name=ld5d sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 1080 0 0 {name=M44 l=0.45u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 1080 0 0 {name=M44 l=0.48u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 1050 0 1 {name=ld6a sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -720 1080 0 0 {name=ld6b sig_type=std_logic lab=divb_a}
 C {lab_pin.sym} -680 1110 0 1 {name=ld6c sig_type=std_logic lab=divb_d}
 C {lab_pin.sym} -680 1080 0 1 {name=ld6d sig_type=std_logic lab=VDD}
 T {same as M40} -630 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 1260 0 0 {name=M45 l=0.45u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 1260 0 0 {name=M45 l=0.48u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -680 1230 0 1 {name=ld7a sig_type=std_logic lab=divb_d}
 C {lab_pin.sym} -720 1260 0 0 {name=ld7b sig_type=std_logic lab=divb_a}
 C {lab_pin.sym} -680 1290 0 1 {name=ld7c sig_type=std_logic lab=VSS}

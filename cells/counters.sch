@@ -589,30 +589,30 @@ C {lab_pin.sym} 6040 890 0 0 {name=l375 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 6040 910 0 0 {name=l376 sig_type=std_logic lab=VSS}
 T {high for the F4 cycle after u = P} 6060 950 0 0 0.2 0.2 {}
 T {DIV} 6440 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6480 0 0 0 {name=M47 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6480 0 0 0 {name=M47 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6500 -30 0 1 {name=l377 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 6460 0 0 0 {name=l378 sig_type=std_logic lab=nu2}
 C {lab_pin.sym} 6500 30 0 1 {name=l379 sig_type=std_logic lab=DIVB}
 C {lab_pin.sym} 6500 0 0 1 {name=l380 sig_type=std_logic lab=VDD}
-T {drives the detector input and t2} 6550 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6480 180 0 0 {name=M48 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives DIV, t2, the detector and 10 fF of wire with edges near 40 ps} 6550 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6480 180 0 0 {name=M48 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6500 150 0 1 {name=l381 sig_type=std_logic lab=DIVB}
 C {lab_pin.sym} 6460 180 0 0 {name=l382 sig_type=std_logic lab=nu2}
 C {lab_pin.sym} 6500 210 0 1 {name=l383 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 6500 180 0 1 {name=l384 sig_type=std_logic lab=VSS}
-T {near minimum, light load} 6550 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6480 360 0 0 {name=M49 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half the PMOS width} 6550 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6480 360 0 0 {name=M49 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6500 330 0 1 {name=l385 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 6460 360 0 0 {name=l386 sig_type=std_logic lab=DIVB}
 C {lab_pin.sym} 6500 390 0 1 {name=l387 sig_type=std_logic lab=DIV}
 C {lab_pin.sym} 6500 360 0 1 {name=l388 sig_type=std_logic lab=VDD}
-T {drives the detector input} 6550 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6480 540 0 0 {name=M50 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {detector and 10 fF of wire, edges near 40 ps, which sets its threshold} 6550 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6480 540 0 0 {name=M50 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6500 510 0 1 {name=l389 sig_type=std_logic lab=DIV}
 C {lab_pin.sym} 6460 540 0 0 {name=l390 sig_type=std_logic lab=DIVB}
 C {lab_pin.sym} 6500 570 0 1 {name=l391 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 6500 540 0 1 {name=l392 sig_type=std_logic lab=VSS}
-T {near minimum, light load} 6550 520 0 0 0.2 0.2 {}
+T {half the PMOS width} 6550 520 0 0 0.2 0.2 {}
 T {Wire} 6800 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 6840 0 0 0 {name=C1 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 6840 -30 0 1 {name=l393 sig_type=std_logic lab=F4}

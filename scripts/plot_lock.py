@@ -22,10 +22,16 @@ def read_history(path):
     return np.array(rows, dtype=float)
 
 
+# Edges before this one come before the counters restart and the placed REF
+# edge, so their offsets are not phase errors of the loop.
+FIRST_COMPARED = 5
+
+
 def main(history, output, title):
     data = read_history(history)
+    compared = data[data[:, 0] >= FIRST_COMPARED]
     figure, (phase, code) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4))
-    phase.plot(data[:, 1], data[:, 2], "o-", markersize=3)
+    phase.plot(compared[:, 1], compared[:, 2], "o-", markersize=3)
     phase.axhspan(-10, 10, color="0.9")
     phase.set_ylabel("DIV - REF (ps)")
     phase.set_title(title)

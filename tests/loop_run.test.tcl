@@ -82,16 +82,36 @@ test power-window {a window outside the run fails} -body {
     loop::power [dict create time {0 1} i(vsupa) {0 0} i(vsupd) {0 0}] 1.2 0 5
 } -returnCodes error -match glob -result {*not inside the run*}
 
-test corrections-right {reversals that step the code the way of the decision pass} -body {
+test corrections-right {codes that step with the decision or hold pass} -body {
     loop::corrections {8e-12 -7e-12 -6e-12 9e-12 8e-12} {64 64 62 62 66}
-} -result {checked 2 wrong 0}
+} -result {checked 4 wrong 0}
 
 test corrections-wrong {a code that steps against the decision is counted} -body {
     loop::corrections {8e-12 -7e-12 -6e-12 9e-12 8e-12} {64 64 66 66 62}
-} -result {checked 2 wrong 2}
+} -result {checked 4 wrong 2}
+
+test corrections-held {a reversed decision that leaves the code alone is counted} -body {
+    loop::corrections {8e-12 -7e-12 -6e-12} {64 64 64}
+} -result {checked 2 wrong 1}
 
 test corrections-guard {offsets near zero are not judged} -body {
     loop::corrections {1e-12 -1e-12 2e-12 -2e-12} {64 62 66 62}
+} -result {checked 0 wrong 0}
+
+test phase-corrections-right {a late DIV that comes earlier after two late decisions passes} -body {
+    loop::phase_corrections {9e-12 8e-12 7e-12 6e-12 -6e-12 -7e-12}
+} -result {checked 3 wrong 0}
+
+test phase-corrections-wrong {a late DIV that drifts later after two late decisions is counted} -body {
+    loop::phase_corrections {9e-12 8e-12 9e-12 10e-12}
+} -result {checked 1 wrong 1}
+
+test phase-corrections-disagree {decisions that disagree are not judged} -body {
+    loop::phase_corrections {9e-12 -8e-12 9e-12 10e-12}
+} -result {checked 0 wrong 0}
+
+test phase-corrections-guard {offsets near zero are not judged} -body {
+    loop::phase_corrections {1e-12 -2e-12 3e-12 -4e-12}
 } -result {checked 0 wrong 0}
 
 test corrections-lengths {offsets and codes of different lengths fail} -body {

@@ -73,6 +73,9 @@ proc loop::bits {value width} {
 # ------------------------------------------------------------------------------
 # The fixture holds the banks at the codes the logic starts with unless told
 # otherwise: quarter cells at mid-scale (011), dither low, units 1 to 4 on.
+# The bank nodes settle with about 2.6 ns after the start, and a reading
+# taken from 1.5 ns lay 1.6 MHz above the settled frequency at tt, so the
+# frequency is read over 16 periods from 10 ns.
 
 set loop::start_codes {quarter 3 dither 0 prop 30}
 
@@ -96,11 +99,11 @@ xfix lp ln vdda vdd 0 c3 c2 c1 c0 f6 f5 f4 f3 f2 f1 f0 q2 q1 q0 d
 ikick lp ln $kick
 .control
 save lp ln
-tran 2p 4n 0 2p
+tran 2p 15.5n 0 2p
 let vdiff = v(lp) - v(ln)
-meas tran t_first when vdiff=0 rise=1 td=1.5n
-meas tran t_last  when vdiff=0 rise=9 td=1.5n
-let freq = 8/(t_last - t_first)
+meas tran t_first when vdiff=0 rise=1 td=10n
+meas tran t_last  when vdiff=0 rise=17 td=10n
+let freq = 16/(t_last - t_first)
 print freq
 .endc"
     set name [format "fixture_%02d_%03d_%d_%d_%03d" $band $fine {*}[dict values $codes]]
@@ -309,22 +312,45 @@ proc loop::offset_at {ref_edges div_edges index} {
 
 # Bang-bang corrections seen on the fine code. A decision taken at edge k
 # (DIV late, offset above zero, raises the frequency) moves the code read
-# after edge k+1. Where the decision reverses, the code must step the same
-# way. Offsets within guard of zero are not judged, since the detector's own
-# offset decides those.
+# after edge k+1. The code must never step against the decision, and it must
+# step with it where the decision before was the opposite one. Offsets within
+# guard of zero are not judged, since the detector's own offset decides those.
 proc loop::corrections {offsets codes {guard 5e-12}} {
     if {[llength $codes] != [llength $offsets]} {
         error "loop: [llength $offsets] offsets against [llength $codes] codes"
     }
     set checked 0
     set wrong 0
-    for {set edge 1} {$edge < [llength $offsets] - 1} {incr edge} {
+    for {set edge 0} {$edge < [llength $offsets] - 1} {incr edge} {
         set now [lindex $offsets $edge]
-        set before [lindex $offsets [expr {$edge - 1}]]
-        if {abs($now) < $guard || abs($before) < $guard || ($now > 0) == ($before > 0)} continue
+        if {abs($now) < $guard} continue
         set step [expr {[lindex $codes [expr {$edge + 1}]] - [lindex $codes $edge]}]
+        set reversed 0
+        if {$edge > 0} {
+            set before [lindex $offsets [expr {$edge - 1}]]
+            set reversed [expr {abs($before) >= $guard && ($now > 0) != ($before > 0)}]
+        }
         incr checked
-        if {$step == 0 || ($step > 0) != ($now > 0)} { incr wrong }
+        if {($step != 0 && ($step > 0) != ($now > 0)) || ($step == 0 && $reversed)} { incr wrong }
+    }
+    dict create checked $checked wrong $wrong
+}
+
+# Corrections seen on the phase. The fine code settles over a few
+# nanoseconds, so only the DIV period after two agreeing decisions is
+# judged: after decisions at edges k and k+1, the period from edge k+2 to
+# k+3 runs on a settled code and must bring DIV toward REF. Offsets within
+# guard of zero are not judged.
+proc loop::phase_corrections {offsets {guard 5e-12}} {
+    set checked 0
+    set wrong 0
+    for {set edge 0} {$edge < [llength $offsets] - 3} {incr edge} {
+        set now [lindex $offsets $edge]
+        set next [lindex $offsets [expr {$edge + 1}]]
+        if {abs($now) < $guard || abs($next) < $guard || ($now > 0) != ($next > 0)} continue
+        set move [expr {[lindex $offsets [expr {$edge + 3}]] - [lindex $offsets [expr {$edge + 2}]]}]
+        incr checked
+        if {$move == 0 || ($move > 0) == ($now > 0)} { incr wrong }
     }
     dict create checked $checked wrong $wrong
 }

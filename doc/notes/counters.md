@@ -47,15 +47,15 @@ The results are given in the following table.
 | DIV periods checked, at 3.6 and 4.3 GHz, N = 31 and 32 | 28 | 28 | 28 |
 | Periods not of N oscillator periods | 0 | 0 | 0 |
 | Periods without exactly one PW pulse | 0 | 0 | 0 |
-| DIV duty cycle (%) | 41.3 to 43.0 | 41.8 to 43.8 | 41.1 to 42.7 |
-| PW width less its F4 period, largest (ps) | 9.2 | 24.5 | 6.7 |
+| DIV duty cycle (%) | 41.4 to 43.0 | 42.0 to 43.7 | 41.3 to 42.7 |
+| PW width less its F4 period, largest (ps) | 9.2 | 24.6 | 6.7 |
 | MC change to next rising F4 edge, smallest (ps) | 786 | 719 | 833 |
 | Rising F4 edge to MC change, smallest (ps) | 142 | 208 | 96 |
-| Landing at N = 32, 4.01 GHz (ps) | -318 to +139 | -116 to +338 | -413 to +47 |
-| Landing at N = 31, 3.865 GHz (ps) | -302 to +169 | -94 to +381 | -398 to +77 |
-| Supply current with F4 at 1.075 GHz (uA) | 65 | 62 | 70 |
+| Landing at N = 32, 4.01 GHz (ps) | -354 to +106 | -179 to +282 | -434 to +26 |
+| Landing at N = 31, 3.865 GHz (ps) | -338 to +138 | -158 to +320 | -420 to +58 |
+| Supply current with F4 at 1.075 GHz (uA) | 67 | 63 | 72 |
 
-The landing was also run at two crossings of the corner ranges, with the landing part of the same bench and ideal wire capacitors in place of cparasitic. The results are given in the following table.
+The landing was also run at two crossings of the corner ranges, with the landing part of the same bench and ideal wire capacitors in place of cparasitic. These runs were made with the earlier, narrower DIV and DIVB output pair (section 5.4) and were not repeated with the wider pair. The results are given in the following table.
 
 | Landing (ps) | ss, 1.14 V, -40 C, worst-case passives | ff, 1.14 V, 105 C, worst-case passives |
 |--------------|------|------|
@@ -76,3 +76,6 @@ With one dropped MC pulse on an early start, the first DIV rise landed between -
 
 ### 5.3 Landing sweep covered a quarter of the F4 phases
 A first bench restarted the counters every four REF periods with the oscillator slightly off, expecting F4 to slide against REF. The restarts, and the MC pulses between them, locked the F4 phase to REF, and only about 250 ps of the 1 ns F4 period was sampled. Each landing is now a run of its own, REF is moved against F4 by a thirteenth of its period from run to run, and the prescaler model holds its rotation while RESTART is high, as the logic holds RSTB.
+
+### 5.4 DIV edges too slow for the detector
+In the closed loop, DIV and DIVB came from inverters of 1 um (PMOS) and 0.5 um (NMOS) into the wire of the loop and the detector's input stage, and their 88 ps edges moved the detector threshold about 35 ps late (Bang-bang detector notes, section 3.5). The output pair is now twice as wide, 2 um (PMOS, two fingers) and 1 um (NMOS). The table above was run with the wider pair. The landing moved by up to 65 ps against the narrower pair and still falls within 0.5 ns of the REF edge at every corner.

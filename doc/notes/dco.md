@@ -30,4 +30,8 @@ Before the trim, bit 6 settled with about 2.6 ns and bit 0 with 0.3 ns, so a 63 
 
 ## 7 Bench over its time budget
 
-The first osc deck read five periods after 4.5 ns in each of its 44 runs and took about 18 minutes a corner, most of it in the code buffers and loads. With an 8 mA kick for 100 ps the frequency is within about 0.3 MHz of its settled value from 1.5 ns on, so each run now reads four periods from 1.5 ns and ends at 3 ns. A corner then takes 11 to 14 minutes on a shared machine, still over the 10 minutes aimed at.
+The first osc deck read five periods after 4.5 ns in each of its 44 runs and took about 18 minutes a corner, most of it in the code buffers and loads. With an 8 mA kick for 100 ps the frequency is within about 0.3 MHz of its settled value from 1.5 ns on, so each run now reads four periods from 1.5 ns and ends at 3 ns. A corner then takes 11 to 14 minutes on a shared machine, still over the 10 minutes aimed at. The closed loop later showed that the reading from 1.5 ns is not settled. In the loaded fixture at tt, band 10 and fine code 47, it gave 3.99974 GHz, against 3.99810 GHz over 32 periods from 10 ns and 3.99803 GHz from 30 ns, because the bank nodes are still settling (section 6). The loop bench now reads its presets from 10 ns. The osc bench still reads from 1.5 ns, so its figures may lie about 1.6 MHz high, which is small against the margins of its rows. It has not been rerun with settled readings.
+
+## 8 Fine carry lost to mismatch and to settling
+
+make fine-carry runs the loaded fixture at tt in band 10, reading 16 periods from 10 ns, with nominal devices and with five fixed-seed mismatch samples (recorded in doc/fine_carry.txt). With nominal devices the 31-to-32, 63-to-64 and 95-to-96 carries came out at 1.53, 1.53 and 1.39 mean steps. The trim of section 5 was set on readings from 1.5 ns, before the bank nodes had settled (section 7), so it does not hold for the settled bank. With mismatch the 63-to-64 carry spread from -0.94 to +2.95 mean steps, and in one sample the frequency fell by 0.86 MHz across the carry. The other two carries spread from 0.95 to 2.52 steps. A loop whose target lies near such a carry dithers across it, so the bank is not fit for the jitter limit as it stands. Each bit's capacitance depends on the level that its own divider and the rectified swing set at its MOS capacitors, which makes it sensitive to threshold and resistor mismatch and to the swing, though the share of each is not isolated yet. This is not fixed here and stands in signoff/pending.

@@ -1,0 +1,120 @@
+# Bulvane
+
+Bulvane is a 4.000 GHz integer-N bang-bang digital PLL that makes the forwarded clock of a die-to-die link, on IHP SG13G2 at 1.2 V ±5% from -40 to 105 °C. An NMOS cross-coupled LC oscillator with binary and thermometer capacitor banks is divided by a phase-switching 4/5 prescaler and TSPC program and swallow counters (N = 4P + S, 32 at the link rate). A StrongARM bang-bang detector compares the divided clock with the 125 MHz reference, and SystemVerilog control logic turns its signs into oscillator codes through a proportional-integral filter with gear shifting. Every analog block is a transistor circuit, and the logic runs in ngspice through d_cosim.
+
+```
+ REFIN ─► refbuf ─ REF ─┬──────────────────────────► bbpd ── EARLY ──► ctrl (SystemVerilog, 125 MHz)
+                        └─► ctrl clock                 ▲ DIV             │ coarse fine quarter dither prop restart
+                                                       │                 ▼
+   counters (P, S) ◄── F4 ◄── phasesel ◄── div2ms ◄── div2fast ◄── dco (coil, core, banks) ──► cmlbuf ──► cml2cmos ──► CLKOUT
+        │ MC ──► pscctrl ──► C0 C1 C2 ──┘      │ I (f/4)
+        ▼                                      └─► ripple3 ── MON[2:0] ──► ctrl
+ bias ──► dco tail, div2fast input bias, div2ms, phasesel, cmlbuf
+```
+
+## 1 Results
+
+Every figure below comes from the schematic netlists of the blocks, with no layout extracted. The osc, prescaler and loop figures were printed by `signoff sim signoff/bulvane.toml BENCH --corner CORNER`, the same benches that `signoff run` judges in CI. The rows of the specification are given in the following table.
+
+| Row | Limit | tt | ss_hot | ff_cold | Bench |
+|-----|-------|----|--------|---------|-------|
+| coverage_low, lowest frequency (GHz) | at most 3.85 | 3.603 | 3.481 | 3.721 | osc |
+| coverage_high, highest frequency (GHz) | at least 4.03 | 4.306 | 4.181 | 4.431 | osc |
+| band_overlap, smallest (% of the band step) | at least 30 | 172 | 106 | 257 | osc |
+| osc_stress, largest device voltage (V) | at most 1.65 | 1.368 | 1.286 | 1.441 | osc |
+| fine_step, stretch (MHz) | 0.5 to 2 | 0.881 | 0.699 | 1.105 | osc |
+| prescaler_count, miscounts at 3.6, 4.0 and 4.3 GHz, N = 31 and 32 | 0 | 0 | 0 | 0 | prescaler |
+| prescaler_checked, periods a run | at least 8 | 8 | 8 | 8 | prescaler |
+| prescaler_mismatch, miscounts in 5 fixed-seed samples, 4.3 GHz, N = 31 | 0 | 0 | 0 | 0 | prescaler |
+| lock_tt and lock, locked (two-run form) | 1 | 1 | 1 | 1 | loop |
+| power, in lock (mW) | at most 50 | 13.78 | | | loop |
+
+The power row is set at tt only. The loop bench printed 12.12 mW at ss_hot and 15.40 mW at ff_cold.
+
+The rows dj, ref_spur, rj, lock_time and model_agreement need the phase-domain loop model, monitor needs the monitor counter, and the logic and flow rows need the logic bench and the OpenROAD flow. None of these is built yet, so they fail and stand in signoff/pending with every other open item.
+
+Further figures of the same runs are given in the following table.
+
+| Figure | tt | ss_hot | ff_cold | Bench |
+|--------|----|--------|---------|-------|
+| Swing a side, lowest band to highest (V) | 0.428 to 0.573 | 0.322 to 0.533 | 0.497 to 0.606 | osc |
+| Largest carry error of the fine bank, read from 1.5 ns (fine steps, nominal devices) | 0.048 | 0.172 | 0.330 | osc |
+| 63-to-64 carry, settled, band 10 (fine steps, nominal and 5 mismatch samples) | 1.53, -0.94 to 2.95 | | | make fine-carry |
+| Four-phase skew at the phase selector, largest over 6 runs (ps) | 0.35 | 0.35 | 0.35 | prescaler |
+| Four-phase skew with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 0.36 to 2.60 | | | prescaler |
+| Detector offset, DIV after REF at the change of EARLY (ps) | -0.04 | 6.57 | -3.13 | benches/bbpd.sp, by hand |
+
+The osc bench reads each frequency from 1.5 ns, before the nodes of the fine bank have settled. At tt that reading lay 1.6 MHz above the settled frequency, which is small against the margins of the osc rows but hides most of the carry error of the fine bank, as the settled runs of make fine-carry show (dco: design failures, section 8). The fine bank is not fit for the jitter limit as it stands, and stands in signoff/pending. The prescaler figures come from runs made before the DIV output pair of the counters was widened (Counters notes, section 5.4). CI reruns them with the committed netlists. The swing at ss_hot in the lowest band (0.32 V a side) is below the 0.45 V that the plan aimed at. The prescaler divides correctly from the swing of that corner.
+
+## 2 Closed Loop on Transistors
+
+The loop bench runs the whole top cell, every analog block as transistors and the control logic in ngspice through d_cosim, with a fixed maximum step of 2 ps. It starts from preset codes read from the loaded oscillator fixture at its corner, in gear 1, with the counters restarted from a REF edge. The bench and its failures are described in the Closed loop notes.
+
+The whole transistor run from a 30 ps phase error, 30 reference cycles after the start, took 68 minutes at tt, with its preset search (`make loop`, run alone on the machine). That is over the 30 minutes a corner that the specification allows for the whole run, so CI uses the two-run form. A settling run of the behavioural oscillator and divider, with their gains fitted on the loaded oscillator at the corner, starts from the 30 ps error with the real logic and must hold DIV within 10 ps of REF over its last 16 cycles. Ten transistor cycles, started in lock, must then hold 32 oscillator periods each and show corrections of the right sign on the fine code and on the phase. Each figure below names its run. The whole transistor run is not part of CI.
+
+The figures of the loop bench in its two-run form, from `signoff sim signoff/bulvane.toml loop --corner CORNER` on the committed netlists, are given in the following table. The preset rows come from the loaded oscillator fixture, the settling rows from the behavioural run and the transistor rows from the ten transistor cycles.
+
+| Figure | tt | ss_hot | ff_cold | Run |
+|--------|----|--------|---------|-----|
+| Preset band and fine code | 10, 49 | 12, 83 | 7, 52 | preset |
+| Preset error on the fixture (MHz) | +0.09 | -0.11 | +0.45 | preset |
+| Fitted fine step, quarter step and unit (MHz) | 0.946, 0.235, 0.240 | 0.789, 0.200, 0.200 | 1.100, 0.265, 0.270 | preset |
+| Settling run locked, and its worst DIV - REF over the last 16 cycles (ps) | 1, 7.10 | 1, -6.23 | 1, 8.41 | settling |
+| DIV - REF at the first compared edge (ps) | 0.46 | 2.45 | -0.33 | transistor |
+| Oscillator periods in each of the 10 cycles | 32 | 32 | 32 | transistor |
+| Worst DIV - REF over the 10 cycles (ps) | -14.95 | 8.39 | -13.97 | transistor |
+| Code steps judged, and of the wrong sign | 5, 0 | 3, 0 | 5, 0 | transistor |
+| Phase moves judged, and of the wrong sign | 4, 0 | 2, 0 | 4, 0 | transistor |
+| locked | 1 | 1 | 1 | settling and transistor |
+| Supply power over the last 8 cycles (mW) | 13.78 | 12.12 | 15.40 | transistor |
+| Run time of the whole bench (min) | 37.3 | 36.1 | 44.6 | all, with up to seven runs sharing 8 cores |
+
+The ten transistor cycles run in gear 1, whose proportional kick of two fine steps moves DIV by about 4 ps a cycle. With the loop delay of one cycle and the settling of the fine code over a few nanoseconds (Closed loop notes, section 2.4), DIV swings in a limit cycle between -15 and +4 ps at tt, wider than the 7 ps of the settling run, which models a code step as immediate. The lock of the two-run form therefore rests on the behavioural settling run for the 10 ps window. The later gears, whose smaller steps narrow the limit cycle, are not reached on transistors, and the slow part of the code step stands in signoff/pending until the model carries it.
+
+The whole transistor run at tt is shown in the following figure (doc/lock_transient_tt.png, made by scripts/plot_lock.py from the run of `make loop` on the schematic). DIV came in from 30.4 ps at about 4.5 ps a cycle and first crossed REF after 8 cycles. It then stayed in the gear-1 limit cycle between -12.6 and +5.8 ps, centred near -3.5 ps by the detector's offset in the loop. Each of the last 16 cycles held 32 oscillator periods, and the supply power over them was 13.77 mW. The worst offset over the last 16 cycles was -11.26 ps, 1.3 ps outside the 10 ps window, so the whole run printed locked = 0. That miss of the whole run stands in signoff/pending.
+
+![Lock transient at tt](doc/lock_transient_tt.png)
+
+## 3 Blocks
+
+Every block is a first-cut transistor circuit of sg13_lv MOS and kit passives, drawn as an xschem leaf cell. The levels above the leaf cells are hand-written SPICE in `spice/`. The blocks are listed in the following table, with their MOS count and the notes that hold their design, bench results and design failures.
+
+| Block | Leaf cells | MOS | Function | Notes |
+|-------|------------|-----|----------|-------|
+| Oscillator | coil, dcocore, capcoarse, capfine, capsub, capprop | 34 | 1.6 nH tank, NMOS pair with tail, 4-bit coarse, 7-bit fine, three quarter-step cells and a dither cell, 8 proportional units | dco: design failures |
+| Prescaler | div2fast, div2ms, phasesel, pscctrl | 110 | Tail-less and master-slave CML dividers, phase selection with slope-limited C0, rotation state | prescaler: design failures |
+| Counters | counters (with cnt_dff, cnt_dffn, cnt_back, cnt_backd, cnt_maj) | 176 | TSPC program and swallow counters, restart from REF, PW window | Counters notes |
+| Detector | bbpd | 45 | StrongARM latch with delayed inputs, NOR latch, output latch | Bang-bang detector notes |
+| Reference buffer | refbuf | 4 | Two inverters from REFIN to REF | Reference buffer notes |
+| Output path | cmlbuf, cml2cmos | 18 | CML isolation buffer, self-biased CML-to-CMOS chain into the forwarding driver | clkout: cmlbuf and cml2cmos |
+| Monitor front end | ripple3 (with rip_front, rip_div2) | 72 | Gated CML-to-CMOS input on I with a dummy on Q, three TSPC divide-by-two stages, held off in lock | ripple3: monitor front end and ripple counter |
+| Bias | bias | 13 | Beta multiplier with rppd and start-up, 50 uA outputs and VB | bias: reference, mirrors and VB |
+| Logic | ctrl, pi_filter, sigma_delta, ctrl_cosim (SystemVerilog) | | PI filter with four gears, sigma-delta on the dither cell, counter restart, d_cosim wrapper | Control logic notes |
+
+In the loop at tt, VDDA (oscillator and dividers) draws 6.9 mA and VDD (everything else) 4.6 mA, 13.8 mW in all, averaged over the last 8 transistor cycles of the loop bench at tt from the supply currents that it saves (schematic). The counters hold 176 MOS against a budget of 150 (Counters notes, section 4), and ripple3 holds 72 against about 70.
+
+The bench of each block is a plain ngspice deck in `benches/`. The osc, prescaler and loop benches are judged by `signoff`, and the others (bias, clkout, counters, bbpd, refbuf, ripple3) are run by hand, with their results in the notes of each block.
+
+## 4 Use
+
+The project needs the tools of the `chip` machine (ngspice 45 with d_cosim, xschem, Icarus Verilog, tclsh with tcllib, Python 3 with NumPy, SciPy and matplotlib) and the IHP SG13G2 PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands on the open list in `signoff/pending`, which CI prints.
+
+Two commands set up the tools and run the tests:
+
+```
+.ci/run          # installs the packages, then runs make test
+make test        # netlists, logic, unit tests, and signoff run on each configuration
+```
+
+Further targets are listed in the following table.
+
+| Target | Action |
+|---|---|
+| `make` | Netlists every leaf cell from its xschem schematic and compiles the logic for d_cosim |
+| `make test` | Unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make loop` | Whole transistor loop at tt from a 30 ps phase error, and the lock-transient plot |
+| `make loop-behavioural` | Behavioural oscillator and divider around the real logic, through every gear |
+| `make phasesel-sweep` | C0 launch sweep of the phase-select stage, recorded in `doc/phasesel_sweep.txt` |
+| `make fine-carry` | Carry steps of the fine bank at tt with five fixed-seed mismatch samples, recorded in `doc/fine_carry.txt` |
+
+Leaf cells are in `cells/` (xschem), the levels above them in `spice/` (dco, prescaler, divider, pll_analog, bulvane), the logic in `rtl/`, the benches in `benches/` and the design-failure notes of each block in `doc/notes/`. The review of the plan and the test or run that covers each finding are in `doc/design_review.rst`.
