@@ -270,6 +270,7 @@ C {lab_pin.sym} -680 30 0 1 {name=ld0c sig_type=std_logic lab=div_a}
 C {lab_pin.sym} -680 0 0 1 {name=ld0d sig_type=std_logic lab=VDD}
 T {first stage, minimum} -630 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 180 0 0 {name=M39 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first stage, minimum NMOS} -630 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} -680 150 0 1 {name=ld1a sig_type=std_logic lab=div_a}
 C {lab_pin.sym} -720 180 0 0 {name=ld1b sig_type=std_logic lab=DIV}
 C {lab_pin.sym} -680 210 0 1 {name=ld1c sig_type=std_logic lab=VSS}
@@ -279,8 +280,9 @@ C {lab_pin.sym} -680 330 0 1 {name=ld2a sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -720 360 0 0 {name=ld2b sig_type=std_logic lab=div_a}
 C {lab_pin.sym} -680 390 0 1 {name=ld2c sig_type=std_logic lab=div_d}
 C {lab_pin.sym} -680 360 0 1 {name=ld2d sig_type=std_logic lab=VDD}
-T {long channel for the delay, wide PMOS for equal edges} -630 340 0 0 0.2 0.2 {}
+T {0.48 um sets the delay near the latch's decision time, wide PMOS for equal edges} -630 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 540 0 0 {name=M41 l=0.48u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long channel, as M40} -630 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} -680 510 0 1 {name=ld3a sig_type=std_logic lab=div_d}
 C {lab_pin.sym} -720 540 0 0 {name=ld3b sig_type=std_logic lab=div_a}
 C {lab_pin.sym} -680 570 0 1 {name=ld3c sig_type=std_logic lab=VSS}
@@ -292,6 +294,7 @@ C {lab_pin.sym} -680 750 0 1 {name=ld4c sig_type=std_logic lab=divb_a}
 C {lab_pin.sym} -680 720 0 1 {name=ld4d sig_type=std_logic lab=VDD}
 T {same as M38} -630 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 900 0 0 {name=M43 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as M39} -630 880 0 0 0.2 0.2 {}
 C {lab_pin.sym} -680 870 0 1 {name=ld5a sig_type=std_logic lab=divb_a}
 C {lab_pin.sym} -720 900 0 0 {name=ld5b sig_type=std_logic lab=DIVB}
 C {lab_pin.sym} -680 930 0 1 {name=ld5c sig_type=std_logic lab=VSS}
@@ -303,6 +306,7 @@ C {lab_pin.sym} -680 1110 0 1 {name=ld6c sig_type=std_logic lab=divb_d}
 C {lab_pin.sym} -680 1080 0 1 {name=ld6d sig_type=std_logic lab=VDD}
 T {same as M40} -630 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 1260 0 0 {name=M45 l=0.48u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same as M41} -630 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} -680 1230 0 1 {name=ld7a sig_type=std_logic lab=divb_d}
 C {lab_pin.sym} -720 1260 0 0 {name=ld7b sig_type=std_logic lab=divb_a}
 C {lab_pin.sym} -680 1290 0 1 {name=ld7c sig_type=std_logic lab=VSS}

@@ -70,6 +70,7 @@ C {lab_pin.sym} 610 170 0 0 {name=l25 lab=VDDA}
 C {lab_pin.sym} 610 230 0 0 {name=l26 lab=x1}
 T {52.3 k, trimmed} 630 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 200 0 0 {name=C2 model=cap_cmim w=8.87u l=8.87u m=1 spiceprefix=X}
+T {pads x1 to the time constant of bits 5 and 6} 790 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 170 0 0 {name=l27 lab=x1}
 C {lab_pin.sym} 720 230 0 0 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 820 40 0 0 {name=M5 l=0.13u w=0.15u ng=1 m=8 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
@@ -91,6 +92,7 @@ C {lab_pin.sym} 970 170 0 0 {name=l39 lab=VDDA}
 C {lab_pin.sym} 970 230 0 0 {name=l40 lab=x2}
 T {53.0 k, trimmed} 990 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 200 0 0 {name=C3 model=cap_cmim w=8.6u l=8.6u m=1 spiceprefix=X}
+T {pads x2, as C2} 1150 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 170 0 0 {name=l41 lab=x2}
 C {lab_pin.sym} 1080 230 0 0 {name=l42 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1180 40 0 0 {name=M7 l=0.13u w=0.15u ng=1 m=16 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
@@ -112,6 +114,7 @@ C {lab_pin.sym} 1330 170 0 0 {name=l53 lab=VDDA}
 C {lab_pin.sym} 1330 230 0 0 {name=l54 lab=x3}
 T {54.7 k, trimmed} 1350 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1440 200 0 0 {name=C4 model=cap_cmim w=8.08u l=8.08u m=1 spiceprefix=X}
+T {pads x3, as C2} 1510 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1440 170 0 0 {name=l55 lab=x3}
 C {lab_pin.sym} 1440 230 0 0 {name=l56 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1540 40 0 0 {name=M9 l=0.13u w=0.15u ng=1 m=32 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
@@ -133,6 +136,7 @@ C {lab_pin.sym} 1690 170 0 0 {name=l67 lab=VDDA}
 C {lab_pin.sym} 1690 230 0 0 {name=l68 lab=x4}
 T {57.6 k, trimmed} 1710 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 200 0 0 {name=C5 model=cap_cmim w=6.98u l=6.98u m=1 spiceprefix=X}
+T {pads x4, as C2} 1870 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 170 0 0 {name=l69 lab=x4}
 C {lab_pin.sym} 1800 230 0 0 {name=l70 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1900 40 0 0 {name=M11 l=0.13u w=0.15u ng=1 m=64 rfmode=1 model=sg13_lv_nmos spiceprefix=X}

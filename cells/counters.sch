@@ -82,11 +82,13 @@ C {lab_pin.sym} 380 900 0 1 {name=l34 sig_type=std_logic lab=VDD}
 T {three in series plus the clock} 430 880 0 0 0.2 0.2 {}
 T {Early flag} 680 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=Ma7 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one level of a two-high stack under the clock} 790 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 -30 0 1 {name=l35 sig_type=std_logic lab=ja2}
 C {lab_pin.sym} 700 0 0 0 {name=l36 sig_type=std_logic lab=early}
 C {lab_pin.sym} 740 30 0 1 {name=l37 sig_type=std_logic lab=ja1}
 C {lab_pin.sym} 740 0 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 180 0 0 {name=Ma8 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {in parallel with Ma7} 790 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 150 0 1 {name=l39 sig_type=std_logic lab=ja2}
 C {lab_pin.sym} 700 180 0 0 {name=l40 sig_type=std_logic lab=nc1}
 C {lab_pin.sym} 740 210 0 1 {name=l41 sig_type=std_logic lab=ja1}
@@ -506,21 +508,25 @@ C {lab_pin.sym} 5060 900 0 1 {name=l318 sig_type=std_logic lab=VDD}
 T {three levels plus the clock} 5110 880 0 0 0.2 0.2 {}
 T {MC} 5360 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5400 0 0 0 {name=Me7 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {first of two levels under the clock} 5470 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5420 -30 0 1 {name=l319 sig_type=std_logic lab=je1}
 C {lab_pin.sym} 5380 0 0 0 {name=l320 sig_type=std_logic lab=early}
 C {lab_pin.sym} 5420 30 0 1 {name=l321 sig_type=std_logic lab=je2}
 C {lab_pin.sym} 5420 0 0 1 {name=l322 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5400 180 0 0 {name=Me8 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second level, in parallel with Me9 and Me10} 5470 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5420 150 0 1 {name=l323 sig_type=std_logic lab=je2}
 C {lab_pin.sym} 5380 180 0 0 {name=l324 sig_type=std_logic lab=npw}
 C {lab_pin.sym} 5420 210 0 1 {name=l325 sig_type=std_logic lab=je3}
 C {lab_pin.sym} 5420 180 0 1 {name=l326 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5400 360 0 0 {name=Me9 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as Me8} 5470 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5420 330 0 1 {name=l327 sig_type=std_logic lab=je2}
 C {lab_pin.sym} 5380 360 0 0 {name=l328 sig_type=std_logic lab=nu1}
 C {lab_pin.sym} 5420 390 0 1 {name=l329 sig_type=std_logic lab=je3}
 C {lab_pin.sym} 5420 360 0 1 {name=l330 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5400 540 0 0 {name=Me10 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {same as Me8} 5470 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5420 510 0 1 {name=l331 sig_type=std_logic lab=je2}
 C {lab_pin.sym} 5380 540 0 0 {name=l332 sig_type=std_logic lab=nu2}
 C {lab_pin.sym} 5420 570 0 1 {name=l333 sig_type=std_logic lab=je3}

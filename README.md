@@ -44,13 +44,13 @@ Further figures of the same runs are given in the following table.
 | Four-phase skew with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 0.36 to 2.60 | | | prescaler |
 | Detector offset, DIV after REF at the change of EARLY (ps) | -0.04 | 6.57 | -3.13 | benches/bbpd.sp, by hand |
 
-The osc bench reads each frequency from 1.5 ns, before the nodes of the fine bank have settled. At tt that reading lay 1.6 MHz above the settled frequency, which is small against the margins of the osc rows but hides most of the carry error of the fine bank, as the settled runs of make fine-carry show (dco: design failures, section 8). The fine bank is not fit for the jitter limit as it stands, and stands in signoff/pending. The prescaler figures come from runs made before the DIV output pair of the counters was widened (Counters notes, section 5.4). CI reruns them with the committed netlists. The swing at ss_hot in the lowest band (0.32 V a side) is below the 0.45 V that the plan aimed at. The prescaler divides correctly from the swing of that corner.
+The osc bench reads each frequency from 1.5 ns, before the nodes of the fine bank have settled. At tt that reading lay 1.6 MHz above the settled frequency (a 40 ns run of the loop bench's fixture deck by hand, band 10, fine code 47, schematic), which is small against the margins of the osc rows but hides most of the carry error of the fine bank, as the settled runs of make fine-carry show (dco: design failures, section 8). The fine bank is not fit for the jitter limit as it stands, and stands in signoff/pending. The prescaler figures come from runs made before the DIV output pair of the counters was widened (Counters notes, section 5.4). CI reruns them with the committed netlists. The swing at ss_hot in the lowest band (0.32 V a side) is below the 0.45 V that the plan aimed at. The prescaler divides correctly from the swing of that corner.
 
 ## 2 Closed Loop on Transistors
 
 The loop bench runs the whole top cell, every analog block as transistors and the control logic in ngspice through d_cosim, with a fixed maximum step of 2 ps. It starts from preset codes read from the loaded oscillator fixture at its corner, in gear 1, with the counters restarted from a REF edge. The bench and its failures are described in the Closed loop notes.
 
-The whole transistor run from a 30 ps phase error, 30 reference cycles after the start, took 68 minutes at tt, with its preset search (`make loop`, run alone on the machine). That is over the 30 minutes a corner that the specification allows for the whole run, so CI uses the two-run form. A settling run of the behavioural oscillator and divider, with their gains fitted on the loaded oscillator at the corner, starts from the 30 ps error with the real logic and must hold DIV within 10 ps of REF over its last 16 cycles. Ten transistor cycles, started in lock, must then hold 32 oscillator periods each and show corrections of the right sign on the fine code and on the phase. Each figure below names its run. The whole transistor run is not part of CI.
+The whole transistor run from a 30 ps phase error, 30 reference cycles after the start, took 68 minutes at tt with its preset search, while up to six other runs shared the 8 cores (`signoff sim signoff/bulvane.toml loop_full --corner tt`, the run that `make loop` makes, on the schematic). That is over the 30 minutes a corner that the specification allows for the whole run, so CI uses the two-run form. A settling run of the behavioural oscillator and divider, with their gains fitted on the loaded oscillator at the corner, starts from the 30 ps error with the real logic and must hold DIV within 10 ps of REF over its last 16 cycles. Ten transistor cycles, started in lock, must then hold 32 oscillator periods each and show corrections of the right sign on the fine code and on the phase. Each figure below names its run. The whole transistor run is not part of CI.
 
 The figures of the loop bench in its two-run form, from `signoff sim signoff/bulvane.toml loop --corner CORNER` on the committed netlists, are given in the following table. The preset rows come from the loaded oscillator fixture, the settling rows from the behavioural run and the transistor rows from the ten transistor cycles.
 
@@ -71,7 +71,7 @@ The figures of the loop bench in its two-run form, from `signoff sim signoff/bul
 
 The ten transistor cycles run in gear 1, whose proportional kick of two fine steps moves DIV by about 4 ps a cycle. With the loop delay of one cycle and the settling of the fine code over a few nanoseconds (Closed loop notes, section 2.4), DIV swings in a limit cycle between -15 and +4 ps at tt, wider than the 7 ps of the settling run, which models a code step as immediate. The lock of the two-run form therefore rests on the behavioural settling run for the 10 ps window. The later gears, whose smaller steps narrow the limit cycle, are not reached on transistors, and the slow part of the code step stands in signoff/pending until the model carries it.
 
-The whole transistor run at tt is shown in the following figure (doc/lock_transient_tt.png, made by scripts/plot_lock.py from the run of `make loop` on the schematic). DIV came in from 30.4 ps at about 4.5 ps a cycle and first crossed REF after 8 cycles. It then stayed in the gear-1 limit cycle between -12.6 and +5.8 ps, centred near -3.5 ps by the detector's offset in the loop. Each of the last 16 cycles held 32 oscillator periods, and the supply power over them was 13.77 mW. The worst offset over the last 16 cycles was -11.26 ps, 1.3 ps outside the 10 ps window, so the whole run printed locked = 0. That miss of the whole run stands in signoff/pending.
+The whole transistor run at tt is shown in the following figure (doc/lock_transient_tt.png, made by scripts/plot_lock.py from that run of `loop_full` on the schematic). DIV came in from 30.4 ps at about 4.5 ps a cycle and first crossed REF after 8 cycles. It then stayed in the gear-1 limit cycle between -12.6 and +5.8 ps, centred near -3.5 ps by the detector's offset in the loop. Each of the last 16 cycles held 32 oscillator periods, and the supply power over them was 13.77 mW. The worst offset over the last 16 cycles was -11.26 ps, 1.3 ps outside the 10 ps window, so the whole run printed locked = 0. That miss of the whole run stands in signoff/pending.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 

@@ -30,7 +30,7 @@ Before the trim, bit 6 settled with about 2.6 ns and bit 0 with 0.3 ns, so a 63 
 
 ## 7 Bench over its time budget
 
-The first osc deck read five periods after 4.5 ns in each of its 44 runs and took about 18 minutes a corner, most of it in the code buffers and loads. With an 8 mA kick for 100 ps the frequency is within about 0.3 MHz of its settled value from 1.5 ns on, so each run now reads four periods from 1.5 ns and ends at 3 ns. A corner then takes 11 to 14 minutes on a shared machine, still over the 10 minutes aimed at. The closed loop later showed that the reading from 1.5 ns is not settled. In the loaded fixture at tt, band 10 and fine code 47, it gave 3.99974 GHz, against 3.99810 GHz over 32 periods from 10 ns and 3.99803 GHz from 30 ns, because the bank nodes are still settling (section 6). The loop bench now reads its presets from 10 ns. The osc bench still reads from 1.5 ns, so its figures may lie about 1.6 MHz high, which is small against the margins of its rows. It has not been rerun with settled readings.
+The first osc deck read five periods after 4.5 ns in each of its 44 runs and took about 18 minutes a corner, most of it in the code buffers and loads. With an 8 mA kick for 100 ps the frequency is within about 0.3 MHz of its settled value from 1.5 ns on, so each run now reads four periods from 1.5 ns and ends at 3 ns. A corner then takes 11 to 14 minutes on a shared machine, still over the 10 minutes aimed at. The closed loop later showed that the reading from 1.5 ns is not settled. In the loaded fixture at tt, band 10 and fine code 47, run by hand for 40 ns on the schematic, it gave 3.99974 GHz, against 3.99810 GHz over 32 periods from 10 ns and 3.99803 GHz from 30 ns, because the bank nodes are still settling (section 6). The loop bench now reads its presets from 10 ns. The osc bench still reads from 1.5 ns, so its figures may lie about 1.6 MHz high, which is small against the margins of its rows. It has not been rerun with settled readings.
 
 ## 8 Fine carry lost to mismatch and to settling
 

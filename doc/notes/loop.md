@@ -29,10 +29,10 @@ The first two-run bench at tt settled in the behavioural run, but the transistor
 The first two-run benches at the three corners gave the right count in every transistor cycle but reported no lock, because the check judged only reversals of the decision with DIV more than 5 ps from REF on both sides, and none came within ten cycles started in lock. The check now judges every decision beyond 5 ps on the code and on the phase (section 1). A first phase check judged the DIV period right after the code change, and counted one wrong move at ss_hot, where the code had not yet settled (section 2.4). It now judges the period after two agreeing decisions.
 
 ### 2.4 Fine code settles over several nanoseconds
-The oscillator period, averaged over 2 ns windows of the transistor cycles, shows that a fine code step acts in two parts. At tt a step of 4 codes up (45 to 49) moved the frequency within about 2 ns and overshot by about 1.1 MHz, a quarter of the step, which decayed with a time constant near 3 ns. At ss_hot a step of 4 codes down (84 to 80) moved it by 1.7 MHz within 3 ns and by the remaining 1.5 MHz over the next 8 ns, while the step back up settled within 4 ns. Every fine bit settles through its bias resistors with a time constant of about 2.6 ns, to which the bits were matched (dco: design failures, section 6), which matches the slow part seen here. It adds loop delay and a phase error of up to about 1 ps for each code step. It is not fixed here. The behavioural settling run models the step as immediate, and the loop model must carry it (listed in signoff/pending).
+The oscillator period, averaged over 2 ns windows of the ten transistor cycles of the loop bench at tt and ss_hot (schematic, with the presets still read from 1.5 ns), shows that a fine code step acts in two parts. At tt a step of 4 codes up (45 to 49) moved the frequency within about 2 ns and overshot by about 1.1 MHz, a quarter of the step, which decayed with a time constant near 3 ns. At ss_hot a step of 4 codes down (84 to 80) moved it by 1.7 MHz within 3 ns and by the remaining 1.5 MHz over the next 8 ns, while the step back up settled within 4 ns. Every fine bit settles through its bias resistors with a time constant of about 2.6 ns, to which the bits were matched (dco: design failures, section 6), which matches the slow part seen here. It adds loop delay and a phase error of up to about 1 ps for each code step. It is not fixed here. The behavioural settling run models the step as immediate, and the loop model must carry it (listed in signoff/pending).
 
 ### 2.5 Preset read before the bank settled
-The first whole transistor run at tt started from fine code 47, whose fixture reading lay 0.26 MHz below 4 GHz, yet DIV drifted away from REF at the rate of a code near 49. The fixture read its frequency from 1.5 ns, while the bank nodes were still settling, and that reading lay 1.6 MHz above the settled frequency. The preset error in the loop was about two fine steps, the most that the proportional kick of gear 1 covers, so DIV came back from 40 ps at less than 1 ps a cycle at first and crossed zero only after 25 cycles. The fixture now reads 16 periods from 10 ns.
+The first whole transistor run at tt (loop_full on the schematic) started from fine code 47, whose fixture reading lay 0.26 MHz below 4 GHz, yet DIV drifted away from REF at the rate of a code near 49. The fixture read its frequency from 1.5 ns, while the bank nodes were still settling, and that reading lay 1.6 MHz above the settled frequency. The preset error in the loop was about two fine steps, the most that the proportional kick of gear 1 covers, so DIV came back from 40 ps at less than 1 ps a cycle at first and crossed zero only after 25 cycles. The fixture now reads 16 periods from 10 ns.
 
 ## 3 Results
 
