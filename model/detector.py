@@ -1,0 +1,49 @@
+# ------------------------------------------------------------------------------
+# detector.py    Bang-bang detector: sampled DIV level at the REF edge
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+# offset_s is DIV after REF at the change of EARLY, so DIV is seen at the REF
+# edge moved by the offset. Inside the gray zone around a DIV edge the
+# decision goes either way, with a probability that runs linearly across it.
+# noise_s is the rms input-referred noise of the decision, in time.
+
+@dataclass
+class DetectorParams:
+    offset_s: float = 0.0
+    gray_s:   float = 0.0
+    noise_s:  float = 0.0
+    seed:     int = 1
+
+    def __post_init__(self):
+        if self.gray_s < 0 or self.noise_s < 0:
+            raise ValueError("gray zone and noise cannot be negative")
+
+
+class Detector:
+    def __init__(self, params):
+        self.params = params
+        self.random = np.random.default_rng(params.seed)
+
+    def sampling_time(self, reference_time):
+        time = reference_time + self.params.offset_s
+        if self.params.noise_s > 0:
+            time += self.params.noise_s * self.random.standard_normal()
+        return time
+
+    # margin: sampling time less the nearest DIV edge, rise positive when DIV
+    # rose before the sample. high: the DIV level outside the gray zone.
+    def decide(self, margin, high, rising):
+        gray = self.params.gray_s
+        if gray > 0 and abs(margin) < gray / 2:
+            after = 0.5 + margin / gray
+            chance_high = after if rising else 1.0 - after
+            return int(self.random.random() < chance_high)
+        return int(high)
