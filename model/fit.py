@@ -1,0 +1,455 @@
+# ------------------------------------------------------------------------------
+# fit.py    Model parameters fitted from block benches
+# ------------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.optimize import least_squares
+
+
+class FitError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Tables and edges
+# ------------------------------------------------------------------------------
+
+def read_table(path, scale="time"):
+    """Columns of an ngspice wrdata table written with wr_vecnames and
+    wr_singlescale, keyed by lower-case name."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise FitError(f"cannot read {path}: {error}") from None
+    if len(header) < 2 or header[0].lower() != scale:
+        raise FitError(f"{path} has no wrdata header with a {scale} column")
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise FitError(f"{path} line {number} has {len(row)} fields, not {len(header)}")
+    try:
+        values = np.array(rows, dtype=float)
+    except ValueError:
+        raise FitError(f"{path} holds a field that is not a number") from None
+    if values.shape[0] < 2:
+        raise FitError(f"{path} holds fewer than two time points")
+    if not np.all(np.isfinite(values)):
+        raise FitError(f"{path} holds a value that is not finite")
+    return {name.lower(): values[:, index] for index, name in enumerate(header)}
+
+
+def crossings(time, value, level=0.0, edge="rise"):
+    """Times at which value crosses level, linearly interpolated."""
+    if edge not in ("rise", "fall", "both"):
+        raise FitError(f"edge must be rise, fall or both, not {edge}")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if time.shape != value.shape or time.ndim != 1:
+        raise FitError("time and value must be columns of one length")
+    above = value > 0
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    index = {"rise": rises, "fall": falls, "both": np.union1d(rises, falls)}[edge]
+    left, right = value[index], value[index + 1]
+    return time[index] - left * (time[index + 1] - time[index]) / (right - left)
+
+
+@dataclass
+class PhaseTrack:
+    times:   np.ndarray
+    phases:  np.ndarray
+    falling: np.ndarray
+
+
+def phase_track(time, value, start=0.0):
+    """Phase in cycles at each zero crossing of a differential oscillator
+    voltage from start on: half a cycle a crossing, falling crossings
+    flagged so that a fit can take their offset."""
+    rises = crossings(time, value, 0.0, "rise")
+    falls = crossings(time, value, 0.0, "fall")
+    times = np.concatenate([rises, falls])
+    falling = np.concatenate([np.zeros(rises.size, bool), np.ones(falls.size, bool)])
+    order = np.argsort(times)
+    times, falling = times[order], falling[order]
+    keep = times >= start
+    times, falling = times[keep], falling[keep]
+    if times.size < 8:
+        raise FitError("fewer than eight crossings of the oscillator")
+    if np.any(falling[1:] == falling[:-1]):
+        raise FitError("the oscillator crossings do not alternate")
+    spacing = np.diff(times)
+    if spacing.max() > 1.5 * np.median(spacing):
+        raise FitError("the oscillator skips a crossing")
+    phases = 0.5 * np.arange(times.size)
+    return PhaseTrack(times, phases, falling)
+
+
+# ------------------------------------------------------------------------------
+# Oscillator states from one transient
+# ------------------------------------------------------------------------------
+# A schedule holds the states of the codes in one run, each from the time
+# its codes cross mid-supply at the buffer inputs. A change of group g
+# moves the frequency after a delay d_g with a lag tau_g:
+#   r(t) = 1 - exp(-(t - t_k - d_g) / tau_g)   for t > t_k + d_g
+# The phase in cycles is fitted as
+#   phi(t) = phi0 + sum_s f_s w_s(t) + D tau_D (1 - exp(-(t - t0) / tau_D))
+#            + sum_j c_j u(t - t_j) + b [falling crossing]
+# where w_s integrates the time the frequency spends in state s, D is the
+# settling of the banks after start-up, and c_j are phase steps at the
+# charge kicks t_j. The steps of a set of kicks are tied to a few
+# coefficients through its basis (a Fourier series in the kick's phase for
+# a sensitivity), so that they cannot follow the phase between crossings.
+# The f_s, D, the coefficients and b are linear, the delays, lags and
+# tau_D are found around them (variable projection).
+
+@dataclass
+class Segment:
+    start: float
+    state: str
+    group: str = ""
+    lag:   str = ""
+
+    @property
+    def lag_group(self):
+        return self.lag or self.group
+
+
+@dataclass
+class KickSet:
+    times: np.ndarray
+    basis: np.ndarray
+
+    def __post_init__(self):
+        self.times = np.asarray(self.times, dtype=float)
+        self.basis = np.asarray(self.basis, dtype=float)
+        if self.basis.ndim != 2 or self.basis.shape[0] != self.times.size:
+            raise FitError("a kick set needs one basis row for each kick")
+
+    @classmethod
+    def single(cls, times):
+        return cls(times, np.eye(len(times)))
+
+
+def fourier_basis(phases, orders):
+    phases = np.asarray(phases, dtype=float)
+    columns = [np.ones_like(phases)]
+    for order in range(1, orders + 1):
+        columns += [np.cos(order * phases), np.sin(order * phases)]
+    return np.column_stack(columns)
+
+
+@dataclass
+class StateFit:
+    frequency:   dict
+    delay:       dict
+    lag:         dict
+    kicks:       list
+    drift_hz:    float
+    drift_tau:   float
+    falling:     float
+    residual_s:  float
+    samples:     int
+
+
+def _ramp(times, start, delay, lag):
+    span = np.clip(times - start - delay, 0.0, None)
+    return span - lag * -np.expm1(-span / lag)
+
+
+def _state_columns(times, segments, delays, lags):
+    names = list(dict.fromkeys(segment.state for segment in segments))
+    columns = np.zeros((times.size, len(names)))
+    origin = segments[0].start
+    columns[:, names.index(segments[0].state)] += times - origin
+    for before, after in zip(segments[:-1], segments[1:]):
+        ramp = _ramp(times, after.start, delays[after.group], lags[after.lag_group])
+        columns[:, names.index(after.state)] += ramp
+        columns[:, names.index(before.state)] -= ramp
+    return names, columns
+
+
+def fit_states(track, segments, kicks=(), drift=True, nominal=4e9,
+               lag_bounds=(2e-12, 20e-9), delay_bounds=(0.0, 1e-9)):
+    if len(segments) < 1:
+        raise FitError("the schedule is empty")
+    starts = [segment.start for segment in segments]
+    if any(later <= earlier for earlier, later in zip(starts[:-1], starts[1:])):
+        raise FitError("the schedule is not in time order")
+    for segment in segments[1:]:
+        if not segment.group:
+            raise FitError(f"the change to state {segment.state} names no group")
+    times = track.times[track.times >= segments[0].start]
+    phases = track.phases[track.times >= segments[0].start]
+    falling = track.falling[track.times >= segments[0].start].astype(float)
+    for kick_set in kicks:
+        if np.any(kick_set.times <= times[0]) or np.any(kick_set.times >= times[-1]):
+            raise FitError("a kick lies outside the crossings read")
+
+    groups = list(dict.fromkeys(segment.group for segment in segments[1:]))
+    lag_groups = list(dict.fromkeys(segment.lag_group for segment in segments[1:]))
+    origin = segments[0].start
+    target = phases - nominal * (times - origin)
+
+    # the state weights add up to the time elapsed, so the unknowns are
+    # the offsets of the state frequencies from the nominal one
+    def solve(parameters):
+        delays = dict(zip(groups, parameters[:len(groups)]))
+        lags = dict(zip(lag_groups, parameters[len(groups):len(groups) + len(lag_groups)]))
+        names, columns = _state_columns(times, segments, delays, lags)
+        extra = [np.ones_like(times), falling]
+        if drift:
+            tau = parameters[-1]
+            extra.append(tau * -np.expm1(-(times - origin) / tau))
+        for kick_set in kicks:
+            steps = (times[:, None] > kick_set.times[None, :]).astype(float)
+            extra.append(steps @ kick_set.basis)
+        matrix = np.column_stack([columns] + [np.reshape(column, (times.size, -1)) for column in extra])
+        scale = np.maximum(np.abs(matrix).max(axis=0), 1e-30)
+        solution, *_ = np.linalg.lstsq(matrix / scale, target, rcond=None)
+        solution = solution / scale
+        return names, delays, lags, solution, matrix @ solution - target
+
+    start = [50e-12] * len(groups) + [300e-12] * len(lag_groups)
+    lower = [delay_bounds[0]] * len(groups) + [lag_bounds[0]] * len(lag_groups)
+    upper = [delay_bounds[1]] * len(groups) + [lag_bounds[1]] * len(lag_groups)
+    if drift:
+        start.append(2e-9)
+        lower.append(0.1e-9)
+        upper.append(50e-9)
+    # the search runs in nanoseconds, where its steps are well scaled
+    start = np.clip(start, lower, upper) * 1e9
+    if start.size:
+        result = least_squares(lambda p: solve(p * 1e-9)[4], start,
+                               bounds=(np.array(lower) * 1e9, np.array(upper) * 1e9),
+                               xtol=1e-12, ftol=1e-15, gtol=1e-15, diff_step=1e-6)
+        if result.status <= 0:
+            raise FitError(f"the state fit did not converge: {result.message}")
+        parameters = result.x * 1e-9
+    else:
+        parameters = start
+
+    names, delays, lags, solution, residual = solve(parameters)
+    count = len(names)
+    frequency = {name: nominal + value for name, value in zip(names, solution[:count])}
+    extra = solution[count:]
+    drift_hz = extra[2] if drift else 0.0
+    kick_values, position = [], 3 if drift else 2
+    for kick_set in kicks:
+        width = kick_set.basis.shape[1]
+        kick_values.append(np.array(extra[position:position + width]))
+        position += width
+    mean = np.mean(list(frequency.values()))
+    return StateFit(frequency=frequency, delay=delays, lag=lags, kicks=kick_values,
+                    drift_hz=float(drift_hz), drift_tau=float(parameters[-1]) if drift else 0.0,
+                    falling=float(extra[1]), residual_s=float(np.sqrt(np.mean(residual ** 2)) / mean),
+                    samples=int(times.size))
+
+
+# ------------------------------------------------------------------------------
+# Bands
+# ------------------------------------------------------------------------------
+# A fixed capacitance step in an LC tank makes 1/f^2 linear in the band
+# code, so two or more readings give every band.
+
+def band_table(readings, bands=16):
+    codes = np.array([code for code, _ in readings], dtype=float)
+    frequencies = np.array([frequency for _, frequency in readings], dtype=float)
+    if codes.size < 2 or np.unique(codes).size < 2:
+        raise FitError("the band line needs readings in two bands")
+    if np.any(frequencies <= 0):
+        raise FitError("a band reading is not a positive frequency")
+    slope, intercept = np.polyfit(codes, frequencies ** -2.0, 1)
+    if slope >= 0:
+        raise FitError("the frequency does not rise with the band code")
+    table = (intercept + slope * np.arange(bands)) ** -0.5
+    if not np.all(np.isfinite(table)):
+        raise FitError("the band line leaves the range of real frequencies")
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Fine bank
+# ------------------------------------------------------------------------------
+# The table of the 128 fine codes is the mean step everywhere but between
+# the codes read around the lock code, where the read frequencies are kept.
+
+def fine_table(mean_step, readings, codes=128):
+    if mean_step <= 0:
+        raise FitError("the mean fine step must be positive")
+    table = mean_step * np.arange(codes, dtype=float)
+    read = sorted(readings.items())
+    if not read:
+        return table
+    known = [code for code, _ in read]
+    if known != list(range(known[0], known[0] + len(known))):
+        raise FitError("the fine codes read must be consecutive")
+    if known[0] < 0 or known[-1] >= codes:
+        raise FitError("a fine code read is out of range")
+    base = read[0][1] - table[known[0]]
+    table[known[0]:known[-1] + 1] = [frequency - base for _, frequency in read]
+    table[known[-1] + 1:] += table[known[-1]] - mean_step * known[-1]
+    return table
+
+
+def with_step(table, code, size):
+    """The fine table with the step from code to code + 1 set to size,
+    every code above moved with it."""
+    if not 0 <= code < table.size - 1:
+        raise FitError(f"no step above fine code {code}")
+    changed = np.array(table, dtype=float)
+    changed[code + 1:] += size - (table[code + 1] - table[code])
+    return changed
+
+
+def lock_code(table, base, target):
+    """Fine code and fraction of a step at which base + table meets target."""
+    offsets = target - base
+    if offsets < table[0] or offsets > table[-1]:
+        raise FitError("the target lies outside the fine range of the band")
+    code = int(np.searchsorted(table, offsets, side="right") - 1)
+    code = min(code, table.size - 2)
+    fraction = (offsets - table[code]) / (table[code + 1] - table[code])
+    return code, fraction
+
+
+# ------------------------------------------------------------------------------
+# Detector
+# ------------------------------------------------------------------------------
+# A decision is the DIV offset (DIV after REF at the pins) and the EARLY
+# that it gave. Each change of EARLY in a slide lies midway between its
+# two cycles. The threshold of a slide is the mean of its changes and its
+# gray zone their spread; the offset is the mean of the thresholds of a
+# slide later and one earlier, and their difference is the hysteresis.
+
+def flips(decisions):
+    found = []
+    for (offset_before, early_before), (offset, early) in zip(decisions[:-1], decisions[1:]):
+        if early not in (0, 1) or early_before not in (0, 1):
+            raise FitError("a decision is neither 0 nor 1")
+        if early != early_before:
+            found.append(0.5 * (offset + offset_before))
+    if not found:
+        raise FitError("the slide never changes EARLY")
+    return found
+
+
+def detector_figures(later, earlier, span=2e-12):
+    later_flips, earlier_flips = flips(later), flips(earlier)
+    for name, found in (("later", later_flips), ("earlier", earlier_flips)):
+        if max(found) - min(found) > span:
+            raise FitError(f"the {name} slide changes EARLY over {1e12 * (max(found) - min(found)):.2f} ps")
+    rising = [early for _, early in later]
+    if rising[0] != 1 or rising[-1] != 0:
+        raise FitError("the later slide does not go from early to late")
+    falling = [early for _, early in earlier]
+    if falling[0] != 0 or falling[-1] != 1:
+        raise FitError("the earlier slide does not go from late to early")
+    up, down = np.mean(later_flips), np.mean(earlier_flips)
+    gray = max(max(later_flips) - min(later_flips), max(earlier_flips) - min(earlier_flips))
+    return {"offset": 0.5 * (up + down), "hysteresis": up - down, "gray": gray}
+
+
+# ------------------------------------------------------------------------------
+# F4 edge pattern
+# ------------------------------------------------------------------------------
+# An F4 period that holds a phase step lasts five input periods. Counted
+# from the first step after the restart, the steps take the four phase
+# steps in turn, and each deviation from five local input periods is
+# averaged over its step.
+
+@dataclass
+class F4Pattern:
+    deviation:   np.ndarray
+    samples:     np.ndarray
+    plain_spread: float
+
+
+def f4_pattern(f4_rises, input_rises, start):
+    f4_rises = np.asarray(f4_rises, dtype=float)
+    input_rises = np.asarray(input_rises, dtype=float)
+    f4_rises = f4_rises[f4_rises >= start]
+    if f4_rises.size < 3 or input_rises.size < 10:
+        raise FitError("too few F4 or input edges")
+    sums, counts, plain = np.zeros(4), np.zeros(4, int), []
+    steps = 0
+    for left, right in zip(f4_rises[:-1], f4_rises[1:]):
+        inside = input_rises[(input_rises >= left - 0.5e-9) & (input_rises <= right + 0.5e-9)]
+        if inside.size < 3:
+            raise FitError("the input edges do not cover an F4 period")
+        period = np.mean(np.diff(inside))
+        cycles = (right - left) / period
+        whole = int(round(cycles))
+        if whole not in (4, 5) or abs(cycles - whole) > 0.25:
+            raise FitError(f"an F4 period holds {cycles:.2f} input periods")
+        if whole == 5:
+            sums[steps % 4] += right - left - 5 * period
+            counts[steps % 4] += 1
+            steps += 1
+        else:
+            plain.append(right - left - 4 * period)
+    if np.any(counts == 0):
+        raise FitError("not every phase step was seen")
+    spread = (max(plain) - min(plain)) if plain else 0.0
+    return F4Pattern(deviation=sums / counts, samples=counts, plain_spread=spread)
+
+
+# ------------------------------------------------------------------------------
+# Impulse sensitivity
+# ------------------------------------------------------------------------------
+# Each kick of charge q at phase x moves the phase by Gamma(x) q / q_max.
+# The sensitivity h(x) = Gamma(x) / q_max in rad/C is kept as a Fourier
+# series in x, x = 0 at a rising crossing of LP - LN.
+
+@dataclass
+class Sensitivity:
+    cosine: np.ndarray
+    sine:   np.ndarray
+
+    def __call__(self, phase):
+        phase = np.asarray(phase, dtype=float)
+        value = np.full(phase.shape, self.cosine[0])
+        for order in range(1, self.cosine.size):
+            value = value + self.cosine[order] * np.cos(order * phase) + self.sine[order] * np.sin(order * phase)
+        return value
+
+    def rms(self):
+        return math.sqrt(self.cosine[0] ** 2 + 0.5 * np.sum(self.cosine[1:] ** 2 + self.sine[1:] ** 2))
+
+
+def kick_phases(kick_times, rises):
+    rises = np.asarray(rises, dtype=float)
+    phases = []
+    for time in kick_times:
+        index = np.searchsorted(rises, time) - 1
+        if index < 0 or index + 1 >= rises.size:
+            raise FitError("a kick lies outside the rising crossings")
+        left, right = rises[index], rises[index + 1]
+        phases.append(2 * math.pi * (time - left) / (right - left))
+    return np.array(phases)
+
+
+def kick_basis(phases, orders=5):
+    """Basis of a set of kicks that covers the cycle, for fit_states."""
+    phases = np.mod(np.asarray(phases, dtype=float), 2 * math.pi)
+    if phases.size < 2 * orders + 2:
+        raise FitError(f"{phases.size} kicks cannot fit {orders} harmonics")
+    ordered = np.sort(phases)
+    gaps = np.diff(np.concatenate([ordered, ordered[:1] + 2 * math.pi]))
+    if gaps.max() > 2 * math.pi / (orders + 1):
+        raise FitError("the kicks leave a gap in the cycle")
+    return fourier_basis(phases, orders)
+
+
+def sensitivity(coefficients, charge):
+    """Sensitivity in rad/C from the Fourier coefficients, in cycles, of
+    the phase steps that kicks of the given charge made."""
+    coefficients = 2 * math.pi * np.asarray(coefficients, dtype=float) / charge
+    if coefficients.size < 3 or coefficients.size % 2 != 1:
+        raise FitError("a sensitivity needs a constant and pairs of harmonics")
+    cosine = np.concatenate([[coefficients[0]], coefficients[1::2]])
+    sine = np.concatenate([[0.0], coefficients[2::2]])
+    return Sensitivity(cosine=cosine, sine=sine)
