@@ -73,9 +73,16 @@ signoff: all
 # Longer runs, recorded under doc/
 # ------------------------------------------------------------------------------
 
+# The run has a folder of its own, which signoff empties first, so the plot
+# can only read the history of this run.
+
 loop: all
-	signoff sim signoff/bulvane.toml loop_full --corner tt | tee $(BUILD)/loop_full_tt.log
-	python3 scripts/plot_lock.py $$(find $(BUILD)/signoff -path '*loop_full*' -name history.txt | head -1) \
+	set -o pipefail; \
+	signoff sim signoff/bulvane.toml loop_full --corner tt --out $(BUILD)/loop_full \
+	    | tee $(BUILD)/loop_full_tt.log
+	history=$$(find $(BUILD)/loop_full -name history.txt); \
+	test $$(echo "$$history" | grep -c .) -eq 1 || { echo "loop: expected one history.txt in $(BUILD)/loop_full"; exit 1; }; \
+	python3 scripts/plot_lock.py $$history \
 	    doc/lock_transient_tt.png "Transistor loop at tt, 30 ps start error (schematic)"
 
 phasesel-sweep: all
