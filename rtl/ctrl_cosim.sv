@@ -5,39 +5,49 @@
 `timescale 1ps / 1ps
 
 // The Icarus shim passes each port in one 32-bit word and hangs on a wider
-// port, so the 33 outputs leave on two ports. d_cosim still sees them as one
-// output vector, most significant bit of codes_out first.
+// port, so the 40 inputs arrive on two ports and the 55 outputs leave on
+// three. d_cosim still sees one input and one output vector, joined in
+// declaration order with the most significant bit of each port first.
 
 module ctrl_cosim (
-    input  logic [24:0] bits_in,
-    output logic [22:0] codes_out,
-    output logic [9:0]  control_out
+    input  logic [19:0] loop_in,
+    input  logic [19:0] register_in,
+    output logic [26:0] codes_out,
+    output logic [9:0]  control_out,
+    output logic [17:0] status_out
 );
 
-    logic [3:0] coarse;
-    logic [6:0] fine;
-    logic [2:0] quarter;
-    logic       dither;
-    logic [7:0] prop;
-    logic       restart;
-    logic       rotate_rstb;
-    logic [2:0] p_out;
-    logic [2:0] s_out;
-    logic       mon_en;
-    logic       mon_clr;
+    logic [3:0]  coarse;
+    logic [6:0]  fine_therm;
+    logic [3:0]  fine_low;
+    logic [2:0]  quarter;
+    logic        dither;
+    logic [7:0]  prop;
+    logic        restart;
+    logic        rotate_rstb;
+    logic [2:0]  p_out;
+    logic [2:0]  s_out;
+    logic        mon_en;
+    logic        mon_clr;
+    logic [15:0] reg_rdata;
+    logic        locked;
+    logic        cal_fail;
 
     ctrl core (
-        .clk           (bits_in[24]),
-        .rst_n         (bits_in[23]),
-        .early         (bits_in[22]),
-        .mon           (bits_in[21:19]),
-        .preset_coarse (bits_in[18:15]),
-        .preset_fine   (bits_in[14:8]),
-        .preset_gear   (bits_in[7:6]),
-        .p_count       (bits_in[5:3]),
-        .s_count       (bits_in[2:0]),
+        .clk           (loop_in[19]),
+        .rst_n         (loop_in[18]),
+        .early         (loop_in[17]),
+        .mon           (loop_in[16:14]),
+        .preset_en     (loop_in[13]),
+        .preset_coarse (loop_in[12:9]),
+        .preset_fine   (loop_in[8:2]),
+        .preset_gear   (loop_in[1:0]),
+        .reg_we        (register_in[19]),
+        .reg_addr      (register_in[18:16]),
+        .reg_wdata     (register_in[15:0]),
         .coarse        (coarse),
-        .fine          (fine),
+        .fine_therm    (fine_therm),
+        .fine_low      (fine_low),
         .quarter       (quarter),
         .dither        (dither),
         .prop          (prop),
@@ -46,10 +56,14 @@ module ctrl_cosim (
         .p_out         (p_out),
         .s_out         (s_out),
         .mon_en        (mon_en),
-        .mon_clr       (mon_clr)
+        .mon_clr       (mon_clr),
+        .reg_rdata     (reg_rdata),
+        .locked        (locked),
+        .cal_fail      (cal_fail)
     );
 
-    assign codes_out   = {coarse, fine, quarter, dither, prop};
+    assign codes_out   = {coarse, fine_therm, fine_low, quarter, dither, prop};
     assign control_out = {restart, rotate_rstb, p_out, s_out, mon_en, mon_clr};
+    assign status_out  = {locked, cal_fail, reg_rdata};
 
 endmodule

@@ -2,18 +2,33 @@
 // pi_filter.sv    Bang-bang proportional-integral filter with gears
 // -----------------------------------------------------------------------------
 
-module pi_filter (
+module pi_filter #(
+    parameter int GEAR0_PROP     = 16,
+    parameter int GEAR1_PROP     = 2,
+    parameter int GEAR0_INTEGRAL = 512,
+    parameter int GEAR1_INTEGRAL = 64,
+    parameter int GEAR2_INTEGRAL = 8,
+    parameter int GEAR3_INTEGRAL = 1,
+    parameter int GEAR0_CYCLES   = 64,
+    parameter int GEAR1_CYCLES   = 128,
+    parameter int GEAR2_CYCLES   = 256
+) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       load,
+    input  logic [6:0] load_fine,
+    input  logic [1:0] load_gear,
+    input  logic       regear,
     input  logic       run,
     input  logic       early,
-    input  logic [6:0] preset_fine,
-    input  logic [1:0] preset_gear,
     output logic [1:0] gear,
-    output logic [6:0] fine,
+    output logic [6:0] fine_therm,
+    output logic [3:0] fine_low,
+    output logic [6:0] fine_integral,
     output logic [2:0] quarter,
     output logic [7:0] fraction,
-    output logic [7:0] prop
+    output logic [7:0] prop,
+    output logic       clipped
 );
 
     // -------------------------------------------------------------------------
@@ -33,22 +48,38 @@ module pi_filter (
 
     logic [WIDTH-1:0] integral;
     logic [WIDTH-1:0] integral_next;
-    logic [7:0]       gear_count;
+    logic [9:0]       gear_count;
 
     // -------------------------------------------------------------------------
     // Gains and lengths by gear
     // -------------------------------------------------------------------------
 
-    logic [9:0] integral_gain;
-    logic [4:0] fine_gain;
-    logic [7:0] gear_last;
+    logic [WIDTH-1:0] integral_gain;
+    logic [6:0]       fine_gain;
+    logic [9:0]       gear_last;
 
     always_comb begin
         case (gear)
-            2'd0:    begin integral_gain = 10'd512; fine_gain = 5'd16; gear_last = 8'd63;  end
-            2'd1:    begin integral_gain = 10'd64;  fine_gain = 5'd2;  gear_last = 8'd127; end
-            2'd2:    begin integral_gain = 10'd8;   fine_gain = 5'd0;  gear_last = 8'd255; end
-            default: begin integral_gain = 10'd1;   fine_gain = 5'd0;  gear_last = 8'd255; end
+            2'd0: begin
+                integral_gain = WIDTH'(GEAR0_INTEGRAL);
+                fine_gain     = 7'(GEAR0_PROP);
+                gear_last     = 10'(GEAR0_CYCLES - 1);
+            end
+            2'd1: begin
+                integral_gain = WIDTH'(GEAR1_INTEGRAL);
+                fine_gain     = 7'(GEAR1_PROP);
+                gear_last     = 10'(GEAR1_CYCLES - 1);
+            end
+            2'd2: begin
+                integral_gain = WIDTH'(GEAR2_INTEGRAL);
+                fine_gain     = 7'd0;
+                gear_last     = 10'(GEAR2_CYCLES - 1);
+            end
+            default: begin
+                integral_gain = WIDTH'(GEAR3_INTEGRAL);
+                fine_gain     = 7'd0;
+                gear_last     = '1;
+            end
         endcase
     end
 
@@ -58,30 +89,44 @@ module pi_filter (
 
     logic [WIDTH:0] integral_raised;
     logic [WIDTH:0] integral_lowered;
+    logic           integral_clips;
 
-    assign integral_raised  = {1'b0, integral} + {{(WIDTH - 9){1'b0}}, integral_gain};
-    assign integral_lowered = {1'b0, integral} - {{(WIDTH - 9){1'b0}}, integral_gain};
+    assign integral_raised  = {1'b0, integral} + {1'b0, integral_gain};
+    assign integral_lowered = {1'b0, integral} - {1'b0, integral_gain};
 
     assign integral_next = early
         ? (integral_lowered[WIDTH] ? '0           : integral_lowered[WIDTH-1:0])
         : (integral_raised[WIDTH]  ? INTEGRAL_TOP : integral_raised[WIDTH-1:0]);
 
+    assign integral_clips = early ? integral_lowered[WIDTH] : integral_raised[WIDTH];
+
     // -------------------------------------------------------------------------
     // Fine code with the proportional kick of gears 0 and 1
     // -------------------------------------------------------------------------
 
-    logic [6:0] fine_integral;
+    logic [6:0] fine_next_integral;
     logic [7:0] fine_raised;
     logic [7:0] fine_lowered;
     logic [6:0] fine_next;
 
-    assign fine_integral = integral_next[WIDTH-1:10];
-    assign fine_raised   = {1'b0, fine_integral} + {3'b000, fine_gain};
-    assign fine_lowered  = {1'b0, fine_integral} - {3'b000, fine_gain};
+    assign fine_next_integral = integral_next[WIDTH-1:10];
+    assign fine_raised        = {1'b0, fine_next_integral} + {1'b0, fine_gain};
+    assign fine_lowered       = {1'b0, fine_next_integral} - {1'b0, fine_gain};
 
     assign fine_next = early
         ? (fine_lowered[7] ? 7'd0   : fine_lowered[6:0])
         : (fine_raised[7]  ? 7'd127 : fine_raised[6:0]);
+
+    // -------------------------------------------------------------------------
+    // Segments of the fine bank
+    // -------------------------------------------------------------------------
+    // Seven thermometer cells of 16 steps above a 4-bit binary part. Both are
+    // decoded ahead of their registers, so no decode glitch reaches the tank.
+
+    function automatic logic [6:0] thermometer(input logic [6:0] code);
+        return {code[6:4] > 3'd6, code[6:4] > 3'd5, code[6:4] > 3'd4, code[6:4] > 3'd3,
+                code[6:4] > 3'd2, code[6:4] > 3'd1, code[6:4] > 3'd0};
+    endfunction
 
     // -------------------------------------------------------------------------
     // Proportional units and quarter cells
@@ -113,34 +158,46 @@ module pi_filter (
     // -------------------------------------------------------------------------
     // Registers
     // -------------------------------------------------------------------------
-    // The fraction below the fine code starts at half a step, so the quarter
+    // A load (and reset) puts the fraction at half a step, so the quarter
     // cells begin at mid-scale with room to move both ways.
 
     always_ff @(posedge clk) begin
-        if (!rst_n) begin
-            integral   <= {preset_fine, HALF_STEP};
-            fine       <= preset_fine;
+        if (!rst_n || load) begin
+            integral   <= {load_fine, HALF_STEP};
+            fine_therm <= thermometer(load_fine);
+            fine_low   <= load_fine[3:0];
             quarter    <= 3'b011;
             prop       <= PROP_MID;
-            gear       <= preset_gear;
-            gear_count <= 8'd0;
-        end else if (run) begin
-            integral <= integral_next;
-            fine     <= fine_next;
-            quarter  <= quarter_next;
-            prop     <= prop_next;
+            gear       <= load_gear;
+            gear_count <= '0;
+            clipped    <= 1'b0;
+        end else begin
+            clipped <= run && integral_clips;
 
-            if (gear != 2'd3) begin
+            if (run) begin
+                integral   <= integral_next;
+                fine_therm <= thermometer(fine_next);
+                fine_low   <= fine_next[3:0];
+                quarter    <= quarter_next;
+                prop       <= prop_next;
+            end
+
+            if (regear) begin
+                gear       <= 2'd0;
+                gear_count <= '0;
+                prop       <= PROP_MID;
+            end else if (run && gear != 2'd3) begin
                 if (gear_count == gear_last) begin
                     gear       <= gear + 2'd1;
-                    gear_count <= 8'd0;
+                    gear_count <= '0;
                 end else begin
-                    gear_count <= gear_count + 8'd1;
+                    gear_count <= gear_count + 10'd1;
                 end
             end
         end
     end
 
-    assign fraction = integral[7:0];
+    assign fraction      = integral[7:0];
+    assign fine_integral = integral[WIDTH-1:10];
 
 endmodule
