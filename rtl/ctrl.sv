@@ -165,6 +165,7 @@ module ctrl #(
     // -------------------------------------------------------------------------
     // Out of reset the filter takes the preset codes and gear, or mid-range
     // in gear 0 for a cold start. Every later load comes from the search.
+    // The modulator stops with cal_fail, so the dither cell is held too.
 
     logic [7:0] fraction;
     logic       clipped;
@@ -204,10 +205,11 @@ module ctrl #(
     );
 
     sigma_delta #(.WIDTH(8)) modulator (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .level (fraction),
-        .pulse (dither)
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .enable (!cal_fail),
+        .level  (fraction),
+        .pulse  (dither)
     );
 
     // -------------------------------------------------------------------------

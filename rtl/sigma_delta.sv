@@ -7,6 +7,7 @@ module sigma_delta #(
 ) (
     input  logic             clk,
     input  logic             rst_n,
+    input  logic             enable,
     input  logic [WIDTH-1:0] level,
     output logic             pulse
 );
@@ -20,7 +21,7 @@ module sigma_delta #(
         if (!rst_n) begin
             accumulator <= '0;
             pulse       <= 1'b0;
-        end else begin
+        end else if (enable) begin
             accumulator <= sum[WIDTH-1:0];
             pulse       <= sum[WIDTH];
         end

@@ -7,47 +7,69 @@
 module ctrl_tb;
 
     // -------------------------------------------------------------------------
-    // Stimulus and device
+    // Clocks
     // -------------------------------------------------------------------------
+    // The monitor input is a ripple counter on a 1 GHz I clock, the quarter
+    // rate of 4 GHz, whose edges sit 0.25 ns off the REF grid.
 
     localparam real PERIOD = 8.0;
 
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       early = 1'b0;
-    logic [2:0] mon = 3'b000;
-    logic [3:0] preset_coarse = 4'd8;
-    logic [6:0] preset_fine = 7'd64;
-    logic [1:0] preset_gear = 2'd0;
-    logic [2:0] p_count = 3'd7;
-    logic [2:0] s_count = 3'd4;
-
-    logic [3:0] coarse;
-    logic [6:0] fine;
-    logic [2:0] quarter;
-    logic       dither;
-    logic [7:0] prop;
-    logic       restart;
-    logic       rotate_rstb;
-    logic [2:0] p_out;
-    logic [2:0] s_out;
-    logic       mon_en;
-    logic       mon_clr;
-
+    logic clk = 1'b0;
     always #(PERIOD / 2) clk = ~clk;
+
+    real  i_half = 0.5;
+    logic i_clock = 1'b0;
+    initial begin
+        #0.25;
+        forever #(i_half) i_clock = ~i_clock;
+    end
+
+    // -------------------------------------------------------------------------
+    // Control logic and its wrapper
+    // -------------------------------------------------------------------------
+
+    logic        rst_n = 1'b0;
+    logic        early = 1'b0;
+    logic [2:0]  mon;
+    logic        preset_en = 1'b1;
+    logic [3:0]  preset_coarse = 4'd8;
+    logic [6:0]  preset_fine = 7'd64;
+    logic [1:0]  preset_gear = 2'd0;
+    logic [2:0]  reg_addr = 3'd0;
+    logic [15:0] reg_wdata = 16'd0;
+    logic        reg_we = 1'b0;
+
+    logic [3:0]  coarse;
+    logic [6:0]  fine_therm;
+    logic [3:0]  fine_low;
+    logic [2:0]  quarter;
+    logic        dither;
+    logic [7:0]  prop;
+    logic        restart;
+    logic        rotate_rstb;
+    logic [2:0]  p_out;
+    logic [2:0]  s_out;
+    logic        mon_en;
+    logic        mon_clr;
+    logic [15:0] reg_rdata;
+    logic        locked;
+    logic        cal_fail;
 
     ctrl dut (
         .clk           (clk),
         .rst_n         (rst_n),
         .early         (early),
         .mon           (mon),
+        .preset_en     (preset_en),
         .preset_coarse (preset_coarse),
         .preset_fine   (preset_fine),
         .preset_gear   (preset_gear),
-        .p_count       (p_count),
-        .s_count       (s_count),
+        .reg_addr      (reg_addr),
+        .reg_wdata     (reg_wdata),
+        .reg_we        (reg_we),
         .coarse        (coarse),
-        .fine          (fine),
+        .fine_therm    (fine_therm),
+        .fine_low      (fine_low),
         .quarter       (quarter),
         .dither        (dither),
         .prop          (prop),
@@ -56,18 +78,86 @@ module ctrl_tb;
         .p_out         (p_out),
         .s_out         (s_out),
         .mon_en        (mon_en),
-        .mon_clr       (mon_clr)
+        .mon_clr       (mon_clr),
+        .reg_rdata     (reg_rdata),
+        .locked        (locked),
+        .cal_fail      (cal_fail)
     );
 
     // The wrapper is driven in the documented bit order and must match
-    logic [22:0] codes_out;
+    logic [26:0] codes_out;
     logic [9:0]  control_out;
+    logic [17:0] status_out;
 
     ctrl_cosim wrapper (
-        .bits_in     ({clk, rst_n, early, mon, preset_coarse, preset_fine,
-                       preset_gear, p_count, s_count}),
+        .loop_in     ({clk, rst_n, early, mon, preset_en, preset_coarse, preset_fine, preset_gear}),
+        .register_in ({reg_we, reg_addr, reg_wdata}),
         .codes_out   (codes_out),
-        .control_out (control_out)
+        .control_out (control_out),
+        .status_out  (status_out)
+    );
+
+    // ripple3 counts I edges while its gate, sampled on the falling I edge,
+    // is open, and CLR holds it at zero
+    logic       gate;
+    logic [2:0] ripple;
+
+    always @(negedge i_clock) gate <= mon_en;
+    always @(posedge i_clock or posedge mon_clr) begin
+        if (mon_clr)
+            ripple <= 3'd0;
+        else if (gate)
+            ripple <= ripple + 3'd1;
+    end
+    assign mon = ripple;
+
+    // -------------------------------------------------------------------------
+    // Filter on its own
+    // -------------------------------------------------------------------------
+
+    logic       unit_rst_n = 1'b0;
+    logic       unit_load = 1'b0;
+    logic [6:0] unit_fine = 7'd64;
+    logic [1:0] unit_gear = 2'd0;
+    logic       unit_regear = 1'b0;
+    logic       unit_run = 1'b1;
+    logic       unit_enable = 1'b1;
+
+    logic [1:0] gear;
+    logic [6:0] therm;
+    logic [3:0] low;
+    logic [6:0] fine_integral;
+    logic [2:0] unit_quarter;
+    logic [7:0] fraction;
+    logic [7:0] unit_prop;
+    logic       clipped;
+    logic       unit_dither;
+
+    pi_filter filter (
+        .clk           (clk),
+        .rst_n         (unit_rst_n),
+        .load          (unit_load),
+        .load_fine     (unit_fine),
+        .load_gear     (unit_gear),
+        .regear        (unit_regear),
+        .run           (unit_run),
+        .early         (early),
+        .gear          (gear),
+        .fine_therm    (therm),
+        .fine_low      (low),
+        .fine_integral (fine_integral),
+        .quarter       (unit_quarter),
+        .fraction      (fraction),
+        .prop          (unit_prop),
+        .clipped       (clipped)
+    );
+
+    sigma_delta #(.WIDTH(8)) modulator (
+        .clk    (clk),
+        .rst_n  (unit_rst_n && !unit_load),
+        .enable (unit_enable),
+        .level  (fraction),
+        .pulse  (unit_dither)
     );
 
     // -------------------------------------------------------------------------
@@ -95,24 +185,50 @@ module ctrl_tb;
         end
     endtask
 
+    function automatic bit is_thermometer(input logic [6:0] cells);
+        return ((cells + 7'd1) & cells) == 7'd0;
+    endfunction
+
+    function automatic int code_of(input logic [6:0] cells, input logic [3:0] binary);
+        int count = 0;
+        for (int index = 0; index < 7; index++)
+            count += cells[index];
+        return 16 * count + binary;
+    endfunction
+
+    function automatic int fine();
+        return code_of(fine_therm, fine_low);
+    endfunction
+
+    function automatic int unit_code();
+        return code_of(therm, low);
+    endfunction
+
     // Every output of both instances must be known after the first reset
-    // edge. A reduction XOR is used because $isunknown in this Icarus reports
-    // unknown on any operand wider than 32 bits.
+    // edge, and the segments must form a thermometer. A reduction XOR is
+    // used because $isunknown in this Icarus reports unknown on any operand
+    // wider than 32 bits.
     always @(posedge clk) begin
         #1;
         if (watching) begin
-            if ((^{coarse, fine, quarter, dither, prop, restart, rotate_rstb,
-                   p_out, s_out, mon_en, mon_clr, codes_out, control_out}) === 1'bx) begin
+            if ((^{coarse, fine_therm, fine_low, quarter, dither, prop, restart, rotate_rstb,
+                   p_out, s_out, mon_en, mon_clr, reg_rdata, locked, cal_fail,
+                   codes_out, control_out, status_out}) === 1'bx) begin
                 unknowns++;
                 $display("UNKNOWN %s: an output is X or Z (t = %0t)", current, $time);
             end
             checks++;
-            if ({codes_out, control_out} !== {coarse, fine, quarter, dither, prop,
-                                              restart, rotate_rstb, p_out, s_out,
-                                              mon_en, mon_clr}) begin
+            if ({codes_out, control_out, status_out} !==
+                    {coarse, fine_therm, fine_low, quarter, dither, prop,
+                     restart, rotate_rstb, p_out, s_out, mon_en, mon_clr,
+                     locked, cal_fail, reg_rdata}) begin
                 failures++;
-                $display("FAIL %s: wrapper vector differs from ctrl (t = %0t)",
-                         current, $time);
+                $display("FAIL %s: wrapper vector differs from ctrl (t = %0t)", current, $time);
+            end
+            checks++;
+            if (!is_thermometer(fine_therm) || !is_thermometer(therm)) begin
+                failures++;
+                $display("FAIL %s: fine segments are not a thermometer (t = %0t)", current, $time);
             end
         end
     end
@@ -147,13 +263,45 @@ module ctrl_tb;
         repeat (4) decide(~early);
     endtask
 
+    task automatic load_unit(input logic [6:0] code, input logic [1:0] start_gear);
+        @(negedge clk);
+        unit_load = 1'b1;
+        unit_fine = code;
+        unit_gear = start_gear;
+        @(posedge clk);
+        #1;
+        unit_load = 1'b0;
+    endtask
+
     function automatic logic [16:0] integral();
-        return dut.filter.integral;
+        return filter.integral;
     endfunction
 
-    function automatic logic [1:0] gear();
-        return dut.filter.gear;
-    endfunction
+    task automatic write_register(input logic [2:0] address, input logic [15:0] data);
+        @(negedge clk);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_we    = 1'b1;
+        @(posedge clk);
+        #1;
+        @(negedge clk);
+        reg_we = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [2:0] address, output logic [15:0] data);
+        @(negedge clk);
+        reg_addr = address;
+        @(posedge clk);
+        #1;
+        data = reg_rdata;
+    endtask
+
+    // A 32-decision window with the given number of late decisions, lates
+    // first
+    task automatic window(input int lates);
+        for (int decision = 0; decision < 32; decision++)
+            decide(decision >= lates);
+    endtask
 
     // -------------------------------------------------------------------------
     // Cases
@@ -161,11 +309,15 @@ module ctrl_tb;
 
     logic [16:0] previous;
     logic [16:0] latest;
+    logic [15:0] value;
     int          count;
     int          expected;
+    int          edge_index;
+    int          lock_edge;
 
     initial begin
         repeat (2) @(negedge clk);
+        unit_rst_n = 1'b1;
         @(posedge clk);
         #1;
         watching = 1'b1;
@@ -174,13 +326,15 @@ module ctrl_tb;
         begin_case("reset_values");
         reset_to(4'd9, 7'd62, 2'd1);
         check(restart === 1'b1 && rotate_rstb === 1'b0, "restart held during reset");
-        check(coarse === 4'd9 && fine === 7'd62, "codes from the presets");
+        check(coarse === 4'd9 && fine() == 62, "codes from the presets");
+        check(fine_therm === 7'b0000111 && fine_low === 4'd14, "62 is three cells and 14");
         check(quarter === 3'b011 && dither === 1'b0, "sub-step cells at half a step");
         check(prop === 8'b0001_1110, "proportional units at mid-scale");
-        check(p_out === 3'd7 && s_out === 3'd4, "divider program passed through");
+        check(p_out === 3'd7 && s_out === 3'd4, "P = 7 and S = 4 out of reset");
         check(mon_en === 1'b0 && mon_clr === 1'b1, "monitor idle and cleared");
-        check(integral() === {7'd62, 10'd512}, "integral preset");
-        check(gear() === 2'd1, "gear preset");
+        check(reg_rdata === 16'd0 && locked === 1'b0 && cal_fail === 1'b0, "status clear");
+        check(dut.filter.integral === {7'd62, 10'd512}, "integral preset");
+        check(dut.filter.gear === 2'd1, "gear preset");
 
         // ---------------------------------------------------------------------
         begin_case("restart_timing");
@@ -191,75 +345,197 @@ module ctrl_tb;
         check(restart === 1'b0 && rotate_rstb === 1'b1, "restart released on the second edge");
         decide(1'b1);
         decide(1'b0);
-        check(fine === 7'd64 && integral() === {7'd64, 10'd512}, "codes held until the first DIV decision");
+        check(fine() == 64 && dut.filter.integral === {7'd64, 10'd512},
+              "codes held until the first DIV decision");
         decide(1'b0);
-        check(fine === 7'd81, "first decision acts on the fifth edge");
+        check(fine() == 81, "first decision acts on the fifth edge");
         repeat (20) decide(1'b1);
         check(restart === 1'b0 && rotate_rstb === 1'b1, "restart stays released");
+        check(coarse === 4'd8, "band held in preset mode");
+
+        // ---------------------------------------------------------------------
+        begin_case("registers");
+        reset_to(4'd9, 7'd62, 2'd1);
+        read_register(3'd0, value);
+        check(value === 16'd7, "P reads 7");
+        read_register(3'd1, value);
+        check(value === 16'd4, "S reads 4");
+        read_register(3'd2, value);
+        check(value === 16'd64, "window reads 64");
+        read_register(3'd3, value);
+        check(value === 16'd0, "no monitor request");
+        read_register(3'd6, value);
+        check(value === {5'd0, 7'd62, 4'd9}, "codes read band and fine code");
+        read_register(3'd7, value);
+        check(value === 16'd0, "unused address reads 0");
+        write_register(3'd2, 16'd5);
+        read_register(3'd2, value);
+        check(value === 16'd16, "a short window is raised to 16");
+        write_register(3'd2, 16'd2000);
+        read_register(3'd2, value);
+        check(value === 16'd1024, "a long window is cut to 1024");
+        write_register(3'd2, 16'd300);
+        read_register(3'd2, value);
+        check(value === 16'd300, "a window in range is kept");
+        write_register(3'd1, 16'd3);
+        check(s_out === 3'd3 && p_out === 3'd7, "S written reaches the counters");
+        @(posedge clk);
+        #1;
+        check(restart === 1'b1 && rotate_rstb === 1'b0, "a write to S restarts the band search");
+        read_register(3'd5, value);
+        check(value[10:8] === 3'd1 && value[0] === 1'b0, "status shows the search and no lock");
+        write_register(3'd0, 16'd6);
+        check(p_out === 3'd6, "P written reaches the counters");
+
+        // ---------------------------------------------------------------------
+        begin_case("user_reading");
+        reset_to(4'd9, 7'd62, 2'd1);
+        write_register(3'd2, 16'd40);
+        write_register(3'd3, 16'd1);
+        read_register(3'd3, value);
+        check(value[2:0] === 3'b010 || value[2:0] === 3'b001, "request pending or under way");
+        repeat (50) decide(1'b0);
+        read_register(3'd3, value);
+        check(value[2:0] === 3'b100, "reading valid after the window");
+        read_register(3'd4, value);
+        check(value === 16'd320, "40 cycles at 1 GHz read 320");
+
+        // ---------------------------------------------------------------------
+        // Gear 3 from reset: decisions act from the fifth edge, and four
+        // windows of sum +8 give lock once the reading requested after the
+        // second is back, eight cycles after the fourth window ends.
+        begin_case("lock_windows");
+        i_half = 0.5;
+        reset_to(4'd9, 7'd64, 2'd3);
+        start_up();
+        edge_index = 0;
+        lock_edge = -1;
+        fork
+            begin
+                repeat (6) window(20);
+            end
+            begin
+                while (edge_index < 192) begin
+                    @(posedge clk);
+                    #1;
+                    edge_index++;
+                    if (locked === 1'b1 && lock_edge < 0)
+                        lock_edge = edge_index;
+                end
+            end
+        join
+        check(lock_edge == 137, $sformatf("lock after decision 137 (got %0d)", lock_edge));
+        check(dut.lock.frequency_ok === 1'b1, "reading of 512 within 2 of 16 N");
+
+        // a window of +24 then one of +22 is not a loss
+        window(28);
+        window(27);
+        check(locked === 1'b1, "one window of 24 is not a loss");
+        window(28);
+        check(locked === 1'b1 && restart === 1'b0, "one more window of 24 is not yet lost");
+        window(4);
+        repeat (2) decide(1'b1);
+        check(locked === 1'b0 && restart === 1'b1, "two windows of -24 lose lock and restart");
+        check(dut.filter.gear === 2'd0, "back to gear 0 after the loss");
+        read_register(3'd5, value);
+        check(value[7:4] === 4'd1, "one loss counted");
+
+        // ---------------------------------------------------------------------
+        begin_case("lock_sum_limit");
+        reset_to(4'd9, 7'd64, 2'd3);
+        start_up();
+        count = 0;
+        for (int w = 0; w < 6; w++) begin
+            window(21);
+            count += mon_en;
+        end
+        check(locked === 1'b0 && count == 0 && dut.lock.good === 3'd0,
+              "windows of +10 never count toward lock");
+        repeat (5) window(12);
+        check(locked === 1'b1, "windows of -8 give lock");
+
+        // ---------------------------------------------------------------------
+        begin_case("lock_reading_off");
+        i_half = 0.5 * 512.0 / 516.0;
+        reset_to(4'd9, 7'd64, 2'd3);
+        start_up();
+        repeat (4) window(16);
+        repeat (12) decide(1'b0);
+        check(dut.reading >= 14'd515 && dut.reading <= 14'd517, $sformatf("reading near 516 (got %0d)", dut.reading));
+        check(locked === 1'b0 && dut.losses === 4'd1 && dut.filter.gear === 2'd0,
+              "a reading 4 off 16 N is a loss, not a lock");
+        i_half = 0.5;
+
+        // ---------------------------------------------------------------------
+        begin_case("fine_segments");
+        count = 0;
+        for (int code = 0; code < 128; code++) begin
+            load_unit(7'(code), 2'd2);
+            if (unit_code() != code || low !== 4'(code % 16)) count++;
+        end
+        check(count == 0, $sformatf("%0d of 128 codes decode wrongly", count));
+        load_unit(7'd15, 2'd1);
+        decide(1'b0);
+        check(therm === 7'b0000001 && low === 4'd1, "15 raised by 2 steps is one cell and 1");
+        decide(1'b1);
+        check(therm === 7'b0000000 && low === 4'd13, "and back down to 13");
 
         // ---------------------------------------------------------------------
         begin_case("proportional_gear0");
-        reset_to(4'd8, 7'd64, 2'd0);
-        start_up();
+        load_unit(7'd64, 2'd0);
         decide(1'b0);
-        check(fine === 7'd81 && quarter === 3'b000, "late raises fine by 16 over the integral");
-        check(prop === 8'b0001_1110, "units idle in gear 0");
+        check(unit_code() == 81 && unit_quarter === 3'b000, "late raises fine by 16 over the integral");
+        check(unit_prop === 8'b0001_1110, "units idle in gear 0");
         decide(1'b1);
-        check(fine === 7'd48 && quarter === 3'b011, "early lowers fine by 16 under the integral");
+        check(unit_code() == 48 && unit_quarter === 3'b011, "early lowers fine by 16 under the integral");
 
         // ---------------------------------------------------------------------
         begin_case("proportional_gear1");
-        reset_to(4'd8, 7'd64, 2'd1);
-        start_up();
+        load_unit(7'd64, 2'd1);
         decide(1'b0);
-        check(fine === 7'd66, "late raises fine by 2");
+        check(unit_code() == 66, "late raises fine by 2");
         decide(1'b1);
-        check(fine === 7'd62, "early lowers fine by 2");
-        check(prop === 8'b0001_1110, "units idle in gear 1");
+        check(unit_code() == 62, "early lowers fine by 2");
+        check(unit_prop === 8'b0001_1110, "units idle in gear 1");
 
         // ---------------------------------------------------------------------
         begin_case("proportional_gear2");
-        reset_to(4'd8, 7'd64, 2'd2);
-        start_up();
+        load_unit(7'd64, 2'd2);
         decide(1'b0);
-        check(prop === 8'b0011_1110 && fine === 7'd64, "late adds one unit, fine untouched");
+        check(unit_prop === 8'b0011_1110 && unit_code() == 64, "late adds one unit, fine untouched");
         decide(1'b1);
-        check(prop === 8'b0000_1110 && fine === 7'd64, "early removes one unit, fine untouched");
+        check(unit_prop === 8'b0000_1110 && unit_code() == 64, "early removes one unit, fine untouched");
 
         // ---------------------------------------------------------------------
         begin_case("proportional_gear3");
-        reset_to(4'd8, 7'd64, 2'd3);
-        start_up();
+        load_unit(7'd64, 2'd3);
         decide(1'b0);
-        check(prop === 8'b0001_1111, "late enables the pulsed unit");
+        check(unit_prop === 8'b0001_1111, "late enables the pulsed unit");
         decide(1'b1);
-        check(prop === 8'b0001_1110, "early disables the pulsed unit");
-        check(fine === 7'd64, "fine untouched in gear 3");
+        check(unit_prop === 8'b0001_1110, "early disables the pulsed unit");
+        check(unit_code() == 64, "fine untouched in gear 3");
 
         // ---------------------------------------------------------------------
         begin_case("quarter_cells");
-        reset_to(4'd8, 7'd64, 2'd2);
-        start_up();
+        load_unit(7'd64, 2'd2);
         repeat (32) decide(1'b1);
-        check(quarter === 3'b001 && fine === 7'd64, "a quarter step below mid-scale");
+        check(unit_quarter === 3'b001 && unit_code() == 64, "a quarter step below mid-scale");
         decide(1'b1);
-        check(quarter === 3'b000 && fine === 7'd64, "below a quarter step");
-        reset_to(4'd8, 7'd64, 2'd2);
-        start_up();
+        check(unit_quarter === 3'b000 && unit_code() == 64, "below a quarter step");
+        load_unit(7'd64, 2'd2);
         repeat (31) decide(1'b0);
-        check(quarter === 3'b011, "just under three quarters");
+        check(unit_quarter === 3'b011, "just under three quarters");
         decide(1'b0);
-        check(quarter === 3'b111 && fine === 7'd64, "three quarters");
+        check(unit_quarter === 3'b111 && unit_code() == 64, "three quarters");
         repeat (32) decide(1'b0);
-        check(quarter === 3'b000 && fine === 7'd65, "carry into the fine code");
+        check(unit_quarter === 3'b000 && unit_code() == 65, "carry into the fine code");
 
         // ---------------------------------------------------------------------
         begin_case("integral_steps");
         for (int g = 0; g < 4; g++) begin
             expected = 512 >> (3 * g);
             if (g == 3) expected = 1;
-            reset_to(4'd8, 7'd64, g[1:0]);
-            start_up();
+            load_unit(7'd64, g[1:0]);
             previous = integral();
             decide(1'b0);
             latest = integral();
@@ -271,42 +547,59 @@ module ctrl_tb;
 
         // ---------------------------------------------------------------------
         begin_case("clipping");
-        reset_to(4'd8, 7'd120, 2'd0);
-        start_up();
+        load_unit(7'd120, 2'd0);
         decide(1'b0);
-        check(fine === 7'd127, "proportional kick clips at the top instead of wrapping");
+        check(unit_code() == 127, "proportional kick clips at the top instead of wrapping");
+        check(clipped === 1'b0, "no clip while the integral has room");
         repeat (40) decide(1'b0);
-        check(integral() === 17'h1FFFF && fine === 7'd127, "integral clips at the top");
+        check(integral() === 17'h1FFFF && unit_code() == 127, "integral clips at the top");
+        check(clipped === 1'b1, "clip flagged at the top");
         decide(1'b1);
-        check(fine === 7'd111, "leaves the top end on the next early decision");
-        reset_to(4'd8, 7'd3, 2'd0);
-        start_up();
+        check(unit_code() == 111 && clipped === 1'b0, "leaves the top end on the next early decision");
+        load_unit(7'd3, 2'd0);
         decide(1'b1);
-        check(fine === 7'd0, "proportional kick clips at the bottom instead of wrapping");
+        check(unit_code() == 0, "proportional kick clips at the bottom instead of wrapping");
         repeat (40) decide(1'b1);
-        check(integral() === 17'h00000 && fine === 7'd0 && quarter === 3'b000, "integral clips at zero");
+        check(integral() === 17'h00000 && unit_code() == 0 && unit_quarter === 3'b000, "integral clips at zero");
+        check(clipped === 1'b1, "clip flagged at zero");
 
         // ---------------------------------------------------------------------
         begin_case("sigma_delta_average");
         for (int level = 0; level < 256; level += 37) begin
-            reset_to(4'd8, 7'd64, 2'd3);
-            start_up();
+            load_unit(7'd64, 2'd3);
             repeat (level) decide(1'b0);
-            check(dut.fraction === 8'(level), $sformatf("fraction walked to %0d", level));
+            check(fraction === 8'(level), $sformatf("fraction walked to %0d", level));
             // alternate decisions hold the fraction at level and level + 1
             count = 0;
             for (int cycle = 0; cycle < 512; cycle++) begin
                 decide(cycle % 2 == 1);
-                count += dither;
+                count += unit_dither;
             end
             check(count >= 2 * level && count <= 2 * level + 2,
                   $sformatf("dither count %0d for fraction %0d.5 over 512 cycles", count, level));
         end
 
         // ---------------------------------------------------------------------
+        begin_case("sigma_delta_hold");
+        load_unit(7'd64, 2'd3);
+        repeat (100) decide(1'b0);
+        @(negedge clk);
+        unit_run = 1'b0;
+        unit_enable = 1'b0;
+        count = 0;
+        expected = unit_dither;
+        for (int cycle = 0; cycle < 64; cycle++) begin
+            decide(cycle % 2 == 1);
+            count += (unit_dither != expected);
+        end
+        check(count == 0, "dither held while the modulator is stopped");
+        @(negedge clk);
+        unit_run = 1'b1;
+        unit_enable = 1'b1;
+
+        // ---------------------------------------------------------------------
         begin_case("gear_lengths");
-        reset_to(4'd8, 7'd64, 2'd0);
-        start_up();
+        load_unit(7'd64, 2'd0);
         count = 0;
         for (int cycle = 1; cycle <= 700; cycle++) begin
             expected = cycle <= 64 ? 512 : cycle <= 192 ? 64 : cycle <= 448 ? 8 : 1;
@@ -317,22 +610,26 @@ module ctrl_tb;
                 count++;
         end
         check(count == 0, $sformatf("%0d of 700 decisions used the wrong gear", count));
-        check(gear() === 2'd3, "gear 3 holds until reset");
-        reset_to(4'd8, 7'd64, 2'd2);
-        start_up();
+        check(gear === 2'd3, "gear 3 holds until reset");
+        load_unit(7'd64, 2'd2);
         repeat (255) decide(1'b0);
-        check(gear() === 2'd2, "gear 2 after 255 decisions");
+        check(gear === 2'd2, "gear 2 after 255 decisions");
         decide(1'b0);
-        check(gear() === 2'd3, "gear 3 after 256 decisions");
+        check(gear === 2'd3, "gear 3 after 256 decisions");
 
         // ---------------------------------------------------------------------
-        begin_case("program_passthrough");
+        begin_case("regear");
+        load_unit(7'd64, 2'd2);
+        repeat (10) decide(1'b0);
         @(negedge clk);
-        p_count = 3'd7;
-        s_count = 3'd3;
+        unit_regear = 1'b1;
         @(posedge clk);
         #1;
-        check(p_out === 3'd7 && s_out === 3'd3, "swallow count follows on the next edge");
+        unit_regear = 1'b0;
+        check(gear === 2'd0 && unit_prop === 8'b0001_1110, "regear returns to gear 0 at mid-scale units");
+        previous = integral();
+        decide(1'b0);
+        check(integral() - previous === 17'd512, "gear 0 step after regear");
 
         // ---------------------------------------------------------------------
         $display("ctrl_tb cases=%0d checks=%0d failures=%0d unknowns=%0d",
