@@ -48,6 +48,7 @@ from the first edge after reset):
     gear locked cal_fail restart mon_en mon_clr state reading
                    logic state after edge k (reading is the monitor
                    counter's last reading, state the sequencer's state code)
+    monitor_edges  ripple edges that the plant counted in the cycle (CLR low)
     reads          [(cycle, address, value)]
     name           the scenario's name
     cpu_seconds    {"plant", "total"}: CPU time in Plant.cycle and in the
@@ -83,7 +84,7 @@ SOURCES = ["band_search.sv", "ctrl.sv", "lock_detector.sv", "monitor_counter.sv"
 
 FIELDS = ["phase_error_s", "early", "frequency_hz", "coarse", "fine", "quarter",
           "dither", "prop", "pulse", "gear", "locked", "cal_fail", "restart",
-          "mon_en", "mon_clr", "state", "reading"]
+          "mon_en", "mon_clr", "state", "reading", "monitor_edges"]
 
 
 class ScenarioError(RuntimeError):
@@ -274,6 +275,7 @@ def _cocotb_test():
             trace["phase_error_s"][cycle] = result.phase_error_s
             trace["early"][cycle] = result.early
             trace["frequency_hz"][cycle] = result.frequency_hz
+            trace["monitor_edges"][cycle] = 0 if state["mon_clr"] else len(result.monitor)
 
             if cycle in reads:
                 trace["reads"].append((cycle, int(reads[cycle]["address"]),
@@ -356,8 +358,9 @@ def _plain(value):
     return value
 
 
-def build(parameters=None, build_root=None):
-    """Compiles ctrl for cocotb. Returns the build folder."""
+def build(parameters=None, build_root=None, rebuild=False):
+    """Compiles ctrl for cocotb, unless an image newer than every source is
+    there and rebuild is false. Returns the build folder."""
     from cocotb_tools.runner import get_runner
 
     parameters = dict(parameters or {})
@@ -366,16 +369,16 @@ def build(parameters=None, build_root=None):
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl" / name for name in SOURCES], hdl_toplevel="ctrl",
                  parameters=parameters, build_args=["-g2012"], timescale=("1ps", "1ps"),
-                 build_dir=folder, log_file=folder / "build.log")
+                 build_dir=folder, always=rebuild, log_file=folder / "build.log")
     return folder
 
 
-def run_scenarios(scenarios, parameters=None, build_root=None):
+def run_scenarios(scenarios, parameters=None, build_root=None, rebuild=False):
     """Runs each scenario once and returns its trace, in order."""
     from cocotb_tools.runner import get_runner
 
     scenarios = [_plain(scenario) for scenario in scenarios]
-    folder = build(parameters, build_root)
+    folder = build(parameters, build_root, rebuild)
     work = Path(tempfile.mkdtemp(prefix="run_", dir=folder))
     try:
         scenario_file = work / "scenarios.json"

@@ -1,0 +1,137 @@
+# ------------------------------------------------------------------------------
+# logic_checks.py    Measurements of the logic bench on traces
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def flags(values, name="flag"):
+    """A trace column of 0 and 1 as booleans. Anything else is refused."""
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name}: expected a non-empty column")
+    if not np.all((array == 0) | (array == 1)):
+        raise ValueError(f"{name}: holds values other than 0 and 1")
+    return array == 1
+
+
+def _span(length, start, end):
+    end = length if end is None else end
+    if not 0 <= start <= end <= length:
+        raise ValueError(f"span {start} to {end} is outside a trace of {length} cycles")
+    return start, end
+
+
+# ------------------------------------------------------------------------------
+# Lock
+# ------------------------------------------------------------------------------
+
+def lock_cycle(locked, start=0, end=None):
+    """First cycle at or after start from which locked holds up to end
+    (exclusive), or None."""
+    high = flags(locked, "locked")
+    start, end = _span(len(high), start, end)
+    if end == start or not high[end - 1]:
+        return None
+    low = np.nonzero(~high[start:end])[0]
+    return start if low.size == 0 else start + int(low[-1]) + 1
+
+
+def first_low(values, start=0, end=None):
+    """First cycle at or after start where the flag is low, or None."""
+    high = flags(values)
+    start, end = _span(len(high), start, end)
+    low = np.nonzero(~high[start:end])[0]
+    return None if low.size == 0 else start + int(low[0])
+
+
+def first_high(values, start=0, end=None):
+    """First cycle at or after start where the flag is high, or None."""
+    high = flags(values)
+    start, end = _span(len(high), start, end)
+    found = np.nonzero(high[start:end])[0]
+    return None if found.size == 0 else start + int(found[0])
+
+
+# ------------------------------------------------------------------------------
+# Codes and states
+# ------------------------------------------------------------------------------
+
+def held(trace, names, start, end=None):
+    """Names of the columns that change anywhere within start to end."""
+    moved = []
+    for name in names:
+        column = np.asarray(trace[name], dtype=float)
+        first, last = _span(len(column), start, end)
+        if last - first < 2:
+            raise ValueError(f"{name}: a hold needs at least two cycles")
+        if np.any(column[first:last] != column[first]):
+            moved.append(name)
+    return moved
+
+
+def entries(values, level, start=0, end=None):
+    """Cycles at which a column steps onto level from another value."""
+    column = np.asarray(values, dtype=float)
+    if column.ndim != 1 or not np.all(np.isfinite(column)):
+        raise ValueError("entries: expected a finite column")
+    start, end = _span(len(column), start, end)
+    found = []
+    for cycle in range(max(start, 1), end):
+        if column[cycle] == level and column[cycle - 1] != level:
+            found.append(cycle)
+    return found
+
+
+def mean_frequency(trace, start, end=None):
+    frequency = np.asarray(trace["frequency_hz"], dtype=float)
+    start, end = _span(len(frequency), start, end)
+    if end <= start or not np.all(np.isfinite(frequency[start:end])):
+        raise ValueError("mean_frequency: no finite frequency in the span")
+    return float(np.mean(frequency[start:end]))
+
+
+# ------------------------------------------------------------------------------
+# Monitor
+# ------------------------------------------------------------------------------
+
+def monitor_windows(trace):
+    """Each reading of the monitor: CLR low from its release to the reading.
+
+    Returns (first cycle with CLR low, first cycle with CLR high again, ripple
+    edges that the plant counted in between, reading of the logic in the
+    cycle CLR rises). A window still open at the end of the trace is left
+    out."""
+    clear = flags(trace["mon_clr"], "mon_clr")
+    edges = np.asarray(trace["monitor_edges"], dtype=float)
+    reading = np.asarray(trace["reading"], dtype=float)
+    if not (len(edges) == len(reading) == len(clear)):
+        raise ValueError("monitor_windows: columns of unequal length")
+    windows = []
+    opened = None
+    for cycle, high in enumerate(clear):
+        if not high and opened is None:
+            opened = cycle
+        elif high and opened is not None:
+            windows.append((opened, cycle, int(edges[opened:cycle].sum()), int(reading[cycle])))
+            opened = None
+    return windows
+
+
+# ------------------------------------------------------------------------------
+# Reset test
+# ------------------------------------------------------------------------------
+
+def unknown_bits(text):
+    """Positions (from the left) of x, z, u, w or - in a binary string."""
+    if not isinstance(text, str) or text == "":
+        raise ValueError("unknown_bits: expected a binary string")
+    bad = [index for index, bit in enumerate(text.lower()) if bit not in "01"]
+    strange = [index for index in bad if text[index].lower() not in "xzuw-"]
+    if strange:
+        raise ValueError(f"unknown_bits: {text!r} is not a logic value")
+    return bad

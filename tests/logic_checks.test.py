@@ -1,0 +1,117 @@
+# ------------------------------------------------------------------------------
+# logic_checks.test.py    Known answers of the logic bench's measurements
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from logic_checks import (entries, first_high, first_low, flags, held,  # noqa: E402
+                          lock_cycle, mean_frequency, monitor_windows, unknown_bits)
+
+
+class FlagTest(unittest.TestCase):
+
+    def test_garbled_fails(self):
+        for column in ([0, 1, 2], [0, np.nan], [], [[0, 1]], [0.5]):
+            with self.assertRaises(ValueError, msg=repr(column)):
+                flags(column)
+
+
+class LockTest(unittest.TestCase):
+
+    def test_first_cycle_of_the_last_run(self):
+        self.assertEqual(lock_cycle([0, 0, 1, 1, 1]), 2)
+        # a glitch low moves lock to after it
+        self.assertEqual(lock_cycle([0, 1, 1, 0, 1, 1]), 4)
+        self.assertEqual(lock_cycle([1, 1, 1]), 0)
+
+    def test_not_locked_at_the_end(self):
+        self.assertIsNone(lock_cycle([0, 1, 1, 0]))
+        self.assertIsNone(lock_cycle([0, 0, 0]))
+
+    def test_span(self):
+        locked = [0, 1, 1, 1, 0, 0, 1, 1]
+        self.assertEqual(lock_cycle(locked, 0, 4), 1)
+        self.assertEqual(lock_cycle(locked, 4), 6)
+        self.assertEqual(lock_cycle(locked, 2, 4), 2)
+        with self.assertRaises(ValueError):
+            lock_cycle(locked, 3, 9)
+        with self.assertRaises(ValueError):
+            lock_cycle(locked, 5, 4)
+
+    def test_first_low_and_high(self):
+        self.assertEqual(first_low([1, 1, 0, 1], 0), 2)
+        self.assertEqual(first_low([1, 1, 0, 0], 3), 3)
+        self.assertIsNone(first_low([1, 1], 0))
+        self.assertEqual(first_high([0, 0, 1, 0]), 2)
+        self.assertIsNone(first_high([0, 0, 0]))
+
+
+class CodesTest(unittest.TestCase):
+
+    def test_held_and_moved(self):
+        trace = {"fine": [5, 5, 5, 6], "coarse": [3, 3, 3, 3]}
+        self.assertEqual(held(trace, ["fine", "coarse"], 0), ["fine"])
+        self.assertEqual(held(trace, ["fine", "coarse"], 0, 3), [])
+        with self.assertRaises(ValueError):
+            held(trace, ["fine"], 3)
+        with self.assertRaises(KeyError):
+            held(trace, ["gear"], 0)
+
+    def test_entries(self):
+        self.assertEqual(entries([0, 1, 1, 3, 1, 1], 1), [1, 4])
+        self.assertEqual(entries([1, 1, 0, 1], 1), [3])
+        self.assertEqual(entries([0, 1, 1, 3, 1, 1], 1, 2), [4])
+        with self.assertRaises(ValueError):
+            entries([0, np.nan, 1], 1)
+
+    def test_mean_frequency(self):
+        trace = {"frequency_hz": [1.0, 2.0, 3.0, 6.0]}
+        self.assertEqual(mean_frequency(trace, 2), 4.5)
+        self.assertEqual(mean_frequency(trace, 0, 2), 1.5)
+        with self.assertRaises(ValueError):
+            mean_frequency({"frequency_hz": [1.0, np.nan]}, 0)
+        with self.assertRaises(ValueError):
+            mean_frequency(trace, 2, 2)
+
+
+class MonitorTest(unittest.TestCase):
+
+    def test_windows(self):
+        trace = {
+            "mon_clr":       [1, 0, 0, 0, 1, 1, 0, 0, 1, 0],
+            "monitor_edges": [0, 0, 8, 9, 0, 0, 3, 0, 0, 5],
+            "reading":       [0, 0, 0, 0, 17, 17, 17, 17, 3, 3],
+        }
+        # the last window is still open and left out
+        self.assertEqual(monitor_windows(trace), [(1, 4, 17, 17), (6, 8, 3, 3)])
+
+    def test_garbled_fails(self):
+        with self.assertRaises(ValueError):
+            monitor_windows({"mon_clr": [1, 0, 2], "monitor_edges": [0, 0, 0], "reading": [0, 0, 0]})
+        with self.assertRaises(ValueError):
+            monitor_windows({"mon_clr": [1, 0, 1], "monitor_edges": [0, 0], "reading": [0, 0, 0]})
+
+
+class UnknownTest(unittest.TestCase):
+
+    def test_positions(self):
+        self.assertEqual(unknown_bits("0101"), [])
+        self.assertEqual(unknown_bits("0x1z"), [1, 3])
+        self.assertEqual(unknown_bits("XZ10"), [0, 1])
+        self.assertEqual(unknown_bits("1u0w-"), [1, 3, 4])
+
+    def test_garbled_fails(self):
+        for text in ("", "012", "1 0", None):
+            with self.assertRaises(ValueError, msg=repr(text)):
+                unknown_bits(text)
+
+
+if __name__ == "__main__":
+    unittest.main()
