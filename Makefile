@@ -14,7 +14,7 @@ NETLISTS   := $(CELLS:%=$(BUILD)/cells/%.spice)
 RTL        := $(wildcard rtl/*.sv)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl test unit signoff loop phasesel-sweep fine-carry plots clean
+.PHONY: all netlists rtl logic test unit signoff loop phasesel-sweep fine-carry plots clean
 
 all: netlists rtl
 
@@ -51,6 +51,11 @@ $(BUILD)/rtl/ctrl_cosim.vvp: $(RTL)
 	        { echo "$$library not found in $(NGSPICE_LIB)"; exit 1; }; \
 	done
 	iverilog -g2012 -Wall -Wno-timescale -s ctrl_cosim -o $@ $(RTL)
+
+# Logic bench around the loop model and the reset test (cocotb on Icarus),
+# the same run that signoff makes of bench logic
+logic:
+	python3 benches/logic.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
