@@ -197,11 +197,12 @@ def _cocotb_test():
         names = ["coarse", "fine_therm", "fine_low", "quarter", "dither", "prop", "restart",
                  "mon_en", "mon_clr", "p_out", "s_out", "locked", "cal_fail", "gear",
                  "state_code", "reading"]
-        handles = [(name, getattr(dut, name)._handle) for name in names]
+        handles = [getattr(dut, name)._handle for name in names]
         rdata = dut.reg_rdata._handle
+        clock, early, mon = dut.clk, dut.early, dut.mon
 
         def sample():
-            return {name: int(handle.get_signal_val_binstr(), 2) for name, handle in handles}
+            return [int(handle.get_signal_val_binstr(), 2) for handle in handles]
 
         port_busy = [False]
 
@@ -216,18 +217,21 @@ def _cocotb_test():
             elif cycle in reads:
                 dut.reg_addr.value = Immediate(int(reads[cycle]["address"]))
 
-        clock, early, mon = dut.clk, dut.early, dut.mon
-        trace = {field: np.zeros(cycles) for field in FIELDS}
-        trace["reads"] = []
+        decoded = {}
+        columns = {field: [] for field in FIELDS}
+        trace = {"reads": []}
         plant = None
         divider_now = None
         decision = 1
         driven = 1
         events = []
         mon_bits = 0
+        idle = True
 
-        # times are counted from the edge of cycle 0, half a period after
-        # reset is released
+        # Times are counted from the edge of cycle 0, half a period after
+        # reset is released. While the ripple is held cleared no monitor
+        # edge can come within the cycle, so the outputs are read at the
+        # falling edge and the cycle needs one wait less.
         run_start = time.process_time()
         plant_seconds = 0.0
         drive_port(0)
@@ -235,67 +239,71 @@ def _cocotb_test():
         now = 0
         for cycle in range(cycles):
             edge = cycle * PERIOD_PS
+            falling = edge + half
+            next_edge = edge + PERIOD_PS
             clock.value = Immediate(1)
-            now = await edge_wait(now, edge + 1)
-            state = sample()
+            quiet = idle and not events and mon_bits == 0
+            now = await edge_wait(now, falling if quiet else edge + 1)
+            (coarse, fine_therm, fine_low, quarter, dither, prop, restart, mon_en, mon_clr,
+             p_out, s_out, locked, cal_fail, gear, state_code, reading) = sample()
 
-            codes = decode_codes(state["coarse"], state["fine_therm"], state["fine_low"],
-                                 state["quarter"], state["dither"], state["prop"])
-            divider_now_key = (state["p_out"], state["s_out"])
+            raw = (coarse, fine_therm, fine_low, quarter, dither, prop)
+            codes = decoded.get(raw)
+            if codes is None:
+                codes = decoded[raw] = decode_codes(*raw)
             if plant is None:
-                divider = divider_params(divider_fields, *divider_now_key)
+                divider = divider_params(divider_fields, p_out, s_out)
                 plant = Plant(oscillator_params(oscillator_fields), divider,
                               DetectorParams(**scenario.get("detector", {})),
                               reference_period=PERIOD_PS * 1e-12, codes=codes,
                               start_error_s=float(scenario.get("start_error_s", 0.0)),
                               reference_offset=reference_offset(scenario.get("ref_steps", [])),
                               monitor_phase=float(scenario.get("monitor_phase", 0.0)))
-                divider_now = divider_now_key
-            elif divider_now_key != divider_now:
-                divider = divider_params(divider_fields, *divider_now_key)
+                divider_now = (p_out, s_out)
+            elif (p_out, s_out) != divider_now:
+                divider = divider_params(divider_fields, p_out, s_out)
                 plant.divider = divider
                 plant.rotation.params = divider
-                divider_now = divider_now_key
+                divider_now = (p_out, s_out)
 
             while changes and int(changes[0]["cycle"]) <= cycle:
                 oscillator_fields.update(changes.pop(0).get("oscillator", {}))
                 plant.oscillator_params = oscillator_params(oscillator_fields)
 
             plant_start = time.process_time()
-            result = plant.cycle(codes, restart=state["restart"], mon_en=state["mon_en"],
-                                 mon_clr=state["mon_clr"])
+            result = plant.cycle(codes, restart=restart, mon_en=mon_en, mon_clr=mon_clr)
             plant_seconds += time.process_time() - plant_start
+            if quiet and result.monitor:
+                raise RuntimeError(f"cycle {cycle}: monitor edges while the ripple was held cleared")
 
-            for name in ("coarse", "quarter", "dither", "prop", "pulse", "fine"):
-                trace[name][cycle] = getattr(codes, name)
-            for name in ("gear", "locked", "cal_fail", "restart", "mon_en", "mon_clr",
-                         "reading"):
-                trace[name][cycle] = state[name]
-            trace["state"][cycle] = state["state_code"]
-            trace["phase_error_s"][cycle] = result.phase_error_s
-            trace["early"][cycle] = result.early
-            trace["frequency_hz"][cycle] = result.frequency_hz
-            trace["monitor_edges"][cycle] = 0 if state["mon_clr"] else len(result.monitor)
+            for name, value in (("phase_error_s", result.phase_error_s), ("early", result.early),
+                                ("frequency_hz", result.frequency_hz), ("coarse", codes.coarse),
+                                ("fine", codes.fine), ("quarter", codes.quarter),
+                                ("dither", codes.dither), ("prop", codes.prop),
+                                ("pulse", codes.pulse), ("gear", gear), ("locked", locked),
+                                ("cal_fail", cal_fail), ("restart", restart), ("mon_en", mon_en),
+                                ("mon_clr", mon_clr), ("state", state_code), ("reading", reading),
+                                ("monitor_edges", 0 if mon_clr else len(result.monitor))):
+                columns[name].append(value)
 
             if cycle in reads:
                 trace["reads"].append((cycle, int(reads[cycle]["address"]),
                                        int(rdata.get_signal_val_binstr(), 2)))
 
-            # monitor edges, as offsets from this REF edge. Plant.cycle empties
+            # Monitor edges, as offsets from this REF edge. Plant.cycle empties
             # its event list after it applies CLR, so the clear of the ripple
             # count is never reported; MON is driven to zero here when CLR
             # arrives, or the next window would open with a false wrap.
-            if state["mon_clr"] and (events[-1][1] if events else mon_bits):
+            if mon_clr and (events[-1][1] if events else mon_bits):
                 arrival = edge + int(round(plant.oscillator_params.code_delay_s * 1e12))
                 events.append((arrival, 0))
             for offset, bits in result.monitor:
                 events.append((edge + max(1, int(round(offset * 1e12))), bits))
             events.sort(key=lambda event: event[0])
+            idle = bool(mon_clr)
 
-            # register port for the next edge, and EARLY from the decision
-            # taken at this edge, both at the falling edge
-            falling = edge + half
-            next_edge = edge + PERIOD_PS
+            # EARLY from the decision taken at this edge, and the register
+            # port for the next edge, both at the falling edge
             actions = [(falling, "fall")]
             actions += [(moment, bits) for moment, bits in events if moment < next_edge]
             events = [(moment, bits) for moment, bits in events if moment >= next_edge]
@@ -308,13 +316,13 @@ def _cocotb_test():
                         early.value = Immediate(decision)
                         driven = decision
                     drive_port(cycle + 1)
-                else:
-                    if what != mon_bits:
-                        mon.value = Immediate(what)
-                        mon_bits = what
+                elif what != mon_bits:
+                    mon.value = Immediate(what)
+                    mon_bits = what
             decision = result.early
             now = await edge_wait(now, next_edge)
 
+        trace.update({field: np.asarray(values, dtype=float) for field, values in columns.items()})
         trace["name"] = scenario.get("name", "")
         trace["cpu_seconds"] = {"plant": plant_seconds, "total": time.process_time() - run_start}
         return trace
