@@ -140,6 +140,45 @@ def divider_params(fields, program, swallow):
     return DividerParams(program=program, swallow=swallow, **fields)
 
 
+def check_scenario(scenario):
+    """Refuses a scenario that the simulator side would misread."""
+    name = scenario.get("name", "")
+    for key in ("cycles", "oscillator"):
+        if key not in scenario:
+            raise ValueError(f"scenario {name!r} has no {key}")
+    known = {"name", "cycles", "oscillator", "divider", "detector", "start_error_s",
+             "monitor_phase", "reset_cycles", "preset", "writes", "reads", "ref_steps", "changes"}
+    unknown = set(scenario) - known
+    if unknown:
+        raise ValueError(f"scenario {name!r} has unknown keys {sorted(unknown)}")
+    cycles = int(scenario["cycles"])
+    if cycles < 1:
+        raise ValueError(f"scenario {name!r} runs no cycle")
+    preset = scenario.get("preset")
+    if preset is not None:
+        limits = {"coarse": 16, "fine": 128, "gear": 4}
+        if set(preset) != set(limits):
+            raise ValueError(f"scenario {name!r}: preset needs exactly {sorted(limits)}")
+        for key, limit in limits.items():
+            if not 0 <= int(preset[key]) < limit:
+                raise ValueError(f"scenario {name!r}: preset {key} {preset[key]} is out of range")
+    for kind, fields in (("writes", ("cycle", "address", "data")), ("reads", ("cycle", "address"))):
+        seen = set()
+        for entry in scenario.get(kind, []):
+            if set(entry) != set(fields):
+                raise ValueError(f"scenario {name!r}: each of {kind} needs exactly {fields}")
+            cycle = int(entry["cycle"])
+            if not 0 <= cycle < cycles or cycle in seen:
+                raise ValueError(f"scenario {name!r}: {kind} at cycle {cycle} is outside the run or twice")
+            seen.add(cycle)
+            if not 0 <= int(entry["address"]) < 8 or not 0 <= int(entry.get("data", 0)) < 1 << 16:
+                raise ValueError(f"scenario {name!r}: {kind} entry {entry} is out of range")
+    for entry in scenario.get("changes", []):
+        if set(entry) != {"cycle", "oscillator"}:
+            raise ValueError(f"scenario {name!r}: each change needs exactly cycle and oscillator")
+    return scenario
+
+
 def reference_offset(steps):
     steps = sorted((int(step["cycle"]), float(step["step_s"])) for step in steps)
 
@@ -385,7 +424,7 @@ def run_scenarios(scenarios, parameters=None, build_root=None, rebuild=False):
     """Runs each scenario once and returns its trace, in order."""
     from cocotb_tools.runner import get_runner
 
-    scenarios = [_plain(scenario) for scenario in scenarios]
+    scenarios = [check_scenario(_plain(scenario)) for scenario in scenarios]
     folder = build(parameters, build_root, rebuild)
     work = Path(tempfile.mkdtemp(prefix="run_", dir=folder))
     try:

@@ -8,8 +8,8 @@ import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from model.closed_loop import (decode_codes, fine_code, reference_offset,  # noqa: E402
-                               thermometer_count)
+from model.closed_loop import (check_scenario, decode_codes, fine_code,  # noqa: E402
+                               reference_offset, thermometer_count)
 
 
 class ThermometerTest(unittest.TestCase):
@@ -87,6 +87,37 @@ class ReferenceStepTest(unittest.TestCase):
         self.assertAlmostEqual(offset(5), -5e-12)
         self.assertAlmostEqual(offset(10), 15e-12)
         self.assertEqual(reference_offset([])(100), 0.0)
+
+
+class ScenarioTest(unittest.TestCase):
+
+    def base(self, **extra):
+        return dict({"name": "case", "cycles": 100, "oscillator": {}}, **extra)
+
+    def test_plain_scenario_passes(self):
+        scenario = self.base(writes=[{"cycle": 3, "address": 1, "data": 3}],
+                             reads=[{"cycle": 3, "address": 5}],
+                             preset={"coarse": 9, "fine": 62, "gear": 1})
+        self.assertIs(check_scenario(scenario), scenario)
+
+    def test_garbled_scenarios_fail(self):
+        bad = [
+            {"name": "case", "cycles": 100},
+            self.base(cycles=0),
+            self.base(cylces=10),
+            self.base(writes=[{"cycle": 3, "address": 1, "data": 3}, {"cycle": 3, "address": 2, "data": 5}]),
+            self.base(writes=[{"cycle": 100, "address": 1, "data": 3}]),
+            self.base(writes=[{"cycle": 3, "address": 8, "data": 3}]),
+            self.base(writes=[{"cycle": 3, "address": 1, "data": 1 << 16}]),
+            self.base(writes=[{"cycle": 3, "address": 1}]),
+            self.base(reads=[{"cycle": -1, "address": 1}]),
+            self.base(preset={"coarse": 16, "fine": 62, "gear": 1}),
+            self.base(preset={"coarse": 9, "fine": 62}),
+            self.base(changes=[{"cycle": 5, "detector": {}}]),
+        ]
+        for scenario in bad:
+            with self.assertRaises(ValueError, msg=repr(scenario)):
+                check_scenario(scenario)
 
 
 if __name__ == "__main__":
