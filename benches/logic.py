@@ -106,6 +106,8 @@ def scenarios(settings):
         scenario("midway", 1400, plant(settings, "midway")),
         scenario("beyond_top", 700, plant(settings, "beyond_top")),
         scenario("beyond_bottom", 700, plant(settings, "beyond_bottom")),
+        scenario("write_s_search", 1400, plant(settings),
+                 [{"cycle": 80, "address": SWALLOW, "data": 3}]),
         scenario("write_s", 2630, plant(settings),
                  [{"cycle": 1300, "address": SWALLOW, "data": 3}] + request_s[0], request_s[1]),
         scenario("jump", 2500, plant(settings), [],
@@ -177,6 +179,14 @@ def search_windows(case, start=0):
     end = next((cycle for cycle in range(begin, len(states)) if states[cycle] != SEARCH), len(states))
     return [closed - opened for opened, closed, _, _ in monitor_windows(case.trace)
             if begin <= opened < end]
+
+
+def preset_band(trace):
+    """Band of the first 128-cycle reading, which the binary search chose."""
+    for opened, closed, _, _ in monitor_windows(trace):
+        if closed - opened >= 128:
+            return int(trace["coarse"][opened])
+    return None
 
 
 def check_search(case, moves=None):
@@ -283,6 +293,20 @@ def evaluate(traces):
                f"band search restarts with the counters held within {WRITE_LATENCY} cycles (got {searched[:1]})")
     check_lock(case, start=1300, frequency=3.875e9)
     check_user_reading(case, 2550, 64, 496)
+
+    # write to S while a trial reading is under way: that reading is dropped
+    case = new("write_s_searching", "write_s_search")
+    searches = entries(case.trace["state"], SEARCH)
+    case.check(len(searches) == 1, f"one search, begun again in place (got {len(searches)})")
+    lengths = search_windows(case)
+    trials = sum(1 for length in lengths if length < 64)
+    case.check(trials == 6, f"two trials before the write and four after it (got {trials})")
+    trace = case.trace
+    strays = [opened for opened, closed, _, _ in monitor_windows(trace)
+              if (trace["state"][opened] == SEARCH) != (trace["state"][closed] == SEARCH)
+              or (trace["state"][opened] != SEARCH and trace["gear"][opened] != 3)]
+    case.check(not strays, f"every reading inside the search or the lock check (strays at {strays})")
+    check_lock(case, start=80, frequency=3.875e9)
 
     # frequency jump in lock: lost, back to gear 0, regained
     case = new("jump", "jump")

@@ -246,7 +246,9 @@ module ctrl #(
     // -------------------------------------------------------------------------
     // The band search and the lock detector never read at the same time, and
     // each goes ahead of a register request. The owner and its window are
-    // held from the grant to the reading.
+    // held from the grant to the reading. A reading whose owner has started
+    // over (a search begun again, a lock detector cleared) is stale and is
+    // not handed back, or the new search would take it for its own trial.
 
     typedef enum logic [1:0] {
         NOBODY,
@@ -262,12 +264,14 @@ module ctrl #(
     logic [10:0] monitor_window;
     logic        monitor_done;
     logic        monitor_free;
+    logic        stale;
 
     assign monitor_free = (owner == NOBODY);
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             owner          <= NOBODY;
+            stale          <= 1'b0;
             search_waiting <= 1'b0;
             lock_waiting   <= 1'b0;
             monitor_start  <= 1'b0;
@@ -282,7 +286,11 @@ module ctrl #(
             else if (!run)
                 lock_waiting <= 1'b0;
 
+            if ((begin_search && owner == SEARCHER) || (!run && owner == DETECTOR))
+                stale <= 1'b1;
+
             if (monitor_free) begin
+                stale <= 1'b0;
                 if (search_waiting) begin
                     owner          <= SEARCHER;
                     search_waiting <= 1'b0;
@@ -305,8 +313,8 @@ module ctrl #(
     end
 
     assign user_grant  = monitor_free && !search_waiting && !lock_waiting && user_pending;
-    assign search_done = monitor_done && owner == SEARCHER;
-    assign lock_done   = monitor_done && owner == DETECTOR;
+    assign search_done = monitor_done && owner == SEARCHER && !stale;
+    assign lock_done   = monitor_done && owner == DETECTOR && !stale;
     assign user_done   = monitor_done && owner == USER;
 
     monitor_counter monitor (
