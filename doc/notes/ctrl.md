@@ -2,103 +2,248 @@
 
 ## 1 Design
 
-The control logic (`ctrl`) runs on the rising REF edge. It holds the proportional-integral filter with its four gears (`pi_filter`), the first-order sigma-delta that drives the dither cell (`sigma_delta`), the restart of the counters and phase rotation, and the pass-through of the divider program. It starts from the preset band, fine code and gear on its inputs. Band search, sequencer, lock detector, monitor counter and register block are not built yet, so `mon_en` is held low and `mon_clr` high.
+The control logic (`ctrl`) runs on the rising edge of REF (125 MHz), with one exception: the wrap counter of the monitor is clocked by the falling edge of MON2. It calibrates the oscillator band from the frequency monitor, presets the fine code, restarts the counters, runs the proportional-integral filter through its four gears and watches the detector's signs for lock. A small register port sets the divider program and the monitor window and reads the status. Every output is registered and has a defined value after one REF edge with `rst_n` low.
 
-The integral is 17 bits wide: the fine code and ten bits below it. Bits 9 and 8 drive the three quarter-step cells as a thermometer, and bits 7 to 0 feed the sigma-delta, whose output follows the integral one cycle later. The fraction starts at half a fine step after reset.
+The logic is split into one module a file, as listed in the following table.
 
-`restart` is high during reset and stays high at the first REF edge after `rst_n` rises. It falls, and `rotate_rstb` rises, just after the second edge, so the counters start on the third. The filter holds its codes through the fourth edge and acts from the fifth, whose decision was taken on the first DIV edge after the restart.
+| Module | Function |
+|--------|----------|
+| `ctrl` | Top level, divider program, owner of the monitor |
+| `sequencer` | Bias wait, band search start, counter restart, losses, `cal_fail` |
+| `band_search` | Binary band search, 128-cycle preset reading, one band move, fine preset |
+| `pi_filter` | Bang-bang PI filter with four gears, quarter cells, segmented fine code |
+| `sigma_delta` | First-order modulator of the dither cell |
+| `lock_detector` | Sign sums over 32-cycle windows, frequency check, loss |
+| `register_block` | Register port and table |
+| `monitor_counter` | Monitor window and wrap counter |
+| `ctrl_cosim` | d_cosim wrapper for Icarus |
 
-The gains of each gear are listed in the following table. A late decision (EARLY low) raises the frequency, and both ends of the integral and of the fine code are clipped.
+The ports of `ctrl` are given in the following table. The straps and the register port are static levels or change half a cycle away from the rising REF edge.
 
-| Gear | Proportional | Integral step (LSB) | Decisions |
-|------|--------------|---------------------|-----------|
-| 0    | 16 fine steps on `fine` | 512 | 64 |
-| 1    | 2 fine steps on `fine` | 64 | 128 |
-| 2    | P7..P1 at 5 or 3 units (mid-scale 4) | 8 | 256 |
-| 3    | P0 high on a late decision, P7..P1 at 4 units | 1 | until reset |
+| Port | Direction | Function |
+|------|-----------|----------|
+| clk | in | REF |
+| rst_n | in | synchronous reset, active low |
+| early | in | detector decision, presented half a cycle after the REF edge that took it |
+| mon[2:0] | in | ripple3 count bits |
+| preset_en | in | strap: start from the presets instead of a cold start |
+| preset_coarse[3:0], preset_fine[6:0], preset_gear[1:0] | in | straps: start band, fine code and gear |
+| reg_addr[2:0], reg_wdata[15:0], reg_we | in | register port, written at the REF edge |
+| coarse[3:0] | out | band |
+| fine_therm[6:0] | out | thermometer cells of the fine bank, 16 steps each, T0 on from code 16, T6 from code 112 |
+| fine_low[3:0] | out | binary part of the fine code, 1, 2, 4 and 8 steps |
+| quarter[2:0] | out | quarter-step cells, thermometer |
+| dither | out | sigma-delta quarter-step cell |
+| prop[7:0] | out | P7..P1 thermometer of units, P0 the unit gated by PW |
+| restart, rotate_rstb | out | counter restart and phase rotation reset |
+| p_out[2:0], s_out[2:0] | out | P and S to the counters |
+| mon_en, mon_clr | out | ripple3 gate and clear |
+| reg_rdata[15:0] | out | register read data, one cycle after the address |
+| locked, cal_fail | out | status |
 
-## 2 Co-simulation wrapper
+## 2 Start-Up and Lock
 
-`ctrl_cosim` is compiled by `make rtl` to build/rtl/ctrl_cosim.vvp and loaded as follows, with the image copied into the folder ngspice runs in:
+### 2.1 Cold start
+
+With `preset_en` low the logic leaves reset with band 8, fine code 64, the quarter cells at mid-scale (011), four units on and the counters held in restart. It then runs the following steps:
+
+1. The bias settles for 25 cycles.
+2. The band search sets the coarse bits from the top. Each trial band is read over a 32-cycle monitor window with the fine code at 64, and its bit is kept when the reading is at or below 8N.
+3. The chosen band is read over 128 cycles (3.9 MHz a count). The fine code is preset to 64 + 4 (32N - R), clipped to the bank. If the reading lies more than 5 counts (about half a band) from 32N, the band moves by one towards the target and is read again. Only one move is made, never past band 0 or 15, and the band whose reading lies nearer 32N is kept. A tie keeps the first band.
+4. The counters and phase rotation restart. RESTART stays high at the first edge of the restart and falls at the second, so the counters start on the third edge and the filter acts from the fifth.
+5. The filter runs gears 0 to 3.
+
+If the band kept in step 3 is band 0 or 15 and its reading lies more than 10 counts (about 39 MHz) from 32N, `cal_fail` is set and every code is held, because the fine bank cannot reach the target even with its gain 30% low (63 codes of 0.66 MHz). The counters then stay in restart.
+
+A trial takes 40 cycles from one trial to the next and a preset reading about 135, so a cold start with no band move reaches gear 0 after about 320 cycles, and gear 3 after 448 more. In the logic bench (section 6) lock was declared at cycle 943 (7.54 us) at N = 32.
+
+### 2.2 Preset start
+
+With `preset_en` high the logic leaves reset with the preset band, fine code and gear, skips the bias wait, band search and preset reading, and starts at step 4. The lock detector and the register block work as in a cold start. This start serves the transistor benches.
+
+### 2.3 Lock and loss
+
+The lock detector counts windows of 32 decisions while the filter runs in gear 3. A late decision counts +1 and an early one -1. Lock is declared after four consecutive windows whose sum has a magnitude of 8 or less, together with a 64-cycle monitor reading within 16N ± 2. The reading is requested after the second of those windows, so it ends eight cycles after the fourth window. A window with a larger sum starts the count again and discards a reading under way.
+
+Lock is lost after two consecutive windows whose sum has a magnitude of 24 or more, when the integral is clipped at either end of its range, or when the lock reading is off by more than 2. A loss restarts the counters and returns the filter to gear 0 with its integral kept. A second loss with no lock between the two starts the band search again. A loss before lock after that second search sets `cal_fail` and holds every code, the dither cell included.
+
+Any write to P or S drops lock, clears `cal_fail` and the record of earlier losses, and starts the band search at once with the counters held (a write during the bias wait only sets the value, which the coming search uses), because a change of N slips exactly one REF period in a 32-cycle window and leaves the sign sum near zero (R4).
+
+### 2.4 Filter
+
+The gains of each gear are listed in the following table. A late decision (EARLY low) raises the frequency, and both ends of the integral and of the fine code are clipped. The integral holds the fine code in its top seven bits and ten bits below it. Bits 9 and 8 drive the three quarter-step cells as a thermometer, and bits 7 to 0 feed the sigma-delta. The fraction is set to half a step at every load.
+
+| Gear | Proportional | Integral step (LSB of 1/1024 step) | Decisions |
+|------|--------------|------------------------------------|-----------|
+| 0 | 16 fine steps on the fine code | 512 | 64 |
+| 1 | 2 fine steps on the fine code | 64 | 128 |
+| 2 | P7..P1 at 5 or 3 units (mid-scale 4) | 8 | 256 |
+| 3 | P0 high on a late decision, P7..P1 at 4 units | 1 | until a loss |
+
+The fine code drives a segmented bank: seven thermometer cells of 16 steps above a 4-bit binary part. Both parts are decoded ahead of their registers, so no decode glitch reaches the tank. A carry at a multiple of 16 switches one cell and the four binary bits, and no code toggles a 64-step bit.
+
+### 2.5 Parameters
+
+The gains and lengths are module parameters of `ctrl`, so that the model's Monte Carlo can set them. They are listed in the following table with their defaults.
+
+| Parameter | Default | Meaning |
+|-----------|---------|---------|
+| GEAR0_PROP, GEAR1_PROP | 16, 2 | proportional kick on the fine code, fine steps |
+| GEAR0_INTEGRAL to GEAR3_INTEGRAL | 512, 64, 8, 1 | integral step, 1/1024 fine step |
+| GEAR0_CYCLES to GEAR2_CYCLES | 64, 128, 256 | decisions in each gear |
+| BIAS_CYCLES | 25 | bias wait of a cold start |
+| HALF_BAND_COUNTS | 5 | 128-cycle reading error that moves the band |
+| END_TOLERANCE_COUNTS | 10 | 128-cycle reading error at an end band that sets `cal_fail` |
+| PRESET_GAIN | 4 | fine codes a count of the 128-cycle reading |
+| LOCK_WINDOW, LOCK_WINDOWS, LOCK_SUM | 32, 4, 8 | lock windows |
+| LOSS_WINDOWS, LOSS_SUM | 2, 24 | loss windows |
+| READ_TOLERANCE | 2 | lock reading tolerance, counts |
+
+## 3 Monitor
+
+The monitor gates I into ripple3 for a window of W reference cycles. ripple3 counts up, and `monitor_counter` advances its wrap counter on the falling edge of MON2, which is the wrap of the ripple count (R8). Two cycles after the gate closes the reading is taken as 8 × wraps + MON[2:0], and CLR is raised again. ripple3 is held gated off and cleared whenever no reading is under way.
+
+The band search, the lock detector and the register port share the monitor. The search and the lock detector never read at the same time, and each goes ahead of a register request. A reading whose owner has started over (a search begun again by a write to P or S, a lock detector cleared by a loss) is dropped when it ends.
+
+## 4 Registers
+
+The register port is synchronous to REF. A write takes effect at the REF edge with `reg_we` high, and `reg_rdata` shows the addressed register one cycle after the address. The registers are given in the following table.
+
+| Address | Name | Bits | Reset | Access | Function |
+|---------|------|------|-------|--------|----------|
+| 0 | PROGRAM | [2:0] | 7 | read, write | P of the counters. A write restarts the band search |
+| 1 | SWALLOW | [2:0] | 4 | read, write | S of the counters, at most P. A write restarts the band search |
+| 2 | WINDOW | [10:0] | 64 | read, write | monitor window in REF cycles, a write below 16 or above 1024 is clipped to the range |
+| 3 | MONITOR | [0] | 0 | write | writing 1 requests a reading over WINDOW cycles |
+| | | [2:0] | 0 | read | valid (bit 2), under way (bit 1), waiting (bit 0) |
+| 4 | READING | [13:0] | 0 | read | last requested reading, 8 × wraps + ripple bits |
+| 5 | STATUS | [10:0] | | read | sequencer state [10:8] (0 bias, 1 search, 2 restart, 3 run, 4 hold), losses since reset [7:4] (stops at 15), gear [3:2], `cal_fail` [1], lock [0] |
+| 6 | CODES | [10:0] | | read | fine code of the integral [10:4], band [3:0] |
+| 7 | | | 0 | read | reads 0 |
+
+## 5 Co-Simulation Wrapper and Top
+
+`ctrl_cosim` is compiled by `make rtl` to build/rtl/ctrl_cosim.vvp and loaded as follows, with the image linked into the folder ngspice runs in:
 
 ```
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["ctrl_cosim.vvp"] delay=100p
 ```
 
-d_cosim maps the first node of each vector to the most significant bit of the first port. The input vector is given in the following table, first node first.
+The Icarus shim passes each port in one 32-bit word, so the 40 inputs arrive on two ports and the 55 outputs leave on three (section 8.1). d_cosim joins them in declaration order, with the first node of each vector on the most significant bit of the first port. The input vector is given in the following table, first node first.
 
-| Bits | Signal |
-|------|--------|
-| 24 | clk (REF) |
-| 23 | rst_n |
-| 22 | early |
-| 21..19 | mon[2:0] |
-| 18..15 | preset_coarse[3:0] |
-| 14..8 | preset_fine[6:0] |
-| 7..6 | preset_gear[1:0] |
-| 5..3 | p_count[2:0] |
-| 2..0 | s_count[2:0] |
+| Nodes | Port bits | Signal |
+|-------|-----------|--------|
+| 1 | loop_in[19] | clk (REF) |
+| 2 | loop_in[18] | rst_n |
+| 3 | loop_in[17] | early |
+| 4..6 | loop_in[16:14] | mon[2:0] |
+| 7 | loop_in[13] | preset_en |
+| 8..11 | loop_in[12:9] | preset_coarse[3:0] |
+| 12..18 | loop_in[8:2] | preset_fine[6:0] |
+| 19..20 | loop_in[1:0] | preset_gear[1:0] |
+| 21 | register_in[19] | reg_we |
+| 22..24 | register_in[18:16] | reg_addr[2:0] |
+| 25..40 | register_in[15:0] | reg_wdata[15:0] |
 
-The output vector is given in the following table, first node first. It is made of the ports `codes_out[22:0]` and `control_out[9:0]` in that order (see 3.1).
+The output vector is given in the following table, first node first.
 
-| Node | Signal |
-|------|--------|
-| 1..4 | coarse[3:0] |
-| 5..11 | fine[6:0] |
-| 12..14 | quarter[2:0] |
-| 15 | dither |
-| 16..23 | prop[7:0] |
-| 24 | restart |
-| 25 | rotate_rstb |
-| 26..28 | p_out[2:0] |
-| 29..31 | s_out[2:0] |
-| 32 | mon_en |
-| 33 | mon_clr |
+| Nodes | Port bits | Signal |
+|-------|-----------|--------|
+| 1..4 | codes_out[26:23] | coarse[3:0] |
+| 5..11 | codes_out[22:16] | fine_therm[6:0] |
+| 12..15 | codes_out[15:12] | fine_low[3:0] |
+| 16..18 | codes_out[11:9] | quarter[2:0] |
+| 19 | codes_out[8] | dither |
+| 20..27 | codes_out[7:0] | prop[7:0] |
+| 28 | control_out[9] | restart |
+| 29 | control_out[8] | rotate_rstb |
+| 30..32 | control_out[7:5] | p_out[2:0] |
+| 33..35 | control_out[4:2] | s_out[2:0] |
+| 36 | control_out[1] | mon_en |
+| 37 | control_out[0] | mon_clr |
+| 38 | status_out[17] | locked |
+| 39 | status_out[16] | cal_fail |
+| 40..55 | status_out[15:0] | reg_rdata[15:0] |
 
-## 3 Failures met
+In spice/bulvane.spice every logic output that reaches an analog block goes through a kit buffer (sg13g2_buf_1), and REF, EARLY and MON[2:0] reach the logic through a kit inverter load. The straps (RSTN, PRESET_EN, PRESET_COARSE3..0, PRESET_FINE6..0, PRESET_GEAR1..0) and the register port (REG_WE, REG_ADDR2..0, REG_WDATA15..0) are pins of the top, read as digital levels through adc bridges. The fine outputs drive FINET6..FINET0 and FINE3..FINE0 of `pll_analog`. The status outputs and the read data stay digital nodes of the top (d_locked, d_calfail, d_rd15..d_rd0) with no analog pin.
 
-### 3.1 A 33-bit output port hangs ngspice
+A 3 ns run of the top at tt (every analog block on the schematic, logic through d_cosim, straps for band 9, fine code 62 and gear 1) parsed and ran in ngspice 45 with 52.6 s of CPU. It was made with a copy of spice/pll_analog.spice outside the project whose fine ports follow the segmented bank, because the project's copy still has the binary ports. After the first REF edge the bank pins read band 9, three thermometer cells and 14 on the binary part, four units on, P0 low and RESTART, MONCLR and PCOUNT2 high. The loop bench was not run.
 
-A wrapper with one 33-bit output port hung ngspice at the first transient step, while the same test with 32 bits ran. The Icarus shim of d_cosim keeps each port's value in one 32-bit word. The outputs therefore leave the wrapper on two ports. d_cosim joins the ports in declaration order, so the SPICE instance still has exactly one input vector and one output vector. A future output must go on `control_out` while it has room, and a third port is needed beyond 32 bits on either.
+## 6 Logic Bench
 
-### 3.2 `$isunknown` is wrong on wide operands
+The logic bench (benches/logic.py, bench `logic`) closes `ctrl` in Icarus around the model's plant (model.Plant, one call a REF edge) through the closed-loop harness model/closed_loop.py, which runs every scenario in one cocotb call. The plant parameters are the case file tests/cases/logic_plant.json, written for this bench near the typical corner of the first loop: bands from 3.600 GHz in steps of 38 MHz, a fine step of 0.946 MHz, quarter and dither cells of 0.235 MHz, units of 0.240 MHz (each at 4 GHz, scaling with the cube of the band frequency), 0.3 ns of code delay, no code lag, 0.2 ps rms of detector noise and a counter landing 0.2 ns late. The variants change the bands or the fine step as named in the table below.
+
+Each case checks the figures given in the following table. Lock must come within 1250 cycles (10 us) of reset, or of the event that starts it again, and hold to the end, with DIV within 5 ps of REF and the mean frequency within 10 kHz of N × 125 MHz while locked. Each case passed in `signoff sim signoff/bulvane.toml logic --corner tt` (the model's plant and the RTL, no transistor), whose figures are quoted.
+
+| Case | Plant | Checks | Result |
+|------|-------|--------|--------|
+| cold_n32 | case file | lock, no `cal_fail`, four trials and one or two preset readings | lock at cycle 943 |
+| monitor_n32 | case file | register readings after lock, each equal to the plant's ripple edges | W = 16, 64, 1024 read 128, 512, 8192 |
+| cold_n31 | case file, S = 3 written in the bias wait | lock at 3.875 GHz | lock at cycle 1007 |
+| monitor_n31 | case file, N = 31 | readings equal to the ripple edges, 1 and 7 edges past a wrap (R8) | W = 64, 28, 36 read 496, 217, 279 |
+| midway_r12 | bands 45 MHz apart, target midway | exactly one band move, band 8 or 9 kept, lock | lock at cycle 1079 |
+| beyond_top_cal_fail | band 15 reads 3.90 GHz at mid-code | `cal_fail` within 400 cycles, codes held, band 15, counters held, never locked | `cal_fail` at cycle 322 |
+| beyond_bottom_cal_fail | band 0 starts at 4.036 GHz | as above with band 0 | `cal_fail` at cycle 322 |
+| write_s_r4 | case file, S = 3 written in lock at cycle 1300 | lock drops and the search starts within 2 cycles, lock at 3.875 GHz, reading 496 | lock 8.45 us after the write |
+| write_s_searching | case file, S = 3 written during the second trial | one search begun again, six trials, no reading outside the search and lock check, lock | lock 8.62 us after the write |
+| jump | every band 6 MHz higher from cycle 1300 | lock lost within 200 cycles, gear 0 and no search, lock regained within 1000 cycles, one loss counted | lost at cycle 1383, locked again 4.97 us later |
+| fine_gain_low_r3 | fine step 0.662 MHz | lock | lock at cycle 943 |
+| midway_gain_low_r3 | as midway_r12 with the fine step 0.662 MHz | one band move, lock | lock at cycle 1079 |
+| dead_fine_cal_fail | fine step 0 | two searches, `cal_fail` after the second, codes held, never locked | `cal_fail` at cycle 1686 |
+| preset_start | case file, preset band 9, code 62, gear 1 | restart timing, presets out of reset, filter from the fifth edge, no search, lock | lock at cycle 524 |
+
+Every reading of the logic in every case, band search and lock readings included, is also compared with the number of ripple edges that the plant counted in its window. The bench prints `cases = 14` and `failures = 0`. It took 15.8 s of CPU (14.9 s user, 0.9 s system) for 18,790 cycles in 12 scenarios and the reset test, 22 s of wall time.
+
+The reset test (benches/logic_reset.py) drives the wrapper `ctrl_cosim` in Icarus. It applies one REF edge with `rst_n` low, first with `preset_en` low and then high, and then 300 cycles each of random decisions, monitor bits and register writes, and reads all 55 output bits after every edge. It fails when it sees no unknown output before the first reset edge, because it would then not be reading the outputs. It printed `reset_unknowns = 0` over 602 samples.
+
+The measurements of the bench (lock cycle, held codes, monitor windows, unknown bits) are in benches/logic_checks.py and are tested by tests/logic_checks.test.py. The harness's decoding of the outputs into the plant's codes is tested by tests/closed_loop.test.py.
+
+The planted fault tests/faults/band_search_reversed.patch keeps a trial band when it reads at or above the target. On a copy with the patch the bench printed `failures = 31`, with 12 of its 14 cases missed, and the clean logic printed `failures = 0`.
+
+In the harness a REF cycle cost about 0.2 ms of CPU in the simulator process besides the plant's own 0.11 to 0.18 ms, from the `cpu_seconds` of a 20,000-cycle preset start in lock while other runs shared the machine. About half of it is Icarus and cocotb scheduling, because each cycle needs two waits (three while the monitor runs), and half is the harness's Python.
+
+## 7 Unit Testbench
+
+The Icarus testbench (tests/rtl/ctrl_tb.sv, run by tests/ctrl.test.tcl) checks `ctrl` in preset mode with a 1 GHz ripple counter on MON, and a separate `pi_filter` and `sigma_delta`. Its cases are the reset values, the restart timing, the registers (reset values, window clipping, P and S to the counters, search restart), a register reading of 40 cycles (320), lock after exactly 137 decisions from four windows of +8, no loss after windows of 24 and 22, loss after two windows of -24, no lock from windows of +10, loss from a lock reading 4 off, the fine segments of all 128 codes, the proportional sign and size in each gear, the quarter cells, the integral steps, clipping and its flag, the sigma-delta average and its hold, the gear lengths and the return to gear 0. Every cycle it checks that no output is unknown, that the fine segments form a thermometer and that the wrapper's vectors match `ctrl`.
+
+## 8 Failures Met
+
+### 8.1 A 33-bit output port hangs ngspice
+
+A wrapper with one 33-bit output port hung ngspice at the first transient step, while the same test with 32 bits ran. The Icarus shim of d_cosim keeps each port's value in one 32-bit word. The signals therefore leave the wrapper on ports of 32 bits or fewer, which d_cosim joins into one vector.
+
+### 8.2 `$isunknown` is wrong on wide operands
 
 In Icarus 13, `$isunknown` returned 1 for a fully known operand wider than 32 bits, so the testbench counted every output as unknown. The testbench tests a reduction XOR against `1'bx` instead.
 
-### 3.3 Constant selects in `always_comb`
+### 8.3 Constant selects in `always_comb`
 
 Icarus warned that part selects inside `always_comb` were not fully supported. The saturating adders and the quarter decode were rewritten as continuous assignments, which compile without warnings.
 
-### 3.4 Start phase of the behavioural loop
+### 8.4 Keywords as names
 
-The first behavioural run started 44 ps late instead of 30 ps. The dac bridges hold every code at 0 V until the first REF edge has reset the logic, so the oscillator ran 380 MHz low for about 0.2 ns. The deck now runs the oscillator at the preset frequency for the first nanosecond.
+A register named `program` and a loop variable named `cell` gave syntax errors in Icarus, because both are keywords of SystemVerilog and of Verilog configurations. They were renamed `program_count` and `index`.
 
-### 3.5 linearize and cutout limits
+### 8.5 A false wrap at the start of a window
 
-`linearize` and `cutout` ignored limits given with `set`, and wrote every time point. They read the limits from vectors of the current plot (`let lin-tstep = 10p`, `let cut-tstart = ...`), which the deck now uses.
+The first closed-loop run read band 12 as 272 where the plant had counted 264 edges. Plant.cycle reports no event for the clear of the ripple count, because it empties its event list after applying the controls, so MON kept the last count of the previous window (5, MON2 high). The first edge of the next window then drove MON from 5 to 1, a falling edge of MON2 and a false wrap. The harness now drives MON to zero when CLR arrives, and the bench checks every reading against the plant's edge count.
 
-## 4 Binary carry of the fine bank
+### 8.6 Dither toggling with the codes held
 
-At a major carry of the fine bank (63 to 64) all seven bits switch. If the 64-step bit is off by part of a step, the tuning curve has a gap or a fold there, and the integral dithers across the carry, switching every bit each time.
+With the lock window shortened by one cycle on a copy, while a slip was chosen for the planted fault, the case dead_fine_cal_fail reached `cal_fail` with the fraction of the integral not zero, and the bench found the dither cell still toggling after `cal_fail`, because the sigma-delta ran on. The modulator now stops with `cal_fail`, so every code holds.
 
-No hysteresis is implemented, because the sub-step cells have no range to spare. Three quarter-step cells and the dither cell cover exactly one fine step. Below a carry the code already uses all four cells at its top, and above it starts with all of them off. Holding the binary code past the carry would only clip the sub-step value, which adds a dead band to the loop and cannot close a gap.
+### 8.7 A stale reading after a write to S
 
-One more quarter-step cell in capsub (1.25 steps of range) would allow it. The logic would then keep the lower binary code until the integral passes the carry by a quarter step, and the upper code until the integral falls below the carry. That also covers a gap of up to a quarter step. The alternative without an analog change is to measure the weight of the 64-step bit with the monitor and move the carry in the integral's mapping, which fits with the band search.
+With S written while a trial reading was under way, the restarted search took that reading, of band 12, as the result of its first trial of band 8. Its own request then started one reading too many, which ran into the restart after the search (case write_s_searching). The monitor's owner now drops a reading whose owner has started over.
 
-## 5 Verification
+### 8.8 Start phase of the behavioural loop
 
-The Icarus testbench (tests/rtl/ctrl_tb.sv, run by tests/ctrl.test.tcl) checks reset values, restart timing, the proportional sign and size in each gear, the quarter cells, the integral step in each gear, clipping, the sigma-delta average, the gear lengths and the program pass-through. It also checks every cycle that no output is unknown and that the wrapper's vectors match `ctrl`.
+The first behavioural run started 44 ps late instead of 30 ps. The dac bridges hold every code at 0 V until the first REF edge has reset the logic, so the oscillator ran 380 MHz low for about 0.2 ns. That deck runs the oscillator at the preset frequency for the first nanosecond.
 
-The behavioural loop (`make loop-behavioural`) starts in gear 1 at fine code 62, 1.9 MHz low, with DIV 30 ps late. Its oscillator model gives 4.000 GHz at a mean fine code of 64.384 when the pulsed unit is high half the time. The result of benches/loop_behavioural.sp (behavioural oscillator, divider and detector, logic through d_cosim, no corner) is given in the following table. The run is deterministic and gave the same figures twice.
+### 8.9 linearize and cutout limits
 
-| Figure | Value |
-|--------|-------|
-| Locked over the last 16 cycles | yes |
-| DIV offset over the last 16 cycles | -0.24 to 0.28 ps |
-| Oscillator periods in each DIV period | 32 |
-| Frequency over the last 16 cycles | 3.999993 GHz |
-| REF cycles until DIV stays within 10 ps | 32 (0.256 us) |
-| Peak-to-peak offset, last 64 cycles of gear 1, 2, 3 | 16.6, 2.1, 0.6 ps |
-| Final codes | coarse 8, fine 64, quarter 001, prop 00011111 |
-| Mean fine code with sub-step cells, last 64 cycles | 64.383 |
-| Run time, one thread | 220 s of CPU, 5 to 7 minutes on the shared machine |
+`linearize` and `cutout` ignored limits given with `set`, and wrote every time point. They read the limits from vectors of the current plot (`let lin-tstep = 10p`, `let cut-tstart = ...`), which the behavioural deck uses.
+
+## 9 Open Items
+
+benches/loop_behavioural.sp and the fine-code readings of the loop bench (the saved FINE6..FINE0 nodes and `loop::codes_after` in benches/lib/loop_run.tcl) still use the wrapper and pins of the first logic, so neither has been run with this logic. The cold starts of the logic bench locked after 7.54 to 8.63 us, against the 10 us limit, and the gains and gear lengths are the plan's starting values until the model's Monte Carlo sets them.
