@@ -7,7 +7,6 @@ import json
 import os
 import sys
 import tempfile
-import time
 from pathlib import Path
 
 import numpy as np
@@ -394,7 +393,6 @@ def reset_test():
 # ------------------------------------------------------------------------------
 
 def main():
-    started = time.process_time()
     settings = load_settings()
     traces = run_scenarios(scenarios(settings), rebuild=True)
     cases = evaluate(traces)
@@ -410,10 +408,10 @@ def main():
     report = reset_test()
     if report["unknown"]:
         print(f"reset: unknown or floating output bits {report['unknown']}")
-    cpu = time.process_time() - started + sum(trace["cpu_seconds"]["total"] for trace in traces)
+    cpu = sum(trace["cpu_seconds"]["total"] for trace in traces)
     print(f"reset: {report['samples']} samples of {report['width']} output bits after reset")
-    print(f"cycles: {sum(len(trace['locked']) for trace in traces)} in {len(traces)} scenarios, "
-          f"{cpu:.1f} s of CPU in the bench and simulator")
+    print(f"scenarios: {sum(len(trace['locked']) for trace in traces)} cycles in {len(traces)}, "
+          f"{cpu:.1f} s of CPU in the simulator")
     print(f"cases = {len(cases)}")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {len(report['unknown'])}")

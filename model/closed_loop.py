@@ -60,14 +60,12 @@ by decode_codes(), which refuses a pattern the logic must never drive.
 
 import hashlib
 import json
-import math
 import os
 import pickle
 import shutil
 import sys
 import tempfile
 import time
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -427,27 +425,24 @@ def run_scenarios(scenarios, parameters=None, build_root=None, rebuild=False):
     scenarios = [check_scenario(_plain(scenario)) for scenario in scenarios]
     folder = build(parameters, build_root, rebuild)
     work = Path(tempfile.mkdtemp(prefix="run_", dir=folder))
-    try:
-        scenario_file = work / "scenarios.json"
-        trace_file = work / "traces.pickle"
-        scenario_file.write_text(json.dumps(scenarios))
-        runner = get_runner("icarus")
-        runner.test(test_module="model.closed_loop", hdl_toplevel="ctrl", hdl_toplevel_lang="verilog",
-                    build_dir=folder,
-                    test_dir=work, parameters=dict(parameters or {}),
-                    timescale=("1ps", "1ps"), log_file=work / "sim.log",
-                    results_xml=str(work / "results.xml"),
-                    extra_env={"BULVANE_SCENARIOS": str(scenario_file),
-                               "BULVANE_TRACES": str(trace_file),
-                               "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])})
-        if not trace_file.exists():
-            raise ScenarioError(f"the simulator wrote no traces (see {work / 'sim.log'})")
-        with open(trace_file, "rb") as handle:
-            outcomes = pickle.load(handle)
-    except Exception:
-        raise
-    else:
-        shutil.rmtree(work)
+    scenario_file = work / "scenarios.json"
+    trace_file = work / "traces.pickle"
+    scenario_file.write_text(json.dumps(scenarios))
+    runner = get_runner("icarus")
+    runner.test(test_module="model.closed_loop", hdl_toplevel="ctrl", hdl_toplevel_lang="verilog",
+                build_dir=folder, test_dir=work, parameters=dict(parameters or {}),
+                timescale=("1ps", "1ps"), log_file=work / "sim.log",
+                results_xml=str(work / "results.xml"),
+                extra_env={"BULVANE_SCENARIOS": str(scenario_file),
+                           "BULVANE_TRACES": str(trace_file),
+                           "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])})
+
+    # the folder is kept for its log when the run went wrong
+    if not trace_file.exists():
+        raise ScenarioError(f"the simulator wrote no traces (see {work / 'sim.log'})")
+    with open(trace_file, "rb") as handle:
+        outcomes = pickle.load(handle)
+    shutil.rmtree(work)
     if len(outcomes) != len(scenarios):
         raise ScenarioError(f"{len(outcomes)} traces for {len(scenarios)} scenarios")
     failed = [f"{outcome['name']}: {outcome['error']}" for outcome in outcomes if "error" in outcome]
