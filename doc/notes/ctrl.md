@@ -53,7 +53,7 @@ With `preset_en` low the logic leaves reset with band 8, fine code 64, the quart
 4. The counters and phase rotation restart. RESTART stays high at the first edge of the restart and falls at the second, so the counters start on the third edge and the filter acts from the fifth.
 5. The filter runs gears 0 to 3.
 
-If the band kept in step 3 is band 0 or 15 and its reading lies more than 10 counts (about 39 MHz) from 32N, `cal_fail` is set and every code is held, because the fine bank cannot reach the target even with its gain 30% low (63 codes of 0.66 MHz). The counters then stay in restart.
+If the band kept in step 3 is band 0 or 15 and its reading lies more than 10 counts (about 39 MHz) from 32N, `cal_fail` is set and every code is held. The tolerance is about the reach of the fine bank from mid-range with its gain 30% low (63 codes of 0.66 MHz, 42 MHz). The counters then stay in restart.
 
 A trial takes 40 cycles from one trial to the next and a preset reading about 135, so a cold start with no band move reaches gear 0 after about 320 cycles, and gear 3 after 448 more. In the logic bench (section 6) lock was declared at cycle 943 (7.54 us) at N = 32.
 
