@@ -327,13 +327,7 @@ def _cocotb_test():
                 trace["reads"].append((cycle, int(reads[cycle]["address"]),
                                        int(rdata.get_signal_val_binstr(), 2)))
 
-            # Monitor edges, as offsets from this REF edge. Plant.cycle empties
-            # its event list after it applies CLR, so the clear of the ripple
-            # count is never reported; MON is driven to zero here when CLR
-            # arrives, or the next window would open with a false wrap.
-            if mon_clr and (events[-1][1] if events else mon_bits):
-                arrival = edge + int(round(plant.oscillator_params.code_delay_s * 1e12))
-                events.append((arrival, 0))
+            # Monitor edges, as offsets from this REF edge
             for offset, bits in result.monitor:
                 events.append((edge + max(1, int(round(offset * 1e12))), bits))
             events.sort(key=lambda event: event[0])

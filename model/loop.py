@@ -109,9 +109,9 @@ class Plant:
             self.landing_time = self.reference_time(self.index + 2) + self.divider.landing_s
             self.rotation.reset()
         self.restart = restart
+        self.monitor_events = []
         self._monitor_controls(arrival, mon_en, mon_clr)
 
-        self.monitor_events = []
         rises_before = len(self.rises)
         if self.phase_noise is not None:
             self.oscillator.phase += self.phase_noise(self.index)
