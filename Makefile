@@ -14,7 +14,7 @@ NETLISTS   := $(CELLS:%=$(BUILD)/cells/%.spice)
 RTL        := $(wildcard rtl/*.sv)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl test unit signoff loop phasesel-sweep fine-carry plots clean
+.PHONY: all netlists rtl logic test unit signoff loop phasesel-sweep fine-carry plots clean
 
 all: netlists rtl
 
@@ -52,6 +52,11 @@ $(BUILD)/rtl/ctrl_cosim.vvp: $(RTL)
 	done
 	iverilog -g2012 -Wall -Wno-timescale -s ctrl_cosim -o $@ $(RTL)
 
+# Logic bench around the loop model and the reset test (cocotb on Icarus),
+# the same run that signoff makes of bench logic
+logic:
+	python3 benches/logic.py
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -73,9 +78,16 @@ signoff: all
 # Longer runs, recorded under doc/
 # ------------------------------------------------------------------------------
 
+# The run has a folder of its own, which signoff empties first, so the plot
+# can only read the history of this run.
+
 loop: all
-	signoff sim signoff/bulvane.toml loop_full --corner tt | tee $(BUILD)/loop_full_tt.log
-	python3 scripts/plot_lock.py $$(find $(BUILD)/signoff -path '*loop_full*' -name history.txt | head -1) \
+	set -o pipefail; \
+	signoff sim signoff/bulvane.toml loop_full --corner tt --out $(BUILD)/loop_full \
+	    | tee $(BUILD)/loop_full_tt.log
+	history=$$(find $(BUILD)/loop_full -name history.txt); \
+	test $$(echo "$$history" | grep -c .) -eq 1 || { echo "loop: expected one history.txt in $(BUILD)/loop_full"; exit 1; }; \
+	python3 scripts/plot_lock.py $$history \
 	    doc/lock_transient_tt.png "Transistor loop at tt, 30 ps start error (schematic)"
 
 phasesel-sweep: all
