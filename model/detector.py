@@ -2,7 +2,7 @@
 # detector.py    Bang-bang detector: sampled DIV level at the REF edge
 # ------------------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -14,28 +14,42 @@ import numpy as np
 # edge moved by the offset. Inside the gray zone around a DIV edge the
 # decision goes either way, with a probability that runs linearly across it.
 # noise_s is the rms input-referred noise of the decision, in time.
+# offsets_s, when given, moves the sampling time of each decision in turn:
+# a seeded sequence of slow noise, or a phase modulation of REF as the
+# detector sees it.
 
 @dataclass
 class DetectorParams:
-    offset_s: float = 0.0
-    gray_s:   float = 0.0
-    noise_s:  float = 0.0
-    seed:     int = 1
+    offset_s:  float = 0.0
+    gray_s:    float = 0.0
+    noise_s:   float = 0.0
+    seed:      int = 1
+    offsets_s: np.ndarray = field(default=None)
 
     def __post_init__(self):
         if self.gray_s < 0 or self.noise_s < 0:
             raise ValueError("gray zone and noise cannot be negative")
+        if self.offsets_s is not None:
+            self.offsets_s = np.asarray(self.offsets_s, dtype=float)
+            if self.offsets_s.ndim != 1 or not np.all(np.isfinite(self.offsets_s)):
+                raise ValueError("offsets_s must be one finite offset a decision")
 
 
 class Detector:
     def __init__(self, params):
         self.params = params
         self.random = np.random.default_rng(params.seed)
+        self.count = 0
 
     def sampling_time(self, reference_time):
         time = reference_time + self.params.offset_s
         if self.params.noise_s > 0:
             time += self.params.noise_s * self.random.standard_normal()
+        if self.params.offsets_s is not None:
+            if self.count >= self.params.offsets_s.size:
+                raise ValueError(f"decision {self.count} outlasts the {self.params.offsets_s.size} offsets given")
+            time += self.params.offsets_s[self.count]
+        self.count += 1
         return time
 
     # margin: sampling time less the nearest DIV edge, rise positive when DIV

@@ -43,6 +43,8 @@ class Plant:
         self.period = reference_period
         self.reference_offset = reference_offset or (lambda index: 0.0)
         self.phase_noise = phase_noise
+        if phase_noise is None and oscillator.phase_steps is not None:
+            self.phase_noise = self._phase_step
         self.monitor_phase = monitor_phase % 4.0
 
         margin = abs(detector.offset_s) + 6.0 * detector.noise_s + detector.gray_s
@@ -78,6 +80,12 @@ class Plant:
         self.enable_change = start
         self.next_i_phase = None
         self.monitor_events = []
+
+    def _phase_step(self, index):
+        steps = self.oscillator_params.phase_steps
+        if steps is None or index >= steps.size:
+            raise ValueError(f"cycle {index} outlasts the oscillator's phase steps")
+        return float(steps[index])
 
     # --------------------------------------------------------------------------
     # Time base

@@ -28,7 +28,9 @@ class Codes:
 # Every weight is taken at reference_hz and scales with the cube of the band's
 # frequency, as a fixed capacitance step does in an LC tank. fine_offset_hz
 # holds the frequency of each fine code against code 0, so a measured table
-# carries the local steps and carries of the bank.
+# carries the local steps and carries of the bank. phase_steps, when given,
+# holds a seeded phase step in cycles for each reference cycle, the
+# oscillator's own noise, which the plant adds as the cycle's codes arrive.
 
 def linear_fine(step_hz, codes=128):
     return step_hz * np.arange(codes, dtype=float)
@@ -45,6 +47,7 @@ class OscillatorParams:
     reference_hz:   float
     code_delay_s:   float = 0.2e-9
     code_lag_s:     float = 0.0
+    phase_steps:    np.ndarray = None
 
     def __post_init__(self):
         self.band_hz = np.asarray(self.band_hz, dtype=float)
@@ -57,6 +60,10 @@ class OscillatorParams:
             raise ValueError("frequencies must be positive")
         if self.code_delay_s < 0 or self.code_lag_s < 0:
             raise ValueError("code delay and lag cannot be negative")
+        if self.phase_steps is not None:
+            self.phase_steps = np.asarray(self.phase_steps, dtype=float)
+            if self.phase_steps.ndim != 1 or not np.all(np.isfinite(self.phase_steps)):
+                raise ValueError("phase_steps must be one finite step a cycle")
 
     def frequency(self, codes):
         if not 0 <= codes.coarse < 16 or not 0 <= codes.fine < 128:
