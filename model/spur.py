@@ -4,7 +4,7 @@
 
 import cmath
 import math
-from dataclasses import dataclass, replace
+from dataclasses import replace
 
 import numpy as np
 from scipy.signal import lfilter
@@ -17,39 +17,33 @@ class SpurError(ValueError):
 # ------------------------------------------------------------------------------
 # Excess phase of the oscillator
 # ------------------------------------------------------------------------------
-# Each reference cycle k holds the codes registered at REF edge k, which
-# reach the banks code_delay_s later, and the pulsed unit's window. The
-# frequency follows its target with the code lag, and each REF edge adds
-# the phase kicks measured on the tank at the given offsets from it. The
-# phase is read on a grid of points a cycle, in radians about its trend.
+# codes[k] holds the codes registered at REF edge k, which reach the banks
+# code_delay_s later. The pulsed unit acts inside the PW windows, given in
+# absolute time, whenever the codes then present have it on. The frequency
+# follows its target with the code lag, and each REF edge adds the phase
+# kicks measured on the tank at the given offsets from it. The phase is read
+# on a grid of points a cycle, in radians about its trend.
 
-@dataclass
-class Cycle:
-    codes:  object
-    window: tuple = None
-
-
-def excess_phase(cycles, params, period, kicks=(), points=256):
+def excess_phase(codes, params, period, windows=(), kicks=(), points=256):
     """Phase of the oscillator against its mean frequency on a grid.
     kicks holds (offset from the REF edge, phase step in seconds)."""
-    if len(cycles) < 8:
+    if len(codes) < 8:
         raise SpurError("too few cycles for a spur")
-    count = len(cycles)
+    count = len(codes)
     step = period / points
     times = np.arange(count * points) * step
-    target = np.empty(times.size)
 
-    for index, cycle in enumerate(cycles):
-        start = index * period + params.code_delay_s
-        steady = params.frequency(replace(cycle.codes, pulse=0))
-        pulsed = params.frequency(cycle.codes)
-        inside = (times >= start) & (times < start + period)
-        target[inside] = steady
-        if cycle.window is not None and cycle.codes.pulse:
-            low, high = index * period + cycle.window[0], index * period + cycle.window[1]
-            target[(times >= low) & (times < high) & inside] = pulsed
-    head = times < params.code_delay_s
-    target[head] = params.frequency(replace(cycles[0].codes, pulse=0))
+    # codes present at each point, the first codes also before they arrive
+    present = np.clip(np.floor((times - params.code_delay_s) / period).astype(int), 0, count - 1)
+    steady_of = np.array([params.frequency(replace(code, pulse=0)) for code in codes])
+    pulsed_of = np.array([params.frequency(code) for code in codes])
+    target = steady_of[present]
+    window = np.zeros(times.size, dtype=bool)
+    for low, high in windows:
+        if high <= low:
+            raise SpurError("a PW window ends before it starts")
+        window[(times >= low) & (times < high)] = True
+    target = np.where(window, pulsed_of[present], target)
 
     # one-pole lag, integrated exactly for a target held over each step:
     #   f[n+1] = a f[n] + (1 - a) g[n],  phi[n+1] = phi[n] + g[n] h + (f[n] - g[n]) tau (1 - a)
