@@ -172,7 +172,7 @@ def _state_columns(times, segments, delays, lags):
     return names, columns
 
 
-def fit_states(track, segments, kicks=(), drift=True, nominal=4e9,
+def fit_states(track, segments, kicks=(), drift=1, nominal=4e9,
                lag_bounds=(2e-12, 20e-9), delay_bounds=(0.0, 1e-9)):
     if len(segments) < 1:
         raise FitError("the schedule is empty")
@@ -201,8 +201,7 @@ def fit_states(track, segments, kicks=(), drift=True, nominal=4e9,
         lags = dict(zip(lag_groups, parameters[len(groups):len(groups) + len(lag_groups)]))
         names, columns = _state_columns(times, segments, delays, lags)
         extra = [np.ones_like(times), falling]
-        if drift:
-            tau = parameters[-1]
+        for tau in parameters[len(parameters) - drift:] if drift else []:
             extra.append(tau * -np.expm1(-(times - origin) / tau))
         for kick_set in kicks:
             steps = (times[:, None] > kick_set.times[None, :]).astype(float)
@@ -216,10 +215,10 @@ def fit_states(track, segments, kicks=(), drift=True, nominal=4e9,
     start = [50e-12] * len(groups) + [300e-12] * len(lag_groups)
     lower = [delay_bounds[0]] * len(groups) + [lag_bounds[0]] * len(lag_groups)
     upper = [delay_bounds[1]] * len(groups) + [lag_bounds[1]] * len(lag_groups)
-    if drift:
-        start.append(2e-9)
+    for order in range(drift):
+        start.append(2e-9 * 4 ** order)
         lower.append(0.1e-9)
-        upper.append(50e-9)
+        upper.append(100e-9)
     # the search runs in nanoseconds, where its steps are well scaled
     start = np.clip(start, lower, upper) * 1e9
     if start.size:
@@ -236,15 +235,15 @@ def fit_states(track, segments, kicks=(), drift=True, nominal=4e9,
     count = len(names)
     frequency = {name: nominal + value for name, value in zip(names, solution[:count])}
     extra = solution[count:]
-    drift_hz = extra[2] if drift else 0.0
-    kick_values, position = [], 3 if drift else 2
+    drift_hz = float(np.sum(extra[2:2 + drift]))
+    kick_values, position = [], 2 + drift
     for kick_set in kicks:
         width = kick_set.basis.shape[1]
         kick_values.append(np.array(extra[position:position + width]))
         position += width
     mean = np.mean(list(frequency.values()))
     return StateFit(frequency=frequency, delay=delays, lag=lags, kicks=kick_values,
-                    drift_hz=float(drift_hz), drift_tau=float(parameters[-1]) if drift else 0.0,
+                    drift_hz=drift_hz, drift_tau=float(parameters[-1]) if drift else 0.0,
                     falling=float(extra[1]), residual_s=float(np.sqrt(np.mean(residual ** 2)) / mean),
                     samples=int(times.size))
 
@@ -358,24 +357,31 @@ def detector_figures(later, earlier, span=2e-12):
 # ------------------------------------------------------------------------------
 # An F4 period that holds a phase step lasts five input periods. Counted
 # from the first step after the restart, the steps take the four phase
-# steps in turn, and each deviation from five local input periods is
-# averaged over its step.
+# steps in turn. DIV takes one F4 edge a period, so what reaches it is the
+# deviation of each whole DIV period from N input periods: a period whose
+# swallow steps start at step j holds every step but j + swallow (mod 4),
+# and the deviations summing to zero, it deviates by minus that one. The
+# step deviations are solved from the DIV periods, so that an F4 edge
+# moved within the period counts only where DIV sees it.
 
 @dataclass
 class F4Pattern:
-    deviation:   np.ndarray
-    samples:     np.ndarray
+    deviation:    np.ndarray
+    samples:      np.ndarray
+    direct:       np.ndarray
     plain_spread: float
 
 
-def f4_pattern(f4_rises, input_rises, start):
+def f4_pattern(f4_rises, input_rises, start, swallow=3, program=7):
+    if swallow not in (1, 2, 3):
+        raise FitError("the pattern is read with one to three steps a period")
     f4_rises = np.asarray(f4_rises, dtype=float)
     input_rises = np.asarray(input_rises, dtype=float)
     f4_rises = f4_rises[f4_rises >= start]
     if f4_rises.size < 3 or input_rises.size < 10:
         raise FitError("too few F4 or input edges")
-    sums, counts, plain = np.zeros(4), np.zeros(4, int), []
-    steps = 0
+
+    lengths, deviations = [], []
     for left, right in zip(f4_rises[:-1], f4_rises[1:]):
         inside = input_rises[(input_rises >= left - 0.5e-9) & (input_rises <= right + 0.5e-9)]
         if inside.size < 3:
@@ -385,16 +391,39 @@ def f4_pattern(f4_rises, input_rises, start):
         whole = int(round(cycles))
         if whole not in (4, 5) or abs(cycles - whole) > 0.25:
             raise FitError(f"an F4 period holds {cycles:.2f} input periods")
-        if whole == 5:
-            sums[steps % 4] += right - left - 5 * period
-            counts[steps % 4] += 1
-            steps += 1
+        lengths.append(whole)
+        deviations.append(right - left - whole * period)
+
+    steps = np.cumsum([0] + [int(length == 5) for length in lengths])
+    direct_sum, direct_count, plain = np.zeros(4), np.zeros(4, int), []
+    for index, (length, deviation) in enumerate(zip(lengths, deviations)):
+        if length == 5:
+            direct_sum[steps[index] % 4] += deviation
+            direct_count[steps[index] % 4] += 1
         else:
-            plain.append(right - left - 4 * period)
-    if np.any(counts == 0):
-        raise FitError("not every phase step was seen")
-    spread = (max(plain) - min(plain)) if plain else 0.0
-    return F4Pattern(deviation=sums / counts, samples=counts, plain_spread=spread)
+            plain.append(deviation)
+
+    # whole DIV periods: the swallow steps and then the plain periods
+    pattern = [5] * swallow + [4] * (program - swallow)
+    totals, missing = [], []
+    index = 0
+    while index + program <= len(lengths):
+        if lengths[index:index + program] == pattern and (index == 0 or lengths[index - 1] == 4):
+            totals.append(sum(deviations[index:index + program]))
+            missing.append((steps[index] + swallow) % 4)
+            index += program
+        else:
+            index += 1
+    if len(totals) < 4 or len(set(missing)) < 4:
+        raise FitError(f"{len(totals)} whole DIV periods do not show every phase step")
+    sums, counts = np.zeros(4), np.zeros(4, int)
+    for total, step in zip(totals, missing):
+        sums[step] += total
+        counts[step] += 1
+    means = sums / counts
+    return F4Pattern(deviation=np.mean(means) - means, samples=counts,
+                     direct=direct_sum / np.maximum(direct_count, 1),
+                     plain_spread=(max(plain) - min(plain)) if plain else 0.0)
 
 
 # ------------------------------------------------------------------------------
@@ -453,3 +482,72 @@ def sensitivity(coefficients, charge):
     cosine = np.concatenate([[coefficients[0]], coefficients[1::2]])
     sine = np.concatenate([[0.0], coefficients[2::2]])
     return Sensitivity(cosine=cosine, sine=sine)
+
+
+# ------------------------------------------------------------------------------
+# Oscillator of the model
+# ------------------------------------------------------------------------------
+# The band line gives each band at the survey's codes (fine code 64, two
+# quarter cells, four units). Its offset is set by the oscillator run, whose
+# start state (code, two quarter cells, four units) fixes the band read
+# there. Weights are those read at that band, which is the reference.
+
+SURVEY_CODES = {"fine": 64, "quarter": 2, "prop": 4}
+START_CODES = {"quarter": 2, "prop": 4}
+
+
+def oscillator_fields(line, band, start_hz, code, table, cells, delay, lag):
+    line = np.asarray(line, dtype=float)
+    table = np.asarray(table, dtype=float)
+    if line.shape != (16,) or table.shape != (128,):
+        raise FitError("the band line needs 16 bands and the fine table 128 codes")
+    for name in ("quarter", "dither", "unit", "pulsed"):
+        if not cells.get(name, 0) > 0:
+            raise FitError(f"the {name} cell does not raise the frequency")
+    quarter, unit = cells["quarter"], cells["unit"]
+    survey = table[SURVEY_CODES["fine"]] + SURVEY_CODES["quarter"] * quarter + SURVEY_CODES["prop"] * unit
+    reference = start_hz - table[code] - START_CODES["quarter"] * quarter - START_CODES["prop"] * unit
+
+    # the line, moved to meet the start state, read at the survey's codes:
+    #   x_b + (x_b / reference)^3 survey = line_b + (reference + survey - line_B)
+    shifted = line + (reference + survey - line[band])
+    bands = shifted - survey
+    for _ in range(8):
+        bands = shifted - (bands / reference) ** 3 * survey
+    return {"band_hz": bands.tolist(), "fine_offset_hz": table.tolist(),
+            "quarter_hz": float(quarter), "dither_hz": float(cells["dither"]),
+            "prop_hz": float(unit), "pulse_hz": float(cells["pulsed"]),
+            "reference_hz": float(reference), "code_delay_s": float(delay),
+            "code_lag_s": float(lag)}
+
+
+def transplant(mean_step, readings, code):
+    """A fine table of mean steps with the steps read around one code moved
+    to another code."""
+    known = sorted(readings)
+    centre = known[len(known) // 2]
+    moved = {code + (read - centre): readings[read] for read in known}
+    if min(moved) < 0 or max(moved) > 127:
+        raise FitError(f"the steps read cannot be moved to fine code {code}")
+    return fine_table(mean_step, moved)
+
+
+def place(fields, band, code, fraction, target, prop=4):
+    """The fields with every band moved so that target lies the given
+    fraction of the step above fine code, with the quarter and dither
+    cells off and prop units on."""
+    if not 0 <= fraction < 1:
+        raise FitError("the fraction of a step lies in [0, 1)")
+    bands = np.asarray(fields["band_hz"], dtype=float)
+    table = np.asarray(fields["fine_offset_hz"], dtype=float)
+    if not 0 <= code < 127:
+        raise FitError(f"no step above fine code {code}")
+    tracking = table[code] + fraction * (table[code + 1] - table[code]) + prop * fields["prop_hz"]
+
+    # the weights scale with the band, so the band is found by iteration
+    here = bands[band]
+    for _ in range(6):
+        here = target - (here / fields["reference_hz"]) ** 3 * tracking
+    placed = dict(fields)
+    placed["band_hz"] = (bands + (here - bands[band])).tolist()
+    return placed

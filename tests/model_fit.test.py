@@ -218,37 +218,65 @@ class DetectorTest(unittest.TestCase):
 # F4 pattern
 # ------------------------------------------------------------------------------
 
-def f4_edges(deviation, periods, swallow=3, program=7, period=1 / 3.875e9):
-    edges, time, step = [0.0], 0.0, 0
+def f4_edges(deviation, periods, swallow=3, program=7, period=1 / 3.875e9, spill=0.0, lead=0):
+    """F4 edges with each step's deviation, a share spill of it moved into
+    the next F4 period, after lead plain periods."""
+    edges, time, step, carry = [0.0], 0.0, 0, 0.0
+    for _ in range(lead):
+        time += 4 * period
+        edges.append(time)
     for _ in range(periods):
         for index in range(program):
             if index < swallow:
-                time += 5 * period + deviation[step % 4]
+                moved = deviation[step % 4]
+                time += 5 * period + moved * (1 - spill) + carry
+                carry = moved * spill
                 step += 1
             else:
-                time += 4 * period
+                time += 4 * period + carry
+                carry = 0.0
             edges.append(time)
     inputs = np.arange(-20, int(time / period) + 20) * period
     return np.array(edges), inputs
 
 
+def div_shifts(deviation, periods, swallow=3):
+    shifts, step, total = [], 0, 0.0
+    for _ in range(periods):
+        for _ in range(swallow):
+            total += deviation[step % 4]
+            step += 1
+        shifts.append(total)
+    return np.array(shifts)
+
+
 class PatternTest(unittest.TestCase):
 
+    deviation = np.array([1.0, -0.5, 0.25, -0.75]) * 1e-12
+
     def test_four_steps(self):
-        deviation = np.array([1.0, -0.5, 0.25, -0.75]) * 1e-12
-        edges, inputs = f4_edges(deviation, 4)
+        edges, inputs = f4_edges(self.deviation, 5)
         pattern = fit.f4_pattern(edges, inputs, 0.0)
-        self.assertTrue(np.allclose(pattern.deviation, deviation, atol=1e-16))
-        self.assertEqual(list(pattern.samples), [3, 3, 3, 3])
+        self.assertTrue(np.allclose(pattern.deviation, self.deviation, atol=1e-16))
+        self.assertTrue(np.allclose(pattern.direct, self.deviation, atol=1e-16))
+        self.assertEqual(int(pattern.samples.sum()), 5)
         self.assertAlmostEqual(pattern.plain_spread, 0.0, delta=1e-16)
 
-    def test_missing_step_fails(self):
-        edges, inputs = f4_edges(np.zeros(4), 1)
+    def test_spilled_edge_keeps_div_pattern(self):
+        edges, inputs = f4_edges(self.deviation, 6, spill=0.5, lead=2)
+        pattern = fit.f4_pattern(edges, inputs, 0.0)
+        self.assertGreater(pattern.plain_spread, 0.1e-12)
+        found = div_shifts(pattern.deviation, 8)
+        true = div_shifts(self.deviation, 8)
+        self.assertTrue(np.allclose(found - found.mean(), true - true.mean(), atol=1e-16))
+
+    def test_too_few_periods_fail(self):
+        edges, inputs = f4_edges(self.deviation, 3)
         with self.assertRaises(fit.FitError):
             fit.f4_pattern(edges, inputs, 0.0)
 
     def test_miscount_fails(self):
-        edges, inputs = f4_edges(np.zeros(4), 4)
+        edges, inputs = f4_edges(np.zeros(4), 5)
         edges = np.delete(edges, 5)
         with self.assertRaises(fit.FitError):
             fit.f4_pattern(edges, inputs, 0.0)
@@ -280,6 +308,68 @@ class SensitivityTest(unittest.TestCase):
             fit.kick_basis(np.linspace(0, math.pi, 24), 5)
         with self.assertRaises(fit.FitError):
             fit.kick_basis(np.linspace(0, 2 * math.pi, 8, endpoint=False), 5)
+
+
+# ------------------------------------------------------------------------------
+# Oscillator of the model
+# ------------------------------------------------------------------------------
+
+CELLS = {"quarter": 0.24e6, "dither": 0.23e6, "unit": 0.25e6, "pulsed": 0.26e6}
+
+
+def model_of(fields):
+    from model import OscillatorParams
+    return OscillatorParams(**fields)
+
+
+class ModelOscillatorTest(unittest.TestCase):
+
+    def setUp(self):
+        self.line = 3.7e9 + 36e6 * np.arange(16)
+        self.table = fit.fine_table(0.95e6, {48: 10e6, 49: 10.6e6, 50: 12.0e6, 51: 12.9e6, 52: 13.9e6})
+
+    def test_start_state_holds_its_reading(self):
+        from model import Codes
+        fields = fit.oscillator_fields(self.line, 10, 4.0012e9, 50, self.table, CELLS, 0.3e-9, 0.1e-9)
+        model = model_of(fields)
+        start = model.frequency(Codes(coarse=10, fine=50, quarter=2, dither=0, prop=4, pulse=0))
+        self.assertAlmostEqual(start, 4.0012e9, delta=1.0)
+        step = model.frequency(Codes(coarse=10, fine=50, quarter=3, prop=4)) - \
+            model.frequency(Codes(coarse=10, fine=50, quarter=2, prop=4))
+        self.assertAlmostEqual(step, CELLS["quarter"], delta=1.0)
+        self.assertEqual(fields["code_delay_s"], 0.3e-9)
+
+    def test_bands_follow_the_line(self):
+        from model import Codes
+        fields = fit.oscillator_fields(self.line, 10, self.line[10] + 0.4e6, 64, self.table, CELLS,
+                                       0.3e-9, 0.0)
+        model = model_of(fields)
+        for band in (4, 12):
+            survey = model.frequency(Codes(coarse=band, fine=64, quarter=2, dither=0, prop=4))
+            self.assertAlmostEqual(survey - self.line[band], 0.4e6, delta=1.0)
+
+    def test_dead_cell_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.oscillator_fields(self.line, 10, 4e9, 50, self.table, dict(CELLS, unit=0.0), 0.0, 0.0)
+
+    def test_transplant(self):
+        readings = {48: 10e6, 49: 10.6e6, 50: 12.0e6, 51: 12.9e6, 52: 13.9e6}
+        moved = fit.transplant(0.95e6, readings, 30)
+        self.assertTrue(np.allclose(np.diff(moved[28:33]), np.diff(self.table[48:53])))
+        self.assertAlmostEqual(moved[40] - moved[39], 0.95e6)
+        with self.assertRaises(fit.FitError):
+            fit.transplant(0.95e6, readings, 126)
+
+    def test_place_puts_the_target_between_codes(self):
+        from model import Codes
+        fields = fit.oscillator_fields(self.line, 10, 4.0012e9, 50, self.table, CELLS, 0.3e-9, 0.0)
+        for fraction in (0.1, 0.75):
+            placed = model_of(fit.place(fields, 10, 49, fraction, 4.0e9))
+            low = placed.frequency(Codes(coarse=10, fine=49, quarter=0, dither=0, prop=4))
+            high = placed.frequency(Codes(coarse=10, fine=50, quarter=0, dither=0, prop=4))
+            self.assertAlmostEqual((4.0e9 - low) / (high - low), fraction, delta=1e-4)
+        with self.assertRaises(fit.FitError):
+            fit.place(fields, 10, 49, 1.2, 4.0e9)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,328 @@
+# ------------------------------------------------------------------------------
+# model_decks.py    Decks and ngspice runs of the model bench
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import time as clock
+from dataclasses import dataclass, field
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+# The code inputs of the oscillator fixture, in its port order. The fixture
+# and the code sources are written from this list and from code_levels
+# alone, so a change of the banks' ports is made here.
+
+FIXTURE_CODES = ("C3 C2 C1 C0 F6 F5 F4 F3 F2 F1 F0 Q2 Q1 Q0 D "
+                 "P7 P6 P5 P4 P3 P2 P1 P0 PW").split()
+
+
+def code_levels(coarse, fine, quarter, dither, prop, pulse, window):
+    """Level (0 or 1) of each fixture code input. quarter and prop count
+    the cells on, as the logic's thermometers set them: quarter cells from
+    Q0 up, units from P1 up. pulse is P0 and window is PW."""
+    if not (0 <= coarse < 16 and 0 <= fine < 128 and 0 <= quarter <= 3 and 0 <= prop <= 7):
+        raise BenchError(f"codes out of range: {coarse} {fine} {quarter} {prop}")
+    levels = {}
+    for bit in range(4):
+        levels[f"C{bit}"] = (coarse >> bit) & 1
+    for bit in range(7):
+        levels[f"F{bit}"] = (fine >> bit) & 1
+    for cell in range(3):
+        levels[f"Q{cell}"] = int(cell < quarter)
+    levels["D"] = int(bool(dither))
+    for unit in range(1, 8):
+        levels[f"P{unit}"] = int(unit <= prop)
+    levels["P0"] = int(bool(pulse))
+    levels["PW"] = int(bool(window))
+    if sorted(levels) != sorted(FIXTURE_CODES):
+        raise BenchError("the code levels do not match the fixture's ports")
+    return levels
+
+
+def fixture_instance(name="xfix", lp="lp", ln="ln", vdda="vdda", vdd="vdd", vss="0", prefix="code_"):
+    nodes = " ".join(prefix + port.lower() for port in FIXTURE_CODES)
+    return f"{name} {lp} {ln} {vdda} {vdd} {vss} {nodes} osc_fixture"
+
+
+def code_sources(schedule, vdd, edge=50e-12, prefix="code_"):
+    """One source a fixture input. schedule is a list of (time, levels),
+    the first at time 0; each change is a ramp of length edge centred on
+    its time, as the logic's bridge drives the kit buffers."""
+    if not schedule or schedule[0][0] != 0:
+        raise BenchError("the code schedule must start at time 0")
+    lines = []
+    for port in FIXTURE_CODES:
+        level = schedule[0][1][port]
+        points = [(0.0, level)]
+        for time, levels in schedule[1:]:
+            if levels[port] != level:
+                points.append((time - edge / 2, level))
+                points.append((time + edge / 2, levels[port]))
+                level = levels[port]
+        if len(points) == 1:
+            lines.append(f"v{prefix}{port.lower()} {prefix}{port.lower()} 0 {level * vdd:g}")
+        else:
+            body = " ".join(f"{time:.6e} {value * vdd:g}" for time, value in points)
+            lines.append(f"v{prefix}{port.lower()} {prefix}{port.lower()} 0 pwl({body})")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Corner and runs
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Run:
+    name:    str
+    seconds: float
+    log:     str
+
+
+@dataclass
+class Corner:
+    folder:  str
+    header:  str
+    netlist: str
+    vdd:     float
+    name:    str
+    coil_q:  float
+    runs:    list = field(default_factory=list)
+
+    @classmethod
+    def from_environment(cls):
+        def setting(name):
+            value = os.environ.get(f"SIGNOFF_{name}", "")
+            if not value:
+                raise BenchError(f"SIGNOFF_{name} is not set, so this is not a signoff run")
+            return value
+        corner = cls(folder=setting("DIR"), header=setting("HEADER"), netlist=setting("NETLIST"),
+                     vdd=float(setting("VDD")), name=setting("CORNER"),
+                     coil_q=float(setting("COIL_Q")))
+        corner.prepare()
+        return corner
+
+    def prepare(self):
+        kit = os.environ.get("PDK_ROOT", "/opt/pdk")
+        os.environ["PDK_ROOT"] = kit
+        os.environ["PDK"] = "ihp-sg13g2"
+        init = os.path.join(kit, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+        if not os.path.isfile(init):
+            raise BenchError(f"the kit's {init} is missing")
+        os.makedirs(self.folder, exist_ok=True)
+        with open(init) as source, open(os.path.join(self.folder, ".spiceinit"), "w") as target:
+            target.write(source.read() + "\nset num_threads=1\n")
+
+    def includes(self, *files):
+        kit = os.environ["PDK_ROOT"]
+        paths = [self.header, self.netlist,
+                 os.path.join(kit, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
+                              "sg13g2_stdcell.spice")]
+        paths += [os.path.join(ROOT, path) for path in files]
+        for path in paths:
+            if not os.path.isfile(path):
+                raise BenchError(f"include {path} is missing")
+        return "\n".join(f'.include "{path}"' for path in paths)
+
+    def path(self, name):
+        return os.path.join(self.folder, name)
+
+
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                    r"no such vector|failed!|singular matrix", re.IGNORECASE | re.MULTILINE)
+
+
+def start(corner, name, deck):
+    with open(corner.path(f"{name}.sp"), "w") as handle:
+        handle.write(deck)
+    for stale in (f"{name}.log",):
+        if os.path.exists(corner.path(stale)):
+            os.remove(corner.path(stale))
+    log = open(corner.path(f"{name}.log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=corner.folder,
+                               stdout=log, stderr=subprocess.STDOUT)
+    log.close()
+    return process
+
+
+def finish(corner, name, process, status, usage):
+    code = os.waitstatus_to_exitcode(status)
+    with open(corner.path(f"{name}.log")) as handle:
+        text = handle.read()
+    corner.runs.append(Run(name, usage.ru_utime + usage.ru_stime, text))
+    found = ERRORS.search(text)
+    if code != 0 or found:
+        reason = found.group(0).strip() if found else f"exit status {code}"
+        raise BenchError(f"ngspice run {name} failed: {reason} (see {corner.path(name + '.log')})")
+    return text
+
+
+def simulate(corner, jobs, timeout=900, parallel=2):
+    """Runs (name, deck) pairs, at most parallel at once, and returns their
+    logs by name. A failed or late run stops the others."""
+    waiting = list(jobs)
+    running = []
+    logs = {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < parallel:
+                name, deck = waiting.pop(0)
+                running.append((name, start(corner, name, deck), clock.monotonic()))
+            for entry in list(running):
+                name, process, begun = entry
+                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+                if pid:
+                    running.remove(entry)
+                    process.returncode = 0
+                    logs[name] = finish(corner, name, process, status, usage)
+                elif clock.monotonic() - begun > timeout:
+                    raise BenchError(f"ngspice run {name} took over {timeout:.0f} s")
+            clock.sleep(0.1)
+    except BaseException:
+        for _, process, _ in running:
+            if process.returncode is None:
+                process.kill()
+                try:
+                    os.wait4(process.pid, 0)
+                except ChildProcessError:
+                    pass
+        raise
+    return logs
+
+
+def value(log, name):
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    if not match:
+        raise BenchError(f"no value {name} in the ngspice output")
+    return float(match.group(1))
+
+
+# ------------------------------------------------------------------------------
+# Oscillator decks
+# ------------------------------------------------------------------------------
+# The fixture starts from its DC point and is kicked by 8 mA for 100 ps, as
+# in the osc bench. OSCILLATOR_STEP is the fixed step of the osc and loop
+# decks.
+
+OSCILLATOR_STEP = 2e-12
+START_KICK = "pulse(0 8m 0 10p 10p 100p 1)"
+
+
+def oscillator_deck(corner, title, schedule, stop, table, extra="", saved="v(lp) v(ln)"):
+    return "\n".join([
+        f"* {title}",
+        corner.includes("spice/dco.spice", "benches/osc_fixture.spice"),
+        "vsupa vdda 0 {vdd}",
+        "vsupd vdd  0 {vdd}",
+        code_sources(schedule, corner.vdd),
+        fixture_instance(),
+        f"ikick lp ln {START_KICK}",
+        extra,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {saved}",
+        f"tran {OSCILLATOR_STEP:g} {stop:.6e} 0 {OSCILLATOR_STEP:g}",
+        f"wrdata {table} {saved}",
+        ".endc",
+        ".end", ""])
+
+
+def pulse_train(name, plus, minus, times, current, width, edge=2e-12):
+    """Current pulses of one height from plus to minus, centred on times."""
+    points = [(0.0, 0.0)]
+    for time in sorted(times):
+        begin = time - width / 2 - edge
+        if begin <= points[-1][0]:
+            raise BenchError("the pulses of a train overlap")
+        points += [(begin, 0.0), (begin + edge, current),
+                   (begin + edge + width, current), (begin + 2 * edge + width, 0.0)]
+    body = " ".join(f"{time:.6e} {value:g}" for time, value in points)
+    return f"{name} {plus} {minus} pwl({body})"
+
+
+# The detector with its loop loads on the fixture's supplies: REF through
+# refbuf from a source behind 100 Ohm, loaded by the counters' restart flop,
+# the logic's inverter and 20 fF; DIV and DIVB from a pair sized as the
+# counters' output pair with 12 fF each; EARLY into the logic's inverter.
+def detector_group(ref, div):
+    return "\n".join([
+        f"vref   refin 0 {ref}",
+        "rref   refin refsrc 100",
+        "xrefb  refsrc REF vdd 0 refbuf",
+        "xgo    rstl REF gol vdd 0 cnt_dff",
+        "vrstl  rstl 0 0",
+        "xrefl  refl REF vdd 0 sg13g2_inv_1",
+        "xwref  REF 0 cparasitic C=20f",
+        f"vdiv   divsrc 0 {div}",
+        "xdivbp DIVB divsrc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=1",
+        "xdivbn DIVB divsrc 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+        "xdivp  DIV DIVB vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 m=1",
+        "xdivn  DIV DIVB 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+        "xwdiv  DIV 0 cparasitic C=12f",
+        "xwdivb DIVB 0 cparasitic C=12f",
+        "xdut   REF DIV DIVB EARLY vdd 0 bbpd",
+        "xearly earlyl EARLY vdd 0 sg13g2_inv_1",
+        "xwout  EARLY 0 cparasitic C=10f"])
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value:g}" for time, value in points) + ")"
+
+
+# ------------------------------------------------------------------------------
+# Runs with prerequisites
+# ------------------------------------------------------------------------------
+# Each job is (name, make, needs): make() returns the deck once every job
+# named in needs has finished, so it can place itself from their results.
+# Ready jobs start in list order, at most parallel at once.
+
+def run_jobs(corner, jobs, parallel=2, timeout=1800):
+    waiting = list(jobs)
+    running = []
+    finished = set()
+    names = {name for name, _, _ in jobs}
+    for name, _, needs in jobs:
+        unknown = set(needs) - names
+        if unknown:
+            raise BenchError(f"job {name} needs unknown jobs {sorted(unknown)}")
+    try:
+        while waiting or running:
+            for entry in list(waiting):
+                if len(running) >= parallel:
+                    break
+                name, make, needs = entry
+                if set(needs) <= finished:
+                    waiting.remove(entry)
+                    running.append((name, start(corner, name, make()), clock.monotonic()))
+            if not running:
+                raise BenchError(f"jobs {[name for name, _, _ in waiting]} wait on each other")
+            for entry in list(running):
+                name, process, begun = entry
+                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+                if pid:
+                    running.remove(entry)
+                    process.returncode = 0
+                    finish(corner, name, process, status, usage)
+                    finished.add(name)
+                elif clock.monotonic() - begun > timeout:
+                    raise BenchError(f"ngspice run {name} took over {timeout:.0f} s")
+            clock.sleep(0.05)
+    except BaseException:
+        for _, process, _ in running:
+            if process.returncode is None:
+                process.kill()
+                try:
+                    os.wait4(process.pid, 0)
+                except ChildProcessError:
+                    pass
+        raise

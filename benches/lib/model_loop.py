@@ -1,0 +1,314 @@
+# ------------------------------------------------------------------------------
+# model_loop.py    Model of the loop at a corner, and its runs
+# ------------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model import fit, measures, noise, spur
+from model.closed_loop import run_scenarios
+from model.oscillator import Codes, OscillatorParams
+
+PERIOD = 8e-9
+RATE = 1 / PERIOD
+TARGETS = {32: 4.000e9, 31: 3.875e9}
+
+# REF to the bridge outputs of the top cell: the logic's input inverter, the
+# adc bridge (10 ps), the restore (1 ps), d_cosim (100 ps) and half of the
+# dac bridge's 50 ps edge. The fitted delay runs from there to the tank.
+LOGIC_DELAY = 20e-12 + 10e-12 + 1e-12 + 100e-12 + 25e-12
+
+
+# ------------------------------------------------------------------------------
+# Model from the block measurements
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Model:
+    fields:      dict
+    band:        int
+    code:        int
+    readings:    dict
+    mean_step:   float
+    divider:     dict
+    detector:    dict
+    wander:      float
+    noise:       noise.PhaseNoise
+    kicks:       list
+    figures:     dict = field(default_factory=dict)
+
+    def oscillator(self, modulus, fraction=0.5, step=None):
+        """Fields for a run at a modulus with the target the given fraction
+        of a step above its lock code; step, in mean steps, replaces the
+        step at that code."""
+        band, code = self.lock(modulus)
+        table = fit.transplant(self.mean_step, self.readings, code) \
+            if code != self.code else np.asarray(self.fields["fine_offset_hz"])
+        if step is not None:
+            table = fit.with_step(table, code, step * self.mean_step)
+        fields = dict(self.fields, fine_offset_hz=list(table))
+        return fit.place(fields, band, code, fraction, TARGETS[modulus])
+
+    def lock(self, modulus):
+        """Band whose fine range holds the target nearest mid-range, and the
+        code below the target there."""
+        params = OscillatorParams(**self.fields)
+        best = None
+        for band in range(16):
+            low = params.frequency(Codes(coarse=band, fine=0, quarter=0, dither=0, prop=4))
+            scale = (params.band_hz[band] / params.reference_hz) ** 3
+            table = scale * params.fine_offset_hz
+            offset = TARGETS[modulus] - low
+            if not table[0] <= offset <= table[-1]:
+                continue
+            code = int(np.searchsorted(table, offset, side="right") - 1)
+            if best is None or abs(code - 64) < abs(best[1] - 64):
+                best = (band, min(max(code, 2), 125))
+        if best is None:
+            raise fit.FitError(f"no band holds {TARGETS[modulus] / 1e9:.3f} GHz")
+        return best
+
+
+def build(survey, oscillator, detector, pattern, phase_noise, detection):
+    line = survey.table()
+    plan = oscillator.plan
+    frequency = oscillator.fit.frequency
+    readings = {plan.fine + offset: frequency[name] for offset, name in
+                ((-2, "fine-2"), (-1, "fine-1"), (0, "pulsed"), (1, "fine+1"), (2, "fine+2"))}
+    mean_step = (frequency["far"] - frequency["fine-2"]) / (plan.far - (plan.fine - 2))
+    table = fit.fine_table(mean_step, readings)
+    cells = {name: oscillator.cell(name) for name in ("quarter", "dither", "unit", "pulsed")}
+    delay = LOGIC_DELAY + oscillator.fit.delay["cell"]
+    lag = oscillator.fit.lag["cell"]
+    fields = fit.oscillator_fields(line, plan.band, frequency["start"], plan.fine, table, cells,
+                                   delay, lag)
+
+    kicks = [(response, oscillator.kicks[name] / frequency["start"])
+             for name, response in (("ref_rise", 0.0), ("ref_fall", PERIOD / 2), ("div_fall", 3e-9))]
+    model = Model(fields=fields, band=plan.band, code=plan.fine, readings=readings,
+                  mean_step=mean_step,
+                  divider={"landing_s": 0.0, "pw_delay_s": oscillator.fit.delay["pulse"],
+                           "step_deviation_s": list(pattern.deviation)},
+                  detector={"offset_s": detector["offset"], "gray_s": detector["gray"],
+                            "noise_s": detection.white_s},
+                  wander=detection.flicker, noise=phase_noise, kicks=kicks)
+
+    steps = oscillator.local_steps()
+    model.figures = {
+        "band_step_mhz": (line[plan.band + 1] - line[plan.band]) / 1e6 if plan.band < 15 else
+        (line[plan.band] - line[plan.band - 1]) / 1e6,
+        "fine_step_mhz": mean_step / 1e6,
+        "fine_step_lock_mhz": steps[plan.fine] / 1e6,
+        "fine_step_local_min_mhz": min(steps.values()) / 1e6,
+        "fine_step_local_max_mhz": max(steps.values()) / 1e6,
+        "quarter_mhz": cells["quarter"] / 1e6,
+        "dither_mhz": cells["dither"] / 1e6,
+        "unit_mhz": cells["unit"] / 1e6,
+        "pulsed_unit_mhz": cells["pulsed"] / 1e6,
+        "code_delay_ns": delay * 1e9,
+        "code_lag_ns": lag * 1e9,
+        "fine_delay_ns": (LOGIC_DELAY + oscillator.fit.delay["fine"]) * 1e9,
+        "fine_lag_ns": oscillator.fit.lag["fine"] * 1e9,
+        "detector_offset_ps": detector["offset"] * 1e12,
+        "detector_gray_ps": detector["gray"] * 1e12,
+        "detector_hysteresis_ps": detector["hysteresis"] * 1e12,
+        "detector_noise_fs": detection.white_s * 1e15,
+        "f4_spread_ps": float(np.ptp(pattern.deviation)) * 1e12,
+        "kick_ref_rise_fs": kicks[0][1] * 1e15,
+        "kick_ref_fall_fs": kicks[1][1] * 1e15,
+        "kick_div_fall_fs": kicks[2][1] * 1e15,
+        "lock_band": plan.band,
+        "lock_code": plan.fine,
+        "fit_residual_fs": oscillator.fit.residual_s * 1e15,
+    }
+    return model
+
+
+# ------------------------------------------------------------------------------
+# Scenarios
+# ------------------------------------------------------------------------------
+# N = 32 starts from the lock band and code in gear 2, which pulls in a
+# start phase of tens of picoseconds before the final gear. A write to S
+# restarts the band search, so N = 31 starts cold with S written at once.
+
+SWALLOW_REGISTER = 1
+
+
+def scenario(model, name, modulus, cycles, oscillator, landing=0.0, detector=None, cold=False):
+    band, code = model.lock(modulus)
+    entry = {"name": name, "cycles": int(cycles), "oscillator": oscillator,
+             "divider": dict(model.divider, landing_s=landing),
+             "detector": dict(model.detector, **(detector or {})),
+             "start_error_s": landing, "monitor_phase": 1.3}
+    if modulus == 31:
+        entry["writes"] = [{"cycle": 0, "address": SWALLOW_REGISTER, "data": 3}]
+        entry["preset"] = None
+    elif cold:
+        entry["preset"] = None
+    else:
+        entry["preset"] = {"coarse": band, "fine": code, "gear": 2}
+    return entry
+
+
+def final_window(trace, length):
+    """Last cycles of a trace, which must all run in the final gear."""
+    gear = np.asarray(trace["gear"])
+    if gear.size < length or np.any(gear[-length:] != 3):
+        raise measures.MeasureError(f"{trace['name']} is not in the final gear over its last {length} cycles")
+    return slice(gear.size - length, gear.size)
+
+
+# ------------------------------------------------------------------------------
+# Deterministic jitter
+# ------------------------------------------------------------------------------
+# Noiseless runs over the fractional code, the start phase, N and the step
+# at the lock code (the measured table, and 0.5 and 1.5 mean steps as the
+# project row on the worst step of the tracking range allows). The
+# peak-to-peak is the output's time error over the last DJ_WINDOW cycles,
+# plus the sawtooth of the kicks at the REF and DIV edges.
+
+DJ_FRACTIONS = (1 / 16, 3 / 16, 5 / 16, 7 / 16, 9 / 16, 11 / 16, 13 / 16, 15 / 16)
+DJ_LANDINGS = (-10e-12, 10e-12)
+DJ_STEPS = {"measured": None, "half": 0.5, "one_and_half": 1.5}
+DJ_WINDOW = 1024
+DJ_CYCLES = {32: 1800, 31: 2400}
+
+
+def dj_scenarios(model):
+    runs = []
+    for modulus in (32, 31):
+        for step_name, step in DJ_STEPS.items():
+            for fraction in DJ_FRACTIONS:
+                oscillator = model.oscillator(modulus, fraction, step)
+                for landing in DJ_LANDINGS:
+                    name = f"dj_n{modulus}_{step_name}_{fraction:.4f}_{landing * 1e12:+.0f}ps"
+                    runs.append(scenario(model, name, modulus, DJ_CYCLES[modulus], oscillator, landing,
+                                         detector={"noise_s": 0.0}))
+    return runs
+
+
+def dj_figures(model, traces):
+    found = {}
+    for trace in traces:
+        modulus = 31 if "_n31_" in trace["name"] else 32
+        error = measures.time_error(trace["frequency_hz"], PERIOD, modulus)
+        found[trace["name"]] = measures.peak_to_peak(error[final_window(trace, DJ_WINDOW)])
+    name, value = measures.worst(found)
+    kick = sum(abs(shift) for _, shift in model.kicks)
+    return value + kick, name, found
+
+
+# ------------------------------------------------------------------------------
+# Reference spur
+# ------------------------------------------------------------------------------
+# The code sequence of each noiseless run with the measured table, in the
+# final gear, drives the oscillator's excess phase with its weights, delay
+# and lag, the PW windows from DIV's rises and the kicks on the tank.
+
+def spur_figure(model, traces, points=64):
+    found = {}
+    params = OscillatorParams(**model.fields)
+    for trace in traces:
+        if "_measured_" not in trace["name"]:
+            continue
+        window = final_window(trace, DJ_WINDOW)
+        codes = [Codes(*(int(trace[key][index]) for key in ("coarse", "fine", "quarter", "dither", "prop", "pulse")))
+                 for index in range(window.start, window.stop)]
+        modulus = 31 if "_n31_" in trace["name"] else 32
+        width = 5 * PERIOD / modulus
+        windows = measures.pulse_windows(trace["phase_error_s"][window], PERIOD,
+                                         model.divider["pw_delay_s"], width)
+        times, radians = spur.excess_phase(codes, params, PERIOD, windows=windows,
+                                           kicks=model.kicks, points=points)
+        found[trace["name"]] = spur.spur_dbc(times, radians, RATE)
+    return measures.worst(found)
+
+
+# ------------------------------------------------------------------------------
+# Random jitter and jitter transfer
+# ------------------------------------------------------------------------------
+# One run at N = 32 with the device noise as seeded sequences: the
+# oscillator's phase steps, the detector's white noise and the slow wander
+# of its input paths. Its output time error is integrated from 10 kHz to
+# half the reference rate, and the free-running oscillator adds the rest to
+# 100 MHz. The same run with tones of REF phase modulation at the detector
+# gives the jitter transfer, read from the difference of the two outputs.
+
+RJ_WARMUP = 2048
+RJ_RECORD = 2 ** 16
+BW_RECORD = 2 ** 15
+BW_TONES = (0.25e6, 0.5e6, 1e6, 1.5e6, 2e6, 3e6, 5e6, 8e6, 12e6)
+BW_AMPLITUDE = 0.1e-12
+SEED = 20250101
+
+
+def noise_fields(model, cycles, seed):
+    steps = noise.oscillator_steps(model.noise, cycles, RATE, seed)
+    wander = noise.sequence(lambda f: model.wander / np.asarray(f), cycles, RATE, seed + 1)
+    return steps, wander
+
+
+def rj_scenarios(model):
+    cycles = RJ_WARMUP + RJ_RECORD
+    steps, wander = noise_fields(model, cycles, SEED)
+    oscillator = dict(model.oscillator(32, 0.5), phase_steps=list(steps))
+    quiet = scenario(model, "rj", 32, cycles, oscillator, detector={"offsets_s": list(wander), "seed": SEED + 2})
+    frequencies = measures.tones(BW_TONES, PERIOD, BW_RECORD)
+    stimulus = measures.modulation(frequencies, BW_AMPLITUDE, PERIOD, cycles)
+    modulated = scenario(model, "transfer", 32, cycles, oscillator,
+                         detector={"offsets_s": list(wander + stimulus), "seed": SEED + 2})
+    return [quiet, modulated], frequencies, stimulus
+
+
+def rj_figures(model, traces, frequencies, stimulus):
+    quiet, modulated = traces
+    record = slice(RJ_WARMUP, RJ_WARMUP + RJ_RECORD)
+    final_window(quiet, RJ_RECORD)
+    error = measures.time_error(quiet["frequency_hz"], PERIOD, 32)[record]
+    inside, spectrum = noise.integrated_jitter(error, RATE, 1e4, RATE / 2)
+    outside = model.noise.jitter(RATE / 2, 1e8)
+    rj = math.hypot(inside, outside)
+
+    final_window(modulated, RJ_RECORD)
+    shifted = measures.time_error(modulated["frequency_hz"], PERIOD, 32)
+    tail = slice(RJ_WARMUP + RJ_RECORD - BW_RECORD, RJ_WARMUP + RJ_RECORD)
+    gains = measures.transfer((shifted - measures.time_error(quiet["frequency_hz"], PERIOD, 32))[tail],
+                              stimulus[tail], frequencies, PERIOD)
+    return rj, inside, outside, spectrum, gains
+
+
+# ------------------------------------------------------------------------------
+# Lock time
+# ------------------------------------------------------------------------------
+# Cold starts at N = 32 over fixed-seed start phases within the restart's
+# +-0.5 ns and residual errors of the band table within half a band step.
+
+LOCK_RUNS = 8
+LOCK_CYCLES = 2000
+
+
+def lock_scenarios(model):
+    random = np.random.default_rng(SEED + 7)
+    runs = []
+    step = model.figures["band_step_mhz"] * 1e6
+    for index in range(LOCK_RUNS):
+        landing = random.uniform(-0.5e-9, 0.5e-9)
+        shift = random.uniform(-0.5, 0.5) * step
+        oscillator = dict(model.fields, band_hz=list(np.asarray(model.fields["band_hz"]) + shift))
+        runs.append(scenario(model, f"lock_{index}_{landing * 1e12:+.0f}ps_{shift / 1e6:+.2f}MHz", 32,
+                             LOCK_CYCLES, oscillator, landing, cold=True))
+    return runs
+
+
+def lock_figures(traces):
+    times = {}
+    for trace in traces:
+        found = measures.lock_time(trace["locked"], PERIOD)
+        times[trace["name"]] = found if found is not None else math.inf
+    return measures.worst(times), times
+
+
+def run(model, scenarios):
+    return run_scenarios(scenarios)

@@ -1,0 +1,682 @@
+# ------------------------------------------------------------------------------
+# model_measure.py    Block measurements of the model bench
+# ------------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model import fit
+from model_decks import (BenchError, code_levels, detector_group, fixture_instance,
+                         oscillator_deck, pulse_train, pwl)
+
+TARGET_HZ = 4.000e9
+REFERENCE_PERIOD = 8e-9
+
+
+# ------------------------------------------------------------------------------
+# Survey of two bands
+# ------------------------------------------------------------------------------
+# Two bands at fine code 64, read from 1.5 ns as the osc bench does. The
+# bank nodes are still settling then, which moves the reading by about
+# 2 MHz, well inside what the oscillator run needs to place its codes.
+
+SURVEY_BANDS = (4, 12)
+SURVEY_STOP = 3.5e-9
+SURVEY_FROM = 1.5e-9
+
+
+def start_levels(band, fine):
+    return code_levels(band, fine, quarter=2, dither=0, prop=4, pulse=0, window=0)
+
+
+def survey_jobs(corner):
+    jobs = []
+    for band in SURVEY_BANDS:
+        deck = oscillator_deck(corner, f"Oscillator survey, band {band}",
+                               [(0.0, start_levels(band, 64))], SURVEY_STOP, f"survey_{band}.txt")
+        jobs.append((f"survey_{band}", deck))
+    return jobs
+
+
+@dataclass
+class Survey:
+    readings: list
+    swings:   dict
+
+    def table(self):
+        return fit.band_table(self.readings)
+
+    def swing_at(self, frequency):
+        """Swing a side at a frequency, linear between the bands read."""
+        bands = sorted(self.readings, key=lambda reading: reading[1])
+        frequencies = [frequency_read for _, frequency_read in bands]
+        swings = [self.swings[band] for band, _ in bands]
+        slope = (swings[-1] - swings[0]) / (frequencies[-1] - frequencies[0])
+        return swings[0] + slope * (frequency - frequencies[0])
+
+
+def survey_result(corner):
+    readings, swings = [], {}
+    for band in SURVEY_BANDS:
+        table = fit.read_table(corner.path(f"survey_{band}.txt"))
+        time, plus, minus = table["time"], table["v(lp)"], table["v(ln)"]
+        rises = fit.crossings(time, plus - minus, 0.0, "rise")
+        rises = rises[rises >= SURVEY_FROM]
+        if rises.size < 4:
+            raise BenchError(f"the survey of band {band} holds fewer than four periods")
+        readings.append((band, (rises.size - 1) / (rises[-1] - rises[0])))
+        window = plus[time >= SURVEY_FROM]
+        swings[band] = 0.5 * (window.max() - window.min())
+    return Survey(readings, swings)
+
+
+def place(survey, target, step_guess=1.0e6):
+    """Band and fine code expected to hold the target."""
+    table = survey.table()
+    band = int(np.argmin(np.abs(table - target)))
+    reference = table[8]
+    step = step_guess * (table[band] / reference) ** 3
+    fine = int(round(64 + (target - table[band]) / step))
+    return band, min(max(fine, 4), 123)
+
+
+# ------------------------------------------------------------------------------
+# Oscillator run
+# ------------------------------------------------------------------------------
+# One transient of the loaded fixture at the band and fine code that hold
+# the target. After the start-up the codes step every dwell: a quarter-step
+# cell, the dither cell, a proportional unit and the pulsed unit (P0 held
+# high, PW rising), then the fine code through code + 1, code + 2, code - 1
+# and code - 2, which gives the four local steps around the code with the
+# cells on, and last 32 codes away for the mean step. The cells go first because the fine bank may settle slowly.
+# Then, with the codes held, small charge kicks across LP and LN and into
+# the tail node, taken in turn and spread over the phases of the cycle,
+# give the impulse sensitivities of the tank and of the tail. Each kick
+# moves the phase by more than a cell step does within a dwell, so the
+# kicks never overlap a change of the codes. Last, REF and DIV step the
+# detector on the same supplies for its kickback.
+
+ISF_KICKS = 24
+ISF_CURRENT = 0.4e-3
+ISF_WIDTH = 8e-12
+ISF_EDGE = 2e-12
+ISF_CHARGE = ISF_CURRENT * (ISF_WIDTH + ISF_EDGE)
+BIAS_POINTS = 16
+DRIFT = 2
+
+# Dwell of each code state and start-up before the first. The fine bank of
+# the current cells settles over several nanoseconds after a code change
+# and after the start (dco: design failures, sections 6 and 8).
+SETTLE = 8e-9
+DWELL = 1.5e-9
+FINE_DWELL = 4e-9
+TAIL = "xfix.xdco.xcore.tail"
+FINE_STATES = {-2: "fine-2", -1: "fine-1", 0: "pulsed", 1: "fine+1", 2: "fine+2"}
+FAR_STEPS = 32
+
+
+@dataclass
+class OscillatorPlan:
+    band:       int
+    fine:       int
+    far:        int
+    schedule:   list
+    segments:   list
+    isf_times:  list
+    tail_times: list
+    detector:   dict
+    stop:       float
+    bias_state: str
+
+
+def oscillator_plan(band, fine, frequency, dwell=DWELL, fine_dwell=FINE_DWELL, settle=SETTLE):
+    if not 2 <= fine <= 125:
+        raise BenchError(f"fine code {fine} leaves no room for the local steps")
+    far = fine + FAR_STEPS if fine + FAR_STEPS <= 127 else fine - FAR_STEPS
+    codes = dict(coarse=band, fine=fine, quarter=2, dither=0, prop=4, pulse=1, window=0)
+    # the quarter, dither and proportional cells are one design and share
+    # their lag, and the pulsed unit adds the delay of its gate
+    changes = [("quarter", "cell", "", {"quarter": 3}), ("dither", "cell", "", {"dither": 1}),
+               ("unit", "cell", "", {"prop": 5}), ("pulsed", "pulse", "cell", {"window": 1}),
+               ("fine+1", "fine", "", {"fine": fine + 1}), ("fine+2", "fine", "", {"fine": fine + 2}),
+               ("fine-1", "fine", "", {"fine": fine - 1}), ("fine-2", "fine", "", {"fine": fine - 2}),
+               ("far", "fine", "", {"fine": far})]
+
+    schedule = [(0.0, code_levels(**codes))]
+    segments = [fit.Segment(0.0, "start")]
+    time = settle
+    for name, group, lag, change in changes:
+        codes.update(change)
+        schedule.append((time, code_levels(**codes)))
+        segments.append(fit.Segment(time, name, group, lag))
+        time += fine_dwell if group == "fine" else dwell
+
+    # tank and tail kicks alternate, half a spacing apart
+    period = 1.0 / frequency
+    spacing = period * (1 + 1.0 / ISF_KICKS)
+    first = time + 0.2e-9
+    isf_times = [first + index * spacing for index in range(ISF_KICKS)]
+    tail_times = [first + (index + 0.5) * spacing for index in range(ISF_KICKS)]
+    time = first + ISF_KICKS * spacing + 0.3e-9
+
+    detector = {"rise": time, "ref_fall": time + 1.2e-9, "div_fall": time + 2.4e-9}
+    return OscillatorPlan(band=band, fine=fine, far=far, schedule=schedule, segments=segments,
+                          isf_times=isf_times, tail_times=tail_times, detector=detector,
+                          stop=time + 3.4e-9, bias_state="pulsed")
+
+
+def oscillator_job(corner, plan, name="oscillator"):
+    vdd = corner.vdd
+    edge = 50e-12
+    ref = pwl([(0, 0), (plan.detector["rise"] - edge / 2, 0), (plan.detector["rise"] + edge / 2, vdd),
+               (plan.detector["ref_fall"] - edge / 2, vdd), (plan.detector["ref_fall"] + edge / 2, 0)])
+    lag = DETECTOR_LAG
+    div = pwl([(0, 0), (plan.detector["rise"] + lag - 15e-12, 0), (plan.detector["rise"] + lag + 15e-12, vdd),
+               (plan.detector["div_fall"] - 15e-12, vdd), (plan.detector["div_fall"] + 15e-12, 0)])
+    extra = "\n".join([
+        pulse_train("iisf", "lp", "ln", plan.isf_times, ISF_CURRENT, ISF_WIDTH, ISF_EDGE),
+        pulse_train("itail", "0", TAIL, plan.tail_times, ISF_CURRENT, ISF_WIDTH, ISF_EDGE),
+        detector_group(ref, div)])
+    deck = oscillator_deck(corner, f"Oscillator states, kicks and kickback, band {plan.band}",
+                           plan.schedule, plan.stop, f"{name}.txt", extra=extra,
+                           saved=f"v(lp) v(ln) v({TAIL}) " + " ".join(f"v({node})" for node in SLOPE_NODES))
+    return (name, deck)
+
+
+@dataclass
+class Oscillator:
+    plan:        OscillatorPlan
+    fit:         fit.StateFit
+    kicks:       dict
+    sensitivity: fit.Sensitivity
+    tail:        fit.Sensitivity
+    bias:        list
+    slopes:      dict
+    swing:       float
+    frequency:   float
+
+    def local_steps(self):
+        """Fine steps from code - 2 to code + 2, by their lower code."""
+        frequency = self.fit.frequency
+        return {self.plan.fine + offset: frequency[FINE_STATES[offset + 1]] - frequency[FINE_STATES[offset]]
+                for offset in range(-2, 2)}
+
+    def cell(self, name):
+        before = {"quarter": "start", "dither": "quarter", "unit": "dither", "pulsed": "unit"}[name]
+        return self.fit.frequency[name] - self.fit.frequency[before]
+
+
+KICK_LABELS = ("ref_rise", "ref_fall", "div_fall")
+
+
+def oscillator_result(corner, plan, name="oscillator", fit_from=1.0e-9):
+    table = fit.read_table(corner.path(f"{name}.txt"))
+    time, plus, minus = table["time"], table["v(lp)"], table["v(ln)"]
+    track = fit.phase_track(time, plus - minus, start=fit_from)
+
+    segments = [fit.Segment(fit_from, plan.segments[0].state)] + plan.segments[1:]
+    response = 50e-12
+    detector_kicks = [plan.detector["rise"] + response, plan.detector["ref_fall"] + response,
+                      plan.detector["div_fall"] + response]
+    rises = fit.crossings(time, plus - minus, 0.0, "rise")
+    tank_set = fit.KickSet(plan.isf_times, fit.kick_basis(fit.kick_phases(plan.isf_times, rises)))
+    tail_set = fit.KickSet(plan.tail_times, fit.kick_basis(fit.kick_phases(plan.tail_times, rises)))
+    result = fit.fit_states(track, segments, drift=DRIFT,
+                            kicks=[tank_set, tail_set, fit.KickSet.single(detector_kicks)])
+    kicks = dict(zip(KICK_LABELS, result.kicks[2]))
+
+    # iisf moves charge from LP to LN and itail draws it from the tail
+    sensitivity = fit.sensitivity(-result.kicks[0], ISF_CHARGE)
+    tail = fit.sensitivity(-result.kicks[1], ISF_CHARGE)
+
+    # bias points: one cycle of the lock state, late in its dwell
+    state = [segment for segment in plan.segments if segment.state == plan.bias_state][0]
+    following = plan.segments[plan.segments.index(state) + 1].start
+    cycle = rises[(rises < following - 0.1e-9)][-2:]
+    if cycle.size < 2:
+        raise BenchError("no whole cycle of the lock state to take bias points from")
+    bias = []
+    for index in range(BIAS_POINTS):
+        when = cycle[0] + (cycle[1] - cycle[0]) * index / BIAS_POINTS
+        bias.append(BiasPoint(phase=2 * math.pi * index / BIAS_POINTS,
+                              plus=float(np.interp(when, time, plus)),
+                              minus=float(np.interp(when, time, minus)),
+                              tail=float(np.interp(when, time, table[f"v({TAIL})"]))))
+    window = plus[(time > cycle[0] - 1e-9) & (time < cycle[1])]
+    return Oscillator(plan=plan, fit=result, kicks=kicks, sensitivity=sensitivity, tail=tail,
+                      bias=bias, slopes=edge_slopes(table, corner.vdd, plan.detector["rise"] - 0.1e-9),
+                      swing=0.5 * (window.max() - window.min()),
+                      frequency=1.0 / (cycle[1] - cycle[0]))
+
+
+@dataclass
+class BiasPoint:
+    phase: float
+    plus:  float
+    minus: float
+    tail:  float
+
+
+# Nodes of the paths into the detector's latch, inside refbuf and bbpd
+SLOPE_NODES = ("xrefb.refb", "ref", "divb", "div", "xdut.div_a", "xdut.div_d",
+               "xdut.divb_a", "xdut.divb_d")
+
+
+def edge_slopes(table, vdd, after):
+    """Slope at mid-supply of the first edge of each path node after the
+    REF and DIV rise, from the oscillator run's 2 ps samples."""
+    slopes = {}
+    for node in SLOPE_NODES:
+        value = table[f"v({node})"]
+        crossing = fit.crossings(table["time"], value, vdd / 2, "both")
+        crossing = crossing[crossing > after]
+        if crossing.size == 0:
+            raise BenchError(f"{node} never crosses mid-supply after the REF edge")
+        index = np.searchsorted(table["time"], crossing[0])
+        slopes[node] = abs(value[index] - value[index - 1]) / (table["time"][index] - table["time"][index - 1])
+    return slopes
+
+
+# ------------------------------------------------------------------------------
+# Detector offset and gray zone
+# ------------------------------------------------------------------------------
+# The detector with its loop loads alone. DIV is moved against REF each
+# cycle by a binary search on EARLY, over +-32 ps in 13 cycles, and then
+# slid across the threshold it found, later and then earlier, in steps of
+# SLIDE_STEP. Each decision is read from the pins afterwards.
+
+SEARCH_CYCLES = 13
+SEARCH_STEP = 16e-12
+SLIDE_STEP = 0.125e-12
+SLIDE_CYCLES = 9
+DETECTOR_FIRST = 4e-9
+# the DIV source lags REF's by about the delay that refbuf and its source add
+DETECTOR_LAG = 30e-12
+
+
+def detector_job(corner, name="detector"):
+    period = REFERENCE_PERIOD
+    cycles = 1 + SEARCH_CYCLES + 2 * SLIDE_CYCLES
+    stop = DETECTOR_FIRST + cycles * period
+    width = period / 2 - 50e-12
+    half = (SLIDE_CYCLES - 1) / 2 * SLIDE_STEP
+    deck = "\n".join([
+        "* Detector offset and gray zone with its loop loads",
+        corner.includes(),
+        "vsup vdd 0 {vdd}",
+        detector_group(f"pulse(0 {{vdd}} {DETECTOR_FIRST:g} 50p 50p {width:g} {period:g})",
+                       f"pulse(0 {{vdd}} {DETECTOR_FIRST + DETECTOR_LAG:g} 30p 30p {period / 2:g} {period:g})"),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(ref) v(div) v(early)",
+        f"let shift = 0",
+        f"let step = {SEARCH_STEP:g}",
+        "let cycle = 0",
+        f"stop when time > {DETECTOR_FIRST + 0.75 * period:g}",
+        f"tran 20p {stop:g}",
+        f"while cycle < {cycles - 1}",
+        "  let decision = v(early)[length(v(early)) - 1]",
+        f"  if cycle < {SEARCH_CYCLES}",
+        f"    if decision > {corner.vdd / 2:g}",
+        "      let shift = shift + step",
+        "    else",
+        "      let shift = shift - step",
+        "    end",
+        "    let step = step / 2",
+        f"    if cycle = {SEARCH_CYCLES - 1}",
+        f"      let centre = shift",
+        f"      let shift = centre - {half:g}",
+        "    end",
+        "  else",
+        f"    if cycle < {SEARCH_CYCLES + SLIDE_CYCLES - 1}",
+        f"      let shift = shift + {SLIDE_STEP:g}",
+        "    end",
+        f"    if cycle = {SEARCH_CYCLES + SLIDE_CYCLES - 1}",
+        f"      let shift = centre + {half:g}",
+        "    end",
+        f"    if cycle > {SEARCH_CYCLES + SLIDE_CYCLES - 1}",
+        f"      let shift = shift - {SLIDE_STEP:g}",
+        "    end",
+        "  end",
+        f"  let delay = {DETECTOR_FIRST + DETECTOR_LAG:g} + shift",
+        f"  alter @vdiv[pulse] = [ 0 {corner.vdd:g} $&delay 30p 30p {period / 2:g} {period:g} ]",
+        "  let cycle = cycle + 1",
+        "  delete all",
+        f"  let next = {DETECTOR_FIRST + 0.75 * period:g} + cycle * {period:g}",
+        "  stop when time > $&next",
+        "  resume",
+        "end",
+        "delete all",
+        "resume",
+        f"wrdata {name}.txt v(ref) v(div) v(early)",
+        ".endc",
+        ".end", ""])
+    return (name, deck)
+
+
+def decisions(table, vdd, period=REFERENCE_PERIOD):
+    """Offset of DIV after REF at the pins, and EARLY three quarters of a
+    period after each REF rise."""
+    time = table["time"]
+    level = vdd / 2
+    refs = fit.crossings(time, table["v(ref)"], level, "rise")
+    divs = fit.crossings(time, table["v(div)"], level, "rise")
+    found = []
+    for ref in refs:
+        sample = ref + 0.75 * period
+        if sample > time[-1]:
+            break
+        nearest = divs[np.argmin(np.abs(divs - ref))]
+        if abs(nearest - ref) > period / 4:
+            raise BenchError("a REF edge has no DIV edge near it")
+        found.append((nearest - ref, int(np.interp(sample, time, table["v(early)"]) > level)))
+    return found
+
+
+def detector_result(corner, name="detector"):
+    found = decisions(fit.read_table(corner.path(f"{name}.txt")), corner.vdd)
+    expected = 1 + SEARCH_CYCLES + 2 * SLIDE_CYCLES
+    if len(found) != expected:
+        raise BenchError(f"the detector run gave {len(found)} decisions, not {expected}")
+    search = found[1:1 + SEARCH_CYCLES]
+    if len({early for _, early in search}) < 2:
+        raise BenchError("the detector's threshold lies outside the search range")
+    later = found[1 + SEARCH_CYCLES:1 + SEARCH_CYCLES + SLIDE_CYCLES]
+    earlier = found[1 + SEARCH_CYCLES + SLIDE_CYCLES:]
+    return fit.detector_figures(later, earlier)
+
+
+# ------------------------------------------------------------------------------
+# F4 edge pattern at N = 31
+# ------------------------------------------------------------------------------
+# The prescaler with its counters and the monitor's input load, driven from
+# the coil at the corner's Q, tuned to 3.875 GHz by a capacitor and fed by a
+# sine current for the swing that the oscillator gives at that frequency,
+# as the prescaler bench drives it. The tank starts at a peak of its
+# steady state, with the dividers in opposite states, so the counters are
+# released on the second REF edge at 1.5 ns and read from DIVIDER_FROM.
+
+DIVIDER_INPUT = 31 / REFERENCE_PERIOD
+DIVIDER_PERIODS = 4
+DIVIDER_FROM = 3.0e-9
+COIL_HENRY = 1.6e-9
+
+
+def tank_capacitance(frequency):
+    omega = 2 * math.pi * frequency
+    return 1.0 / (omega * omega * COIL_HENRY) - 25e-15
+
+
+def tank_current(frequency, coil_q, swing):
+    series = 2 * 2 * math.pi * 4e9 * 0.8e-9 / coil_q
+    reactance = 2 * math.pi * frequency * COIL_HENRY
+    return 2.0 * swing / (reactance * reactance / series)
+
+
+def tank(frequency, current, swing):
+    return "\n".join([
+        "xcoil  LP LN VDDA VSS coil",
+        f"ctank  LP LN {tank_capacitance(frequency):.5g}",
+        f"idrive LN LP sin(0 {current:.6g} {frequency:.6g} 0 0 90)",
+        f".ic v(LP)={{vdd + {swing:.4f}}} v(LN)={{vdd - {swing:.4f}}}"])
+
+
+def tank_bias():
+    return "\n".join([
+        "vsupa VDDA 0 {vdd}",
+        "vsupd VDD  0 {vdd}",
+        "vgnd  VSS  0 0",
+        "xbias idco IBMS IBPS icml VB VDD VSS bias",
+        "xidco idco idco VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1",
+        "xicml icml icml VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1"])
+
+
+def calibration_job(corner, coil_q, swing, name="calibration"):
+    frequency = DIVIDER_INPUT
+    step = 1.0 / frequency / 50
+    deck = "\n".join([
+        "* Tank drive for the F4 pattern",
+        corner.includes(),
+        tank_bias(),
+        tank(frequency, tank_current(frequency, coil_q, swing), swing),
+        "xfast LP LN VB ck ckb VDDA VSS div2fast",
+        "xms   ck ckb IBMS i ib q qb VDDA VSS div2ms",
+        ".ic v(xfast.master_p)={vdd} v(xfast.master_n)={vdd-0.4} v(i)={vdd} v(ib)={vdd-0.4}",
+        ".option gminsteps=0",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(lp)",
+        f"tran {step:.6g} 3n 0 {step:.6g}",
+        f"wrdata {name}.txt v(lp)",
+        ".endc",
+        ".end", ""])
+    return (name, deck)
+
+
+def calibrated_current(corner, coil_q, swing, name="calibration"):
+    table = fit.read_table(corner.path(f"{name}.txt"))
+    window = table["v(lp)"][table["time"] >= 2e-9]
+    reached = 0.5 * (window.max() - window.min())
+    if reached <= 0:
+        raise BenchError("the tank drive gave no swing")
+    return tank_current(DIVIDER_INPUT, coil_q, swing) * swing / reached
+
+
+def divider_job(corner, current, swing, name="divider"):
+    frequency = DIVIDER_INPUT
+    step = 1.0 / frequency / 50
+    # the first period after the restart drops steps, so one more is run
+    stop = 1.5e-9 + (DIVIDER_PERIODS + 1) * REFERENCE_PERIOD + 1e-9
+    vdd = corner.vdd
+    static = []
+    for pin, bit in zip(("P2", "P1", "P0", "S2", "S1", "S0"), (1, 1, 1, 0, 1, 1)):
+        static += [f"v{pin} {pin}_in 0 {bit * vdd:g}", f"r{pin} {pin}_in {pin} 1k"]
+    deck = "\n".join([
+        "* F4 edge pattern at N = 31",
+        corner.includes("spice/prescaler.spice", "spice/divider.spice"),
+        tank_bias(),
+        tank(frequency, current, swing),
+        f"vref   ref_in 0 {pwl([(0, 0), (0.275e-9, 0), (0.325e-9, vdd), (0.975e-9, vdd), (1.025e-9, 0), (1.475e-9, 0), (1.525e-9, vdd)])}",
+        "rref   ref_in ref_src 100",
+        "xref   REF ref_src VDD VSS sg13g2_buf_2",
+        "xwref  REF VSS cparasitic C=20f",
+        f"vrst   restart_in 0 {pwl([(0, vdd), (0.6e-9, vdd), (0.65e-9, 0)])}",
+        "xrst   RESTART restart_in VDD VSS sg13g2_buf_1",
+        f"vrstb  rstb_in 0 {pwl([(0, 0), (0.6e-9, 0), (0.65e-9, vdd)])}",
+        "xrstb  RSTB rstb_in VDD VSS sg13g2_buf_1",
+        *static,
+        "xdiv LP LN VB IBMS IBPS RSTB REF RESTART P2 P1 P0 S2 S1 S0",
+        "+ I IB Q QB F4 DIV DIVB PW VDDA VDD VSS divider",
+        "ven    en_in 0 0",
+        "ren    en_in EN 1k",
+        "vclr   clr_in 0 0",
+        "rclr   clr_in CLR 1k",
+        "xmon   I IB Q QB EN CLR mon2 mon1 mon0 VDD VSS ripple3",
+        "xwdiv  DIV VSS cparasitic C=10f",
+        "xwdivb DIVB VSS cparasitic C=10f",
+        "xldiv  div_load DIV VDD VSS sg13g2_inv_1",
+        "xldivb divb_load DIVB VDD VSS sg13g2_inv_1",
+        "xwpw   PW VSS cparasitic C=15f",
+        "xlpw   pw_load PW VDD VSS sg13g2_inv_1",
+        ".ic v(xdiv.xpsc.xfast.master_p)={vdd} v(xdiv.xpsc.xfast.master_n)={vdd-0.4}",
+        ".ic v(I)={vdd} v(IB)={vdd-0.4}",
+        ".option gminsteps=0",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(lp) v(ln) v(f4)",
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        "let vin = v(lp) - v(ln)",
+        f"wrdata {name}.txt vin v(f4)",
+        ".endc",
+        ".end", ""])
+    return (name, deck)
+
+
+def divider_result(corner, name="divider"):
+    table = fit.read_table(corner.path(f"{name}.txt"))
+    time = table["time"]
+    f4 = fit.crossings(time, table["v(f4)"], corner.vdd / 2, "rise")
+    inputs = fit.crossings(time, table["vin"], 0.0, "rise")
+    pattern = fit.f4_pattern(f4, inputs, DIVIDER_FROM)
+    if pattern.samples.sum() < 3 * DIVIDER_PERIODS:
+        raise BenchError(f"only {pattern.samples.sum()} phase steps were read")
+    return pattern
+
+
+# ------------------------------------------------------------------------------
+# Device noise of the oscillator
+# ------------------------------------------------------------------------------
+# The fixture at the lock codes with LP, LN and the tail node held by
+# sources at each bias point of the cycle. The rest of the circuit takes its
+# DC point there, so every other node follows the tank at once. Two current-
+# controlled sources read the differential short-circuit current of the
+# tank, (i(vlp) - i(vln)) / 2, and a third the current into the tail node;
+# they serve the analysis only. KLU is not used, since it breaks .noise.
+
+NOISE_SWEEP = "dec 4 1k 10g"
+NOISE_OUTPUTS = ("tank", "tail")
+
+
+def oscillator_noise_job(corner, levels, bias, name="osc_noise"):
+    lines = [
+        "* Noise currents of the oscillator at its bias points",
+        corner.includes("spice/dco.spice", "benches/osc_fixture.spice"),
+        "vsupa vdda 0 {vdd}",
+        "vsupd vdd  0 {vdd}",
+        "\n".join(f"vcode_{port.lower()} code_{port.lower()} 0 {level * corner.vdd:g}"
+                  for port, level in levels.items()),
+        fixture_instance(),
+        "vlp lp 0 dc {vdd} ac 1",
+        "vln ln 0 dc {vdd}",
+        f"vtail {TAIL} 0 dc 0.3",
+        "hplus  sense_half 0 vlp 0.5",
+        "hminus tank sense_half vln -0.5",
+        "htail  tail 0 vtail 1",
+        ".option gminsteps=0",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames"]
+    # the spectrum lies in the plot before the integrated noise that each
+    # analysis leaves current
+    for index, point in enumerate(bias):
+        lines += [f"alter vlp dc = {point.plus:.6f}",
+                  f"alter vln dc = {point.minus:.6f}",
+                  f"alter vtail dc = {point.tail:.6f}"]
+        for output in NOISE_OUTPUTS:
+            lines += [f"noise v({output}) vlp {NOISE_SWEEP}",
+                      "setplot previous",
+                      f"wrdata {name}_{output}_{index:02d}.txt onoise_spectrum"]
+    lines += [".endc", ".end", ""]
+    return (name, "\n".join(lines))
+
+
+def oscillator_noise_result(corner, count, name="osc_noise"):
+    """Frequencies and, for each output, the noise current density squared
+    (A^2/Hz) at each bias point."""
+    frequency = None
+    spectra = {output: [] for output in NOISE_OUTPUTS}
+    for output in NOISE_OUTPUTS:
+        for index in range(count):
+            path = corner.path(f"{name}_{output}_{index:02d}.txt")
+            table = fit.read_table(path, scale="frequency")
+            density = [column for key, column in table.items() if key.endswith("onoise_spectrum")]
+            if len(density) != 1:
+                raise BenchError(f"{path} holds no noise spectrum")
+            if frequency is None:
+                frequency = table["frequency"]
+            elif table["frequency"].shape != frequency.shape or not np.allclose(table["frequency"], frequency):
+                raise BenchError("the noise spectra do not share their frequencies")
+            spectra[output].append(density[0] ** 2)
+    return frequency, {output: np.array(rows) for output, rows in spectra.items()}
+
+
+# ------------------------------------------------------------------------------
+# Timing noise of the detector's input paths
+# ------------------------------------------------------------------------------
+# Each stage of the paths into the detector's latch, from refbuf's input to
+# REF and from the DIV source through the counters' output pair to the
+# latch inputs, is held at its switching point by a source on its input
+# that only serves the analysis. Its output noise over the slope of its
+# edge in the oscillator run is its timing noise. A whole path held at one
+# level would count each stage's noise with the gain of the stages after
+# it. The StrongARM itself sees rail-to-rail edges there, so its own input
+# noise over that slope is left out.
+
+PATH_STAGES = {
+    "ref":    (("refsrc", "xrefb.refb"), ("xrefb.refb", "ref")),
+    "shared": (("divsrc", "divb"),),
+    "div":    (("divb", "div"), ("div", "xdut.div_a"), ("xdut.div_a", "xdut.div_d")),
+    "divb":   (("divb", "xdut.divb_a"), ("xdut.divb_a", "xdut.divb_d")),
+}
+PATH_SWEEP = "dec 5 1k 100g"
+
+
+def stage_name(node):
+    return node.replace(".", "_")
+
+
+def stages():
+    seen = {}
+    for path in PATH_STAGES.values():
+        for stage in path:
+            seen[stage] = f"stage_{stage_name(stage[1])}"
+    return seen
+
+
+# the DIV source already drives divsrc, so it holds that stage itself
+DRIVEN = {"divsrc": "vdiv"}
+
+
+def path_noise_jobs(corner):
+    jobs = []
+    half = corner.vdd / 2
+    for (source, output), name in stages().items():
+        force = DRIVEN.get(source, "vforce")
+        div = f"dc {half:g} ac 1" if force == "vdiv" else "dc 0"
+        jobs.append((name, "\n".join([
+            f"* Timing noise of one stage, {source} to {output}",
+            corner.includes(),
+            "vsup vdd 0 {vdd}",
+            detector_group("dc 0", div),
+            "" if force == "vdiv" else f"vforce {source} 0 dc {half:g} ac 1",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"dc {force} 0 {corner.vdd:g} 4m",
+            f"meas dc level when v({output})={half:g}",
+            'set level = "$&level"',
+            f"alter {force} dc = $level",
+            f"noise v({output}) {force} {PATH_SWEEP}",
+            "setplot previous",
+            f"wrdata {name}.txt onoise_spectrum",
+            ".endc",
+            ".end", ""])))
+    return jobs
+
+
+def path_noise_result(corner, slopes):
+    """Edge noise of each path, the sum of its stages."""
+    from model import noise
+    found = {}
+    for (source, output), name in stages().items():
+        path = corner.path(f"{name}.txt")
+        table = fit.read_table(path, scale="frequency")
+        density = [column for key, column in table.items() if key.endswith("onoise_spectrum")]
+        if len(density) != 1:
+            raise BenchError(f"{path} holds no noise spectrum")
+        found[(source, output)] = noise.edge_noise(table["frequency"], density[0] ** 2, slopes[output])
+    return {path: noise.combine([found[stage] for stage in chain]) for path, chain in PATH_STAGES.items()}
+
+
+def detector_noise(paths):
+    """Timing noise of a decision. The latch compares DIV with DIVB, so
+    their own stages move its crossing by half their sum, while REF and the
+    stage they share move it whole."""
+    from model import noise
+    return noise.combine([paths["ref"], paths["shared"], paths["div"], paths["divb"]],
+                         [1.0, 1.0, 0.5, 0.5])
