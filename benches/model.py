@@ -96,7 +96,7 @@ def measure_blocks(corner):
     frequency, spectra = measure.oscillator_noise_result(corner, len(oscillator.bias))
     found["phase_noise"] = noise.phase_noise(
         oscillator.frequency, [point.phase for point in oscillator.bias], oscillator.sensitivity,
-        oscillator.tail, frequency, spectra["tank"], spectra["tail"])
+        oscillator.tail, frequency, spectra["tank"], spectra["tail"], oscillator.pushing)
     found["paths"] = measure.path_noise_result(corner, oscillator.slopes)
     found["detection"] = measure.detector_noise(found["paths"])
     return found
@@ -128,7 +128,7 @@ def record(corner, found, model, results):
     """What the phase-noise plot reads, in the run folder."""
     phase_noise = found["phase_noise"]
     grid = np.geomspace(1e4, 1e8, 81)
-    rj, inside, outside, spectrum, gains = results["rj"]
+    rj, inside, outside, spectrum, gains, _ = results["rj"]
     frequency, density = spectrum
     carrier = loop.TARGETS[32]
     keep = frequency > 0
@@ -172,13 +172,18 @@ def main():
     say("phase_noise_1mhz_dbc", float(10 * np.log10(found["phase_noise"].density(1e6))))
 
     # model figures
-    dj, dj_name, _ = results["dj"]
+    dj, dj_name, _, dj_unlocked = results["dj"]
     spur_name, spur_level = results["spur"]
-    rj, inside, outside, _, gains = results["rj"]
-    (lock_name, lock_seconds), _ = results["lock"]
+    rj, inside, outside, _, gains, rj_held = results["rj"]
+    (lock_name, lock_seconds), lock_times = results["lock"]
+    unlocked = [name for name, value in lock_times.items() if math.isinf(value)]
     print(f"# worst dj: {dj_name}")
     print(f"# worst spur: {spur_name}")
     print(f"# slowest lock: {lock_name}")
+    for name in dj_unlocked:
+        print(f"# left the final gear: {name}")
+    for name in unlocked:
+        print(f"# no lock within {loop.LOCK_CYCLES} cycles: {name}")
     print("# rj_rms_ps is an estimate from device noise: .noise at the bias points, the impulse")
     print("# sensitivity from charge kicks and the detector paths' noise, shaped by the RTL loop")
     say("dj_pp_ps", dj * 1e12)
@@ -186,8 +191,14 @@ def main():
     say("rj_rms_ps", rj * 1e12)
     say("rj_loop_rms_ps", inside * 1e12)
     say("rj_free_running_tail_ps", outside * 1e12)
-    say("lock_time_us", lock_seconds * 1e6)
-    say("bandwidth_mhz", measures.bandwidth(results["tones"], gains) / 1e6)
+    say("lock_time_us", (loop.LOCK_CYCLES * loop.PERIOD if unlocked else lock_seconds) * 1e6)
+    say("dj_runs_out_of_gear", len(dj_unlocked))
+    say("lock_runs_unlocked", len(unlocked))
+    say("rj_runs_out_of_gear", 0 if rj_held else 1)
+    try:
+        say("bandwidth_mhz", measures.bandwidth(results["tones"], gains) / 1e6)
+    except measures.MeasureError as error:
+        print(f"# bandwidth_mhz not decided: {error}")
 
     record(corner, found, model, results)
     for name in ("measure", "fit", "model"):

@@ -38,14 +38,16 @@ def _check_spectrum(frequency, spectra):
 # ------------------------------------------------------------------------------
 # A current i(t) injected where the sensitivity is h(x) in rad/C moves the
 # phase by dphi/dt = h(w0 t) i(t) (Hajimiri and Lee, Section III). With the
-# current's density S(x, f) taken at the bias point of each phase x:
-#   near the harmonics, white:  S_w = mean_x h(x)^2 S(x, f0)
-#   near DC, through the dc term of h for the tank (its excess over the
-#   white level) and the tail:  S_b(f) = [mean_x h(x) sqrt(S(x, f))]^2
-# and the frequency noise S_w + S_b(f), in (rad/s)^2/Hz, gives
-#   L(f) = (S_w + S_b(f)) / (2 (2 pi f)^2).
-# The dc term takes every bias point's noise with one sign, which holds for
-# a source that enters its node the same way across the cycle.
+# density S(x, f) of each current taken at the bias point of each phase x,
+# white noise near the harmonics gives
+#   S_w = mean_x h_tank(x)^2 S_tank(x, f0) + mean_x h_tail(x)^2 S_tail(x, 2 f0)
+# in (rad/s)^2/Hz. Near DC the tank's excess over its white level goes
+# through the dc term of h_tank, taking every bias point's noise with one
+# sign, and the tail current through the oscillator's pushing K (Hz/A),
+# read from a step of the tail current:
+#   S_b(f) = [mean_x h_tank(x) sqrt(S_tank(x, f) - S_tank(x, f0))]^2
+#            + (2 pi K)^2 mean_x S_tail(x, f)
+# and L(f) = (S_w + S_b(f)) / (2 (2 pi f)^2).
 
 @dataclass
 class PhaseNoise:
@@ -70,9 +72,9 @@ class PhaseNoise:
         return math.sqrt(power) / (2 * math.pi * self.carrier)
 
 
-def phase_noise(carrier, phases, tank, tail, frequency, tank_spectra, tail_spectra):
+def phase_noise(carrier, phases, tank, tail, frequency, tank_spectra, tail_spectra, pushing):
     """tank and tail are sensitivities (callables of phase, rad/C); the
-    spectra hold one row of A^2/Hz at each bias phase."""
+    spectra hold one row of A^2/Hz at each bias phase; pushing in Hz/A."""
     frequency, tank_spectra = _check_spectrum(frequency, tank_spectra)
     frequency, tail_spectra = _check_spectrum(frequency, tail_spectra)
     phases = np.asarray(phases, dtype=float)
@@ -80,18 +82,23 @@ def phase_noise(carrier, phases, tank, tail, frequency, tank_spectra, tail_spect
         raise NoiseError("the spectra need one row for each bias phase")
     if phases.size < 8:
         raise NoiseError("too few bias points to span the cycle")
-    if not frequency[0] <= carrier <= frequency[-1]:
-        raise NoiseError("the noise sweep does not reach the carrier")
+    if not frequency[0] <= 2 * carrier <= frequency[-1]:
+        raise NoiseError("the noise sweep does not reach twice the carrier")
+    if not math.isfinite(pushing):
+        raise NoiseError("the pushing is undefined")
 
     h_tank, h_tail = tank(phases), tail(phases)
     at_carrier = np.array([_loglog(frequency, row, carrier) for row in tank_spectra])
-    white = float(np.mean(h_tank ** 2 * at_carrier))
+    at_double = np.array([_loglog(frequency, row, 2 * carrier) for row in tail_spectra])
+    white_tank = float(np.mean(h_tank ** 2 * at_carrier))
+    white_tail = float(np.mean(h_tail ** 2 * at_double))
     excess = np.clip(tank_spectra - at_carrier[:, None], 0.0, None)
     tank_dc = np.mean(h_tank[:, None] * np.sqrt(excess), axis=0) ** 2
-    tail_dc = np.mean(h_tail[:, None] * np.sqrt(tail_spectra), axis=0) ** 2
-    return PhaseNoise(carrier=carrier, frequency=frequency, white=white,
+    tail_dc = (2 * math.pi * pushing) ** 2 * np.mean(tail_spectra, axis=0)
+    return PhaseNoise(carrier=carrier, frequency=frequency, white=white_tank + white_tail,
                       baseband=tank_dc + tail_dc,
-                      parts={"white": white, "tank_dc": tank_dc, "tail_dc": tail_dc})
+                      parts={"white_tank": white_tank, "white_tail": white_tail,
+                             "tank_dc": tank_dc, "tail_dc": tail_dc})
 
 
 # ------------------------------------------------------------------------------

@@ -76,8 +76,8 @@ def build(survey, oscillator, detector, pattern, phase_noise, detection):
     plan = oscillator.plan
     frequency = oscillator.fit.frequency
     readings = {plan.fine + offset: frequency[name] for offset, name in
-                ((-2, "fine-2"), (-1, "fine-1"), (0, "pulsed"), (1, "fine+1"), (2, "fine+2"))}
-    mean_step = (frequency["far"] - frequency["fine-2"]) / (plan.far - (plan.fine - 2))
+                ((-2, "fine-2"), (-1, "fine-1"), (0, "pushed"), (1, "fine+1"), (2, "fine+2"))}
+    mean_step = survey.fine_step * (frequency["start"] / survey.readings[1][1]) ** 3
     table = fit.fine_table(mean_step, readings)
     cells = {name: oscillator.cell(name) for name in ("quarter", "dither", "unit", "pulsed")}
     delay = LOGIC_DELAY + oscillator.fit.delay["cell"]
@@ -122,6 +122,9 @@ def build(survey, oscillator, detector, pattern, phase_noise, detection):
         "lock_band": plan.band,
         "lock_code": plan.fine,
         "fit_residual_fs": oscillator.fit.residual_s * 1e15,
+        "pushing_mhz_per_ma": oscillator.pushing / 1e9,
+        "tank_isf_rms_per_fc": oscillator.sensitivity.rms() * 1e-15,
+        "tail_isf_rms_per_fc": oscillator.tail.rms() * 1e-15,
     }
     return model
 
@@ -153,11 +156,11 @@ def scenario(model, name, modulus, cycles, oscillator, landing=0.0, detector=Non
 
 
 def final_window(trace, length):
-    """Last cycles of a trace, which must all run in the final gear."""
+    """Last cycles of a trace, and whether they all run in the final gear."""
     gear = np.asarray(trace["gear"])
-    if gear.size < length or np.any(gear[-length:] != 3):
-        raise measures.MeasureError(f"{trace['name']} is not in the final gear over its last {length} cycles")
-    return slice(gear.size - length, gear.size)
+    if gear.size < length:
+        raise measures.MeasureError(f"{trace['name']} holds fewer than {length} cycles")
+    return slice(gear.size - length, gear.size), bool(np.all(gear[-length:] == 3))
 
 
 # ------------------------------------------------------------------------------
@@ -190,14 +193,19 @@ def dj_scenarios(model):
 
 
 def dj_figures(model, traces):
-    found = {}
+    """Worst peak-to-peak with the kicks, its run, every run's figure and
+    the runs that left the final gear within their window."""
+    found, unlocked = {}, []
     for trace in traces:
         modulus = 31 if "_n31_" in trace["name"] else 32
         error = measures.time_error(trace["frequency_hz"], PERIOD, modulus)
-        found[trace["name"]] = measures.peak_to_peak(error[final_window(trace, DJ_WINDOW)])
+        window, held = final_window(trace, DJ_WINDOW)
+        found[trace["name"]] = measures.peak_to_peak(error[window])
+        if not held:
+            unlocked.append(trace["name"])
     name, value = measures.worst(found)
     kick = sum(abs(shift) for _, shift in model.kicks)
-    return value + kick, name, found
+    return value + kick, name, found, unlocked
 
 
 # ------------------------------------------------------------------------------
@@ -213,7 +221,7 @@ def spur_figure(model, traces, points=64):
     for trace in traces:
         if "_measured_" not in trace["name"]:
             continue
-        window = final_window(trace, DJ_WINDOW)
+        window, _ = final_window(trace, DJ_WINDOW)
         codes = [Codes(*(int(trace[key][index]) for key in ("coarse", "fine", "quarter", "dither", "prop", "pulse")))
                  for index in range(window.start, window.stop)]
         modulus = 31 if "_n31_" in trace["name"] else 32
@@ -265,18 +273,17 @@ def rj_scenarios(model):
 def rj_figures(model, traces, frequencies, stimulus):
     quiet, modulated = traces
     record = slice(RJ_WARMUP, RJ_WARMUP + RJ_RECORD)
-    final_window(quiet, RJ_RECORD)
+    held = final_window(quiet, RJ_RECORD)[1] and final_window(modulated, RJ_RECORD)[1]
     error = measures.time_error(quiet["frequency_hz"], PERIOD, 32)[record]
     inside, spectrum = noise.integrated_jitter(error, RATE, 1e4, RATE / 2)
     outside = model.noise.jitter(RATE / 2, 1e8)
     rj = math.hypot(inside, outside)
 
-    final_window(modulated, RJ_RECORD)
     shifted = measures.time_error(modulated["frequency_hz"], PERIOD, 32)
     tail = slice(RJ_WARMUP + RJ_RECORD - BW_RECORD, RJ_WARMUP + RJ_RECORD)
     gains = measures.transfer((shifted - measures.time_error(quiet["frequency_hz"], PERIOD, 32))[tail],
                               stimulus[tail], frequencies, PERIOD)
-    return rj, inside, outside, spectrum, gains
+    return rj, inside, outside, spectrum, gains, held
 
 
 # ------------------------------------------------------------------------------

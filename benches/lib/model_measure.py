@@ -18,11 +18,13 @@ REFERENCE_PERIOD = 8e-9
 # ------------------------------------------------------------------------------
 # Survey of two bands
 # ------------------------------------------------------------------------------
-# Two bands at fine code 64, read from 1.5 ns as the osc bench does. The
-# bank nodes are still settling then, which moves the reading by about
-# 2 MHz, well inside what the oscillator run needs to place its codes.
+# Two bands at fine code 64, and the upper one again at fine code 32 for the
+# mean fine step, read from 1.5 ns as the osc bench does. The bank nodes are
+# still settling then, which moves each reading by about 2 MHz, well inside
+# what the oscillator run needs to place its codes, and alike in the two
+# readings of one band.
 
-SURVEY_BANDS = (4, 12)
+SURVEY = ((4, 64), (12, 64), (12, 32))
 SURVEY_STOP = 3.5e-9
 SURVEY_FROM = 1.5e-9
 
@@ -31,19 +33,25 @@ def start_levels(band, fine):
     return code_levels(band, fine, quarter=2, dither=0, prop=4, pulse=0, window=0)
 
 
+def survey_name(band, fine):
+    return f"survey_{band}_{fine}"
+
+
 def survey_jobs(corner):
     jobs = []
-    for band in SURVEY_BANDS:
-        deck = oscillator_deck(corner, f"Oscillator survey, band {band}",
-                               [(0.0, start_levels(band, 64))], SURVEY_STOP, f"survey_{band}.txt")
-        jobs.append((f"survey_{band}", deck))
+    for band, fine in SURVEY:
+        name = survey_name(band, fine)
+        deck = oscillator_deck(corner, f"Oscillator survey, band {band}, fine code {fine}",
+                               [(0.0, start_levels(band, fine))], SURVEY_STOP, f"{name}.txt")
+        jobs.append((name, deck))
     return jobs
 
 
 @dataclass
 class Survey:
-    readings: list
-    swings:   dict
+    readings:  list
+    swings:    dict
+    fine_step: float
 
     def table(self):
         return fit.band_table(self.readings)
@@ -58,26 +66,31 @@ class Survey:
 
 
 def survey_result(corner):
-    readings, swings = [], {}
-    for band in SURVEY_BANDS:
-        table = fit.read_table(corner.path(f"survey_{band}.txt"))
+    found, swings = {}, {}
+    for band, fine in SURVEY:
+        table = fit.read_table(corner.path(f"{survey_name(band, fine)}.txt"))
         time, plus, minus = table["time"], table["v(lp)"], table["v(ln)"]
         rises = fit.crossings(time, plus - minus, 0.0, "rise")
         rises = rises[rises >= SURVEY_FROM]
         if rises.size < 4:
-            raise BenchError(f"the survey of band {band} holds fewer than four periods")
-        readings.append((band, (rises.size - 1) / (rises[-1] - rises[0])))
-        window = plus[time >= SURVEY_FROM]
-        swings[band] = 0.5 * (window.max() - window.min())
-    return Survey(readings, swings)
+            raise BenchError(f"the survey of band {band}, fine code {fine} holds fewer than four periods")
+        found[band, fine] = (rises.size - 1) / (rises[-1] - rises[0])
+        if fine == 64:
+            window = plus[time >= SURVEY_FROM]
+            swings[band] = 0.5 * (window.max() - window.min())
+    (band, fine), (_, other) = SURVEY[1], SURVEY[2]
+    step = (found[band, fine] - found[band, other]) / (fine - other)
+    if step <= 0:
+        raise BenchError("the fine bank does not raise the frequency")
+    readings = [(band, frequency) for (band, fine), frequency in found.items() if fine == 64]
+    return Survey(readings, swings, step)
 
 
-def place(survey, target, step_guess=1.0e6):
+def place(survey, target):
     """Band and fine code expected to hold the target."""
     table = survey.table()
     band = int(np.argmin(np.abs(table - target)))
-    reference = table[8]
-    step = step_guess * (table[band] / reference) ** 3
+    step = survey.fine_step * (table[band] / table[SURVEY[2][0]]) ** 3
     fine = int(round(64 + (target - table[band]) / step))
     return band, min(max(fine, 4), 123)
 
@@ -90,7 +103,9 @@ def place(survey, target, step_guess=1.0e6):
 # cell, the dither cell, a proportional unit and the pulsed unit (P0 held
 # high, PW rising), then the fine code through code + 1, code + 2, code - 1
 # and code - 2, which gives the four local steps around the code with the
-# cells on, and last 32 codes away for the mean step. The cells go first because the fine bank may settle slowly.
+# cells on. The cells go first because the fine bank may settle slowly.
+# Between them a small current step into the tail node gives the
+# oscillator's pushing, which turns the tail's slow noise into frequency.
 # Then, with the codes held, small charge kicks across LP and LN and into
 # the tail node, taken in turn and spread over the phases of the cycle,
 # give the impulse sensitivities of the tank and of the tail. Each kick
@@ -113,15 +128,15 @@ SETTLE = 8e-9
 DWELL = 1.5e-9
 FINE_DWELL = 4e-9
 TAIL = "xfix.xdco.xcore.tail"
-FINE_STATES = {-2: "fine-2", -1: "fine-1", 0: "pulsed", 1: "fine+1", 2: "fine+2"}
-FAR_STEPS = 32
+PUSH_CURRENT = 40e-6
+FINE_STATES = {-2: "fine-2", -1: "fine-1", 0: "pushed", 1: "fine+1", 2: "fine+2"}
 
 
 @dataclass
 class OscillatorPlan:
     band:       int
     fine:       int
-    far:        int
+    push:       float
     schedule:   list
     segments:   list
     isf_times:  list
@@ -134,15 +149,14 @@ class OscillatorPlan:
 def oscillator_plan(band, fine, frequency, dwell=DWELL, fine_dwell=FINE_DWELL, settle=SETTLE):
     if not 2 <= fine <= 125:
         raise BenchError(f"fine code {fine} leaves no room for the local steps")
-    far = fine + FAR_STEPS if fine + FAR_STEPS <= 127 else fine - FAR_STEPS
     codes = dict(coarse=band, fine=fine, quarter=2, dither=0, prop=4, pulse=1, window=0)
     # the quarter, dither and proportional cells are one design and share
     # their lag, and the pulsed unit adds the delay of its gate
     changes = [("quarter", "cell", "", {"quarter": 3}), ("dither", "cell", "", {"dither": 1}),
                ("unit", "cell", "", {"prop": 5}), ("pulsed", "pulse", "cell", {"window": 1}),
+               ("pushed", "tail", "", {}),
                ("fine+1", "fine", "", {"fine": fine + 1}), ("fine+2", "fine", "", {"fine": fine + 2}),
-               ("fine-1", "fine", "", {"fine": fine - 1}), ("fine-2", "fine", "", {"fine": fine - 2}),
-               ("far", "fine", "", {"fine": far})]
+               ("fine-1", "fine", "", {"fine": fine - 1}), ("fine-2", "fine", "", {"fine": fine - 2})]
 
     schedule = [(0.0, code_levels(**codes))]
     segments = [fit.Segment(0.0, "start")]
@@ -151,7 +165,7 @@ def oscillator_plan(band, fine, frequency, dwell=DWELL, fine_dwell=FINE_DWELL, s
         codes.update(change)
         schedule.append((time, code_levels(**codes)))
         segments.append(fit.Segment(time, name, group, lag))
-        time += fine_dwell if group == "fine" else dwell
+        time += fine_dwell if group in ("fine", "tail") else dwell
 
     # tank and tail kicks alternate, half a spacing apart
     period = 1.0 / frequency
@@ -162,7 +176,8 @@ def oscillator_plan(band, fine, frequency, dwell=DWELL, fine_dwell=FINE_DWELL, s
     time = first + ISF_KICKS * spacing + 0.3e-9
 
     detector = {"rise": time, "ref_fall": time + 1.2e-9, "div_fall": time + 2.4e-9}
-    return OscillatorPlan(band=band, fine=fine, far=far, schedule=schedule, segments=segments,
+    push = [segment.start for segment in segments if segment.state == "pushed"][0]
+    return OscillatorPlan(band=band, fine=fine, push=push, schedule=schedule, segments=segments,
                           isf_times=isf_times, tail_times=tail_times, detector=detector,
                           stop=time + 3.4e-9, bias_state="pulsed")
 
@@ -178,6 +193,7 @@ def oscillator_job(corner, plan, name="oscillator"):
     extra = "\n".join([
         pulse_train("iisf", "lp", "ln", plan.isf_times, ISF_CURRENT, ISF_WIDTH, ISF_EDGE),
         pulse_train("itail", "0", TAIL, plan.tail_times, ISF_CURRENT, ISF_WIDTH, ISF_EDGE),
+        f"ipush 0 {TAIL} {pwl([(0, 0), (plan.push - 25e-12, 0), (plan.push + 25e-12, PUSH_CURRENT)])}",
         detector_group(ref, div)])
     deck = oscillator_deck(corner, f"Oscillator states, kicks and kickback, band {plan.band}",
                            plan.schedule, plan.stop, f"{name}.txt", extra=extra,
@@ -192,6 +208,7 @@ class Oscillator:
     kicks:       dict
     sensitivity: fit.Sensitivity
     tail:        fit.Sensitivity
+    pushing:     float
     bias:        list
     slopes:      dict
     swing:       float
@@ -227,9 +244,9 @@ def oscillator_result(corner, plan, name="oscillator", fit_from=1.0e-9):
                             kicks=[tank_set, tail_set, fit.KickSet.single(detector_kicks)])
     kicks = dict(zip(KICK_LABELS, result.kicks[2]))
 
-    # iisf moves charge from LP to LN and itail draws it from the tail
+    # iisf moves charge from LP to LN, itail puts it into the tail node
     sensitivity = fit.sensitivity(-result.kicks[0], ISF_CHARGE)
-    tail = fit.sensitivity(-result.kicks[1], ISF_CHARGE)
+    tail = fit.sensitivity(result.kicks[1], ISF_CHARGE)
 
     # bias points: one cycle of the lock state, late in its dwell
     state = [segment for segment in plan.segments if segment.state == plan.bias_state][0]
@@ -245,7 +262,9 @@ def oscillator_result(corner, plan, name="oscillator", fit_from=1.0e-9):
                               minus=float(np.interp(when, time, minus)),
                               tail=float(np.interp(when, time, table[f"v({TAIL})"]))))
     window = plus[(time > cycle[0] - 1e-9) & (time < cycle[1])]
+    pushing = (result.frequency["pushed"] - result.frequency["pulsed"]) / PUSH_CURRENT
     return Oscillator(plan=plan, fit=result, kicks=kicks, sensitivity=sensitivity, tail=tail,
+                      pushing=pushing,
                       bias=bias, slopes=edge_slopes(table, corner.vdd, plan.detector["rise"] - 0.1e-9),
                       swing=0.5 * (window.max() - window.min()),
                       frequency=1.0 / (cycle[1] - cycle[0]))
@@ -523,8 +542,8 @@ def divider_result(corner, name="divider"):
     f4 = fit.crossings(time, table["v(f4)"], corner.vdd / 2, "rise")
     inputs = fit.crossings(time, table["vin"], 0.0, "rise")
     pattern = fit.f4_pattern(f4, inputs, DIVIDER_FROM)
-    if pattern.samples.sum() < 3 * DIVIDER_PERIODS:
-        raise BenchError(f"only {pattern.samples.sum()} phase steps were read")
+    if pattern.samples.sum() < DIVIDER_PERIODS:
+        raise BenchError(f"only {pattern.samples.sum()} whole DIV periods were read")
     return pattern
 
 
@@ -540,6 +559,10 @@ def divider_result(corner, name="divider"):
 
 NOISE_SWEEP = "dec 4 1k 10g"
 NOISE_OUTPUTS = ("tank", "tail")
+
+# The core pair's own noise reaches the held tail node too, where the tail
+# is a current source on chip, so its share is taken out of the tail's.
+PAIR = ("xfix.xdco.xcore.xm1.nsg13_lv_nmos", "xfix.xdco.xcore.xm2.nsg13_lv_nmos")
 
 
 def oscillator_noise_job(corner, levels, bias, name="osc_noise"):
@@ -567,10 +590,13 @@ def oscillator_noise_job(corner, levels, bias, name="osc_noise"):
         lines += [f"alter vlp dc = {point.plus:.6f}",
                   f"alter vln dc = {point.minus:.6f}",
                   f"alter vtail dc = {point.tail:.6f}"]
-        for output in NOISE_OUTPUTS:
-            lines += [f"noise v({output}) vlp {NOISE_SWEEP}",
-                      "setplot previous",
-                      f"wrdata {name}_{output}_{index:02d}.txt onoise_spectrum"]
+        lines += [f"noise v(tank) vlp {NOISE_SWEEP}",
+                  "setplot previous",
+                  f"wrdata {name}_tank_{index:02d}.txt onoise_spectrum",
+                  f"noise v(tail) vlp {NOISE_SWEEP} 1",
+                  "setplot previous",
+                  f"wrdata {name}_tail_{index:02d}.txt onoise_spectrum "
+                  + " ".join(f"onoise_n.{device}" for device in PAIR)]
     lines += [".endc", ".end", ""]
     return (name, "\n".join(lines))
 
@@ -591,7 +617,17 @@ def oscillator_noise_result(corner, count, name="osc_noise"):
                 frequency = table["frequency"]
             elif table["frequency"].shape != frequency.shape or not np.allclose(table["frequency"], frequency):
                 raise BenchError("the noise spectra do not share their frequencies")
-            spectra[output].append(density[0] ** 2)
+            power = density[0] ** 2
+            if output == "tail":
+                for device in PAIR:
+                    column = table.get(f"onoise_n.{device}")
+                    if column is None:
+                        raise BenchError(f"{path} holds no noise of {device}")
+                    power = power - column ** 2
+                if np.any(power < -1e-6 * density[0] ** 2):
+                    raise BenchError(f"{path}: the pair's noise exceeds the tail's")
+                power = np.clip(power, 0.0, None)
+            spectra[output].append(power)
     return frequency, {output: np.array(rows) for output, rows in spectra.items()}
 
 

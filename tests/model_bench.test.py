@@ -1,0 +1,265 @@
+# ------------------------------------------------------------------------------
+# model_bench.test.py    Known answers of the model bench's decks and readings
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path[0:0] = [ROOT, os.path.join(ROOT, "benches", "lib")]
+
+import model_decks as decks  # noqa: E402
+import model_loop as loop  # noqa: E402
+import model_measure as measure  # noqa: E402
+from model import measures, noise  # noqa: E402
+
+
+def write_table(folder, name, columns, scale="time"):
+    names = [scale] + [key for key in columns if key != scale]
+    rows = np.column_stack([columns[key] for key in names])
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+class Folder:
+    def __init__(self):
+        self.folder = tempfile.mkdtemp(prefix="model_bench_")
+        self.vdd = 1.2
+
+    def path(self, name):
+        return os.path.join(self.folder, name)
+
+
+# ------------------------------------------------------------------------------
+# Codes and sources
+# ------------------------------------------------------------------------------
+
+class CodeTest(unittest.TestCase):
+
+    def test_levels(self):
+        levels = decks.code_levels(coarse=10, fine=49, quarter=2, dither=1, prop=4, pulse=1, window=0)
+        self.assertEqual([levels[f"C{bit}"] for bit in (3, 2, 1, 0)], [1, 0, 1, 0])
+        self.assertEqual([levels[f"F{bit}"] for bit in (6, 5, 4, 3, 2, 1, 0)], [0, 1, 1, 0, 0, 0, 1])
+        self.assertEqual([levels[f"Q{cell}"] for cell in (2, 1, 0)], [0, 1, 1])
+        self.assertEqual([levels[f"P{unit}"] for unit in range(7, 0, -1)], [0, 0, 0, 1, 1, 1, 1])
+        self.assertEqual((levels["D"], levels["P0"], levels["PW"]), (1, 1, 0))
+
+    def test_out_of_range_fails(self):
+        with self.assertRaises(decks.BenchError):
+            decks.code_levels(coarse=16, fine=0, quarter=0, dither=0, prop=0, pulse=0, window=0)
+        with self.assertRaises(decks.BenchError):
+            decks.code_levels(coarse=0, fine=0, quarter=4, dither=0, prop=0, pulse=0, window=0)
+
+    def test_sources_ramp_at_the_change(self):
+        first = decks.code_levels(8, 64, 2, 0, 4, 0, 0)
+        second = decks.code_levels(8, 63, 2, 0, 4, 0, 0)
+        text = decks.code_sources([(0.0, first), (5e-9, second)], 1.2)
+        self.assertIn("vcode_f6 code_f6 0 pwl(0.000000e+00 1.2 4.975000e-09 1.2 5.025000e-09 0)", text)
+        self.assertIn("vcode_f0 code_f0 0 pwl(0.000000e+00 0 4.975000e-09 0 5.025000e-09 1.2)", text)
+        self.assertIn("vcode_c3 code_c3 0 1.2", text)
+        with self.assertRaises(decks.BenchError):
+            decks.code_sources([(1e-9, first)], 1.2)
+
+    def test_fixture_takes_every_port(self):
+        line = decks.fixture_instance()
+        self.assertTrue(line.endswith(" osc_fixture"))
+        self.assertEqual(len(line.split()), 1 + 5 + len(decks.FIXTURE_CODES) + 1)
+
+    def test_pulse_train_charge(self):
+        text = decks.pulse_train("ikick", "lp", "ln", [1e-9, 2e-9], 0.4e-3, 8e-12, 2e-12)
+        values = [float(item) for item in text[text.index("(") + 1:-1].split()]
+        times, currents = np.array(values[0::2]), np.array(values[1::2])
+        charge = np.trapezoid(currents, times)
+        self.assertAlmostEqual(charge, 2 * 0.4e-3 * 10e-12, delta=1e-20)
+        with self.assertRaises(decks.BenchError):
+            decks.pulse_train("ikick", "lp", "ln", [1e-9, 1.005e-9], 0.4e-3, 8e-12)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+class DeckTest(unittest.TestCase):
+
+    def setUp(self):
+        folder = tempfile.mkdtemp(prefix="model_decks_")
+        for name in ("header.spice", "cells.spice"):
+            open(os.path.join(folder, name), "w").close()
+        self.corner = decks.Corner(folder=folder, header=os.path.join(folder, "header.spice"),
+                                   netlist=os.path.join(folder, "cells.spice"), vdd=1.2, name="tt",
+                                   coil_q=11.0)
+        self.corner.prepare()
+
+    def test_every_deck_builds(self):
+        plan = measure.oscillator_plan(10, 50, 4e9)
+        bias = [measure.BiasPoint(0.4 * index, 1.2, 1.2, 0.5) for index in range(measure.BIAS_POINTS)]
+        jobs = measure.survey_jobs(self.corner) + measure.path_noise_jobs(self.corner) + [
+            measure.oscillator_job(self.corner, plan), measure.detector_job(self.corner),
+            measure.calibration_job(self.corner, 11.0, 0.5), measure.divider_job(self.corner, 1e-3, 0.5),
+            measure.oscillator_noise_job(self.corner, measure.start_levels(10, 50), bias)]
+        names = [name for name, _ in jobs]
+        self.assertEqual(len(names), len(set(names)))
+        for name, deck in jobs:
+            self.assertTrue(deck.startswith("* "), name)
+            self.assertIn(".control", deck, name)
+            self.assertIn(".end", deck, name)
+        oscillator = dict(jobs)["oscillator"]
+        for source in ("ikick", "iisf", "itail", "ipush", "vref", "vdiv", "xfix"):
+            self.assertIn(f"\n{source} ", oscillator)
+
+    def test_plan_order(self):
+        plan = measure.oscillator_plan(10, 50, 4e9)
+        states = [segment.state for segment in plan.segments]
+        self.assertEqual(states[:6], ["start", "quarter", "dither", "unit", "pulsed", "pushed"])
+        self.assertLess(plan.segments[-1].start, plan.isf_times[0])
+        self.assertLess(max(plan.tail_times), plan.detector["rise"])
+        self.assertLess(plan.detector["div_fall"], plan.stop)
+        with self.assertRaises(decks.BenchError):
+            measure.oscillator_plan(10, 1, 4e9)
+
+
+# ------------------------------------------------------------------------------
+# Survey and placement
+# ------------------------------------------------------------------------------
+
+def survey_folder(frequencies):
+    folder = Folder()
+    time = np.arange(0, measure.SURVEY_STOP, 2e-12)
+    for (band, fine), frequency in frequencies.items():
+        plus = 1.2 + 0.5 * np.sin(2 * math.pi * frequency * time)
+        minus = 1.2 - 0.5 * np.sin(2 * math.pi * frequency * time)
+        write_table(folder.folder, f"{measure.survey_name(band, fine)}.txt",
+                    {"time": time, "v(lp)": plus, "v(ln)": minus})
+    return folder
+
+
+class SurveyTest(unittest.TestCase):
+
+    def test_readings_and_step(self):
+        folder = survey_folder({(4, 64): 3.80e9, (12, 64): 4.10e9, (12, 32): 4.10e9 - 32e6})
+        survey = measure.survey_result(folder)
+        self.assertAlmostEqual(dict(survey.readings)[4], 3.80e9, delta=1e5)
+        self.assertAlmostEqual(survey.fine_step, 1e6, delta=0.01e6)
+        self.assertAlmostEqual(survey.swings[12], 0.5, delta=1e-3)
+        band, fine = measure.place(survey, 4.0e9)
+        table = survey.table()
+        self.assertEqual(band, int(np.argmin(abs(table - 4e9))))
+        self.assertLess(abs(table[band] + (fine - 64) * 1e6 * (table[band] / table[12]) ** 3 - 4e9), 1e6)
+
+    def test_falling_fine_bank_fails(self):
+        folder = survey_folder({(4, 64): 3.80e9, (12, 64): 4.10e9, (12, 32): 4.12e9})
+        with self.assertRaises(decks.BenchError):
+            measure.survey_result(folder)
+
+    def test_swing_between_bands(self):
+        survey = measure.Survey(readings=[(4, 3.8e9), (12, 4.1e9)], swings={4: 0.40, 12: 0.55}, fine_step=1e6)
+        self.assertAlmostEqual(survey.swing_at(3.95e9), 0.475, delta=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Detector decisions
+# ------------------------------------------------------------------------------
+
+def detector_table(offsets, threshold, vdd=1.2, period=8e-9):
+    time = np.arange(0, (len(offsets) + 1) * period, 5e-12)
+    ref = np.zeros_like(time)
+    div = np.zeros_like(time)
+    early = np.zeros_like(time)
+    for index, offset in enumerate(offsets):
+        rise = 4e-9 + index * period
+        ref[(time >= rise) & (time < rise + period / 2)] = vdd
+        div[(time >= rise + offset) & (time < rise + offset + period / 2)] = vdd
+        early[(time >= rise + period / 2 + 0.3e-9)] = vdd if offset < threshold else 0.0
+    return {"time": time, "v(ref)": ref, "v(div)": div, "v(early)": early}
+
+
+class DecisionTest(unittest.TestCase):
+
+    def test_offsets_and_signs(self):
+        offsets = [-20e-12, 10e-12, 0.5e-12, -3e-12]
+        found = measure.decisions(detector_table(offsets, 1e-12), 1.2)
+        self.assertEqual([early for _, early in found], [1, 0, 1, 1])
+        # step edges cross mid-supply inside their sample, at most 5 ps off
+        self.assertTrue(np.allclose([offset for offset, _ in found], offsets, atol=5e-12))
+
+    def test_missing_div_fails(self):
+        table = detector_table([0.0, 0.0], 0.0)
+        table["v(div)"][:] = 0.0
+        table["v(div)"][-10:] = 1.2
+        with self.assertRaises(decks.BenchError):
+            measure.decisions(table, 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Detector noise
+# ------------------------------------------------------------------------------
+
+class DetectionTest(unittest.TestCase):
+
+    def test_weights(self):
+        paths = {"ref": noise.EdgeNoise(100e-15, 0.0), "shared": noise.EdgeNoise(200e-15, 0.0),
+                 "div": noise.EdgeNoise(400e-15, 0.0), "divb": noise.EdgeNoise(400e-15, 0.0)}
+        total = measure.detector_noise(paths)
+        self.assertAlmostEqual(total.white_s, math.sqrt(1e-26 + 4e-26 + 2 * 4e-26), delta=1e-18)
+
+    def test_slopes(self):
+        time = np.arange(0, 2e-9, 2e-12)
+        table = {"time": time}
+        for node in measure.SLOPE_NODES:
+            table[f"v({node})"] = np.clip((time - 1e-9) * 2e10 + 0.6, 0, 1.2)
+        slopes = measure.edge_slopes(table, 1.2, 0.5e-9)
+        self.assertTrue(all(abs(value - 2e10) < 1e7 for value in slopes.values()))
+        with self.assertRaises(decks.BenchError):
+            measure.edge_slopes(table, 1.2, 1.5e-9)
+
+
+# ------------------------------------------------------------------------------
+# Loop figures from traces
+# ------------------------------------------------------------------------------
+
+def trace(name, errors, gear=3):
+    frequency = 32 / loop.PERIOD * (1 + np.diff(np.concatenate([[0.0], errors])) / loop.PERIOD)
+    count = frequency.size
+    return {"name": name, "frequency_hz": frequency, "gear": np.full(count, gear)}
+
+
+class LoopFigureTest(unittest.TestCase):
+
+    def test_worst_dj_in_both_orders(self):
+        model = loop.Model(fields={}, band=0, code=0, readings={}, mean_step=1e6, divider={}, detector={},
+                           wander=0.0, noise=None, kicks=[(0.0, 1e-15), (4e-9, -2e-15)])
+        small = trace("dj_n32_a", 1e-12 * np.sin(np.arange(2000)))
+        large = trace("dj_n32_b", 3e-12 * np.sin(np.arange(2000)))
+        for order in ([small, large], [large, small]):
+            value, name, _, unlocked = loop.dj_figures(model, order)
+            self.assertEqual(name, "dj_n32_b")
+            self.assertEqual(unlocked, [])
+            self.assertAlmostEqual(value, 6e-12 + 3e-15, delta=0.02e-12)
+
+    def test_wrong_gear_is_flagged(self):
+        self.assertFalse(loop.final_window(trace("dj_n32_a", np.zeros(2000), gear=2), 1024)[1])
+        self.assertTrue(loop.final_window(trace("dj_n32_a", np.zeros(2000)), 1024)[1])
+        with self.assertRaises(measures.MeasureError):
+            loop.final_window(trace("dj_n32_a", np.zeros(100)), 1024)
+
+    def test_slowest_lock_in_both_orders(self):
+        early = {"name": "early", "locked": np.r_[np.zeros(400), np.ones(100)]}
+        late = {"name": "late", "locked": np.r_[np.zeros(450), np.ones(50)]}
+        never = {"name": "never", "locked": np.zeros(500)}
+        for order in ([early, late], [late, early]):
+            (name, value), _ = loop.lock_figures(order)
+            self.assertEqual(name, "late")
+            self.assertAlmostEqual(value, 450 * loop.PERIOD)
+        (name, value), _ = loop.lock_figures([early, never])
+        self.assertEqual((name, value), ("never", math.inf))
+
+
+if __name__ == "__main__":
+    unittest.main()
