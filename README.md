@@ -1,6 +1,6 @@
 # Bulvane
 
-Bulvane is a 4.000 GHz integer-N bang-bang digital PLL that makes the forwarded clock of a die-to-die link, on IHP SG13G2 at 1.2 V ±5% from -40 to 105 °C. An NMOS cross-coupled LC oscillator with binary and thermometer capacitor banks is divided by a phase-switching 4/5 prescaler and TSPC program and swallow counters (N = 4P + S, 32 at the link rate). A StrongARM bang-bang detector compares the divided clock with the 125 MHz reference, and SystemVerilog control logic turns its signs into oscillator codes through a proportional-integral filter with gear shifting. Every analog block is a transistor circuit, and the logic runs in ngspice through d_cosim.
+Bulvane is a 4.000 GHz integer-N bang-bang digital PLL that makes the forwarded clock of a die-to-die link, on IHP SG13G2 at 1.2 V ±5% from -40 to 105 °C. An NMOS cross-coupled LC oscillator with binary and thermometer capacitor banks is divided by a phase-switching 4/5 prescaler and TSPC program and swallow counters (N = 4P + S, 32 at the link rate). A bang-bang detector (a NAND arbiter between equal REF and DIV buffers, captured by a StrongARM latch) compares the divided clock with the 125 MHz reference, and SystemVerilog control logic turns its signs into oscillator codes through a proportional-integral filter with gear shifting. Every analog block is a transistor circuit, and the logic runs in ngspice through d_cosim.
 
 ```
  REFIN ─► refbuf ─ REF ─┬──────────────────────────► bbpd ── EARLY ──► ctrl (SystemVerilog, 125 MHz)
@@ -42,7 +42,8 @@ Further figures of the same runs are given in the following table.
 | 63-to-64 carry, settled, band 10 (fine steps, nominal and 5 mismatch samples) | 1.53, -0.94 to 2.95 | | | make fine-carry |
 | Four-phase skew at the phase selector, largest over 6 runs (ps) | 0.35 | 0.35 | 0.35 | prescaler |
 | Four-phase skew with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 0.36 to 2.60 | | | prescaler |
-| Detector offset, DIV after REF at the change of EARLY (ps) | -0.04 | 6.57 | -3.13 | benches/bbpd.sp, by hand |
+| Detector offset, DIV after REF where EARLY changes (ps), project row within +-5 | -0.42 | -0.52 | -0.26 | detector |
+| Detector offset with mismatch, 5 fixed-seed samples (ps), project row within +-5 | -2.42 to 1.12 | | | detector |
 
 The osc bench reads each frequency from 1.5 ns, before the nodes of the fine bank have settled. At tt that reading lay 1.6 MHz above the settled frequency (a 40 ns run of the loop bench's fixture deck by hand, band 10, fine code 47, schematic), which is small against the margins of the osc rows but hides most of the carry error of the fine bank, as the settled runs of make fine-carry show (dco: design failures, section 8). The fine bank is not fit for the jitter limit as it stands, and stands in signoff/pending. The prescaler figures come from runs made before the DIV output pair of the counters was widened (Counters notes, section 5.4). CI reruns them with the committed netlists. The swing at ss_hot in the lowest band (0.32 V a side) is below the 0.45 V that the plan aimed at. The prescaler divides correctly from the swing of that corner.
 
@@ -84,7 +85,7 @@ Every block is a first-cut transistor circuit of sg13_lv MOS and kit passives, d
 | Oscillator | coil, dcocore, capcoarse, capfine, capsub, capprop | 34 | 1.6 nH tank, NMOS pair with tail, 4-bit coarse, 7-bit fine, three quarter-step cells and a dither cell, 8 proportional units | dco: design failures |
 | Prescaler | div2fast, div2ms, phasesel, pscctrl | 110 | Tail-less and master-slave CML dividers, phase selection with slope-limited C0, rotation state | prescaler: design failures |
 | Counters | counters (with cnt_dff, cnt_dffn, cnt_back, cnt_backd, cnt_maj) | 176 | TSPC program and swallow counters, restart from REF, PW window | Counters notes |
-| Detector | bbpd | 45 | StrongARM latch with delayed inputs, NOR latch, output latch | Bang-bang detector notes |
+| Detector | bbpd | 59 | NAND arbiter behind equal REF and DIV buffers, StrongARM capture on a delayed REF, NOR latch, output latch | Bang-bang detector notes |
 | Reference buffer | refbuf | 4 | Two inverters from REFIN to REF | Reference buffer notes |
 | Output path | cmlbuf, cml2cmos | 18 | CML isolation buffer, self-biased CML-to-CMOS chain into the forwarding driver | clkout: cmlbuf and cml2cmos |
 | Monitor front end | ripple3 (with rip_front, rip_div2) | 72 | Gated CML-to-CMOS input on I with a dummy on Q, three TSPC divide-by-two stages, held off in lock | ripple3: monitor front end and ripple counter |
@@ -93,7 +94,7 @@ Every block is a first-cut transistor circuit of sg13_lv MOS and kit passives, d
 
 In the loop at tt, VDDA (oscillator and dividers) draws 6.9 mA and VDD (everything else) 4.6 mA, 13.8 mW in all, averaged over the last 8 transistor cycles of the loop bench at tt from the supply currents that it saves (schematic). The counters hold 176 MOS against a budget of 150 (Counters notes, section 4), and ripple3 holds 72 against about 70.
 
-The bench of each block is a plain ngspice deck in `benches/`. The osc, prescaler and loop benches are judged by `signoff`, and the others (bias, clkout, counters, bbpd, refbuf, ripple3) are run by hand, with their results in the notes of each block.
+The bench of each block is a plain ngspice deck in `benches/`. The osc, prescaler, detector and loop benches are judged by `signoff`, and the others (bias, clkout, counters, refbuf, ripple3) are run by hand, with their results in the notes of each block. The detector bench carries project rows on the offset, hysteresis, gray zone and EARLY timing (Bang-bang detector notes, section 2).
 
 ## 4 Use
 

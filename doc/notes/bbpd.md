@@ -2,9 +2,13 @@
 
 ## 1 Design
 
-The detector compares the divided clock with the reference. A StrongARM latch, clocked by REF, compares DIV with DIVB at the rising REF edge: the side whose input is high discharges first, and `early_n` falls when DIV was already high. Every internal node of the StrongARM is precharged while REF is low, so no decision is remembered from one cycle to the next.
+The detector tells whether DIV rose before REF. REF and DIV each pass through two equal inverters into a cross-coupled NAND arbiter, whose outputs are `gr` (low when REF rose first) and `gd` (low when DIV rose first). While both inputs are low both outputs are high. The first input to rise pulls its own output low, which holds the other output high, so the arbiter keeps the order of the two rising edges until an input falls. The two paths are the same circuit, so the threshold rests on their symmetry and follows the process, supply and temperature without a delay matched to a latch.
 
-DIV and DIVB reach the input pair through two inverters each, the second with a 0.48 um channel, which delay them by about as long as the latch takes to commit (section 3.3). Two equal inverters pass the latch nodes to a NOR set-reset latch, which holds the decision while the StrongARM precharges. An output latch, open while REF is low, passes it to EARLY. EARLY therefore changes on the falling REF edge and is steady across the following rising edge, where the logic uses it. The output latch runs from a local copy of REF (`refb`, `refd`), so the REF net sees the StrongARM and one inverter only. The cell has 45 MOS.
+The first inverter of each path has a 5 um NMOS and a 1 um PMOS, both 0.2 um long. It switches early in the rising edge, which keeps a difference between the edge rates of REF and DIV out of the threshold. DIVB drives a copy of the first DIV inverter, so the counters' output pair stays evenly loaded.
+
+A copy of REF, delayed by four inverters of which one has a 0.48 um channel, clocks a StrongARM latch 287 ps after REF at tt, 419 ps at ss_hot and 199 ps at ff_cold (hand runs with 1 ps steps, schematic). By then the arbiter has resolved for any DIV more than about 1 ps from the threshold, and a nearly balanced arbiter is resolved by the StrongARM itself, so the decision is always binary. A NOR set-reset latch, fed through two equal inverters, holds the decision while the StrongARM precharges. The output latch, open while REF is low, passes it to EARLY. EARLY therefore changes on the falling REF edge and is steady across the next rising edge, where the logic uses it.
+
+DIV is high for about 42 % of the period, so after an early decision DIV falls while REF is still high and the arbiter turns to REF. The StrongARM has latched by then and holds its state until REF falls. In a hand run at tt with DIV placed from 3.3 ns before to 4.5 ns after REF (one REF edge from a settled start, schematic), EARLY was 1 for every DIV before REF and 0 for every DIV after it.
 
 The ports are listed in the following table.
 
@@ -12,45 +16,102 @@ The ports are listed in the following table.
 |------|-----------|----------|
 | REF | in | reference from refbuf, 125 MHz |
 | DIV DIVB | in | divided clock and its complement from the counters |
-| EARLY | out | 1 when DIV was high at the rising REF edge (oscillator fast) |
+| EARLY | out | 1 when DIV rose before REF (oscillator fast) |
 | VDD VSS | supply | 1.2 V |
 
-## 2 Results
+The cell has 59 MOS. Its inputs load REF, DIV and DIVB more than the first cut did. With the loop's loads at tt, the 20 to 80 % rise time at the pins is 93 ps on REF and 93 ps on DIV, against 74 ps and 42 ps with the first cut (hand runs, schematic).
 
-The figures below come from benches/bbpd.sp on the schematic, with the figures of benches/bbpd.tcl. REF comes from refbuf, loaded as in the loop. DIV and DIVB come from two kit inverters, like the output pair of the counters, and move against REF by 1 ps a cycle, first later and then earlier, and then by 0.1 ps a cycle around the change of EARLY that each slide found. The offset is the DIV-to-REF delay, between 50 % crossings at the detector pins, at which EARLY changes in the fine slides, averaged over both directions, and the hysteresis is the difference between the two directions. The spreads of the REF and DIV delays are taken from each source edge to its net over all cycles of the coarse slides, and are the part of the kickback that depends on where REF fires against DIV. The excursions are those of DIV and DIVB held at their levels while REF keeps firing.
+## 2 Testbench
 
-The results are given in the following table.
+The detector bench (benches/detector.sp, run by benches/detector.tcl as the signoff bench `detector`) holds bbpd with the loads of the loop. REF comes from refbuf, driven through 100 ohm with 50 ps edges and loaded by the restart flop of the counters (cnt_dff), a kit inverter for the logic and 20 fF of wire. DIV and DIVB come from a copy of the counters' output pair (2 um PMOS, 1 um NMOS) with 12 fF each. EARLY drives a kit inverter and 10 fF.
+
+Each trial starts from the operating point with the SR latch set to the previous decision, fires one REF edge against a DIV edge placed by the control block, and reads the SR latch at 3.9 ns, just before REF falls. Nothing else carries state from one cycle to the next, because the arbiter returns to both outputs high while REF and DIV are low and the StrongARM precharges every node. A first trial finds the source offset at which DIV and REF cross together at the pins. After an early and after a late decision, nine halvings of +-12.8 ps then close on the threshold to 0.05 ps, and one trial 1 ps beyond each side of the final bracket checks that the decision follows the sign. A last run of two cycles, DIV 30 ps early and then 30 ps late, gives the EARLY timing and the supply current. Trials order the decisions by the DIV source offset, which is exact, and the threshold is carried to the pins by the mean difference between the pin and source offsets of the trials within 1 ps of it.
+
+The bench prints the figures in the following table.
+
+| Figure | Meaning |
+|--------|---------|
+| offset_ps | DIV - REF at the pins (50 % crossings) where EARLY changes, mean of both previous decisions |
+| hysteresis_ps | magnitude of the difference between the thresholds after an early and after a late decision |
+| gray_zone_ps | width over which early decisions lie above late ones, 0 when none does |
+| bracket_ps | widest final bracket of the two searches |
+| after_early_ps, after_late_ps | threshold after an early and after a late decision |
+| trials | trials run |
+| early_delay_ps | longest delay from a falling REF edge to EARLY |
+| early_margin_ps | smallest time between a change of EARLY and a rising REF edge |
+| supply_current_ua | supply current of bbpd over one reference cycle in which EARLY changes |
+
+The script fails on a missing or garbled record, on an SR latch that is not within 10 % of a rail at the read or that did not start at the previous decision, on a search that never changes its decision, on a bracket wider than 0.2 ps, and on EARLY that does not rise after the early cycle and fall after the late one. A failed measure in the ngspice log fails the run.
+
+The project rows on these figures are listed in the following table. The offset limit leaves the lock window of +-10 ps to half of the 8 ps deterministic-jitter limit, and the hysteresis and gray-zone limits are the 0.5 ps that the jitter budget gives the detector.
+
+| Row | Figure | Limit | Where |
+|-----|--------|-------|-------|
+| detector_offset | offset_ps | -5 to 5 ps | every corner |
+| detector_offset_mismatch | offset_ps | -5 to 5 ps | 5 fixed-seed mismatch samples at tt |
+| detector_hysteresis | hysteresis_ps | at most 0.5 ps | every corner |
+| detector_gray_zone | gray_zone_ps | at most 0.5 ps | every corner |
+| detector_early_margin | early_margin_ps | at least 2000 ps, a quarter of the reference period | every corner |
+
+A run takes about 37 s of CPU (tt 38.9 s, ss_hot 36.3 s, ff_cold 36.4 s, measured by hand with /usr/bin/time), so the eight runs of the rows take about 5 minutes.
+
+## 3 Results
+
+The figures below come from `signoff sim signoff/bulvane.toml detector --corner CORNER` on the schematic. They are given in the following table.
 
 | Figure | tt | ss_hot | ff_cold |
 |--------|----|--------|---------|
-| Offset, DIV after REF at the change of EARLY (ps) | -0.04 | 6.57 | -3.13 |
-| Hysteresis at the pins (ps) | 0.16 | 0.11 | 0.00 |
-| Hysteresis against the source edges (ps) | 0.1 | 0.1 | 0.03 |
-| Gray zone, largest spread of the changes of EARLY in one slide (ps) | 0 | 0.22 | 0.40 |
-| Spread of the REF delay (ps) | 2.4 | 1.8 | 2.7 |
-| Spread of the DIV delay (ps) | 2.0 | 2.0 | 1.9 |
-| Largest excursion of held DIV and DIVB (mV) | 0.6, 0.2 | 0.5, 0.2 | 0.8, 0.2 |
-| Falling REF edge to EARLY (ps) | 244 | 353 | 170 |
-| EARLY edge to nearest rising REF edge, smallest (ns) | 3.75 | 3.65 | 3.83 |
-| Supply current at 125 MHz (uA) | 7.6 | 7.1 | 8.1 |
+| Offset, DIV after REF where EARLY changes (ps) | -0.42 | -0.52 | -0.26 |
+| Hysteresis (ps) | below 0.001 | below 0.001 | below 0.001 |
+| Gray zone (ps) | 0 | 0 | 0 |
+| Final bracket of the search (ps) | 0.05 | 0.05 | 0.05 |
+| Falling REF edge to EARLY (ps) | 292 | 422 | 205 |
+| EARLY edge to nearest rising REF edge (ns) | 3.70 | 3.57 | 3.79 |
+| Supply current at 125 MHz (uA) | 22.0 | 20.7 | 23.6 |
 
-The figures come from benches/bbpd.sp run by hand on the schematic at each corner, with the figures of benches/bbpd.tcl. The fine slides step by 0.1 ps, which is the resolution of both hysteresis figures. Against the source edges (the pulse that feeds the DIV inverters, and REFIN), the hysteresis is that of the decision alone. At the pins it also holds any shift of the DIV and REF crossings that depends on the decision.
+The same run at tt gave the five mismatch samples in the following table.
 
-The offset left is the part of the decision time that the input delay does not track. It is largest at ss_hot, where it moves the locked phase by 7 ps. DIV and DIVB are driven as by the counters' output pair, with the wire of the loop on DIV, DIVB and REF, because the offset follows their edge rates (section 3.5).
+| Sample | 1 | 2 | 3 | 4 | 5 |
+|--------|---|---|---|---|---|
+| Offset (ps) | -2.42 | -1.77 | 1.12 | -0.96 | -1.18 |
 
-## 3 Failures met
+The noiseless runs resolve the gray zone only to the 0.05 ps bracket, and no trial contradicted the sign. Device noise is not simulated. The hysteresis is below the resolution of the pin reading (about 0.01 ps).
 
-### 3.1 Hysteresis of 4.6 ps
-The first version fed the latch nodes straight into a NAND set-reset latch and clocked the output latch from REF. The gate load of a NAND input depends on the state of its other input, and the clocked devices of the output latch load REF differently for each stored value, so both the latch nodes and the sampling edge depended on the last decision. The threshold moved by 4.6 ps between the two slide directions at tt. Equal inverters in front of a NOR latch and a local clock for the output latch brought it to 0.25 ps or less against the source edges at every corner.
+The bench was also run by hand (`tclsh benches/detector.tcl CORNER`, schematic) at two crossings of the corner ranges, with the results in the following table.
 
-### 3.2 Threshold outside the first sweep
-The first bench swept DIV over 120 ps centered on REF, expecting a threshold near zero, and EARLY never changed. The decision time put the threshold near +100 ps. The coarse slides now cover -100 to +100 ps around the balance point of the compensated latch. The figures script fails when a slide never changes EARLY, when its changes spread over more than 2 ps, and when a fine slide disagrees with its coarse one by more than 2 ps.
+| Figure | ss, 1.14 V, -40 C, best-case passives | ff, 1.14 V, 105 C, worst-case passives |
+|--------|------|------|
+| Offset (ps) | -1.87 | 0.37 |
+| Hysteresis (ps) | 0.003 | 0.001 |
+| Falling REF edge to EARLY (ps) | 396 | 269 |
 
-### 3.3 Decision 77 to 160 ps after REF
-The closed transistor loop at tt drifted 50 ps late within ten cycles and never corrected, because the detector still reported DIV early at that skew. With rail-to-rail inputs the StrongARM commits only when its output nodes have separated, 109 ps after the REF crossing at tt, 160 ps at ss_hot and 77 ps at ff_cold, and until then a late swap of DIV and DIVB overturns it, so the loop would lock DIV that far behind REF. Sizing the latch and a double-tail latch did not shorten it. Two inverters in each of the DIV and DIVB paths, the second with a long channel, now delay the inputs by about the decision time. Their delay scales with the corner like the decision does, which leaves -0.04, 6.6 and -3.1 ps at tt, ss_hot and ff_cold.
+The bench's tolerances were checked against fixed 1 ps steps with the kit's default tolerances (hand runs of the same search, schematic). The offset read -0.424 ps at tt and -0.522 ps at ss_hot with fixed steps, against -0.416 ps and -0.518 ps from the bench.
 
-### 3.4 Delay spread of one cycle
-After the slides were moved, the spread of the DIV delay read 8 ns. The last source edge of a slide came within the DIV delay of the end of the run, and its nearest DIV edge was the one before. Each source edge is now paired with the first net edge after it and before the next source edge.
+## 4 Failures met
 
-### 3.5 Offset in the loop 35 ps above the bench
-With the input delay in place the bench gave 1 ps at tt, yet the transistor loop only corrected once DIV was 33 to 41 ps late. In the loop the counters drove DIV and DIVB with inverters of 1 um (PMOS) and 0.5 um (NMOS) into 12 fF, which gave 88 ps edges against 40 ps in the bench, and the delay of the first inverter of the detector grows with its input edge. The counters' output pair is now twice as wide, and the bench drives the detector from a pair of the same size with the wire of the loop (12 fF on DIV and DIVB, 20 fF on REF), so bench and loop see the same edges.
+### 4.1 Hysteresis of 4.6 ps
+The first version fed the StrongARM's latch nodes straight into a NAND set-reset latch and clocked the output latch from REF. The gate load of a NAND input depends on the state of its other input, and the clocked devices of the output latch loaded REF differently for each stored value, so both the latch nodes and the sampling edge depended on the last decision. The threshold moved by 4.6 ps between the two slide directions at tt. Equal inverters in front of a NOR latch and a local clock for the output latch removed it, and both remain.
+
+### 4.2 Decision 77 to 160 ps after REF
+The closed transistor loop at tt drifted 50 ps late within ten cycles and never corrected. With rail-to-rail inputs the StrongARM sampling DIV committed only when its output nodes had separated, 109 ps after the REF crossing at tt, 160 ps at ss_hot and 77 ps at ff_cold, so the loop would lock DIV that far behind REF. Sizing the latch and a double-tail latch did not shorten it. Two inverters in each of the DIV and DIVB paths, the second with a long channel, then delayed the inputs by about the decision time.
+
+### 4.3 Offset in the loop 35 ps above the bench
+In the loop the counters drove DIV and DIVB with inverters of 1 um (PMOS) and 0.5 um (NMOS) into 12 fF, which gave 88 ps edges against 40 ps in the bench, and the delay of the detector's first inverter grows with its input edge. The counters' output pair was made twice as wide, and every detector bench since drives the detector from a pair of that size with the wire of the loop (12 fF on DIV and DIVB, 20 fF on REF).
+
+### 4.4 Offset spread of 9.7 ps over the corners
+The input delay of section 4.2 left -0.04, 6.57 and -3.13 ps at tt, ss_hot and ff_cold, because the delay of an inverter chain and the decision time of a StrongARM follow the corner differently. At ss_hot the loop would settle 6.6 ps off, and the jitter limit's 4 ps on top of that leaves the 10 ps lock window. The StrongARM no longer samples DIV. A NAND arbiter between equal REF and DIV paths decides, and the StrongARM only captures its resolved outputs on a delayed REF, so no delay needs to track a decision time.
+
+### 4.5 REF path 9 ps slower than DIV in the arbiter
+In the first arbiter both input inverters were balanced (PMOS twice the NMOS). The path delays put the threshold 9.3 ps late at tt, 13.4 ps at ss_hot and 6.2 ps at ff_cold, and a search at tt found 9.5 ps, because the REF edge at the pins is slower than DIV's and a balanced inverter's delay grows with its input edge. An inverter whose NMOS is several times its PMOS switches early in the edge, before the slower edge has fallen far behind. A sweep of the first inverter's sizes put the remaining path difference at 0.3 ps (tt), 0.8 ps (ss_hot) and 0.3 ps (ff_cold) with a 3 um NMOS and a 0.6 um PMOS (hand runs, schematic).
+
+### 4.6 Mismatch of 2.6 ps sigma
+The first sized arbiter (second inverters of 0.6 um and 0.3 um, arbiter devices of 1 um) spread from -4.08 to 2.62 ps over the five samples at tt. On an intermediate sizing (first NMOS 4 um by 0.2 um, second PMOS 2 um, arbiter NMOS 2 um), threshold shifts of one standard deviation, applied one device at a time at tt, gave 0.51 ps for the first NMOS of the REF path, 0.27 ps and 0.17 ps for the two NMOS of a NAND, 0.17 ps for the PMOS of the second inverter, and nothing for the first inverter's PMOS (hand runs, schematic). The first NMOS sees its threshold through the slope of the pin edge (about 0.12 ps/mV), so its share falls only with its area, while more area slows the pin edge. The second inverters (3 um PMOS) and the arbiter NMOS (4 um) were widened, and the first NMOS was set to 5 um by 0.2 um. A 3 um first NMOS gave about the same spread (standard deviation 1.2 ps against 1.05 ps over eight hand-run samples) with a wider spread over the corners. The same five samples of the rows now lie from -2.42 to 1.12 ps.
+
+### 4.7 NOR arbiter left undecided at the StrongARM clock
+An arbiter of NOR gates straight after the first inverters saves a stage. Its series PMOS made it so slow that, with DIV 10 ps from REF at tt, its outputs stood at 0.65 V and 0.46 V when the StrongARM fired, so the StrongARM's own offset set much of the decision. Eight hand-run mismatch samples spread with a standard deviation of 1.4 ps. The NAND arbiter behind two inverters was kept.
+
+### 4.8 Threshold moved by the time step
+With the default truncation tolerance the transient stepped 20 to 100 ps across the edges. The first arbiter's threshold read 5.6 ps with steps of up to 100 ps and 9.4 ps with fixed 2 ps steps at tt. With trtol=1 and reltol=1e-4 the decision still moved by 0.2 ps at ss with -40 C against steps of 2 ps across the edges. The bench uses trtol=1 and reltol=1e-5 (section 3). The slide bench of the first cut ran with steps of up to 20 ps, so its 0.1 ps slides resolved less than their step.
+
+### 4.9 SR latch undecided 1.3 ns after REF
+The trials first read the SR latch 1.3 ns after the REF edge. At ss with -40 C a trial within 0.05 ps of the threshold left it at 0.70 V of 1.14 V, the arbiter and the StrongARM both near balance. The loop needs the decision only when REF falls, so the trials now read just before REF falls, and a latch still between the rails then fails the bench.
