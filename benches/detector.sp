@@ -53,7 +53,7 @@ vhalf  half 0 {vdd/2}
 
 * The default truncation tolerance lets the step grow to the full 100 ps
 * across an edge, which moved the threshold by several picoseconds. These
-* tolerances agree with fixed 1 ps steps within 0.05 ps.
+* tolerances agree with fixed 1 ps steps within 0.01 ps at tt and ss_hot.
 .option method=trap trtol=1 reltol=1e-5
 
 * ------------------------------------------------------------------------------
@@ -61,11 +61,12 @@ vhalf  half 0 {vdd/2}
 * ------------------------------------------------------------------------------
 * Each trial is one rising REF edge with DIV placed against it, read in the
 * SR latch just before REF falls. DIV stays high for the whole trial, so no
-* later edge costs time steps. A first trial centres the search on DIV at REF at the
-* pins. Nine halvings of +-12.8 ps close on the threshold to 0.05 ps, after an
-* early and after a late decision, and two trials 1 ps outside each bracket
-* check that the decision follows the sign. A last run of two cycles, DIV early
-* and then late, gives the EARLY timing and the supply current.
+* later edge costs time steps. A first trial centres the search on DIV and REF
+* crossing together at the pins. After an early and after a late decision,
+* nine halvings of +-12.8 ps close on the threshold to 0.05 ps, and one trial
+* 1 ps beyond each end of the bracket checks that the decision follows the
+* sign. A last run of two cycles, DIV early and then late, gives the EARLY
+* timing and the supply current.
 
 .control
 * A vector made after an analysis lives in that analysis' plot and is lost at

@@ -128,8 +128,6 @@ proc detector::simulate {folder deck} {
 # {previous source pin decision}, decision 1 when DIV was judged early.
 
 proc detector::trials {path vdd} {
-    variable high_share
-    variable low_share
     if {![file exists $path]} { error "detector: $path is missing" }
     set found {}
     set number 0
