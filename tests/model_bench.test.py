@@ -204,10 +204,10 @@ class DecisionTest(unittest.TestCase):
 class DetectionTest(unittest.TestCase):
 
     def test_weights(self):
-        paths = {"ref": noise.EdgeNoise(100e-15, 0.0), "shared": noise.EdgeNoise(200e-15, 0.0),
-                 "div": noise.EdgeNoise(400e-15, 0.0), "divb": noise.EdgeNoise(400e-15, 0.0)}
+        paths = {"ref": noise.EdgeNoise(300e-15, 1e-30), "div": noise.EdgeNoise(400e-15, 2e-30)}
         total = measure.detector_noise(paths)
-        self.assertAlmostEqual(total.white_s, math.sqrt(1e-26 + 4e-26 + 2 * 4e-26), delta=1e-18)
+        self.assertAlmostEqual(total.white_s, 500e-15, delta=1e-18)
+        self.assertAlmostEqual(total.flicker, 3e-30, delta=1e-40)
 
     def test_slopes(self):
         time = np.arange(0, 2e-9, 2e-12)

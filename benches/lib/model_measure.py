@@ -278,9 +278,8 @@ class BiasPoint:
     tail:  float
 
 
-# Nodes of the paths into the detector's latch, inside refbuf and bbpd
-SLOPE_NODES = ("xrefb.refb", "ref", "divb", "div", "xdut.div_a", "xdut.div_d",
-               "xdut.divb_a", "xdut.divb_d")
+# Nodes of the paths into the detector's arbiter, inside refbuf and bbpd
+SLOPE_NODES = ("xrefb.refb", "ref", "xdut.refn", "xdut.ra", "divb", "div", "xdut.divn", "xdut.da")
 
 
 def edge_slopes(table, vdd, after):
@@ -634,20 +633,19 @@ def oscillator_noise_result(corner, count, name="osc_noise"):
 # ------------------------------------------------------------------------------
 # Timing noise of the detector's input paths
 # ------------------------------------------------------------------------------
-# Each stage of the paths into the detector's latch, from refbuf's input to
-# REF and from the DIV source through the counters' output pair to the
-# latch inputs, is held at its switching point by a source on its input
-# that only serves the analysis. Its output noise over the slope of its
-# edge in the oscillator run is its timing noise. A whole path held at one
-# level would count each stage's noise with the gain of the stages after
-# it. The StrongARM itself sees rail-to-rail edges there, so its own input
-# noise over that slope is left out.
+# Each stage of the paths into the detector's arbiter, from refbuf's input
+# through REF and from the DIV source through the counters' output pair, is
+# held at its switching point by a source on its input that only serves the
+# analysis. Its output noise over the slope of its edge in the oscillator
+# run is its timing noise. A whole path held at one level would count each
+# stage's noise with the gain of the stages after it. The arbiter sees
+# rail-to-rail edges from the two paths, so its own noise over that slope
+# is left out.
 
 PATH_STAGES = {
-    "ref":    (("refsrc", "xrefb.refb"), ("xrefb.refb", "ref")),
-    "shared": (("divsrc", "divb"),),
-    "div":    (("divb", "div"), ("div", "xdut.div_a"), ("xdut.div_a", "xdut.div_d")),
-    "divb":   (("divb", "xdut.divb_a"), ("xdut.divb_a", "xdut.divb_d")),
+    "ref": (("refsrc", "xrefb.refb"), ("xrefb.refb", "ref"), ("ref", "xdut.refn"),
+            ("xdut.refn", "xdut.ra")),
+    "div": (("divsrc", "divb"), ("divb", "div"), ("div", "xdut.divn"), ("xdut.divn", "xdut.da")),
 }
 PATH_SWEEP = "dec 5 1k 100g"
 
@@ -710,9 +708,7 @@ def path_noise_result(corner, slopes):
 
 
 def detector_noise(paths):
-    """Timing noise of a decision. The latch compares DIV with DIVB, so
-    their own stages move its crossing by half their sum, while REF and the
-    stage they share move it whole."""
+    """Timing noise of a decision: the arbiter takes the order of the REF
+    and DIV edges, so each path moves it whole."""
     from model import noise
-    return noise.combine([paths["ref"], paths["shared"], paths["div"], paths["divb"]],
-                         [1.0, 1.0, 0.5, 0.5])
+    return noise.combine([paths["ref"], paths["div"]])
