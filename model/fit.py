@@ -249,6 +249,95 @@ def fit_states(track, segments, kicks=(), drift=1, nominal=4e9,
 
 
 # ------------------------------------------------------------------------------
+# Oscillator states, one change at a time
+# ------------------------------------------------------------------------------
+# Each change of state is fitted on its own window: the end of the dwell
+# before it and its own dwell. Within the window
+#   phi(t) = a + f (t - t_k) + c (t - t_k)^2 + D R(t - t_k) + b [falling]
+# where R is the ramp of a step that starts d after t_k and lags by tau,
+# and c takes up what is left of the start-up settling. A change that does
+# not follow the model spoils its own step only. The state frequencies are
+# chained from the first, and each group's delay and lag is the median of
+# its changes.
+
+@dataclass
+class StepFit:
+    step:       float
+    before:     float
+    delay:      float
+    lag:        float
+    residual_s: float
+
+
+def fit_step(track, start, event, stop, nominal=4e9, earlier=(), lag_bounds=(2e-12, 20e-9),
+             delay_bounds=(0.0, 1e-9)):
+    """earlier holds (time, step, delay, lag) of changes already fitted,
+    whose settling is taken out of the window."""
+    keep = (track.times >= start) & (track.times < stop)
+    times, phases = track.times[keep], track.phases[keep]
+    falling = track.falling[keep].astype(float)
+    if np.count_nonzero(times < event) < 4 or np.count_nonzero(times > event) < 8:
+        raise FitError(f"too few crossings around the change at {event * 1e9:.3f} ns")
+    span = times - event
+    target = phases - nominal * span
+    for time, size, delay, lag in earlier:
+        target = target - size * _ramp(times, time, delay, lag)
+
+    def solve(parameters):
+        delay, lag = parameters * 1e-9
+        matrix = np.column_stack([np.ones_like(span), span, span ** 2, falling,
+                                  _ramp(times, event, delay, lag)])
+        scale = np.abs(matrix).max(axis=0)
+        scale[scale == 0] = 1.0
+        solution, *_ = np.linalg.lstsq(matrix / scale, target, rcond=None)
+        solution = solution / scale
+        return solution, matrix @ solution - target
+
+    result = least_squares(lambda p: solve(p)[1], [0.05, 0.3],
+                           bounds=(np.array([delay_bounds[0], lag_bounds[0]]) * 1e9,
+                                   np.array([delay_bounds[1], lag_bounds[1]]) * 1e9),
+                           xtol=1e-12, ftol=1e-15, gtol=1e-15, diff_step=1e-6)
+    if result.status <= 0:
+        raise FitError(f"the step fit did not converge: {result.message}")
+    solution, residual = solve(result.x)
+    return StepFit(step=float(solution[4]), before=float(nominal + solution[1]),
+                   delay=float(result.x[0] * 1e-9), lag=float(result.x[1] * 1e-9),
+                   residual_s=float(np.sqrt(np.mean(residual ** 2)) / nominal))
+
+
+def fit_changes(track, segments, end, baseline=1.5e-9, nominal=4e9):
+    """A StateFit from one fit a change; end closes the last dwell."""
+    if len(segments) < 2:
+        raise FitError("the schedule holds no change")
+    starts = [segment.start for segment in segments] + [end]
+    if any(later <= earlier for earlier, later in zip(starts[:-1], starts[1:])):
+        raise FitError("the schedule is not in time order")
+    steps, earlier = [], []
+    for index in range(1, len(segments)):
+        if not segments[index].group:
+            raise FitError(f"the change to state {segments[index].state} names no group")
+        before = max(starts[index - 1], starts[index] - min(baseline, 0.5 * (starts[index] - starts[index - 1])))
+        step = fit_step(track, before, starts[index], starts[index + 1], nominal, earlier)
+        steps.append(step)
+        earlier.append((starts[index], step.step, step.delay, step.lag))
+
+    frequency = {segments[0].state: steps[0].before}
+    for segment, step in zip(segments[1:], steps):
+        if segment.state in frequency:
+            raise FitError(f"state {segment.state} is visited twice")
+        frequency[segment.state] = frequency[list(frequency)[-1]] + step.step
+    delays, lags = {}, {}
+    for segment, step in zip(segments[1:], steps):
+        delays.setdefault(segment.group, []).append(step.delay)
+        lags.setdefault(segment.lag_group, []).append(step.lag)
+    return StateFit(frequency=frequency,
+                    delay={group: float(np.median(values)) for group, values in delays.items()},
+                    lag={group: float(np.median(values)) for group, values in lags.items()},
+                    kicks=[], drift_hz=0.0, drift_tau=0.0, falling=0.0,
+                    residual_s=max(step.residual_s for step in steps), samples=0)
+
+
+# ------------------------------------------------------------------------------
 # Bands
 # ------------------------------------------------------------------------------
 # A fixed capacitance step in an LC tank makes 1/f^2 linear in the band

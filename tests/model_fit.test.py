@@ -133,6 +133,49 @@ class StateFitTest(unittest.TestCase):
             fit.fit_states(track, [fit.Segment(0.5e-9, "low")], kicks=[fit.KickSet.single([30e-9])])
 
 
+class ChangeFitTest(unittest.TestCase):
+
+    segments = [fit.Segment(0.5e-9, "low"), fit.Segment(4e-9, "high", "fine"),
+                fit.Segment(8e-9, "cell", "cell")]
+
+    def test_known_states(self):
+        result = fit.fit_changes(synthetic(self.segments, drift=0.0), self.segments, 12e-9)
+        self.assertAlmostEqual(result.frequency["low"], STATES["low"], delta=100.0)
+        self.assertAlmostEqual(result.frequency["high"] - result.frequency["low"], 1.0e6, delta=100.0)
+        self.assertAlmostEqual(result.frequency["cell"] - result.frequency["high"], 0.25e6, delta=100.0)
+        self.assertAlmostEqual(result.delay["fine"], DELAY["fine"], delta=1e-12)
+        self.assertAlmostEqual(result.lag["cell"], LAG["cell"], delta=1e-12)
+        self.assertLess(result.residual_s, 1e-17)
+
+    def test_settling_left_from_the_start(self):
+        # the quadratic term takes up most of a slow start-up settling
+        result = fit.fit_changes(synthetic(self.segments, drift=0.2e6, tau=8e-9), self.segments, 12e-9)
+        self.assertAlmostEqual(result.frequency["high"] - result.frequency["low"], 1.0e6, delta=10e3)
+        self.assertAlmostEqual(result.frequency["cell"] - result.frequency["high"], 0.25e6, delta=8e3)
+
+    def test_step_down_keeps_its_sign(self):
+        segments = [fit.Segment(0.5e-9, "cell"), fit.Segment(6e-9, "low", "fine")]
+        result = fit.fit_changes(synthetic(segments, drift=0.0), segments, 12e-9)
+        self.assertAlmostEqual(result.frequency["low"] - result.frequency["cell"], -1.25e6, delta=500.0)
+
+    def test_a_bad_change_stays_local(self):
+        # a jump in phase within the last dwell leaves the first step alone
+        track = synthetic(self.segments, drift=0.0)
+        track.phases[track.times > 10e-9] += 2e-3
+        result = fit.fit_changes(track, self.segments, 12e-9)
+        self.assertAlmostEqual(result.frequency["high"] - result.frequency["low"], 1.0e6, delta=500.0)
+        self.assertGreater(result.residual_s, 1e-14)
+
+    def test_bad_schedules_fail(self):
+        track = synthetic(self.segments)
+        with self.assertRaises(fit.FitError):
+            fit.fit_changes(track, self.segments[:1], 12e-9)
+        with self.assertRaises(fit.FitError):
+            fit.fit_changes(track, self.segments, 7e-9)
+        with self.assertRaises(fit.FitError):
+            fit.fit_changes(track, [fit.Segment(0.5e-9, "low"), fit.Segment(4e-9, "high")], 12e-9)
+
+
 # ------------------------------------------------------------------------------
 # Bands and fine bank
 # ------------------------------------------------------------------------------

@@ -119,7 +119,7 @@ ISF_WIDTH = 8e-12
 ISF_EDGE = 2e-12
 ISF_CHARGE = ISF_CURRENT * (ISF_WIDTH + ISF_EDGE)
 BIAS_POINTS = 16
-DRIFT = 2
+KICK_LEAD = 0.2e-9
 
 # Dwell of each code state and start-up before the first. The fine bank of
 # the current cells settles over several nanoseconds after a code change
@@ -170,7 +170,7 @@ def oscillator_plan(band, fine, frequency, dwell=DWELL, fine_dwell=FINE_DWELL, s
     # tank and tail kicks alternate, half a spacing apart
     period = 1.0 / frequency
     spacing = period * (1 + 1.0 / ISF_KICKS)
-    first = time + 0.2e-9
+    first = time + KICK_LEAD
     isf_times = [first + index * spacing for index in range(ISF_KICKS)]
     tail_times = [first + (index + 0.5) * spacing for index in range(ISF_KICKS)]
     time = first + ISF_KICKS * spacing + 0.3e-9
@@ -233,16 +233,22 @@ def oscillator_result(corner, plan, name="oscillator", fit_from=1.0e-9):
     time, plus, minus = table["time"], table["v(lp)"], table["v(ln)"]
     track = fit.phase_track(time, plus - minus, start=fit_from)
 
+    # the code changes one at a time, then the kicks with the codes held
     segments = [fit.Segment(fit_from, plan.segments[0].state)] + plan.segments[1:]
+    hold = plan.isf_times[0] - KICK_LEAD
+    changes = fit.fit_changes(track, segments, hold)
     response = 50e-12
     detector_kicks = [plan.detector["rise"] + response, plan.detector["ref_fall"] + response,
                       plan.detector["div_fall"] + response]
     rises = fit.crossings(time, plus - minus, 0.0, "rise")
     tank_set = fit.KickSet(plan.isf_times, fit.kick_basis(fit.kick_phases(plan.isf_times, rises)))
     tail_set = fit.KickSet(plan.tail_times, fit.kick_basis(fit.kick_phases(plan.tail_times, rises)))
-    result = fit.fit_states(track, segments, drift=DRIFT,
-                            kicks=[tank_set, tail_set, fit.KickSet.single(detector_kicks)])
-    kicks = dict(zip(KICK_LABELS, result.kicks[2]))
+    held = fit.fit_states(track, [fit.Segment(hold, "held")],
+                          kicks=[tank_set, tail_set, fit.KickSet.single(detector_kicks)])
+    kicks = dict(zip(KICK_LABELS, held.kicks[2]))
+    changes.kicks = held.kicks
+    changes.residual_s = max(changes.residual_s, held.residual_s)
+    result = changes
 
     # iisf moves charge from LP to LN, itail puts it into the tail node
     sensitivity = fit.sensitivity(-result.kicks[0], ISF_CHARGE)
