@@ -307,12 +307,12 @@ def edge_slopes(table, vdd, after):
 # Detector offset and gray zone
 # ------------------------------------------------------------------------------
 # The detector with its loop loads alone. DIV is moved against REF each
-# cycle by a binary search on EARLY, over +-32 ps in 13 cycles, and then
+# cycle by a binary search on EARLY, over +-128 ps in 15 cycles, and then
 # slid across the threshold it found, later and then earlier, in steps of
 # SLIDE_STEP. Each decision is read from the pins afterwards.
 
-SEARCH_CYCLES = 13
-SEARCH_STEP = 16e-12
+SEARCH_CYCLES = 15
+SEARCH_STEP = 64e-12
 SLIDE_STEP = 0.125e-12
 SLIDE_CYCLES = 9
 DETECTOR_FIRST = 4e-9
