@@ -147,6 +147,7 @@ def record(corner, found, model, results):
         "loop_offset_hz": frequency[keep].tolist(),
         "loop_dbc": (10 * np.log10(density[keep] * (2 * math.pi * carrier) ** 2 / 2)).tolist(),
         "detector_rms_fs": model.detector["noise_s"] * 1e15,
+        "reference_hz": loop.RATE,
         "transfer_hz": list(map(float, results["tones"])),
         "transfer_db": (20 * np.log10(np.abs(gains))).tolist(),
         "rj_rms_ps": rj * 1e12,
@@ -195,10 +196,13 @@ def main():
     say("dj_runs_out_of_gear", len(dj_unlocked))
     say("lock_runs_unlocked", len(unlocked))
     say("rj_runs_out_of_gear", 0 if rj_held else 1)
-    try:
-        say("bandwidth_mhz", measures.bandwidth(results["tones"], gains) / 1e6)
-    except measures.MeasureError as error:
-        print(f"# bandwidth_mhz not decided: {error}")
+    if not rj_held:
+        print("# bandwidth_mhz not decided: the noise run left the final gear")
+    else:
+        try:
+            say("bandwidth_mhz", measures.bandwidth(results["tones"], gains) / 1e6)
+        except measures.MeasureError as error:
+            print(f"# bandwidth_mhz not decided: {error}")
 
     record(corner, found, model, results)
     for name in ("measure", "fit", "model"):

@@ -421,10 +421,12 @@ def detector_result(corner, name="detector"):
 # sine current for the swing that the oscillator gives at that frequency,
 # as the prescaler bench drives it. The tank starts at a peak of its
 # steady state, with the dividers in opposite states, so the counters are
-# released on the second REF edge at 1.5 ns and read from DIVIDER_FROM.
+# released on the second REF edge at 1.5 ns and read from DIVIDER_FROM. The
+# step is that of the prescaler bench, 35 an input period.
 
 DIVIDER_INPUT = 31 / REFERENCE_PERIOD
 DIVIDER_PERIODS = 4
+DIVIDER_STEPS = 35
 DIVIDER_FROM = 3.0e-9
 COIL_HENRY = 1.6e-9
 
@@ -492,7 +494,7 @@ def calibrated_current(corner, coil_q, swing, name="calibration"):
 
 def divider_job(corner, current, swing, name="divider"):
     frequency = DIVIDER_INPUT
-    step = 1.0 / frequency / 50
+    step = 1.0 / frequency / DIVIDER_STEPS
     # the first period after the restart drops steps, so one more is run
     stop = 1.5e-9 + (DIVIDER_PERIODS + 1) * REFERENCE_PERIOD + 1e-9
     vdd = corner.vdd

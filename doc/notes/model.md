@@ -1,0 +1,82 @@
+# Loop model notes
+
+## 1 Design
+
+The loop model is a phase-domain plant (model/oscillator.py, divider.py, detector.py, loop.py) closed around the logic itself: every closed-loop run drives the RTL `ctrl` in Icarus through cocotb (model/closed_loop.py), one reference cycle a step. Its parameters are fitted at each corner from transients of the blocks' schematic netlists, which the model bench (benches/model.py) runs itself through the sign-off header and netlist of that corner. Every figure below therefore comes from the model, fitted from the schematic at the corner, and names the run that made it.
+
+The bench runs in three stages, each timed in CPU seconds, ngspice and the logic simulator included:
+
+1. measure: ngspice transients and noise analyses of the blocks (benches/lib/model_measure.py, decks from benches/lib/model_decks.py), at most two at once;
+2. fit: the model's parameters (model/fit.py, model/noise.py, benches/lib/model_loop.py);
+3. model: closed-loop runs with the logic and the figures read from them (model/measures.py, model/spur.py).
+
+## 2 Equations
+
+### 2.1 Oscillator
+
+The frequency of a set of codes is
+
+    f = f_B + (f_B / f_ref)^3 (T[fine] + q Q + d D + u P + p P0 PW)
+
+with f_B the band's frequency at fine code 0, T the table of the 128 fine codes, q, d, u and p the weights of a quarter-step cell, the dither cell, a proportional unit and the pulsed unit, all read at the reference band f_ref. The codes of REF edge k reach the banks a code delay after the edge, and the frequency then approaches its target with one lag:
+
+    f(t) = f_T + (f_0 - f_T) exp(-(t - t_0) / tau)
+
+The oscillator's own noise enters as a seeded phase step each reference cycle.
+
+### 2.2 Divider and detector
+
+N = 4P + S. At each phase step the F4 period deviates by the step's deviation d_j (j counted from the restart), so DIV moves by the running sum of the deviations. At N = 32 every DIV period holds all four steps; at N = 31 the sum repeats every four periods. The detector samples DIV at the REF edge moved by its offset, with a gray zone, a white timing noise and a seeded sequence of sampling offsets (slow noise, or a phase modulation of REF).
+
+### 2.3 Phase noise
+
+A current i(t) injected where the sensitivity is h(x) (rad/C) moves the phase by dphi/dt = h(w0 t) i(t) (Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators", Section III). With the density S(x, f) of each current at the bias point of phase x, the frequency noise in (rad/s)^2/Hz is
+
+    S_w    = mean_x h_tank(x)^2 S_tank(x, f0) + mean_x h_tail(x)^2 S_tail(x, 2 f0)
+    S_b(f) = [mean_x h_tank(x) sqrt(S_tank(x, f) - S_tank(x, f0))]^2 + (2 pi K)^2 mean_x S_tail(x, f)
+    L(f)   = (S_w + S_b(f)) / (2 (2 pi f)^2)
+
+where h_tank is the sensitivity to charge moved across the tank, h_tail that to charge put into the tail node, and K (Hz/A) the pushing of the oscillator by the tail current. The first term of S_b takes every bias point's noise with one sign.
+
+## 3 Fits
+
+The parameters come from the runs listed in the following table. Each run is a transient or a noise analysis of the schematic at the corner.
+
+| Parameter | Run | Method |
+|-----------|-----|--------|
+| Band line | survey_4_64, survey_12_64 (loaded fixture, DC codes, 3.5 ns) | 1/f^2 linear in the band code through the two readings from 1.5 ns |
+| Mean fine step | survey_12_32 against survey_12_64 | difference over 32 codes, scaled to the lock band by f^3 |
+| Lock band and code | survey line | placed before the oscillator run; the model's own lock code follows from the fitted table |
+| Absolute frequency, local fine steps, cells, delays, lags, pushing | oscillator (loaded fixture, one transient) | phase at each zero crossing of LP - LN; each code change fitted on its own window with a delayed one-pole step, a quadratic baseline and the offset of falling crossings |
+| Impulse sensitivities of tank and tail | oscillator, 24 kicks of 4 fC across the tank and 24 into the tail node, with the codes held | the phase steps of each set tied to a Fourier series of five harmonics in the kick's phase, fitted with the held codes' frequency and a settling term |
+| Detector kickback on the tank | oscillator, REF and DIV edges of the detector with its loop loads on the fixture's supplies | phase steps at the REF rise, REF fall and DIV fall |
+| Detector offset, hysteresis, gray zone | detector (bbpd with refbuf, the counters' restart flop and output pair, 32 cycles) | 13-cycle binary search on EARLY over +-32 ps, then slides of 0.125 ps a cycle later and earlier across the threshold; offsets read at the pins |
+| Detector and reference timing noise | stage_* (one a stage of refbuf, bbpd's input paths and the counters' output pair) | `.noise` of each stage held at its switching point, integrated over 1 kHz to 100 GHz, over the stage's edge slope in the oscillator run; a/f part kept as slow wander |
+| F4 pattern at N = 31 | calibration, divider (prescaler, counters and monitor load driven from the coil at 3.875 GHz with the swing of its band) | step deviations solved from the deviation of whole DIV periods, over four DIV periods |
+| Oscillator noise currents | osc_noise (fixture at the lock codes, LP, LN and the tail held at 16 bias points of one cycle) | `.noise` of the differential tank current and of the tail current, the core pair's share taken out of the tail's |
+
+The code delay is the top cell's REF-to-bridge delay (logic input inverter, adc bridge, restore, d_cosim and half the dac edge, 156 ps) plus the fitted delay of the cells, and the code lag that of the cells, which the final gear moves. The fine bank's own delay and lag are printed beside them.
+
+## 4 Figures
+
+Each figure that the bench prints for the specification is made as listed in the following table.
+
+| Figure | Runs | Reading |
+|--------|------|---------|
+| dj_pp_ps | 96 noiseless runs: N = 32 and 31, eight fractional codes (the target placed 1/16 to 15/16 of the step above the lock code by moving every band), start phases -10 and +10 ps, and the step at the lock code as measured, 0.5 and 1.5 mean steps | peak-to-peak of the output's time error over the last 1024 cycles, all in gear 3, worst run, plus the sawtooth of the detector kicks |
+| ref_spur_dbc | the code sequences of the runs with the measured table | excess phase of the oscillator from the codes, PW windows, weights, delay, lag and kicks, line at 125 MHz, worst run |
+| rj_rms_ps | one run at N = 32 with the device noise as seeded sequences (2048 + 65536 cycles) | Welch density of the output's time error from 10 kHz to 62.5 MHz, and the free-running oscillator from 62.5 to 100 MHz |
+| lock_time_us | eight cold starts at N = 32, start phases within +-0.5 ns and band tables moved within half a band step, fixed seeds | first cycle with lock, slowest run |
+| bandwidth_mhz | the noise run again with nine tones of 0.1 ps of REF phase modulation at the detector, 0.25 to 12 MHz | transfer from the difference of the two outputs over the last 32768 cycles, -3 dB point past any peak |
+
+N = 32 starts from the lock band and code in gear 2, which pulls in the start phase before the final gear. A write to S restarts the band search, so N = 31 starts cold. A run that leaves the final gear within its window is counted in `dj_runs_out_of_gear`, a cold start without lock in `lock_runs_unlocked`.
+
+rj_rms_ps is an estimate from device noise, as the specification allows: ngspice has no periodic noise analysis and its devices are silent in transient. It holds the loop's own deterministic wander too, so it bounds the random part from above.
+
+## 5 Results
+
+The figures at tt are given in the following table.
+
+## 6 Cost
+
+## 7 Failures met
