@@ -172,6 +172,11 @@ def main():
         say(f"f4_step{index}_ps", float(deviation) * 1e12)
     say("phase_noise_1mhz_dbc", float(10 * np.log10(found["phase_noise"].density(1e6))))
 
+    for state, step, dwell in found["oscillator"].fit.changes:
+        print(f"# change to {state}: {step.step / 1e6:.4f} MHz, delay {step.delay * 1e12:.1f} ps, "
+              f"lag {step.lag * 1e12:.1f} ps in a dwell of {dwell * 1e9:.1f} ns, "
+              f"residual {step.residual_s * 1e15:.2f} fs")
+
     # model figures
     dj, dj_name, _, dj_unlocked = results["dj"]
     spur_name, spur_level = results["spur"]

@@ -153,6 +153,12 @@ class StateFit:
     falling:     float
     residual_s:  float
     samples:     int
+    changes:     list = field(default_factory=list)
+
+    def unsettled(self, share=1 / 3):
+        """Changes whose lag exceeds the given share of their dwell, whose
+        step the dwell cannot decide."""
+        return [state for state, step, dwell in self.changes if step.lag > share * dwell]
 
 
 def _ramp(times, start, delay, lag):
@@ -334,7 +340,9 @@ def fit_changes(track, segments, end, baseline=1.5e-9, nominal=4e9):
                     delay={group: float(np.median(values)) for group, values in delays.items()},
                     lag={group: float(np.median(values)) for group, values in lags.items()},
                     kicks=[], drift_hz=0.0, drift_tau=0.0, falling=0.0,
-                    residual_s=max(step.residual_s for step in steps), samples=0)
+                    residual_s=max(step.residual_s for step in steps), samples=0,
+                    changes=[(segment.state, step, later - segment.start) for segment, step, later
+                             in zip(segments[1:], steps, starts[2:])])
 
 
 # ------------------------------------------------------------------------------

@@ -146,6 +146,8 @@ class ChangeFitTest(unittest.TestCase):
         self.assertAlmostEqual(result.delay["fine"], DELAY["fine"], delta=1e-12)
         self.assertAlmostEqual(result.lag["cell"], LAG["cell"], delta=1e-12)
         self.assertLess(result.residual_s, 1e-17)
+        self.assertEqual(result.unsettled(), [])
+        self.assertEqual(result.unsettled(share=0.1), ["high"])
 
     def test_settling_left_from_the_start(self):
         # the quadratic term takes up most of a slow start-up settling

@@ -27,34 +27,40 @@ def cosine(amplitude, constant=0.0):
 
 class PhaseNoiseTest(unittest.TestCase):
 
+    def white(self, amplitude=1e12, density=1e-22, tail=0.0):
+        tank = np.full((16, FREQUENCY.size), density)
+        return noise.phase_noise(4e9, PHASES, cosine(amplitude), cosine(tail),
+                                 FREQUENCY, tank, np.full_like(tank, 1e-22), 0.0)
+
     def test_white_noise_through_cosine(self):
         # h = A cos x with a flat density S: S_w = A^2 S / 2, no dc term
         amplitude, density = 1e12, 1e-22
-        tank = np.full((16, FREQUENCY.size), density)
-        result = noise.phase_noise(4e9, PHASES, cosine(amplitude), cosine(0.0),
-                                   FREQUENCY, tank, np.zeros_like(tank))
+        result = self.white(amplitude, density)
         self.assertAlmostEqual(result.white, amplitude ** 2 * density / 2, delta=1e-6 * result.white)
         expected = amplitude ** 2 * density / 2 / (2 * (2 * math.pi * 1e6) ** 2)
         self.assertAlmostEqual(float(result.density(1e6)), expected, delta=1e-6 * expected)
         self.assertAlmostEqual(float(np.max(result.baseband)), 0.0, delta=1e-30)
 
-    def test_tail_flicker_through_dc_term(self):
-        constant, flicker = 2e10, 1e-17
+    def test_tail_white_through_its_sensitivity(self):
+        # a tail sensitivity of 3e11 cos x adds (3e11)^2 / 2 of the tail's density
+        result = self.white(0.0, 0.0, 3e11)
+        self.assertAlmostEqual(result.white, 9e22 / 2 * 1e-22, delta=1e-6 * result.white)
+
+    def test_tail_flicker_through_pushing(self):
+        pushing, flicker = 8e9, 1e-17
         tail = np.tile(flicker / FREQUENCY, (16, 1))
-        result = noise.phase_noise(4e9, PHASES, cosine(1e12), cosine(5e11, constant),
-                                   FREQUENCY, np.zeros_like(tail), tail)
-        expected = constant ** 2 * flicker / 1e5
-        self.assertAlmostEqual(float(result.frequency_noise(1e5)), expected, delta=1e-3 * expected)
+        result = noise.phase_noise(4e9, PHASES, cosine(1e12), cosine(0.0),
+                                   FREQUENCY, np.zeros_like(tail), tail, pushing)
+        expected = (2 * math.pi * pushing) ** 2 * flicker / 1e5
+        self.assertAlmostEqual(float(result.frequency_noise(1e5)) - result.white, expected,
+                               delta=1e-3 * expected)
         # the density falls as f^-3
         ratio = result.density(1e4) / result.density(1e5)
         self.assertAlmostEqual(float(ratio), 1000.0, delta=1.0)
 
     def test_jitter_of_white_fm(self):
         # L = k / f^2 gives sigma^2 = 2 k (1/low - 1/high) / (2 pi f0)^2
-        amplitude, density = 1e12, 1e-22
-        tank = np.full((16, FREQUENCY.size), density)
-        result = noise.phase_noise(4e9, PHASES, cosine(amplitude), cosine(0.0),
-                                   FREQUENCY, tank, np.zeros_like(tank))
+        result = self.white()
         k = float(result.density(1e6)) * 1e12
         expected = math.sqrt(2 * k * (1 / 1e4 - 1 / 1e8)) / (2 * math.pi * 4e9)
         self.assertAlmostEqual(result.jitter(1e4, 1e8, 2000), expected, delta=1e-3 * expected)
@@ -62,15 +68,17 @@ class PhaseNoiseTest(unittest.TestCase):
     def test_bad_spectra_fail(self):
         tank = np.full((16, FREQUENCY.size), 1e-22)
         with self.assertRaises(noise.NoiseError):
-            noise.phase_noise(4e9, PHASES[:8], cosine(1.0), cosine(0.0), FREQUENCY, tank, tank)
+            noise.phase_noise(4e9, PHASES[:8], cosine(1.0), cosine(0.0), FREQUENCY, tank, tank, 0.0)
         with self.assertRaises(noise.NoiseError):
-            noise.phase_noise(4e9, PHASES, cosine(1.0), cosine(0.0), FREQUENCY[::-1], tank, tank)
+            noise.phase_noise(4e9, PHASES, cosine(1.0), cosine(0.0), FREQUENCY[::-1], tank, tank, 0.0)
         bad = tank.copy()
         bad[3, 4] = np.nan
         with self.assertRaises(noise.NoiseError):
-            noise.phase_noise(4e9, PHASES, cosine(1.0), cosine(0.0), FREQUENCY, bad, tank)
+            noise.phase_noise(4e9, PHASES, cosine(1.0), cosine(0.0), FREQUENCY, bad, tank, 0.0)
         with self.assertRaises(noise.NoiseError):
-            noise.phase_noise(2e10, PHASES, cosine(1.0), cosine(0.0), FREQUENCY, tank, tank)
+            noise.phase_noise(6e9, PHASES, cosine(1.0), cosine(0.0), FREQUENCY, tank, tank, 0.0)
+        with self.assertRaises(noise.NoiseError):
+            noise.phase_noise(4e9, PHASES, cosine(1.0), cosine(0.0), FREQUENCY, tank, tank, math.nan)
 
 
 # ------------------------------------------------------------------------------
@@ -134,7 +142,7 @@ class SequenceTest(unittest.TestCase):
         amplitude, density = 1e12, 1e-22
         tank = np.full((16, FREQUENCY.size), density)
         result = noise.phase_noise(4e9, PHASES, cosine(amplitude), cosine(0.0),
-                                   FREQUENCY, tank, np.zeros_like(tank))
+                                   FREQUENCY, tank, np.zeros_like(tank), 0.0)
         rate = 125e6
         steps = noise.oscillator_steps(result, 2 ** 16, rate, 5)
         # white frequency noise of one-sided density S_w: each step has

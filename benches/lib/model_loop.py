@@ -122,6 +122,7 @@ def build(survey, oscillator, detector, pattern, phase_noise, detection):
         "lock_band": plan.band,
         "lock_code": plan.fine,
         "fit_residual_fs": oscillator.fit.residual_s * 1e15,
+        "fit_unsettled_changes": len(oscillator.fit.unsettled()),
         "pushing_mhz_per_ma": oscillator.pushing / 1e9,
         "tank_isf_rms_per_fc": oscillator.sensitivity.rms() * 1e-15,
         "tail_isf_rms_per_fc": oscillator.tail.rms() * 1e-15,

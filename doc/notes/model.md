@@ -80,3 +80,42 @@ The figures at tt are given in the following table.
 ## 6 Cost
 
 ## 7 Failures met
+
+### 7.1 Start-up settling taken for code steps
+The first oscillator run fitted every state at once, with one exponential for the settling of the bank nodes after the start. That settling ran on for more than 10 ns with more than one time constant, and the quarter-step cells came out between -2.2 and +5.6 MHz at tt. Two exponentials put the cells at 0.25 to 0.29 MHz, but one change that the model did not follow (a carry of the fine bank) still moved every other state through the shared terms. Each change is now fitted on its own window, with a quadratic baseline and the settling of the changes before it taken out.
+
+### 7.2 Kicks that follow the phase between crossings
+With one free phase step a kick, the 48 charge kicks could take up any phase between zero crossings, and they absorbed the code steps that overlapped them. Each kick moves the phase by about 0.1 ps, more than a quarter-step cell does within a dwell. The kicks now come after the code changes with the codes held, and the steps of each set are tied to a Fourier series in the kick's phase.
+
+### 7.3 Least squares stopped short
+The delays and lags were searched in seconds, where the solver's steps were some 1e-18, and it stopped with a residual of 1 fs on an exact synthetic record, 2% off in the step. The search runs in nanoseconds.
+
+### 7.4 A variable that overwrote EARLY
+In the detector's search, `let early = v(early)[...]` replaced the node vector itself in the plot, and the table held NaN from the first cycle. The variable is named `decision`.
+
+### 7.5 Noise plots numbered out of turn
+After two DC sweeps the first noise analysis left its spectrum in plot noise2, not noise1, so a table written by plot name failed. Each table is now written from the plot before the one that the analysis leaves current.
+
+### 7.6 Path noise counted through the gain of later stages
+Holding a whole input path at one level gave 1 ps of timing noise for refbuf and 10 ps for the DIVB path, because the first stage's noise reached the last node with the gain of every stage after it. Each stage is now held at its own switching point by a source on its input, and its noise is taken over its own edge slope. At tt the decision's noise then came to 249 fs.
+
+### 7.7 Mean fine step from a far code
+A last state 32 fine codes away gave the mean step, but the large step of the current fine bank settled over several nanoseconds into the kicks that followed, and the fit's residual rose to 66 fs. The mean step comes from a third survey run (band 12 at fine code 32).
+
+### 7.8 Tail noise with the core pair's in it
+With LP, LN and the tail node held, the pair's drain noise reaches the held tail node too, though on chip the tail is a current source and that noise circulates through the tank. The pair's share is taken out of the tail current's noise from the per-device densities of ngspice's summary. At 1 kHz at tt the tail current's noise is 24 nA/sqrt(Hz), mostly from the bias cell's devices mirrored 80 times, and the pair's share is 3 nA/sqrt(Hz) a device.
+
+### 7.9 The dc term of fast kicks for the tail's slow noise
+The tail kicks are fitted as phase steps within about 0.3 ns, while a change of the tail current moves the frequency also through the banks' bias nodes over nanoseconds. A step of 40 uA into the tail node now gives the pushing directly: 6.0 MHz/mA at tt from the fit, against 8.5 MHz/mA read by eye from the frequency 3.5 ns after the step, where part of the slow response is still running.
+
+### 7.10 F4 periods that spill past the step
+At tt the F4 periods without a step spread by 3.1 ps, because part of a step's deviation moves the next F4 edge. DIV takes one F4 edge a period, so the step deviations are now solved from the deviation of whole DIV periods, which DIV sees. Per-step deviations read from single F4 periods are kept as a check.
+
+### 7.11 The arbiter detector's threshold outside the search
+With the arbiter detector the DIV source at the old alignment put DIV 45 ps after REF at the pins, outside the search of +-32 ps. The search spans +-128 ps in 15 cycles.
+
+### 7.12 The current fine bank does not follow a one-pole step
+At tt the lock code of the survey is 47, so the local steps cross the 47-to-48 carry. Across it the frequency first moves against the step and then settles over 3 to 4 ns, which no delayed one-pole step follows. The local steps came out between -7.8 and +4.0 MHz, and with that table most dj runs at N = 32 left the final gear. This is the current bank's settling (dco: design failures, sections 6 and 8), not fixed here; the row `model_fit` holds the residual, and the local steps are taken again on the repaired bank.
+
+### 7.13 Lock lost under the oscillator's own noise
+With the device noise as seeded sequences the loop left the final gear at tt, with the measured fine table and with a plain one alike, while the same run with only the detector's noise held lock with 0.40 ps rms of phase error. The tail current's noise through the pushing gives L(f) of -49, -78 and -105 dBc/Hz at 10 kHz, 100 kHz and 1 MHz, against a final gear whose pulsed unit corrects about 0.07 ps a cycle. This is a finding on the oscillator and its bias (the tail mirror carries the bias cell's noise 80 times, unfiltered), not fixed here; `model_rj_held` holds it and rj stands in signoff/pending.
