@@ -19,6 +19,7 @@ import model_decks as decks  # noqa: E402
 import model_loop as loop  # noqa: E402
 import model_measure as measure  # noqa: E402
 from model import measures, noise  # noqa: E402
+from model.closed_loop import run_scenarios  # noqa: E402
 
 
 def cpu_seconds():
@@ -110,7 +111,7 @@ def model_runs(model):
     dj_runs = loop.dj_scenarios(model)
     rj_runs, tones, stimulus = loop.rj_scenarios(model)
     lock_runs = loop.lock_scenarios(model)
-    traces = loop.run(model, dj_runs + rj_runs + lock_runs)
+    traces = run_scenarios(dj_runs + rj_runs + lock_runs)
     dj_traces = traces[:len(dj_runs)]
     rj_traces = traces[len(dj_runs):len(dj_runs) + len(rj_runs)]
     lock_traces = traces[len(dj_runs) + len(rj_runs):]

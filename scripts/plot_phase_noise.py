@@ -31,7 +31,7 @@ def main(folder, output):
         if key not in data:
             raise SystemExit(f"{path} holds no {key}")
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=80)
     offset = np.asarray(data["offset_hz"])
     for key, label, colour, style in CURVES:
         axes.semilogx(offset, data[key], style, color=colour, label=label, linewidth=1.2)

@@ -8,7 +8,6 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from model import fit, measures, noise, spur
-from model.closed_loop import run_scenarios
 from model.oscillator import Codes, OscillatorParams
 
 PERIOD = 8e-9
@@ -317,6 +316,3 @@ def lock_figures(traces):
         times[trace["name"]] = found if found is not None else math.inf
     return measures.worst(times), times
 
-
-def run(model, scenarios):
-    return run_scenarios(scenarios)

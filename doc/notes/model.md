@@ -6,8 +6,8 @@ The loop model is a phase-domain plant (model/oscillator.py, divider.py, detecto
 
 The bench runs in three stages, each timed in CPU seconds, ngspice and the logic simulator included:
 
-1. measure: ngspice transients and noise analyses of the blocks (benches/lib/model_measure.py, decks from benches/lib/model_decks.py), at most two at once;
-2. fit: the model's parameters (model/fit.py, model/noise.py, benches/lib/model_loop.py);
+1. measure: ngspice transients and noise analyses of the blocks (benches/lib/model_measure.py, decks from benches/lib/model_decks.py), at most two at once.
+2. fit: the model's parameters (model/fit.py, model/noise.py, benches/lib/model_loop.py).
 3. model: closed-loop runs with the logic and the figures read from them (model/measures.py, model/spur.py).
 
 ## 2 Equations
@@ -26,7 +26,7 @@ The oscillator's own noise enters as a seeded phase step each reference cycle.
 
 ### 2.2 Divider and detector
 
-N = 4P + S. At each phase step the F4 period deviates by the step's deviation d_j (j counted from the restart), so DIV moves by the running sum of the deviations. At N = 32 every DIV period holds all four steps; at N = 31 the sum repeats every four periods. The detector samples DIV at the REF edge moved by its offset, with a gray zone, a white timing noise and a seeded sequence of sampling offsets (slow noise, or a phase modulation of REF).
+N = 4P + S. At each phase step the F4 period deviates by the step's deviation d_j (j counted from the restart), so DIV moves by the running sum of the deviations. At N = 32 every DIV period holds all four steps, and at N = 31 the sum repeats every four periods. The detector samples DIV at the REF edge moved by its offset, with a gray zone, a white timing noise and a seeded sequence of sampling offsets (slow noise, or a phase modulation of REF).
 
 ### 2.3 Phase noise
 
@@ -46,12 +46,12 @@ The parameters come from the runs listed in the following table. Each run is a t
 |-----------|-----|--------|
 | Band line | survey_4_64, survey_12_64 (loaded fixture, DC codes, 3.5 ns) | 1/f^2 linear in the band code through the two readings from 1.5 ns |
 | Mean fine step | survey_12_32 against survey_12_64 | difference over 32 codes, scaled to the lock band by f^3 |
-| Lock band and code | survey line | placed before the oscillator run; the model's own lock code follows from the fitted table |
-| Absolute frequency, local fine steps, cells, delays, lags, pushing | oscillator (loaded fixture, one transient) | phase at each zero crossing of LP - LN; each code change fitted on its own window with a delayed one-pole step, a quadratic baseline and the offset of falling crossings |
+| Lock band and code | survey line | placed before the oscillator run, while the model's own lock code follows from the fitted table |
+| Absolute frequency, local fine steps, cells, delays, lags, pushing | oscillator (loaded fixture, one transient) | phase at each zero crossing of LP - LN, and each code change fitted on its own window with a delayed one-pole step, a quadratic baseline and the offset of falling crossings |
 | Impulse sensitivities of tank and tail | oscillator, 24 kicks of 4 fC across the tank and 24 into the tail node, with the codes held | the phase steps of each set tied to a Fourier series of five harmonics in the kick's phase, fitted with the held codes' frequency and a settling term |
 | Detector kickback on the tank | oscillator, REF and DIV edges of the detector with its loop loads on the fixture's supplies | phase steps at the REF rise, REF fall and DIV fall |
-| Detector offset, hysteresis, gray zone | detector (bbpd with refbuf, the counters' restart flop and output pair, 32 cycles) | 13-cycle binary search on EARLY over +-32 ps, then slides of 0.125 ps a cycle later and earlier across the threshold; offsets read at the pins |
-| Detector and reference timing noise | stage_* (one a stage of refbuf, bbpd's input paths and the counters' output pair) | `.noise` of each stage held at its switching point, integrated over 1 kHz to 100 GHz, over the stage's edge slope in the oscillator run; a/f part kept as slow wander |
+| Detector offset, hysteresis, gray zone | detector (bbpd with refbuf, the counters' restart flop and output pair, 34 cycles) | 15-cycle binary search on EARLY over +-128 ps, then slides of 0.125 ps a cycle later and earlier across the threshold, with the offsets read at the pins |
+| Detector and reference timing noise | stage_* (one a stage of refbuf, bbpd's input paths and the counters' output pair) | `.noise` of each stage held at its switching point, integrated over 1 kHz to 100 GHz, over the stage's edge slope in the oscillator run, with the a/f part kept as slow wander |
 | F4 pattern at N = 31 | calibration, divider (prescaler, counters and monitor load driven from the coil at 3.875 GHz with the swing of its band) | step deviations solved from the deviation of whole DIV periods, over four DIV periods |
 | Oscillator noise currents | osc_noise (fixture at the lock codes, LP, LN and the tail held at 16 bias points of one cycle) | `.noise` of the differential tank current and of the tail current, the core pair's share taken out of the tail's |
 
@@ -75,9 +75,60 @@ rj_rms_ps is an estimate from device noise, as the specification allows: ngspice
 
 ## 5 Results
 
-The figures at tt are given in the following table.
+The figures below come from `signoff sim signoff/bulvane.toml model --corner tt --samples 0` (model, fitted from the schematic at tt, with the current cells: the binary fine bank F6..F0 and the arbiter detector). ss_hot and ff_cold have not been run. The fitted parameters are given in the following table.
+
+| Parameter | tt |
+|-----------|----|
+| Band step at the lock band (MHz) | 42.45 |
+| Mean fine step (MHz) | 0.887 |
+| Lock band and code of the oscillator run | 10, 47 |
+| Local fine steps 45 to 49 (MHz) | 0.56, -7.77, 4.01, 0.73 (not settled, section 7.12) |
+| Quarter-step cell, dither cell, unit, pulsed unit (MHz) | 0.282, 0.281, 0.279, 0.212 |
+| Code delay and lag of the cells (ns) | 0.228, 0.301 |
+| Delay and lag of the fine bank (ns) | 0.164, 0.812 |
+| Largest fit residual (fs), changes not settled in their dwell | 8.42, 1 |
+| Detector offset, hysteresis, gray zone (ps) | -0.346, -0.075, 0 |
+| Detector timing noise, white (fs rms) | 249 |
+| F4 step deviations at N = 31 (ps), spread | -0.44, 0.44, -0.40, 0.40, 0.88 |
+| Kicks on the tank at REF rise, REF fall, DIV fall (fs) | 14.0, -0.3, -2.9 |
+| Pushing by the tail current (MHz/mA) | 6.0 |
+| Sensitivity rms, tank and tail (rad/fC) | 7.3e-4, 2.3e-4 |
+| L(1 MHz), free running (dBc/Hz) | -104.6 |
+
+The figures of the specification's rows are given in the following table.
+
+| Figure | tt | Limit | Note |
+|--------|----|-------|------|
+| dj_pp_ps | 10580 | at most 8 | 8 of 96 runs left the final gear with the fitted fine table (section 7.12) |
+| ref_spur_dbc | -75.6 | at most -40 | |
+| rj_rms_ps | 472.5 | at most 1.5 | the noise run left the final gear (section 7.13) |
+| lock_time_us | 8.63 | at most 10 | slowest of eight cold starts |
+| bandwidth_mhz | not decided | 1.5 to 2.5, stretch | the noise run left the final gear |
+
+The same fit with a fine table of mean steps in place of the local steps (the model stage run by hand on the files of an earlier run of the bench at tt, outside the bench) gave dj_pp_ps 4.33 with every run in the final gear, ref_spur_dbc -75.8, lock_time_us 9.91, and again lost lock in the noise run. It shows the runs, not a figure of the design.
+
+The phase noise by source at tt from that run is shown in the following figure (doc/phase_noise_tt.png, made by scripts/plot_phase_noise.py from the run folder). The closed loop lies above the free-running oscillator because the loop left the final gear.
+
+![Phase noise at tt](../phase_noise_tt.png)
 
 ## 6 Cost
+
+The CPU time of that run, measured by the bench itself (getrusage of the bench and of every child it waited for), is given in the following table. With two runs at once it took 10.2 minutes.
+
+| Stage or run | CPU (s) |
+|--------------|---------|
+| measure, in all | 581 |
+| survey, three runs | 60 |
+| oscillator (44 ns at 2 ps) | 329 |
+| detector search and slides | 35 |
+| detector path stages, eight runs | 17 |
+| calibration and divider (42.5 ns at 35 steps an input period) | 114 |
+| oscillator noise, 16 bias points | 24 |
+| fit | 0.001 |
+| model, closed-loop runs with the logic (139 scenarios) | 144 |
+| whole bench | 725 |
+
+That is 12.1 core-minutes a corner, against the 4 aimed at. The oscillator run is long because the current fine bank settles over nanoseconds: it starts with 8 ns of settling and holds each fine code and the tail step for 4 ns (SETTLE and FINE_DWELL in benches/lib/model_measure.py). A bank that settles within a few hundred picoseconds allows 2.5 ns and 1.5 ns, which cuts the run to about 27 ns and some 200 s. The F4 pattern needs four whole DIV periods after the restart, and the model stage 200,000 cycles of the logic, of which the dj sweep takes two thirds.
 
 ## 7 Failures met
 
@@ -115,7 +166,7 @@ At tt the F4 periods without a step spread by 3.1 ps, because part of a step's d
 With the arbiter detector the DIV source at the old alignment put DIV 45 ps after REF at the pins, outside the search of +-32 ps. The search spans +-128 ps in 15 cycles.
 
 ### 7.12 The current fine bank does not follow a one-pole step
-At tt the lock code of the survey is 47, so the local steps cross the 47-to-48 carry. Across it the frequency first moves against the step and then settles over 3 to 4 ns, which no delayed one-pole step follows. The local steps came out between -7.8 and +4.0 MHz, and with that table most dj runs at N = 32 left the final gear. This is the current bank's settling (dco: design failures, sections 6 and 8), not fixed here; the row `model_fit` holds the residual, and the local steps are taken again on the repaired bank.
+At tt the lock code of the survey is 47, so the local steps cross the 47-to-48 carry. Across it the frequency first moves against the step and then settles over 3 to 4 ns, which no delayed one-pole step follows. The local steps came out between -7.8 and +4.0 MHz, and with that table most dj runs at N = 32 left the final gear. This is the current bank's settling (dco: design failures, sections 6 and 8), not fixed here. The rows `model_fit` and `model_fit_settled` hold it, and the local steps are taken again on the repaired bank.
 
 ### 7.13 Lock lost under the oscillator's own noise
-With the device noise as seeded sequences the loop left the final gear at tt, with the measured fine table and with a plain one alike, while the same run with only the detector's noise held lock with 0.40 ps rms of phase error. The tail current's noise through the pushing gives L(f) of -49, -78 and -105 dBc/Hz at 10 kHz, 100 kHz and 1 MHz, against a final gear whose pulsed unit corrects about 0.07 ps a cycle. This is a finding on the oscillator and its bias (the tail mirror carries the bias cell's noise 80 times, unfiltered), not fixed here; `model_rj_held` holds it and rj stands in signoff/pending.
+With the device noise as seeded sequences the loop left the final gear at tt, with the measured fine table and with a plain one alike, while the same run with only the detector's noise held lock with 0.40 ps rms of phase error. The tail current's noise through the pushing gives L(f) of -49, -78 and -105 dBc/Hz at 10 kHz, 100 kHz and 1 MHz, against a final gear whose pulsed unit corrects about 0.07 ps a cycle. This is a finding on the oscillator and its bias (the tail mirror carries the bias cell's noise 80 times, unfiltered), not fixed here. The row `model_rj_held` holds it, and rj stands in signoff/pending.
