@@ -401,17 +401,6 @@ def with_step(table, code, size):
     return changed
 
 
-def lock_code(table, base, target):
-    """Fine code and fraction of a step at which base + table meets target."""
-    offsets = target - base
-    if offsets < table[0] or offsets > table[-1]:
-        raise FitError("the target lies outside the fine range of the band")
-    code = int(np.searchsorted(table, offsets, side="right") - 1)
-    code = min(code, table.size - 2)
-    fraction = (offsets - table[code]) / (table[code + 1] - table[code])
-    return code, fraction
-
-
 # ------------------------------------------------------------------------------
 # Detector
 # ------------------------------------------------------------------------------

@@ -110,12 +110,8 @@ def phase_noise(carrier, phases, tank, tail, frequency, tank_spectra, tail_spect
 
 @dataclass
 class EdgeNoise:
-    white_s:   float
-    flicker:   float
-
-    def density(self, at):
-        """One-sided density of the edge time, s^2/Hz, of the wander."""
-        return self.flicker / np.asarray(at, dtype=float)
+    white_s: float
+    flicker: float
 
 
 def edge_noise(frequency, density, slope):

@@ -2,7 +2,6 @@
 # spur.py    Reference spur from the code sequence and the tank kicks
 # ------------------------------------------------------------------------------
 
-import cmath
 import math
 from dataclasses import replace
 

@@ -214,12 +214,6 @@ class FineTest(unittest.TestCase):
         self.assertAlmostEqual(changed[63], 63e6)
         self.assertAlmostEqual(changed[100] - changed[64], 36e6)
 
-    def test_lock_code(self):
-        table = fit.fine_table(1e6, {})
-        self.assertEqual(fit.lock_code(table, 3.9e9, 3.9e9 + 40.25e6), (40, 0.25))
-        with self.assertRaises(fit.FitError):
-            fit.lock_code(table, 3.9e9, 4.1e9)
-
     def test_gaps_fail(self):
         with self.assertRaises(fit.FitError):
             fit.fine_table(1e6, {48: 10e6, 50: 12e6})

@@ -166,46 +166,6 @@ def finish(corner, name, process, status, usage):
     return text
 
 
-def simulate(corner, jobs, timeout=900, parallel=2):
-    """Runs (name, deck) pairs, at most parallel at once, and returns their
-    logs by name. A failed or late run stops the others."""
-    waiting = list(jobs)
-    running = []
-    logs = {}
-    try:
-        while waiting or running:
-            while waiting and len(running) < parallel:
-                name, deck = waiting.pop(0)
-                running.append((name, start(corner, name, deck), clock.monotonic()))
-            for entry in list(running):
-                name, process, begun = entry
-                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-                if pid:
-                    running.remove(entry)
-                    process.returncode = 0
-                    logs[name] = finish(corner, name, process, status, usage)
-                elif clock.monotonic() - begun > timeout:
-                    raise BenchError(f"ngspice run {name} took over {timeout:.0f} s")
-            clock.sleep(0.1)
-    except BaseException:
-        for _, process, _ in running:
-            if process.returncode is None:
-                process.kill()
-                try:
-                    os.wait4(process.pid, 0)
-                except ChildProcessError:
-                    pass
-        raise
-    return logs
-
-
-def value(log, name):
-    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
-    if not match:
-        raise BenchError(f"no value {name} in the ngspice output")
-    return float(match.group(1))
-
-
 # ------------------------------------------------------------------------------
 # Oscillator decks
 # ------------------------------------------------------------------------------

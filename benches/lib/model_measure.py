@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -11,7 +11,6 @@ from model import fit
 from model_decks import (BenchError, code_levels, detector_group, fixture_instance,
                          oscillator_deck, pulse_train, pwl)
 
-TARGET_HZ = 4.000e9
 REFERENCE_PERIOD = 8e-9
 
 
