@@ -308,12 +308,14 @@ def edge_slopes(table, vdd, after):
 # The detector with its loop loads alone. DIV is moved against REF each
 # cycle by a binary search on EARLY, over +-128 ps in 15 cycles, and then
 # slid across the threshold it found, later and then earlier, in steps of
-# SLIDE_STEP. Each decision is read from the pins afterwards.
+# SLIDE_STEP. Each decision is read from the pins afterwards. The search
+# alternates its decisions, and DIV's delay to the pins follows the last
+# decision by up to a picosecond, so the slides span +-2 ps around it.
 
 SEARCH_CYCLES = 15
 SEARCH_STEP = 64e-12
-SLIDE_STEP = 0.125e-12
-SLIDE_CYCLES = 9
+SLIDE_STEP = 0.25e-12
+SLIDE_CYCLES = 17
 DETECTOR_FIRST = 4e-9
 # the DIV source lags REF's by about the delay that refbuf and its source add
 DETECTOR_LAG = 30e-12
