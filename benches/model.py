@@ -116,8 +116,12 @@ def model_runs(model):
     rj_traces = traces[len(dj_runs):len(dj_runs) + len(rj_runs)]
     lock_traces = traces[len(dj_runs) + len(rj_runs):]
 
+    try:
+        spur = loop.spur_figure(model, dj_traces)
+    except measures.MeasureError as error:
+        spur = error
     results = {"dj": loop.dj_figures(model, dj_traces),
-               "spur": loop.spur_figure(model, dj_traces),
+               "spur": spur,
                "rj": loop.rj_figures(model, rj_traces, tones, stimulus),
                "lock": loop.lock_figures(lock_traces),
                "tones": tones,
@@ -180,12 +184,10 @@ def main():
 
     # model figures
     dj, dj_name, _, dj_unlocked = results["dj"]
-    spur_name, spur_level = results["spur"]
     rj, inside, outside, _, gains, rj_held = results["rj"]
     (lock_name, lock_seconds), lock_times = results["lock"]
     unlocked = [name for name, value in lock_times.items() if math.isinf(value)]
     print(f"# worst dj: {dj_name}")
-    print(f"# worst spur: {spur_name}")
     print(f"# slowest lock: {lock_name}")
     for name in dj_unlocked:
         print(f"# left the final gear: {name}")
@@ -194,7 +196,11 @@ def main():
     print("# rj_rms_ps is an estimate from device noise: .noise at the bias points, the impulse")
     print("# sensitivity from charge kicks and the detector paths' noise, shaped by the RTL loop")
     say("dj_pp_ps", dj * 1e12)
-    say("ref_spur_dbc", spur_level)
+    if isinstance(results["spur"], measures.MeasureError):
+        print(f"# ref_spur_dbc not decided: {results['spur']}")
+    else:
+        print(f"# worst spur: {results['spur'][0]}")
+        say("ref_spur_dbc", results["spur"][1])
     say("rj_rms_ps", rj * 1e12)
     say("rj_loop_rms_ps", inside * 1e12)
     say("rj_free_running_tail_ps", outside * 1e12)

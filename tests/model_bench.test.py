@@ -249,6 +249,12 @@ class LoopFigureTest(unittest.TestCase):
         with self.assertRaises(measures.MeasureError):
             loop.final_window(trace("dj_n32_a", np.zeros(100)), 1024)
 
+    def test_spur_needs_a_held_run(self):
+        model = loop.Model(fields={}, band=0, code=0, readings={}, mean_step=1e6, divider={}, detector={},
+                           wander=0.0, noise=None, kicks=[])
+        with self.assertRaises(measures.MeasureError):
+            loop.spur_figure(model, [trace("dj_n32_measured_a", np.zeros(2000), gear=0)])
+
     def test_slowest_lock_in_both_orders(self):
         early = {"name": "early", "locked": np.r_[np.zeros(400), np.ones(100)]}
         late = {"name": "late", "locked": np.r_[np.zeros(450), np.ones(50)]}

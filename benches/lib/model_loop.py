@@ -211,17 +211,20 @@ def dj_figures(model, traces):
 # ------------------------------------------------------------------------------
 # Reference spur
 # ------------------------------------------------------------------------------
-# The code sequence of each noiseless run with the measured table, in the
-# final gear, drives the oscillator's excess phase with its weights, delay
-# and lag, the PW windows from DIV's rises and the kicks on the tank.
+# The code sequence of each noiseless run with the measured table that held
+# the final gear drives the oscillator's excess phase with its weights,
+# delay and lag, the PW windows from DIV's rises and the kicks on the tank.
 
 def spur_figure(model, traces, points=64):
     found = {}
-    params = OscillatorParams(**model.fields)
+    params = None
     for trace in traces:
         if "_measured_" not in trace["name"]:
             continue
-        window, _ = final_window(trace, DJ_WINDOW)
+        window, held = final_window(trace, DJ_WINDOW)
+        if not held:
+            continue
+        params = params or OscillatorParams(**model.fields)
         codes = [Codes(*(int(trace[key][index]) for key in ("coarse", "fine", "quarter", "dither", "prop", "pulse")))
                  for index in range(window.start, window.stop)]
         modulus = 31 if "_n31_" in trace["name"] else 32
@@ -231,6 +234,8 @@ def spur_figure(model, traces, points=64):
         times, radians = spur.excess_phase(codes, params, PERIOD, windows=windows,
                                            kicks=model.kicks, points=points)
         found[trace["name"]] = spur.spur_dbc(times, radians, RATE)
+    if not found:
+        raise measures.MeasureError("no run with the measured table held the final gear")
     return measures.worst(found)
 
 
