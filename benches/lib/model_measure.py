@@ -496,8 +496,9 @@ def calibrated_current(corner, coil_q, swing, name="calibration"):
 def divider_job(corner, current, swing, name="divider"):
     frequency = DIVIDER_INPUT
     step = 1.0 / frequency / DIVIDER_STEPS
-    # the first period after the restart drops steps, so one more is run
-    stop = 1.5e-9 + (DIVIDER_PERIODS + 1) * REFERENCE_PERIOD + 1e-9
+    # the first periods after the restart drop steps (two at ff_cold), so
+    # two more are run
+    stop = 1.5e-9 + (DIVIDER_PERIODS + 2) * REFERENCE_PERIOD + 1e-9
     vdd = corner.vdd
     static = []
     for pin, bit in zip(("P2", "P1", "P0", "S2", "S1", "S0"), (1, 1, 1, 0, 1, 1)):

@@ -82,7 +82,7 @@ The figures below come from `signoff sim signoff/bulvane.toml model --corner tt 
 | Band step at the lock band (MHz) | 42.45 |
 | Mean fine step (MHz) | 0.887 |
 | Lock band and code of the oscillator run | 10, 47 |
-| Local fine steps 45 to 49 (MHz) | 0.56, -7.77, 4.01, 0.73 (not settled, section 7.13) |
+| Local fine steps 45 to 49 (MHz) | 0.56, -7.77, 4.01, 0.73 (not settled, section 7.14) |
 | Quarter-step cell, dither cell, unit, pulsed unit (MHz) | 0.282, 0.281, 0.279, 0.212 |
 | Code delay and lag of the cells (ns) | 0.228, 0.301 |
 | Delay and lag of the fine bank (ns) | 0.164, 0.812 |
@@ -99,9 +99,9 @@ The figures of the specification's rows are given in the following table.
 
 | Figure | tt | Limit | Note |
 |--------|----|-------|------|
-| dj_pp_ps | 10580 | at most 8 | 8 of 96 runs left the final gear with the fitted fine table (section 7.13) |
+| dj_pp_ps | 10580 | at most 8 | 8 of 96 runs left the final gear with the fitted fine table (section 7.14) |
 | ref_spur_dbc | -75.6 | at most -40 | |
-| rj_rms_ps | 472.5 | at most 1.5 | the noise run left the final gear (section 7.14) |
+| rj_rms_ps | 472.5 | at most 1.5 | the noise run left the final gear (section 7.15) |
 | lock_time_us | 8.63 | at most 10 | slowest of eight cold starts |
 | bandwidth_mhz | not decided | 1.5 to 2.5, stretch | the noise run left the final gear |
 
@@ -162,14 +162,17 @@ The tail kicks are fitted as phase steps within about 0.3 ns, while a change of 
 ### 7.10 F4 periods that spill past the step
 At tt the F4 periods without a step spread by 3.1 ps, because part of a step's deviation moves the next F4 edge. DIV takes one F4 edge a period, so the step deviations are now solved from the deviation of whole DIV periods, which DIV sees. Per-step deviations read from single F4 periods are kept as a check.
 
-### 7.11 The arbiter detector's threshold outside the search
+### 7.11 Too few whole DIV periods at ff_cold
+At ff_cold the first two DIV periods after the restart held steps out of the pattern, so a run of five periods gave three whole ones and the bench stopped. The run now holds six periods (50.5 ns).
+
+### 7.12 The arbiter detector's threshold outside the search
 With the arbiter detector the DIV source at the old alignment put DIV 45 ps after REF at the pins, outside the search of +-32 ps. The search spans +-128 ps in 15 cycles.
 
-### 7.12 The detector's search off by more than its slides
+### 7.13 The detector's search off by more than its slides
 At ss_hot the binary search alternated its decisions to the end, and DIV's delay to the pins moved with the last decision by up to 1 ps, so the search settled 0.5 ps or more from the threshold of a slide. The slides of +-0.5 ps then started past it, and the bench stopped. The slides now span +-2 ps in steps of 0.25 ps.
 
-### 7.13 The current fine bank does not follow a one-pole step
+### 7.14 The current fine bank does not follow a one-pole step
 At tt the lock code of the survey is 47, so the local steps cross the 47-to-48 carry. Across it the frequency first moves against the step and then settles over 3 to 4 ns, which no delayed one-pole step follows. The local steps came out between -7.8 and +4.0 MHz, and with that table most dj runs at N = 32 left the final gear. This is the current bank's settling (dco: design failures, sections 6 and 8), not fixed here. The rows `model_fit` and `model_fit_settled` hold it, and the local steps are taken again on the repaired bank.
 
-### 7.14 Lock lost under the oscillator's own noise
+### 7.15 Lock lost under the oscillator's own noise
 With the device noise as seeded sequences the loop left the final gear at tt, with the measured fine table and with a plain one alike, while the same run with only the detector's noise held lock with 0.40 ps rms of phase error. The tail current's noise through the pushing gives L(f) of -49, -78 and -105 dBc/Hz at 10 kHz, 100 kHz and 1 MHz, against a final gear whose pulsed unit corrects about 0.07 ps a cycle. This is a finding on the oscillator and its bias (the tail mirror carries the bias cell's noise 80 times, unfiltered), not fixed here. The row `model_rj_held` holds it, and rj stands in signoff/pending.
