@@ -175,7 +175,8 @@ def main():
         say(name, float(value) if isinstance(value, (float, np.floating)) else int(value))
     for index, deviation in enumerate(found["pattern"].deviation):
         say(f"f4_step{index}_ps", float(deviation) * 1e12)
-    say("phase_noise_1mhz_dbc", float(10 * np.log10(found["phase_noise"].density(1e6))))
+    for offset, label in ((1e4, "10khz"), (1e5, "100khz"), (1e6, "1mhz")):
+        say(f"phase_noise_{label}_dbc", float(10 * np.log10(found["phase_noise"].density(offset))))
 
     for state, step, dwell in found["oscillator"].fit.changes:
         print(f"# change to {state}: {step.step / 1e6:.4f} MHz, delay {step.delay * 1e12:.1f} ps, "

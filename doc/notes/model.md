@@ -75,60 +75,63 @@ rj_rms_ps is an estimate from device noise, as the specification allows: ngspice
 
 ## 5 Results
 
-The figures below come from `signoff sim signoff/bulvane.toml model --corner tt --samples 0` (model, fitted from the schematic at tt, with the current cells: the binary fine bank F6..F0 and the arbiter detector). ss_hot and ff_cold have not been run. The fitted parameters are given in the following table.
+The figures below come from `signoff sim signoff/bulvane.toml model --corner CORNER --samples 0` at each corner (model, fitted from the schematic at the corner, with the current cells: the binary fine bank F6..F0 and the arbiter detector). The fitted parameters are given in the following table.
 
-| Parameter | tt |
-|-----------|----|
-| Band step at the lock band (MHz) | 42.45 |
-| Mean fine step (MHz) | 0.887 |
-| Lock band and code of the oscillator run | 10, 47 |
-| Local fine steps 45 to 49 (MHz) | 0.56, -7.77, 4.01, 0.73 (not settled, section 7.14) |
-| Quarter-step cell, dither cell, unit, pulsed unit (MHz) | 0.282, 0.281, 0.279, 0.212 |
-| Code delay and lag of the cells (ns) | 0.228, 0.301 |
-| Delay and lag of the fine bank (ns) | 0.164, 0.812 |
-| Largest fit residual (fs), changes not settled in their dwell | 8.42, 1 |
-| Detector offset, hysteresis, gray zone (ps) | -0.346, -0.075, 0 |
-| Detector timing noise, white (fs rms) | 249 |
-| F4 step deviations at N = 31 (ps), spread | -0.44, 0.44, -0.40, 0.40, 0.88 |
-| Kicks on the tank at REF rise, REF fall, DIV fall (fs) | 14.0, -0.3, -2.9 |
-| Pushing by the tail current (MHz/mA) | 6.0 |
-| Sensitivity rms, tank and tail (rad/fC) | 7.3e-4, 2.3e-4 |
-| L(1 MHz), free running (dBc/Hz) | -104.6 |
+| Parameter | tt | ss_hot | ff_cold |
+|-----------|----|--------|---------|
+| Band step at the lock band (MHz) | 42.45 | 47.40 | 37.36 |
+| Mean fine step (MHz) | 0.887 | 0.759 | 1.029 |
+| Lock band and code of the oscillator run | 10, 47 | 12, 83 | 7, 48 |
+| Local fine steps, smallest and largest (MHz), not settled (section 7.14) | -7.77, 4.01 | -2.66, 1.56 | -3.88, 0.98 |
+| Quarter-step cell, dither cell, unit, pulsed unit (MHz) | 0.282, 0.281, 0.279, 0.212 | 0.227, 0.238, 0.229, 0.218 | 0.285, 0.302, 0.276, 0.216 |
+| Code delay and lag of the cells (ns) | 0.228, 0.301 | 0.250, 0.301 | 0.216, 0.260 |
+| Delay and lag of the fine bank (ns) | 0.164, 0.812 | 0.208, 0.901 | 0.233, 1.154 |
+| Largest fit residual (fs), changes not settled in their dwell | 8.42, 1 | 9.17, 1 | 11.20, 2 |
+| Detector offset, hysteresis, gray zone (ps) | -0.352, 0.055, 0 | -0.318, -0.102, 0.307 | 0.008, 0.006, 0 |
+| Detector timing noise, white (fs rms) | 249 | 397 | 153 |
+| F4 step deviations at N = 31 (ps) | -0.42, 0.43, -0.40, 0.39 | -0.55, 0.59, -0.53, 0.49 | -0.28, 0.26, -0.28, 0.30 |
+| F4 spread (ps) | 0.85 | 1.14 | 0.59 |
+| Kicks on the tank at REF rise, REF fall, DIV fall (fs) | 14.0, -0.3, -2.9 | 2.3, -1.5, 2.8 | 11.2, 1.4, 0.2 |
+| Pushing by the tail current (MHz/mA) | 6.0 | 6.3 | 6.6 |
+| Sensitivity rms, tank and tail (rad/fC) | 7.3e-4, 2.3e-4 | 7.2e-4, 1.9e-4 | 6.7e-4, 2.2e-4 |
+| L(1 MHz), free running (dBc/Hz) | -104.6 | -104.0 | -104.3 |
 
 The figures of the specification's rows are given in the following table.
 
-| Figure | tt | Limit | Note |
-|--------|----|-------|------|
-| dj_pp_ps | 10580 | at most 8 | 8 of 96 runs left the final gear with the fitted fine table (section 7.14) |
-| ref_spur_dbc | -75.6 | at most -40 | |
-| rj_rms_ps | 472.5 | at most 1.5 | the noise run left the final gear (section 7.15) |
-| lock_time_us | 8.63 | at most 10 | slowest of eight cold starts |
-| bandwidth_mhz | not decided | 1.5 to 2.5, stretch | the noise run left the final gear |
+| Figure | tt | ss_hot | ff_cold | Limit |
+|--------|----|--------|---------|-------|
+| dj_pp_ps | 10580 | 14920 | 6.74 | at most 8 |
+| dj runs out of the final gear, of 96 | 9 | 3 | 0 | 0 (project row) |
+| ref_spur_dbc | -75.6 | -77.2 | -76.2 | at most -40 |
+| rj_rms_ps | 498.5 | 11.6 | 986.6 | at most 1.5 |
+| lock_time_us | 8.63 | 8.89 | 11.42 | at most 10 |
+| bandwidth_mhz | not decided | not decided | not decided | 1.5 to 2.5, stretch |
 
-The same fit with a fine table of mean steps in place of the local steps (the model stage run by hand on the files of an earlier run of the bench at tt, outside the bench) gave dj_pp_ps 4.33 with every run in the final gear, ref_spur_dbc -75.8, lock_time_us 9.91, and again lost lock in the noise run. It shows the runs, not a figure of the design.
+At tt and ss_hot the dj runs that leave the final gear do so with the fine table fitted across the current bank's carries (section 7.14). At every corner the run with device noise leaves the final gear (section 7.15), so rj holds the wander of a loop out of lock and no bandwidth is decided. ff_cold misses the lock time with the slowest of eight cold starts (start phase -473 ps, band table 5.2 MHz high).
 
-The phase noise by source at tt from that run is shown in the following figure (doc/phase_noise_tt.png, made by scripts/plot_phase_noise.py from the run folder). The closed loop lies above the free-running oscillator because the loop left the final gear.
+The same tt fit with a fine table of mean steps in place of the local steps (the model stage run by hand on the files of an earlier run of the bench at tt, outside the bench) gave dj_pp_ps 4.33 with every run in the final gear, ref_spur_dbc -75.8, lock_time_us 9.91, and again lost lock in the noise run. It shows the runs, not a figure of the design.
+
+The phase noise by source at tt is shown in the following figure (doc/phase_noise_tt.png, made by scripts/plot_phase_noise.py from the folder of a second tt run, which gave the same figures). The closed loop lies above the free-running oscillator because the loop left the final gear.
 
 ![Phase noise at tt](../phase_noise_tt.png)
 
 ## 6 Cost
 
-The CPU time of that run, measured by the bench itself (getrusage of the bench and of every child it waited for), is given in the following table. With two runs at once it took 10.2 minutes.
+The CPU time of each run, measured by the bench itself (getrusage of the bench and of every child it waited for), is given in the following table, in seconds. With two runs at once a corner took 8 to 10 minutes of wall time.
 
-| Stage or run | CPU (s) |
-|--------------|---------|
-| measure, in all | 581 |
-| survey, three runs | 60 |
-| oscillator (44 ns at 2 ps) | 329 |
-| detector search and slides | 35 |
-| detector path stages, eight runs | 17 |
-| calibration and divider (42.5 ns at 35 steps an input period) | 114 |
-| oscillator noise, 16 bias points | 24 |
-| fit | 0.001 |
-| model, closed-loop runs with the logic (139 scenarios) | 144 |
-| whole bench | 725 |
+| Stage or run | tt | ss_hot | ff_cold |
+|--------------|----|--------|---------|
+| survey, three runs | 55 | 56 | 65 |
+| oscillator (44 ns at 2 ps) | 282 | 287 | 320 |
+| detector search and slides (50 cycles) | 47 | 46 | 50 |
+| detector path stages (eight runs) and the bench's own work | 17 | 16 | 17 |
+| calibration and divider (50.5 ns at 35 steps an input period) | 124 | 112 | 146 |
+| oscillator noise, 16 bias points | 26 | 24 | 29 |
+| measure, in all | 551 | 541 | 628 |
+| model, closed-loop runs with the logic (139 scenarios) | 135 | 135 | 141 |
+| whole bench | 686 | 676 | 769 |
 
-That is 12.1 core-minutes a corner, against the 4 aimed at. The oscillator run is long because the current fine bank settles over nanoseconds: it starts with 8 ns of settling and holds each fine code and the tail step for 4 ns (SETTLE and FINE_DWELL in benches/lib/model_measure.py). A bank that settles within a few hundred picoseconds allows 2.5 ns and 1.5 ns, which cuts the run to about 27 ns and some 200 s. The F4 pattern needs four whole DIV periods after the restart, and the model stage 200,000 cycles of the logic, of which the dj sweep takes two thirds.
+That is 11 to 13 core-minutes a corner, against the 4 aimed at. The oscillator run is long because the current fine bank settles over nanoseconds: it starts with 8 ns of settling and holds each fine code and the tail step for 4 ns (SETTLE and FINE_DWELL in benches/lib/model_measure.py). A bank that settles within a few hundred picoseconds allows 2.5 ns and 1.5 ns, which cuts the run to about 27 ns and some 180 s. The F4 pattern needs four whole DIV periods after the restart, and the model stage some 200,000 cycles of the logic, of which the dj sweep takes two thirds.
 
 ## 7 Failures met
 
