@@ -42,7 +42,7 @@ $(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 
 NGSPICE_LIB := $(abspath $(dir $(shell command -v ngspice))../lib/ngspice)
 
-rtl: $(BUILD)/rtl/ctrl_cosim.vvp
+rtl: $(BUILD)/rtl/ctrl_cosim.vvp $(BUILD)/rtl/monitor_cosim.vvp
 
 $(BUILD)/rtl/ctrl_cosim.vvp: $(RTL)
 	@mkdir -p $(@D)
@@ -51,6 +51,11 @@ $(BUILD)/rtl/ctrl_cosim.vvp: $(RTL)
 	        { echo "$$library not found in $(NGSPICE_LIB)"; exit 1; }; \
 	done
 	iverilog -g2012 -Wall -Wno-timescale -s ctrl_cosim -o $@ $(RTL)
+
+# The monitor bench runs the monitor counter alone, through its own wrapper
+$(BUILD)/rtl/monitor_cosim.vvp: rtl/monitor_cosim.sv rtl/monitor_counter.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s monitor_cosim -o $@ $^
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
