@@ -77,6 +77,9 @@ set current [monitor::drive_current $folder $common $fin $coil_q $step $target]
 #
 # ngspice lowers trtol from 7 to 1 in any deck that holds XSPICE devices,
 # which took the mean step down to 12 ps here. xtrtol restores the default.
+# The dividers start from opposite states through a nodeset, not .ic as in
+# the prescaler bench, because .ic with any XSPICE device in the deck failed
+# the operating point at ff_cold.
 
 set period_ref [expr {$modulus / $fin}]
 set first_ref 0.3e-9
@@ -168,8 +171,8 @@ set deck [join [list \
     ".model from_logic    dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p" \
     ".model monitor_logic d_cosim simulation=\"ivlng\" sim_args=\[\"monitor_cosim.vvp\"\] delay=100p" \
     "" \
-    ".ic v(xdiv.xpsc.xfast.master_p)={vdd} v(xdiv.xpsc.xfast.master_n)={vdd-0.4}" \
-    ".ic v(I)={vdd} v(IB)={vdd-0.4}" \
+    ".nodeset v(xdiv.xpsc.xfast.master_p)={vdd} v(xdiv.xpsc.xfast.master_n)={vdd-0.4}" \
+    ".nodeset v(I)={vdd} v(IB)={vdd-0.4}" \
     ".option gminsteps=0" \
     ".tran $step $stop 0 $step" \
     ".control" \
