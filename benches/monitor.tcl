@@ -44,6 +44,11 @@ if {[info exists ::env(SIGNOFF_HEADER)]} {
     set coil_q  [prescaler::corner_value $corner coil_q]
 }
 
+if {![string is double -strict $window] || $window != round($window) || $window < 1 || $window > 2047} {
+    error "monitor: the window must be 1 to 2047 reference cycles, not $window"
+}
+set window [expr {round($window)}]
+
 set stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 set common [join [list $header $netlist ".include $stdcells"] "\n"]
 
@@ -52,10 +57,6 @@ set common [join [list $header $netlist ".include $stdcells"] "\n"]
 # gives no fewer points, only steps of uneven length that the tank's tuning
 # below cannot follow.
 set step [expr {1.0 / $fin / 8}]
-
-if {![string is integer -strict $window] || $window < 1 || $window > 2047} {
-    error "monitor: the window must be 1 to 2047 reference cycles, not $window"
-}
 
 # ------------------------------------------------------------------------------
 # Drive
