@@ -46,30 +46,34 @@ set modulus [expr {round($modulus)}]
 
 set stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 set common [join [list $header $netlist ".include $stdcells"] "\n"]
-set step [expr {1.0 / $fin / 50}]
+# 35 steps an input period: the figures agree with 50 within 0.03 ps (tt,
+# 4.3 GHz, N = 31, schematic) for 30 % fewer time points.
+set step [expr {1.0 / $fin / 35}]
 
 # ------------------------------------------------------------------------------
 # Drive
 # ------------------------------------------------------------------------------
 
-set target [prescaler::oscillator_swing $folder $common]
+set oscillator [prescaler::oscillator_band $folder $common $fin]
+set target [dict get $oscillator swing]
 set current [prescaler::drive_current $folder $common $fin $coil_q $target]
 
 # ------------------------------------------------------------------------------
 # Divider run
 # ------------------------------------------------------------------------------
-# REF, at fin/N, first rises at 0.3 ns and RESTART falls 0.3 ns later, as
-# from the logic, so the counters start on the second REF edge and land DIV
-# one REF period after it. RSTB rises at 2 ns. Both come through kit buffers.
-# The run ends 0.8 ns after the ninth divider edge that should follow, so it
-# holds eight periods after the landing edge. The monitor is gated off and
-# its inputs load I, IB, Q and QB. The dividers start from opposite states on
-# their outputs, because a CML divider left at its symmetric DC point never
-# leaves it in simulation.
+# REF rises at 0.3 ns with RESTART still high, and RESTART falls 0.3 ns
+# later, as from the logic. The next REF edge, at 3 ns, starts the counters,
+# once RSTB (2 ns) has released the rotation and the tank has built up, and
+# REF is regular from there. DIV lands one REF period after the start, and
+# the run ends 0.8 ns after the ninth divider edge that should follow, so it
+# holds eight periods after the landing edge. The monitor's two input stages
+# load I, IB, Q and QB, gated off; its counter stages are left out, because
+# their clock does not move while the gate is closed. The dividers start
+# from opposite states on their outputs, because a CML divider left at its
+# symmetric DC point never leaves it in simulation.
 
 set period_ref [expr {$modulus / $fin}]
-set first_ref 0.3e-9
-set start [expr {$first_ref + $period_ref}]
+set start 3e-9
 set stop [expr {$start + 9 * $period_ref + 0.8e-9}]
 set swallow [expr {$modulus - 28}]
 set program_bits {1 1 1}
@@ -81,6 +85,19 @@ foreach name {P2 P1 P0 S2 S1 S0} bit [concat $program_bits $swallow_bits] {
     lappend static [format "r%s %s_in %s 1k" $name $name $name]
 }
 
+set reference {0 0}
+set edges [list 0.3e-9 1e-9]
+for {set rise $start} {$rise < $stop} {set rise [expr {$rise + $period_ref}]} {
+    lappend edges $rise [expr {$period_ref / 2}]
+}
+foreach {rise width} $edges {
+    foreach {time level} [list $rise 0 [expr {$rise + 50e-12}] {vdd} \
+            [expr {$rise + $width}] {vdd} [expr {$rise + $width + 50e-12}] 0] {
+        lappend reference [format %.6e $time] $level
+    }
+}
+
+set sel xdiv.xpsc.xsel
 set deck [join [list \
     "Prescaler count check" \
     $common \
@@ -91,7 +108,7 @@ set deck [join [list \
     [prescaler::bias] \
     "" \
     "* reference, restart and rotation hold" \
-    "vref   ref_in 0 pulse(0 {vdd} $first_ref 50p 50p [expr {$period_ref / 2 - 50e-12}] $period_ref)" \
+    "vref   ref_in 0 pwl([join $reference { }])" \
     "rref   ref_in ref_src 100" \
     "xref   REF ref_src VDD VSS sg13g2_buf_2" \
     "xwref  REF VSS cparasitic C=20f" \
@@ -109,9 +126,8 @@ set deck [join [list \
     "* monitor gated off, and the detector's and logic's loads" \
     "ven    en_in 0 0" \
     "ren    en_in EN 1k" \
-    "vclr   clr_in 0 0" \
-    "rclr   clr_in CLR 1k" \
-    "xmon   I IB Q QB EN CLR mon2 mon1 mon0 VDD VSS ripple3" \
+    "xmoni  I IB EN mon_ck VDD VSS rip_front" \
+    "xmonq  Q QB EN mon_dummy VDD VSS rip_front" \
     "xwdiv  DIV VSS cparasitic C=10f" \
     "xwdivb DIVB VSS cparasitic C=10f" \
     "xldiv  div_load DIV VDD VSS sg13g2_inv_1" \
@@ -128,7 +144,14 @@ set deck [join [list \
     "set wr_singlescale" \
     "set wr_vecnames" \
     "let vin = v(lp) - v(ln)" \
-    "wrdata divider.txt vin v(lp) v(i) v(ib) v(q) v(qb) v(div)" \
+    "let en_i = v($sel.en_i)" \
+    "let en_q = v($sel.en_q)" \
+    "let out_i = v($sel.out_i)" \
+    "let out_q = v($sel.out_q)" \
+    "let pol_i = v($sel.pol_i)" \
+    "let pol_q = v($sel.pol_q)" \
+    "let mc = v(xdiv.mc)" \
+    "wrdata divider.txt vin v(lp) v(i) v(ib) v(q) v(qb) v(div) v(f4) en_i en_q out_i out_q pol_i pol_q mc" \
     ".endc" \
     ".end"] "\n"]
 set table [waves::read [prescaler::simulate $folder divider $deck]]
@@ -136,11 +159,41 @@ set table [waves::read [prescaler::simulate $folder divider $deck]]
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
+# The margin and the F4 pattern are left out, and their rows then fail, when
+# the run holds no regular phase step to take them from.
 
 set figures [prescaler::divider_figures $table $vdd $modulus $start $stop]
 
 puts [format "miscounts = %d" [dict get $figures miscounts]]
 puts [format "periods_checked = %d" [dict get $figures periods]]
+puts [format "phase_steps = %d" [dict get $figures steps]]
+puts [format "unknown_phases = %d" [dict get $figures unknown]]
+foreach problem [expr {[dict exists $figures problems] ? [dict get $figures problems] : {}}] {
+    puts "# $problem"
+}
+if {[dict exists $figures margin]} {
+    puts [format "transfer_margin_ps = %.1f" [expr {[dict get $figures margin] * 1e12}]]
+} else {
+    puts "# no transfer margin"
+}
+# At N = 32 the four steps of each divider period keep their places in the
+# run of MC, so the pattern repeats every period and moves no DIV edge. It is
+# printed at N = 31, where the steps take turns in each place.
+if {$modulus == 31} {
+    if {[dict exists $figures pattern]} {
+        foreach deviation [dict get $figures pattern deviations] index {0 1 2 3} {
+            puts [format "f4_step%d_ps = %.3f" $index [expr {$deviation * 1e12}]]
+        }
+        puts [format "f4_spread_ps = %.3f" [expr {[dict get $figures pattern spread] * 1e12}]]
+    } else {
+        puts "# no F4 pattern"
+    }
+}
+if {[dict exists $figures setup]} {
+    puts [format "mc_setup_ps = %.1f" [expr {[dict get $figures setup] * 1e12}]]
+}
 puts [format "quadrature_skew_ps = %.3f" [expr {[dict get $figures skew] * 1e12}]]
 puts [format "drive_swing_v = %.4f" [dict get $figures swing]]
 puts [format "oscillator_swing_v = %.4f" $target]
+puts [format "oscillator_band = %d" [dict get $oscillator band]]
+puts [format "oscillator_ghz = %.4f" [expr {[dict get $oscillator frequency] / 1e9}]]

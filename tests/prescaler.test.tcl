@@ -16,11 +16,19 @@ proc ticks {last} {
     return $edges
 }
 
+proc table_of {columns} {
+    set table [dict create]
+    foreach {name values} $columns { dict set table $name $values }
+    return $table
+}
+
 # A divider run in units of ns: 1 GHz input, quadrature at 250 MHz with Q
-# late by q_late, and DIV rising at the times given.
+# late by q_late, and DIV rising at the times given. F4 follows I through
+# the I amplifier 0.1 ns late, and that amplifier stays selected, so the
+# run holds no phase step. MC rises 0.95 ns before the F4 fall at 6.1 ns.
 proc run_table {q_late div_rises stop} {
     set pi [expr {acos(-1)}]
-    set columns {time vin v(lp) v(i) v(ib) v(q) v(qb) v(div)}
+    set columns {time vin v(lp) v(i) v(ib) v(q) v(qb) v(div) v(f4) en_i en_q out_i out_q pol_i pol_q mc}
     foreach name $columns { set data($name) {} }
     for {set step 0} {$step * 0.02e-9 <= $stop} {incr step} {
         set time [expr {$step * 0.02e-9}]
@@ -38,6 +46,14 @@ proc run_table {q_late div_rises stop} {
             if {$time >= $rise && $time < $rise + 2e-9} { set level 1.2 }
         }
         lappend data(v(div)) $level
+        lappend data(out_i) [expr {sin($phase) > 0 ? 1.2 : 0.0}]
+        lappend data(v(f4)) [expr {sin($phase - 2 * $pi * 0.25e9 * 0.1e-9) > 0 ? 1.2 : 0.0}]
+        lappend data(out_q) [expr {sin($lag) > 0 ? 1.2 : 0.0}]
+        lappend data(en_i) 1.2
+        lappend data(en_q) 0.0
+        lappend data(pol_i) 0.0
+        lappend data(pol_q) 0.0
+        lappend data(mc) [expr {$time > 5.15e-9 && $time < 9.15e-9 ? 1.2 : 0.0}]
     }
     set table [dict create]
     foreach name $columns { dict set table $name $data($name) }
@@ -150,6 +166,210 @@ test tank-capacitance {about 0.99 pF less 25 fF tunes the tank to 4 GHz} -body {
 } -result 1
 
 # ------------------------------------------------------------------------------
+# Oscillator band
+# ------------------------------------------------------------------------------
+
+# LP and LN of a tank at frequency with a swing a side, 1 ps steps to 4 ns
+proc tank_table {frequency swing} {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set plus {}
+    set minus {}
+    for {set step 0} {$step <= 4000} {incr step} {
+        set time [expr {$step * 1e-12}]
+        set wave [expr {$swing * sin(2 * $pi * $frequency * $time + 0.3)}]
+        lappend times $time
+        lappend plus [expr {1.2 + $wave}]
+        lappend minus [expr {1.2 - $wave}]
+    }
+    table_of [list time $times v(lp) $plus v(ln) $minus]
+}
+
+# Band frequencies of a tank whose capacitance falls linearly with the band
+proc tuning {bands} {
+    set pi [expr {acos(-1)}]
+    set readings {}
+    foreach band $bands {
+        dict set readings $band [expr {1.0 / (2 * $pi * sqrt(1.6e-9 * (1.2375e-12 - $band * 0.02e-12)))}]
+    }
+    return $readings
+}
+
+test tank-reading-known {a 4 GHz tank with 0.45 V a side} -body {
+    set reading [prescaler::tank_reading [tank_table 4e9 0.45]]
+    list [near [dict get $reading frequency] 4e9 1e6] [near [dict get $reading swing] 0.45 1e-3]
+} -result {1 1}
+
+test tank-reading-dead {a tank that makes no periods fails} -body {
+    prescaler::tank_reading [tank_table 0.3e9 0.45]
+} -returnCodes error -match glob -result {*fewer than two periods*}
+
+test band-below {below the lowest band the lowest is taken} -body {
+    prescaler::next_band [tuning {0 15}] 3.5e9 0 15
+} -result {done 0}
+
+test band-above {above the highest band the highest is taken} -body {
+    prescaler::next_band [tuning {0 15}] 4.2e9 0 15
+} -result {done 15}
+
+test band-interpolated {interpolation in 1/f^2 names band 10 for 3.9 GHz, where f alone gives 9} -body {
+    prescaler::next_band [tuning {0 15}] 3.9e9 0 15
+} -result {read 10}
+
+test band-accepted {a read band within half a step is taken} -body {
+    prescaler::next_band [tuning {0 10 15}] 3.9e9 0 15
+} -result {done 10}
+
+test band-nearer-both-orders {between neighbours the nearer one is taken} -body {
+    set readings [tuning {0 9 10 15}]
+    list [prescaler::next_band $readings 3.872e9 0 15] [prescaler::next_band $readings 3.903e9 0 15]
+} -result {{done 9} {done 10}}
+
+test band-garbled {a garbled reading fails} -body {
+    prescaler::next_band {0 3.6e9 15 x4.1e9} 3.9e9 0 15
+} -returnCodes error -match glob -result {*garbled*}
+
+test band-missing-end {an end band not read fails} -body {
+    prescaler::next_band {0 3.6e9 8 3.8e9} 3.9e9 0 15
+} -returnCodes error -match glob -result {*not been read*}
+
+test band-not-rising {frequencies that fall with the band fail} -body {
+    prescaler::next_band {0 4.1e9 15 3.6e9} 3.9e9 0 15
+} -returnCodes error -match glob -result {*do not rise*}
+
+# ------------------------------------------------------------------------------
+# Phase steps
+# ------------------------------------------------------------------------------
+
+test value-at {linear between samples} -body {
+    list [waves::value_at {0 1 2} {0.0 1.0 4.0} 1.5] [waves::value_at {0 1 2} {0.0 1.0 4.0} 0.25]
+} -result {2.5 0.25}
+
+test value-at-outside {a time outside the table fails} -body {
+    waves::value_at {0 1 2} {0.0 1.0 4.0} 3
+} -returnCodes error -match glob -result {*outside*}
+
+test value-at-garbled {unequal columns fail} -body {
+    waves::value_at {0 1 2} {0.0 1.0} 1
+} -returnCodes error -match glob -result {*one value each*}
+
+# Enables, outputs and polarities held at the given levels over 0 to 3 ns
+proc level_table {levels} {
+    set columns [list time {0.0 3e-9}]
+    foreach {name level} $levels { lappend columns $name [list $level $level] }
+    table_of $columns
+}
+
+# The amplifier shows its own phase with the polarity high, the complement
+# with it low, as the switch pairs of phasesel are wired.
+test phases-each {each amplifier and polarity names its phase} -body {
+    set result {}
+    foreach {amplifier polarity} {i 0 q 0 i 1.2 q 1.2} {
+        set other [expr {$amplifier eq "i" ? "q" : "i"}]
+        set table [level_table [list en_$amplifier 1.2 out_$amplifier 1.2 pol_$amplifier $polarity \
+            en_$other 0.0 out_$other 1.2 pol_$other 0.0]]
+        lappend result [prescaler::phases $table {1e-9} 1.2]
+    }
+    set result
+} -result {2 3 0 1}
+
+test phases-ambiguous {two enabled and high amplifiers name no phase} -body {
+    prescaler::phases [level_table {en_i 1.2 out_i 1.2 pol_i 0 en_q 1.2 out_q 1.2 pol_q 0}] {1e-9} 1.2
+} -result {{}}
+
+test phases-missing {a table without the enables fails} -body {
+    prescaler::phases [level_table {out_i 1.2 out_q 0 pol_i 0 pol_q 0}] {1e-9} 1.2
+} -returnCodes error -match glob -result {*no column*}
+
+test steps-known {steps by one, holds and wrong turns} -body {
+    prescaler::steps {0 0 1 2 0 3 0 {} 1}
+} -result {1 0 2 1 5 3}
+
+# F4 rises every 5 ns in steps, with extra ps on each step type
+proc pattern_rises {extra} {
+    set rises {0.0}
+    set steps {}
+    for {set index 0} {$index < 8} {incr index} {
+        set step [expr {$index % 4}]
+        lappend rises [expr {[lindex $rises end] + 5e-9 + [lindex $extra $step] * 1e-12}]
+        lappend steps $index $step
+    }
+    list $rises $steps
+}
+
+test pattern-known {deviations from the mean over the four steps} -body {
+    lassign [pattern_rises {1.0 0.0 0.0 -1.0}] rises steps
+    set pattern [prescaler::step_pattern $rises $steps]
+    list [lmap value [dict get $pattern deviations] { format %.2f [expr {$value * 1e12}] }] \
+         [format %.2f [expr {[dict get $pattern spread] * 1e12}]]
+} -result {{1.00 0.00 0.00 -1.00} 2.00}
+
+test pattern-both-orders {the spread is the same whichever step is long} -body {
+    set spreads {}
+    foreach extra {{2.0 0.0 0.5 0.0} {0.0 0.5 0.0 2.0}} {
+        lassign [pattern_rises $extra] rises steps
+        lappend spreads [format %.2f [expr {[dict get [prescaler::step_pattern $rises $steps] spread] * 1e12}]]
+    }
+    set spreads
+} -result {2.00 2.00}
+
+test pattern-missing-step {a step type that never occurs fails} -body {
+    lassign [pattern_rises {0 0 0 0}] rises steps
+    prescaler::step_pattern $rises [lrange $steps 0 5]
+} -returnCodes error -match glob -result {*no F4 period holds step 3*}
+
+# One step from I to Q at F4 edge 1 (1 GHz input, ns): I rises at 1.8 and
+# falls at 3.8 at div2ms and 4 Tin earlier, the I amplifier follows 0.1 ns
+# late, F4 rises at 2.0, 6.0 and 11.0. The Q enable rises at make_q.
+proc lead_edges {make_q {make_i 0.5}} {
+    dict create \
+        make_i [list [expr {$make_i * 1e-9}]] \
+        make_q [list [expr {$make_q * 1e-9}]] \
+        out_fall_i {-0.1e-9 3.9e-9 7.9e-9} \
+        out_fall_q {4.9e-9 8.9e-9} \
+        fall_0 {-0.2e-9 3.8e-9 7.8e-9} \
+        fall_1 {4.8e-9 8.8e-9} \
+        fall_2 {1.8e-9 5.8e-9} \
+        fall_3 {2.8e-9 6.8e-9}
+}
+
+test lead-known {make at 3.0 ns, I falls at the gate at 3.9 ns: 0.9 ns} -body {
+    set leads [prescaler::transfer_leads {-2e-9 2e-9 7e-9} {1 0} [lead_edges 3.0]]
+    format %.3f [expr {[lindex $leads 0] * 1e9}]
+} -result 0.900
+
+test lead-late {a make after the old phase fell gives a negative lead} -body {
+    set leads [prescaler::transfer_leads {-2e-9 2e-9 7e-9} {1 0} [lead_edges 4.2]]
+    format %.3f [expr {[lindex $leads 0] * 1e9}]
+} -result -0.300
+
+test lead-right-amplifier {the new amplifier's make counts, not the old one's} -body {
+    set leads [prescaler::transfer_leads {-2e-9 2e-9 7e-9} {1 0} [lead_edges 3.0 3.5]]
+    format %.3f [expr {[lindex $leads 0] * 1e9}]
+} -result 0.900
+
+test lead-no-make {a step without a make fails} -body {
+    prescaler::transfer_leads {-2e-9 2e-9 7e-9} {1 0} [lead_edges 9.0]
+} -returnCodes error -match glob -result {*no make*}
+
+test lead-first-edge {a step at the first F4 edge fails} -body {
+    prescaler::transfer_leads {2e-9 7e-9} {0 0} [lead_edges 3.0]
+} -returnCodes error -match glob -result {*no earlier edge*}
+
+test setup-known {the nearest falling edge after each change counts} -body {
+    format %.2f [prescaler::setup_margin {1.0 5.2} {2.0 4.0 6.0 8.0}]
+} -result 0.80
+
+test setup-both-orders {the smaller margin wins whichever change has it} -body {
+    list [format %.2f [prescaler::setup_margin {1.0 5.7} {2.0 6.0}]] \
+         [format %.2f [prescaler::setup_margin {1.7 5.0} {2.0 6.0}]]
+} -result {0.30 0.30}
+
+test setup-none {no change followed by a falling edge fails} -body {
+    prescaler::setup_margin {9.0} {2.0 6.0}
+} -returnCodes error -match glob -result {*no change of MC*}
+
+# ------------------------------------------------------------------------------
 # Figures of a whole run
 # ------------------------------------------------------------------------------
 
@@ -157,8 +377,10 @@ test figures-known {a clean run with Q 10 ps late} -body {
     set table [run_table 10e-12 {0.3e-9 4.3e-9 8.3e-9 12.3e-9 16.3e-9} 18e-9]
     set figures [prescaler::divider_figures $table 1.2 4 0 18e-9]
     list [dict get $figures miscounts] [dict get $figures periods] \
-         [near [dict get $figures skew] 10e-12 0.5e-12] [near [dict get $figures swing] 0.5 1e-3]
-} -result {0 4 1 1}
+         [near [dict get $figures skew] 10e-12 0.5e-12] [near [dict get $figures swing] 0.5 1e-3] \
+         [dict get $figures steps] [dict get $figures unknown] [dict exists $figures margin] \
+         [near [dict get $figures setup] 0.95e-9 0.02e-9]
+} -result {0 4 1 1 0 0 0 1}
 
 test figures-miscount {one period of five input periods is found} -body {
     set table [run_table 0 {0.3e-9 4.3e-9 9.3e-9 13.3e-9} 16e-9]
@@ -171,65 +393,37 @@ test figures-missing-column {a table without DIV fails} -body {
 } -returnCodes error -match glob -result {*no column*}
 
 # ------------------------------------------------------------------------------
-# C0 launch sweep
+# Launch sweep
 # ------------------------------------------------------------------------------
 
-# F4 with the given periods in ns and a copy delayed by shift, 1 GHz input
-proc launch_table {periods shift} {
+# F4 rises after the given periods in ns, 1 GHz input, stepping its phase
+# on every period of five input periods.
+proc sweep_edges {periods} {
     set rises {1e-9}
-    foreach period $periods { lappend rises [expr {[lindex $rises end] + $period * 1e-9}] }
-    set columns {time v(f4) v(f4late)}
-    foreach name $columns { set data($name) {} }
-    set stop [expr {[lindex $rises end] + 2e-9}]
-    for {set step 0} {$step * 0.01e-9 <= $stop} {incr step} {
-        set time [expr {$step * 0.01e-9}]
-        lappend data(time) $time
-        foreach {name offset} [list v(f4) 0.0 v(f4late) $shift] {
-            set level 0.0
-            foreach rise $rises {
-                if {$time >= $rise + $offset && $time < $rise + $offset + 1e-9} { set level 1.2 }
-            }
-            lappend data($name) $level
-        }
+    set phases {0}
+    foreach period $periods {
+        lappend rises [expr {[lindex $rises end] + $period * 1e-9}]
+        lappend phases [expr {($period == 5 ? [lindex $phases end] + 1 : [lindex $phases end]) % 4}]
     }
-    set table [dict create]
-    foreach name $columns { dict set table $name $data($name) }
-    return $table
+    list $rises $phases
 }
 
-test launch-good {five periods of five input periods pass} -body {
-    set run [prescaler::launch_run [launch_table {5 5 5 5 5 5} 0.3e-9] 1e9 1.2 0]
-    list [dict get $run good] [dict get $run count] [near [dict get $run shift] 0.3e-9 0.02e-9]
-} -result {1 6 1}
+test sweep-good {steps of five input periods pass} -body {
+    set run [prescaler::sweep_run {*}[sweep_edges {5 5 5 5 5 5 5}] 1e9 0]
+    list [dict get $run good] [dict get $run steps] [format %.2f [dict get $run shortest]]
+} -result {1 7 5.00}
 
-test launch-extra-pulse {an extra F4 edge is a miss} -body {
-    dict get [prescaler::launch_run [launch_table {5 5 2 3 5 5 5} 0.3e-9] 1e9 1.2 0] good
+test sweep-extra-pulse {an extra F4 edge is a miss} -body {
+    dict get [prescaler::sweep_run {*}[sweep_edges {5 5 2 3 5 5 5 5}] 1e9 0] good
 } -result 0
 
-test launch-slip {a period of four input periods, a lost step, is a miss} -body {
-    dict get [prescaler::launch_run [launch_table {5 5 4 6 5 5} 0.3e-9] 1e9 1.2 0] good
+test sweep-lost-step {a period of four input periods, a step lost, is a miss} -body {
+    dict get [prescaler::sweep_run {*}[sweep_edges {5 5 4 5 5 5 5}] 1e9 0] good
 } -result 0
 
-test launch-short {fewer than five periods are no pass} -body {
-    dict get [prescaler::launch_run [launch_table {5 5 5} 0.3e-9] 1e9 1.2 0] good
+test sweep-short {fewer than six steps are no pass} -body {
+    dict get [prescaler::sweep_run {*}[sweep_edges {5 5 5}] 1e9 0] good
 } -result 0
-
-test window-around-zero {the passing stretch that holds the design launch} -body {
-    set verdicts {}
-    foreach shift {-0.03 -0.02 -0.01 0.0 0.01 0.02 0.03 0.04 0.05} good {0 1 1 1 1 1 1 0 1} {
-        lappend verdicts [expr {$shift * 1e-9}] $good
-    }
-    lmap value [prescaler::launch_window $verdicts 1e-9 0.01e-9] { format %.0f [expr {$value * 1e12}] }
-} -result {-20 30}
-
-test window-wraps {shifts near a whole period count as early launches} -body {
-    set verdicts [list 0.995e-9 1 0.985e-9 1 0.005e-9 1 0.015e-9 1 0.5e-9 1]
-    lmap value [prescaler::launch_window $verdicts 1e-9 0.01e-9] { format %.0f [expr {$value * 1e12}] }
-} -result {-15 15}
-
-test window-design-misses {no stretch when the design launch itself misses} -body {
-    prescaler::launch_window [list 0.0 0 0.2e-9 1 0.21e-9 1] 1e-9 0.01e-9
-} -result {}
 
 # ------------------------------------------------------------------------------
 # Netlists

@@ -13,6 +13,13 @@ namespace eval prescaler {
         ss_hot  {mos ss res wcs cap wcs temp 105 vdd 1.14 coil_q 10}
         ff_cold {mos ff res bcs cap bcs temp -40 vdd 1.26 coil_q 12}
     }
+
+    # Code pins of the oscillator fixture after its four coarse bits, in port
+    # order, with their levels: fine code at mid-range, the quarter-step and
+    # proportional units at mid-scale, PW low.
+    variable fine_codes  {f6 1 f5 0 f4 0 f3 0 f2 0 f1 0 f0 0}
+    variable other_codes {q2 0 q1 0 q0 1 d 0 p7 0 p6 0 p5 0 p4 1 p3 1 p2 1 p1 1 p0 0 pw 0}
+    variable bands 16
 }
 
 # ------------------------------------------------------------------------------
@@ -99,7 +106,7 @@ proc prescaler::start {folder name deck} {
     return [open |$command r]
 }
 
-proc prescaler::finish {channel folder name} {
+proc prescaler::finish {channel folder name {tables {}}} {
     set failed [catch {close $channel} message]
     set log [file join $folder $name.log]
     if {$failed} {
@@ -110,16 +117,157 @@ proc prescaler::finish {channel folder name} {
             error "prescaler: $name: $line (see $log)"
         }
     }
-    set table [file join $folder $name.txt]
-    if {![file exists $table] || [file size $table] == 0} {
-        error "prescaler: $name wrote no table, see $log"
+    if {![llength $tables]} { set tables [list $name] }
+    set paths {}
+    foreach table $tables {
+        set path [file join $folder $table.txt]
+        if {![file exists $path] || [file size $path] == 0} {
+            error "prescaler: $name wrote no table $table.txt, see $log"
+        }
+        lappend paths $path
     }
-    return $table
+    return [expr {[llength $paths] == 1 ? [lindex $paths 0] : $paths}]
 }
 
-proc prescaler::simulate {folder name deck} {
+proc prescaler::simulate {folder name deck {tables {}}} {
+    foreach table $tables { file delete -force [file join $folder $table.txt] }
     set channel [prescaler::start $folder $name $deck]
-    return [prescaler::finish $channel $folder $name]
+    return [prescaler::finish $channel $folder $name $tables]
+}
+
+# ------------------------------------------------------------------------------
+# Oscillator band and swing
+# ------------------------------------------------------------------------------
+# The loaded oscillator fixture runs one band at a time with its fine code at
+# mid-range, kicked at t = 0 as in the osc bench. The frequency is read over
+# the whole periods from 2 ns and the swing a side of LP from 2.5 ns, where it
+# lies within 1 % of its settled value (5 ps step, 50 steps a cycle at 4 GHz).
+
+proc prescaler::band_deck {common bands} {
+    variable root
+    variable fine_codes
+    variable other_codes
+    set sources {}
+    set pins {}
+    foreach {pin weight} {c3 8 c2 4 c1 2 c0 1} {
+        lappend sources [format "v%-3s %-3s 0 {vdd*(floor(band/%d)-2*floor(band/%d))}" \
+            $pin $pin $weight [expr {2 * $weight}]]
+        lappend pins $pin
+    }
+    foreach {pin level} [concat $fine_codes $other_codes] {
+        lappend sources [format "v%-3s %-3s 0 %s" $pin $pin [expr {$level ? "{vdd}" : 0}]]
+        lappend pins $pin
+    }
+    set runs {}
+    foreach band $bands {
+        lappend runs "alterparam band=$band" "reset" "tran 5p 3.5n 0 5p" "wrdata band_$band.txt v(lp) v(ln)"
+    }
+    return [join [list \
+        "Oscillator bands for the prescaler bench" \
+        $common \
+        ".include $root/spice/dco.spice" \
+        ".include $root/benches/osc_fixture.spice" \
+        ".param band=0" \
+        "vsupa VDDA 0 {vdd}" \
+        "vsupd VDD  0 {vdd}" \
+        {*}$sources \
+        "xfix LP LN VDDA VDD 0 $pins osc_fixture" \
+        "ikick LP LN pulse(0 8m 0 10p 10p 100p 1)" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        {*}$runs \
+        ".endc" \
+        ".end"] "\n"]
+}
+
+# Frequency and swing a side of one band's run.
+proc prescaler::tank_reading {table} {
+    set time [waves::column $table time]
+    set lp [waves::column $table v(lp)]
+    set difference [lmap a $lp b [waves::column $table v(ln)] {expr {$a - $b}}]
+    set rises [lmap edge [waves::crossings $time $difference 0.0 rise] {
+        if {$edge < 2e-9} continue
+        set edge
+    }]
+    if {[llength $rises] < 3} {
+        error "prescaler: the oscillator made fewer than two periods after 2 ns"
+    }
+    set frequency [expr {([llength $rises] - 1) / ([lindex $rises end] - [lindex $rises 0])}]
+    set swing [prescaler::amplitude [prescaler::window $time $lp 2.5e-9 [lindex $time end]]]
+    return [dict create frequency $frequency swing $swing]
+}
+
+# From the frequencies read so far (band to Hz, the end bands among them),
+# either {done BAND}, the band that gives fin with its fine code nearest
+# mid-range, or {read BAND}, the band to read next. Outside the range the
+# nearer end band is done. Inside, a band within half the mean band step of
+# fin is done, and otherwise the bands that bracket fin are interpolated in
+# 1/f^2, which is linear in the tank's capacitance.
+proc prescaler::next_band {readings fin lowest highest} {
+    foreach band [dict keys $readings] {
+        set frequency [dict get $readings $band]
+        if {![string is integer -strict $band] || ![string is double -strict $frequency]
+            || $frequency <= 0} {
+            error "prescaler: band reading '$band $frequency' is garbled"
+        }
+    }
+    foreach end [list $lowest $highest] {
+        if {![dict exists $readings $end]} {
+            error "prescaler: end band $end has not been read"
+        }
+    }
+    set bands [lsort -integer [dict keys $readings]]
+    for {set index 1} {$index < [llength $bands]} {incr index} {
+        set below [dict get $readings [lindex $bands [expr {$index - 1}]]]
+        if {[dict get $readings [lindex $bands $index]] <= $below} {
+            error "prescaler: band frequencies do not rise with the band"
+        }
+    }
+    if {$fin <= [dict get $readings $lowest]} { return [list done $lowest] }
+    if {$fin >= [dict get $readings $highest]} { return [list done $highest] }
+
+    foreach band $bands {
+        if {[dict get $readings $band] <= $fin} { set low $band }
+    }
+    set high [lindex $bands [expr {[lsearch -exact $bands $low] + 1}]]
+    set f_low  [dict get $readings $low]
+    set f_high [dict get $readings $high]
+    set nearest [expr {$fin - $f_low <= $f_high - $fin ? $low : $high}]
+    set step [expr {($f_high - $f_low) / ($high - $low)}]
+    if {$high - $low == 1 || abs([dict get $readings $nearest] - $fin) <= $step / 2} {
+        return [list done $nearest]
+    }
+    set share [expr {(1.0 / ($fin * $fin) - 1.0 / ($f_low * $f_low))
+                     / (1.0 / ($f_high * $f_high) - 1.0 / ($f_low * $f_low))}]
+    set guess [expr {round($low + $share * ($high - $low))}]
+    set guess [expr {min(max($guess, $low + 1), $high - 1)}]
+    return [list read $guess]
+}
+
+# Band, frequency and swing of the band that gives fin at this corner.
+proc prescaler::oscillator_band {folder common fin} {
+    variable bands
+    set lowest 0
+    set highest [expr {$bands - 1}]
+    set readings {}
+    set frequencies {}
+    set pending [list $lowest $highest]
+    for {set round 0} {$round < 5} {incr round} {
+        set tables [lmap band $pending { string cat band_ $band }]
+        set paths [prescaler::simulate $folder bands_$round [prescaler::band_deck $common $pending] $tables]
+        foreach band $pending path $paths {
+            set reading [prescaler::tank_reading [waves::read $path]]
+            dict set readings $band $reading
+            dict set frequencies $band [dict get $reading frequency]
+        }
+        lassign [prescaler::next_band $frequencies $fin $lowest $highest] state band
+        if {$state eq "done"} {
+            return [dict merge [dict get $readings $band] [dict create band $band]]
+        }
+        set pending [list $band]
+    }
+    error "prescaler: no band found for [format %.4g $fin] Hz after five rounds"
 }
 
 # ------------------------------------------------------------------------------
@@ -167,41 +315,6 @@ proc prescaler::bias {} {
     } "\n"]
 }
 
-# Swing a side of the loaded oscillator at mid codes: band 8, fine code 64,
-# the quarter-step and proportional units at mid-scale. The fixture is kicked
-# as in the osc bench and read once the swing has settled.
-proc prescaler::oscillator_swing {folder common} {
-    variable root
-    set codes {c3 1 c2 0 c1 0 c0 0 f6 1 f5 0 f4 0 f3 0 f2 0 f1 0 f0 0
-               q2 0 q1 0 q0 1 d 0 p7 0 p6 0 p5 0 p4 1 p3 1 p2 1 p1 1 p0 0 pw 0}
-    set sources {}
-    foreach {pin level} $codes {
-        lappend sources [format "v%-3s %-3s 0 %s" $pin $pin [expr {$level ? "{vdd}" : 0}]]
-    }
-    set deck [join [list \
-        "Oscillator swing for the prescaler benches" \
-        $common \
-        ".include $root/spice/dco.spice" \
-        ".include $root/benches/osc_fixture.spice" \
-        "vsupa VDDA 0 {vdd}" \
-        "vsupd VDD  0 {vdd}" \
-        {*}$sources \
-        "xfix LP LN VDDA VDD 0 c3 c2 c1 c0 f6 f5 f4 f3 f2 f1 f0 q2 q1 q0 d" \
-        "+ p7 p6 p5 p4 p3 p2 p1 p0 pw osc_fixture" \
-        "ikick LP LN pulse(0 8m 0 10p 10p 100p 1)" \
-        ".tran 2p 4n 0 2p" \
-        ".control" \
-        "run" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "wrdata swing.txt v(lp)" \
-        ".endc" \
-        ".end"] "\n"]
-    set table [waves::read [prescaler::simulate $folder swing $deck]]
-    return [prescaler::amplitude [prescaler::window \
-        [waves::column $table time] [waves::column $table v(lp)] 2.5e-9 4e-9]]
-}
-
 # The first guess of the drive current ignores the divider's loading, so a
 # short run of the tank with div2fast, div2ms and the bias scales it to give
 # the oscillator's swing at LP. The tank settles with a time constant near
@@ -232,7 +345,7 @@ proc prescaler::drive_current {folder common fin coil_q swing} {
 }
 
 # ------------------------------------------------------------------------------
-# Figures
+# Count check
 # ------------------------------------------------------------------------------
 
 proc prescaler::window {times values from to} {
@@ -283,7 +396,7 @@ proc prescaler::count_check {inputs divs modulus start stop} {
     }
     set last [expr {[llength $edges] ? [lindex $edges end] : $start}]
     incr miscounts [expr {int(($stop - $last) / ($modulus * $period))}]
-    return [dict create periods [llength $lengths] miscounts $miscounts lengths $lengths]
+    return [dict create periods [llength $lengths] miscounts $miscounts lengths $lengths period $period]
 }
 
 # Largest departure of the spacing I to Q, Q to IB, IB to QB and QB to I
@@ -326,111 +439,260 @@ proc prescaler::quadrature_skew {i_rise q_rise i_fall q_fall} {
     return $worst
 }
 
-# Figures of a divider run: the count check from start, and the quadrature
-# skew and the swing at LP from the first divider edge after start.
+# ------------------------------------------------------------------------------
+# Phase steps
+# ------------------------------------------------------------------------------
+# Phases are numbered in the order of the rotation: I 0, Q 1, IB 2, QB 3. The
+# I amplifier shows I with its latched polarity high and IB with it low, and
+# the Q amplifier likewise Q or QB. A step from phase p to p + 1 adds one
+# input period to its F4 period.
+
+# Phase that makes each rising F4 edge: the amplifier that is enabled and
+# high at the edge, with its polarity. Empty where no amplifier or both
+# qualify.
+proc prescaler::phases {table rises vdd} {
+    set half [expr {$vdd / 2.0}]
+    set time [waves::column $table time]
+    foreach name {en_i en_q out_i out_q pol_i pol_q} {
+        set column($name) [waves::column $table $name]
+    }
+    set result {}
+    foreach rise $rises {
+        set found {}
+        foreach amplifier {i q} base {0 1} {
+            set enabled [waves::value_at $time $column(en_$amplifier) $rise]
+            set output  [waves::value_at $time $column(out_$amplifier) $rise]
+            if {$enabled > $half && $output > $half} {
+                set polarity [expr {[waves::value_at $time $column(pol_$amplifier) $rise] > $half}]
+                lappend found [expr {$base + 2 * (1 - $polarity)}]
+            }
+        }
+        lappend result [expr {[llength $found] == 1 ? [lindex $found 0] : ""}]
+    }
+    return $result
+}
+
+# Index k of every F4 period from rise k to rise k + 1 that steps its phase
+# by one, as pairs of k and the phase it leaves.
+proc prescaler::steps {phases} {
+    set result {}
+    for {set index 0} {$index + 1 < [llength $phases]} {incr index} {
+        set from [lindex $phases $index]
+        set to [lindex $phases [expr {$index + 1}]]
+        if {$from eq "" || $to eq ""} continue
+        if {($to - $from + 4) % 4 == 1} { lappend result $index $from }
+    }
+    return $result
+}
+
+# Mean F4 period of each of the four steps (I to Q, Q to IB, IB to QB, QB to
+# I) less the mean over the four, and the largest less the smallest.
+proc prescaler::step_pattern {rises steps} {
+    foreach step {0 1 2 3} { set periods($step) {} }
+    foreach {index from} $steps {
+        set length [expr {[lindex $rises [expr {$index + 1}]] - [lindex $rises $index]}]
+        lappend periods($from) $length
+    }
+    set means {}
+    foreach step {0 1 2 3} {
+        if {![llength $periods($step)]} {
+            error "prescaler: no F4 period holds step $step"
+        }
+        lappend means [expr {[tcl::mathop::+ {*}$periods($step)] / [llength $periods($step)]}]
+    }
+    set average [expr {[tcl::mathop::+ {*}$means] / 4.0}]
+    set sorted [lsort -real $means]
+    return [dict create \
+        deviations [lmap mean $means { expr {$mean - $average} }] \
+        spread [expr {[lindex $sorted end] - [lindex $sorted 0]}]]
+}
+
+# Lead of each step's make over the fall of the phase that it leaves, both
+# taken where they reach the selection gates. The make is the last rise of
+# the new amplifier's enable before that amplifier's F4 edge. The old phase
+# falls at its next crossing at div2ms after the edge that it made, delayed
+# by its amplifier's fall delay, taken at its previous fall, when that
+# amplifier still showed it. A lead at or below zero means that the old
+# phase fell first and the step is lost to the F4 period.
+#
+# edges is a dict of edge lists: make_i and make_q (rises of the enables),
+# out_fall_i and out_fall_q (falls of the amplifier outputs), and fall_0 to
+# fall_3 (falls of I, Q, IB and QB at div2ms).
+proc prescaler::transfer_leads {rises steps edges} {
+    set leads {}
+    foreach {index from} $steps {
+        set old [expr {$from % 2 ? "q" : "i"}]
+        set new [expr {$from % 2 ? "i" : "q"}]
+        set before [lindex $rises [expr {$index - 1}]]
+        set edge   [lindex $rises $index]
+        set after  [lindex $rises [expr {$index + 1}]]
+        if {$index < 1} {
+            error "prescaler: step at the first F4 edge has no earlier edge"
+        }
+
+        set make {}
+        foreach time [dict get $edges make_$new] {
+            if {$time > $before && $time < $after} { set make $time }
+        }
+        set fall {}
+        set previous {}
+        foreach time [dict get $edges fall_$from] {
+            if {$time < $edge} { set previous $time }
+            if {$time > $edge} { set fall $time; break }
+        }
+        set shown {}
+        if {$previous ne ""} {
+            foreach time [dict get $edges out_fall_$old] {
+                if {$time > $previous} { set shown $time; break }
+            }
+        }
+        foreach {name value} [list make $make fall $fall "amplifier fall" $shown] {
+            if {$value eq ""} {
+                error "prescaler: step at F4 edge [format %.4g $edge] has no $name"
+            }
+        }
+        if {$shown - $previous > $after - $edge} {
+            error "prescaler: amplifier $old did not follow its phase at [format %.4g $previous]"
+        }
+        lappend leads [expr {$fall + ($shown - $previous) - $make}]
+    }
+    return $leads
+}
+
+# Smallest time from a change of MC to the falling F4 edge that samples it.
+proc prescaler::setup_margin {changes falls} {
+    set margins {}
+    foreach change $changes {
+        foreach fall $falls {
+            if {$fall > $change} { lappend margins [expr {$fall - $change}]; break }
+        }
+    }
+    if {![llength $margins]} {
+        error "prescaler: no change of MC is followed by a falling F4 edge"
+    }
+    return [lindex [lsort -real $margins] 0]
+}
+
+# ------------------------------------------------------------------------------
+# Figures of a divider run
+# ------------------------------------------------------------------------------
+# The count check runs from start. The swing, the quadrature skew and the F4
+# figures are taken from the first divider edge after start, over the
+# periods that the count check judges. A margin or pattern that cannot be
+# taken is left out with its reason under problems, so that a divider that
+# miscounts still reports its miscounts.
+
 proc prescaler::divider_figures {table vdd modulus start stop} {
+    set half [expr {$vdd / 2.0}]
     set time [waves::column $table time]
     set inputs [waves::crossings $time [waves::column $table vin] 0.0 rise]
-    set divs [waves::crossings $time [waves::column $table v(div)] [expr {$vdd / 2.0}] rise]
+    set divs [waves::crossings $time [waves::column $table v(div)] $half rise]
     set check [prescaler::count_check $inputs $divs $modulus $start $stop]
+    set figures [dict create miscounts [dict get $check miscounts] periods [dict get $check periods]]
 
     set from $start
     foreach edge $divs {
         if {$edge > $start} { set from $edge; break }
     }
-    set phases {}
+    set differences {}
     foreach {plus minus} {v(i) v(ib) v(q) v(qb)} {
-        set difference {}
-        foreach a [waves::column $table $plus] b [waves::column $table $minus] {
-            lappend difference [expr {$a - $b}]
-        }
-        foreach edge {rise fall} {
-            set kept {}
-            foreach crossing [waves::crossings $time $difference 0.0 $edge] {
-                if {$crossing >= $from && $crossing <= $stop} { lappend kept $crossing }
-            }
-            lappend phases $kept
-        }
+        lappend differences [lmap a [waves::column $table $plus] b [waves::column $table $minus] {
+            expr {$a - $b}
+        }]
     }
-    lassign $phases i_rise i_fall q_rise q_fall
-    set skew [prescaler::quadrature_skew $i_rise $q_rise $i_fall $q_fall]
-    set swing [prescaler::amplitude [prescaler::window $time [waves::column $table v(lp)] $from $stop]]
-    return [dict create miscounts [dict get $check miscounts] periods [dict get $check periods] \
-        skew $skew swing $swing]
+    lassign $differences i_difference q_difference
+    set crossings {}
+    foreach name {i_rise i_fall q_rise q_fall} difference [list $i_difference $i_difference $q_difference $q_difference] \
+            edge {rise fall rise fall} {
+        dict set crossings $name [waves::crossings $time $difference 0.0 $edge]
+    }
+    set kept {}
+    foreach name {i_rise q_rise i_fall q_fall} {
+        lappend kept [lmap crossing [dict get $crossings $name] {
+            if {$crossing < $from || $crossing > $stop} continue
+            set crossing
+        }]
+    }
+    dict set figures skew [prescaler::quadrature_skew {*}$kept]
+    dict set figures swing [prescaler::amplitude [prescaler::window $time [waves::column $table v(lp)] $from $stop]]
+
+    # F4 edges from the first divider edge on, with one edge before it
+    set rises {}
+    foreach edge [waves::crossings $time [waves::column $table v(f4)] $half rise] {
+        if {$edge <= $stop} { lappend rises $edge }
+    }
+    set first 0
+    while {$first < [llength $rises] && [lindex $rises $first] < $from} { incr first }
+    set rises [lrange $rises [expr {max(0, $first - 1)}] end]
+    set falls [waves::crossings $time [waves::column $table v(f4)] $half fall]
+    set changes [lmap edge [waves::crossings $time [waves::column $table mc] $half both] {
+        if {$edge < $from || $edge > $stop} continue
+        set edge
+    }]
+    if {[catch {prescaler::setup_margin $changes $falls} setup]} {
+        dict lappend figures problems $setup
+    } else {
+        dict set figures setup $setup
+    }
+    set phases [prescaler::phases $table $rises $vdd]
+    set steps [prescaler::steps $phases]
+    dict set figures steps [expr {[llength $steps] / 2}]
+    dict set figures unknown [llength [lsearch -all -exact $phases ""]]
+    if {![llength $steps]} {
+        return $figures
+    }
+
+    set edges [dict create \
+        make_i [waves::crossings $time [waves::column $table en_i] $half rise] \
+        make_q [waves::crossings $time [waves::column $table en_q] $half rise] \
+        out_fall_i [waves::crossings $time [waves::column $table out_i] $half fall] \
+        out_fall_q [waves::crossings $time [waves::column $table out_q] $half fall] \
+        fall_0 [dict get $crossings i_fall] \
+        fall_1 [dict get $crossings q_fall] \
+        fall_2 [dict get $crossings i_rise] \
+        fall_3 [dict get $crossings q_rise]]
+    if {[catch {prescaler::transfer_leads $rises $steps $edges} leads]} {
+        dict lappend figures problems $leads
+    } else {
+        dict set figures margin [lindex [lsort -real $leads] 0]
+    }
+    if {[catch {prescaler::step_pattern $rises $steps} pattern]} {
+        dict lappend figures problems $pattern
+    } else {
+        dict set figures pattern $pattern
+    }
+    return $figures
 }
 
 # ------------------------------------------------------------------------------
-# C0 launch sweep
+# Launch sweep
 # ------------------------------------------------------------------------------
 
-# One run of the sweep: F4 periods in input periods from 'from' on, and the
-# median time from a rising F4 edge to the next rising edge of the delayed
-# copy that clocks pscctrl. A run is good with at least five periods, each
-# within a quarter of an input period of five.
-proc prescaler::launch_run {table fin vdd from} {
-    set time [waves::column $table time]
-    set level [expr {$vdd / 2.0}]
-    set edges {}
-    foreach edge [waves::crossings $time [waves::column $table v(f4)] $level rise] {
-        if {$edge >= $from} { lappend edges $edge }
-    }
-    set late [waves::crossings $time [waves::column $table v(f4late)] $level rise]
-    set periods {}
-    for {set index 1} {$index < [llength $edges]} {incr index} {
-        lappend periods [expr {([lindex $edges $index] - [lindex $edges [expr {$index - 1}]]) * $fin}]
-    }
-    set shifts {}
-    foreach edge $edges {
-        foreach candidate $late {
-            if {$candidate > $edge} { lappend shifts [expr {$candidate - $edge}]; break }
+# Verdict of one sweep run: every F4 period from 'from' on is four or five
+# input periods as its phases say, at least six steps are seen, and none is
+# lost.
+proc prescaler::sweep_run {rises phases fin from} {
+    set kept {}
+    set kept_phases {}
+    foreach rise $rises phase $phases {
+        if {$rise >= $from} {
+            lappend kept $rise
+            lappend kept_phases $phase
         }
     }
-    if {[llength $shifts] == 0} {
-        error "prescaler: the delayed clock never follows F4"
+    set steps [prescaler::steps $kept_phases]
+    set good [expr {[llength $steps] / 2 >= 6}]
+    set shortest {}
+    set longest {}
+    for {set index 1} {$index < [llength $kept]} {incr index} {
+        set length [expr {([lindex $kept $index] - [lindex $kept [expr {$index - 1}]]) * $fin}]
+        if {$shortest eq "" || $length < $shortest} { set shortest $length }
+        if {$longest eq "" || $length > $longest} { set longest $length }
+        if {abs($length - 5.0) > 0.25} { set good 0 }
     }
-    set good [expr {[llength $periods] >= 5}]
-    foreach period $periods {
-        if {abs($period - 5.0) > 0.25} { set good 0 }
+    if {$shortest eq ""} {
+        return [dict create good 0 steps 0 shortest 0.0 longest 0.0]
     }
-    set sorted [lsort -real $periods]
-    set shift [lindex [lsort -real $shifts] [expr {[llength $shifts] / 2}]]
-    return [dict create good $good count [llength $periods] shift $shift \
-        shortest [expr {[llength $sorted] ? [lindex $sorted 0] : 0.0}] \
-        longest [expr {[llength $sorted] ? [lindex $sorted end] : 0.0}]]
-}
-
-# From pairs of shift and verdict, the passing stretch of shifts around the
-# design's own launch at zero, with shifts taken modulo the F4 period into
-# (-period/2, period/2]. A gap wider than 1.5 steps ends the stretch. Empty
-# when no passing shift lies within 1.5 steps of zero.
-proc prescaler::launch_window {verdicts period step} {
-    set passing {}
-    foreach {shift good} $verdicts {
-        if {!$good} continue
-        set shift [expr {fmod($shift, $period)}]
-        if {$shift < 0} { set shift [expr {$shift + $period}] }
-        if {$shift > $period / 2} { set shift [expr {$shift - $period}] }
-        lappend passing $shift
-    }
-    set passing [lsort -real $passing]
-    set nearest {}
-    foreach shift $passing {
-        if {$nearest eq "" || abs($shift) < abs([lindex $passing $nearest])} {
-            set nearest [lsearch -exact -real $passing $shift]
-        }
-    }
-    if {$nearest eq "" || abs([lindex $passing $nearest]) > 1.5 * $step} {
-        return {}
-    }
-    set low [lindex $passing $nearest]
-    set high $low
-    for {set index [expr {$nearest + 1}]} {$index < [llength $passing]} {incr index} {
-        if {[lindex $passing $index] - $high > 1.5 * $step} break
-        set high [lindex $passing $index]
-    }
-    for {set index [expr {$nearest - 1}]} {$index >= 0} {incr index -1} {
-        if {$low - [lindex $passing $index] > 1.5 * $step} break
-        set low [lindex $passing $index]
-    }
-    return [list $low $high]
+    return [dict create good $good steps [expr {[llength $steps] / 2}] \
+        shortest $shortest longest $longest]
 }

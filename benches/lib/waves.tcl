@@ -110,3 +110,26 @@ proc waves::offsets {marks events} {
     }
     return $result
 }
+
+# Value at a time, linearly interpolated between the samples around it.
+proc waves::value_at {times values time} {
+    set count [llength $times]
+    if {$count < 2 || $count != [llength $values]} {
+        error "waves: value_at needs two or more samples, one value each"
+    }
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "waves: time $time lies outside the table"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} { set low $middle } else { set high $middle }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} { return $v1 }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
