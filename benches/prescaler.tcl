@@ -64,9 +64,10 @@ set current [prescaler::drive_current $folder $common $fin $coil_q $target]
 # REF rises at 0.3 ns with RESTART still high, and RESTART falls 0.3 ns
 # later, as from the logic. The next REF edge, at 3 ns, starts the counters,
 # once RSTB (2 ns) has released the rotation and the tank has built up, and
-# REF is regular from there. DIV lands one REF period after the start, and
-# the run ends 0.8 ns after the ninth divider edge that should follow, so it
-# holds eight periods after the landing edge. The monitor's two input stages
+# REF is regular from there. DIV lands about one REF period after the
+# start, up to 0.8 ns late at ss_hot, and the run ends 1.5 ns after the
+# ninth divider edge that should follow, so it holds eight periods after the
+# landing edge. The monitor's two input stages
 # load I, IB, Q and QB, gated off; its counter stages are left out, because
 # their clock does not move while the gate is closed. The dividers start
 # from opposite states on their outputs, because a CML divider left at its
@@ -74,7 +75,7 @@ set current [prescaler::drive_current $folder $common $fin $coil_q $target]
 
 set period_ref [expr {$modulus / $fin}]
 set start 3e-9
-set stop [expr {$start + 9 * $period_ref + 0.8e-9}]
+set stop [expr {$start + 9 * $period_ref + 1.5e-9}]
 set swallow [expr {$modulus - 28}]
 set program_bits {1 1 1}
 set swallow_bits [list [expr {($swallow >> 2) & 1}] [expr {($swallow >> 1) & 1}] [expr {$swallow & 1}]]
