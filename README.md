@@ -25,7 +25,8 @@ Every figure below comes from the schematic netlists of the blocks, with no layo
 | fine_step, stretch (MHz) | 0.5 to 2 | 0.881 | 0.699 | 1.105 | osc |
 | prescaler_count, miscounts at 3.6, 4.0 and 4.3 GHz, N = 31 and 32 | 0 | 0 | 0 | 0 | prescaler |
 | prescaler_checked, periods a run | at least 8 | 8 | 8 | 8 | prescaler |
-| prescaler_mismatch, miscounts in 5 fixed-seed samples, 4.3 GHz, N = 31 | 0 | 0 | 0 | 0 | prescaler |
+| prescaler_mismatch, miscounts in 5 fixed-seed samples, 4.3 GHz, N = 31 | 0 | 0 | | | prescaler |
+| prescaler_transfer (project row), smallest lead of a make over the fall of the old phase (ps) | at least 100 | 403.1 | 208.8 | 535.5 | prescaler |
 | lock_tt and lock, locked (two-run form) | 1 | 1 | 1 | 1 | loop |
 | power, in lock (mW) | at most 50 | 13.78 | | | loop |
 
@@ -40,11 +41,18 @@ Further figures of the same runs are given in the following table.
 | Swing a side, lowest band to highest (V) | 0.428 to 0.573 | 0.322 to 0.533 | 0.497 to 0.606 | osc |
 | Largest carry error of the fine bank, read from 1.5 ns (fine steps, nominal devices) | 0.048 | 0.172 | 0.330 | osc |
 | 63-to-64 carry, settled, band 10 (fine steps, nominal and 5 mismatch samples) | 1.53, -0.94 to 2.95 | | | make fine-carry |
-| Four-phase skew at the phase selector, largest over 6 runs (ps) | 0.35 | 0.35 | 0.35 | prescaler |
-| Four-phase skew with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 0.36 to 2.60 | | | prescaler |
+| Quadrature skew at div2ms, largest over 6 runs (ps) | 0.33 | 0.24 | 0.38 | prescaler |
+| Quadrature skew with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 0.10 to 2.83 | | | prescaler |
+| Spread of the four F4 step periods at N = 31, largest over 3 runs (ps) | 0.50 | 0.65 | 0.23 | prescaler |
+| Spread of the four F4 step periods with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 3.4 to 29.0 | | | prescaler |
+| Transfer margin with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 395.4 to 416.2 | | | prescaler |
+| Oscillator band taken at 3.6, 4.0 and 4.3 GHz | 0, 10, 15 | 2, 12, 15 | 0, 7, 14 | prescaler |
+| Its swing a side at 3.6, 4.0 and 4.3 GHz (V) | 0.442, 0.530, 0.571 | 0.360, 0.493, 0.529 | 0.513, 0.555, 0.599 | prescaler |
+| MC change to the falling F4 edge that samples it, smallest over 6 runs (ps) | 317 | 235 | 382 | prescaler |
+| Time of one prescaler run, up to eight runs sharing 8 cores (min) | 4.2 to 5.3 | 4.3 to 4.6 | 5.3 to 6.4 | prescaler |
 | Detector offset, DIV after REF at the change of EARLY (ps) | -0.04 | 6.57 | -3.13 | benches/bbpd.sp, by hand |
 
-The osc bench reads each frequency from 1.5 ns, before the nodes of the fine bank have settled. At tt that reading lay 1.6 MHz above the settled frequency (a 40 ns run of the loop bench's fixture deck by hand, band 10, fine code 47, schematic), which is small against the margins of the osc rows but hides most of the carry error of the fine bank, as the settled runs of make fine-carry show (dco: design failures, section 8). The fine bank is not fit for the jitter limit as it stands, and stands in signoff/pending. The prescaler figures come from runs made before the DIV output pair of the counters was widened (Counters notes, section 5.4). CI reruns them with the committed netlists. The swing at ss_hot in the lowest band (0.32 V a side) is below the 0.45 V that the plan aimed at. The prescaler divides correctly from the swing of that corner.
+The osc bench reads each frequency from 1.5 ns, before the nodes of the fine bank have settled. At tt that reading lay 1.6 MHz above the settled frequency (a 40 ns run of the loop bench's fixture deck by hand, band 10, fine code 47, schematic), which is small against the margins of the osc rows but hides most of the carry error of the fine bank, as the settled runs of make fine-carry show (dco: design failures, section 8). The fine bank is not fit for the jitter limit as it stands, and stands in signoff/pending. The prescaler figures come from `signoff sim signoff/bulvane.toml prescaler --corner CORNER` on the committed netlists, with `--samples 0` at ss_hot and ff_cold. Each input frequency is driven with the swing of the band that gives it at the corner, or of the nearer end band outside the band range. The swing at ss_hot in the lowest band (0.32 V a side) is below the 0.45 V that the plan aimed at, and the prescaler divides correctly from 0.360 V at 3.6 GHz, where band 2 gives that frequency. With mismatch the four F4 step periods at N = 31 spread by up to 29 ps, far above the 1.0 ps that the plan allots to the quadrature error seen through phasesel, because the input offsets of the phasesel amplifiers move their edges (prescaler: phase selection and design failures, section 18). This stands in signoff/pending.
 
 ## 2 Closed Loop on Transistors
 
@@ -82,7 +90,7 @@ Every block is a first-cut transistor circuit of sg13_lv MOS and kit passives, d
 | Block | Leaf cells | MOS | Function | Notes |
 |-------|------------|-----|----------|-------|
 | Oscillator | coil, dcocore, capcoarse, capfine, capsub, capprop | 34 | 1.6 nH tank, NMOS pair with tail, 4-bit coarse, 7-bit fine, three quarter-step cells and a dither cell, 8 proportional units | dco: design failures |
-| Prescaler | div2fast, div2ms, phasesel, pscctrl | 110 | Tail-less and master-slave CML dividers, phase selection with slope-limited C0, rotation state | prescaler: design failures |
+| Prescaler | div2fast, div2ms, phasesel, pscctrl | 163 | Tail-less and master-slave CML dividers, phase selection through enable latches written only where F4 cannot see the write, rotation state | prescaler: phase selection and design failures |
 | Counters | counters (with cnt_dff, cnt_dffn, cnt_back, cnt_backd, cnt_maj) | 176 | TSPC program and swallow counters, restart from REF, PW window | Counters notes |
 | Detector | bbpd | 45 | StrongARM latch with delayed inputs, NOR latch, output latch | Bang-bang detector notes |
 | Reference buffer | refbuf | 4 | Two inverters from REFIN to REF | Reference buffer notes |
@@ -114,7 +122,7 @@ Further targets are listed in the following table.
 | `make test` | Unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make loop` | Whole transistor loop at tt from a 30 ps phase error, and the lock-transient plot |
 | `make loop-behavioural` | Behavioural oscillator and divider around the real logic, through every gear |
-| `make phasesel-sweep` | C0 launch sweep of the phase-select stage, recorded in `doc/phasesel_sweep.txt` |
+| `make phasesel-sweep` | Launch sweep of the phase selection by the load on C0 and C0B, at ff_cold and ss_hot with 3.6 and 4.3 GHz, recorded in `doc/phasesel_sweep.txt` |
 | `make fine-carry` | Carry steps of the fine bank at tt with five fixed-seed mismatch samples, recorded in `doc/fine_carry.txt` |
 
 Leaf cells are in `cells/` (xschem), the levels above them in `spice/` (dco, prescaler, divider, pll_analog, bulvane), the logic in `rtl/`, the benches in `benches/` and the design-failure notes of each block in `doc/notes/`. The review of the plan and the test or run that covers each finding are in `doc/design_review.rst`.
