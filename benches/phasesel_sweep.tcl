@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# phasesel_sweep.tcl    C0 launch sweep over a whole F4 period
+# phasesel_sweep.tcl    Phase-step launch sweep by the load on C0
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] lib prescaler.tcl]
@@ -15,28 +15,28 @@ set cell_names {
     coil dcocore capcoarse capfine capsub capprop bias cmlbuf cml2cmos
     div2fast div2ms phasesel pscctrl counters ripple3
 }
-set points {ff_cold 3.6e9 ss_hot 4.3e9}
-set delay_step 10e-12
-set parallel 2
+set points   {ff_cold 3.6e9 ff_cold 4.3e9 ss_hot 3.6e9 ss_hot 4.3e9}
+set loads    {0 50 100 200 300 400 600 800 1200 1600}
+set parallel 3
+set check_from 6e-9
 
 # ------------------------------------------------------------------------------
 # Swept prescaler
 # ------------------------------------------------------------------------------
-# pscctrl is clocked by a copy of F4 delayed by a set time, so every launch
-# of C0, and the C1 and C2 updates half a cycle later, move together against
-# the phases that phasesel selects. MC is held high, so C0 steps on every F4
-# cycle and each F4 period must be five input periods. The copy passes
-# through XSPICE bridges and a delay, and reaches pscctrl with 40 ps edges
-# through 200 ohm.
+# pscctrl is clocked by F4 itself. The extra load, a kit wire capacitance on
+# each of C0 and C0B, slows the rotation's request and so moves every make
+# later against the phases, until the make comes after the old phase has
+# fallen. MC is held high, so the phase steps on every F4 cycle and each F4
+# period from 6 ns on must be five input periods. The steps just after RSTB
+# rises are left out, since MC is already high when the rotation starts.
 
-proc swept_prescaler {} {
+proc swept_prescaler {load} {
     set text [prescaler::slurp [file join $prescaler::root spice prescaler.spice]]
-    foreach {pattern replacement} {
-        {\.subckt prescaler (LP LN VB IBMS IBPS MC RSTB I IB Q QB F4 VDDA VDD VSS)\n}
-            ".subckt prescaler_swept \\1 F4LATE\n"
-        {\nxctl(\s+)F4 MC}  "\nxctl\\1F4LATE MC"
-        {\.ends prescaler\n} ".ends prescaler_swept\n"
-    } {
+    foreach {pattern replacement} [list \
+        {\.subckt prescaler } ".subckt prescaler_swept " \
+        {\.ends prescaler\n} ".ends prescaler_swept\n" \
+        {(xwire_sel0 +sel0 +VSS cparasitic C=)10f} "\\1[expr {10 + $load}]f" \
+        {(xwire_sel0b +sel0b +VSS cparasitic C=)10f} "\\1[expr {10 + $load}]f"] {
         if {[regsub $pattern $text $replacement text] != 1} {
             error "phasesel_sweep: spice/prescaler.spice no longer matches '$pattern'"
         }
@@ -44,38 +44,31 @@ proc swept_prescaler {} {
     return $text
 }
 
-proc sweep_deck {common fin current delay stop} {
-    set step [expr {1.0 / $fin / 50}]
+proc sweep_deck {common fin current load stop} {
+    set step [expr {1.0 / $fin / 35}]
+    set sel xpsc.xsel
     return [join [list \
-        "C0 launch sweep, pscctrl clock delayed by [format %.0f [expr {$delay * 1e12}]] ps" \
+        "Phase-step launch sweep, [format %.0f $load] fF more on C0 and C0B" \
         $common \
-        [swept_prescaler] \
+        [swept_prescaler $load] \
         [prescaler::supplies] \
         [prescaler::tank $fin $current] \
         [prescaler::bias] \
-        "" \
-        "* delayed F4 for pscctrl" \
-        "abridge \[F4\] \[f4_logic\] to_logic" \
-        "alate   f4_logic f4_shift launch" \
-        "aback   \[f4_shift\] \[f4_level\] to_level" \
-        "rlate   f4_level F4LATE 200" \
-        ".model to_logic adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)" \
-        ".model launch   d_buffer(rise_delay=$delay fall_delay=$delay)" \
-        ".model to_level dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=40e-12 t_fall=40e-12)" \
         "" \
         "* MC high, rotation released at 2 ns" \
         "vmc    mc_in 0 {vdd}" \
         "rmc    mc_in MC 1k" \
         "vrstb  rstb_in 0 pwl(0 0 2n 0 2.05n {vdd})" \
         "xrstb  RSTB rstb_in VDD VSS sg13g2_buf_1" \
-        "xpsc LP LN VB IBMS IBPS MC RSTB I IB Q QB F4 VDDA VDD VSS F4LATE prescaler_swept" \
+        "xpsc LP LN VB IBMS IBPS MC RSTB I IB Q QB F4 VDDA VDD VSS prescaler_swept" \
         "" \
-        "* counters held in restart as the F4 load, monitor gated off" \
+        "* counters held in restart as the F4 load, monitor inputs gated off" \
         "vhigh  high_in 0 {vdd}" \
         "rhigh  high_in high 1k" \
         "rlow   VSS low 1k" \
         "xcnt   F4 low high high high high high low low counters_mc DIV DIVB PW VDD VSS counters" \
-        "xmon   I IB Q QB low low mon2 mon1 mon0 VDD VSS ripple3" \
+        "xmoni  I IB low mon_ck VDD VSS rip_front" \
+        "xmonq  Q QB low mon_dummy VDD VSS rip_front" \
         "" \
         ".ic v(xpsc.xfast.master_p)={vdd} v(xpsc.xfast.master_n)={vdd-0.4}" \
         ".ic v(I)={vdd} v(IB)={vdd-0.4}" \
@@ -85,9 +78,50 @@ proc sweep_deck {common fin current delay stop} {
         "run" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata sweep.txt v(f4) v(f4late)" \
+        "let en_i = v($sel.en_i)" \
+        "let en_q = v($sel.en_q)" \
+        "let out_i = v($sel.out_i)" \
+        "let out_q = v($sel.out_q)" \
+        "let pol_i = v($sel.pol_i)" \
+        "let pol_q = v($sel.pol_q)" \
+        "wrdata sweep.txt v(f4) v(i) v(ib) v(q) v(qb) en_i en_q out_i out_q pol_i pol_q" \
         ".endc" \
         ".end"] "\n"]
+}
+
+# Verdict and smallest lead of one run
+proc judge {table fin vdd from} {
+    set half [expr {$vdd / 2.0}]
+    set time [waves::column $table time]
+    set rises [waves::crossings $time [waves::column $table v(f4)] $half rise]
+    set phases [prescaler::phases $table $rises $vdd]
+    set result [prescaler::sweep_run $rises $phases $fin $from]
+
+    set kept {}
+    set kept_phases {}
+    foreach rise $rises phase $phases {
+        if {$rise >= $from - 2.0 / ($fin / 5)} {
+            lappend kept $rise
+            lappend kept_phases $phase
+        }
+    }
+    set steps {}
+    foreach {index from_phase} [prescaler::steps $kept_phases] {
+        if {$index >= 1 && [lindex $kept $index] >= $from} { lappend steps $index $from_phase }
+    }
+    set i_difference [lmap a [waves::column $table v(i)] b [waves::column $table v(ib)] { expr {$a - $b} }]
+    set q_difference [lmap a [waves::column $table v(q)] b [waves::column $table v(qb)] { expr {$a - $b} }]
+    set crossings [dict create \
+        i_rise [waves::crossings $time $i_difference 0.0 rise] \
+        i_fall [waves::crossings $time $i_difference 0.0 fall] \
+        q_rise [waves::crossings $time $q_difference 0.0 rise] \
+        q_fall [waves::crossings $time $q_difference 0.0 fall]]
+    set edges [prescaler::step_edges $table $vdd $crossings]
+    dict set result lead {}
+    if {[llength $steps] && ![catch {prescaler::transfer_leads $kept $steps $edges} leads]} {
+        dict set result lead [lindex [lsort -real [concat {*}$leads]] 0]
+    }
+    return $result
 }
 
 # ------------------------------------------------------------------------------
@@ -100,49 +134,43 @@ set failures 0
 set started [clock seconds]
 
 foreach {corner fin} $points {
-    set folder [file join $root build phasesel_sweep $corner]
+    set name [format "%s_%.1f" $corner [expr {$fin / 1e9}]]
+    set folder [file join $root build phasesel_sweep $name]
     prescaler::prepare $folder
     set vdd [prescaler::corner_value $corner vdd]
     set common [join [list [prescaler::header $corner] [prescaler::cells $cell_names] \
         ".include $stdcells"] "\n"]
-    set swing [prescaler::oscillator_swing $folder $common]
+    set oscillator [prescaler::oscillator_band $folder $common $fin]
     set current [prescaler::drive_current $folder $common $fin \
-        [prescaler::corner_value $corner coil_q] $swing]
+        [prescaler::corner_value $corner coil_q] [dict get $oscillator swing]]
+    set stop [expr {$check_from + 8.5 * 5.0 / $fin}]
 
-    set period [expr {5.0 / $fin}]
-    set check_from 4e-9
-    set stop [expr {$check_from + 6.5 * $period}]
-    set delays {}
-    for {set delay 1e-12} {$delay < $period + 1e-12} {set delay [expr {$delay + $delay_step}]} {
-        lappend delays $delay
-    }
-
-    set pending $delays
+    set pending $loads
     set running {}
     set rows {}
     while {[llength $pending] || [llength $running]} {
         while {[llength $running] < $parallel && [llength $pending]} {
-            set delay [lindex $pending 0]
+            set load [lindex $pending 0]
             set pending [lrange $pending 1 end]
-            set name [format "run_%04d" [expr {round($delay * 1e12)}]]
-            set run_folder [file join $folder $name]
+            set run_folder [file join $folder [format "load_%04d" $load]]
             prescaler::prepare $run_folder
-            set channel [prescaler::start $run_folder sweep [sweep_deck $common $fin $current $delay $stop]]
-            lappend running [list $channel $run_folder $delay]
+            set channel [prescaler::start $run_folder sweep [sweep_deck $common $fin $current $load $stop]]
+            lappend running [list $channel $run_folder $load]
         }
-        lassign [lindex $running 0] channel run_folder delay
+        lassign [lindex $running 0] channel run_folder load
         set running [lrange $running 1 end]
         if {[catch {
             set table [prescaler::finish $channel $run_folder sweep]
-            prescaler::launch_run [waves::read $table] $fin $vdd $check_from
+            judge [waves::read $table] $fin $vdd $check_from
         } result]} {
             incr failures
-            lappend rows [list $delay error $result]
+            lappend rows [list $load error $result]
             continue
         }
-        lappend rows [list $delay done $result]
+        lappend rows [list $load done $result]
     }
-    dict set results $corner [dict create fin $fin swing $swing rows $rows period $period]
+    dict set results $name [dict create corner $corner fin $fin oscillator $oscillator \
+        rows [lsort -integer -index 0 $rows]]
 }
 set minutes [expr {([clock seconds] - $started) / 60.0}]
 
@@ -151,75 +179,81 @@ set minutes [expr {([clock seconds] - $started) / 60.0}]
 # ------------------------------------------------------------------------------
 
 set lines {}
-lappend lines "C0 launch sweep of the phase-switching prescaler"
+lappend lines "Phase-step launch sweep of the phase-switching prescaler"
 lappend lines ""
 lappend lines "1 Setup"
 lappend lines ""
-lappend lines "The prescaler runs with the real counters on F4 and the gated monitor on I, IB,"
-lappend lines "Q and QB, driven from the tank model at the swing of the loaded oscillator of"
-lappend lines "the corner. MC is held high, so C0 steps on every F4 cycle and every F4 period"
-lappend lines "must be five input periods. pscctrl is clocked by a copy of F4 delayed by a set"
-lappend lines "time, which moves each C0 launch, and the C1 and C2 updates that follow it,"
-lappend lines "against the phases. The shift is the measured time from a rising F4 edge to the"
-lappend lines "rising edge of that copy, so a shift of zero is the launch of the design. A run"
-lappend lines "misses when any of its F4 periods from 4 ns on is more than a quarter of an"
-lappend lines "input period away from five, or when fewer than five periods are seen."
+lappend lines "The prescaler runs with the real counters on F4 and the gated monitor on I,"
+lappend lines "IB, Q and QB, driven from the tank model at the swing of the oscillator band"
+lappend lines "that gives the input frequency at the corner. MC is held high, so the phase"
+lappend lines "steps on every F4 cycle and every F4 period must be five input periods."
+lappend lines "pscctrl is clocked by F4 itself. Each run adds the same kit wire capacitance"
+lappend lines "to C0 and to C0B, which slows the request that pscctrl launches on the"
+lappend lines "falling F4 edge and moves every make later against the phases. The lead is"
+lappend lines "the transfer margin as the prescaler bench prints it, the smaller of the"
+lappend lines "make lead (the new phase's enable rises before the old phase falls at the"
+lappend lines "selection gates) and the break lead (the old phase's enable falls before that"
+lappend lines "phase rises again), smallest over the steps of the run. A run misses"
+lappend lines "when any F4 period from 6 ns on is more than a quarter of an input period"
+lappend lines "away from five, or when fewer than six phase steps are seen. The first steps"
+lappend lines "after RSTB rises at 2 ns are left out, because the rotation starts there with"
+lappend lines "MC already high."
 lappend lines ""
-lappend lines [format "The runs were made by make phasesel-sweep, %d at a time, in about %.0f minutes." \
+lappend lines [format "The runs were made by make phasesel-sweep on the schematic, %d at a time, in about %.0f minutes." \
     $parallel [expr {max(1, $minutes)}]]
 lappend lines ""
 lappend lines "2 Results"
 lappend lines ""
-lappend lines "The stretch of launch shifts around the design's own launch in which no run"
-lappend lines "misses is given in the following table, by its early and late ends, with the"
-lappend lines "count of runs and misses at each point."
+lappend lines "The largest added load at which every run up to it passes, the smallest at"
+lappend lines "which a run misses, and the lead without added load are given in the"
+lappend lines "following table for each corner and input frequency."
 lappend lines ""
-lappend lines [format "%-9s %-8s %-9s %-6s %-7s %-11s %-11s" corner fin_ghz swing_v runs misses early_ps late_ps]
-foreach {corner fin} $points {
-    set point [dict get $results $corner]
-    set rows [dict get $point rows]
-    set period [dict get $point period]
+lappend lines [format "%-9s %-8s %-5s %-8s %-5s %-7s %-13s %-13s %s" \
+    corner fin_ghz band swing_v runs misses passes_to_ff first_miss_ff lead_ps]
+dict for {name point} $results {
     set misses 0
-    foreach row $rows {
-        lassign $row delay state result
-        if {$state ne "done" || ![dict get $result good]} { incr misses }
-    }
-    set verdicts {}
-    foreach row $rows {
-        lassign $row delay state result
-        if {$state eq "done"} {
-            lappend verdicts [dict get $result shift] [dict get $result good]
+    set passes_to none
+    set first_miss none
+    set lead_nominal -
+    foreach row [dict get $point rows] {
+        lassign $row load state result
+        set good [expr {$state eq "done" && [dict get $result good]}]
+        if {!$good} {
+            incr misses
+            if {$first_miss eq "none"} { set first_miss $load }
+        } elseif {$first_miss eq "none"} {
+            set passes_to $load
+        }
+        if {$load == 0 && $state eq "done" && [dict get $result lead] ne ""} {
+            set lead_nominal [format %.0f [expr {[dict get $result lead] * 1e12}]]
         }
     }
-    set window [prescaler::launch_window $verdicts $period $delay_step]
-    if {[llength $window]} {
-        lassign $window low high
-        set early [format %.0f [expr {$low * 1e12}]]
-        set late  [format %.0f [expr {$high * 1e12}]]
-    } else {
-        set early none
-        set late  none
-    }
-    lappend lines [format "%-9s %-8.2f %-9.3f %-6d %-7d %-11s %-11s" $corner [expr {$fin / 1e9}] \
-        [dict get $point swing] [llength $rows] $misses $early $late]
+    set oscillator [dict get $point oscillator]
+    lappend lines [format "%-9s %-8.2f %-5d %-8.3f %-5d %-7d %-13s %-13s %s" \
+        [dict get $point corner] [expr {[dict get $point fin] / 1e9}] [dict get $oscillator band] \
+        [dict get $oscillator swing] [llength [dict get $point rows]] $misses $passes_to $first_miss $lead_nominal]
 }
 lappend lines ""
 lappend lines "3 Runs"
 lappend lines ""
-lappend lines "Each run is listed in the following table: the set delay, the measured shift,"
-lappend lines "the shortest and longest F4 period in input periods, and the verdict."
+lappend lines "Each run is listed in the following table: the added load on each of C0 and"
+lappend lines "C0B, the smallest lead, the phase steps seen, the shortest and longest F4"
+lappend lines "period in input periods, and the verdict."
 lappend lines ""
-lappend lines [format "%-9s %-9s %-9s %-9s %-9s %s" corner delay_ps shift_ps shortest longest verdict]
-foreach {corner fin} $points {
-    foreach row [dict get $results $corner rows] {
-        lassign $row delay state result
+lappend lines [format "%-9s %-8s %-8s %-8s %-6s %-9s %-9s %s" corner fin_ghz load_ff lead_ps steps shortest longest verdict]
+dict for {name point} $results {
+    foreach row [dict get $point rows] {
+        lassign $row load state result
+        set prefix [format "%-9s %-8.2f %-8d" [dict get $point corner] [expr {[dict get $point fin] / 1e9}] $load]
         if {$state ne "done"} {
-            lappend lines [format "%-9s %-9.0f %-9s %-9s %-9s %s" $corner [expr {$delay * 1e12}] - - - "failed run"]
+            lappend lines "$prefix [format "%-8s %-6s %-9s %-9s %s" - - - - "failed run"]"
             continue
         }
-        lappend lines [format "%-9s %-9.0f %-9.1f %-9.2f %-9.2f %s" $corner [expr {$delay * 1e12}] \
-            [expr {[dict get $result shift] * 1e12}] [dict get $result shortest] \
-            [dict get $result longest] [expr {[dict get $result good] ? "pass" : "miss"}]]
+        set lead [dict get $result lead]
+        set lead [expr {$lead eq "" ? "-" : [format %.0f [expr {$lead * 1e12}]]}]
+        lappend lines "$prefix [format "%-8s %-6d %-9.2f %-9.2f %s" $lead [dict get $result steps] \
+            [dict get $result shortest] [dict get $result longest] \
+            [expr {[dict get $result good] ? "pass" : "miss"}]]"
     }
 }
 prescaler::spill $output "[join [lmap line $lines {string trimright $line}] \n]\n"

@@ -174,6 +174,8 @@ foreach problem [expr {[dict exists $figures problems] ? [dict get $figures prob
 }
 if {[dict exists $figures margin]} {
     puts [format "transfer_margin_ps = %.1f" [expr {[dict get $figures margin] * 1e12}]]
+    puts [format "make_lead_ps = %.1f" [expr {[dict get $figures make] * 1e12}]]
+    puts [format "break_lead_ps = %.1f" [expr {[dict get $figures break] * 1e12}]]
 } else {
     puts "# no transfer margin"
 }

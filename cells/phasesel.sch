@@ -388,30 +388,31 @@ C {lab_pin.sym} 1100 4010 0 0 {name=l234 sig_type=std_logic lab=sel_q}
 C {lab_pin.sym} 1140 4040 0 1 {name=l235 sig_type=std_logic lab=brk_i}
 C {lab_pin.sym} 1140 4010 0 1 {name=l236 sig_type=std_logic lab=VDD}
 T {matches M58} 1230 3970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4010 0 0 {name=M60 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4010 0 0 {name=M60 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 3980 0 1 {name=l237 sig_type=std_logic lab=mib}
 C {lab_pin.sym} 1660 4010 0 0 {name=l238 sig_type=std_logic lab=C0B}
 C {lab_pin.sym} 1700 4040 0 1 {name=l239 sig_type=std_logic lab=mk_i}
 C {lab_pin.sym} 1700 4010 0 1 {name=l240 sig_type=std_logic lab=VSS}
-T {make on C0B, strong against the keepers} 1790 3970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4270 0 0 {name=M61 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {make on C0B, stronger than the break, so that a
+make wins while C0 and C0B are both high} 1790 3970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4270 0 0 {name=M61 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4240 0 1 {name=l241 sig_type=std_logic lab=mk_i}
 C {lab_pin.sym} -20 4270 0 0 {name=l242 sig_type=std_logic lab=win_i}
 C {lab_pin.sym} 20 4300 0 1 {name=l243 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 4270 0 1 {name=l244 sig_type=std_logic lab=VSS}
 T {matches M60} 110 4230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 4270 0 0 {name=M62 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 4270 0 0 {name=M62 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 4240 0 1 {name=l245 sig_type=std_logic lab=mi}
 C {lab_pin.sym} 540 4270 0 0 {name=l246 sig_type=std_logic lab=C0}
 C {lab_pin.sym} 580 4300 0 1 {name=l247 sig_type=std_logic lab=bk_i}
 C {lab_pin.sym} 580 4270 0 1 {name=l248 sig_type=std_logic lab=VSS}
-T {break on C0} 670 4230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 4270 0 0 {name=M63 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {break on C0, still three times the keeper} 670 4230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 4270 0 0 {name=M63 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 4240 0 1 {name=l249 sig_type=std_logic lab=bk_i}
 C {lab_pin.sym} 1100 4270 0 0 {name=l250 sig_type=std_logic lab=brk_i}
 C {lab_pin.sym} 1140 4300 0 1 {name=l251 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1140 4270 0 1 {name=l252 sig_type=std_logic lab=VSS}
-T {matches M60} 1230 4230 0 0 0.2 0.2 {}
+T {matches M62} 1230 4230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 4270 0 0 {name=M64 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 4240 0 1 {name=l253 sig_type=std_logic lab=mi}
 C {lab_pin.sym} 1660 4270 0 0 {name=l254 sig_type=std_logic lab=mib}
@@ -423,8 +424,8 @@ C {lab_pin.sym} 20 4500 0 1 {name=l257 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 4530 0 0 {name=l258 sig_type=std_logic lab=mib}
 C {lab_pin.sym} 20 4560 0 1 {name=l259 sig_type=std_logic lab=mi}
 C {lab_pin.sym} 20 4530 0 1 {name=l260 sig_type=std_logic lab=VDD}
-T {keeper, restores the other side
-within about 100 ps at ss_hot} 110 4490 0 0 0.2 0.2 {}
+T {keeper, a third of the break stack,
+strong enough to restore the other side} 110 4490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 4530 0 0 {name=M66 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 4500 0 1 {name=l261 sig_type=std_logic lab=mib}
 C {lab_pin.sym} 540 4530 0 0 {name=l262 sig_type=std_logic lab=mi}
@@ -492,30 +493,30 @@ C {lab_pin.sym} 1660 5050 0 0 {name=l302 sig_type=std_logic lab=sel_i}
 C {lab_pin.sym} 1700 5080 0 1 {name=l303 sig_type=std_logic lab=brk_q}
 C {lab_pin.sym} 1700 5050 0 1 {name=l304 sig_type=std_logic lab=VDD}
 T {matches M59} 1790 5010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5310 0 0 {name=M77 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5310 0 0 {name=M77 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 5280 0 1 {name=l305 sig_type=std_logic lab=mqb}
 C {lab_pin.sym} -20 5310 0 0 {name=l306 sig_type=std_logic lab=C0}
 C {lab_pin.sym} 20 5340 0 1 {name=l307 sig_type=std_logic lab=mk_q}
 C {lab_pin.sym} 20 5310 0 1 {name=l308 sig_type=std_logic lab=VSS}
 T {make on C0, matches M60} 110 5270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 5310 0 0 {name=M78 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 5310 0 0 {name=M78 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 5280 0 1 {name=l309 sig_type=std_logic lab=mk_q}
 C {lab_pin.sym} 540 5310 0 0 {name=l310 sig_type=std_logic lab=win_q}
 C {lab_pin.sym} 580 5340 0 1 {name=l311 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 5310 0 1 {name=l312 sig_type=std_logic lab=VSS}
 T {matches M60} 670 5270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 5310 0 0 {name=M79 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 5310 0 0 {name=M79 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 5280 0 1 {name=l313 sig_type=std_logic lab=mq}
 C {lab_pin.sym} 1100 5310 0 0 {name=l314 sig_type=std_logic lab=C0B}
 C {lab_pin.sym} 1140 5340 0 1 {name=l315 sig_type=std_logic lab=bk_q}
 C {lab_pin.sym} 1140 5310 0 1 {name=l316 sig_type=std_logic lab=VSS}
-T {break on C0B, matches M60} 1230 5270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 5310 0 0 {name=M80 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {break on C0B, matches M62} 1230 5270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 5310 0 0 {name=M80 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 5280 0 1 {name=l317 sig_type=std_logic lab=bk_q}
 C {lab_pin.sym} 1660 5310 0 0 {name=l318 sig_type=std_logic lab=brk_q}
 C {lab_pin.sym} 1700 5340 0 1 {name=l319 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1700 5310 0 1 {name=l320 sig_type=std_logic lab=VSS}
-T {matches M60} 1790 5270 0 0 0.2 0.2 {}
+T {matches M62} 1790 5270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 5570 0 0 {name=M81 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 5540 0 1 {name=l321 sig_type=std_logic lab=mq}
 C {lab_pin.sym} -20 5570 0 0 {name=l322 sig_type=std_logic lab=mqb}

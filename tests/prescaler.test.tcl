@@ -318,56 +318,74 @@ test pattern-missing-step {a step type that never occurs fails} -body {
     prescaler::step_pattern $rises [lrange $steps 0 5]
 } -returnCodes error -match glob -result {*no F4 period holds step 3*}
 
-# One step from I to Q at F4 edge 1 (1 GHz input, ns): I rises at 1.8 and
-# falls at 3.8 at div2ms and 4 Tin earlier, the I amplifier follows 0.1 ns
-# late, F4 rises at 2.0, 6.0 and 11.0. The Q enable rises at make_q.
-proc lead_edges {make_q {make_i 0.5}} {
+# One step from I to Q at F4 edge 1 (1 GHz input, ns): F4 rises at -2.0,
+# 2.0 and 7.0. I rises at 1.8, falls at 3.8 and rises again at 5.8 at
+# div2ms, and its amplifier follows 0.05 ns late when rising and 0.1 ns late
+# when falling, so I leaves the gate at 3.9 and comes back at 5.85. The Q
+# enable rises at make, the I enable falls at the first of breaks after it.
+proc lead_edges {make breaks {make_i 0.5}} {
     dict create \
         make_i [list [expr {$make_i * 1e-9}]] \
-        make_q [list [expr {$make_q * 1e-9}]] \
+        make_q [list [expr {$make * 1e-9}]] \
+        break_i [lmap time $breaks { expr {$time * 1e-9} }] \
+        break_q {-1e-9} \
+        out_rise_i {-2.15e-9 1.85e-9 5.85e-9} \
+        out_rise_q {-1.15e-9 2.85e-9 6.85e-9} \
         out_fall_i {-0.1e-9 3.9e-9 7.9e-9} \
-        out_fall_q {4.9e-9 8.9e-9} \
+        out_fall_q {0.9e-9 4.9e-9 8.9e-9} \
+        rise_0 {-2.2e-9 1.8e-9 5.8e-9} \
         fall_0 {-0.2e-9 3.8e-9 7.8e-9} \
-        fall_1 {4.8e-9 8.8e-9} \
+        rise_1 {-1.2e-9 2.8e-9 6.8e-9} \
+        fall_1 {0.8e-9 4.8e-9 8.8e-9} \
+        rise_2 {-0.2e-9 3.8e-9 7.8e-9} \
         fall_2 {1.8e-9 5.8e-9} \
+        rise_3 {0.8e-9 4.8e-9} \
         fall_3 {2.8e-9 6.8e-9}
 }
 
-test lead-known {make at 3.0 ns, I falls at the gate at 3.9 ns: 0.9 ns} -body {
-    set leads [prescaler::transfer_leads {-2e-9 2e-9 7e-9} {1 0} [lead_edges 3.0]]
-    format %.3f [expr {[lindex $leads 0] * 1e9}]
-} -result 0.900
+proc leads_ns {leads} {
+    lmap pair $leads { lmap value $pair { format %.3f [expr {$value * 1e9}] } }
+}
 
-test lead-late {a make after the old phase fell gives a negative lead} -body {
-    set leads [prescaler::transfer_leads {-2e-9 2e-9 7e-9} {1 0} [lead_edges 4.2]]
-    format %.3f [expr {[lindex $leads 0] * 1e9}]
-} -result -0.300
+test lead-known {make at 3.0 and break at 3.5 against I leaving at 3.9 and returning at 5.85} -body {
+    leads_ns [prescaler::transfer_leads {-2e-9 2e-9 7e-9} {1 0} [lead_edges 3.0 {3.5}]]
+} -result {{0.900 2.350}}
+
+test lead-late-make {a make after the old phase fell gives a negative make lead} -body {
+    leads_ns [prescaler::transfer_leads {-2e-9 2e-9 7e-9} {1 0} [lead_edges 4.2 {3.5 4.5}]]
+} -result {{-0.300 1.350}}
+
+test lead-late-break {a break after the old phase returned gives a negative break lead} -body {
+    leads_ns [prescaler::transfer_leads {-2e-9 2e-9 7e-9} {1 0} [lead_edges 3.0 {6.0}]]
+} -result {{0.900 -0.150}}
 
 test lead-right-amplifier {the new amplifier's make counts, not the old one's} -body {
-    set leads [prescaler::transfer_leads {-2e-9 2e-9 7e-9} {1 0} [lead_edges 3.0 3.5]]
-    format %.3f [expr {[lindex $leads 0] * 1e9}]
-} -result 0.900
+    leads_ns [prescaler::transfer_leads {-2e-9 2e-9 7e-9} {1 0} [lead_edges 3.0 {3.5} 3.4]]
+} -result {{0.900 2.350}}
 
 test lead-no-make {a step without a make fails} -body {
-    prescaler::transfer_leads {-2e-9 2e-9 7e-9} {1 0} [lead_edges 9.0]
+    prescaler::transfer_leads {-2e-9 2e-9 7e-9} {1 0} [lead_edges 9.0 {3.5}]
 } -returnCodes error -match glob -result {*no make*}
 
+test lead-no-break {a step without a break after its make fails} -body {
+    prescaler::transfer_leads {-2e-9 2e-9 7e-9} {1 0} [lead_edges 3.0 {2.5}]
+} -returnCodes error -match glob -result {*no break*}
+
 test lead-first-edge {a step at the first F4 edge fails} -body {
-    prescaler::transfer_leads {2e-9 7e-9} {0 0} [lead_edges 3.0]
+    prescaler::transfer_leads {2e-9 7e-9} {0 0} [lead_edges 3.0 {3.5}]
 } -returnCodes error -match glob -result {*no earlier edge*}
 
-test setup-known {the nearest falling edge after each change counts} -body {
-    format %.2f [prescaler::setup_margin {1.0 5.2} {2.0 4.0 6.0 8.0}]
-} -result 0.80
+test worst-both-orders {the smallest lead wins in either order, make or break} -body {
+    set result {}
+    foreach leads {{{0.9 2.3} {0.5 3.0}} {{0.5 3.0} {0.9 2.3}} {{0.9 0.2} {0.5 3.0}} {{0.5 3.0} {0.9 0.2}}} {
+        lappend result [dict get [prescaler::worst_leads $leads] margin]
+    }
+    set result
+} -result {0.5 0.5 0.2 0.2}
 
-test setup-both-orders {the smaller margin wins whichever change has it} -body {
-    list [format %.2f [prescaler::setup_margin {1.0 5.7} {2.0 6.0}]] \
-         [format %.2f [prescaler::setup_margin {1.7 5.0} {2.0 6.0}]]
-} -result {0.30 0.30}
-
-test setup-none {no change followed by a falling edge fails} -body {
-    prescaler::setup_margin {9.0} {2.0 6.0}
-} -returnCodes error -match glob -result {*no change of MC*}
+test worst-empty {no leads fail} -body {
+    prescaler::worst_leads {}
+} -returnCodes error -match glob -result {*no leads*}
 
 # ------------------------------------------------------------------------------
 # Figures of a whole run

@@ -507,32 +507,43 @@ proc prescaler::step_pattern {rises steps} {
         spread [expr {[lindex $sorted end] - [lindex $sorted 0]}]]
 }
 
-# Lead of each step's make over the fall of the phase that it leaves, both
-# taken where they reach the selection gates. The make is the last rise of
-# the new amplifier's enable before that amplifier's F4 edge. The old phase
-# falls at its next crossing at div2ms after the edge that it made, delayed
-# by its amplifier's fall delay, taken at its previous fall, when that
-# amplifier still showed it. A lead at or below zero means that the old
-# phase fell first and the step is lost to the F4 period.
+# Margins of each step, taken where the phases reach the selection gates.
+# The make of the new amplifier must come before the old phase falls, and
+# the break of the old amplifier before that phase rises again, or the step
+# is lost to its F4 period. The make is the last rise of the new enable
+# before the new amplifier's F4 edge, and the break the first fall of the
+# old enable after the make. The old phase falls at its next crossing at
+# div2ms after the edge that it made, delayed by its amplifier's fall delay,
+# taken at its previous fall, when that amplifier still showed it, and it
+# rises again at the crossing after that, delayed by the rise delay taken at
+# the rise that made the edge. Returns a list of {make break} leads, a step
+# each; a lead at or below zero is a lost step.
 #
-# edges is a dict of edge lists: make_i and make_q (rises of the enables),
-# out_fall_i and out_fall_q (falls of the amplifier outputs), and fall_0 to
-# fall_3 (falls of I, Q, IB and QB at div2ms).
+# edges is a dict of edge lists: make_i, make_q, break_i and break_q (rises
+# and falls of the enables), out_rise_i, out_rise_q, out_fall_i and
+# out_fall_q (the amplifier outputs), and rise_0 to rise_3 and fall_0 to
+# fall_3 (I, Q, IB and QB at div2ms).
 proc prescaler::transfer_leads {rises steps edges} {
     set leads {}
     foreach {index from} $steps {
         set old [expr {$from % 2 ? "q" : "i"}]
         set new [expr {$from % 2 ? "i" : "q"}]
-        set before [lindex $rises [expr {$index - 1}]]
-        set edge   [lindex $rises $index]
-        set after  [lindex $rises [expr {$index + 1}]]
         if {$index < 1} {
             error "prescaler: step at the first F4 edge has no earlier edge"
         }
+        set before [lindex $rises [expr {$index - 1}]]
+        set edge   [lindex $rises $index]
+        set after  [lindex $rises [expr {$index + 1}]]
 
         set make {}
         foreach time [dict get $edges make_$new] {
             if {$time > $before && $time < $after} { set make $time }
+        }
+        set broken {}
+        if {$make ne ""} {
+            foreach time [dict get $edges break_$old] {
+                if {$time > $make} { set broken $time; break }
+            }
         }
         set fall {}
         set previous {}
@@ -540,21 +551,36 @@ proc prescaler::transfer_leads {rises steps edges} {
             if {$time < $edge} { set previous $time }
             if {$time > $edge} { set fall $time; break }
         }
-        set shown {}
+        set again {}
+        set made {}
+        foreach time [dict get $edges rise_$from] {
+            if {$time < $edge} { set made $time }
+            if {$fall ne "" && $time > $fall} { set again $time; break }
+        }
+        set shown_fall {}
         if {$previous ne ""} {
             foreach time [dict get $edges out_fall_$old] {
-                if {$time > $previous} { set shown $time; break }
+                if {$time > $previous} { set shown_fall $time; break }
             }
         }
-        foreach {name value} [list make $make fall $fall "amplifier fall" $shown] {
+        set shown_rise {}
+        if {$made ne ""} {
+            foreach time [dict get $edges out_rise_$old] {
+                if {$time > $made} { set shown_rise $time; break }
+            }
+        }
+        foreach {name value} [list make $make break $broken fall $fall "second rise" $again \
+                "amplifier fall" $shown_fall "amplifier rise" $shown_rise] {
             if {$value eq ""} {
                 error "prescaler: step at F4 edge [format %.4g $edge] has no $name"
             }
         }
-        if {$shown - $previous > $after - $edge} {
-            error "prescaler: amplifier $old did not follow its phase at [format %.4g $previous]"
+        if {$shown_fall - $previous > $after - $edge || $shown_rise - $made > $after - $edge} {
+            error "prescaler: amplifier $old did not follow its phase before [format %.4g $edge]"
         }
-        lappend leads [expr {$fall + ($shown - $previous) - $make}]
+        lappend leads [list \
+            [expr {$fall + ($shown_fall - $previous) - $make}] \
+            [expr {$again + ($shown_rise - $made) - $broken}]]
     }
     return $leads
 }
@@ -571,6 +597,37 @@ proc prescaler::setup_margin {changes falls} {
         error "prescaler: no change of MC is followed by a falling F4 edge"
     }
     return [lindex [lsort -real $margins] 0]
+}
+
+# Smallest make lead, smallest break lead and the smaller of the two.
+proc prescaler::worst_leads {leads} {
+    if {![llength $leads]} {
+        error "prescaler: no leads to take the worst of"
+    }
+    set makes [lmap pair $leads { lindex $pair 0 }]
+    set breaks [lmap pair $leads { lindex $pair 1 }]
+    set make [lindex [lsort -real $makes] 0]
+    set break [lindex [lsort -real $breaks] 0]
+    return [dict create make $make break $break margin [expr {min($make, $break)}]]
+}
+
+# Edge lists of a run for transfer_leads. crossings holds the zero
+# crossings of I - IB and Q - QB as i_rise, i_fall, q_rise and q_fall.
+proc prescaler::step_edges {table vdd crossings} {
+    set half [expr {$vdd / 2.0}]
+    set time [waves::column $table time]
+    set edges [dict create \
+        rise_0 [dict get $crossings i_rise] fall_0 [dict get $crossings i_fall] \
+        rise_1 [dict get $crossings q_rise] fall_1 [dict get $crossings q_fall] \
+        rise_2 [dict get $crossings i_fall] fall_2 [dict get $crossings i_rise] \
+        rise_3 [dict get $crossings q_fall] fall_3 [dict get $crossings q_rise]]
+    foreach amplifier {i q} {
+        dict set edges make_$amplifier [waves::crossings $time [waves::column $table en_$amplifier] $half rise]
+        dict set edges break_$amplifier [waves::crossings $time [waves::column $table en_$amplifier] $half fall]
+        dict set edges out_rise_$amplifier [waves::crossings $time [waves::column $table out_$amplifier] $half rise]
+        dict set edges out_fall_$amplifier [waves::crossings $time [waves::column $table out_$amplifier] $half fall]
+    }
+    return $edges
 }
 
 # ------------------------------------------------------------------------------
@@ -642,19 +699,11 @@ proc prescaler::divider_figures {table vdd modulus start stop} {
         return $figures
     }
 
-    set edges [dict create \
-        make_i [waves::crossings $time [waves::column $table en_i] $half rise] \
-        make_q [waves::crossings $time [waves::column $table en_q] $half rise] \
-        out_fall_i [waves::crossings $time [waves::column $table out_i] $half fall] \
-        out_fall_q [waves::crossings $time [waves::column $table out_q] $half fall] \
-        fall_0 [dict get $crossings i_fall] \
-        fall_1 [dict get $crossings q_fall] \
-        fall_2 [dict get $crossings i_rise] \
-        fall_3 [dict get $crossings q_rise]]
+    set edges [prescaler::step_edges $table $vdd $crossings]
     if {[catch {prescaler::transfer_leads $rises $steps $edges} leads]} {
         dict lappend figures problems $leads
     } else {
-        dict set figures margin [lindex [lsort -real $leads] 0]
+        set figures [dict merge $figures [prescaler::worst_leads $leads]]
     }
     if {[catch {prescaler::step_pattern $rises $steps} pattern]} {
         dict lappend figures problems $pattern
