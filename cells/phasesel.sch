@@ -424,8 +424,7 @@ C {lab_pin.sym} 20 4500 0 1 {name=l257 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 4530 0 0 {name=l258 sig_type=std_logic lab=mib}
 C {lab_pin.sym} 20 4560 0 1 {name=l259 sig_type=std_logic lab=mi}
 C {lab_pin.sym} 20 4530 0 1 {name=l260 sig_type=std_logic lab=VDD}
-T {keeper, a third of the break stack,
-strong enough to restore the other side} 110 4490 0 0 0.2 0.2 {}
+T {keeper, a third of the break stack} 110 4490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 4530 0 0 {name=M66 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 4500 0 1 {name=l261 sig_type=std_logic lab=mib}
 C {lab_pin.sym} 540 4530 0 0 {name=l262 sig_type=std_logic lab=mi}
