@@ -26,7 +26,7 @@ Every figure below comes from the schematic netlists of the blocks, with no layo
 | prescaler_count, miscounts at 3.6, 4.0 and 4.3 GHz, N = 31 and 32 | 0 | 0 | 0 | 0 | prescaler |
 | prescaler_checked, periods a run | at least 8 | 8 | 8 | 8 | prescaler |
 | prescaler_mismatch, miscounts in 5 fixed-seed samples, 4.3 GHz, N = 31 | 0 | 0 | | | prescaler |
-| prescaler_transfer (project row), smallest lead of a make over the fall of the old phase (ps) | at least 100 | 403.1 | 208.8 | 535.5 | prescaler |
+| prescaler_transfer (project row), smallest lead of a make or break over the old phase's edge (ps) | at least 100 | 372.5 | 235.9 | 455.5 | prescaler |
 | lock_tt and lock, locked (two-run form) | 1 | 1 | 1 | 1 | loop |
 | power, in lock (mW) | at most 50 | 13.78 | | | loop |
 
@@ -41,18 +41,18 @@ Further figures of the same runs are given in the following table.
 | Swing a side, lowest band to highest (V) | 0.428 to 0.573 | 0.322 to 0.533 | 0.497 to 0.606 | osc |
 | Largest carry error of the fine bank, read from 1.5 ns (fine steps, nominal devices) | 0.048 | 0.172 | 0.330 | osc |
 | 63-to-64 carry, settled, band 10 (fine steps, nominal and 5 mismatch samples) | 1.53, -0.94 to 2.95 | | | make fine-carry |
-| Quadrature skew at div2ms, largest over 6 runs (ps) | 0.33 | 0.24 | 0.38 | prescaler |
-| Quadrature skew with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 0.10 to 2.83 | | | prescaler |
-| Spread of the four F4 step periods at N = 31, largest over 3 runs (ps) | 0.50 | 0.65 | 0.23 | prescaler |
+| Quadrature skew at div2ms, largest over 6 runs (ps) | 0.31 | 0.26 | 0.37 | prescaler |
+| Quadrature skew with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 0.12 to 2.84 | | | prescaler |
+| Spread of the four F4 step periods at N = 31, largest over 3 runs (ps) | 0.48 | 1.08 | 0.24 | prescaler |
 | Spread of the four F4 step periods with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 3.4 to 29.0 | | | prescaler |
-| Transfer margin with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 395.4 to 416.2 | | | prescaler |
+| Transfer margin with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 354.0 to 371.9 | | | prescaler |
 | Oscillator band taken at 3.6, 4.0 and 4.3 GHz | 0, 10, 15 | 2, 12, 15 | 0, 7, 14 | prescaler |
 | Its swing a side at 3.6, 4.0 and 4.3 GHz (V) | 0.442, 0.530, 0.571 | 0.360, 0.493, 0.529 | 0.513, 0.555, 0.599 | prescaler |
-| MC change to the falling F4 edge that samples it, smallest over 6 runs (ps) | 317 | 235 | 382 | prescaler |
-| Time of one prescaler run, up to eight runs sharing 8 cores (min) | 4.2 to 5.3 | 4.3 to 4.6 | 5.3 to 6.4 | prescaler |
+| MC change to the falling F4 edge that samples it, smallest over 6 runs (ps) | 318 | 236 | 382 | prescaler |
+| Time of one prescaler run, up to eight runs sharing 8 cores (min) | 4.0 to 4.7 | 4.0 to 4.5 | 3.9 to 4.2 | prescaler |
 | Detector offset, DIV after REF at the change of EARLY (ps) | -0.04 | 6.57 | -3.13 | benches/bbpd.sp, by hand |
 
-The osc bench reads each frequency from 1.5 ns, before the nodes of the fine bank have settled. At tt that reading lay 1.6 MHz above the settled frequency (a 40 ns run of the loop bench's fixture deck by hand, band 10, fine code 47, schematic), which is small against the margins of the osc rows but hides most of the carry error of the fine bank, as the settled runs of make fine-carry show (dco: design failures, section 8). The fine bank is not fit for the jitter limit as it stands, and stands in signoff/pending. The prescaler figures come from `signoff sim signoff/bulvane.toml prescaler --corner CORNER` on the committed netlists, with `--samples 0` at ss_hot and ff_cold. Each input frequency is driven with the swing of the band that gives it at the corner, or of the nearer end band outside the band range. The swing at ss_hot in the lowest band (0.32 V a side) is below the 0.45 V that the plan aimed at, and the prescaler divides correctly from 0.360 V at 3.6 GHz, where band 2 gives that frequency. With mismatch the four F4 step periods at N = 31 spread by up to 29 ps, far above the 1.0 ps that the plan allots to the quadrature error seen through phasesel, because the input offsets of the phasesel amplifiers move their edges (prescaler: phase selection and design failures, section 18). This stands in signoff/pending.
+The osc bench reads each frequency from 1.5 ns, before the nodes of the fine bank have settled. At tt that reading lay 1.6 MHz above the settled frequency (a 40 ns run of the loop bench's fixture deck by hand, band 10, fine code 47, schematic), which is small against the margins of the osc rows but hides most of the carry error of the fine bank, as the settled runs of make fine-carry show (dco: design failures, section 8). The fine bank is not fit for the jitter limit as it stands, and stands in signoff/pending. The prescaler figures come from `signoff sim signoff/bulvane.toml prescaler --corner CORNER` on the committed netlists, with `--samples 0` at ss_hot and ff_cold. Each input frequency is driven with the swing of the band that gives it at the corner, or of the nearer end band outside the band range. The swing at ss_hot in the lowest band (0.32 V a side) is below the 0.45 V that the plan aimed at, and the prescaler divides correctly from 0.360 V at 3.6 GHz, where band 2 gives that frequency. The 23 prescaler runs of the three corners, mismatch samples included, took 98 minutes together. The four F4 step periods at N = 31 spread by up to 1.08 ps with nominal devices (ss_hot, 4.3 GHz) and by up to 29 ps with mismatch, above the 1.0 ps that the plan allots to the quadrature error seen through phasesel, because the input offsets of the phasesel amplifiers move their edges (prescaler: phase selection and design failures, section 19). This stands in signoff/pending.
 
 ## 2 Closed Loop on Transistors
 
