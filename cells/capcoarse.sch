@@ -18,7 +18,7 @@ C {iopin.sym} -280 -90 0 0 {name=p8 lab=VSS}
 T {A bit high lifts the switch terminals to VDD through the rppd pair, so the switch
 (gate on VDDA) opens and the frequency rises. Its terminals then sit at VDD and
 follow the swing, which keeps every gate voltage near the swing alone.} 100 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -200 60 0 0 {name=C1 model=cap_cmim w=19.4u l=19.4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 60 0 0 {name=C1 model=cap_cmim w=20.2u l=20.2u m=1 spiceprefix=X}
 C {lab_pin.sym} -200 30 0 0 {name=l1 lab=LP}
 C {lab_pin.sym} -200 90 0 0 {name=l2 lab=LN}
 T {fixed part of the tank,
