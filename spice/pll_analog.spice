@@ -4,7 +4,7 @@
 
 .subckt pll_analog VDDA VDD VSS REFIN CLKOUT
 + COARSE3 COARSE2 COARSE1 COARSE0
-+ FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0
++ FINET6 FINET5 FINET4 FINET3 FINET2 FINET1 FINET0 FINE3 FINE2 FINE1 FINE0
 + QUARTER2 QUARTER1 QUARTER0 DITHER
 + PROP7 PROP6 PROP5 PROP4 PROP3 PROP2 PROP1 PROP0
 + RESTART RSTB PCOUNT2 PCOUNT1 PCOUNT0 SCOUNT2 SCOUNT1 SCOUNT0
@@ -23,7 +23,7 @@ xbias IDCO ID2MS IPSEL ICML VB VDD VSS bias
 
 xdco LP LN VDDA VSS IDCO
 + COARSE3 COARSE2 COARSE1 COARSE0
-+ FINE6 FINE5 FINE4 FINE3 FINE2 FINE1 FINE0
++ FINET6 FINET5 FINET4 FINET3 FINET2 FINET1 FINET0 FINE3 FINE2 FINE1 FINE0
 + QUARTER2 QUARTER1 QUARTER0 DITHER
 + PROP7 PROP6 PROP5 PROP4 PROP3 PROP2 PROP1 PROP0 PW
 + dco
