@@ -73,36 +73,60 @@ proc loop::bits {value width} {
 # ------------------------------------------------------------------------------
 # The fixture holds the banks at the codes the logic starts with unless told
 # otherwise: quarter cells at mid-scale (011), dither low, units 1 to 4 on.
-# The bank nodes settle with about 2.6 ns after the start, and a reading
-# taken from 1.5 ns lay 1.6 MHz above the settled frequency at tt, so the
-# frequency is read over 16 periods from 10 ns.
+# The fine code sets T0 to T6 by sixteens and F3 to F0 by its low bits. The
+# banks settle within a nanosecond, but the start-up kicks the core's mirror
+# gate, which drifts for some 10 ns. As in the osc bench, a first run of 3 ns
+# starts the tail of the core 66 mV above its operating point with a 12 mA
+# kick, and reads the tail's mean and the swing. The run that is read starts
+# the tail at that mean, with the kick scaled so that the first swing lies 3 %
+# above the settled one, and the frequency is read over 16 periods from 3 ns.
 
 set loop::start_codes {quarter 3 dither 0 prop 30}
 
 proc loop::fixture_frequency {includes vdd band fine {codes {}}} {
     set codes [dict merge $loop::start_codes $codes]
-    set bits [concat [loop::bits $band 4] [loop::bits $fine 7] \
+    set cells {}
+    for {set cell 6} {$cell >= 0} {incr cell -1} {
+        lappend cells [expr {$fine >= 16 * ($cell + 1) ? 1 : 0}]
+    }
+    set bits [concat [loop::bits $band 4] $cells [loop::bits [expr {$fine % 16}] 4] \
         [loop::bits [dict get $codes quarter] 3] [dict get $codes dither] \
         [loop::bits [dict get $codes prop] 8] 0]
     set sources {}
-    foreach code {c3 c2 c1 c0 f6 f5 f4 f3 f2 f1 f0 q2 q1 q0 d p7 p6 p5 p4 p3 p2 p1 p0 pw} bit $bits {
+    foreach code {c3 c2 c1 c0 t6 t5 t4 t3 t2 t1 t0 f3 f2 f1 f0 q2 q1 q0 d
+            p7 p6 p5 p4 p3 p2 p1 p0 pw} bit $bits {
         append sources "v$code $code 0 [expr {$bit * $vdd}]\n"
     }
-    variable kick
     set body [loop::includes $includes]
     append body "
+.param tail_start=0 kick_amp=0.012
 vsupa vdda 0 $vdd
 vsupd vdd  0 $vdd
 $sources
-xfix lp ln vdda vdd 0 c3 c2 c1 c0 f6 f5 f4 f3 f2 f1 f0 q2 q1 q0 d
+xfix lp ln vdda vdd 0 c3 c2 c1 c0 t6 t5 t4 t3 t2 t1 t0 f3 f2 f1 f0 q2 q1 q0 d
 + p7 p6 p5 p4 p3 p2 p1 p0 pw osc_fixture
-ikick lp ln $kick
+ikick lp ln pulse(0 {kick_amp} 0 10p 10p 100p 1)
+.ic v(xfix.xdco.xcore.tail)={tail_start}
 .control
+op
+let tail_start = v(xfix.xdco.xcore.tail) + 0.066
+alterparam tail_start = \$&tail_start
+reset
+save lp ln xfix.xdco.xcore.tail
+tran 2p 3n 0 2p
+let vd = v(lp) - v(ln)
+meas tran tail_mean avg v(xfix.xdco.xcore.tail) from=2.4n to=3n
+meas tran first_peak max vd from=0 to=0.3n
+meas tran steady_peak max vd from=2.4n to=3n
+let kick_next = 0.012 * 1.03 * steady_peak / first_peak
+alterparam tail_start = \$&tail_mean
+alterparam kick_amp = \$&kick_next
+reset
 save lp ln
-tran 2p 15.5n 0 2p
+tran 2p 8n 0 2p
 let vdiff = v(lp) - v(ln)
-meas tran t_first when vdiff=0 rise=1 td=10n
-meas tran t_last  when vdiff=0 rise=17 td=10n
+meas tran t_first when vdiff=0 rise=1 td=3n
+meas tran t_last  when vdiff=0 rise=17 td=3n
 let freq = 16/(t_last - t_first)
 print freq
 .endc"
