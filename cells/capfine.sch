@@ -78,16 +78,16 @@ C {lab_pin.sym} 620 170 0 0 {name=l27 lab=xt6}
 C {lab_pin.sym} 580 200 0 0 {name=l28 lab=LP}
 C {lab_pin.sym} 620 230 0 0 {name=l29 lab=xt6}
 C {lab_pin.sym} 620 200 0 0 {name=l30 lab=VSS}
-T {8 fingers of 0.29 um: 16 steps on LP.
-L 0.3 um holds the dl mismatch
-of a T cell near 0.08 step} 640 150 0 0 0.2 0.2 {}
+T {8 fingers of 0.29 um, one side of
+a 16-step cell. L 0.3 um holds the dl
+mismatch of a cell near 0.08 step} 640 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 600 400 0 0 {name=M7 l=0.3u w=2.32u ng=8 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l31 lab=xt6}
 C {lab_pin.sym} 580 400 0 0 {name=l32 lab=LN}
 C {lab_pin.sym} 620 430 0 0 {name=l33 lab=xt6}
 C {lab_pin.sym} 620 400 0 0 {name=l34 lab=VSS}
-T {as the LP capacitor, on LN;
-the pair cancels the fundamental on x} 640 350 0 0 0.2 0.2 {}
+T {as the LP capacitor, on LN. The pair
+cancels the fundamental on x} 640 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 760 300 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 760 270 0 0 {name=l35 lab=xt6}
 C {lab_pin.sym} 760 330 0 0 {name=l36 lab=VSS}
