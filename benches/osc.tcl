@@ -47,7 +47,7 @@ set order     {8 7 6 5 4 3 2 1 0 9 10 11 12 13 14 15}
 # Stress
 # ------------------------------------------------------------------------------
 # Gate-source and gate-drain pairs of every device that sees the tank or a
-# bank node, including the start-up kick.
+# bank node
 
 set dco xfix.xdco
 set pairs [list \
@@ -118,7 +118,8 @@ set saved [list lp ln vdda xfix.idco]
 foreach pair $pairs { foreach node $pair { if {$node ne "0"} { lappend saved $node } } }
 set saved [lsort -unique $saved]
 
-# Runs: name band code_a code_b switch stop, then the reading windows
+# Runs: name, band, first and second fine code, switch, stop and the start of
+# the second reading
 set runs {}
 lassign $preset preset_band preset_code
 lappend runs [list start $preset_band $preset_code $preset_code $start $start \
