@@ -1,150 +1,108 @@
 # ------------------------------------------------------------------------------
-# fine_carry.tcl    Fine-bank carry steps with device mismatch
+# fine_carry.tcl    Every fine step at three corners and five samples
 # ------------------------------------------------------------------------------
 
-set script [file normalize [info script]]
-set here [file dirname $script]
-source [file join $here lib prescaler.tcl]
-source [file join $here lib loop_run.tcl]
-
-set corner   tt
-set band     10
-set codes    {0 31 32 63 64 95 96 127}
-set samples  {0 1 2 3 4 5}
-set parallel 3
-set root     $prescaler::root
-set base     [file join $root build fine_carry]
-
-# ------------------------------------------------------------------------------
-# One sample: sample 0 has nominal devices, the others mismatch with that seed
-# ------------------------------------------------------------------------------
-
-proc sample_header {corner sample} {
-    set header [prescaler::header $corner]
-    if {$sample == 0} { return $header }
-    foreach {pattern replacement} {
-        {(cornerMOSlv\.lib mos_\w+)} {\1_mismatch}
-        {(cornerRES\.lib res_\w+)}   {\1_mismatch}
-        {(cornerCAP\.lib cap_\w+)}   {\1_mismatch}
-    } {
-        if {[regsub $pattern $header $replacement header] != 1} {
-            error "fine_carry: the corner header no longer matches '$pattern'"
-        }
-    }
-    return "$header\n.option seed=$sample"
-}
-
-proc run_sample {folder corner sample band codes} {
-    global root
-    prescaler::prepare $folder
-    cd $folder
-    set cells {coil dcocore capcoarse capfine capsub capprop bias cmlbuf cml2cmos div2fast div2ms phasesel pscctrl counters ripple3}
-    prescaler::spill header.spice [sample_header $corner $sample]
-    prescaler::spill cells.spice [prescaler::cells $cells]
-    set includes [list [file normalize header.spice] [file normalize cells.spice] \
-        [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice] \
-        [file join $root spice dco.spice] \
-        [file join $root spice prescaler.spice] \
-        [file join $root benches osc_fixture.spice]]
-    set vdd [prescaler::corner_value $corner vdd]
-    set lines {}
-    foreach code $codes {
-        lappend lines "$code [loop::fixture_frequency $includes $vdd $band $code]"
-    }
-    prescaler::spill frequencies.txt "[join $lines \n]\n"
-}
-
-if {[lindex $argv 0] eq "--sample"} {
-    lassign $argv - folder sample
-    run_sample $folder $corner $sample $band $codes
-    exit 0
-}
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches lib tank.tcl]
 
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh benches/fine_carry.tcl OUTPUT"
     exit 2
 }
 set output [file normalize [lindex $argv 0]]
+set base   [file join $root build fine_carry]
+cd $root
+
+# ------------------------------------------------------------------------------
+# Runs, through the sign-off tool
+# ------------------------------------------------------------------------------
+
 set started [clock seconds]
-
-# ------------------------------------------------------------------------------
-# Samples, a few at a time
-# ------------------------------------------------------------------------------
-
-set pending $samples
-set running {}
-set failures {}
-while {[llength $pending] || [llength $running]} {
-    while {[llength $running] < $parallel && [llength $pending]} {
-        set sample [lindex $pending 0]
-        set pending [lrange $pending 1 end]
-        set folder [file join $base sample_$sample]
-        file delete -force $folder
-        set command [list tclsh $script --sample $folder $sample]
-        lappend running [list [open |[concat $command [list 2>@1]] r] $sample]
+file delete -force $base
+foreach {corner samples} {tt 0 tt 5 ss_hot 0 ff_cold 0} {
+    set out [file join $base $corner.$samples]
+    set status [catch {exec signoff sim signoff/bulvane.toml fine_all --corner $corner \
+        --samples $samples -j 2 --out $out 2>@1} message]
+    if {$status != 0} {
+        puts stderr $message
+        error "fine_carry: signoff sim at $corner with $samples samples failed"
     }
-    lassign [lindex $running 0] channel sample
-    set running [lrange $running 1 end]
-    set text [read $channel]
-    if {[catch {close $channel} message]} {
-        lappend failures "sample $sample: [string trim "$text $message"]"
-    }
-}
-if {[llength $failures]} {
-    puts stderr [join $failures \n]
-    exit 1
 }
 set minutes [expr {([clock seconds] - $started) / 60.0}]
 
 # ------------------------------------------------------------------------------
-# Carry steps against the mean step of the band
+# Steps of each run
 # ------------------------------------------------------------------------------
 
-set rows {}
-set worst 0.0
-foreach sample $samples {
-    set channel [open [file join $base sample_$sample frequencies.txt] r]
-    foreach line [split [string trim [read $channel]] \n] {
-        lassign $line code frequency
-        set f($code) $frequency
-    }
+proc read_steps {path} {
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
     close $channel
-    set mean [expr {($f(127) - $f(0)) / 127.0}]
-    set row [list $sample [expr {$mean / 1e6}]]
-    foreach {below above} {31 32 63 64 95 96} {
-        set step [expr {($f($above) - $f($below)) / $mean}]
-        lappend row $step
-        if {$sample > 0} { set worst [expr {max($worst, abs($step - 1))}] }
+    if {[lindex $lines 0] ne "code frequency_mhz step_ratio"} {
+        error "fine_carry: $path has no steps header"
     }
-    lappend row [expr {($f(64) - $f(63) - $mean) / 1e6}]
-    lappend rows $row
+    set codes {}
+    set frequencies {}
+    foreach line [lrange $lines 1 end] {
+        lappend codes [lindex $line 0]
+        lappend frequencies [lindex $line 1]
+    }
+    list $codes $frequencies
 }
 
-set lines {}
-lappend lines "Fine-bank carry steps with device mismatch"
-lappend lines ""
-lappend lines "1 Setup"
-lappend lines ""
-lappend lines "The loaded oscillator fixture of the osc bench runs at $corner in band $band, with"
-lappend lines "every other code at its start value, and each frequency is read over 16"
-lappend lines "periods from 10 ns. Sample 0 has nominal devices, and samples"
-lappend lines "1 to [lindex $samples end] take the kit's mismatch models for MOS, resistors and capacitors with"
-lappend lines "that seed. Each carry step is the frequency change from code 2^k-1 to 2^k,"
-lappend lines "in mean steps of the band, (f(127) - f(0)) / 127. The gap is the 63-to-64"
-lappend lines "step less the mean step."
-lappend lines ""
-lappend lines [format "The runs were made by make fine-carry, %d samples at a time, in about %.0f minutes." \
-    $parallel [expr {max(1, $minutes)}]]
-lappend lines ""
-lappend lines "2 Results"
-lappend lines ""
-lappend lines "The carry steps of each sample are given in the following table."
-lappend lines ""
-lappend lines [format "%-7s %-10s %-9s %-9s %-9s %-9s" sample mean_mhz 31_32 63_64 95_96 gap_mhz]
-foreach row $rows {
-    lappend lines [format "%-7d %-10.4f %-9.3f %-9.3f %-9.3f %-9.3f" {*}$row]
+set runs {
+    tt        tt.0/spec/fine_all/tt
+    ss_hot    ss_hot.0/spec/fine_all/ss_hot
+    ff_cold   ff_cold.0/spec/fine_all/ff_cold
+    "tt, 1"   tt.5/spec/fine_all/tt_sample_1
+    "tt, 2"   tt.5/spec/fine_all/tt_sample_2
+    "tt, 3"   tt.5/spec/fine_all/tt_sample_3
+    "tt, 4"   tt.5/spec/fine_all/tt_sample_4
+    "tt, 5"   tt.5/spec/fine_all/tt_sample_5
 }
+set rows {}
+foreach {label folder} $runs {
+    lassign [read_steps [file join $base $folder steps.txt]] codes frequencies
+    set ratios [tank::ratios $codes $frequencies]
+    lassign [tank::extremes $ratios] low_code low high_code high
+    set outside 0
+    foreach pair $ratios {
+        if {[lindex $pair 1] < 0.5 || [lindex $pair 1] > 1.5} { incr outside }
+        set ratio([lindex $pair 0]) [lindex $pair 1]
+    }
+    set carries [lmap code {15 31 47 63 79 95 111} {format %.3f $ratio($code)}]
+    lappend rows [list $label [llength $ratios] [expr {[tank::mean_step $codes $frequencies] / 1e6}] \
+        $low $low_code $high $high_code $outside $carries]
+}
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+set lines {}
+lappend lines "Fine steps of the segmented bank, every code" ""
+lappend lines "1 Setup" ""
+lappend lines "The fine bench (benches/fine.tcl with the argument all, bench fine_all) runs the"
+lappend lines "loaded oscillator fixture in band 8 and steps the fine code from 0 to 127 in one"
+lappend lines "transient, each code held 1.2 ns and read over the last 0.6 ns. Each step is the"
+lappend lines "frequency change from one code to the next in mean steps of the range,"
+lappend lines "(f(127) - f(0)) / 127. The mismatch samples take the kit's mismatch models with"
+lappend lines "the sign-off tool's fixed seeds 1 to 5. Schematic netlists, 4 ps step."
 lappend lines ""
-lappend lines [format "Largest carry error with mismatch: %.3f of the mean step." $worst]
-prescaler::spill $output "[join $lines \n]\n"
+lappend lines [format "The runs were made by make fine-carry, two at a time, in about %.0f minutes." [expr {max(1, $minutes)}]]
+lappend lines "" "2 Results" ""
+lappend lines "The smallest and largest step of each run, the number of steps outside 0.5 to 1.5"
+lappend lines "mean steps, and the seven thermometer carries (15 to 16 up to 111 to 112) are"
+lappend lines "given in the following table."
+lappend lines ""
+lappend lines [format "%-8s %-6s %-9s %-14s %-14s %-8s %s" run steps mean_mhz smallest largest outside carries]
+foreach row $rows {
+    lassign $row label count mean low low_code high high_code outside carries
+    lappend lines [format "%-8s %-6d %-9.4f %-14s %-14s %-8d %s" $label $count $mean \
+        [format "%.3f (%d)" $low $low_code] [format "%.3f (%d)" $high $high_code] $outside [join $carries " "]]
+}
+lappend lines "" "The code in brackets is the lower code of the step."
+set channel [open $output w]
+puts $channel [join $lines \n]
+close $channel
 puts [join $lines \n]
