@@ -13,7 +13,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-DEFAULT_TABLE = "build/signoff/bulvane.sim.osc/spec/osc/tt/tuning.txt"
+DEFAULT_TABLE = "build/signoff-sim/spec/osc/tt/tuning.txt"
 DEFAULT_IMAGE = "doc/tuning_curves_tt.png"
 COVERAGE_GHZ = (3.85, 4.03)
 
