@@ -1,37 +1,143 @@
-# dco: design failures
+# dco: banks and design failures
 
-## 1 Tank far above band on the first assembly
+## 1 Tracking banks
+
+### 1.1 Design
+
+The oscillator tunes by a coarse bank of switched MIM (capcoarse) and three banks of MOS capacitors on the tank, the fine bank (capfine), the quarter-step and dither cells (capsub) and the proportional units (capprop). Every MOS capacitor is an sg13_lv_nmos with rfmode=1, gate on LP or LN, source and drain tied to a control node x, body on VSS. The capacitance is high with x low, where the channel is inverted, and low with x at VDDA, where it is depleted. Each x is driven by its own CMOS inverter between VDDA and a low level VL, after a pre-inverter that makes the code bit non-inverting, so a bit that is high lifts x to VDDA and raises the frequency.
+
+The fine code c (0 to 127) is split into seven identical thermometer cells of 16 steps and a binary part of 8, 4, 2 and 1 steps, c = 16 × (number of T cells on) + binary(F3..F0). T0 is on from c = 16 and T6 from c = 112. The logic decodes the thermometer in its registers. A step of the range is therefore either a change of the binary part or a carry, in which one T cell turns off while the whole binary part turns on.
+
+The cells of the fine bank are given in the following table. Every device of a pair has the same size, one on LP and one on LN, so the fundamental cancels on x.
+
+| Bit | Steps | Capacitor, each side (w, l, fingers) | Driver NMOS, PMOS (um) | Pre-inverter NMOS, PMOS (um) |
+|-----|-------|---------------------------------------|------------------------|------------------------------|
+| T0 to T6 | 16 | 2.32 um, 0.3 um, 8 | 3.0, 4.0 | 0.6, 1.2 |
+| F3 | 8 | 1.2 um, 0.3 um, 4 | 1.6, 2.4 | 0.3, 0.6 |
+| F2 | 4 | 0.36 um, 0.3 um, 2 | 0.8, 1.2 | 0.3, 0.6 |
+| F1 | 2 | 0.18 um, 0.3 um, 1 | 0.5, 0.8 | 0.3, 0.6 |
+| F0 | 1 | 0.15 um, 0.18 um, 1 | 0.4, 0.6 | 0.3, 0.6 |
+
+The quarter-step cells, the dither cell and the proportional units are single minimum RF devices (0.15 um by 0.13 um), alternating between LP and LN, each with a 1.2 um and 0.6 um driver. Unit 0 of capprop takes a NAND of P0 and PW in place of its pre-inverter.
+
+### 1.2 Levels and stress
+
+The off level is VDDA, the tank's own common mode, so an off device sees only the swing (Vgs = 0 ± swing). The on level VL must keep VDDA + swing - VL under 1.65 V. At ff_cold VDDA is 1.26 V and the swing of the top bands reaches 0.60 V a side, so VL must lie above 0.21 V. Each bank makes its own VL from VDDA by an rppd divider, VL = 0.28 VDDA (0.34 V at tt, 0.32 V at ss_hot, 0.36 V at ff_cold), and decouples it to VDDA by an NMOS capacitor in inversion, 100 pF in capfine and 9 pF in capsub and in capprop. The divider of capfine has 2 k of source resistance and draws 120 uA, those of capsub and capprop 9 k and 28 uA.
+
+A lower VL would sit further from the knee of the C-V curve. The level was first set at 0.24 VDDA, where the single-ended units of capsub and capprop reached 1.629 V at ff_cold (section 2.12), and was raised to 0.28 VDDA. The drivers see at most VDDA across any junction, and the decoupling device 0.95 V.
+
+The largest gate-source or gate-drain voltage of the osc bench at each corner is given in section 1.6. It is that of a quarter-step unit that is on, in band 14 or 15 with the fine code at 127, where the swing is largest. A paired fine unit that is on sees less, because its x carries no fundamental. In band 15 at fine code 96, ff_cold, the fine units that were on reached 1.487 to 1.493 V and the quarter-step units 1.515 to 1.519 V (run by hand, schematic).
+
+### 1.3 Settling
+
+A bit moves x from rail to rail within about 0.3 ns of its code edge, buffer and pre-inverter included (T cell and F3 at a carry, tt). The pull-down is the slower edge, because the capacitors invert as x falls and their charge must leave through the NMOS, and it sets the driver widths. After a carry the frequency reads within 0.05 MHz of its final value from 0.6 ns on, because the tank itself recovers from the switching. The fine bench therefore reads each code from 0.6 ns after its switch. The PW-gated unit of capprop lifts its x to within 50 mV of VDDA 75 ps after a PW edge of 30 ps at its pin, so it acts over nearly the whole F4 period of about 1 ns (run by hand, tt, schematic).
+
+The charge of the capacitors that turn on, and the current that flows through both driver devices while they switch, reach VL. At tt the carry from 15 to 16 moved VL by 0.55 mV and a change from 127 to 0 by 3.75 mV, and a PW pulse moved the VL of capprop by 0.11 mV (a run by hand of the fixture, band 8, schematic). An on unit's weight changes by 50 % for each volt of VL near 0.34 V, so the carry's kick moves the 111 steps that are on by about 0.03 step, and VL recovers with about 200 ns.
+
+### 1.4 Weights
+
+The weight of a unit is its capacitance on less its capacitance off, at the swing of the tank. The rf model adds 0.48 um to the width of every finger (its charge width) and 40 nm to the charge length of a device with fewer than three fingers, so weights are not proportional to the drawn area. The fingers of each bit were sized with a sine of 0.45 V on the gate at VDDA and x at VL or VDDA, so that one T cell side weighs eight times an F1 side at tt. The ratios at the corners, from the same check at the corner's supply, temperature, VL and swing (one device at a time, by hand), are given in the following table.
+
+| Device, against an F1 side | Target | tt (0.45 V swing) | ss_hot (0.35 V, 0.50 V swing) | ff_cold (0.45 V, 0.55 V swing) |
+|----------------------------|--------|-------------------|-------------------------------|--------------------------------|
+| F2 side | 2 | 2.006 | 2.008, 2.007 | 2.005, 2.005 |
+| F3 side | 4 | 3.997 | 4.023, 4.026 | 4.003, 4.016 |
+| T side (2.32 um) | 8 | 7.999 | 8.072, 8.053 | 7.997, 8.006 |
+| F0 side | 0.5 | 0.498 | 0.490, 0.487 | 0.509, 0.514 |
+| Quarter-step unit (single-ended) | 0.25 | 0.299 | 0.289, 0.286 | 0.316, 0.320 |
+
+The largest drift, 0.9 % of a T cell at ss_hot, moves a carry by 0.1 step, as the fine bench shows (section 1.6). A single-ended unit on one side weighs half as much as a pair of the same device, so the quarter-step unit gives about 0.3 fine step, less the share that the ripple on its x takes.
+
+### 1.5 Mismatch
+
+The kit's mismatch models draw the width and length of each instance with absolute deviations of 4 nm and 2 nm, and a threshold with 3.9 mV / sqrt(W L / um^2). The width and length draws are the same for every unit of an instance with m > 1. The capacitance of a unit therefore spreads as the relative error of its length and width, and a bit of many small units that share one instance spreads as one of them.
+
+The old bank held bit 6 as 128 minimum devices on each side, one instance a side. The same check with the kit's mismatch models at tt (12 instances, swing 0.45 V) gave a spread of 3.9 % for such a device, 2.5 steps for one side of bit 6 and 1.8 steps for the bit, which accounts for the carries of -0.94 to +2.95 steps that make fine-carry recorded (section 2.8).
+
+In the new bank each bit side is one instance of wide fingers at L = 0.3 um. The same check gave 0.71 % for a T side (0.057 step) and 0.91 % for an F3 side (0.036 step). A carry is one T cell against the whole binary part, so its spread is about sqrt(2 × 0.057² + 2 × 0.036² + F2, F1 and F0) = 0.11 step. The widest of 7 carries in 5 samples then lies near 0.3 step from its mean, against the margin of 0.5. The threshold draws move a weight only through the slope of the C-V curve, about 0.01 step for a T side.
+
+### 1.6 Results
+
+The figures below come from the schematic netlists. The osc figures are from `signoff sim signoff/bulvane.toml osc --corner CORNER --samples 0`, the fine figures from `signoff sim signoff/bulvane.toml fine --corner CORNER`. Both benches run the loaded oscillator fixture (benches/osc_fixture.spice) at a fixed step of 4 ps.
+
+The figures of the two benches are given in the following table.
+
+| Figure | tt | ss_hot | ff_cold | Bench |
+|--------|----|--------|---------|-------|
+| Lowest and highest frequency (GHz) | 3.617, 4.315 | 3.480, 4.176 | 3.755, 4.454 | osc |
+| Smallest band overlap, and with the fine gain 30 % low (% of the band step) | 166, 86 | 120, 54 | 214, 120 | osc |
+| Largest gate-source or gate-drain voltage (V) | 1.460 | 1.332 | 1.574 | osc |
+| Swing a side, lowest band to highest (V) | 0.421 to 0.566 | 0.318 to 0.518 | 0.494 to 0.596 | osc |
+| Mean fine step in band 8 (MHz) | 0.852 | 0.734 | 0.978 | osc |
+| Band 8, code 64: reading and its change 30 ns later (MHz) | 3946.2, 0.011 | 3808.9, 0.026 | 4083.4, 0.043 | osc |
+| Smallest and largest step of the range (mean steps) | 0.943, 1.042 | 0.938, 1.158 | 0.897, 1.145 | fine |
+| Thermometer carries (mean steps) | 0.94 to 1.04 | 1.10 to 1.16 | 0.91 to 1.14 | fine |
+| Smallest and largest step, 5 mismatch samples (mean steps) | 0.714 to 0.934, 1.043 to 1.136 | | | fine |
+
+A reading of the fine bench scatters by about 0.013 MHz (standard deviation of 0.6 ns windows along a held code at tt) and by up to 0.05 MHz at ff_cold, where the periods differ more from one to the next, so a step ratio can move by up to about 0.1. The carries at ss_hot lie 0.1 to 0.16 step above the mean step, as the drift of the T cell's weight in section 1.4 predicts. Every step of the range, read code by code (record "Fine steps of the segmented bank", made by make fine-carry), lay within 0.924 to 1.091 mean steps at tt, 0.902 to 1.186 at ss_hot, 0.842 to 1.171 at ff_cold and 0.819 to 1.226 in the five samples at tt, with no step outside 0.5 to 1.5. That run reads each carry after a change of one code, where the fine bench reads it 1.2 ns after a jump of 15 codes. Such a jump changes the swing a little, the core's bias drifts for a few nanoseconds after it (section 2.11), and the fine bench reads the carries up to 0.13 step below the run of every code at tt.
+
+### 1.7 Benches
+
+The osc bench (benches/osc.tcl) makes one transient for each band. The fine code is 0 from the start and is read over the last 0.6 ns of the start-up, then switches to 127 and is read from 0.6 ns after the switch. A first run holds band 8 at fine code 64 for 30 ns and reads it at the start-up time and 30 ns later, which gives settle_error_mhz. The stress is read from the first reading window on, because the swing that the start-up kick leaves in the first nanoseconds is a bench stimulus.
+
+The fine bench (benches/fine.tcl) steps the fine code in band 8 through 0, 1, 2, 3, 4, 7, 8, 15, 16 and each carry pair up to 111 and 112, then 127, in one transient. Each reading is a least-squares fit to every zero crossing of the differential tank voltage in a window of 0.6 ns, with an offset term for the falling crossings. A step is the frequency change between consecutive codes, in mean steps of the range, (f(127) - f(0)) / 127. With the argument all it reads every step of the range (bench fine_all, run by make fine-carry).
+
+Both benches start the oscillator from its operating point with a current pulse of 100 ps across the tank. A first short run reads the mean of the core's tail node and the swing, and the run that is read starts the tail from that mean (by `.ic`) and scales the pulse so that the first swing lies 3 % above the settled one. Started this way the tank reads within about 0.05 MHz of its settled frequency from 1 ns on (section 2.11).
+
+The 4 ps step reads each frequency about 3 MHz below a 2 ps run, because the trapezoidal rule slows the tank, and puts each step ratio within 0.06 of a 2 ps run (tt). The loop bench reads its presets on the same fixture at 2 ps.
+
+## 2 Design failures
+
+Sections 2.1 to 2.8 describe the first banks, which were biased through rppd dividers. Sections 2.3, 2.5, 2.6 and 2.8 describe the fine bank that section 1 replaces, and sections 2.7 and 2.8 the osc bench and the fine-carry run of that time.
+
+### 2.1 Tank far above band on the first assembly
 
 The first oscillator assembled from the coil, the core and the banks ran at 6.27 GHz with every code at its low end. The banks and loads add only about 0.4 pF differential, against the 1.21 pF that 3.62 GHz needs with 1.6 nH. A fixed MIM of about 0.56 pF across the tank was added to capcoarse, and it sets the lowest band.
 
-## 2 Coarse bank tuned the wrong way
+### 2.2 Coarse bank tuned the wrong way
 
 A switched MIM with an NMOS switch driven by the code adds capacitance when the code is high, so the frequency fell with the code. An inverter for each bit would have cost 8 more devices. The switch gate was tied to VDDA instead, and the code lifts both switch terminals to VDD through a pair of rppd resistors. A high bit then opens the switch and raises the frequency, with no extra device. The open switch terminals sit at VDD and follow the swing, so the gate voltage of the switch stays near the swing alone.
 
-## 3 MOS capacitors over the stress limit with the code at ground
+### 2.3 MOS capacitors over the stress limit with the code at ground
 
-With source and drain of a MOS capacitor driven straight from a code buffer, a low bit puts VDDA plus the swing across the gate oxide, about 1.9 V at ff_cold in the top band. Each bit now drives its capacitors through a divider to VDDA that holds the low level near VDD/3. The worst gate-source voltage at ff_cold is then about 1.43 V.
+With source and drain of a MOS capacitor driven straight from a code buffer, a low bit puts VDDA plus the swing across the gate oxide, about 1.9 V at ff_cold in the top band. Each bit then drove its capacitors through a divider to VDDA that held the low level near VDD/3. The worst gate-source voltage at ff_cold was then about 1.43 V. The new banks keep a low level for the same reason, from a stiff shared VL (section 1.2).
 
-## 4 Core pair too small for the low bands
+### 2.4 Core pair too small for the low bands
 
 With 20 um devices the swing in band 0 was 0.29 V a side against 0.43 V with 40 um. The smaller pair did not steer the whole tail current at the low swing of the lower bands, where the coil's parallel resistance falls with frequency. The pair is 40 um at twice the minimum length.
 
-## 5 Fine bank carries short of the mean step
+### 2.5 Fine bank carries short of the mean step
 
-With the same divider on every fine bit, the 63 to 64 carry came out at 0.45 of the mean step at tt and the 15 to 16 carry at 0.64. Two effects add up. The MOS capacitors rectify part of the swing onto their shared node, which lifts the low level by up to 18 mV on a wide bit. On the narrow bits the capacitance of their own rppd damps that ripple, so they keep a larger step per device. A divider that halves with each bit does not cure this, because the long rppd of the low bits damp their ripple still more, and the 63 to 64 carry fell to a tenth of the step.
+With the same divider on every fine bit, the 63 to 64 carry came out at 0.45 of the mean step at tt and the 15 to 16 carry at 0.64. Two effects added up. The MOS capacitors rectified part of the swing onto their shared node, which lifted the low level by up to 18 mV on a wide bit. On the narrow bits the capacitance of their own rppd damped that ripple, so they kept a larger step per device. The top legs of bits 0 to 4 were trimmed so that each device gave the same step, and bits 0 to 4 carried MIM pads (section 2.6). The trim was set on readings from 1.5 ns, before the bank had settled (sections 2.7 and 2.8). Driving x from a low-impedance inverter removes the rectified shift, because x no longer floats.
 
-The top legs of bits 0 to 4 are now trimmed so that each device gives the same step, and bits 0 to 4 carry MIM pads (section 6) that hold their ripple low, so the trim is set against bits 5 and 6 alone.
+### 2.6 Unequal settling of the fine bits
 
-The first trim was made with stand-in loads in place of div2fast and div2ms. With the real divider on the tank the 31 to 32 and 63 to 64 carries fell to 0.72 and 0.67 of the mean step, because the divider input adds common-mode second harmonic to the tank and so more ripple on bits 5 and 6. The trim was set again with the real loads. The largest carry deviation in the osc bench is now 0.05 of the mean step at tt, 0.17 at ss_hot and 0.33 at ff_cold. What remains at the corners comes from the code buffer's own resistance (1.4 k hot, 0.8 k cold against 1.0 k typical), which moves bit 6 against the others.
+Bit 6 settled with about 2.6 ns and bit 0 with 0.3 ns, so a 63 to 64 carry would have left a phase error of some 15 ps while the bits moved. Bits 0 to 4 carried a MIM pad from their node to VSS that brought each to the time constant of bits 5 and 6. The new drivers settle every bit within about 0.3 ns (section 1.3).
 
-## 6 Unequal settling of the fine bits
+### 2.7 Osc bench read before the bank settled
 
-Before the trim, bit 6 settled with about 2.6 ns and bit 0 with 0.3 ns, so a 63 to 64 carry would have left a phase error of some 15 ps while the bits moved. Bits 0 to 4 now carry a MIM pad from their node to VSS that brings each to the time constant of bits 5 and 6.
+The first osc deck read five periods after 4.5 ns in each of its 44 runs and took about 18 minutes a corner. Each run was then cut to four periods from 1.5 ns, which took 11 to 14 minutes a corner on a shared machine and about 23 in CI. The closed loop later showed that the reading from 1.5 ns was not settled. In the loaded fixture at tt, band 10 and fine code 47, run by hand for 40 ns on the schematic, it gave 3.99974 GHz, against 3.99810 GHz over 32 periods from 10 ns and 3.99803 GHz from 30 ns. The bench of section 1.7 replaces it.
 
-## 7 Bench over its time budget
+### 2.8 Fine carry lost to mismatch and to settling
 
-The first osc deck read five periods after 4.5 ns in each of its 44 runs and took about 18 minutes a corner, most of it in the code buffers and loads. With an 8 mA kick for 100 ps the frequency is within about 0.3 MHz of its settled value from 1.5 ns on, so each run now reads four periods from 1.5 ns and ends at 3 ns. A corner then takes 11 to 14 minutes on a shared machine, still over the 10 minutes aimed at. The closed loop later showed that the reading from 1.5 ns is not settled. In the loaded fixture at tt, band 10 and fine code 47, run by hand for 40 ns on the schematic, it gave 3.99974 GHz, against 3.99810 GHz over 32 periods from 10 ns and 3.99803 GHz from 30 ns, because the bank nodes are still settling (section 6). The loop bench now reads its presets from 10 ns. The osc bench still reads from 1.5 ns, so its figures may lie about 1.6 MHz high, which is small against the margins of its rows. It has not been rerun with settled readings.
+make fine-carry then ran the loaded fixture at tt in band 10, reading 16 periods from 10 ns, with nominal devices and with five fixed-seed mismatch samples. With nominal devices the 31-to-32, 63-to-64 and 95-to-96 carries came out at 1.53, 1.53 and 1.39 mean steps. With mismatch the 63-to-64 carry spread from -0.94 to +2.95 mean steps, and in one sample the frequency fell by 0.86 MHz across the carry. The other two carries spread from 0.95 to 2.52 steps. The spread is that of the kit's width and length draws on bits built of many minimum devices in one instance (section 1.5). The segmented bank of section 1 replaces that bank.
 
-## 8 Fine carry lost to mismatch and to settling
+### 2.9 Single-ended least step too light
 
-make fine-carry runs the loaded fixture at tt in band 10, reading 16 periods from 10 ns, with nominal devices and with five fixed-seed mismatch samples (recorded in doc/fine_carry.txt). With nominal devices the 31-to-32, 63-to-64 and 95-to-96 carries came out at 1.53, 1.53 and 1.39 mean steps. The trim of section 5 was set on readings from 1.5 ns, before the bank nodes had settled (section 7), so it does not hold for the settled bank. With mismatch the 63-to-64 carry spread from -0.94 to +2.95 mean steps, and in one sample the frequency fell by 0.86 MHz across the carry. The other two carries spread from 0.95 to 2.52 steps. A loop whose target lies near such a carry dithers across it, so the bank is not fit for the jitter limit as it stands. Each bit's capacitance depends on the level that its own divider and the rectified swing set at its MOS capacitors, which makes it sensitive to threshold and resistor mismatch and to the swing, though the share of each is not isolated yet. This is not fixed here and stands in signoff/pending.
+The first F0 was one device on LP alone, of the size of one side of F1. Its x carries the fundamental through the capacitor, which the driver holds down only to about 5 % of the swing, and in the first hand-written deck of the new bank (tt, band 8, 2 ps) the step came out at 0.85 of the mean step while the step to code 2 came out at 1.17. F0 is now a pair of devices of half that weight, 0.15 um by 0.18 um, and its x carries no fundamental.
+
+### 2.10 Pull-down slower than the carry
+
+With drivers of 1.5 um (T cells) and 0.8 um (F3), the x of F3 took 0.3 ns to fall the last 150 mV to VL, with a pause at 0.83 V where its capacitors began to invert, and a carry read 0.2 to 0.5 step off within 0.4 ns of its switch. The driver NMOS were made about twice as wide (section 1.1).
+
+### 2.11 Start-up drift of the core bias
+
+With the bank settled within a nanosecond, the frequency of the loaded fixture still rose by 0.7 MHz from 2 to 10 ns after an 8 mA kick (tt, band 8). The tail of the core rises by about 66 mV once the tank swings, and through the tail device this kicks the mirror gate IDCO, which recovers with about 3 ns through the 50 uA diode. The kick of the start-up pulse also shifts the AC-coupled gates of div2fast and, through their resistors, VB, which recovers more slowly still. Starting the tail at its oscillating mean removed most of the drift at tt, and a pulse that leaves the first swing near the settled one removed the rest. The rise of the tail is 56 to 59 mV at ss_hot and ff_cold, and the best pulse is 12 mA at tt and about 14 mA at ff_cold, so both are read at the corner by a first short run (section 1.7). The drift lies in the core and its bias, not in the banks.
+
+### 2.12 Quarter-step units over the stress margin
+
+With VL at 0.24 VDDA, the osc bench gave 1.629 V at ff_cold on a quarter-step unit that was on, in band 14 with the fine code at 127, against the limit of 1.65 V. A single-ended unit's x carries part of the fundamental, which at the swing's peak adds to the gate-drain voltage. VL was raised to 0.28 VDDA in all three banks, which gave 1.574 V.
+
+### 2.13 Tuning range high after the new banks
+
+The new fine bank holds less fixed capacitance than the old one, and the range at tt moved to 3.69 to 4.44 GHz. At ff_cold the lowest band began at 3.827 GHz, 23 MHz inside the coverage limit, and the top band's swing set the stress. The fixed MIM of capcoarse was widened from 19.4 um to 20.2 um square (+46 fF), which put the range at 3.62 to 4.31 GHz at tt.
