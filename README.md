@@ -14,15 +14,15 @@ Bulvane is a 4.000 GHz integer-N bang-bang digital PLL that makes the forwarded 
 
 ## 1 Results
 
-Every figure below comes from the schematic netlists of the blocks, with no layout extracted. The osc, prescaler and loop figures were printed by `signoff sim signoff/bulvane.toml BENCH --corner CORNER`, the same benches that `signoff run` judges in CI. The rows of the specification are given in the following table.
+Every figure below comes from the schematic netlists of the blocks, with no layout extracted. The osc, fine, prescaler and loop figures were printed by `signoff sim signoff/bulvane.toml BENCH --corner CORNER`, the same benches that `signoff run` judges in CI. The rows of the specification are given in the following table.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |-----|-------|----|--------|---------|-------|
-| coverage_low, lowest frequency (GHz) | at most 3.85 | 3.603 | 3.481 | 3.721 | osc |
-| coverage_high, highest frequency (GHz) | at least 4.03 | 4.306 | 4.181 | 4.431 | osc |
-| band_overlap, smallest (% of the band step) | at least 30 | 172 | 106 | 257 | osc |
-| osc_stress, largest device voltage (V) | at most 1.65 | 1.368 | 1.286 | 1.441 | osc |
-| fine_step, stretch (MHz) | 0.5 to 2 | 0.881 | 0.699 | 1.105 | osc |
+| coverage_low, lowest frequency (GHz) | at most 3.85 | 3.617 | 3.480 | 3.755 | osc |
+| coverage_high, highest frequency (GHz) | at least 4.03 | 4.315 | 4.176 | 4.454 | osc |
+| band_overlap, smallest (% of the band step) | at least 30 | 166 | 120 | 214 | osc |
+| osc_stress, largest device voltage (V) | at most 1.65 | 1.460 | 1.332 | 1.574 | osc |
+| fine_step, stretch (MHz) | 0.5 to 2 | 0.852 | 0.734 | 0.978 | osc |
 | prescaler_count, miscounts at 3.6, 4.0 and 4.3 GHz, N = 31 and 32 | 0 | 0 | 0 | 0 | prescaler |
 | prescaler_checked, periods a run | at least 8 | 8 | 8 | 8 | prescaler |
 | prescaler_mismatch, miscounts in 5 fixed-seed samples, 4.3 GHz, N = 31 | 0 | 0 | 0 | 0 | prescaler |
@@ -33,18 +33,29 @@ The power row is set at tt only. The loop bench printed 12.12 mW at ss_hot and 1
 
 The rows dj, ref_spur, rj, lock_time and model_agreement need the phase-domain loop model, monitor needs the monitor counter, and the logic and flow rows need the logic bench and the OpenROAD flow. None of these is built yet, so they fail and stand in signoff/pending with every other open item.
 
+The oscillator's own rows are given in the following table, from the same runs of the osc and fine benches.
+
+| Row | Limit | tt | ss_hot | ff_cold | Bench |
+|-----|-------|----|--------|---------|-------|
+| settle_error, band 8 at fine code 64, reading against one 30 ns later (MHz) | at most 0.1 | 0.011 | 0.026 | 0.043 | osc |
+| band_overlap_low_gain, smallest overlap with the fine gain 30 % low (%) | at least 30 | 86 | 54 | 120 | osc |
+| fine_step_low, smallest step of the fine range (mean steps) | at least 0.5 | 0.943 | 0.938 | 0.897 | fine |
+| fine_step_high, largest step of the fine range (mean steps) | at most 1.5 | 1.042 | 1.158 | 1.145 | fine |
+| fine_step_low_mismatch, 5 fixed-seed samples (mean steps) | at least 0.5 | 0.714 to 0.934 | | | fine |
+| fine_step_high_mismatch, 5 fixed-seed samples (mean steps) | at most 1.5 | 1.043 to 1.136 | | | fine |
+
 Further figures of the same runs are given in the following table.
 
 | Figure | tt | ss_hot | ff_cold | Bench |
 |--------|----|--------|---------|-------|
-| Swing a side, lowest band to highest (V) | 0.428 to 0.573 | 0.322 to 0.533 | 0.497 to 0.606 | osc |
-| Largest carry error of the fine bank, read from 1.5 ns (fine steps, nominal devices) | 0.048 | 0.172 | 0.330 | osc |
-| 63-to-64 carry, settled, band 10 (fine steps, nominal and 5 mismatch samples) | 1.53, -0.94 to 2.95 | | | make fine-carry |
+| Swing a side, lowest band to highest (V) | 0.421 to 0.566 | 0.318 to 0.518 | 0.494 to 0.596 | osc |
+| Mean fine step in band 8 (MHz) | 0.852 | 0.734 | 0.970 | fine |
+| Every step of the fine range, band 8 (mean steps; nominal, and 5 fixed-seed samples at tt) | 0.924 to 1.091, samples 0.819 to 1.226 | 0.902 to 1.186 | 0.842 to 1.171 | make fine-carry |
 | Four-phase skew at the phase selector, largest over 6 runs (ps) | 0.35 | 0.35 | 0.35 | prescaler |
 | Four-phase skew with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 0.36 to 2.60 | | | prescaler |
 | Detector offset, DIV after REF at the change of EARLY (ps) | -0.04 | 6.57 | -3.13 | benches/bbpd.sp, by hand |
 
-The osc bench reads each frequency from 1.5 ns, before the nodes of the fine bank have settled. At tt that reading lay 1.6 MHz above the settled frequency (a 40 ns run of the loop bench's fixture deck by hand, band 10, fine code 47, schematic), which is small against the margins of the osc rows but hides most of the carry error of the fine bank, as the settled runs of make fine-carry show (dco: design failures, section 8). The fine bank is not fit for the jitter limit as it stands, and stands in signoff/pending. The prescaler figures come from runs made before the DIV output pair of the counters was widened (Counters notes, section 5.4). CI reruns them with the committed netlists. The swing at ss_hot in the lowest band (0.32 V a side) is below the 0.45 V that the plan aimed at. The prescaler divides correctly from the swing of that corner.
+The osc and fine benches read every frequency once the tank has settled. The banks settle within about 0.3 ns of a code edge, and the core's bias recovers from the start-up kick within about a nanosecond when each run starts the tail node at its oscillating mean with a kick scaled to the swing (dco notes, sections 1.3 and 1.7). Both benches run at a fixed step of 4 ps, which reads every frequency about 3 MHz below a 2 ps run and puts every step ratio within 0.06 of one. The loop bench reads its presets on the same fixture at 2 ps. With about five other simulations on the 8 cores, the osc bench took 464 s of CPU at tt (531 to 638 s of wall time at the three corners), and a fine run 125 s of CPU at tt (139 to 300 s of wall time over its eight runs). The prescaler figures come from runs made before the DIV output pair of the counters was widened (Counters notes, section 5.4). CI reruns them with the committed netlists. The swing at ss_hot in the lowest band (0.32 V a side) is below the 0.45 V that the plan aimed at. The prescaler divides correctly from the swing of that corner.
 
 ## 2 Closed Loop on Transistors
 
@@ -81,7 +92,7 @@ Every block is a first-cut transistor circuit of sg13_lv MOS and kit passives, d
 
 | Block | Leaf cells | MOS | Function | Notes |
 |-------|------------|-----|----------|-------|
-| Oscillator | coil, dcocore, capcoarse, capfine, capsub, capprop | 34 | 1.6 nH tank, NMOS pair with tail, 4-bit coarse, 7-bit fine, three quarter-step cells and a dither cell, 8 proportional units | dco: design failures |
+| Oscillator | coil, dcocore, capcoarse, capfine, capsub, capprop | 139 | 1.6 nH tank, NMOS pair with tail, 4-bit coarse, fine bank of seven 16-step thermometer cells and a 4-bit binary part, three quarter-step cells and a dither cell, 8 proportional units, every MOS capacitor driven from a rail inverter | dco: banks and design failures |
 | Prescaler | div2fast, div2ms, phasesel, pscctrl | 110 | Tail-less and master-slave CML dividers, phase selection with slope-limited C0, rotation state | prescaler: design failures |
 | Counters | counters (with cnt_dff, cnt_dffn, cnt_back, cnt_backd, cnt_maj) | 176 | TSPC program and swallow counters, restart from REF, PW window | Counters notes |
 | Detector | bbpd | 45 | StrongARM latch with delayed inputs, NOR latch, output latch | Bang-bang detector notes |
@@ -93,7 +104,7 @@ Every block is a first-cut transistor circuit of sg13_lv MOS and kit passives, d
 
 In the loop at tt, VDDA (oscillator and dividers) draws 6.9 mA and VDD (everything else) 4.6 mA, 13.8 mW in all, averaged over the last 8 transistor cycles of the loop bench at tt from the supply currents that it saves (schematic). The counters hold 176 MOS against a budget of 150 (Counters notes, section 4), and ripple3 holds 72 against about 70.
 
-The bench of each block is a plain ngspice deck in `benches/`. The osc, prescaler and loop benches are judged by `signoff`, and the others (bias, clkout, counters, bbpd, refbuf, ripple3) are run by hand, with their results in the notes of each block.
+The bench of each block is a plain ngspice deck or a Tcl script in `benches/`. The osc, fine, prescaler and loop benches are judged by `signoff`, and the others (bias, clkout, counters, bbpd, refbuf, ripple3) are run by hand, with their results in the notes of each block.
 
 ## 4 Use
 
@@ -115,6 +126,6 @@ Further targets are listed in the following table.
 | `make loop` | Whole transistor loop at tt from a 30 ps phase error, and the lock-transient plot |
 | `make loop-behavioural` | Behavioural oscillator and divider around the real logic, through every gear |
 | `make phasesel-sweep` | C0 launch sweep of the phase-select stage, recorded in `doc/phasesel_sweep.txt` |
-| `make fine-carry` | Carry steps of the fine bank at tt with five fixed-seed mismatch samples, recorded in `doc/fine_carry.txt` |
+| `make fine-carry` | Every step of the fine range at tt, ss_hot and ff_cold and in five fixed-seed mismatch samples at tt, recorded in `doc/fine_carry.txt` |
 
 Leaf cells are in `cells/` (xschem), the levels above them in `spice/` (dco, prescaler, divider, pll_analog, bulvane), the logic in `rtl/`, the benches in `benches/` and the design-failure notes of each block in `doc/notes/`. The review of the plan and the test or run that covers each finding are in `doc/design_review.rst`.
