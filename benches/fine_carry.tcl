@@ -71,7 +71,7 @@ foreach {label folder} $runs {
         set ratio([lindex $pair 0]) [lindex $pair 1]
     }
     set carries [lmap code {15 31 47 63 79 95 111} {format %.3f $ratio($code)}]
-    lappend rows [list $label [llength $ratios] [expr {[tank::mean_step $codes $frequencies] / 1e6}] \
+    lappend rows [list $label [llength $ratios] [tank::mean_step $codes $frequencies] \
         $low $low_code $high $high_code $outside $carries]
 }
 
