@@ -84,7 +84,7 @@ The fine bench (benches/fine.tcl) steps the fine code in band 8 through 0, 1, 2,
 
 Both benches start the oscillator from its operating point with a current pulse of 100 ps across the tank. A first short run reads the mean of the core's tail node and the swing, and the run that is read starts the tail from that mean (by `.ic`) and scales the pulse so that the first swing lies 3 % above the settled one. Started this way the tank reads within about 0.05 MHz of its settled frequency from 1 ns on (section 2.11).
 
-The 4 ps step reads each frequency about 3 MHz below a 2 ps run, because the trapezoidal rule slows the tank, and puts each step ratio within 0.06 of a 2 ps run (tt). The loop bench reads its presets on the same fixture at 2 ps.
+The 4 ps step reads each frequency about 3 MHz below a 2 ps run, because the trapezoidal rule slows the tank, and puts each step ratio within 0.06 of a 2 ps run (tt). The loop bench reads its presets on the same fixture at 2 ps, with the same first run, over 16 periods from 3 ns. In band 9 at fine code 64 that reading lay 0.04 MHz (tt) and 0.06 MHz (ff_cold) above one over 16 periods from 30 ns after a plain 8 mA pulse (runs by hand, 2 ps, schematic).
 
 ## 2 Design failures
 
