@@ -9,11 +9,11 @@ source [file join $root benches lib tank.tcl]
 # Settings
 # ------------------------------------------------------------------------------
 # Every low-segment step that switches a different set of bits, and every
-# thermometer carry, read in one transient; with the argument "all", every
-# step of the range. A step needs 0.6 ns after its
-# switch before it reads within 0.05 MHz, as the tank recovers from the
-# switching. A 4 ps step put each step ratio within 0.06 of a 2 ps run, and
-# the slowing of the tank by the trapezoidal rule cancels in a ratio.
+# thermometer carry, read in one transient. With the argument "all", every
+# step of the range. A code needs 0.6 ns after its switch before it reads
+# within 0.05 MHz, as the tank recovers from the switching. A 4 ps step put
+# each step ratio within 0.06 of a 2 ps run, and the slowing of the tank by
+# the trapezoidal rule cancels in a ratio.
 
 set codes   {0 1 2 3 4 7 8 15 16 31 32 47 48 63 64 79 80 95 96 111 112 127}
 if {[lindex $argv 0] eq "all"} {
