@@ -11,9 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
+# The root goes first, because benches/model.py would hide the model package.
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path[0] = str(ROOT)
+sys.path.insert(1, str(ROOT / "benches"))
 
 from logic_checks import (entries, first_high, first_low, held, lock_cycle,  # noqa: E402
                           mean_frequency, monitor_windows)
