@@ -135,3 +135,58 @@ def unknown_bits(text):
     if strange:
         raise ValueError(f"unknown_bits: {text!r} is not a logic value")
     return bad
+
+
+# ------------------------------------------------------------------------------
+# Cold start by step
+# ------------------------------------------------------------------------------
+
+STEPS = ["bias", "trials", "preset", "restart", "gear0", "gear1", "gear2", "windows", "recovery"]
+
+
+def lock_steps(trace, trial_longest=48, window=32):
+    """Cycles of a cold start spent in each step before lock.
+
+    trials run from the search's start to the release of its first reading
+    longer than trial_longest cycles, preset from there to the end of the
+    search (the readings and any band move), windows are the final gear's
+    cycles, and recovery holds everything from the first loss on. Returns
+    the steps, the lock cycle (None when the trace never locks, and then the
+    steps run to its end), the losses and the final gear's windows beyond
+    the first four that lock needs."""
+    state = np.asarray(trace["state"], dtype=float)
+    gear = np.asarray(trace["gear"], dtype=float)
+    locked = flags(trace["locked"], "locked")
+    if not (state.ndim == gear.ndim == 1 and state.size == gear.size == locked.size):
+        raise ValueError("lock_steps: state, gear and locked must be columns of one length")
+    if not np.all(np.isin(state, (0, 1, 2, 3, 4))) or not np.all(np.isin(gear, (0, 1, 2, 3))):
+        raise ValueError("lock_steps: unknown state or gear")
+
+    found = np.nonzero(locked)[0]
+    lock = int(found[0]) if found.size else None
+    end = state.size if lock is None else lock
+
+    long_reads = [opened for opened, closed, _, _ in monitor_windows(trace)
+                  if closed - opened > trial_longest and state[opened] == 1]
+    preset_from = long_reads[0] if long_reads else end
+
+    losses = [cycle for cycle in range(1, end) if state[cycle - 1] == 3 and state[cycle] != 3]
+    recovery_from = losses[0] if losses else end
+
+    steps = dict.fromkeys(STEPS, 0)
+    for cycle in range(end):
+        here = state[cycle]
+        if cycle >= recovery_from:
+            steps["recovery"] += 1
+        elif here == 0:
+            steps["bias"] += 1
+        elif here == 1:
+            steps["trials" if cycle < preset_from else "preset"] += 1
+        elif here == 2:
+            steps["restart"] += 1
+        elif here == 3:
+            steps["windows" if gear[cycle] == 3 else f"gear{int(gear[cycle])}"] += 1
+        else:
+            steps["recovery"] += 1
+    extra = max(0, steps["windows"] // window - 4)
+    return steps, lock, len(losses), extra

@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from logic_checks import (entries, first_high, first_low, flags, held,  # noqa: E402
-                          lock_cycle, mean_frequency, monitor_windows, unknown_bits)
+                          lock_cycle, lock_steps, mean_frequency, monitor_windows, unknown_bits)
 
 
 class FlagTest(unittest.TestCase):
@@ -97,6 +97,56 @@ class MonitorTest(unittest.TestCase):
             monitor_windows({"mon_clr": [1, 0, 2], "monitor_edges": [0, 0, 0], "reading": [0, 0, 0]})
         with self.assertRaises(ValueError):
             monitor_windows({"mon_clr": [1, 0, 1], "monitor_edges": [0, 0], "reading": [0, 0, 0]})
+
+
+class LockStepsTest(unittest.TestCase):
+
+    @staticmethod
+    def trace(states, gears, locked, clear):
+        count = len(states)
+        return {"state": states, "gear": gears, "locked": locked, "mon_clr": clear,
+                "monitor_edges": [0] * count, "reading": [0] * count}
+
+    def cold_start(self):
+        # bias 2, a search of 9 cycles whose long reading (CLR low for 6)
+        # starts at cycle 7, restart 1, gears of 2, 3 and 1, final gear 4,
+        # lock at 22
+        states = [0, 0] + [1] * 9 + [2] + [3] * 14
+        gears = [0] * 12 + [0, 0, 1, 1, 1, 2, 3, 3, 3, 3, 3, 3, 3, 3]
+        locked = [0] * 22 + [1] * 4
+        clear = [1, 1, 1, 0, 0, 0, 1, 0, 0, 0, 0, 0, 0, 1] + [1] * 12
+        return self.trace(states, gears, locked, clear)
+
+    def test_known_split(self):
+        steps, lock, losses, extra = lock_steps(self.cold_start(), trial_longest=4, window=1)
+        self.assertEqual(lock, 22)
+        self.assertEqual((steps["bias"], steps["trials"], steps["preset"], steps["restart"]), (2, 5, 4, 1))
+        self.assertEqual((steps["gear0"], steps["gear1"], steps["gear2"], steps["windows"]), (2, 3, 1, 4))
+        self.assertEqual((steps["recovery"], losses, extra), (0, 0, 0))
+        self.assertEqual(sum(steps.values()), lock)
+
+    def test_loss_goes_to_recovery(self):
+        trace = self.cold_start()
+        # a loss at cycle 19 restarts the counters for two cycles
+        trace["state"] = trace["state"][:19] + [2, 2] + [3] * 5
+        steps, lock, losses, extra = lock_steps(trace, trial_longest=4, window=1)
+        self.assertEqual((lock, losses, steps["recovery"], steps["windows"]), (22, 1, 3, 1))
+
+    def test_extra_windows_and_no_lock(self):
+        trace = self.cold_start()
+        trace["locked"] = [0] * 26
+        steps, lock, losses, extra = lock_steps(trace, trial_longest=4, window=2)
+        self.assertIsNone(lock)
+        self.assertEqual((steps["windows"], extra), (8, 0))
+        steps, lock, losses, extra = lock_steps(trace, trial_longest=4, window=1)
+        self.assertEqual(extra, 4)
+
+    def test_garbled_fails(self):
+        trace = self.cold_start()
+        for key, value in (("state", [5] + trace["state"][1:]), ("gear", trace["gear"][:-1]),
+                           ("locked", [2] + trace["locked"][1:])):
+            with self.assertRaises(ValueError, msg=key):
+                lock_steps(dict(trace, **{key: value}))
 
 
 class UnknownTest(unittest.TestCase):
