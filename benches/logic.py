@@ -34,6 +34,9 @@ RELOCK_LIMIT  = 1000      # cycles from a loss back to lock, gears and windows
 PHASE_LIMIT_S = 5e-12     # DIV against REF while locked
 FREQUENCY_TOL = 10e3      # mean frequency while locked, Hz
 WRITE_LATENCY = 2         # cycles from a write of P or S to lock low and search
+REF_WANDER_S  = 0.5e-12   # REF phase sequence of the harness case, 250 kHz sine
+REF_WANDER_CYCLES = 500
+REF_STEP_S    = 1e-12     # and a REF step on top of it
 
 # ------------------------------------------------------------------------------
 # Register map and sequencer states
@@ -117,6 +120,12 @@ def scenarios(settings):
         scenario("midway_gain_low", 1400, plant(settings, "midway_gain_low")),
         scenario("dead_fine", 1800, plant(settings, "dead_fine")),
         scenario("preset", 900, plant(settings), preset={"coarse": 9, "fine": 62, "gear": 1}),
+        scenario("preset_n31", 900, plant(settings),
+                 reads=[{"cycle": 0, "address": SWALLOW}, {"cycle": 898, "address": STATUS}],
+                 preset={"coarse": 6, "fine": 55, "gear": 1, "swallow": 3}),
+        scenario("ref_phase", 900, plant(settings), preset={"coarse": 9, "fine": 62, "gear": 1},
+                 ref_phase_s=list(REF_WANDER_S * np.sin(2 * np.pi * np.arange(900) / REF_WANDER_CYCLES)),
+                 ref_steps=[{"cycle": 700, "step_s": REF_STEP_S}]),
     ]
 
 
@@ -170,6 +179,14 @@ def check_no_fail(case):
     case.check(not np.any(case.trace["cal_fail"]), "cal_fail never set")
 
 
+def reading_kind(length):
+    """Trial (32 cycles), half (64) or whole (128) reading, from the cycles
+    that CLR stays low, which exceed the window by a few cycles."""
+    if length < 48:
+        return "trial"
+    return "half" if length < 100 else "whole"
+
+
 def search_windows(case, start=0):
     """Monitor windows of the first band search from start, as lengths."""
     states = case.trace["state"]
@@ -181,24 +198,18 @@ def search_windows(case, start=0):
             if begin <= opened < end]
 
 
-def preset_band(trace):
-    """Band of the first 128-cycle reading, which the binary search chose."""
-    for opened, closed, _, _ in monitor_windows(trace):
-        if closed - opened >= 128:
-            return int(trace["coarse"][opened])
-    return None
-
-
 def check_search(case, moves=None):
-    lengths = search_windows(case)
-    trials = sum(1 for length in lengths if length < 64)
-    presets = sum(1 for length in lengths if length >= 128)
-    case.check(trials == 4, f"four 32-cycle trials in the band search (got {trials})")
-    if moves is None:
-        case.check(presets in (1, 2), f"one or two preset readings (got {presets})")
-    else:
-        case.check(presets == moves + 1, f"{moves + 1} preset readings (got {presets})")
-    return presets
+    """Four trials, then the preset reading in two 64-cycle halves, or its
+    first half and a 128-cycle reading of the band moved to."""
+    kinds = [reading_kind(length) for length in search_windows(case)]
+    trials = kinds.count("trial")
+    presets = kinds[trials:]
+    case.check(kinds[:4] == ["trial"] * 4 and trials == 4,
+               f"four 32-cycle trials in the band search (got {kinds})")
+    shapes = {0: ["half", "half"], 1: ["half", "whole"]}
+    allowed = list(shapes.values()) if moves is None else [shapes[moves]]
+    case.check(presets in allowed, f"preset readings {allowed} (got {presets})")
+    return presets == shapes[1]
 
 
 def check_readings(case):
@@ -229,7 +240,7 @@ def check_held_codes(case, since):
     case.check(not moved, f"codes held from cycle {since} (moved: {moved})")
 
 
-def evaluate(traces):
+def evaluate(traces, settings):
     by_name = {trace["name"]: trace for trace in traces}
     cases = []
 
@@ -357,7 +368,53 @@ def evaluate(traces):
     case.check(not entries(trace["state"], SEARCH), "no band search")
     case.check(not held(trace, ["coarse"], 0), "band held at the preset")
     check_lock(case, limit=700)
+
+    # N = 31 from the straps, as the transistor benches start it
+    case = new("preset_n31", "preset_n31")
+    trace = case.trace
+    case.check(case.read(0, SWALLOW) == 3, f"S reads 3 out of reset (got {case.read(0, SWALLOW)})")
+    case.check(not entries(trace["state"], SEARCH), "no band search")
+    case.check(not held(trace, ["coarse"], 0), "band held at the preset")
+    check_lock(case, limit=700, frequency=3.875e9)
+    status = case.read(898, STATUS)
+    case.check(status & 0x2 == 0 and (status >> 4) & 0xF == 0, f"no cal_fail and no loss (STATUS {status:#06x})")
+
+    # the harness's REF phase, DIV rises and PW windows, through the logic
+    case = new("harness_trace", "ref_phase")
+    check_harness(case, settings)
+    check_lock(case, limit=700)
     return cases
+
+
+def check_harness(case, settings):
+    """DIV rises against phase_error_s under the scenario's REF, and a PW
+    window after every rise."""
+    trace = case.trace
+    divider = settings["plant"]["divider"]
+    offsets = REF_WANDER_S * np.sin(2 * np.pi * np.arange(len(trace["locked"])) / REF_WANDER_CYCLES)
+    offsets[700:] += REF_STEP_S
+    rises = {cycle: time for cycle, time in trace["div_rises"]}
+    errors = []
+    for cycle, error in enumerate(trace["phase_error_s"]):
+        if np.isfinite(error) and cycle in rises and cycle + 1 < offsets.size:
+            edge = (cycle + 1) * PERIOD_S + offsets[cycle + 1]
+            errors.append(abs(rises[cycle] - edge - error))
+    case.check(len(errors) > 800 and max(errors) < 1e-15,
+               f"phase_error_s is each DIV rise less its moved REF edge "
+               f"({len(errors)} rises, worst {max(errors, default=np.inf):.2e} s)")
+    # At S = 4 the first F4 period of each DIV period holds a phase step,
+    # five oscillator cycles.
+    width = 5 / 4e9
+    starts = np.array([start for _, start, _ in trace["pw_windows"]])
+    unmatched = [rise for _, rise in trace["div_rises"][:-1]
+                 if starts.size == 0 or np.min(np.abs(starts - rise - divider["pw_delay_s"])) > 1e-15]
+    case.check(len(trace["div_rises"]) > 800 and not unmatched,
+               f"a PW window opens pw_delay_s after each DIV rise "
+               f"({len(trace['div_rises'])} rises, {len(unmatched)} without a window)")
+    widths = [end - start for _, start, end in trace["pw_windows"]]
+    case.check(widths and max(abs(value / width - 1) for value in widths) < 0.01,
+               f"PW windows last five oscillator cycles "
+               f"({min(widths, default=0) * 1e12:.1f} to {max(widths, default=0) * 1e12:.1f} ps)")
 
 
 # ------------------------------------------------------------------------------
@@ -396,7 +453,7 @@ def reset_test():
 def main():
     settings = load_settings()
     traces = run_scenarios(scenarios(settings), rebuild=True)
-    cases = evaluate(traces)
+    cases = evaluate(traces, settings)
 
     failures = 0
     for case in cases:

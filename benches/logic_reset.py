@@ -27,8 +27,9 @@ async def reset_test(dut):
 
     for preset_en in (0, 1):
         # straps known, the logic not yet reset
-        straps = (preset_en << 13) | (rng.randrange(16) << 9) | (rng.randrange(128) << 2) | rng.randrange(4)
-        dut.loop_in.value = (0 << 19) | (0 << 18) | (1 << 17) | straps
+        straps = ((preset_en << 16) | (rng.randrange(16) << 12) | (rng.randrange(128) << 5)
+                  | (rng.randrange(4) << 3) | rng.randrange(8))
+        dut.loop_in.value = (0 << 22) | (0 << 21) | (1 << 20) | straps
         dut.register_in.value = 0
         await Timer(HALF_PS, unit="step")
         if preset_en == 0:
@@ -37,7 +38,7 @@ async def reset_test(dut):
             report["before_reset"] = unknown_bits(outputs(dut))
 
         # one edge with rst_n low
-        dut.loop_in.value = (1 << 19) | (0 << 18) | (1 << 17) | straps
+        dut.loop_in.value = (1 << 22) | (0 << 21) | (1 << 20) | straps
         await Timer(1, unit="step")
         text = outputs(dut)
         report["width"] = len(text)
@@ -50,10 +51,10 @@ async def reset_test(dut):
             early = rng.randrange(2)
             write = rng.random() < 0.05
             register = (int(write) << 19) | (rng.randrange(8) << 16) | rng.randrange(1 << 16)
-            dut.loop_in.value = (0 << 19) | (1 << 18) | (early << 17) | (rng.randrange(8) << 14) | straps
+            dut.loop_in.value = (0 << 22) | (1 << 21) | (early << 20) | (rng.randrange(8) << 17) | straps
             dut.register_in.value = register
             await Timer(HALF_PS, unit="step")
-            dut.loop_in.value = (1 << 19) | (1 << 18) | (early << 17) | (rng.randrange(8) << 14) | straps
+            dut.loop_in.value = (1 << 22) | (1 << 21) | (early << 20) | (rng.randrange(8) << 17) | straps
             await Timer(1, unit="step")
             unknown.update(unknown_bits(outputs(dut)))
             report["samples"] += 1

@@ -25,14 +25,18 @@ Scenario, a dict of plain JSON values:
                    which DIV lands by divider landing_s.
     monitor_phase  oscillator phase (cycles) of the first I edge (default 0)
     reset_cycles   REF edges with rst_n low before cycle 0 (default 2)
-    preset         null for a cold start, or {"coarse", "fine", "gear"}, which
-                   sets preset_en and the preset straps
+    preset         null for a cold start, or {"coarse", "fine", "gear"} with an
+                   optional "swallow" (default 4), which sets preset_en and the
+                   preset straps; swallow 3 starts at N = 31
     writes         [{"cycle", "address", "data"}]: a register write that the
                    logic takes at the REF edge of that cycle
     reads          [{"cycle", "address"}]: reg_rdata after the REF edge of
                    that cycle, returned in trace["reads"]
     ref_steps      [{"cycle", "step_s"}]: REF edges from that cycle on move
                    later by step_s (steps add up)
+    ref_phase_s    one value for each cycle: REF edge k moves later by entry k,
+                   on top of the steps. Edges after the last cycle keep the
+                   last entry. Omitted, REF keeps its grid.
     changes        [{"cycle", "oscillator": {fields}}]: OscillatorParams
                    fields replaced from that cycle on (a frequency jump)
 
@@ -50,6 +54,14 @@ from the first edge after reset):
                    counter's last reading, state the sequencer's state code)
     monitor_edges  ripple edges that the plant counted in the cycle (CLR low)
     reads          [(cycle, address, value)]
+    div_rises      [(cycle, time_s)]: every DIV rise, with the cycle whose
+                   span (code arrival at edge k to that at edge k + 1) holds it
+    pw_windows     [(cycle, start_s, end_s)]: every PW window in which the
+                   pulsed unit could act, with the cycle in which it opened.
+                   A window of no length, which the free-running DIV can
+                   leave at time 0, is left out.
+                   Times are seconds from the grid's REF edge 0, the plant's
+                   own time base.
     name           the scenario's name
     cpu_seconds    {"plant", "total"}: CPU time in Plant.cycle and in the
                    whole scenario
@@ -145,7 +157,8 @@ def check_scenario(scenario):
         if key not in scenario:
             raise ValueError(f"scenario {name!r} has no {key}")
     known = {"name", "cycles", "oscillator", "divider", "detector", "start_error_s",
-             "monitor_phase", "reset_cycles", "preset", "writes", "reads", "ref_steps", "changes"}
+             "monitor_phase", "reset_cycles", "preset", "writes", "reads", "ref_steps",
+             "ref_phase_s", "changes"}
     unknown = set(scenario) - known
     if unknown:
         raise ValueError(f"scenario {name!r} has unknown keys {sorted(unknown)}")
@@ -154,12 +167,20 @@ def check_scenario(scenario):
         raise ValueError(f"scenario {name!r} runs no cycle")
     preset = scenario.get("preset")
     if preset is not None:
-        limits = {"coarse": 16, "fine": 128, "gear": 4}
-        if set(preset) != set(limits):
-            raise ValueError(f"scenario {name!r}: preset needs exactly {sorted(limits)}")
-        for key, limit in limits.items():
-            if not 0 <= int(preset[key]) < limit:
+        limits = {"coarse": 16, "fine": 128, "gear": 4, "swallow": 8}
+        if not {"coarse", "fine", "gear"} <= set(preset) <= set(limits):
+            raise ValueError(f"scenario {name!r}: preset needs coarse, fine and gear, and may hold swallow")
+        for key in preset:
+            if not 0 <= int(preset[key]) < limits[key]:
                 raise ValueError(f"scenario {name!r}: preset {key} {preset[key]} is out of range")
+    phases = scenario.get("ref_phase_s")
+    if phases is not None:
+        phases = np.asarray(phases, dtype=float)
+        if phases.shape != (cycles,) or not np.all(np.isfinite(phases)):
+            raise ValueError(f"scenario {name!r}: ref_phase_s needs one finite value for each of {cycles} cycles")
+    for step in scenario.get("ref_steps", []):
+        if set(step) != {"cycle", "step_s"} or not np.isfinite(float(step["step_s"])) or int(step["cycle"]) < 0:
+            raise ValueError(f"scenario {name!r}: each REF step needs exactly a cycle and a finite step_s")
     for kind, fields in (("writes", ("cycle", "address", "data")), ("reads", ("cycle", "address"))):
         seen = set()
         for entry in scenario.get(kind, []):
@@ -177,12 +198,64 @@ def check_scenario(scenario):
     return scenario
 
 
-def reference_offset(steps):
-    steps = sorted((int(step["cycle"]), float(step["step_s"])) for step in steps)
+def reference_offsets(steps, phases, edges):
+    """Offset of each of the first edges REF edges from its grid, in seconds:
+    the sum of the steps up to that edge plus its entry of phases, whose
+    last entry holds for every later edge. Looked up, not summed, each cycle."""
+    table = np.zeros(edges)
+    for step in steps:
+        cycle, size = int(step["cycle"]), float(step["step_s"])
+        if cycle < 0 or not np.isfinite(size):
+            raise ValueError(f"REF step {step} is not a cycle and a finite size")
+        table[min(cycle, edges):] += size
+    if phases is not None:
+        phases = np.asarray(phases, dtype=float)
+        if phases.ndim != 1 or phases.size == 0 or not np.all(np.isfinite(phases)):
+            raise ValueError("ref_phase_s must be one finite value a cycle")
+        count = min(phases.size, edges)
+        table[:count] += phases[:count]
+        table[count:] += phases[-1]
+    return table
+
+
+def reference_offset(steps, phases=None, edges=None):
+    """Plant.reference_offset for the scenario's REF: index to seconds."""
+    edges = edges or 1 + max([int(step["cycle"]) for step in steps] + [0])
+    table = reference_offsets(steps, phases, edges)
+    last = table[-1]
 
     def offset(index):
-        return sum(size for cycle, size in steps if index >= cycle)
+        return table[index] if index < edges else last
     return offset
+
+
+class TracedPlant(Plant):
+    """Plant that keeps every DIV rise of its cycles, and the time at which
+    each PW window opens and closes as the plant applies it to the pulsed
+    unit. CycleResult.div_rises is not used, because Plant keeps only its
+    last four rises and so reports none once four have passed."""
+
+    def __init__(self, *args, **kwargs):
+        self.windows = []
+        self.div_times = []
+        self.tracing = False
+        super().__init__(*args, **kwargs)
+        self.tracing = True
+
+    def _record_rise(self, time, frequency):
+        if self.tracing:
+            self.div_times.append((self.index, time))
+        super()._record_rise(time, frequency)
+
+    def _pulse_on(self):
+        self.windows.append([self.index, self.oscillator.time, None])
+        super()._pulse_on()
+
+    def _pulse_off(self):
+        if not self.windows or self.windows[-1][2] is not None:
+            raise RuntimeError(f"cycle {self.index}: a PW window closed that never opened")
+        self.windows[-1][2] = self.oscillator.time
+        super()._pulse_off()
 
 
 # ------------------------------------------------------------------------------
@@ -217,6 +290,7 @@ def _cocotb_test():
         dut.preset_coarse.value = Immediate(int(preset["coarse"]) if preset else 0)
         dut.preset_fine.value = Immediate(int(preset["fine"]) if preset else 0)
         dut.preset_gear.value = Immediate(int(preset["gear"]) if preset else 0)
+        dut.preset_swallow.value = Immediate(int(preset.get("swallow", 4)) if preset else 4)
         dut.reg_addr.value = Immediate(0)
         dut.reg_wdata.value = Immediate(0)
         dut.reg_we.value = Immediate(0)
@@ -290,12 +364,14 @@ def _cocotb_test():
                 codes = decoded[raw] = decode_codes(*raw)
             if plant is None:
                 divider = divider_params(divider_fields, p_out, s_out)
-                plant = Plant(oscillator_params(oscillator_fields), divider,
-                              DetectorParams(**scenario.get("detector", {})),
-                              reference_period=PERIOD_PS * 1e-12, codes=codes,
-                              start_error_s=float(scenario.get("start_error_s", 0.0)),
-                              reference_offset=reference_offset(scenario.get("ref_steps", [])),
-                              monitor_phase=float(scenario.get("monitor_phase", 0.0)))
+                offset = reference_offset(scenario.get("ref_steps", []), scenario.get("ref_phase_s"),
+                                          cycles + 4)
+                plant = TracedPlant(oscillator_params(oscillator_fields), divider,
+                                    DetectorParams(**scenario.get("detector", {})),
+                                    reference_period=PERIOD_PS * 1e-12, codes=codes,
+                                    start_error_s=float(scenario.get("start_error_s", 0.0)),
+                                    reference_offset=offset,
+                                    monitor_phase=float(scenario.get("monitor_phase", 0.0)))
                 divider_now = (p_out, s_out)
             elif (p_out, s_out) != divider_now:
                 divider = divider_params(divider_fields, p_out, s_out)
@@ -354,6 +430,9 @@ def _cocotb_test():
             now = await edge_wait(now, next_edge)
 
         trace.update({field: np.asarray(values, dtype=float) for field, values in columns.items()})
+        trace["div_rises"] = list(plant.div_times)
+        trace["pw_windows"] = [(cycle, start, end) for cycle, start, end in plant.windows
+                               if end is not None and end > start]
         trace["name"] = scenario.get("name", "")
         trace["cpu_seconds"] = {"plant": plant_seconds, "total": time.process_time() - run_start}
         return trace

@@ -9,16 +9,24 @@ module ctrl #(
     parameter int GEAR1_INTEGRAL       = 64,
     parameter int GEAR2_INTEGRAL       = 8,
     parameter int GEAR3_INTEGRAL       = 1,
-    parameter int GEAR0_CYCLES         = 64,
-    parameter int GEAR1_CYCLES         = 128,
-    parameter int GEAR2_CYCLES         = 256,
+    parameter int GEAR0_CYCLES         = 32,
+    parameter int GEAR1_CYCLES         = 64,
+    parameter int GEAR2_CYCLES         = 96,
+    parameter int GEAR0_LIMIT          = 256,
+    parameter int GEAR1_LIMIT          = 256,
+    parameter int GEAR2_LIMIT          = 512,
+    parameter int SHIFT_WINDOW         = 16,
+    parameter int GEAR0_BALANCE        = 4,
+    parameter int GEAR1_BALANCE        = 2,
+    parameter int GEAR2_BALANCE        = 2,
+    parameter bit GEAR2_PULSE          = 1,
     parameter int BIAS_CYCLES          = 25,
     parameter int HALF_BAND_COUNTS     = 5,
     parameter int END_TOLERANCE_COUNTS = 10,
     parameter int PRESET_GAIN          = 4,
     parameter int LOCK_WINDOW          = 32,
     parameter int LOCK_WINDOWS         = 4,
-    parameter int LOCK_SUM             = 8,
+    parameter int LOCK_SUM             = 12,
     parameter int LOSS_WINDOWS         = 2,
     parameter int LOSS_SUM             = 24,
     parameter int READ_TOLERANCE       = 2
@@ -31,6 +39,7 @@ module ctrl #(
     input  logic [3:0]  preset_coarse,
     input  logic [6:0]  preset_fine,
     input  logic [1:0]  preset_gear,
+    input  logic [2:0]  preset_swallow,
     input  logic [2:0]  reg_addr,
     input  logic [15:0] reg_wdata,
     input  logic        reg_we,
@@ -72,6 +81,7 @@ module ctrl #(
     register_block registers (
         .clk             (clk),
         .rst_n           (rst_n),
+        .reset_swallow   (preset_en ? preset_swallow : 3'd4),
         .reg_addr        (reg_addr),
         .reg_wdata       (reg_wdata),
         .reg_we          (reg_we),
@@ -169,6 +179,7 @@ module ctrl #(
 
     logic [7:0] fraction;
     logic       clipped;
+    logic       fallback;
     logic [6:0] load_fine;
     logic [1:0] load_gear;
 
@@ -184,7 +195,15 @@ module ctrl #(
         .GEAR3_INTEGRAL (GEAR3_INTEGRAL),
         .GEAR0_CYCLES   (GEAR0_CYCLES),
         .GEAR1_CYCLES   (GEAR1_CYCLES),
-        .GEAR2_CYCLES   (GEAR2_CYCLES)
+        .GEAR2_CYCLES   (GEAR2_CYCLES),
+        .GEAR0_LIMIT    (GEAR0_LIMIT),
+        .GEAR1_LIMIT    (GEAR1_LIMIT),
+        .GEAR2_LIMIT    (GEAR2_LIMIT),
+        .SHIFT_WINDOW   (SHIFT_WINDOW),
+        .GEAR0_BALANCE  (GEAR0_BALANCE),
+        .GEAR1_BALANCE  (GEAR1_BALANCE),
+        .GEAR2_BALANCE  (GEAR2_BALANCE),
+        .GEAR2_PULSE    (GEAR2_PULSE)
     ) filter (
         .clk           (clk),
         .rst_n         (rst_n),
@@ -192,6 +211,7 @@ module ctrl #(
         .load_fine     (load_fine),
         .load_gear     (load_gear),
         .regear        (regear),
+        .fallback      (fallback),
         .run           (run),
         .early         (early),
         .gear          (gear),
@@ -238,7 +258,8 @@ module ctrl #(
         .read_done  (lock_done),
         .reading    (reading),
         .locked     (locked),
-        .lost       (lost)
+        .lost       (lost),
+        .fallback   (fallback)
     );
 
     // -------------------------------------------------------------------------
@@ -260,13 +281,18 @@ module ctrl #(
     owner_t      owner;
     logic        search_waiting;
     logic        lock_waiting;
+    logic        search_wants;
+    logic        lock_wants;
     logic        monitor_start;
     logic [10:0] monitor_window;
     logic        monitor_done;
     logic        monitor_free;
     logic        stale;
 
+    // A request is granted in the cycle it arrives when the monitor is free
     assign monitor_free = (owner == NOBODY);
+    assign search_wants = search_waiting || search_read;
+    assign lock_wants   = lock_waiting || lock_read;
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
@@ -291,12 +317,12 @@ module ctrl #(
 
             if (monitor_free) begin
                 stale <= 1'b0;
-                if (search_waiting) begin
+                if (search_wants) begin
                     owner          <= SEARCHER;
                     search_waiting <= 1'b0;
                     monitor_start  <= 1'b1;
                     monitor_window <= search_window;
-                end else if (lock_waiting) begin
+                end else if (lock_wants) begin
                     owner          <= DETECTOR;
                     lock_waiting   <= 1'b0;
                     monitor_start  <= 1'b1;
@@ -312,7 +338,7 @@ module ctrl #(
         end
     end
 
-    assign user_grant  = monitor_free && !search_waiting && !lock_waiting && user_pending;
+    assign user_grant  = monitor_free && !search_wants && !lock_wants && user_pending;
     assign search_done = monitor_done && owner == SEARCHER && !stale;
     assign lock_done   = monitor_done && owner == DETECTOR && !stale;
     assign user_done   = monitor_done && owner == USER;

@@ -5,12 +5,12 @@
 `timescale 1ps / 1ps
 
 // The Icarus shim passes each port in one 32-bit word and hangs on a wider
-// port, so the 40 inputs arrive on two ports and the 55 outputs leave on
+// port, so the 43 inputs arrive on two ports and the 55 outputs leave on
 // three. d_cosim still sees one input and one output vector, joined in
 // declaration order with the most significant bit of each port first.
 
 module ctrl_cosim (
-    input  logic [19:0] loop_in,
+    input  logic [22:0] loop_in,
     input  logic [19:0] register_in,
     output logic [26:0] codes_out,
     output logic [9:0]  control_out,
@@ -34,32 +34,33 @@ module ctrl_cosim (
     logic        cal_fail;
 
     ctrl core (
-        .clk           (loop_in[19]),
-        .rst_n         (loop_in[18]),
-        .early         (loop_in[17]),
-        .mon           (loop_in[16:14]),
-        .preset_en     (loop_in[13]),
-        .preset_coarse (loop_in[12:9]),
-        .preset_fine   (loop_in[8:2]),
-        .preset_gear   (loop_in[1:0]),
-        .reg_we        (register_in[19]),
-        .reg_addr      (register_in[18:16]),
-        .reg_wdata     (register_in[15:0]),
-        .coarse        (coarse),
-        .fine_therm    (fine_therm),
-        .fine_low      (fine_low),
-        .quarter       (quarter),
-        .dither        (dither),
-        .prop          (prop),
-        .restart       (restart),
-        .rotate_rstb   (rotate_rstb),
-        .p_out         (p_out),
-        .s_out         (s_out),
-        .mon_en        (mon_en),
-        .mon_clr       (mon_clr),
-        .reg_rdata     (reg_rdata),
-        .locked        (locked),
-        .cal_fail      (cal_fail)
+        .clk            (loop_in[22]),
+        .rst_n          (loop_in[21]),
+        .early          (loop_in[20]),
+        .mon            (loop_in[19:17]),
+        .preset_en      (loop_in[16]),
+        .preset_coarse  (loop_in[15:12]),
+        .preset_fine    (loop_in[11:5]),
+        .preset_gear    (loop_in[4:3]),
+        .preset_swallow (loop_in[2:0]),
+        .reg_we         (register_in[19]),
+        .reg_addr       (register_in[18:16]),
+        .reg_wdata      (register_in[15:0]),
+        .coarse         (coarse),
+        .fine_therm     (fine_therm),
+        .fine_low       (fine_low),
+        .quarter        (quarter),
+        .dither         (dither),
+        .prop           (prop),
+        .restart        (restart),
+        .rotate_rstb    (rotate_rstb),
+        .p_out          (p_out),
+        .s_out          (s_out),
+        .mon_en         (mon_en),
+        .mon_clr        (mon_clr),
+        .reg_rdata      (reg_rdata),
+        .locked         (locked),
+        .cal_fail       (cal_fail)
     );
 
     assign codes_out   = {coarse, fine_therm, fine_low, quarter, dither, prop};

@@ -21,7 +21,8 @@ module lock_detector #(
     input  logic        read_done,
     input  logic [13:0] reading,
     output logic        locked,
-    output logic        lost
+    output logic        lost,
+    output logic        fallback
 );
 
     // -------------------------------------------------------------------------
@@ -45,9 +46,9 @@ module lock_detector #(
     // -------------------------------------------------------------------------
     // Frequency check
     // -------------------------------------------------------------------------
-    // A 64-cycle reading is taken during the third and fourth good windows.
-    // It must lie within READ_TOLERANCE of 16 N. A reading that spans a bad
-    // window is stale and is not used.
+    // A 64-cycle reading is requested after the first good window, so that it
+    // is back before the last one ends. It must lie within READ_TOLERANCE of
+    // 16 N. A reading that spans a bad window is stale and is not used.
 
     logic [13:0] read_target;
     logic [13:0] read_error;
@@ -62,6 +63,16 @@ module lock_detector #(
     logic       reading_busy;
     logic       reading_stale;
     logic       frequency_ok;
+    logic       fell_back;
+
+    // -------------------------------------------------------------------------
+    // Windows, reading and loss
+    // -------------------------------------------------------------------------
+    // Before the first lock the final gear may still be pulling in the error
+    // that gear 2 left, which its small steps take a few windows to remove.
+    // The first loss of the sign windows then sends the filter back to gear 2
+    // (fallback) instead of restarting the counters, and only a second one is
+    // a loss.
 
     always_ff @(posedge clk) begin
         if (!rst_n || clear) begin
@@ -75,9 +86,12 @@ module lock_detector #(
             read_start    <= 1'b0;
             locked        <= 1'b0;
             lost          <= 1'b0;
+            fallback      <= 1'b0;
+            fell_back     <= 1'b0;
         end else begin
             read_start <= 1'b0;
             lost       <= clipped;
+            fallback   <= 1'b0;
 
             if (active) begin
                 if (window_end) begin
@@ -94,10 +108,15 @@ module lock_detector #(
                     end
 
                     if (magnitude >= 8'(LOSS_SUM)) begin
-                        if (bad == 2'(LOSS_WINDOWS - 1))
-                            lost <= 1'b1;
-                        else
+                        if (bad != 2'(LOSS_WINDOWS - 1)) begin
                             bad <= bad + 2'd1;
+                        end else if (!locked && !fell_back) begin
+                            bad       <= '0;
+                            fallback  <= 1'b1;
+                            fell_back <= 1'b1;
+                        end else begin
+                            lost <= 1'b1;
+                        end
                     end else begin
                         bad <= '0;
                     end
@@ -107,7 +126,7 @@ module lock_detector #(
                 end
             end
 
-            if (!locked && !reading_busy && !frequency_ok && good >= 3'(LOCK_WINDOWS - 2)) begin
+            if (!locked && !reading_busy && !frequency_ok && good != 3'd0) begin
                 read_start   <= 1'b1;
                 reading_busy <= 1'b1;
             end

@@ -9,9 +9,17 @@ module pi_filter #(
     parameter int GEAR1_INTEGRAL = 64,
     parameter int GEAR2_INTEGRAL = 8,
     parameter int GEAR3_INTEGRAL = 1,
-    parameter int GEAR0_CYCLES   = 64,
-    parameter int GEAR1_CYCLES   = 128,
-    parameter int GEAR2_CYCLES   = 256
+    parameter int GEAR0_CYCLES   = 32,
+    parameter int GEAR1_CYCLES   = 64,
+    parameter int GEAR2_CYCLES   = 96,
+    parameter int GEAR0_LIMIT    = 256,
+    parameter int GEAR1_LIMIT    = 256,
+    parameter int GEAR2_LIMIT    = 512,
+    parameter int SHIFT_WINDOW   = 16,
+    parameter int GEAR0_BALANCE  = 4,
+    parameter int GEAR1_BALANCE  = 2,
+    parameter int GEAR2_BALANCE  = 2,
+    parameter bit GEAR2_PULSE    = 1
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -19,6 +27,7 @@ module pi_filter #(
     input  logic [6:0] load_fine,
     input  logic [1:0] load_gear,
     input  logic       regear,
+    input  logic       fallback,
     input  logic       run,
     input  logic       early,
     output logic [1:0] gear,
@@ -41,10 +50,8 @@ module pi_filter #(
     localparam logic [WIDTH-1:0] INTEGRAL_TOP = '1;
     localparam logic [9:0]       HALF_STEP    = 10'b10_0000_0000;
 
-    // P7..P1 are a thermometer around four units, P0 is the PW-gated unit
-    localparam logic [7:0] PROP_MID  = 8'b0001_1110;
-    localparam logic [7:0] PROP_UP   = 8'b0011_1110;
-    localparam logic [7:0] PROP_DOWN = 8'b0000_1110;
+    // P7..P1 are a thermometer of units, P0 is the PW-gated unit
+    localparam logic [7:0] PROP_MID = 8'b0001_1110;
 
     logic [WIDTH-1:0] integral;
     logic [WIDTH-1:0] integral_next;
@@ -53,33 +60,73 @@ module pi_filter #(
     // -------------------------------------------------------------------------
     // Gains and lengths by gear
     // -------------------------------------------------------------------------
+    // Gears 0 to 2 end at the first window of SHIFT_WINDOW decisions whose
+    // sign sum lies within GEARn_BALANCE, once GEARn_CYCLES decisions have passed,
+    // and at GEARn_LIMIT decisions at the latest. In a gear that follows its
+    // error the mean sign is the frequency error over the proportional step,
+    // so a balanced window leaves an error that the next gear's smaller step
+    // still follows. shifting marks the last decision of the gear, whose
+    // proportional path already takes the next gear's gain.
 
+    localparam int WINDOW_BITS = $clog2(SHIFT_WINDOW);
+
+    logic             shifting;
+    logic [1:0]       kick_gear;
     logic [WIDTH-1:0] integral_gain;
     logic [6:0]       fine_gain;
+    logic [9:0]       gear_first;
     logic [9:0]       gear_last;
+    logic [7:0]       balance;
+
+    logic signed [7:0] shift_sum;
+    logic signed [7:0] shift_total;
+    logic              window_end;
+    logic              balanced;
+
+    logic              balanced_before;
+
+    assign shift_total = shift_sum + (early ? -8'sd1 : 8'sd1);
+    assign window_end  = gear_count[WINDOW_BITS-1:0] == WINDOW_BITS'(SHIFT_WINDOW - 1);
+    assign balanced    = shift_total <= $signed(balance) && shift_total >= -$signed(balance);
+    assign shifting    = run && !regear && gear != 2'd3 &&
+                         ((window_end && gear_count >= gear_first && balanced && balanced_before) ||
+                          gear_count == gear_last);
+    assign kick_gear   = shifting ? gear + 2'd1 : gear;
 
     always_comb begin
         case (gear)
             2'd0: begin
                 integral_gain = WIDTH'(GEAR0_INTEGRAL);
-                fine_gain     = 7'(GEAR0_PROP);
-                gear_last     = 10'(GEAR0_CYCLES - 1);
+                gear_first    = 10'(GEAR0_CYCLES - 1);
+                gear_last     = 10'(GEAR0_LIMIT - 1);
+                balance       = 8'(GEAR0_BALANCE);
             end
             2'd1: begin
                 integral_gain = WIDTH'(GEAR1_INTEGRAL);
-                fine_gain     = 7'(GEAR1_PROP);
-                gear_last     = 10'(GEAR1_CYCLES - 1);
+                gear_first    = 10'(GEAR1_CYCLES - 1);
+                gear_last     = 10'(GEAR1_LIMIT - 1);
+                balance       = 8'(GEAR1_BALANCE);
             end
             2'd2: begin
                 integral_gain = WIDTH'(GEAR2_INTEGRAL);
-                fine_gain     = 7'd0;
-                gear_last     = 10'(GEAR2_CYCLES - 1);
+                gear_first    = 10'(GEAR2_CYCLES - 1);
+                gear_last     = 10'(GEAR2_LIMIT - 1);
+                balance       = 8'(GEAR2_BALANCE);
             end
             default: begin
                 integral_gain = WIDTH'(GEAR3_INTEGRAL);
-                fine_gain     = 7'd0;
+                gear_first    = '1;
                 gear_last     = '1;
+                balance       = '0;
             end
+        endcase
+    end
+
+    always_comb begin
+        case (kick_gear)
+            2'd0:    fine_gain = 7'(GEAR0_PROP);
+            2'd1:    fine_gain = 7'(GEAR1_PROP);
+            default: fine_gain = 7'd0;
         endcase
     end
 
@@ -101,17 +148,41 @@ module pi_filter #(
     assign integral_clips = early ? integral_lowered[WIDTH] : integral_raised[WIDTH];
 
     // -------------------------------------------------------------------------
+    // Fine code held with hysteresis
+    // -------------------------------------------------------------------------
+    // The fine code follows the integral only when the integral lies more
+    // than two cells outside the held step, so the cells below it span -2 to
+    // +6 cells and a carry never toggles. Four cells and a fine step differ
+    // by up to half a step over the corners, and a toggling carry would trap
+    // the loop where four cells exceed the step and dither across the gap
+    // where they fall short.
+
+    localparam int HYSTERESIS = 512;
+
+    logic [6:0]              fine_held;
+    logic signed [WIDTH+1:0] residue;
+    logic                    carry;
+    logic [6:0]              fine_base;
+    logic [10:0]             level;
+    logic [2:0]              cells;
+
+    assign residue   = $signed({2'b00, integral_next}) - $signed({2'b00, fine_held, 10'd0});
+    assign carry     = residue < -HYSTERESIS || residue >= 1024 + HYSTERESIS;
+    assign fine_base = carry ? integral_next[WIDTH-1:10] : fine_held;
+    assign level     = carry ? {1'b0, integral_next[9:0]} + 11'(HYSTERESIS)
+                             : residue[10:0] + 11'(HYSTERESIS);
+    assign cells     = level[10:8];
+
+    // -------------------------------------------------------------------------
     // Fine code with the proportional kick of gears 0 and 1
     // -------------------------------------------------------------------------
 
-    logic [6:0] fine_next_integral;
     logic [7:0] fine_raised;
     logic [7:0] fine_lowered;
     logic [6:0] fine_next;
 
-    assign fine_next_integral = integral_next[WIDTH-1:10];
-    assign fine_raised        = {1'b0, fine_next_integral} + {1'b0, fine_gain};
-    assign fine_lowered       = {1'b0, fine_next_integral} - {1'b0, fine_gain};
+    assign fine_raised  = {1'b0, fine_base} + {1'b0, fine_gain};
+    assign fine_lowered = {1'b0, fine_base} - {1'b0, fine_gain};
 
     assign fine_next = early
         ? (fine_lowered[7] ? 7'd0   : fine_lowered[6:0])
@@ -128,30 +199,48 @@ module pi_filter #(
                 code[6:4] > 3'd2, code[6:4] > 3'd1, code[6:4] > 3'd0};
     endfunction
 
-    // -------------------------------------------------------------------------
-    // Proportional units and quarter cells
-    // -------------------------------------------------------------------------
+    function automatic logic [6:0] unit_cells(input logic [2:0] count);
+        return 7'((8'd1 << count) - 8'd1);
+    endfunction
 
-    logic [7:0] prop_next;
-    logic [1:0] quarter_level;
+    // -------------------------------------------------------------------------
+    // Quarter cells and units below the fine step
+    // -------------------------------------------------------------------------
+    // Within the held step (cells 2 to 5) the quarter cells follow the level
+    // with four units on, as without hysteresis. Below and above it the units
+    // move instead, down to two and up to six, so that in lock only the
+    // quarter cells and the dither cell switch. A load puts the level at four
+    // cells, which is the reset pattern of two quarter cells and four units.
+
     logic [2:0] quarter_next;
-
-    assign quarter_level = integral_next[9:8];
+    logic [2:0] units_next;
+    logic [2:0] units;
+    logic [2:0] prop_units;
+    logic [7:0] prop_next;
 
     always_comb begin
-        case (gear)
-            2'd2:    prop_next = early ? PROP_DOWN : PROP_UP;
-            2'd3:    prop_next = {PROP_MID[7:1], ~early};
-            default: prop_next = PROP_MID;
+        case (cells)
+            3'd0:    begin quarter_next = 3'b000; units_next = 3'd2; end
+            3'd1:    begin quarter_next = 3'b000; units_next = 3'd3; end
+            3'd2:    begin quarter_next = 3'b000; units_next = 3'd4; end
+            3'd3:    begin quarter_next = 3'b001; units_next = 3'd4; end
+            3'd4:    begin quarter_next = 3'b011; units_next = 3'd4; end
+            3'd5:    begin quarter_next = 3'b111; units_next = 3'd4; end
+            3'd6:    begin quarter_next = 3'b111; units_next = 3'd5; end
+            default: begin quarter_next = 3'b111; units_next = 3'd6; end
         endcase
     end
 
+    // Gear 2 drives the pulsed unit as gear 3 does, so that its mean already
+    // holds the pulse's bias of half a unit for one F4 period.
+    assign prop_units = (kick_gear != 2'd2) ? units_next
+                      : early ? units_next - 3'd1 : units_next + 3'd1;
+
     always_comb begin
-        case (quarter_level)
-            2'd0:    quarter_next = 3'b000;
-            2'd1:    quarter_next = 3'b001;
-            2'd2:    quarter_next = 3'b011;
-            default: quarter_next = 3'b111;
+        case (kick_gear)
+            2'd2:    prop_next = {unit_cells(prop_units), GEAR2_PULSE & ~early};
+            2'd3:    prop_next = {unit_cells(prop_units), ~early};
+            default: prop_next = {unit_cells(prop_units), 1'b0};
         endcase
     end
 
@@ -163,31 +252,50 @@ module pi_filter #(
 
     always_ff @(posedge clk) begin
         if (!rst_n || load) begin
-            integral   <= {load_fine, HALF_STEP};
-            fine_therm <= thermometer(load_fine);
-            fine_low   <= load_fine[3:0];
-            quarter    <= 3'b011;
-            prop       <= PROP_MID;
-            gear       <= load_gear;
-            gear_count <= '0;
-            clipped    <= 1'b0;
+            integral    <= {load_fine, HALF_STEP};
+            fine_held   <= load_fine;
+            fine_therm  <= thermometer(load_fine);
+            fine_low    <= load_fine[3:0];
+            quarter     <= 3'b011;
+            units       <= 3'd4;
+            prop        <= PROP_MID;
+            gear        <= load_gear;
+            gear_count  <= '0;
+            shift_sum   <= '0;
+            balanced_before <= 1'b0;
+            clipped     <= 1'b0;
         end else begin
             clipped <= run && integral_clips;
 
+            if (regear || fallback || shifting) begin
+                shift_sum       <= '0;
+                balanced_before <= 1'b0;
+            end else if (run && window_end) begin
+                shift_sum       <= '0;
+                balanced_before <= balanced;
+            end else if (run) begin
+                shift_sum <= shift_total;
+            end
+
             if (run) begin
                 integral   <= integral_next;
+                fine_held  <= fine_base;
                 fine_therm <= thermometer(fine_next);
                 fine_low   <= fine_next[3:0];
                 quarter    <= quarter_next;
+                units      <= units_next;
                 prop       <= prop_next;
             end
 
             if (regear) begin
                 gear       <= 2'd0;
                 gear_count <= '0;
-                prop       <= PROP_MID;
+                prop       <= {unit_cells(units), 1'b0};
+            end else if (fallback) begin
+                gear       <= 2'd2;
+                gear_count <= '0;
             end else if (run && gear != 2'd3) begin
-                if (gear_count == gear_last) begin
+                if (shifting) begin
                     gear       <= gear + 2'd1;
                     gear_count <= '0;
                 end else begin
@@ -198,6 +306,6 @@ module pi_filter #(
     end
 
     assign fraction      = integral[7:0];
-    assign fine_integral = integral[WIDTH-1:10];
+    assign fine_integral = fine_held;
 
 endmodule

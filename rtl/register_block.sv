@@ -5,6 +5,7 @@
 module register_block (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic [2:0]  reset_swallow,
     input  logic [2:0]  reg_addr,
     input  logic [15:0] reg_wdata,
     input  logic        reg_we,
@@ -52,7 +53,7 @@ module register_block (
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             program_count   <= 3'd7;
-            swallow_count   <= 3'd4;
+            swallow_count   <= reset_swallow;
             window          <= 11'd64;
             divider_write   <= 1'b0;
             monitor_pending <= 1'b0;

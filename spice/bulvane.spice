@@ -8,7 +8,7 @@
 .subckt bulvane VDDA VDD VSS REFIN CLKOUT RSTN
 + PRESET_EN PRESET_COARSE3 PRESET_COARSE2 PRESET_COARSE1 PRESET_COARSE0
 + PRESET_FINE6 PRESET_FINE5 PRESET_FINE4 PRESET_FINE3 PRESET_FINE2 PRESET_FINE1 PRESET_FINE0
-+ PRESET_GEAR1 PRESET_GEAR0
++ PRESET_GEAR1 PRESET_GEAR0 PRESET_SWALLOW2 PRESET_SWALLOW1 PRESET_SWALLOW0
 + REG_WE REG_ADDR2 REG_ADDR1 REG_ADDR0
 + REG_WDATA15 REG_WDATA14 REG_WDATA13 REG_WDATA12 REG_WDATA11 REG_WDATA10 REG_WDATA9 REG_WDATA8
 + REG_WDATA7 REG_WDATA6 REG_WDATA5 REG_WDATA4 REG_WDATA3 REG_WDATA2 REG_WDATA1 REG_WDATA0
@@ -53,10 +53,10 @@ arestore_mon0  d_mon0_n  d_mon0  restore
 
 astraps [RSTN PRESET_EN PRESET_COARSE3 PRESET_COARSE2 PRESET_COARSE1 PRESET_COARSE0
 +        PRESET_FINE6 PRESET_FINE5 PRESET_FINE4 PRESET_FINE3 PRESET_FINE2 PRESET_FINE1 PRESET_FINE0
-+        PRESET_GEAR1 PRESET_GEAR0]
++        PRESET_GEAR1 PRESET_GEAR0 PRESET_SWALLOW2 PRESET_SWALLOW1 PRESET_SWALLOW0]
 +       [d_rstn d_pen d_pc3 d_pc2 d_pc1 d_pc0
 +        d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0
-+        d_pg1 d_pg0] to_logic
++        d_pg1 d_pg0 d_ps2 d_ps1 d_ps0] to_logic
 
 aport [REG_WE REG_ADDR2 REG_ADDR1 REG_ADDR0
 +      REG_WDATA15 REG_WDATA14 REG_WDATA13 REG_WDATA12 REG_WDATA11 REG_WDATA10 REG_WDATA9 REG_WDATA8
@@ -74,7 +74,7 @@ aport [REG_WE REG_ADDR2 REG_ADDR1 REG_ADDR0
 alogic [d_ref d_rstn d_early d_mon2 d_mon1 d_mon0
 +       d_pen d_pc3 d_pc2 d_pc1 d_pc0
 +       d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0
-+       d_pg1 d_pg0
++       d_pg1 d_pg0 d_ps2 d_ps1 d_ps0
 +       d_we d_ad2 d_ad1 d_ad0
 +       d_wd15 d_wd14 d_wd13 d_wd12 d_wd11 d_wd10 d_wd9 d_wd8
 +       d_wd7 d_wd6 d_wd5 d_wd4 d_wd3 d_wd2 d_wd1 d_wd0]

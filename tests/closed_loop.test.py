@@ -1,15 +1,18 @@
 # ------------------------------------------------------------------------------
-# closed_loop.test.py    Decoding of the logic's outputs for the model
+# closed_loop.test.py    Decoding, REF time base and traces of the harness
 # ------------------------------------------------------------------------------
 
 import os
 import sys
 import unittest
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from model.closed_loop import (check_scenario, decode_codes, fine_code,  # noqa: E402
-                               reference_offset, thermometer_count)
+from model import Codes, DetectorParams, DividerParams, OscillatorParams, linear_fine  # noqa: E402
+from model.closed_loop import (TracedPlant, check_scenario, decode_codes, fine_code,  # noqa: E402
+                               reference_offset, reference_offsets, thermometer_count)
 
 
 class ThermometerTest(unittest.TestCase):
@@ -86,7 +89,84 @@ class ReferenceStepTest(unittest.TestCase):
         self.assertEqual(offset(4), 0.0)
         self.assertAlmostEqual(offset(5), -5e-12)
         self.assertAlmostEqual(offset(10), 15e-12)
+        self.assertAlmostEqual(offset(100), 15e-12)
         self.assertEqual(reference_offset([])(100), 0.0)
+
+    def test_phase_sequence_adds_to_steps(self):
+        phases = [1e-12, -2e-12, 3e-12, 0.5e-12]
+        table = reference_offsets([{"cycle": 2, "step_s": 10e-12}], phases, 6)
+        np.testing.assert_allclose(table, [1e-12, -2e-12, 13e-12, 10.5e-12, 10.5e-12, 10.5e-12], atol=1e-24)
+        offset = reference_offset([], phases, 4)
+        # edge k moves later by entry k, not k + 1, and later edges keep the last
+        self.assertEqual([offset(index) for index in (0, 1, 3, 9)], [1e-12, -2e-12, 0.5e-12, 0.5e-12])
+
+    def test_many_steps(self):
+        steps = [{"cycle": cycle, "step_s": 1e-15} for cycle in range(2000)]
+        offset = reference_offset(steps, None, 2001)
+        self.assertAlmostEqual(offset(999), 1000e-15, delta=1e-21)
+        self.assertAlmostEqual(offset(1999), 2000e-15, delta=1e-21)
+
+    def test_garbled_sequence_fails(self):
+        for phases in ([], [[1e-12]], [1e-12, float("nan")], [float("inf")]):
+            with self.assertRaises(ValueError, msg=repr(phases)):
+                reference_offsets([], phases, 4)
+        with self.assertRaises(ValueError):
+            reference_offsets([{"cycle": -1, "step_s": 1e-12}], None, 4)
+
+
+# ------------------------------------------------------------------------------
+# DIV rises and PW windows of the plant
+# ------------------------------------------------------------------------------
+# Band 8 at fine code 64 with two quarter cells and four units gives 4 GHz,
+# so at S = 4 a DIV period holds 32 oscillator cycles and its first F4 period
+# five of them.
+
+def plant(pw_delay=0.3e-9, start_error=0.0):
+    base = 4e9 - 64 * 1e6 - 2 * 0.25e6 - 4 * 0.25e6
+    oscillator = OscillatorParams(band_hz=base + 40e6 * (np.arange(16) - 8),
+                                  fine_offset_hz=linear_fine(1e6), quarter_hz=0.25e6,
+                                  dither_hz=0.25e6, prop_hz=0.25e6, pulse_hz=0.25e6,
+                                  reference_hz=base, code_delay_s=0.2e-9)
+    return TracedPlant(oscillator, DividerParams(pw_delay_s=pw_delay), DetectorParams(),
+                       codes=Codes(), start_error_s=start_error)
+
+
+class TracedPlantTest(unittest.TestCase):
+
+    def test_rises_and_windows(self):
+        traced = plant(pw_delay=0.3e-9, start_error=2e-12)
+        for _ in range(12):
+            traced.cycle(Codes(), restart=0)
+        # cycle 0 runs from time 0 to the codes of edge 1, so it holds the
+        # rise 2 ps after edge 0 and the one after edge 1
+        rises = traced.div_times
+        self.assertEqual([cycle for cycle, _ in rises], [0] + list(range(12)))
+        for index, (_, time) in enumerate(rises):
+            self.assertAlmostEqual(time, index * 8e-9 + 2e-12, delta=1e-15)
+        windows = [window for window in traced.windows if window[2] is not None and window[2] > window[1]]
+        # the last rise's window opens after the run ends
+        self.assertEqual(len(windows), len(rises) - 1)
+        for (_, rise), (cycle, start, end) in zip(rises, windows):
+            self.assertAlmostEqual(start - rise, 0.3e-9, delta=1e-18)
+            self.assertAlmostEqual(end - start, 5 / 4e9, delta=1e-15)
+            # the cycle whose span, from its codes' arrival 0.2 ns after its
+            # edge, holds the opening
+            self.assertEqual(cycle, max(0, int((start - 0.2e-9) // 8e-9)))
+
+    def test_window_follows_its_delay(self):
+        early, late = plant(pw_delay=0.1e-9), plant(pw_delay=0.5e-9)
+        for traced in (early, late):
+            for _ in range(4):
+                traced.cycle(Codes(), restart=0)
+        starts = [[start for _, start, end in traced.windows if end is not None and end > start][-1]
+                  for traced in (early, late)]
+        self.assertAlmostEqual(starts[1] - starts[0], 0.4e-9, delta=1e-15)
+
+    def test_unpaired_close_fails(self):
+        traced = plant()
+        with self.assertRaises(RuntimeError):
+            traced._pulse_off()
+            traced._pulse_off()
 
 
 class ScenarioTest(unittest.TestCase):
@@ -98,6 +178,11 @@ class ScenarioTest(unittest.TestCase):
         scenario = self.base(writes=[{"cycle": 3, "address": 1, "data": 3}],
                              reads=[{"cycle": 3, "address": 5}],
                              preset={"coarse": 9, "fine": 62, "gear": 1})
+        self.assertIs(check_scenario(scenario), scenario)
+
+    def test_swallow_and_phase_pass(self):
+        scenario = self.base(preset={"coarse": 6, "fine": 55, "gear": 1, "swallow": 3},
+                             ref_phase_s=[0.0] * 100, ref_steps=[{"cycle": 50, "step_s": 1e-12}])
         self.assertIs(check_scenario(scenario), scenario)
 
     def test_garbled_scenarios_fail(self):
@@ -114,6 +199,12 @@ class ScenarioTest(unittest.TestCase):
             self.base(preset={"coarse": 16, "fine": 62, "gear": 1}),
             self.base(preset={"coarse": 9, "fine": 62}),
             self.base(changes=[{"cycle": 5, "detector": {}}]),
+            self.base(preset={"coarse": 9, "fine": 62, "gear": 1, "swallow": 8}),
+            self.base(preset={"coarse": 9, "fine": 62, "gear": 1, "program": 6}),
+            self.base(ref_phase_s=[0.0] * 99),
+            self.base(ref_phase_s=[0.0] * 99 + [float("nan")]),
+            self.base(ref_steps=[{"cycle": 5}]),
+            self.base(ref_steps=[{"cycle": 5, "step_s": float("inf")}]),
         ]
         for scenario in bad:
             with self.assertRaises(ValueError, msg=repr(scenario)):

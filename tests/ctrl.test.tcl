@@ -10,8 +10,8 @@ set cases {
     reset_values restart_timing registers user_reading lock_windows
     lock_sum_limit lock_reading_off fine_segments proportional_gear0
     proportional_gear1 proportional_gear2 proportional_gear3 quarter_cells
-    integral_steps clipping sigma_delta_average sigma_delta_hold gear_lengths
-    regear
+    fine_hysteresis integral_steps clipping sigma_delta_average sigma_delta_hold
+    gear_lengths gear_balance regear fallback preset_swallow
 }
 
 # Compiles and runs the testbench once. Returns the compiler and simulator

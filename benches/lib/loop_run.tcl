@@ -183,19 +183,19 @@ proc loop::early_reference {count period vdd} {
 }
 
 # The logic starts from the preset straps with the register port idle. P
-# and S come from its registers, which reset to 7 and 4, and a write to
-# either restarts the band search, so only N = 32 can be strapped.
+# comes from its register, which resets to 7, and S from the swallow strap,
+# which the logic takes in preset mode, so N = 28 to 35 can be strapped.
 proc loop::straps {plan} {
     dict with plan {}
-    if {$program != 7 || $swallow != 4} {
-        error "loop: the logic resets to P = 7 and S = 4, not P = $program and S = $swallow"
+    if {$program != 7 || $swallow < 0 || $swallow > 7} {
+        error "loop: the logic resets to P = 7 with S strapped 0 to 7, not P = $program and S = $swallow"
     }
-    set names {pen pc3 pc2 pc1 pc0 pf6 pf5 pf4 pf3 pf2 pf1 pf0 pg1 pg0 we ad2 ad1 ad0}
+    set names {pen pc3 pc2 pc1 pc0 pf6 pf5 pf4 pf3 pf2 pf1 pf0 pg1 pg0 ps2 ps1 ps0 we ad2 ad1 ad0}
     for {set bit 15} {$bit >= 0} {incr bit -1} { lappend names wd$bit }
     set text {}
     foreach strap $names \
             bit [concat 1 [loop::bits $band 4] [loop::bits $fine 7] [loop::bits $gear 2] \
-                     0 [loop::bits 0 3] [loop::bits 0 16]] {
+                     [loop::bits $swallow 3] 0 [loop::bits 0 3] [loop::bits 0 16]] {
         append text "v$strap $strap 0 [expr {$bit * $vdd}]\n"
     }
     return $text
@@ -244,7 +244,7 @@ xfwn fwd clkout 0 0 sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 xfww fwd 0 cparasitic c=100f
 
 xtop vdda vdd 0 refin clkout rstn pen pc3 pc2 pc1 pc0 pf6 pf5 pf4 pf3 pf2 pf1 pf0
-+ pg1 pg0 we ad2 ad1 ad0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8
++ pg1 pg0 ps2 ps1 ps0 we ad2 ad1 ad0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8
 + wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 bulvane
 
 * bench source that starts the tank, 0.8 V differential at t=0

@@ -35,6 +35,7 @@ module ctrl_tb;
     logic [3:0]  preset_coarse = 4'd8;
     logic [6:0]  preset_fine = 7'd64;
     logic [1:0]  preset_gear = 2'd0;
+    logic [2:0]  preset_swallow = 3'd4;
     logic [2:0]  reg_addr = 3'd0;
     logic [15:0] reg_wdata = 16'd0;
     logic        reg_we = 1'b0;
@@ -64,6 +65,7 @@ module ctrl_tb;
         .preset_coarse (preset_coarse),
         .preset_fine   (preset_fine),
         .preset_gear   (preset_gear),
+        .preset_swallow (preset_swallow),
         .reg_addr      (reg_addr),
         .reg_wdata     (reg_wdata),
         .reg_we        (reg_we),
@@ -90,7 +92,8 @@ module ctrl_tb;
     logic [17:0] status_out;
 
     ctrl_cosim wrapper (
-        .loop_in     ({clk, rst_n, early, mon, preset_en, preset_coarse, preset_fine, preset_gear}),
+        .loop_in     ({clk, rst_n, early, mon, preset_en, preset_coarse, preset_fine, preset_gear,
+                       preset_swallow}),
         .register_in ({reg_we, reg_addr, reg_wdata}),
         .codes_out   (codes_out),
         .control_out (control_out),
@@ -140,6 +143,7 @@ module ctrl_tb;
         .load_fine     (unit_fine),
         .load_gear     (unit_gear),
         .regear        (unit_regear),
+        .fallback      (1'b0),
         .run           (unit_run),
         .early         (early),
         .gear          (gear),
@@ -348,7 +352,7 @@ module ctrl_tb;
         check(fine() == 64 && dut.filter.integral === {7'd64, 10'd512},
               "codes held until the first DIV decision");
         decide(1'b0);
-        check(fine() == 81, "first decision acts on the fifth edge");
+        check(fine() == 80, "first decision acts on the fifth edge, 16 over the held code");
         repeat (20) decide(1'b1);
         check(restart === 1'b0 && rotate_rstb === 1'b1, "restart stays released");
         check(coarse === 4'd8, "band held in preset mode");
@@ -402,8 +406,8 @@ module ctrl_tb;
 
         // ---------------------------------------------------------------------
         // Gear 3 from reset: decisions act from the fifth edge, and four
-        // windows of sum +8 give lock once the reading requested after the
-        // second is back, eight cycles after the fourth window ends.
+        // windows of sum +8 give lock as the fourth ends, because the reading
+        // requested after the first is back by then.
         begin_case("lock_windows");
         i_half = 0.5;
         reset_to(4'd9, 7'd64, 2'd3);
@@ -424,7 +428,7 @@ module ctrl_tb;
                 end
             end
         join
-        check(lock_edge == 137, $sformatf("lock after decision 137 (got %0d)", lock_edge));
+        check(lock_edge == 129, $sformatf("lock after decision 129 (got %0d)", lock_edge));
         check(dut.lock.frequency_ok === 1'b1, "reading of 512 within 2 of 16 N");
 
         // a window of +24 then one of +22 is not a loss
@@ -446,13 +450,14 @@ module ctrl_tb;
         start_up();
         count = 0;
         for (int w = 0; w < 6; w++) begin
-            window(21);
+            window(23);
             count += mon_en;
         end
         check(locked === 1'b0 && count == 0 && dut.lock.good === 3'd0,
-              "windows of +10 never count toward lock");
-        repeat (5) window(12);
-        check(locked === 1'b1, "windows of -8 give lock");
+              "windows of +14 never count toward lock");
+        check(restart === 1'b0 && dut.filter.gear === 2'd3, "and are no loss");
+        repeat (5) window(10);
+        check(locked === 1'b1, "windows of -12 give lock");
 
         // ---------------------------------------------------------------------
         begin_case("lock_reading_off");
@@ -484,10 +489,12 @@ module ctrl_tb;
         begin_case("proportional_gear0");
         load_unit(7'd64, 2'd0);
         decide(1'b0);
-        check(unit_code() == 81 && unit_quarter === 3'b000, "late raises fine by 16 over the integral");
-        check(unit_prop === 8'b0001_1110, "units idle in gear 0");
+        check(unit_code() == 80, "late raises fine by 16 over the held code");
+        check(unit_quarter === 3'b111 && unit_prop === 8'b0011_1110,
+              "a step above the held code sets three quarter cells and five units");
         decide(1'b1);
-        check(unit_code() == 48 && unit_quarter === 3'b011, "early lowers fine by 16 under the integral");
+        check(unit_code() == 48 && unit_quarter === 3'b011 && unit_prop === 8'b0001_1110,
+              "early lowers fine by 16 under the held code, back at mid-scale");
 
         // ---------------------------------------------------------------------
         begin_case("proportional_gear1");
@@ -502,7 +509,8 @@ module ctrl_tb;
         begin_case("proportional_gear2");
         load_unit(7'd64, 2'd2);
         decide(1'b0);
-        check(unit_prop === 8'b0011_1110 && unit_code() == 64, "late adds one unit, fine untouched");
+        check(unit_prop === 8'b0011_1111 && unit_code() == 64,
+              "late adds one unit and the pulsed unit, fine untouched");
         decide(1'b1);
         check(unit_prop === 8'b0000_1110 && unit_code() == 64, "early removes one unit, fine untouched");
 
@@ -527,8 +535,30 @@ module ctrl_tb;
         check(unit_quarter === 3'b011, "just under three quarters");
         decide(1'b0);
         check(unit_quarter === 3'b111 && unit_code() == 64, "three quarters");
+
+        // ---------------------------------------------------------------------
+        // The held code moves only two cells past either end of its step, and
+        // the units carry the level there.
+        begin_case("fine_hysteresis");
+        load_unit(7'd64, 2'd2);
+        repeat (64) decide(1'b0);
+        check(unit_code() == 64 && unit_quarter === 3'b111 && filter.units === 3'd5,
+              "one step above the load: held, three quarter cells, five units");
         repeat (32) decide(1'b0);
-        check(unit_quarter === 3'b000 && unit_code() == 65, "carry into the fine code");
+        check(unit_code() == 64 && filter.units === 3'd6, "a cell more: six units");
+        repeat (31) decide(1'b0);
+        check(unit_code() == 64 && filter.units === 3'd6, "just under two cells past the step: held");
+        decide(1'b0);
+        check(unit_code() == 65 && unit_quarter === 3'b011 && filter.units === 3'd4,
+              "two cells past the step: carry, back at mid-scale");
+        repeat (64) decide(1'b1);
+        check(unit_code() == 65 && unit_quarter === 3'b000 && filter.units === 3'd4,
+              "half a step down: held, no quarter cell");
+        repeat (64) decide(1'b1);
+        check(unit_code() == 65 && filter.units === 3'd2, "two cells under the step: held, two units");
+        decide(1'b1);
+        check(unit_code() == 64 && unit_quarter === 3'b001 && filter.units === 3'd4,
+              "past two cells under the step: carry down");
 
         // ---------------------------------------------------------------------
         begin_case("integral_steps");
@@ -598,24 +628,60 @@ module ctrl_tb;
         unit_enable = 1'b1;
 
         // ---------------------------------------------------------------------
+        // Balanced decisions end each gear at its shortest length (32, 64
+        // and 96), one-sided ones at its longest (256, 256 and 512).
         begin_case("gear_lengths");
         load_unit(7'd64, 2'd0);
         count = 0;
-        for (int cycle = 1; cycle <= 700; cycle++) begin
-            expected = cycle <= 64 ? 512 : cycle <= 192 ? 64 : cycle <= 448 ? 8 : 1;
+        for (int cycle = 1; cycle <= 400; cycle++) begin
+            expected = cycle <= 32 ? 512 : cycle <= 96 ? 64 : cycle <= 192 ? 8 : 1;
             previous = integral();
             decide(cycle % 2 == 0);
             latest = integral();
             if ((cycle % 2 == 0 ? previous - latest : latest - previous) !== 17'(expected))
                 count++;
         end
-        check(count == 0, $sformatf("%0d of 700 decisions used the wrong gear", count));
+        check(count == 0, $sformatf("%0d of 400 balanced decisions used the wrong gear", count));
         check(gear === 2'd3, "gear 3 holds until reset");
-        load_unit(7'd64, 2'd2);
+        load_unit(7'd20, 2'd0);
         repeat (255) decide(1'b0);
-        check(gear === 2'd2, "gear 2 after 255 decisions");
+        check(gear === 2'd0, "gear 0 after 255 late decisions");
         decide(1'b0);
-        check(gear === 2'd3, "gear 3 after 256 decisions");
+        check(gear === 2'd1, "gear 1 after 256 late decisions");
+        load_unit(7'd20, 2'd2);
+        repeat (511) decide(1'b1);
+        check(gear === 2'd2, "gear 2 after 511 early decisions");
+        decide(1'b1);
+        check(gear === 2'd3, "gear 3 after 512 early decisions");
+
+        // ---------------------------------------------------------------------
+        // A gear ends at the end of a 16-decision window whose sum and that of
+        // the window before lie within its balance (4, 2 and 2).
+        begin_case("gear_balance");
+        load_unit(7'd64, 2'd1);
+        repeat (4) begin
+            repeat (9) decide(1'b0);
+            repeat (7) decide(1'b1);
+        end
+        check(gear === 2'd2, "gear 1 ends after windows of +2");
+        load_unit(7'd64, 2'd1);
+        repeat (4) begin
+            repeat (10) decide(1'b0);
+            repeat (6) decide(1'b1);
+        end
+        check(gear === 2'd1, "gear 1 holds through windows of +4");
+        repeat (8) decide(1'b0);
+        repeat (8) decide(1'b1);
+        check(gear === 2'd1, "one balanced window is not enough");
+        repeat (8) decide(1'b0);
+        repeat (8) decide(1'b1);
+        check(gear === 2'd2, "two balanced windows end it");
+        load_unit(7'd64, 2'd0);
+        repeat (2) begin
+            repeat (10) decide(1'b0);
+            repeat (6) decide(1'b1);
+        end
+        check(gear === 2'd1, "gear 0 ends after windows of +4");
 
         // ---------------------------------------------------------------------
         begin_case("regear");
@@ -630,6 +696,53 @@ module ctrl_tb;
         previous = integral();
         decide(1'b0);
         check(integral() - previous === 17'd512, "gear 0 step after regear");
+
+        // ---------------------------------------------------------------------
+        // Before the first lock, one pair of one-sided windows in gear 3 sends
+        // the filter back to gear 2 without a restart. The next pair is a loss.
+        begin_case("fallback");
+        reset_to(4'd9, 7'd64, 2'd3);
+        start_up();
+        window(0);
+        window(0);
+        @(posedge clk);
+        #1;
+        check(dut.filter.gear === 2'd2 && restart === 1'b0 && dut.losses === 4'd0,
+              "first pair of -32 windows: back to gear 2, no restart, no loss");
+        for (int cycle = 0; cycle < 96; cycle++)
+            decide(cycle % 2 == 0);
+        check(dut.filter.gear === 2'd3, "gear 2 ends after balanced windows");
+        window(32);
+        window(32);
+        repeat (2) decide(1'b1);
+        check(dut.losses === 4'd1 && dut.filter.gear === 2'd0 && dut.steps.state !== 3'd4,
+              "second pair before lock: a loss, counters restarted in gear 0");
+
+        // ---------------------------------------------------------------------
+        // The swallow strap sets S out of reset in preset mode only, and a
+        // write of S still restarts the band search.
+        begin_case("preset_swallow");
+        preset_swallow = 3'd3;
+        reset_to(4'd6, 7'd55, 2'd1);
+        check(s_out === 3'd3 && p_out === 3'd7, "S = 3 from the strap");
+        read_register(3'd1, value);
+        check(value === 16'd3, "S reads 3");
+        repeat (10) decide(1'b1);
+        check(restart === 1'b0 && coarse === 4'd6, "preset start at N = 31, no search");
+        @(negedge clk);
+        preset_en = 1'b0;
+        reset_to(4'd6, 7'd55, 2'd1);
+        check(s_out === 3'd4, "S = 4 out of a cold reset whatever the strap");
+        repeat (70) decide(1'b1);
+        check(dut.steps.state === 3'd1 && dut.search.bit_index !== 2'd3, "cold start past its first trial");
+        write_register(3'd1, 16'd3);
+        repeat (2) @(posedge clk);
+        #1;
+        check(s_out === 3'd3 && restart === 1'b1 && coarse === 4'b1000 && dut.search.bit_index === 2'd3,
+              "a write of S in a cold start begins the search again");
+        @(negedge clk);
+        preset_en = 1'b1;
+        preset_swallow = 3'd4;
 
         // ---------------------------------------------------------------------
         $display("ctrl_tb cases=%0d checks=%0d failures=%0d unknowns=%0d",
