@@ -60,18 +60,18 @@ module pi_filter #(
     // -------------------------------------------------------------------------
     // Gains and lengths by gear
     // -------------------------------------------------------------------------
-    // Gears 0 to 2 end at the first window of SHIFT_WINDOW decisions whose
-    // sign sum lies within GEARn_BALANCE, once GEARn_CYCLES decisions have passed,
-    // and at GEARn_LIMIT decisions at the latest. In a gear that follows its
-    // error the mean sign is the frequency error over the proportional step,
-    // so a balanced window leaves an error that the next gear's smaller step
-    // still follows. shifting marks the last decision of the gear, whose
-    // proportional path already takes the next gear's gain.
+    // Gears 0 to 2 end once GEARn_CYCLES decisions have passed, at the end of
+    // a window of SHIFT_WINDOW decisions whose sign sum, and that of the
+    // window before, lie within GEARn_BALANCE, and at GEARn_LIMIT decisions
+    // at the latest. In a gear that follows its error the mean sign is the
+    // frequency error over the proportional step, so balanced windows leave
+    // an error that the next gear's smaller step still follows. Two windows
+    // are needed because one can straddle the crossing of a large swing. The
+    // lengths must be multiples of SHIFT_WINDOW.
 
     localparam int WINDOW_BITS = $clog2(SHIFT_WINDOW);
 
     logic             shifting;
-    logic [1:0]       kick_gear;
     logic [WIDTH-1:0] integral_gain;
     logic [6:0]       fine_gain;
     logic [9:0]       gear_first;
@@ -82,7 +82,6 @@ module pi_filter #(
     logic signed [7:0] shift_total;
     logic              window_end;
     logic              balanced;
-
     logic              balanced_before;
 
     assign shift_total = shift_sum + (early ? -8'sd1 : 8'sd1);
@@ -91,42 +90,37 @@ module pi_filter #(
     assign shifting    = run && !regear && gear != 2'd3 &&
                          ((window_end && gear_count >= gear_first && balanced && balanced_before) ||
                           gear_count == gear_last);
-    assign kick_gear   = shifting ? gear + 2'd1 : gear;
 
     always_comb begin
         case (gear)
             2'd0: begin
                 integral_gain = WIDTH'(GEAR0_INTEGRAL);
+                fine_gain     = 7'(GEAR0_PROP);
                 gear_first    = 10'(GEAR0_CYCLES - 1);
                 gear_last     = 10'(GEAR0_LIMIT - 1);
                 balance       = 8'(GEAR0_BALANCE);
             end
             2'd1: begin
                 integral_gain = WIDTH'(GEAR1_INTEGRAL);
+                fine_gain     = 7'(GEAR1_PROP);
                 gear_first    = 10'(GEAR1_CYCLES - 1);
                 gear_last     = 10'(GEAR1_LIMIT - 1);
                 balance       = 8'(GEAR1_BALANCE);
             end
             2'd2: begin
                 integral_gain = WIDTH'(GEAR2_INTEGRAL);
+                fine_gain     = 7'd0;
                 gear_first    = 10'(GEAR2_CYCLES - 1);
                 gear_last     = 10'(GEAR2_LIMIT - 1);
                 balance       = 8'(GEAR2_BALANCE);
             end
             default: begin
                 integral_gain = WIDTH'(GEAR3_INTEGRAL);
+                fine_gain     = 7'd0;
                 gear_first    = '1;
                 gear_last     = '1;
                 balance       = '0;
             end
-        endcase
-    end
-
-    always_comb begin
-        case (kick_gear)
-            2'd0:    fine_gain = 7'(GEAR0_PROP);
-            2'd1:    fine_gain = 7'(GEAR1_PROP);
-            default: fine_gain = 7'd0;
         endcase
     end
 
@@ -233,11 +227,11 @@ module pi_filter #(
 
     // Gear 2 drives the pulsed unit as gear 3 does, so that its mean already
     // holds the pulse's bias of half a unit for one F4 period.
-    assign prop_units = (kick_gear != 2'd2) ? units_next
+    assign prop_units = (gear != 2'd2) ? units_next
                       : early ? units_next - 3'd1 : units_next + 3'd1;
 
     always_comb begin
-        case (kick_gear)
+        case (gear)
             2'd2:    prop_next = {unit_cells(prop_units), GEAR2_PULSE & ~early};
             2'd3:    prop_next = {unit_cells(prop_units), ~early};
             default: prop_next = {unit_cells(prop_units), 1'b0};
@@ -248,22 +242,23 @@ module pi_filter #(
     // Registers
     // -------------------------------------------------------------------------
     // A load (and reset) puts the fraction at half a step, so the quarter
-    // cells begin at mid-scale with room to move both ways.
+    // cells begin at mid-scale with room to move both ways. A fallback from
+    // the lock detector returns to gear 2 with the integral kept.
 
     always_ff @(posedge clk) begin
         if (!rst_n || load) begin
-            integral    <= {load_fine, HALF_STEP};
-            fine_held   <= load_fine;
-            fine_therm  <= thermometer(load_fine);
-            fine_low    <= load_fine[3:0];
-            quarter     <= 3'b011;
-            units       <= 3'd4;
-            prop        <= PROP_MID;
-            gear        <= load_gear;
-            gear_count  <= '0;
-            shift_sum   <= '0;
+            integral        <= {load_fine, HALF_STEP};
+            fine_held       <= load_fine;
+            fine_therm      <= thermometer(load_fine);
+            fine_low        <= load_fine[3:0];
+            quarter         <= 3'b011;
+            units           <= 3'd4;
+            prop            <= PROP_MID;
+            gear            <= load_gear;
+            gear_count      <= '0;
+            shift_sum       <= '0;
             balanced_before <= 1'b0;
-            clipped     <= 1'b0;
+            clipped         <= 1'b0;
         end else begin
             clipped <= run && integral_clips;
 
