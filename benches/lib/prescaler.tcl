@@ -15,9 +15,9 @@ namespace eval prescaler {
     }
 
     # Code pins of the oscillator fixture after its four coarse bits, in port
-    # order, with their levels: fine code at mid-range, the quarter-step and
-    # proportional units at mid-scale, PW low.
-    variable fine_codes  {f6 1 f5 0 f4 0 f3 0 f2 0 f1 0 f0 0}
+    # order, with their levels: fine code 64 at mid-range (T3 to T0 on), the
+    # quarter-step and proportional units at mid-scale, PW low.
+    variable fine_codes  {t6 0 t5 0 t4 0 t3 1 t2 1 t1 1 t0 1 f3 0 f2 0 f1 0 f0 0}
     variable other_codes {q2 0 q1 0 q0 1 d 0 p7 0 p6 0 p5 0 p4 1 p3 1 p2 1 p1 1 p0 0 pw 0}
     variable bands 16
 }
