@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# phasesel_sweep.tcl    Phase-step launch sweep by the load on C0
+# phasesel_sweep.tcl    Phase-step sweep of the launch and the break slope
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] lib prescaler.tcl]
@@ -16,7 +16,8 @@ set cell_names {
     div2fast div2ms phasesel pscctrl counters ripple3
 }
 set points   {ff_cold 3.6e9 ff_cold 4.3e9 ss_hot 3.6e9 ss_hot 4.3e9}
-set loads    {0 50 100 200 300 400 600 800 1200 1600}
+set loads    {0 25 50 75 100 150 200 300}
+set slopes   {1 2 5}
 set parallel 3
 set check_from 6e-9
 
@@ -26,7 +27,7 @@ set check_from 6e-9
 # pscctrl is clocked by F4 itself. The extra load, a kit wire capacitance on
 # each of C0 and C0B, slows the rotation's request and so moves every make
 # later against the phases, until the make comes after the old phase has
-# fallen. MC is held high, so the phase steps on every F4 cycle and each F4
+# fallen. The slope runs change the break ramp instead. MC is held high, so the phase steps on every F4 cycle and each F4
 # period from 6 ns on must be five input periods. The steps just after RSTB
 # rises are left out, since MC is already high when the rotation starts.
 
@@ -42,6 +43,16 @@ proc swept_prescaler {load} {
         }
     }
     return $text
+}
+
+# The break ramp of phasesel is set by the slope devices, three units of
+# 50 uA each. A run of the slope sweep gives them another number of units.
+proc sloped_cells {common units} {
+    set pattern {(X\S+ slope_[iq] IBIAS VSS VSS sg13_lv_nmos [^\n]*) m=3}
+    if {[regsub -all $pattern $common "\\1 m=$units" common] != 2} {
+        error "phasesel_sweep: phasesel no longer holds two slope devices of three units"
+    }
+    return $common
 }
 
 proc sweep_deck {common fin current load stop} {
@@ -72,6 +83,7 @@ proc sweep_deck {common fin current load stop} {
         "" \
         ".ic v(xpsc.xfast.master_p)={vdd} v(xpsc.xfast.master_n)={vdd-0.4}" \
         ".ic v(I)={vdd} v(IB)={vdd-0.4}" \
+        ".ic v($sel.merged)={vdd} v(F4)=0" \
         ".option gminsteps=0" \
         ".tran $step $stop 0 $step" \
         ".control" \
@@ -145,32 +157,35 @@ foreach {corner fin} $points {
         [prescaler::corner_value $corner coil_q] [dict get $oscillator swing]]
     set stop [expr {$check_from + 8.5 * 5.0 / $fin}]
 
-    set pending $loads
+    set pending {}
+    foreach load $loads { lappend pending [list 3 $load] }
+    foreach units $slopes { lappend pending [list $units 0] }
     set running {}
     set rows {}
     while {[llength $pending] || [llength $running]} {
         while {[llength $running] < $parallel && [llength $pending]} {
-            set load [lindex $pending 0]
+            lassign [lindex $pending 0] units load
             set pending [lrange $pending 1 end]
-            set run_folder [file join $folder [format "load_%04d" $load]]
+            set run_folder [file join $folder [format "slope_%d_load_%04d" $units $load]]
             prescaler::prepare $run_folder
-            set channel [prescaler::start $run_folder sweep [sweep_deck $common $fin $current $load $stop]]
-            lappend running [list $channel $run_folder $load]
+            set cells [expr {$units == 3 ? $common : [sloped_cells $common $units]}]
+            set channel [prescaler::start $run_folder sweep [sweep_deck $cells $fin $current $load $stop]]
+            lappend running [list $channel $run_folder $units $load]
         }
-        lassign [lindex $running 0] channel run_folder load
+        lassign [lindex $running 0] channel run_folder units load
         set running [lrange $running 1 end]
         if {[catch {
             set table [prescaler::finish $channel $run_folder sweep]
             judge [waves::read $table] $fin $vdd $check_from
         } result]} {
             incr failures
-            lappend rows [list $load error $result]
+            lappend rows [list $units $load error $result]
             continue
         }
-        lappend rows [list $load done $result]
+        lappend rows [list $units $load done $result]
     }
     dict set results $name [dict create corner $corner fin $fin oscillator $oscillator \
-        rows [lsort -integer -index 0 $rows]]
+        rows [lsort -integer -index 0 [lsort -integer -index 1 $rows]]]
 }
 set minutes [expr {([clock seconds] - $started) / 60.0}]
 
@@ -179,7 +194,7 @@ set minutes [expr {([clock seconds] - $started) / 60.0}]
 # ------------------------------------------------------------------------------
 
 set lines {}
-lappend lines "Phase-step launch sweep of the phase-switching prescaler"
+lappend lines "Phase-step sweep of the launch and the break slope"
 lappend lines ""
 lappend lines "1 Setup"
 lappend lines ""
@@ -187,64 +202,78 @@ lappend lines "The prescaler runs with the real counters on F4 and the gated mon
 lappend lines "IB, Q and QB, driven from the tank model at the swing of the oscillator band"
 lappend lines "that gives the input frequency at the corner. MC is held high, so the phase"
 lappend lines "steps on every F4 cycle and every F4 period must be five input periods."
-lappend lines "pscctrl is clocked by F4 itself. Each run adds the same kit wire capacitance"
-lappend lines "to C0 and to C0B, which slows the request that pscctrl launches on the"
-lappend lines "falling F4 edge and moves every make later against the phases. The lead is"
-lappend lines "the transfer margin as the prescaler bench prints it, the smaller of the"
-lappend lines "make lead (the new phase's enable rises before the old phase falls at the"
-lappend lines "selection gates) and the break lead (the old phase's enable falls before that"
-lappend lines "phase rises again), smallest over the steps of the run. A run misses"
-lappend lines "when any F4 period from 6 ns on is more than a quarter of an input period"
-lappend lines "away from five, or when fewer than six phase steps are seen. The first steps"
-lappend lines "after RSTB rises at 2 ns are left out, because the rotation starts there with"
-lappend lines "MC already high."
+lappend lines "pscctrl is clocked by F4 itself. A run of the launch sweep adds the same kit"
+lappend lines "wire capacitance to C0 and to C0B, which slows the request that pscctrl"
+lappend lines "launches on the falling F4 edge and moves every make and break later"
+lappend lines "against the phases. A run of the slope sweep sets the current that ramps an"
+lappend lines "enable down on a break to 1, 2 or 5 units of 50 uA instead of the 3 units"
+lappend lines "of the design. The lead is the transfer margin as the prescaler bench prints"
+lappend lines "it, the smaller of the make lead (the new phase's enable rises before the"
+lappend lines "old phase falls at the selection gates) and the break lead (the old phase's"
+lappend lines "enable falls before that phase rises again), smallest over the steps of the"
+lappend lines "run. A run misses when any F4 period from 6 ns on is more than a quarter of"
+lappend lines "an input period away from five, or when fewer than six phase steps are"
+lappend lines "seen. The first steps after RSTB rises at 2 ns are left out, because the"
+lappend lines "rotation starts there with MC already high."
 lappend lines ""
 lappend lines [format "The runs were made by make phasesel-sweep on the schematic, %d at a time, in about %.0f minutes." \
     $parallel [expr {max(1, $minutes)}]]
 lappend lines ""
 lappend lines "2 Results"
 lappend lines ""
-lappend lines "The largest added load at which every run up to it passes, the smallest at"
-lappend lines "which a run misses, and the lead without added load are given in the"
-lappend lines "following table for each corner and input frequency."
+lappend lines "The largest added load at which every launch run up to it passes, the"
+lappend lines "smallest at which one misses, the lead without added load, and the lead of"
+lappend lines "the slope runs at 1, 2 and 5 units are given in the following table for"
+lappend lines "each corner and input frequency."
 lappend lines ""
-lappend lines [format "%-9s %-8s %-5s %-8s %-5s %-7s %-13s %-13s %s" \
-    corner fin_ghz band swing_v runs misses passes_to_ff first_miss_ff lead_ps]
+lappend lines [format "%-9s %-8s %-5s %-8s %-5s %-7s %-13s %-13s %-8s %-8s %-8s %s" \
+    corner fin_ghz band swing_v runs misses passes_to_ff first_miss_ff lead_ps lead_1u lead_2u lead_5u]
 dict for {name point} $results {
     set misses 0
     set passes_to none
     set first_miss none
     set lead_nominal -
+    foreach units $slopes { set slope_lead($units) - }
     foreach row [dict get $point rows] {
-        lassign $row load state result
+        lassign $row units load state result
         set good [expr {$state eq "done" && [dict get $result good]}]
+        if {!$good} { incr misses }
+        set lead -
+        if {$state eq "done" && [dict get $result lead] ne ""} {
+            set lead [format %.0f [expr {[dict get $result lead] * 1e12}]]
+        }
+        if {$units != 3} {
+            set slope_lead($units) [expr {$good ? $lead : "miss"}]
+            continue
+        }
         if {!$good} {
-            incr misses
             if {$first_miss eq "none"} { set first_miss $load }
         } elseif {$first_miss eq "none"} {
             set passes_to $load
         }
-        if {$load == 0 && $state eq "done" && [dict get $result lead] ne ""} {
-            set lead_nominal [format %.0f [expr {[dict get $result lead] * 1e12}]]
-        }
+        if {$load == 0} { set lead_nominal $lead }
     }
     set oscillator [dict get $point oscillator]
-    lappend lines [format "%-9s %-8.2f %-5d %-8.3f %-5d %-7d %-13s %-13s %s" \
+    lappend lines [format "%-9s %-8.2f %-5d %-8.3f %-5d %-7d %-13s %-13s %-8s %-8s %-8s %s" \
         [dict get $point corner] [expr {[dict get $point fin] / 1e9}] [dict get $oscillator band] \
-        [dict get $oscillator swing] [llength [dict get $point rows]] $misses $passes_to $first_miss $lead_nominal]
+        [dict get $oscillator swing] [llength [dict get $point rows]] $misses $passes_to $first_miss \
+        $lead_nominal $slope_lead(1) $slope_lead(2) $slope_lead(5)]
 }
 lappend lines ""
 lappend lines "3 Runs"
 lappend lines ""
-lappend lines "Each run is listed in the following table: the added load on each of C0 and"
-lappend lines "C0B, the smallest lead, the phase steps seen, the shortest and longest F4"
-lappend lines "period in input periods, and the verdict."
+lappend lines "Each run is listed in the following table: the break current in units of"
+lappend lines "50 uA, the added load on each of C0 and C0B, the smallest lead, the phase"
+lappend lines "steps seen, the shortest and longest F4 period in input periods, and the"
+lappend lines "verdict."
 lappend lines ""
-lappend lines [format "%-9s %-8s %-8s %-8s %-6s %-9s %-9s %s" corner fin_ghz load_ff lead_ps steps shortest longest verdict]
+lappend lines [format "%-9s %-8s %-6s %-8s %-8s %-6s %-9s %-9s %s" \
+    corner fin_ghz units load_ff lead_ps steps shortest longest verdict]
 dict for {name point} $results {
     foreach row [dict get $point rows] {
-        lassign $row load state result
-        set prefix [format "%-9s %-8.2f %-8d" [dict get $point corner] [expr {[dict get $point fin] / 1e9}] $load]
+        lassign $row units load state result
+        set prefix [format "%-9s %-8.2f %-6d %-8d" [dict get $point corner] \
+            [expr {[dict get $point fin] / 1e9}] $units $load]
         if {$state ne "done"} {
             lappend lines "$prefix [format "%-8s %-6s %-9s %-9s %s" - - - - "failed run"]"
             continue

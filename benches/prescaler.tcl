@@ -71,7 +71,9 @@ set current [prescaler::drive_current $folder $common $fin $coil_q $target]
 # load I, IB, Q and QB, gated off; its counter stages are left out, because
 # their clock does not move while the gate is closed. The dividers start
 # from opposite states on their outputs, because a CML divider left at its
-# symmetric DC point never leaves it in simulation.
+# symmetric DC point never leaves it in simulation. The AND-OR node of
+# phasesel and F4 are set to their reset levels as well, because source
+# stepping failed on about half of the mismatch samples without them.
 
 set period_ref [expr {$modulus / $fin}]
 set start 3e-9
@@ -138,6 +140,7 @@ set deck [join [list \
     "" \
     ".ic v(xdiv.xpsc.xfast.master_p)={vdd} v(xdiv.xpsc.xfast.master_n)={vdd-0.4}" \
     ".ic v(I)={vdd} v(IB)={vdd-0.4}" \
+    ".ic v($sel.merged)={vdd} v(F4)=0" \
     ".option gminsteps=0" \
     ".tran $step $stop 0 $step" \
     ".control" \
