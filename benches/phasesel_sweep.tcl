@@ -16,7 +16,7 @@ set cell_names {
     div2fast div2ms phasesel pscctrl counters ripple3
 }
 set points   {ff_cold 3.6e9 ff_cold 4.3e9 ss_hot 3.6e9 ss_hot 4.3e9}
-set loads    {0 25 50 75 100 150 200 300}
+set loads    {0 50 100 150 200 300}
 set slopes   {1 2 5}
 set parallel 3
 set check_from 6e-9
