@@ -2,7 +2,7 @@
 
 ## 1 Phase selection
 
-The prescaler selects one of the four quadrature phases of div2ms into F4 and steps it by 90 degrees, one input period, each time MC asks for a step, as in *A 1.75-GHz/3-V Dual-Modulus Divide-by-128/129 Prescaler in 0.7-um CMOS* (Sections II and III-C). The paper keeps the transfer smooth by a slow slope on C0. Here each step is written into latches at instants that the phases themselves set, so that no write can reach F4 whatever the slope or the arrival time of the request.
+The prescaler selects one of the four quadrature phases of div2ms into F4 and steps it by 90 degrees, one input period, each time MC asks for a step, as in *A 1.75-GHz/3-V Dual-Modulus Divide-by-128/129 Prescaler in 0.7-um CMOS* (Sections II and III-C). The paper selects with NAND gates on a slow C0, and the slow slope is what keeps F4 free of spikes at any arrival time of C0: the old phase is deselected so gradually that the new one is fully in before the old one lets go. Here the decision of when to write is taken by one latch for each amplifier, written only at instants that the phases themselves set, so the transfer is make-before-break and no write can reach F4. The slope limit of the paper is kept at the point where its spike arises, the deselection of the old amplifier. Every break ramps the old enable down on a current mirrored from the bias, slowly against the new amplifier's edge.
 
 ### 1.1 Signals
 
@@ -12,62 +12,79 @@ The signals of the phase selection are given in the following table. Phases are 
 |--------|------|----------|
 | I, Q, IB, QB | div2ms | Phases 0, 1, 2 and 3 |
 | out_i, out_q | phasesel | Amplifier outputs, CMOS levels. The I amplifier shows I with its latched polarity pol_i high and IB with it low, the Q amplifier Q or QB by pol_q |
-| sel_i, sel_q | phasesel | NAND of each amplifier output and its enable, low while that amplifier is selected and high |
-| F4 | phasesel | NAND of sel_i and sel_q |
-| en_i, en_q | phasesel | Enables, held in one latch each |
+| en_i, en_q | phasesel | Enables, held in one latch each and driven through the slope-limited enable drivers |
+| merged | phasesel | AND-OR node, low while an enabled amplifier is high |
+| F4 | phasesel | Inverter on merged, shared by both amplifiers |
+| sel_i, sel_q | phasesel | NAND of each amplifier output and its enable, low while that amplifier is selected and high. They form the write windows and carry no F4 edge |
 | C0, C0B | pscctrl | Request: C0 high selects the Q amplifier, C0 low the I amplifier |
 | C1, C2 | pscctrl | Next polarity of the I and Q amplifiers |
 | RSTB | prescaler | Low: C0 = C1 = C2 = 0, both enables cleared, both polarities low |
 
-### 1.2 Enable latches
+### 1.2 F4 path
 
-Each enable latch is a pair of cross-coupled inverters written low on one side by two NMOS in series. The new amplifier is made (its enable set) by the request, C0 for Q or C0B for I, in series with a make window. The old amplifier is broken (its enable cleared) by the other request signal in series with a break window. The windows are taken through small gates (a NAND and an inverter on each side), so the write stacks load neither the amplifier outputs nor the sel nodes that form the F4 edges.
+F4 is the OR of (out_i and en_i) and (out_q and en_q). It is formed in one AND-OR-invert gate on merged and one inverter that drives the counters and pscctrl. A rising F4 edge therefore passes one device of its own amplifier after the amplifier output (the 2 um NMOS of its AND branch), and everything after merged is shared, so its mismatch moves every edge alike. The pull-up of merged is two stacks of 2 um PMOS in opposite order, which gives both amplifiers the same falling F4 edge. While both amplifiers are enabled, merged can rise only while both outputs are low, for one input period, and the pull-up must complete F4's fall within it (section 20).
+
+### 1.3 Enable latches
+
+Each enable latch is a pair of cross-coupled inverters written low on one side by two NMOS in series. The new amplifier is made (its enable set) by the request, C0 for Q or C0B for I, in series with a make window. The old amplifier is broken (its enable cleared) by the other request signal in series with a break window. The windows are taken from sel_i and sel_q through small gates (a NAND and an inverter on each side), so the write stacks load neither the amplifier outputs nor merged.
+
+The windows are given in the following table.
 
 | Write | Window | Why it cannot reach F4 |
 |-------|--------|------------------------|
-| Make the new amplifier | its output low, or the old amplifier selected and high | sel of the new amplifier stays high, or the old one holds F4 high |
-| Break the old amplifier | the new amplifier selected and high | the new one holds F4 high |
+| Make the new amplifier | its output low, or the old amplifier selected and high | the new AND branch stays off, or the old one holds merged low |
+| Break the old amplifier | the new amplifier selected and high | the new AND branch holds merged low |
 
-A break therefore always follows the make, so the transfer is make-before-break. Because every write happens while it is invisible at F4, the request may arrive at any time, and its slope does not matter. While C0 and C0B cross, or when one of them is slow, both can be high for a while, and then a latch may be made and broken at once. The make stack is 2.5 um against 1 um for the break, so the make wins, and the break follows as soon as the other request signal falls. What decides the step is whether the make comes before the old phase falls, and the break before that phase rises again. If the make comes in time, the new phase takes over F4 at its next rise and the F4 period that holds the step is exactly five input periods. If the old phase falls first, F4 falls with it, the make waits for the new phase to go low, and the step slips to a later F4 period.
+A break therefore always follows the make, so the transfer is make-before-break. While C0 and C0B cross, or when one of them is slow, both can be high for a while, and then a latch may be made and broken at once. The make stack is 2.5 um against 1 um for the break, so the make wins, and the break follows as soon as the other request signal falls. What decides the step is whether the make comes before the old phase falls, and the break before that phase rises again. If the make comes in time, the new phase takes over F4 at its next rise and the F4 period that holds the step is exactly five input periods. If the old phase falls first, F4 falls with it, the make waits for the new phase to go low, and the step slips to a later F4 period.
 
-### 1.3 Polarity latches
+### 1.4 Slope-limited break
 
-C1 and C2 reach the amplifier switches through a transmission gate that conducts only while that amplifier's enable is low, backed by a clocked inverter that holds the polarity while it is selected. A polarity can therefore change only between the break and the next make of its amplifier, whenever pscctrl presents it.
+The enable driver of each amplifier is an inverter on the latch. Its 2 um PMOS sets the enable fast, so the make keeps its lead. Its NMOS clears the enable through a slope device, a 2/0.5 um NMOS of three units mirrored from IBIAS (3 x 50 uA), which discharges the enable node (the AND branch, its two pull-up gates, the sel NAND and the polarity gates) at a nearly constant current. The old enable then falls from 90 % to 10 % of VDD in 144 ps at tt and 180 to 188 ps at ss_hot (4.3 GHz, schematic), against a 20 % to 80 % rise of 141 ps for the new amplifier's output at tt.
 
-### 1.4 Request
+The break window opens when sel of the new amplifier falls, at about half the swing of its output. At that moment the PMOS of the new output in the pull-up of merged still conducts, and it turns off only near VDD less a threshold. A steep break there would take the old AND branch away while the new branch is only partly on, so merged would rise for a moment and F4 would show the notch that the paper's Fig. 9 shows. With the ramp the old branch loses its drive over a time longer than the rest of the new output's rise, so the current into merged moves from the old branch to the new one without a gap, whatever time the request arrives. Where the break falls after the old phase has already dropped, as at ss_hot and 4.3 GHz (section 1.7), the ramp is not seen at all. The slope does cost break lead, and the lead is part of the transfer margin (section 2).
 
-pscctrl holds the rotation in a TSPC flop clocked on the falling F4 edge. While MC is high, each falling edge toggles the state, and C0 and C0B follow two stages after the edge: C0 from a second copy of the flop's third stage, C0B from an inverter on the state. C1 and C2 follow in latches that are open while F4 is high. The falling edge comes two input periods before the old phase rises for its last selected period, so the request reaches the latches near that rise, about two input periods before the old phase falls. With the rising edge, as in the first design, the request came two input periods later and was already too late at ss_hot (section 5).
+The make is left steep on purpose. A make is written only while the new output is low, when its AND branch is off whatever the enable, or while the old amplifier holds merged low, so the slope of en_new cannot show at F4.
 
-### 1.5 A step worked through
+### 1.5 Polarity latches
 
-Times below are counted from the rise of the old phase at the selection gates, in input periods T (233 ps at 4.3 GHz), for a step from I to Q. d is the launch delay from the falling F4 edge to the arrival of the request at the latches.
+C1 and C2 reach the amplifier switches through a transmission gate that conducts only while that amplifier's enable is low, backed by a clocked inverter that holds the polarity while it is selected. A polarity can therefore change only between the break and the next make of its amplifier, whenever pscctrl presents it. Because the transmission gate opens as the enable ramps down, a polarity follows C1 or C2 once the ramp has crossed the gate's threshold, still more than an input period before the next make.
 
-| Time | Event |
-|------|-------|
-| -2 T | I falls at the end of its previous high time, and F4 falls with it |
-| -2 T + d | C0 rises and C0B falls at the latches |
-| -1 T | Q falls |
-| max(-1 T, -2 T + d) | en_q rises, since Q is low or I holds F4 high |
-| 0 | I rises and F4 rises |
-| +1 T | Q rises, sel_q falls, and I is broken |
-| after the break | pol_i takes C1, the polarity that shows IB |
-| +2 T | I falls, and Q holds F4 high |
-| +3 T | Q falls, F4 falls, and the next request leaves |
-| +5 T | Q rises and F4 rises, so the period holds five input periods |
+### 1.6 Request
 
-The make window of Q is open from -1 T to +2 T without a break, while Q is low and then while I holds F4 high. The make therefore leads the fall of I by the smaller of 3 T and 4 T - d. Cases to work through:
+pscctrl holds the rotation in a TSPC flop clocked on the falling F4 edge. While MC is high, each falling edge toggles the state, and C0 and C0B follow two stages after the edge: C0 from a second copy of the flop's third stage, C0B from an inverter on the state. C1 and C2 follow in latches that are open while F4 is high. C0 is driven only while F4 is low, so pscctrl needs F4 to fall in every F4 period (section 20).
 
-1. d below 1 T: the request comes while Q is still high and I low, and the make waits for Q to fall. The lead is 3 T.
-2. d between 1 T and 4 T: the make comes as soon as the request does, and the lead is 4 T - d.
-3. d at or above 4 T: I has fallen, and F4 with it, before the make. The make waits until Q is low at +3 T, and I rises again at +4 T still enabled, so the step slips to the next F4 period. This is the failure that the margin measures (section 2).
-4. MC low: no request, the latches hold, nothing is written.
-5. RSTB low: F4 stays low, and both polarities take C1 = C2 = 0 through their open latches and are held low, so the state is unique at the operating point. The first make after release selects IB.
+### 1.7 A step worked through
+
+The following table follows a step from I to Q at ss_hot and 4.3 GHz (T = 233 ps) inside a run of steps, where the period before was a step as well. That case sets the margin, because F4 fell only one input period before I rose. Times are counted from the rise of I at its amplifier output and give the range over the 24 steps of the prescaler bench's run at N = 31 (schematic).
+
+| Time (ps) | Event |
+|-----------|-------|
+| -240 to -207 | F4 falls with the previous phase, and pscctrl launches the request |
+| 197 to 252 | C0 reaches the latches, and en_q rises (make) |
+| 222 to 224 | F4 rises, made by I through its AND branch and the inverter |
+| 227 to 233 | Q rises at out_q, its branch holds merged low beside I, and the break window of I opens |
+| 470 | I falls at out_i, and Q holds F4 high |
+| 594 to 623 | the latch of I has flipped, and en_i leaves VDD (90 %) |
+| 676 to 708 | en_i crosses VDD/2 |
+| 774 to 810 | en_i reaches 10 %, and the polarity gate of I is open to C1 |
+| 701 | Q falls at out_q, and F4 falls at 923 to 932 ps, through the AND-OR gate and the inverter |
+| 932 | I would rise again, still enabled had the break not come |
+| 1165 | Q rises and F4 rises, five input periods after the step's first edge |
+
+The make led the fall of I by 218.6 ps at the least and the break led its next rise by 217.5 ps, as the bench takes them at the selection gates (section 2). The request takes d = 440 to 490 ps from the falling F4 edge to the make at this corner. Cases to work through:
+
+1. The request arrives while Q is low or I is high: the make follows at once, and its lead over the fall of I is 3 T - d in a run of steps, 4 T - d after a period without a step.
+2. The request arrives after I has fallen: F4 has fallen with it, the make waits until Q is low again, and I rises again still enabled, so the step slips to the next F4 period. This is the failure that the margin measures.
+3. The break comes while I is still high: en_i ramps down while the Q branch holds merged low, so the current into merged moves to Q without a gap. With the latch's own delay the break started 262 to 396 ps after Q's rise in the bench runs, at 3.6 GHz just before I fell (tt, 539 to 549 ps against 565 ps) and at 4.3 GHz after it, so the ramp showed at F4 in none of them. The launch sweep (doc/phasesel_sweep.txt) moves the request over the arrival times where the break follows the window's opening directly.
+4. The break comes after I has fallen: the ramp is not seen. It must end before I rises again at 4 T.
+5. MC low: no request, the latches hold, nothing is written.
+6. RSTB low: C0 is low and C0B high, so the I latch is made through C0B whenever out_i is low, against the reset device, and en_i and F4 follow I during reset. The first phasesel did the same. After release the first request makes Q and the break after it clears I, and both polarities start low.
 
 ## 2 Transfer margin
 
-A step is lost if the make comes after the old phase falls, or if the break comes after the old phase rises again, two input periods later. The prescaler bench prints both leads over every phase step of the run, `make_lead_ps` and `break_lead_ps`, and the smaller of the two as `transfer_margin_ps`. The make and the break are the crossings of the enables at VDD/2. The old phase's fall and its next rise are taken at its selection gate, as its zero crossings at div2ms plus its amplifier's fall and rise delays. The fall delay is read at the previous fall of the same phase and the rise delay at the rise that made the step's first edge, when that amplifier still showed it. The amplifier's own output cannot serve, because its polarity may already have changed when the old phase falls. Each lead reaches zero where the write and the phase edge meet at the gates, which is where the step starts to slip (case 3 of section 1.5).
+A step is lost if the make comes after the old phase falls, or if the break comes after the old phase rises again, two input periods later. The prescaler bench prints both leads over every phase step of the run, `make_lead_ps` and `break_lead_ps`, and the smaller of the two as `transfer_margin_ps`. The make and the break are the crossings of the enables at VDD/2. The old phase's fall and its next rise are taken at its selection gate, as its zero crossings at div2ms plus its amplifier's fall and rise delays. The fall delay is read at the previous fall of the same phase and the rise delay at the rise that made the step's first edge, when that amplifier still showed it. The amplifier's own output cannot serve, because its polarity may already have changed when the old phase falls. Each lead reaches zero where the write and the phase edge meet at the gates, which is where the step starts to slip (case 2 of section 1.7).
 
-A project row holds the margin at 100 ps or more at every corner and every input frequency and modulus of prescaler_count. The two leads come out close. At ss_hot and 4.3 GHz the make lead was 235.9 ps and the break lead 249.6 ps, and at 3.6 GHz the break lead was the smaller, 387.1 ps against 415.7 ps. The same row runs again on the extracted prescaler once it is drawn, so the floor covers only what its nominal runs leave out. Mismatch moved the margin with a standard deviation of 7.5 ps over the five samples at tt and 4.3 GHz (354.0 to 371.9 ps against 372.5 ps nominal), and three times that is 22 ps. A supply droop of 5 % below the corner's own level, which the bench's ideal supplies do not show, slows the launch path from the falling F4 edge to the make (about 650 ps and nine gate stages at ss_hot and 4.3 GHz, in a hand run of the prescaler with MC held high, schematic) by some 10 %, 65 ps. The floor of 100 ps covers both.
+A project row holds the margin at 100 ps or more at every corner and every input frequency and modulus of prescaler_count. The smallest margins were 217.5 ps at ss_hot and 4.3 GHz, 355.7 ps at tt and 4.3 GHz and @@FF_MARGIN@@ at ff_cold. At ss_hot and 4.3 GHz the make lead was 218.6 ps and the break lead 217.5 ps, against 235.9 ps and 249.6 ps with the first phasesel. The break lead fell by the half of the ramp that lies before VDD/2 and by the slower break window, and the make lead by the later falling F4 edge, which now passes the AND-OR gate and its inverter. The same row runs again on the extracted prescaler once it is drawn, so the floor covers only what its nominal runs leave out. With mismatch the margin was 345.3 to 355.8 ps over the five samples at tt and 4.3 GHz, against 355.8 ps nominal. A supply droop of 5 % below the corner's own level, which the bench's ideal supplies do not show, slows the launch path from the falling F4 edge to the make (440 to 490 ps at ss_hot and 4.3 GHz) by some 10 %, about 50 ps. The floor of 100 ps covers both.
 
 ## 3 Prescaler bench
 
@@ -113,7 +130,7 @@ The sweep as recorded passes up to 100 fF at all four points and up to 200 fF at
 
 ## 10 Operating point lost with the latches
 
-With both enable latches free at the operating point, source stepping failed and ngspice fell back to a transient operating point that took minutes. RSTB now clears both enables and holds both polarities low, and with F4 stopped during reset, pscctrl holds stage2, C1 and C2 by static pull-ups on RSTB instead of waiting for a clock. Source stepping converges again.
+With both enable latches free at the operating point, source stepping failed and ngspice fell back to a transient operating point that took minutes. RSTB now clears both enables and holds both polarities low, and pscctrl holds stage2, C1 and C2 by static pull-ups on RSTB instead of waiting for a clock. Source stepping converges again. Note that C0B is high during reset, so the I latch is still made through C0B whenever out_i is low, and F4 follows I until RSTB rises (section 1.7, case 6).
 
 ## 11 Dividers stuck at their symmetric point
 
@@ -145,8 +162,33 @@ In the clean-clone CI run of the first loop a prescaler run took about 8 minutes
 
 ## 18 phasesel amplifiers below their mirrored current
 
-Each amplifier tail mirrors 9 x 50 uA, but carries about 0.31 mA at tt. At full swing the 4 um PMOS diode needs about 0.9 V, which pulls its node down to 0.3 V, so the input pair and the tail go into triode. The amplifiers then switch like comparators. This was left as it is: the latched selection does not depend on the amplifier delay, and wider loads would move the F4 delay that the step pattern is measured on.
+Each amplifier tail mirrored 9 x 50 uA, but carried about 0.31 mA at tt. At full swing the 4 um PMOS diode needed about 0.9 V, which pulled its node down to 0.3 V, so the input pair and the tail went into triode, and the amplifiers switched like comparators. The mirror load is now 12/0.2 um and the tail mirrors 14 x 50 uA (section 19). The current that the amplifiers draw now was not measured.
 
-## 19 Amplifier offsets set the F4 pattern
+## 19 Gate delays of each amplifier's own path set the F4 pattern
 
-With nominal devices the four step periods at N = 31 spread by 0.20 to 1.08 ps over the corners and input frequencies, the most at ss_hot and 4.3 GHz. In the five fixed-seed mismatch samples at tt, 4.3 GHz and N = 31 they spread by 3.4 to 29.0 ps, against 0.12 to 2.84 ps of quadrature skew at div2ms in the same runs (prescaler bench, `signoff sim signoff/bulvane.toml prescaler --corner tt`, schematic). Each F4 edge is the crossing of one amplifier at one polarity, and the input offset of that amplifier (4 um by 0.13 um pairs and mirrors) divided by the slope of the div2ms edges, about 2 mV/ps as estimated for 0.25 V a side at 1.075 GHz, moves it by several picoseconds. A step period takes the difference of two such edges. The deterministic jitter budget (Bulvane Architecture, section 6) allots 1.0 ps to this line, so the amplifiers as they are cannot meet it. Larger input devices alone would also load div2ms and flatten the edges they are meant to sharpen. Retiming F4 with an edge of div2fast, which holds the input period exactly, would take the amplifiers out of the timing. Neither is done yet, and the item stands in signoff/pending.
+With mismatch the four F4 step periods at N = 31 spread by 3.4 to 29.0 ps over the five fixed-seed samples at tt and 4.3 GHz, with the first phasesel, against the 1.0 ps that the deterministic jitter budget (Bulvane Architecture, section 6) allots to the quadrature error seen through phasesel. The first reading put it on the input offsets of the amplifiers. Splitting each F4 edge into its stages showed otherwise (hand runs of the prescaler with MC held high, tt, 4.3 GHz, five seeds, schematic). From the zero crossing at div2ms to F4 an edge took about 204 ps: 56 ps in the amplifier, 65 ps in its sel NAND and 82 ps in the F4 NAND, whose PMOS drove the whole F4 load. In the worst seed the I and Q paths differed by 9 ps, most of it in the two NAND stages and the same for both polarities of an amplifier, while the two polarities of one amplifier differed by 1.0 to 1.4 ps. A step period takes the difference of two such paths, so a difference between the amplifiers shows twice in the spread.
+
+Each amplifier now reaches F4 through one AND branch of its own, the gate that forms merged, and the inverter after it is shared (section 1.2). The mirror load went from 4/0.13 um to 12/0.2 um, which took the worst seed of those hand runs from 25.7 to 13.6 ps (still with 1 um pull-up devices in the AND-OR gate), at some cost in speed. Wider input pairs (8 um) gave nothing measurable, since their gates slow the div2ms edges as much as they lower the offset, and a larger tail current did not help either. The spreads of the prescaler bench before and after are given in the following table (`signoff sim signoff/bulvane.toml prescaler --corner tt`, 4.3 GHz, N = 31, schematic). The samples are not the same draws of the devices before and after, because the netlist changed.
+
+| Run | First phasesel (ps) | AND-OR phasesel (ps) |
+|-----|---------------------|----------------------|
+| Nominal | 0.47 | 0.45 |
+| Sample 1 | 3.40 | 14.37 |
+| Sample 2 | 28.99 | 12.24 |
+| Sample 3 | 12.07 | 9.12 |
+| Sample 4 | 9.54 | 11.22 |
+| Sample 5 | 11.95 | 5.28 |
+
+The worst sample fell from 29.0 to 14.4 ps and the mean of the five from 13.2 to 10.4 ps, while the nominal spread stayed at 0.45 ps at this point. Over the nominal runs the largest spread rose from 1.08 to 2.15 ps, both at ss_hot and 4.3 GHz. The bench splits the samples the same way as the hand runs: in sample 1 the two amplifiers' own output stages differed by about 3 ps and the quadrature error of div2ms was 1.19 ps, and in sample 2 the two polarities of the I amplifier differed by about 3 ps on top of 2.75 ps of quadrature error.
+
+### 19.1 The case for retiming F4
+
+Sizing cannot bring this line near the budget. What is left in each sample is a mix of three parts of a few picoseconds each: the quadrature error of div2ms itself (0.26 to 2.75 ps in the same samples), the offsets of the four input pairs against div2ms edges of about 6 mV/ps, and the delay difference between the two amplifiers' own output stages. Each of them scales only with the square root of device area, while the area loads the node before it. Resampling F4 with the full-rate clock, a flop clocked by the tank's buffered output and fed by the present F4, would place every F4 edge on an input edge. The amplifiers' errors of up to about 10 ps would then only have to stay within the flop's setup and hold window of about half an input period (116 ps at 4.3 GHz), and the pattern would shrink to the flop's own clock-to-output dependence on its data timing, well below a picosecond. It costs a CML or TSPC flop at 4.3 GHz on the oscillator's load and about 1 mA. This is an architecture change and is not built. The design's own bound on the spread with mismatch is held by the project row prescaler_f4_spread at 14 ps, and the loop model takes the worst pattern that it allows.
+
+## 20 F4 stuck high with both amplifiers enabled
+
+The first AND-OR gate had 1 um PMOS in its pull-up. At ss_hot and 4.0 GHz both enables were set during reset and after it, F4 became the OR of the two amplifiers, and merged, which can rise only while both outputs are low, never rose far enough in that one input period. F4 stayed high, pscctrl, which drives C0 only while F4 is low, left C0 at 0.66 V, both make stacks stayed on, and the divider counted nothing (prescaler bench, 4.0 GHz at N = 31 and 32, 9 miscounts each, schematic). The same slow pull-up delayed every falling F4 edge and with it the request, and at 4.3 GHz the margin fell to 100.9 ps. The pull-up devices are now 2 um and the sel NANDs of the windows 1 um with a 1.5 um enable device, and the same runs count correctly with a margin of 286.3 ps at 4.0 GHz and 217.5 ps at 4.3 GHz.
+
+## 21 Operating point with the AND-OR gate
+
+In hand runs of the prescaler with MC held high, source stepping failed on about half of the fixed-seed samples once the AND-OR gate was in, and on others after a change of one device width. The benches now start merged at VDD and F4 at ground, their levels while RSTB is low, beside the divider's own initial conditions (section 11), and source stepping then converged. The loop and monitor benches, which hold the same prescaler, carry no such line.
