@@ -26,7 +26,8 @@ Every figure below comes from the schematic netlists of the blocks, with no layo
 | prescaler_count, miscounts at 3.6, 4.0 and 4.3 GHz, N = 31 and 32 | 0 | 0 | 0 | 0 | prescaler |
 | prescaler_checked, periods a run | at least 8 | 8 | 8 | 8 | prescaler |
 | prescaler_mismatch, miscounts in 5 fixed-seed samples, 4.3 GHz, N = 31 | 0 | 0 | | | prescaler |
-| prescaler_transfer (project row), smallest lead of a make or break over the old phase's edge (ps) | at least 100 | 372.5 | 235.9 | 455.5 | prescaler |
+| prescaler_transfer (project row), smallest lead of a make or break over the old phase's edge (ps) | at least 100 | 355.7 | 217.5 | 437.1 | prescaler |
+| prescaler_f4_spread (project row), spread of the four F4 step periods in 5 fixed-seed samples, 4.3 GHz, N = 31 (ps) | at most 15 | 5.28 to 14.37 | | | prescaler |
 | lock_tt and lock, locked (two-run form) | 1 | 1 | 1 | 1 | loop |
 | power, in lock (mW) | at most 50 | 13.78 | | | loop |
 
@@ -52,21 +53,21 @@ Further figures of the same runs are given in the following table.
 | Swing a side, lowest band to highest (V) | 0.421 to 0.566 | 0.318 to 0.518 | 0.494 to 0.596 | osc |
 | Mean fine step in band 8 (MHz) | 0.852 | 0.734 | 0.970 | fine |
 | Every step of the fine range, band 8 (mean steps; nominal, and 5 fixed-seed samples at tt) | 0.924 to 1.091, samples 0.819 to 1.226 | 0.902 to 1.186 | 0.842 to 1.171 | make fine-carry |
-| Quadrature skew at div2ms, largest over 6 runs (ps) | 0.31 | 0.26 | 0.37 | prescaler |
-| Quadrature skew with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 0.12 to 2.84 | | | prescaler |
-| Spread of the four F4 step periods at N = 31, largest over 3 runs (ps) | 0.48 | 1.08 | 0.24 | prescaler |
-| Spread of the four F4 step periods with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 3.4 to 29.0 | | | prescaler |
-| Transfer margin with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 354.0 to 371.9 | | | prescaler |
-| Oscillator band taken at 3.6, 4.0 and 4.3 GHz | 0, 10, 15 | 2, 12, 15 | 0, 7, 14 | prescaler |
-| Its swing a side at 3.6, 4.0 and 4.3 GHz (V) | 0.442, 0.530, 0.571 | 0.360, 0.493, 0.529 | 0.513, 0.555, 0.599 | prescaler |
-| MC change to the falling F4 edge that samples it, smallest over 6 runs (ps) | 318 | 236 | 382 | prescaler |
-| Time of one prescaler run, up to eight runs sharing 8 cores (min) | 4.0 to 4.7 | 4.0 to 4.5 | 3.9 to 4.2 | prescaler |
+| Quadrature skew at div2ms, largest over 6 runs (ps) | 0.32 | 0.42 | 0.39 | prescaler |
+| Quadrature skew with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 0.26 to 2.75 | | | prescaler |
+| Spread of the four F4 step periods at N = 31, largest over 3 runs (ps) | 1.11 | 2.15 | 0.51 | prescaler |
+| Spread of the four F4 step periods with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 5.28 to 14.37 | | | prescaler |
+| Transfer margin with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 345.3 to 355.8 | | | prescaler |
+| Oscillator band taken at 3.6, 4.0 and 4.3 GHz | 0, 9, 15 | 3, 12, 15 | 0, 6, 13 | prescaler |
+| Its swing a side at 3.6, 4.0 and 4.3 GHz (V) | 0.437, 0.511, 0.559 | 0.361, 0.478, 0.513 | 0.511, 0.546, 0.585 | prescaler |
+| MC change to the falling F4 edge that samples it, smallest over 6 runs (ps) | 349 | 282 | 396 | prescaler |
+| CPU time of one prescaler run, its ngspice processes (min) | 4.0 to 4.9 | 4.1 to 4.4 | 4.6 to 4.8 | prescaler |
 | Detector offset, DIV after REF where EARLY changes (ps), project row within +-5 | -0.42 | -0.52 | -0.26 | detector |
 | Detector offset with mismatch, 5 fixed-seed samples (ps), project row within +-5 | -2.42 to 1.12 | | | detector |
 
 The osc and fine benches read every frequency once the tank has settled. The banks settle within about 0.3 ns of a code edge, and the core's bias recovers from the start-up kick within about a nanosecond when each run starts the tail node at its oscillating mean with a kick scaled to the swing (dco notes, sections 1.3 and 1.7). Both benches run at a fixed step of 4 ps, which reads every frequency about 3 MHz below a 2 ps run and puts every step ratio within 0.06 of one. The loop bench reads its presets on the same fixture at 2 ps. With about five other simulations on the 8 cores, the osc bench took 464 s of CPU at tt (531 to 638 s of wall time at the three corners), and a fine run 125 s of CPU at tt (139 to 300 s of wall time over its eight runs).
 
-The prescaler figures come from `signoff sim signoff/bulvane.toml prescaler --corner CORNER` on the committed netlists, with `--samples 0` at ss_hot and ff_cold. Each input frequency is driven with the swing of the band that gives it at the corner, or of the nearer end band outside the band range. The swing at ss_hot in the lowest band (0.32 V a side) is below the 0.45 V that the plan aimed at, and the prescaler divides correctly from 0.360 V at 3.6 GHz, where band 2 gives that frequency. The 23 prescaler runs of the three corners, mismatch samples included, took 98 minutes together. The four F4 step periods at N = 31 spread by up to 1.08 ps with nominal devices (ss_hot, 4.3 GHz) and by up to 29 ps with mismatch, above the 1.0 ps that the plan allots to the quadrature error seen through phasesel, because the input offsets of the phasesel amplifiers move their edges (prescaler: phase selection and design failures, section 19). This stands in signoff/pending.
+The prescaler figures come from `signoff sim signoff/bulvane.toml prescaler --corner CORNER` on the committed netlists, with `--samples 0` at ss_hot and ff_cold. Each input frequency is driven with the swing of the band that gives it at the corner, or of the nearer end band outside the band range. The swing at ss_hot in the lowest band (0.32 V a side) is below the 0.45 V that the plan aimed at, and the prescaler divides correctly from 0.361 V at 3.6 GHz, where band 3 gives that frequency. The ngspice processes of the 23 prescaler runs, mismatch samples included, took about 104 CPU minutes together, with three runs at a time on a shared machine. phasesel forms F4 in one AND-OR gate behind make-before-break enable latches, and every break ramps the old enable down on a mirrored current, which keeps the paper's slope-limited deselection (prescaler: phase selection and design failures, section 1.4). The four F4 step periods at N = 31 spread by up to 2.15 ps with nominal devices and by 5.28 to 14.37 ps with mismatch, above the 1.0 ps that the plan allots to the quadrature error seen through phasesel (same notes, section 19). The project row prescaler_f4_spread bounds the spread at 15 ps, and the gap to the budget stands in signoff/pending.
 
 ## 2 Closed Loop on Transistors
 
@@ -104,7 +105,7 @@ Every block is a first-cut transistor circuit of sg13_lv MOS and kit passives, d
 | Block | Leaf cells | MOS | Function | Notes |
 |-------|------------|-----|----------|-------|
 | Oscillator | coil, dcocore, capcoarse, capfine, capsub, capprop | 139 | 1.6 nH tank, NMOS pair with tail, 4-bit coarse, fine bank of seven 16-step thermometer cells and a 4-bit binary part, three quarter-step cells and a dither cell, 8 proportional units, every MOS capacitor driven from a rail inverter | dco: banks and design failures |
-| Prescaler | div2fast, div2ms, phasesel, pscctrl | 163 | Tail-less and master-slave CML dividers, phase selection through enable latches written only where F4 cannot see the write, rotation state | prescaler: phase selection and design failures |
+| Prescaler | div2fast, div2ms, phasesel, pscctrl | 173 | Tail-less and master-slave CML dividers, phase selection through enable latches written only where F4 cannot see the write, slope-limited breaks and one AND-OR gate into F4, rotation state | prescaler: phase selection and design failures |
 | Counters | counters (with cnt_dff, cnt_dffn, cnt_back, cnt_backd, cnt_maj) | 176 | TSPC program and swallow counters, restart from REF, PW window | Counters notes |
 | Detector | bbpd | 59 | NAND arbiter behind equal REF and DIV buffers, StrongARM capture on a delayed REF, NOR latch, output latch | Bang-bang detector notes |
 | Reference buffer | refbuf | 4 | Two inverters from REFIN to REF | Reference buffer notes |

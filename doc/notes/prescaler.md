@@ -2,7 +2,7 @@
 
 ## 1 Phase selection
 
-The prescaler selects one of the four quadrature phases of div2ms into F4 and steps it by 90 degrees, one input period, each time MC asks for a step, as in *A 1.75-GHz/3-V Dual-Modulus Divide-by-128/129 Prescaler in 0.7-um CMOS* (Sections II and III-C). The paper selects with NAND gates on a slow C0, and the slow slope is what keeps F4 free of spikes at any arrival time of C0: the old phase is deselected so gradually that the new one is fully in before the old one lets go. Here the decision of when to write is taken by one latch for each amplifier, written only at instants that the phases themselves set, so the transfer is make-before-break and no write can reach F4. The slope limit of the paper is kept at the point where its spike arises, the deselection of the old amplifier. Every break ramps the old enable down on a current mirrored from the bias, slowly against the new amplifier's edge.
+The prescaler selects one of the four quadrature phases of div2ms into F4 and steps it by 90 degrees, one input period, each time MC asks for a step, as in *A 1.75-GHz/3-V Dual-Modulus Divide-by-128/129 Prescaler in 0.7-um CMOS* (Sections II and III-C). The paper selects with NAND gates on a slow C0, and the slow slope keeps F4 free of spikes at any arrival time of C0, because the old phase is deselected so gradually that the new one is fully in before the old one lets go. Here the decision of when to write is taken by one latch for each amplifier, written only at instants that the phases themselves set, so the transfer is make-before-break and no write can reach F4. The slope limit of the paper is kept at the point where its spike arises, the deselection of the old amplifier. Every break ramps the old enable down on a current mirrored from the bias, slowly against the new amplifier's edge.
 
 ### 1.1 Signals
 
@@ -18,7 +18,7 @@ The signals of the phase selection are given in the following table. Phases are 
 | sel_i, sel_q | phasesel | NAND of each amplifier output and its enable, low while that amplifier is selected and high. They form the write windows and carry no F4 edge |
 | C0, C0B | pscctrl | Request: C0 high selects the Q amplifier, C0 low the I amplifier |
 | C1, C2 | pscctrl | Next polarity of the I and Q amplifiers |
-| RSTB | prescaler | Low: C0 = C1 = C2 = 0, both enables cleared, both polarities low |
+| RSTB | prescaler | Low: C0 = C1 = C2 = 0, both enable latches reset, both polarities low. The I latch is still made through C0B while out_i is low (section 1.7, case 6) |
 
 ### 1.2 F4 path
 
@@ -39,9 +39,9 @@ A break therefore always follows the make, so the transfer is make-before-break.
 
 ### 1.4 Slope-limited break
 
-The enable driver of each amplifier is an inverter on the latch. Its 2 um PMOS sets the enable fast, so the make keeps its lead. Its NMOS clears the enable through a slope device, a 2/0.5 um NMOS of three units mirrored from IBIAS (3 x 50 uA), which discharges the enable node (the AND branch, its two pull-up gates, the sel NAND and the polarity gates) at a nearly constant current. The old enable then falls from 90 % to 10 % of VDD in 144 ps at tt and 180 to 188 ps at ss_hot (4.3 GHz, schematic), against a 20 % to 80 % rise of 141 ps for the new amplifier's output at tt.
+The enable driver of each amplifier is an inverter on the latch. Its 2 um PMOS sets the enable fast, so the make keeps its lead. Its NMOS clears the enable through a slope device, a 2/0.5 um NMOS with m = 3 mirrored from IBIAS (3 x 50 uA), which discharges the enable node (the AND branch, its two pull-up gates, the sel NAND and the polarity gates) at a nearly constant current. The old enable then falls from 90 % to 10 % of VDD in 144 ps at tt and 180 to 188 ps at ss_hot (4.3 GHz, schematic), against a 20 % to 80 % rise of 141 ps for the new amplifier's output at tt.
 
-The break window opens when sel of the new amplifier falls, at about half the swing of its output. At that moment the PMOS of the new output in the pull-up of merged still conducts, and it turns off only near VDD less a threshold. A steep break there would take the old AND branch away while the new branch is only partly on, so merged would rise for a moment and F4 would show the notch that the paper's Fig. 9 shows. With the ramp the old branch loses its drive over a time longer than the rest of the new output's rise, so the current into merged moves from the old branch to the new one without a gap, whatever time the request arrives. Where the break falls after the old phase has already dropped, as at ss_hot and 4.3 GHz (section 1.7), the ramp is not seen at all. The slope does cost break lead, and the lead is part of the transfer margin (section 2).
+The break window opens when sel of the new amplifier falls, at about half the swing of its output. At that moment the PMOS of the new output in the pull-up of merged still conducts, and it turns off only near VDD less a threshold. A steep break there could take the old AND branch away while the new branch is only partly on, so that merged rises for a moment and cuts a notch into F4, the spike of the paper's Fig. 9. With the ramp the old branch loses its drive over a time longer than the rest of the new output's rise, so the current into merged moves from the old branch to the new one without a gap, whatever time the request arrives. Where the break falls after the old phase has already dropped, as at ss_hot and 4.3 GHz (section 1.7), the ramp is not seen at all. The slope does cost break lead, and the lead is part of the transfer margin (section 2).
 
 The make is left steep on purpose. A make is written only while the new output is low, when its AND branch is off whatever the enable, or while the old amplifier holds merged low, so the slope of en_new cannot show at F4.
 
@@ -68,23 +68,23 @@ The following table follows a step from I to Q at ss_hot and 4.3 GHz (T = 233 ps
 | 676 to 708 | en_i crosses VDD/2 |
 | 774 to 810 | en_i reaches 10 %, and the polarity gate of I is open to C1 |
 | 701 | Q falls at out_q, and F4 falls at 923 to 932 ps, through the AND-OR gate and the inverter |
-| 932 | I would rise again, still enabled had the break not come |
+| 932 | I rises again at its selection gate, deselected by then |
 | 1165 | Q rises and F4 rises, five input periods after the step's first edge |
 
 The make led the fall of I by 218.6 ps at the least and the break led its next rise by 217.5 ps, as the bench takes them at the selection gates (section 2). The request takes d = 440 to 490 ps from the falling F4 edge to the make at this corner. Cases to work through:
 
-1. The request arrives while Q is low or I is high: the make follows at once, and its lead over the fall of I is 3 T - d in a run of steps, 4 T - d after a period without a step.
-2. The request arrives after I has fallen: F4 has fallen with it, the make waits until Q is low again, and I rises again still enabled, so the step slips to the next F4 period. This is the failure that the margin measures.
-3. The break comes while I is still high: en_i ramps down while the Q branch holds merged low, so the current into merged moves to Q without a gap. With the latch's own delay the break started 262 to 396 ps after Q's rise in the bench runs, at 3.6 GHz just before I fell (tt, 539 to 549 ps against 565 ps) and at 4.3 GHz after it, so the ramp showed at F4 in none of them. The launch sweep (doc/phasesel_sweep.txt) moves the request over the arrival times where the break follows the window's opening directly.
-4. The break comes after I has fallen: the ramp is not seen. It must end before I rises again at 4 T.
-5. MC low: no request, the latches hold, nothing is written.
-6. RSTB low: C0 is low and C0B high, so the I latch is made through C0B whenever out_i is low, against the reset device, and en_i and F4 follow I during reset. The first phasesel did the same. After release the first request makes Q and the break after it clears I, and both polarities start low.
+1. If the request arrives while Q is low or I is high, the make follows at once. Its lead over the fall of I is 3 T - d in a run of steps and 4 T - d after a period without a step.
+2. If the request arrives after I has fallen, F4 has fallen with it, the make waits until Q is low again, and I rises again still enabled, so the step slips to the next F4 period. This is the failure that the margin measures.
+3. If the break comes while I is still high, en_i ramps down while the Q branch holds merged low, so the current into merged moves to Q without a gap. With the latch's own delay the break started 262 to 396 ps after Q's rise in the bench runs, at 3.6 GHz just before I fell (tt, 539 to 549 ps against 565 ps) and at 4.3 GHz after it, so the ramp showed at F4 in none of them. The launch sweep (doc/phasesel_sweep.txt) moves the request over the arrival times where the break follows the window's opening directly.
+4. If the break comes after I has fallen, the ramp is not seen. It must then end before I rises again at 4 T.
+5. With MC low no request comes, and the latches hold.
+6. While RSTB is low, C0 is low and C0B high, so the I latch is made through C0B whenever out_i is low, against the reset device, and en_i and F4 follow I during reset. The first phasesel did the same. After release the first request makes Q and the break after it clears I, and both polarities start low.
 
 ## 2 Transfer margin
 
 A step is lost if the make comes after the old phase falls, or if the break comes after the old phase rises again, two input periods later. The prescaler bench prints both leads over every phase step of the run, `make_lead_ps` and `break_lead_ps`, and the smaller of the two as `transfer_margin_ps`. The make and the break are the crossings of the enables at VDD/2. The old phase's fall and its next rise are taken at its selection gate, as its zero crossings at div2ms plus its amplifier's fall and rise delays. The fall delay is read at the previous fall of the same phase and the rise delay at the rise that made the step's first edge, when that amplifier still showed it. The amplifier's own output cannot serve, because its polarity may already have changed when the old phase falls. Each lead reaches zero where the write and the phase edge meet at the gates, which is where the step starts to slip (case 2 of section 1.7).
 
-A project row holds the margin at 100 ps or more at every corner and every input frequency and modulus of prescaler_count. The smallest margins were 217.5 ps at ss_hot and 4.3 GHz, 355.7 ps at tt and 4.3 GHz and @@FF_MARGIN@@ at ff_cold. At ss_hot and 4.3 GHz the make lead was 218.6 ps and the break lead 217.5 ps, against 235.9 ps and 249.6 ps with the first phasesel. The break lead fell by the half of the ramp that lies before VDD/2 and by the slower break window, and the make lead by the later falling F4 edge, which now passes the AND-OR gate and its inverter. The same row runs again on the extracted prescaler once it is drawn, so the floor covers only what its nominal runs leave out. With mismatch the margin was 345.3 to 355.8 ps over the five samples at tt and 4.3 GHz, against 355.8 ps nominal. A supply droop of 5 % below the corner's own level, which the bench's ideal supplies do not show, slows the launch path from the falling F4 edge to the make (440 to 490 ps at ss_hot and 4.3 GHz) by some 10 %, about 50 ps. The floor of 100 ps covers both.
+A project row holds the margin at 100 ps or more at every corner and every input frequency and modulus of prescaler_count. The smallest margins were 217.5 ps at ss_hot and 4.3 GHz, 355.7 ps at tt and 4.3 GHz and 437.1 ps at ff_cold. At ss_hot and 4.3 GHz the make lead was 218.6 ps and the break lead 217.5 ps, against 235.9 ps and 249.6 ps with the first phasesel. The break lead fell with the ramp, and the make lead with the later falling F4 edge, which now passes the AND-OR gate and its inverter. The same row runs again on the extracted prescaler once it is drawn, so the floor covers only what its nominal runs leave out. With mismatch the margin was 345.3 to 355.8 ps over the five samples at tt and 4.3 GHz, against 355.8 ps nominal. A supply droop of 5 % below the corner's own level, which the bench's ideal supplies do not show, slows the launch path from the falling F4 edge to the make (440 to 490 ps at ss_hot and 4.3 GHz) by some 10 %, about 50 ps. The floor of 100 ps covers both.
 
 ## 3 Prescaler bench
 
@@ -158,7 +158,7 @@ The first version of the bench named the phase of the I amplifier I when its pol
 
 ## 17 Bench run time
 
-In the clean-clone CI run of the first loop a prescaler run took about 8 minutes. Profiled by hand at ss_hot and 3.6 GHz on the first design, the oscillator run took 25 s, the drive calibration 3 s and the divider run 309 s for 15,845 time points with about 430 devices. It now reads eight periods at 35 steps an input period, starts the counters 3 ns into the run instead of after a whole REF period, and leaves out the monitor's idle counter stages. The oscillator part reads two bands of 3.5 ns at a 5 ps step, three when the input frequency lies inside the band range. The 23 runs of the three corners then took 98 minutes together, 3.9 to 4.7 minutes a run with up to eight runs sharing 8 cores.
+In the clean-clone CI run of the first loop a prescaler run took about 8 minutes. Profiled by hand at ss_hot and 3.6 GHz on the first design, the oscillator run took 25 s, the drive calibration 3 s and the divider run 309 s for 15,845 time points with about 430 devices. It now reads eight periods at 35 steps an input period, starts the counters 3 ns into the run instead of after a whole REF period, and leaves out the monitor's idle counter stages. The oscillator part reads two bands of 3.5 ns at a 5 ps step, three when the input frequency lies inside the band range. The 23 runs of the three corners then took 98 minutes together, 3.9 to 4.7 minutes a run with up to eight runs sharing 8 cores. With the AND-OR phasesel the ngspice processes of one run took 4.0 to 4.9 minutes of CPU time, read from the processes themselves, and the 23 runs about 104 minutes (89.3 minutes read on 20 runs, the other three taken at their corner's rate). The break ramp adds no simulated time.
 
 ## 18 phasesel amplifiers below their mirrored current
 
@@ -179,11 +179,11 @@ Each amplifier now reaches F4 through one AND branch of its own, the gate that f
 | Sample 4 | 9.54 | 11.22 |
 | Sample 5 | 11.95 | 5.28 |
 
-The worst sample fell from 29.0 to 14.4 ps and the mean of the five from 13.2 to 10.4 ps, while the nominal spread stayed at 0.45 ps at this point. Over the nominal runs the largest spread rose from 1.08 to 2.15 ps, both at ss_hot and 4.3 GHz. The bench splits the samples the same way as the hand runs: in sample 1 the two amplifiers' own output stages differed by about 3 ps and the quadrature error of div2ms was 1.19 ps, and in sample 2 the two polarities of the I amplifier differed by about 3 ps on top of 2.75 ps of quadrature error.
+The worst sample fell from 29.0 to 14.4 ps and the mean of the five from 13.2 to 10.4 ps, while the nominal spread stayed at 0.45 ps at this point. Over the nominal runs the largest spread rose from 1.08 to 2.15 ps, both at ss_hot and 4.3 GHz. Split into stages, the bench's own runs show the same parts. In sample 1 the I path was 6 ps slower than the Q path, 2.5 ps of it in the amplifiers and 3.5 ps from the amplifier output through the AND branch to F4, with 1.19 ps of quadrature error at div2ms. In sample 2 the IB and QB edges differed by 6 ps in the amplifiers alone, on top of 2.75 ps of quadrature error. From the zero crossing at div2ms to F4 an edge now takes 224 ps at tt, 60 ps of it in the amplifier.
 
 ### 19.1 The case for retiming F4
 
-Sizing cannot bring this line near the budget. What is left in each sample is a mix of three parts of a few picoseconds each: the quadrature error of div2ms itself (0.26 to 2.75 ps in the same samples), the offsets of the four input pairs against div2ms edges of about 6 mV/ps, and the delay difference between the two amplifiers' own output stages. Each of them scales only with the square root of device area, while the area loads the node before it. Resampling F4 with the full-rate clock, a flop clocked by the tank's buffered output and fed by the present F4, would place every F4 edge on an input edge. The amplifiers' errors of up to about 10 ps would then only have to stay within the flop's setup and hold window of about half an input period (116 ps at 4.3 GHz), and the pattern would shrink to the flop's own clock-to-output dependence on its data timing, well below a picosecond. It costs a CML or TSPC flop at 4.3 GHz on the oscillator's load and about 1 mA. This is an architecture change and is not built. The design's own bound on the spread with mismatch is held by the project row prescaler_f4_spread at 14 ps, and the loop model takes the worst pattern that it allows.
+Sizing cannot bring this line near the budget. What is left in each sample is a mix of three parts of a few picoseconds each: the quadrature error of div2ms itself (0.26 to 2.75 ps in the same samples), the offsets of the four input pairs against div2ms edges of about 6 mV/ps, and the delay difference between the two amplifiers' own output stages. Each of them scales only with the square root of device area, while the area loads the node before it. Resampling F4 with the full-rate clock, a flop clocked by the tank's buffered output and fed by the present F4, would place every F4 edge on an input edge. The amplifiers' errors of up to about 10 ps would then only have to stay within the flop's setup and hold window of about half an input period (116 ps at 4.3 GHz), and the pattern would shrink to the flop's own clock-to-output dependence on its data timing, which is expected well below a picosecond but was not simulated. It costs a flop that toggles at 4.3 GHz on the oscillator's load, estimated at about 1 mA. This is an architecture change and is not built. The design's own bound on the spread with mismatch is held by the project row prescaler_f4_spread at 15 ps, and the loop model takes the worst pattern that it allows.
 
 ## 20 F4 stuck high with both amplifiers enabled
 
@@ -191,4 +191,4 @@ The first AND-OR gate had 1 um PMOS in its pull-up. At ss_hot and 4.0 GHz both e
 
 ## 21 Operating point with the AND-OR gate
 
-In hand runs of the prescaler with MC held high, source stepping failed on about half of the fixed-seed samples once the AND-OR gate was in, and on others after a change of one device width. The benches now start merged at VDD and F4 at ground, their levels while RSTB is low, beside the divider's own initial conditions (section 11), and source stepping then converged. The loop and monitor benches, which hold the same prescaler, carry no such line.
+In hand runs of the prescaler with MC held high, source stepping failed on about half of the fixed-seed samples once the AND-OR gate was in, and the nominal run passed or failed with a change of one device width. The benches now start merged at VDD and F4 at ground, their levels while RSTB is low, beside the divider's own initial conditions (section 11), and source stepping then converged. The loop and monitor benches, which hold the same prescaler, carry no such line.
