@@ -527,8 +527,8 @@ C {lab_pin.sym} 580 5540 0 1 {name=l325 sig_type=std_logic lab=slope_i}
 C {lab_pin.sym} 540 5570 0 0 {name=l326 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 580 5600 0 1 {name=l327 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 5570 0 1 {name=l328 sig_type=std_logic lab=VSS}
-T {slope limit: 3 x 50 uA into en_i, so a break
-ramps over about 160 ps at tt} 670 5530 0 0 0.2 0.2 {}
+T {slope limit, 3 x 50 uA into en_i, so a break
+ramps over about 145 ps at tt} 670 5530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 5570 0 0 {name=M83 l=0.5u w=2u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 5540 0 1 {name=l329 sig_type=std_logic lab=slope_q}
 C {lab_pin.sym} 1100 5570 0 0 {name=l330 sig_type=std_logic lab=IBIAS}
