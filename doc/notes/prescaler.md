@@ -124,9 +124,11 @@ With C0 buffered from the state through two inverters, the makes on C0 came abou
 
 ## 9 Launch sweep lost steps under a heavy request load
 
-make phasesel-sweep loads C0 and C0B with up to 1.6 pF each and records every run. Its first version judged the F4 periods from 4 ns on. With MC held high from the start, the rotation steps from the first F4 cycle after RSTB rises at 2 ns, and with 100 fF or more the first step there went back by a phase, three input periods, while every later step was regular. Those runs were counted as misses. The sweep now judges from 6 ns. In the prescaler bench the first steps come after the counters start, and they were regular at every corner.
+The first make phasesel-sweep loaded C0 and C0B with up to 1.6 pF each and recorded every run. Its first version judged the F4 periods from 4 ns on. With MC held high from the start, the rotation steps from the first F4 cycle after RSTB rises at 2 ns, and with 100 fF or more the first step there went back by a phase, three input periods, while every later step was regular. Those runs were counted as misses. The sweep now judges from 6 ns. In the prescaler bench the first steps come after the counters start, and they were regular at every corner.
 
-The sweep as recorded passes up to 100 fF at all four points and up to 200 fF at ff_cold and 3.6 GHz. At ss_hot and 4.3 GHz the margin falls from 237 ps without load to 140 ps at 50 fF and -15 ps at 100 fF, where every F4 period still held five input periods because the F4 gate and its load ride over so short an overlap, and the run at 200 fF lost its steps. At the other three points the runs miss with the margin still above 90 ps. C0 comes from a dynamic stage that pulls it only while F4 is low, and with 200 fF or more it no longer completes its swing within that time, so requests are lost and the rotation falls out of step with C1 and C2. This was read from the F4 sequence and the driver's timing, not from C0's waveform, which the sweep does not save. The wire on C0 is estimated at 10 fF, so the margin figure covers the request up to ten times its load, and beyond that the count rows catch it.
+With the first phasesel the sweep passed up to 100 fF at all four points and up to 200 fF at ff_cold and 3.6 GHz, and at ss_hot and 4.3 GHz the margin fell from 237 ps without load to 140 ps at 50 fF and -15 ps at 100 fF. C0 comes from a dynamic stage that pulls it only while F4 is low, and with 200 fF or more it no longer completed its swing within that time, so requests were lost and the rotation fell out of step with C1 and C2. This was read from the F4 sequence and the driver's timing, not from C0's waveform, which the sweep does not save.
+
+The sweep now also sets the break current to 1, 2 and 5 units of 50 uA without added load, against the 3 units of the design, and ends the load at 300 fF (doc/phasesel_sweep.txt, 36 runs, 16 minutes at three runs at a time). With the AND-OR phasesel it passes up to 200 fF at ff_cold and both frequencies and up to 100 fF at ss_hot and 3.6 GHz. At ss_hot and 4.3 GHz it passes only without added load, and at 50 fF every step is lost and F4 runs at four input periods. This is a miss of the sweep, and its cause was not traced. The falling F4 edge that launches the request now comes about 230 ps after the phase falls at this corner (162 ps at tt, against 147 ps with the first phasesel), which leaves the request less time, but no run has shown that this alone takes the make past the fall of the old phase at 50 fF. The wire on C0 is estimated at 10 fF, and the margin row holds the nominal make at 218.6 ps, but the request now tolerates less than five times its wire load at ss_hot and 4.3 GHz, against ten times before, and this stands in signoff/pending. Every slope run passed. At ss_hot and 4.3 GHz the lead was 127 ps with one unit, 214 ps with two and 219 ps with five, against 217 ps with three, so the break lead sets the margin only below two units.
 
 ## 10 Operating point lost with the latches
 
