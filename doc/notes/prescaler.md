@@ -41,7 +41,7 @@ A break therefore always follows the make, so the transfer is make-before-break.
 
 The enable driver of each amplifier is an inverter on the latch. Its 2 um PMOS sets the enable fast, so the make keeps its lead. Its NMOS clears the enable through a slope device, a 2/0.5 um NMOS with m = 3 mirrored from IBIAS (3 x 50 uA), which discharges the enable node (the AND branch, its two pull-up gates, the sel NAND and the polarity gates) at a nearly constant current. The old enable then falls from 90 % to 10 % of VDD in 144 ps at tt and 180 to 188 ps at ss_hot (4.3 GHz, schematic), against a 20 % to 80 % rise of 141 ps for the new amplifier's output at tt.
 
-The break window opens when sel of the new amplifier falls, at about half the swing of its output. At that moment the PMOS of the new output in the pull-up of merged still conducts, and it turns off only near VDD less a threshold. A steep break there could take the old AND branch away while the new branch is only partly on, so that merged rises for a moment and cuts a notch into F4, the spike of the paper's Fig. 9. With the ramp the old branch loses its drive over a time longer than the rest of the new output's rise, so the current into merged moves from the old branch to the new one without a gap, whatever time the request arrives. Where the break falls after the old phase has already dropped, as at ss_hot and 4.3 GHz (section 1.7), the ramp is not seen at all. The slope does cost break lead, and the lead is part of the transfer margin (section 2).
+The break window opens when sel of the new amplifier falls, at about half the swing of its output. At that moment the PMOS of the new output in the pull-up of merged still conducts, and it turns off only near VDD less a threshold. A steep break there could take the old AND branch away while the new branch is only partly on, so that merged rises for a moment and cuts a notch into F4, the spike of the paper's Fig. 9. With the ramp the old branch loses its drive over a time longer than the rest of the new output's rise, so the current into merged moves from the old branch to the new one without a gap, at whatever time within the window the request arrives. Where the break falls after the old phase has already dropped, as at ss_hot and 4.3 GHz (section 1.7), the ramp is not seen at all. The slope does cost break lead, and the lead is part of the transfer margin (section 2).
 
 The make is left steep on purpose. A make is written only while the new output is low, when its AND branch is off whatever the enable, or while the old amplifier holds merged low, so the slope of en_new cannot show at F4.
 
@@ -75,7 +75,7 @@ The make led the fall of I by 218.6 ps at the least and the break led its next r
 
 1. If the request arrives while Q is low or I is high, the make follows at once. Its lead over the fall of I is 3 T - d in a run of steps and 4 T - d after a period without a step.
 2. If the request arrives after I has fallen, F4 has fallen with it, the make waits until Q is low again, and I rises again still enabled, so the step slips to the next F4 period. This is the failure that the margin measures.
-3. If the break comes while I is still high, en_i ramps down while the Q branch holds merged low, so the current into merged moves to Q without a gap. With the latch's own delay the break started 262 to 396 ps after Q's rise in the bench runs, at 3.6 GHz just before I fell (tt, 539 to 549 ps against 565 ps) and at 4.3 GHz after it, so the ramp showed at F4 in none of them. The launch sweep (doc/phasesel_sweep.txt) moves the request over the arrival times where the break follows the window's opening directly.
+3. If the break comes while I is still high, en_i ramps down while the Q branch holds merged low, so the current into merged moves to Q without a gap. With the latch's own delay the break started 262 to 396 ps after Q's rise in the bench runs, at 3.6 GHz just before I fell (tt, 539 to 549 ps against 565 ps) and at 4.3 GHz after it, so the ramp showed at F4 in none of them. The launch sweep moves the request later against the phases, towards the arrival times where the break follows the window's opening directly (section 9).
 4. If the break comes after I has fallen, the ramp is not seen. It must then end before I rises again at 4 T.
 5. With MC low no request comes, and the latches hold.
 6. While RSTB is low, C0 is low and C0B high, so the I latch is made through C0B whenever out_i is low, against the reset device, and en_i and F4 follow I during reset. The first phasesel did the same. After release the first request makes Q and the break after it clears I, and both polarities start low.
