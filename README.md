@@ -137,7 +137,7 @@ Further targets are listed in the following table.
 | `make test` | Unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make loop` | Whole transistor loop at tt from a 30 ps phase error, and the lock-transient plot |
 | `make loop-behavioural` | Behavioural oscillator and divider around the real logic, through every gear |
-| `make phasesel-sweep` | Launch sweep of the phase selection by the load on C0 and C0B, at ff_cold and ss_hot with 3.6 and 4.3 GHz, recorded in `doc/phasesel_sweep.txt` |
+| `make phasesel-sweep` | Sweep of the phase selection by the load on C0 and C0B and by the break current, at ff_cold and ss_hot with 3.6 and 4.3 GHz, recorded in `doc/phasesel_sweep.txt` |
 | `make fine-carry` | Every step of the fine range at tt, ss_hot and ff_cold and in five fixed-seed mismatch samples at tt, recorded in `doc/fine_carry.txt` |
 
 Leaf cells are in `cells/` (xschem), the levels above them in `spice/` (dco, prescaler, divider, pll_analog, bulvane), the logic in `rtl/`, the benches in `benches/` and the design-failure notes of each block in `doc/notes/`. The review of the plan and the test or run that covers each finding are in `doc/design_review.rst`.
