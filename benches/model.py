@@ -184,11 +184,13 @@ def main():
               f"residual {step.residual_s * 1e15:.2f} fs")
 
     # model figures
-    dj, dj_name, _, dj_unlocked = results["dj"]
+    dj, dj_name, dj_found, dj_unlocked = results["dj"]
     rj, inside, outside, _, gains, rj_held = results["rj"]
     (lock_name, lock_seconds), lock_times = results["lock"]
     unlocked = [name for name, value in lock_times.items() if math.isinf(value)]
     print(f"# worst dj: {dj_name}")
+    for key, value in sorted(loop.dj_groups(dj_found).items()):
+        print(f"# dj {key.replace('_', ' ')}: {value * 1e12:.3f} ps before the kicks")
     print(f"# slowest lock: {lock_name}")
     for name in dj_unlocked:
         print(f"# left the final gear: {name}")

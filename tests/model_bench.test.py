@@ -16,7 +16,7 @@ sys.path[0:0] = [ROOT, os.path.join(ROOT, "benches", "lib")]
 import model_decks as decks  # noqa: E402
 import model_loop as loop  # noqa: E402
 import model_measure as measure  # noqa: E402
-from model import measures, noise  # noqa: E402
+from model import fit, measures, noise  # noqa: E402
 
 
 def write_table(folder, name, columns, scale="time"):
@@ -46,7 +46,10 @@ class CodeTest(unittest.TestCase):
     def test_levels(self):
         levels = decks.code_levels(coarse=10, fine=49, quarter=2, dither=1, prop=4, pulse=1, window=0)
         self.assertEqual([levels[f"C{bit}"] for bit in (3, 2, 1, 0)], [1, 0, 1, 0])
-        self.assertEqual([levels[f"F{bit}"] for bit in (6, 5, 4, 3, 2, 1, 0)], [0, 1, 1, 0, 0, 0, 1])
+        self.assertEqual([levels[f"T{cell}"] for cell in range(6, -1, -1)], [0, 0, 0, 0, 1, 1, 1])
+        self.assertEqual([levels[f"F{bit}"] for bit in (3, 2, 1, 0)], [0, 0, 0, 1])
+        top = decks.code_levels(coarse=0, fine=127, quarter=0, dither=0, prop=0, pulse=0, window=0)
+        self.assertEqual([top[f"T{cell}"] for cell in range(7)] + [top[f"F{bit}"] for bit in range(4)], [1] * 11)
         self.assertEqual([levels[f"Q{cell}"] for cell in (2, 1, 0)], [0, 1, 1])
         self.assertEqual([levels[f"P{unit}"] for unit in range(7, 0, -1)], [0, 0, 0, 1, 1, 1, 1])
         self.assertEqual((levels["D"], levels["P0"], levels["PW"]), (1, 1, 0))
@@ -61,7 +64,8 @@ class CodeTest(unittest.TestCase):
         first = decks.code_levels(8, 64, 2, 0, 4, 0, 0)
         second = decks.code_levels(8, 63, 2, 0, 4, 0, 0)
         text = decks.code_sources([(0.0, first), (5e-9, second)], 1.2)
-        self.assertIn("vcode_f6 code_f6 0 pwl(0.000000e+00 1.2 4.975000e-09 1.2 5.025000e-09 0)", text)
+        self.assertIn("vcode_t3 code_t3 0 pwl(0.000000e+00 1.2 4.975000e-09 1.2 5.025000e-09 0)", text)
+        self.assertIn("vcode_t2 code_t2 0 1.2", text)
         self.assertIn("vcode_f0 code_f0 0 pwl(0.000000e+00 0 4.975000e-09 0 5.025000e-09 1.2)", text)
         self.assertIn("vcode_c3 code_c3 0 1.2", text)
         with self.assertRaises(decks.BenchError):
@@ -71,6 +75,12 @@ class CodeTest(unittest.TestCase):
         line = decks.fixture_instance()
         self.assertTrue(line.endswith(" osc_fixture"))
         self.assertEqual(len(line.split()), 1 + 5 + len(decks.FIXTURE_CODES) + 1)
+
+    def test_ports_follow_the_fixture(self):
+        with open(os.path.join(ROOT, "benches", "osc_fixture.spice")) as handle:
+            text = handle.read().replace("\n+", " ")
+        header = [line for line in text.splitlines() if line.lower().startswith(".subckt osc_fixture")][0]
+        self.assertEqual(header.split()[7:], decks.FIXTURE_CODES)
 
     def test_pulse_train_charge(self):
         text = decks.pulse_train("ikick", "lp", "ln", [1e-9, 2e-9], 0.4e-3, 8e-12, 2e-12)
@@ -129,14 +139,22 @@ class DeckTest(unittest.TestCase):
 # Survey and placement
 # ------------------------------------------------------------------------------
 
+def trapezoid_read(frequency, step=measure.SURVEY_STEP):
+    return math.atan(math.pi * frequency * step) / (math.pi * step)
+
+
 def survey_folder(frequencies):
+    """Survey tables whose tank runs at the given true frequency of each
+    (band, fine), as a run at the survey's step reads it."""
     folder = Folder()
-    time = np.arange(0, measure.SURVEY_STOP, 2e-12)
-    for (band, fine), frequency in frequencies.items():
-        plus = 1.2 + 0.5 * np.sin(2 * math.pi * frequency * time)
-        minus = 1.2 - 0.5 * np.sin(2 * math.pi * frequency * time)
-        write_table(folder.folder, f"{measure.survey_name(band, fine)}.txt",
-                    {"time": time, "v(lp)": plus, "v(ln)": minus})
+    for band, codes in measure.SURVEY.items():
+        time = np.arange(0, measure.SURVEY_STOP[band], 2e-12)
+        rate = np.zeros_like(time)
+        for fine, switch in codes:
+            rate[time >= switch] = trapezoid_read(frequencies[band, fine])
+        phase = 2 * math.pi * np.concatenate([[0.0], np.cumsum(rate[:-1] * np.diff(time))])
+        write_table(folder.folder, f"{measure.survey_name(band)}.txt",
+                    {"time": time, "v(lp)": 1.2 + 0.5 * np.sin(phase), "v(ln)": 1.2 - 0.5 * np.sin(phase)})
     return folder
 
 
@@ -146,6 +164,7 @@ class SurveyTest(unittest.TestCase):
         folder = survey_folder({(4, 64): 3.80e9, (12, 64): 4.10e9, (12, 32): 4.10e9 - 32e6})
         survey = measure.survey_result(folder)
         self.assertAlmostEqual(dict(survey.readings)[4], 3.80e9, delta=1e5)
+        self.assertAlmostEqual(dict(survey.readings)[12], 4.10e9, delta=1e5)
         self.assertAlmostEqual(survey.fine_step, 1e6, delta=0.01e6)
         self.assertAlmostEqual(survey.swings[12], 0.5, delta=1e-3)
         band, fine = measure.place(survey, 4.0e9)
@@ -156,6 +175,20 @@ class SurveyTest(unittest.TestCase):
     def test_falling_fine_bank_fails(self):
         folder = survey_folder({(4, 64): 3.80e9, (12, 64): 4.10e9, (12, 32): 4.12e9})
         with self.assertRaises(decks.BenchError):
+            measure.survey_result(folder)
+
+    def test_trapezoid_correction(self):
+        read = trapezoid_read(4e9, 4e-12)
+        self.assertAlmostEqual(4e9 - read, 3.37e6, delta=0.05e6)
+        self.assertAlmostEqual(measure.trapezoid_corrected(read, 4e-12), 4e9, delta=1.0)
+        self.assertAlmostEqual(measure.trapezoid_corrected(read, 2e-12) - read, 0.84e6, delta=0.02e6)
+        with self.assertRaises(decks.BenchError):
+            measure.trapezoid_corrected(4e9, 200e-12)
+
+    def test_missing_survey_fails(self):
+        folder = survey_folder({(4, 64): 3.80e9, (12, 64): 4.10e9, (12, 32): 4.10e9 - 32e6})
+        os.remove(folder.path(f"{measure.survey_name(4)}.txt"))
+        with self.assertRaises(fit.FitError):
             measure.survey_result(folder)
 
     def test_swing_between_bands(self):
@@ -253,7 +286,7 @@ class LoopFigureTest(unittest.TestCase):
         model = loop.Model(fields={}, band=0, code=0, readings={}, mean_step=1e6, divider={}, detector={},
                            wander=0.0, noise=None, kicks=[])
         with self.assertRaises(measures.MeasureError):
-            loop.spur_figure(model, [trace("dj_n32_measured_a", np.zeros(2000), gear=0)])
+            loop.spur_figure(model, [trace("dj_n32_stepmeasured_f4measured_0.0625_late", np.zeros(2000), gear=0)])
 
     def test_slowest_lock_in_both_orders(self):
         early = {"name": "early", "locked": np.r_[np.zeros(400), np.ones(100)]}

@@ -22,21 +22,25 @@ class BenchError(RuntimeError):
 # and the code sources are written from this list and from code_levels
 # alone, so a change of the banks' ports is made here.
 
-FIXTURE_CODES = ("C3 C2 C1 C0 F6 F5 F4 F3 F2 F1 F0 Q2 Q1 Q0 D "
+FIXTURE_CODES = ("C3 C2 C1 C0 T6 T5 T4 T3 T2 T1 T0 F3 F2 F1 F0 Q2 Q1 Q0 D "
                  "P7 P6 P5 P4 P3 P2 P1 P0 PW").split()
 
 
 def code_levels(coarse, fine, quarter, dither, prop, pulse, window):
-    """Level (0 or 1) of each fixture code input. quarter and prop count
-    the cells on, as the logic's thermometers set them: quarter cells from
-    Q0 up, units from P1 up. pulse is P0 and window is PW."""
+    """Level (0 or 1) of each fixture code input. The fine code is 16 steps
+    a thermometer cell, from T0 up, plus the binary part on F3..F0. quarter
+    and prop count the cells on, as the logic's thermometers set them:
+    quarter cells from Q0 up, units from P1 up. pulse is P0 and window is
+    PW."""
     if not (0 <= coarse < 16 and 0 <= fine < 128 and 0 <= quarter <= 3 and 0 <= prop <= 7):
         raise BenchError(f"codes out of range: {coarse} {fine} {quarter} {prop}")
     levels = {}
     for bit in range(4):
         levels[f"C{bit}"] = (coarse >> bit) & 1
-    for bit in range(7):
-        levels[f"F{bit}"] = (fine >> bit) & 1
+    for cell in range(7):
+        levels[f"T{cell}"] = int(cell < fine // 16)
+    for bit in range(4):
+        levels[f"F{bit}"] = ((fine % 16) >> bit) & 1
     for cell in range(3):
         levels[f"Q{cell}"] = int(cell < quarter)
     levels["D"] = int(bool(dither))
@@ -177,7 +181,8 @@ OSCILLATOR_STEP = 2e-12
 START_KICK = "pulse(0 8m 0 10p 10p 100p 1)"
 
 
-def oscillator_deck(corner, title, schedule, stop, table, extra="", saved="v(lp) v(ln)"):
+def oscillator_deck(corner, title, schedule, stop, table, extra="", saved="v(lp) v(ln)",
+                    step=OSCILLATOR_STEP):
     return "\n".join([
         f"* {title}",
         corner.includes("spice/dco.spice", "benches/osc_fixture.spice"),
@@ -191,7 +196,7 @@ def oscillator_deck(corner, title, schedule, stop, table, extra="", saved="v(lp)
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {saved}",
-        f"tran {OSCILLATOR_STEP:g} {stop:.6e} 0 {OSCILLATOR_STEP:g}",
+        f"tran {step:g} {stop:.6e} 0 {step:g}",
         f"wrdata {table} {saved}",
         ".endc",
         ".end", ""])
@@ -246,7 +251,7 @@ def pwl(points):
 # named in needs has finished, so it can place itself from their results.
 # Ready jobs start in list order, at most parallel at once.
 
-def run_jobs(corner, jobs, parallel=2, timeout=1800):
+def run_jobs(corner, jobs, parallel=1, timeout=1800):
     waiting = list(jobs)
     running = []
     finished = set()

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model import fit, measures, noise, spur
+from model import divider, fit, measures, noise, spur
 from model.oscillator import Codes, OscillatorParams
 
 PERIOD = 8e-9
@@ -132,26 +132,22 @@ def build(survey, oscillator, detector, pattern, phase_noise, detection):
 # ------------------------------------------------------------------------------
 # Scenarios
 # ------------------------------------------------------------------------------
-# N = 32 starts from the lock band and code in gear 2, which pulls in a
-# start phase of tens of picoseconds before the final gear. A write to S
-# restarts the band search, so N = 31 starts cold with S written at once.
+# A run in lock starts from the lock band and code in gear 2, which pulls in
+# a start phase of tens of picoseconds before the final gear. N = 31 starts
+# the same way through the swallow strap, since a write to S would restart
+# the band search.
 
-SWALLOW_REGISTER = 1
-
-
-def scenario(model, name, modulus, cycles, oscillator, landing=0.0, detector=None, cold=False):
+def scenario(model, name, modulus, cycles, oscillator, landing=0.0, detector=None, cold=False,
+             divider=None):
     band, code = model.lock(modulus)
     entry = {"name": name, "cycles": int(cycles), "oscillator": oscillator,
-             "divider": dict(model.divider, landing_s=landing),
+             "divider": dict(model.divider, landing_s=landing, **(divider or {})),
              "detector": dict(model.detector, **(detector or {})),
              "start_error_s": landing, "monitor_phase": 1.3}
-    if modulus == 31:
-        entry["writes"] = [{"cycle": 0, "address": SWALLOW_REGISTER, "data": 3}]
-        entry["preset"] = None
-    elif cold:
+    if cold:
         entry["preset"] = None
     else:
-        entry["preset"] = {"coarse": band, "fine": code, "gear": 2}
+        entry["preset"] = {"coarse": band, "fine": code, "gear": 2, "swallow": modulus - 28}
     return entry
 
 
@@ -166,29 +162,53 @@ def final_window(trace, length):
 # ------------------------------------------------------------------------------
 # Deterministic jitter
 # ------------------------------------------------------------------------------
-# Noiseless runs over the fractional code, the start phase, N and the step
-# at the lock code (the measured table, and 0.5 and 1.5 mean steps as the
-# project row on the worst step of the tracking range allows). The
-# peak-to-peak is the output's time error over the last DJ_WINDOW cycles,
-# plus the sawtooth of the kicks at the REF and DIV edges.
+# Noiseless runs at N = 32 and 31. Every fractional code is run with the
+# measured fine table, the measured F4 pattern and the later start phase,
+# and with the step at the lock code set to 0.5 and 1.5 mean steps, the
+# bounds of the project row on the worst step of the tracking range. Half
+# of them run again from the earlier start phase, and at N = 31 with the
+# worst F4 pattern that the spread bound allows. The peak-to-peak is the
+# output's time error over the last DJ_WINDOW cycles, plus the sawtooth of
+# the kicks at the REF and DIV edges.
+
+# Bound on the spread of the four F4 step periods at N = 31. It is the
+# quadrature line of the jitter budget (Bulvane Architecture, section 6),
+# held here until the prescaler's own row on f4_spread_ps is in the
+# configuration.
+F4_SPREAD_BOUND = 1.0e-12
 
 DJ_FRACTIONS = (1 / 16, 3 / 16, 5 / 16, 7 / 16, 9 / 16, 11 / 16, 13 / 16, 15 / 16)
-DJ_LANDINGS = (-10e-12, 10e-12)
-DJ_STEPS = {"measured": None, "half": 0.5, "one_and_half": 1.5}
+DJ_HALF_FRACTIONS = DJ_FRACTIONS[0::2]
+DJ_LANDINGS = {"late": 10e-12, "early": -10e-12}
+DJ_STEPS = {"measured": None, "0.5": 0.5, "1.5": 1.5}
 DJ_WINDOW = 1024
-DJ_CYCLES = {32: 1800, 31: 2400}
+DJ_CYCLES = 1400
+
+
+def dj_cases():
+    """(modulus, step, fraction, landing, F4 pattern) of every dj run."""
+    cases = []
+    for modulus in (32, 31):
+        for step in DJ_STEPS:
+            for fraction in DJ_FRACTIONS:
+                cases.append((modulus, step, fraction, "late", "measured"))
+        for fraction in DJ_HALF_FRACTIONS:
+            cases.append((modulus, "measured", fraction, "early", "measured"))
+        if modulus == 31:
+            for fraction in DJ_FRACTIONS:
+                cases.append((modulus, "measured", fraction, "late", "bound"))
+    return cases
 
 
 def dj_scenarios(model):
     runs = []
-    for modulus in (32, 31):
-        for step_name, step in DJ_STEPS.items():
-            for fraction in DJ_FRACTIONS:
-                oscillator = model.oscillator(modulus, fraction, step)
-                for landing in DJ_LANDINGS:
-                    name = f"dj_n{modulus}_{step_name}_{fraction:.4f}_{landing * 1e12:+.0f}ps"
-                    runs.append(scenario(model, name, modulus, DJ_CYCLES[modulus], oscillator, landing,
-                                         detector={"noise_s": 0.0}))
+    patterns = {"measured": None,
+                "bound": {"step_deviation_s": list(divider.worst_pattern(F4_SPREAD_BOUND))}}
+    for modulus, step, fraction, landing, pattern in dj_cases():
+        oscillator = model.oscillator(modulus, fraction, DJ_STEPS[step])
+        name = f"dj_n{modulus}_step{step}_f4{pattern}_{fraction:.4f}_{landing}"
+        runs.append(scenario(model, name, modulus, DJ_CYCLES, oscillator, DJ_LANDINGS[landing],
+                             detector={"noise_s": 0.0}, divider=patterns[pattern]))
     return runs
 
 
@@ -208,6 +228,19 @@ def dj_figures(model, traces):
     return value + kick, name, found, unlocked
 
 
+def dj_groups(found):
+    """Worst peak-to-peak of each kind of run: modulus, step at the lock
+    code and F4 pattern."""
+    groups = {}
+    for name, value in found.items():
+        parts = name.split("_")
+        if len(parts) != 6 or parts[0] != "dj":
+            raise measures.MeasureError(f"{name} is not the name of a dj run")
+        key = "_".join(parts[1:4])
+        groups[key] = max(groups.get(key, value), value)
+    return groups
+
+
 # ------------------------------------------------------------------------------
 # Reference spur
 # ------------------------------------------------------------------------------
@@ -219,7 +252,7 @@ def spur_figure(model, traces, points=64):
     found = {}
     params = None
     for trace in traces:
-        if "_measured_" not in trace["name"]:
+        if "_stepmeasured_f4measured_" not in trace["name"]:
             continue
         window, held = final_window(trace, DJ_WINDOW)
         if not held:
@@ -250,8 +283,8 @@ def spur_figure(model, traces, points=64):
 # gives the jitter transfer, read from the difference of the two outputs.
 
 RJ_WARMUP = 2048
-RJ_RECORD = 2 ** 16
-BW_RECORD = 2 ** 15
+RJ_RECORD = 2 ** 15
+BW_RECORD = 2 ** 14
 BW_TONES = (0.25e6, 0.5e6, 1e6, 1.5e6, 2e6, 3e6, 5e6, 8e6, 12e6)
 BW_AMPLITUDE = 0.1e-12
 SEED = 20250101

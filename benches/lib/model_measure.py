@@ -17,32 +17,44 @@ REFERENCE_PERIOD = 8e-9
 # ------------------------------------------------------------------------------
 # Survey of two bands
 # ------------------------------------------------------------------------------
-# Two bands at fine code 64, and the upper one again at fine code 32 for the
-# mean fine step, read from 1.5 ns as the osc bench does. The bank nodes are
-# still settling then, which moves each reading by about 2 MHz, well inside
-# what the oscillator run needs to place its codes, and alike in the two
-# readings of one band.
+# Two bands at fine code 64, and the upper one stepped on to fine code 32 in
+# the same run for the mean fine step. Each reading starts 1.5 ns into the
+# run, or 0.6 ns after a code change, where the new bank has settled. The
+# survey only places the oscillator run's codes and gives the band line, so
+# it runs at a 4 ps step and each reading is corrected for the trapezoidal
+# rule's slowing of the tank.
 
-SURVEY = ((4, 64), (12, 64), (12, 32))
-SURVEY_STOP = 3.5e-9
+SURVEY = {4: ((64, 0.0),), 12: ((64, 0.0), (32, 3.0e-9))}
+SURVEY_STOP = {4: 3.0e-9, 12: 5.0e-9}
 SURVEY_FROM = 1.5e-9
+SURVEY_SETTLE = 0.6e-9
+SURVEY_STEP = 4e-12
+SURVEY_BAND = 12
 
 
 def start_levels(band, fine):
     return code_levels(band, fine, quarter=2, dither=0, prop=4, pulse=0, window=0)
 
 
-def survey_name(band, fine):
-    return f"survey_{band}_{fine}"
+def survey_name(band):
+    return f"survey_{band}"
+
+
+def trapezoid_corrected(frequency, step):
+    """Frequency of a lossless tank read from a run at a fixed trapezoidal
+    step, which turns each step by 2 atan(w h / 2) instead of w h."""
+    if not 0 < math.pi * frequency * step < math.pi / 2:
+        raise BenchError("the survey step is too long for the tank's frequency")
+    return math.tan(math.pi * frequency * step) / (math.pi * step)
 
 
 def survey_jobs(corner):
     jobs = []
-    for band, fine in SURVEY:
-        name = survey_name(band, fine)
-        deck = oscillator_deck(corner, f"Oscillator survey, band {band}, fine code {fine}",
-                               [(0.0, start_levels(band, fine))], SURVEY_STOP, f"{name}.txt")
-        jobs.append((name, deck))
+    for band, codes in SURVEY.items():
+        schedule = [(time, start_levels(band, fine)) for fine, time in codes]
+        deck = oscillator_deck(corner, f"Oscillator survey, band {band}", schedule, SURVEY_STOP[band],
+                               f"{survey_name(band)}.txt", step=SURVEY_STEP)
+        jobs.append((survey_name(band), deck))
     return jobs
 
 
@@ -66,19 +78,23 @@ class Survey:
 
 def survey_result(corner):
     found, swings = {}, {}
-    for band, fine in SURVEY:
-        table = fit.read_table(corner.path(f"{survey_name(band, fine)}.txt"))
+    for band, codes in SURVEY.items():
+        table = fit.read_table(corner.path(f"{survey_name(band)}.txt"))
         time, plus, minus = table["time"], table["v(lp)"], table["v(ln)"]
         rises = fit.crossings(time, plus - minus, 0.0, "rise")
-        rises = rises[rises >= SURVEY_FROM]
-        if rises.size < 4:
-            raise BenchError(f"the survey of band {band}, fine code {fine} holds fewer than four periods")
-        found[band, fine] = (rises.size - 1) / (rises[-1] - rises[0])
-        if fine == 64:
-            window = plus[time >= SURVEY_FROM]
-            swings[band] = 0.5 * (window.max() - window.min())
-    (band, fine), (_, other) = SURVEY[1], SURVEY[2]
-    step = (found[band, fine] - found[band, other]) / (fine - other)
+        ends = [switch for _, switch in codes[1:]] + [SURVEY_STOP[band]]
+        for (fine, switch), end in zip(codes, ends):
+            begin = SURVEY_FROM if switch == 0 else switch + SURVEY_SETTLE
+            inside = rises[(rises >= begin) & (rises <= end)]
+            if inside.size < 4:
+                raise BenchError(f"the survey of band {band}, fine code {fine} holds fewer than four periods")
+            read = (inside.size - 1) / (inside[-1] - inside[0])
+            found[band, fine] = trapezoid_corrected(read, SURVEY_STEP)
+            if fine == 64:
+                window = plus[(time >= begin) & (time <= end)]
+                swings[band] = 0.5 * (window.max() - window.min())
+    (fine, _), (other, _) = SURVEY[SURVEY_BAND]
+    step = (found[SURVEY_BAND, fine] - found[SURVEY_BAND, other]) / (fine - other)
     if step <= 0:
         raise BenchError("the fine bank does not raise the frequency")
     readings = [(band, frequency) for (band, fine), frequency in found.items() if fine == 64]
@@ -89,7 +105,7 @@ def place(survey, target):
     """Band and fine code expected to hold the target."""
     table = survey.table()
     band = int(np.argmin(np.abs(table - target)))
-    step = survey.fine_step * (table[band] / table[SURVEY[2][0]]) ** 3
+    step = survey.fine_step * (table[band] / table[SURVEY_BAND]) ** 3
     fine = int(round(64 + (target - table[band]) / step))
     return band, min(max(fine, 4), 123)
 
@@ -112,7 +128,7 @@ def place(survey, target):
 # kicks never overlap a change of the codes. Last, REF and DIV step the
 # detector on the same supplies for its kickback.
 
-ISF_KICKS = 24
+ISF_KICKS = 16
 ISF_CURRENT = 0.4e-3
 ISF_WIDTH = 8e-12
 ISF_EDGE = 2e-12
@@ -120,12 +136,13 @@ ISF_CHARGE = ISF_CURRENT * (ISF_WIDTH + ISF_EDGE)
 BIAS_POINTS = 16
 KICK_LEAD = 0.2e-9
 
-# Dwell of each code state and start-up before the first. The fine bank of
-# the current cells settles over several nanoseconds after a code change
-# and after the start (dco: design failures, sections 6 and 8).
-SETTLE = 8e-9
-DWELL = 1.5e-9
-FINE_DWELL = 4e-9
+# Start-up before the first change, and the dwell of each group. The bank
+# settles within 0.3 ns of a code edge, but the core's bias drifts for a few
+# nanoseconds after the start kick and after the tail step, which the
+# quadratic baseline of each fit takes up.
+SETTLE = 2.5e-9
+DWELLS = {"cell": 1.2e-9, "pulse": 1.2e-9, "fine": 1.2e-9, "tail": 2.0e-9}
+DETECTOR_SPACING = 0.8e-9
 TAIL = "xfix.xdco.xcore.tail"
 PUSH_CURRENT = 40e-6
 FINE_STATES = {-2: "fine-2", -1: "fine-1", 0: "pushed", 1: "fine+1", 2: "fine+2"}
@@ -145,7 +162,7 @@ class OscillatorPlan:
     bias_state: str
 
 
-def oscillator_plan(band, fine, frequency, dwell=DWELL, fine_dwell=FINE_DWELL, settle=SETTLE):
+def oscillator_plan(band, fine, frequency, dwells=DWELLS, settle=SETTLE):
     if not 2 <= fine <= 125:
         raise BenchError(f"fine code {fine} leaves no room for the local steps")
     codes = dict(coarse=band, fine=fine, quarter=2, dither=0, prop=4, pulse=1, window=0)
@@ -164,7 +181,7 @@ def oscillator_plan(band, fine, frequency, dwell=DWELL, fine_dwell=FINE_DWELL, s
         codes.update(change)
         schedule.append((time, code_levels(**codes)))
         segments.append(fit.Segment(time, name, group, lag))
-        time += fine_dwell if group in ("fine", "tail") else dwell
+        time += dwells[group]
 
     # tank and tail kicks alternate, half a spacing apart
     period = 1.0 / frequency
@@ -174,11 +191,11 @@ def oscillator_plan(band, fine, frequency, dwell=DWELL, fine_dwell=FINE_DWELL, s
     tail_times = [first + (index + 0.5) * spacing for index in range(ISF_KICKS)]
     time = first + ISF_KICKS * spacing + 0.3e-9
 
-    detector = {"rise": time, "ref_fall": time + 1.2e-9, "div_fall": time + 2.4e-9}
+    detector = {"rise": time, "ref_fall": time + DETECTOR_SPACING, "div_fall": time + 2 * DETECTOR_SPACING}
     push = [segment.start for segment in segments if segment.state == "pushed"][0]
     return OscillatorPlan(band=band, fine=fine, push=push, schedule=schedule, segments=segments,
                           isf_times=isf_times, tail_times=tail_times, detector=detector,
-                          stop=time + 3.4e-9, bias_state="pulsed")
+                          stop=time + 3 * DETECTOR_SPACING, bias_state="pulsed")
 
 
 def oscillator_job(corner, plan, name="oscillator"):
