@@ -60,7 +60,8 @@ def measure_blocks(corner):
             return
         found["survey"] = measure.survey_result(corner)
         band, fine = measure.place(found["survey"], loop.TARGETS[32])
-        found["plan"] = measure.oscillator_plan(band, fine, loop.TARGETS[32])
+        found["plan"] = measure.oscillator_plan(band, fine, loop.TARGETS[32],
+                                                found["survey"].start_at(loop.TARGETS[32]))
         found["swing"] = found["survey"].swing_at(measure.DIVIDER_INPUT)
 
     def oscillator_deck():

@@ -16,7 +16,8 @@ import numpy as np
 # noise_s is the rms input-referred noise of the decision, in time.
 # offsets_s, when given, moves the sampling time of each decision in turn:
 # a seeded sequence of slow noise, or a phase modulation of REF as the
-# detector sees it.
+# detector sees it. polarity -1 stands for a detector whose EARLY answers
+# the other way round, as its bench can measure.
 
 @dataclass
 class DetectorParams:
@@ -25,8 +26,11 @@ class DetectorParams:
     noise_s:   float = 0.0
     seed:      int = 1
     offsets_s: np.ndarray = field(default=None)
+    polarity:  int = 1
 
     def __post_init__(self):
+        if self.polarity not in (1, -1):
+            raise ValueError("the polarity is +1 or -1")
         if self.gray_s < 0 or self.noise_s < 0:
             raise ValueError("gray zone and noise cannot be negative")
         if self.offsets_s is not None:
@@ -59,5 +63,7 @@ class Detector:
         if gray > 0 and abs(margin) < gray / 2:
             after = 0.5 + margin / gray
             chance_high = after if rising else 1.0 - after
-            return int(self.random.random() < chance_high)
-        return int(high)
+            decision = int(self.random.random() < chance_high)
+        else:
+            decision = int(high)
+        return decision if self.params.polarity > 0 else 1 - decision

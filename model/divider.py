@@ -90,3 +90,24 @@ class Ripple:
             self.count = (self.count + 1) & 7
             return True
         return False
+
+
+# ------------------------------------------------------------------------------
+# Worst step pattern
+# ------------------------------------------------------------------------------
+# At N = 31 the DIV shift runs through the partial sums of the deviations
+# taken in turn, so with every deviation inside a spread s it moves DIV by
+# at most s peak to peak: two adjacent steps at +s/2 and the other two at
+# -s/2.
+
+def worst_pattern(spread):
+    if not spread >= 0:
+        raise ValueError("the spread of the F4 steps must be zero or more")
+    half = 0.5 * spread
+    return np.array([half, half, -half, -half])
+
+
+def shift_sequence(params, periods):
+    """DIV shift after each of a number of periods from a restart."""
+    rotation = Rotation(params)
+    return np.array([rotation.advance_period() for _ in range(periods)])

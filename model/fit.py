@@ -112,6 +112,7 @@ class Segment:
     state: str
     group: str = ""
     lag:   str = ""
+    split: bool = False
 
     @property
     def lag_group(self):
@@ -261,8 +262,13 @@ def fit_states(track, segments, kicks=(), drift=1, nominal=4e9,
 # before it and its own dwell. Within the window
 #   phi(t) = a + f (t - t_k) + c (t - t_k)^2 + D R(t - t_k) + b [falling]
 # where R is the ramp of a step that starts d after t_k and lags by tau,
-# and c takes up what is left of the start-up settling. A change that does
-# not follow the model spoils its own step only. The state frequencies are
+# and c takes up what is left of the start-up settling. A change of the
+# segmented fine bank that turns some cells on and others off (a carry
+# swaps a thermometer cell for the whole binary part) is split into two
+# ramps, D1 R1 + D2 R2, with their own delays and lags, because a cell's
+# pull-up is faster than its pull-down and the two halves leave a glitch.
+# Its step is D1 + D2. A change that does not follow the model spoils its
+# own step only. The state frequencies are
 # chained from the first, and each group's delay and lag is the median of
 # its changes.
 
@@ -273,12 +279,14 @@ class StepFit:
     delay:      float
     lag:        float
     residual_s: float
+    parts:      list = field(default_factory=list)
 
 
 def fit_step(track, start, event, stop, nominal=4e9, earlier=(), lag_bounds=(2e-12, 20e-9),
-             delay_bounds=(0.0, 1e-9)):
+             delay_bounds=(0.0, 1e-9), split=False):
     """earlier holds (time, step, delay, lag) of changes already fitted,
-    whose settling is taken out of the window."""
+    whose settling is taken out of the window, with a second (step,
+    delay, lag) for a split change."""
     keep = (track.times >= start) & (track.times < stop)
     times, phases = track.times[keep], track.phases[keep]
     falling = track.falling[keep].astype(float)
@@ -286,33 +294,56 @@ def fit_step(track, start, event, stop, nominal=4e9, earlier=(), lag_bounds=(2e-
         raise FitError(f"too few crossings around the change at {event * 1e9:.3f} ns")
     span = times - event
     target = phases - nominal * span
-    for time, size, delay, lag in earlier:
-        target = target - size * _ramp(times, time, delay, lag)
+    for time, *parts in earlier:
+        for size, delay, lag in zip(parts[0::3], parts[1::3], parts[2::3]):
+            target = target - size * _ramp(times, time, delay, lag)
+    ramps = 2 if split else 1
 
     def solve(parameters):
-        delay, lag = parameters * 1e-9
-        matrix = np.column_stack([np.ones_like(span), span, span ** 2, falling,
-                                  _ramp(times, event, delay, lag)])
+        columns = [np.ones_like(span), span, span ** 2, falling]
+        for index in range(ramps):
+            delay, lag = parameters[2 * index:2 * index + 2] * 1e-9
+            columns.append(_ramp(times, event, delay, lag))
+        matrix = np.column_stack(columns)
         scale = np.abs(matrix).max(axis=0)
         scale[scale == 0] = 1.0
-        solution, *_ = np.linalg.lstsq(matrix / scale, target, rcond=None)
+        # two ramps that come close to each other are nearly one column, so
+        # small singular values are cut to keep their sizes bounded
+        solution, *_ = np.linalg.lstsq(matrix / scale, target, rcond=1e-9 if split else None)
         solution = solution / scale
         return solution, matrix @ solution - target
 
-    result = least_squares(lambda p: solve(p)[1], [0.05, 0.3],
-                           bounds=(np.array([delay_bounds[0], lag_bounds[0]]) * 1e9,
-                                   np.array([delay_bounds[1], lag_bounds[1]]) * 1e9),
-                           xtol=1e-12, ftol=1e-15, gtol=1e-15, diff_step=1e-6)
-    if result.status <= 0:
-        raise FitError(f"the step fit did not converge: {result.message}")
+    # the residual has local minima in the delays, so the search starts
+    # from a few delays and keeps the best
+    lower = np.tile(np.array([delay_bounds[0], lag_bounds[0]]) * 1e9, ramps)
+    upper = np.tile(np.array([delay_bounds[1], lag_bounds[1]]) * 1e9, ramps)
+    guesses = ([0.05, 0.3], [0.25, 0.1], [0.45, 0.05])
+    if split:
+        edges = ([0.05, 0.03], [0.12, 0.05], [0.25, 0.1], [0.4, 0.2])
+        guesses = [first + second for first in edges for second in edges if first != second]
+    result = None
+    for guess in guesses:
+        trial = least_squares(lambda p: solve(p)[1], np.clip(guess, lower, upper), bounds=(lower, upper),
+                              xtol=1e-12, ftol=1e-15, gtol=1e-15, diff_step=1e-6)
+        if trial.status >= 0 and np.isfinite(trial.cost) and (result is None or trial.cost < result.cost):
+            result = trial
+    if result is None:
+        raise FitError("the step fit failed from every start")
     solution, residual = solve(result.x)
-    return StepFit(step=float(solution[4]), before=float(nominal + solution[1]),
-                   delay=float(result.x[0] * 1e-9), lag=float(result.x[1] * 1e-9),
-                   residual_s=float(np.sqrt(np.mean(residual ** 2)) / nominal))
+    parts = [(float(solution[4 + index]), float(result.x[2 * index] * 1e-9), float(result.x[2 * index + 1] * 1e-9))
+             for index in range(ramps)]
+    # the larger part gives the delay, and the later of the two settles last
+    main = max(parts, key=lambda part: abs(part[0]))
+    return StepFit(step=float(sum(part[0] for part in parts)), before=float(nominal + solution[1]),
+                   delay=main[1], lag=max(part[1] + part[2] for part in parts) - main[1],
+                   residual_s=float(np.sqrt(np.mean(residual ** 2)) / nominal), parts=parts)
 
 
-def fit_changes(track, segments, end, baseline=1.5e-9, nominal=4e9):
-    """A StateFit from one fit a change; end closes the last dwell."""
+def fit_changes(track, segments, end, baseline=1.5e-9, nominal=4e9, guard=0.1e-9, split_guard=0.5e-9):
+    """A StateFit from one fit a change; end closes the last dwell. The
+    window of a change starts guard after the change before it, or
+    split_guard after a split change, whose glitch no ramp follows
+    exactly."""
     if len(segments) < 2:
         raise FitError("the schedule holds no change")
     starts = [segment.start for segment in segments] + [end]
@@ -322,10 +353,19 @@ def fit_changes(track, segments, end, baseline=1.5e-9, nominal=4e9):
     for index in range(1, len(segments)):
         if not segments[index].group:
             raise FitError(f"the change to state {segments[index].state} names no group")
-        before = max(starts[index - 1], starts[index] - min(baseline, 0.5 * (starts[index] - starts[index - 1])))
-        step = fit_step(track, before, starts[index], starts[index + 1], nominal, earlier)
+        after = split_guard if segments[index - 1].split else guard
+        if index == 1:
+            after = 0.0
+        before = max(starts[index - 1] + after, starts[index] - baseline)
+        if before >= starts[index]:
+            raise FitError(f"the dwell before the change to state {segments[index].state} is shorter than its guard")
+        # a lag or delay longer than the dwell cannot be told from drift
+        dwell = starts[index + 1] - starts[index]
+        step = fit_step(track, before, starts[index], starts[index + 1], nominal, earlier,
+                        lag_bounds=(2e-12, dwell), delay_bounds=(0.0, 0.5 * dwell),
+                        split=segments[index].split)
         steps.append(step)
-        earlier.append((starts[index], step.step, step.delay, step.lag))
+        earlier.append((starts[index],) + tuple(value for part in step.parts for value in part))
 
     frequency = {segments[0].state: steps[0].before}
     for segment, step in zip(segments[1:], steps):

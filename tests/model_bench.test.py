@@ -127,7 +127,16 @@ class DeckTest(unittest.TestCase):
     def test_plan_order(self):
         plan = measure.oscillator_plan(10, 50, 4e9)
         states = [segment.state for segment in plan.segments]
-        self.assertEqual(states[:6], ["start", "quarter", "dither", "unit", "pulsed", "pushed"])
+        self.assertEqual(states, ["start", "fine-1", "fine0", "fine+1", "fine+2",
+                                  "quarter", "dither", "unit", "pulsed", "pushed"])
+        fine = [levels for _, levels in plan.schedule]
+        codes = [sum(16 * levels[f"T{cell}"] for cell in range(7)) + sum(levels[f"F{bit}"] << bit for bit in range(4))
+                 for levels in fine]
+        self.assertEqual(codes[:6], [48, 49, 50, 51, 52, 52])
+        self.assertEqual([segment.split for segment in plan.segments[1:5]], [False, True, False, True])
+        carry = measure.oscillator_plan(10, 48, 4e9)
+        self.assertEqual([segment.split for segment in carry.segments[1:5]], [False, True, False, True])
+        self.assertFalse(any(segment.split for segment in plan.segments[5:]))
         self.assertLess(plan.segments[-1].start, plan.isf_times[0])
         self.assertLess(max(plan.tail_times), plan.detector["rise"])
         self.assertLess(plan.detector["div_fall"], plan.stop)
@@ -154,7 +163,8 @@ def survey_folder(frequencies):
             rate[time >= switch] = trapezoid_read(frequencies[band, fine])
         phase = 2 * math.pi * np.concatenate([[0.0], np.cumsum(rate[:-1] * np.diff(time))])
         write_table(folder.folder, f"{measure.survey_name(band)}.txt",
-                    {"time": time, "v(lp)": 1.2 + 0.5 * np.sin(phase), "v(ln)": 1.2 - 0.5 * np.sin(phase)})
+                    {"time": time, "v(lp)": 1.2 + 0.5 * np.sin(phase), "v(ln)": 1.2 - 0.5 * np.sin(phase),
+                     f"v({decks.TAIL})": np.full_like(time, 0.3 + 0.01 * band)})
     return folder
 
 
@@ -192,15 +202,38 @@ class SurveyTest(unittest.TestCase):
             measure.survey_result(folder)
 
     def test_swing_between_bands(self):
-        survey = measure.Survey(readings=[(4, 3.8e9), (12, 4.1e9)], swings={4: 0.40, 12: 0.55}, fine_step=1e6)
+        survey = measure.Survey(readings=[(4, 3.8e9), (12, 4.1e9)], swings={4: 0.40, 12: 0.55}, fine_step=1e6,
+                                starts={4: (0.30, 10e-3), 12: (0.34, 14e-3)})
         self.assertAlmostEqual(survey.swing_at(3.95e9), 0.475, delta=1e-9)
+        tail, kick = survey.start_at(3.95e9)
+        self.assertAlmostEqual(tail, 0.32, delta=1e-9)
+        self.assertAlmostEqual(kick, 12e-3, delta=1e-12)
+
+    def test_survey_starts(self):
+        folder = survey_folder({(4, 64): 3.80e9, (12, 64): 4.10e9, (12, 32): 4.10e9 - 32e6})
+        survey = measure.survey_result(folder)
+        self.assertAlmostEqual(survey.starts[4][0], 0.34, delta=1e-6)
+        self.assertAlmostEqual(survey.starts[12][0], 0.42, delta=1e-6)
+        self.assertAlmostEqual(survey.starts[12][1], decks.SURVEY_KICK * decks.KICK_RATIO, delta=1e-3 * decks.SURVEY_KICK)
+
+    def test_next_start(self):
+        time = np.arange(0, 3e-9, 2e-12)
+        swing = np.where(time < 0.5e-9, 0.4, 0.5) * np.sin(2 * math.pi * 4e9 * time)
+        table = {"time": time, "v(lp)": 1.2 + swing, "v(ln)": 1.2 - swing,
+                 f"v({decks.TAIL})": np.where(time < 1.5e-9, 0.2, 0.35)}
+        tail, kick = decks.next_start(table, 8e-3, 1.5e-9, 3e-9)
+        self.assertAlmostEqual(tail, 0.35, delta=1e-9)
+        self.assertAlmostEqual(kick, 8e-3 * decks.KICK_RATIO * 1.25, delta=1e-5)
+        del table[f"v({decks.TAIL})"]
+        with self.assertRaises(decks.BenchError):
+            decks.next_start(table, 8e-3, 1.5e-9, 3e-9)
 
 
 # ------------------------------------------------------------------------------
 # Detector decisions
 # ------------------------------------------------------------------------------
 
-def detector_table(offsets, threshold, vdd=1.2, period=8e-9):
+def detector_table(offsets, threshold, vdd=1.2, period=8e-9, sign=1):
     time = np.arange(0, (len(offsets) + 1) * period, 5e-12)
     ref = np.zeros_like(time)
     div = np.zeros_like(time)
@@ -209,11 +242,85 @@ def detector_table(offsets, threshold, vdd=1.2, period=8e-9):
         rise = 4e-9 + index * period
         ref[(time >= rise) & (time < rise + period / 2)] = vdd
         div[(time >= rise + offset) & (time < rise + offset + period / 2)] = vdd
-        early[(time >= rise + period / 2 + 0.3e-9)] = vdd if offset < threshold else 0.0
+        early[(time >= rise + period / 2 + 0.3e-9)] = vdd if (offset < threshold) == (sign > 0) else 0.0
     return {"time": time, "v(ref)": ref, "v(div)": div, "v(early)": early}
 
 
+def ramped_detector_table(offsets, threshold, sign, vdd=1.2, period=8e-9, edge=40e-12):
+    """REF and DIV with linear edges, so that the crossings read from 5 ps
+    samples are exact."""
+    time = np.arange(0, (len(offsets) + 1) * period, 5e-12)
+    ref, div, early = (np.zeros_like(time) for _ in range(3))
+    for index, offset in enumerate(offsets):
+        rise = 4e-9 + index * period
+        for wave, start in ((ref, rise), (div, rise + offset)):
+            up = np.clip((time - start) / edge + 0.5, 0, 1)
+            down = np.clip((time - start - period / 2) / edge + 0.5, 0, 1)
+            wave += vdd * (up - down)
+        early[(time >= rise + period / 2 + 0.3e-9)] = vdd if (offset < threshold) == (sign > 0) else 0.0
+    return {"time": time, "v(ref)": ref, "v(div)": div, "v(early)": early}
+
+
+def detector_offsets(threshold, sign):
+    """DIV offsets of the detector run's cycles, as its control script
+    moves DIV for a detector of that threshold and polarity."""
+    offsets, shift, step, first, polarity, centre = [], 0.0, measure.SEARCH_STEP, 0, 0, 0.0
+    half = (measure.SLIDE_CYCLES - 1) / 2 * measure.SLIDE_STEP
+    last_search = measure.PROBE_CYCLES + measure.SEARCH_CYCLES - 1
+    last_later = last_search + measure.SLIDE_CYCLES
+    for cycle in range(measure.DETECTOR_CYCLES):
+        offsets.append(shift)
+        up = int((shift < threshold) == (sign > 0))
+        if cycle == 0:
+            shift = -measure.PROBE
+        elif cycle == 1:
+            first, shift = up, measure.PROBE
+        elif cycle == 2:
+            polarity, shift = first - up, 0.0
+        elif cycle <= last_search:
+            shift += step * (2 * up - 1) * polarity
+            step /= 2
+            if cycle == last_search:
+                centre = shift
+                shift = centre - half
+        elif cycle < last_later:
+            shift += measure.SLIDE_STEP
+        elif cycle == last_later:
+            shift = centre + half
+        else:
+            shift -= measure.SLIDE_STEP
+    return offsets
+
+
 class DecisionTest(unittest.TestCase):
+
+    def run_detector(self, threshold, sign):
+        folder = Folder()
+        write_table(folder.folder, "detector.txt",
+                    ramped_detector_table(detector_offsets(threshold, sign), threshold, sign))
+        return measure.detector_result(folder)
+
+    def test_offset_and_polarity(self):
+        for threshold in (3.1e-12, -2.3e-12):
+            for sign in (1, -1):
+                found = self.run_detector(threshold, sign)
+                self.assertEqual(found["polarity"], sign)
+                self.assertAlmostEqual(found["offset"], threshold, delta=0.3e-12)
+
+    def test_polarity_probes(self):
+        self.assertEqual(measure.polarity((-100e-12, 1), (100e-12, 0)), 1)
+        self.assertEqual(measure.polarity((-100e-12, 0), (100e-12, 1)), -1)
+        with self.assertRaises(decks.BenchError):
+            measure.polarity((-100e-12, 1), (100e-12, 1))
+        with self.assertRaises(decks.BenchError):
+            measure.polarity((100e-12, 1), (-100e-12, 0))
+
+    def test_short_detector_run_fails(self):
+        folder = Folder()
+        offsets = detector_offsets(1e-12, 1)[:-3]
+        write_table(folder.folder, "detector.txt", detector_table(offsets, 1e-12))
+        with self.assertRaises(decks.BenchError):
+            measure.detector_result(folder)
 
     def test_offsets_and_signs(self):
         offsets = [-20e-12, 10e-12, 0.5e-12, -3e-12]
@@ -275,6 +382,29 @@ class LoopFigureTest(unittest.TestCase):
             self.assertEqual(name, "dj_n32_b")
             self.assertEqual(unlocked, [])
             self.assertAlmostEqual(value, 6e-12 + 3e-15, delta=0.02e-12)
+
+    def test_dj_cases(self):
+        cases = loop.dj_cases()
+        self.assertEqual(len(cases), len(set(cases)))
+        for modulus in (32, 31):
+            mine = [case for case in cases if case[0] == modulus]
+            fractions = {case[2] for case in mine if case[1:2] == ("measured",) and case[3:] == ("late", "measured")}
+            self.assertEqual(fractions, set(loop.DJ_FRACTIONS))
+            for step in ("0.5", "1.5"):
+                self.assertTrue(any(case[1] == step for case in mine))
+            self.assertTrue(any(case[3] == "early" for case in mine))
+        self.assertTrue(all(case[0] == 31 for case in cases if case[4] == "bound"))
+        self.assertTrue(any(case[4] == "bound" for case in cases))
+
+    def test_dj_groups_in_both_orders(self):
+        found = {"dj_n31_step1.5_f4measured_0.0625_late": 5e-12,
+                 "dj_n31_step1.5_f4measured_0.4375_late": 7e-12,
+                 "dj_n32_stepmeasured_f4measured_0.0625_early": 3e-12}
+        for order in (found, dict(reversed(list(found.items())))):
+            groups = loop.dj_groups(order)
+            self.assertEqual(groups, {"n31_step1.5_f4measured": 7e-12, "n32_stepmeasured_f4measured": 3e-12})
+        with self.assertRaises(measures.MeasureError):
+            loop.dj_groups({"dj_n31_0.0625": 1e-12})
 
     def test_wrong_gear_is_flagged(self):
         self.assertFalse(loop.final_window(trace("dj_n32_a", np.zeros(2000), gear=2), 1024)[1])

@@ -168,6 +168,29 @@ class ChangeFitTest(unittest.TestCase):
         self.assertAlmostEqual(result.frequency["high"] - result.frequency["low"], 1.0e6, delta=500.0)
         self.assertGreater(result.residual_s, 1e-14)
 
+    def carry(self, up, down):
+        """A carry: a thermometer cell up by 16 steps with a fast edge and
+        the binary part down by 15 with a slower one, 1 MHz a step."""
+        times = np.arange(0.5e-9, 8e-9, 125e-12)
+        phase = 4.0e9 * (times - 0.5e-9) + 0.1
+        for size, (delay, lag) in ((16e6, up), (-15e6, down)):
+            span = np.clip(times - 4e-9 - delay, 0, None)
+            phase = phase + size * (span - lag * -np.expm1(-span / lag))
+        falling = (np.arange(times.size) % 2).astype(bool)
+        return fit.PhaseTrack(times, phase, falling)
+
+    def test_split_carry(self):
+        for up, down in (((0.05e-9, 0.03e-9), (0.12e-9, 0.06e-9)), ((0.12e-9, 0.06e-9), (0.05e-9, 0.03e-9))):
+            track = self.carry(up, down)
+            split = [fit.Segment(0.5e-9, "low"), fit.Segment(4e-9, "high", "fine", split=True)]
+            result = fit.fit_changes(track, split, 8e-9)
+            self.assertAlmostEqual(result.frequency["high"] - result.frequency["low"], 1.0e6, delta=2e3)
+            self.assertLess(result.residual_s, 1e-17)
+            self.assertEqual(len(result.changes[0][1].parts), 2)
+            # a single ramp cannot follow the glitch
+            single = fit.fit_changes(track, [split[0], fit.Segment(4e-9, "high", "fine")], 8e-9)
+            self.assertGreater(single.residual_s, 1e-15)
+
     def test_bad_schedules_fail(self):
         track = synthetic(self.segments)
         with self.assertRaises(fit.FitError):

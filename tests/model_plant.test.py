@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from model import (Codes, DetectorParams, DividerParams, Oscillator,  # noqa: E402
-                   OscillatorParams, Plant, linear_fine)
+                   OscillatorParams, Plant, divider, linear_fine)
 
 PERIOD = 8e-9
 TARGET = 4e9
@@ -145,6 +145,37 @@ class PlantTest(unittest.TestCase):
         expected = -0.25e6 * (5 / 4e9) / 4e9
         self.assertAlmostEqual(errors[3] - errors[2], expected, delta=1e-18)
         self.assertAlmostEqual(errors[2] - errors[1], expected, delta=1e-18)
+
+    def test_pulsed_step_is_one_sided(self):
+        # gear 3 drives P0 alone, so a late decision adds one unit and an
+        # early one adds nothing, with no step below the bias
+        plant = Plant(oscillator(), DividerParams(), DetectorParams())
+        errors = [result.phase_error_s for result in run(plant, Codes(pulse=0), 4)]
+        self.assertAlmostEqual(errors[3] - errors[2], 0.0, delta=1e-18)
+
+    def test_reversed_polarity(self):
+        for start, normal in ((3e-12, 0), (-3e-12, 1)):
+            plant = Plant(oscillator(), DividerParams(), DetectorParams(polarity=-1), start_error_s=start)
+            self.assertEqual(plant.cycle(Codes()).early, 1 - normal)
+        with self.assertRaises(ValueError):
+            DetectorParams(polarity=0)
+
+    def test_worst_pattern_at_n31(self):
+        spread = 1e-12
+        worst = divider.worst_pattern(spread)
+        self.assertAlmostEqual(np.ptp(worst), spread, delta=1e-18)
+        params = DividerParams(program=7, swallow=3, step_deviation_s=worst)
+        shifts = np.r_[0.0, divider.shift_sequence(params, 8)]
+        self.assertAlmostEqual(np.ptp(shifts), spread, delta=1e-18)
+        # no pattern inside the same spread moves DIV further
+        random = np.random.default_rng(5)
+        for _ in range(200):
+            steps = random.uniform(0, 1, 4)
+            steps = (steps - steps.min()) / np.ptp(steps) * spread
+            other = DividerParams(program=7, swallow=3, step_deviation_s=steps)
+            self.assertLessEqual(np.ptp(np.r_[0.0, divider.shift_sequence(other, 8)]), spread + 1e-18)
+        with self.assertRaises(ValueError):
+            divider.worst_pattern(-1e-12)
 
     def test_code_delay_must_cover_decision(self):
         with self.assertRaises(ValueError):

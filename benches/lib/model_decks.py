@@ -8,6 +8,8 @@ import subprocess
 import time as clock
 from dataclasses import dataclass, field
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 
@@ -163,6 +165,7 @@ def finish(corner, name, process, status, usage):
     with open(corner.path(f"{name}.log")) as handle:
         text = handle.read()
     corner.runs.append(Run(name, usage.ru_utime + usage.ru_stime, text))
+    print(f"# ngspice run {name}: {usage.ru_utime + usage.ru_stime:.1f} s of CPU", flush=True)
     found = ERRORS.search(text)
     if code != 0 or found:
         reason = found.group(0).strip() if found else f"exit status {code}"
@@ -173,16 +176,26 @@ def finish(corner, name, process, status, usage):
 # ------------------------------------------------------------------------------
 # Oscillator decks
 # ------------------------------------------------------------------------------
-# The fixture starts from its DC point and is kicked by 8 mA for 100 ps, as
-# in the osc bench. OSCILLATOR_STEP is the fixed step of the osc and loop
-# decks.
+# The fixture starts from its DC point and is kicked by a current pulse of
+# 100 ps across the tank, as in the osc bench. A survey run starts from the
+# DC point with a kick of SURVEY_KICK. Later runs start the core's tail at
+# the mean that the survey read and scale the kick so that the first swing
+# lies 3 % above the settled one, which takes most of the start-up drift
+# of the core's bias out.
+# OSCILLATOR_STEP is the fixed step of the osc and loop decks.
 
 OSCILLATOR_STEP = 2e-12
-START_KICK = "pulse(0 8m 0 10p 10p 100p 1)"
+TAIL = "xfix.xdco.xcore.tail"
+SURVEY_KICK = 12e-3
+KICK_RATIO = 1.03
+KICK_WINDOW = 0.3e-9
 
 
 def oscillator_deck(corner, title, schedule, stop, table, extra="", saved="v(lp) v(ln)",
-                    step=OSCILLATOR_STEP):
+                    step=OSCILLATOR_STEP, start=None):
+    """start is (tail, kick) of a run after the survey, None for a survey
+    run."""
+    kick = start[1] if start else SURVEY_KICK
     return "\n".join([
         f"* {title}",
         corner.includes("spice/dco.spice", "benches/osc_fixture.spice"),
@@ -190,7 +203,8 @@ def oscillator_deck(corner, title, schedule, stop, table, extra="", saved="v(lp)
         "vsupd vdd  0 {vdd}",
         code_sources(schedule, corner.vdd),
         fixture_instance(),
-        f"ikick lp ln {START_KICK}",
+        f"ikick lp ln pulse(0 {kick:.6g} 0 10p 10p 100p 1)",
+        f".ic v({TAIL})={start[0]:.6g}" if start else "",
         extra,
         ".control",
         "set wr_singlescale",
@@ -200,6 +214,22 @@ def oscillator_deck(corner, title, schedule, stop, table, extra="", saved="v(lp)
         f"wrdata {table} {saved}",
         ".endc",
         ".end", ""])
+
+
+def next_start(table, kick, begin, end):
+    """Tail mean and scaled kick for the next run, from a run's table with
+    v(lp), v(ln) and the tail, read over a settled window."""
+    missing = {"time", "v(lp)", "v(ln)", f"v({TAIL})"} - set(table)
+    if missing:
+        raise BenchError(f"the run's table holds no {', '.join(sorted(missing))}")
+    time = table["time"]
+    difference = table["v(lp)"] - table["v(ln)"]
+    window = (time >= begin) & (time <= end)
+    first = difference[time <= KICK_WINDOW]
+    if not window.any() or first.size == 0 or first.max() <= 0:
+        raise BenchError("the run holds no start-up swing or no settled window")
+    tail = float(np.mean(table[f"v({TAIL})"][window]))
+    return tail, kick * KICK_RATIO * float(difference[window].max()) / float(first.max())
 
 
 def pulse_train(name, plus, minus, times, current, width, edge=2e-12):

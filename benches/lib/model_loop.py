@@ -74,23 +74,23 @@ def build(survey, oscillator, detector, pattern, phase_noise, detection):
     line = survey.table()
     plan = oscillator.plan
     frequency = oscillator.fit.frequency
-    readings = {plan.fine + offset: frequency[name] for offset, name in
-                ((-2, "fine-2"), (-1, "fine-1"), (0, "pushed"), (1, "fine+1"), (2, "fine+2"))}
-    mean_step = survey.fine_step * (frequency["start"] / survey.readings[1][1]) ** 3
+    readings = oscillator.readings()
+    mean_step = survey.fine_step_at(readings[plan.fine])
     table = fit.fine_table(mean_step, readings)
     cells = {name: oscillator.cell(name) for name in ("quarter", "dither", "unit", "pulsed")}
     delay = LOGIC_DELAY + oscillator.fit.delay["cell"]
     lag = oscillator.fit.lag["cell"]
-    fields = fit.oscillator_fields(line, plan.band, frequency["start"], plan.fine, table, cells,
+    fields = fit.oscillator_fields(line, plan.band, readings[plan.fine], plan.fine, table, cells,
                                    delay, lag)
 
-    kicks = [(response, oscillator.kicks[name] / frequency["start"])
+    kicks = [(response, oscillator.kicks[name] / readings[plan.fine])
              for name, response in (("ref_rise", 0.0), ("ref_fall", PERIOD / 2), ("div_fall", 3e-9))]
     model = Model(fields=fields, band=plan.band, code=plan.fine, readings=readings,
                   mean_step=mean_step,
                   divider={"landing_s": 0.0, "pw_delay_s": oscillator.fit.delay["pulse"],
                            "step_deviation_s": list(pattern.deviation)},
                   detector={"offset_s": detector["offset"], "gray_s": detector["gray"],
+                            "polarity": detector["polarity"],
                             "noise_s": detection.white_s},
                   wander=detection.flicker, noise=phase_noise, kicks=kicks)
 
@@ -110,6 +110,7 @@ def build(survey, oscillator, detector, pattern, phase_noise, detection):
         "code_lag_ns": lag * 1e9,
         "fine_delay_ns": (LOGIC_DELAY + oscillator.fit.delay["fine"]) * 1e9,
         "fine_lag_ns": oscillator.fit.lag["fine"] * 1e9,
+        "detector_polarity": detector["polarity"],
         "detector_offset_ps": detector["offset"] * 1e12,
         "detector_gray_ps": detector["gray"] * 1e12,
         "detector_hysteresis_ps": detector["hysteresis"] * 1e12,
@@ -163,11 +164,11 @@ def final_window(trace, length):
 # Deterministic jitter
 # ------------------------------------------------------------------------------
 # Noiseless runs at N = 32 and 31. Every fractional code is run with the
-# measured fine table, the measured F4 pattern and the later start phase,
-# and with the step at the lock code set to 0.5 and 1.5 mean steps, the
-# bounds of the project row on the worst step of the tracking range. Half
-# of them run again from the earlier start phase, and at N = 31 with the
-# worst F4 pattern that the spread bound allows. The peak-to-peak is the
+# measured fine table, the measured F4 pattern and the later start phase.
+# Every other one runs again from the earlier start phase, with the step at
+# the lock code set to 0.5 and to 1.5 mean steps (the bounds of the project
+# row on the worst step of the tracking range), and at N = 31 with the worst
+# F4 pattern that the spread bound allows. The peak-to-peak is the
 # output's time error over the last DJ_WINDOW cycles, plus the sawtooth of
 # the kicks at the REF and DIV edges.
 
@@ -189,13 +190,13 @@ def dj_cases():
     """(modulus, step, fraction, landing, F4 pattern) of every dj run."""
     cases = []
     for modulus in (32, 31):
-        for step in DJ_STEPS:
-            for fraction in DJ_FRACTIONS:
-                cases.append((modulus, step, fraction, "late", "measured"))
+        for fraction in DJ_FRACTIONS:
+            cases.append((modulus, "measured", fraction, "late", "measured"))
         for fraction in DJ_HALF_FRACTIONS:
             cases.append((modulus, "measured", fraction, "early", "measured"))
-        if modulus == 31:
-            for fraction in DJ_FRACTIONS:
+            for step in ("0.5", "1.5"):
+                cases.append((modulus, step, fraction, "late", "measured"))
+            if modulus == 31:
                 cases.append((modulus, "measured", fraction, "late", "bound"))
     return cases
 
@@ -303,23 +304,28 @@ def rj_scenarios(model):
     quiet = scenario(model, "rj", 32, cycles, oscillator, detector={"offsets_s": list(wander), "seed": SEED + 2})
     frequencies = measures.tones(BW_TONES, PERIOD, BW_RECORD)
     stimulus = measures.modulation(frequencies, BW_AMPLITUDE, PERIOD, cycles)
-    modulated = scenario(model, "transfer", 32, cycles, oscillator,
-                         detector={"offsets_s": list(wander + stimulus), "seed": SEED + 2})
+    # the transfer run follows the noise run's sequences, so it stops once
+    # its own record is in
+    shorter = RJ_WARMUP + BW_RECORD
+    modulated = scenario(model, "transfer", 32, shorter, oscillator,
+                         detector={"offsets_s": list((wander + stimulus)[:shorter]), "seed": SEED + 2})
     return [quiet, modulated], frequencies, stimulus
 
 
 def rj_figures(model, traces, frequencies, stimulus):
     quiet, modulated = traces
     record = slice(RJ_WARMUP, RJ_WARMUP + RJ_RECORD)
-    held = final_window(quiet, RJ_RECORD)[1] and final_window(modulated, RJ_RECORD)[1]
+    held = final_window(quiet, RJ_RECORD)[1] and final_window(modulated, BW_RECORD)[1]
     error = measures.time_error(quiet["frequency_hz"], PERIOD, 32)[record]
     inside, spectrum = noise.integrated_jitter(error, RATE, 1e4, RATE / 2)
     outside = model.noise.jitter(RATE / 2, 1e8)
     rj = math.hypot(inside, outside)
 
     shifted = measures.time_error(modulated["frequency_hz"], PERIOD, 32)
-    tail = slice(RJ_WARMUP + RJ_RECORD - BW_RECORD, RJ_WARMUP + RJ_RECORD)
-    gains = measures.transfer((shifted - measures.time_error(quiet["frequency_hz"], PERIOD, 32))[tail],
+    tail = slice(RJ_WARMUP, RJ_WARMUP + BW_RECORD)
+    if shifted.size < tail.stop:
+        raise measures.MeasureError("the transfer run is shorter than its record")
+    gains = measures.transfer((shifted - measures.time_error(quiet["frequency_hz"], PERIOD, 32)[:shifted.size])[tail],
                               stimulus[tail], frequencies, PERIOD)
     return rj, inside, outside, spectrum, gains, held
 

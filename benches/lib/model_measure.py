@@ -8,8 +8,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from model import fit
-from model_decks import (BenchError, code_levels, detector_group, fixture_instance,
-                         oscillator_deck, pulse_train, pwl)
+from model_decks import (SURVEY_KICK, TAIL, BenchError, code_levels, detector_group, fixture_instance,
+                         next_start, oscillator_deck, pulse_train, pwl)
 
 REFERENCE_PERIOD = 8e-9
 
@@ -24,8 +24,8 @@ REFERENCE_PERIOD = 8e-9
 # it runs at a 4 ps step and each reading is corrected for the trapezoidal
 # rule's slowing of the tank.
 
-SURVEY = {4: ((64, 0.0),), 12: ((64, 0.0), (32, 3.0e-9))}
-SURVEY_STOP = {4: 3.0e-9, 12: 5.0e-9}
+SURVEY = {4: ((64, 0.0),), 12: ((64, 0.0), (32, 2.6e-9))}
+SURVEY_STOP = {4: 2.6e-9, 12: 4.2e-9}
 SURVEY_FROM = 1.5e-9
 SURVEY_SETTLE = 0.6e-9
 SURVEY_STEP = 4e-12
@@ -53,7 +53,7 @@ def survey_jobs(corner):
     for band, codes in SURVEY.items():
         schedule = [(time, start_levels(band, fine)) for fine, time in codes]
         deck = oscillator_deck(corner, f"Oscillator survey, band {band}", schedule, SURVEY_STOP[band],
-                               f"{survey_name(band)}.txt", step=SURVEY_STEP)
+                               f"{survey_name(band)}.txt", saved=f"v(lp) v(ln) v({TAIL})", step=SURVEY_STEP)
         jobs.append((survey_name(band), deck))
     return jobs
 
@@ -63,21 +63,37 @@ class Survey:
     readings:  list
     swings:    dict
     fine_step: float
+    starts:    dict
 
     def table(self):
         return fit.band_table(self.readings)
 
-    def swing_at(self, frequency):
-        """Swing a side at a frequency, linear between the bands read."""
+    def between(self, values, frequency):
+        """A value of each band read, linear in frequency between them."""
         bands = sorted(self.readings, key=lambda reading: reading[1])
         frequencies = [frequency_read for _, frequency_read in bands]
-        swings = [self.swings[band] for band, _ in bands]
-        slope = (swings[-1] - swings[0]) / (frequencies[-1] - frequencies[0])
-        return swings[0] + slope * (frequency - frequencies[0])
+        ends = [values[band] for band, _ in bands]
+        slope = (ends[-1] - ends[0]) / (frequencies[-1] - frequencies[0])
+        return ends[0] + slope * (frequency - frequencies[0])
+
+    def fine_step_at(self, frequency):
+        """Mean fine step of a band at a frequency, since a step of
+        capacitance moves the frequency as its cube."""
+        return self.fine_step * (frequency / dict(self.readings)[SURVEY_BAND]) ** 3
+
+    def swing_at(self, frequency):
+        """Swing a side at a frequency."""
+        return self.between(self.swings, frequency)
+
+    def start_at(self, frequency):
+        """Tail start and kick of a run at a frequency."""
+        tails = {band: start[0] for band, start in self.starts.items()}
+        kicks = {band: start[1] for band, start in self.starts.items()}
+        return self.between(tails, frequency), self.between(kicks, frequency)
 
 
 def survey_result(corner):
-    found, swings = {}, {}
+    found, swings, starts = {}, {}, {}
     for band, codes in SURVEY.items():
         table = fit.read_table(corner.path(f"{survey_name(band)}.txt"))
         time, plus, minus = table["time"], table["v(lp)"], table["v(ln)"]
@@ -93,19 +109,20 @@ def survey_result(corner):
             if fine == 64:
                 window = plus[(time >= begin) & (time <= end)]
                 swings[band] = 0.5 * (window.max() - window.min())
+                starts[band] = next_start(table, SURVEY_KICK, begin, end)
     (fine, _), (other, _) = SURVEY[SURVEY_BAND]
     step = (found[SURVEY_BAND, fine] - found[SURVEY_BAND, other]) / (fine - other)
     if step <= 0:
         raise BenchError("the fine bank does not raise the frequency")
     readings = [(band, frequency) for (band, fine), frequency in found.items() if fine == 64]
-    return Survey(readings, swings, step)
+    return Survey(readings, swings, step, starts)
 
 
 def place(survey, target):
     """Band and fine code expected to hold the target."""
     table = survey.table()
     band = int(np.argmin(np.abs(table - target)))
-    step = survey.fine_step * (table[band] / table[SURVEY_BAND]) ** 3
+    step = survey.fine_step_at(table[band])
     fine = int(round(64 + (target - table[band]) / step))
     return band, min(max(fine, 4), 123)
 
@@ -114,38 +131,42 @@ def place(survey, target):
 # Oscillator run
 # ------------------------------------------------------------------------------
 # One transient of the loaded fixture at the band and fine code that hold
-# the target. After the start-up the codes step every dwell: a quarter-step
-# cell, the dither cell, a proportional unit and the pulsed unit (P0 held
-# high, PW rising), then the fine code through code + 1, code + 2, code - 1
-# and code - 2, which gives the four local steps around the code with the
-# cells on. The cells go first because the fine bank may settle slowly.
-# Between them a small current step into the tail node gives the
-# oscillator's pushing, which turns the tail's slow noise into frequency.
-# Then, with the codes held, small charge kicks across LP and LN and into
-# the tail node, taken in turn and spread over the phases of the cycle,
-# give the impulse sensitivities of the tank and of the tail. Each kick
-# moves the phase by more than a cell step does within a dwell, so the
-# kicks never overlap a change of the codes. Last, REF and DIV step the
-# detector on the same supplies for its kickback.
+# the target. After the start-up the fine code climbs from code - 2 to
+# code + 2 one step a dwell, which gives the four local steps around the
+# code. Then a quarter-step cell, the dither cell, a proportional unit and
+# the pulsed unit (P0 held high, PW rising) turn on in turn, and a small
+# current step into the tail node gives the oscillator's pushing, which
+# turns the tail's slow noise into frequency. With the codes held, small
+# charge kicks across LP and LN and into the tail node, taken in turn and
+# spread over the phases of the cycle, give the impulse sensitivities of
+# the tank and of the tail. Last, REF and DIV step the detector on the
+# same supplies for its kickback.
+#
+# Each kick also moves the swing, and the swing moves the frequency for
+# about a nanosecond after it. The kicks are kept to 1 fC, so that this
+# part stays within the fit's residual.
 
-ISF_KICKS = 16
-ISF_CURRENT = 0.4e-3
+ISF_KICKS = 12
+ISF_CURRENT = 0.1e-3
 ISF_WIDTH = 8e-12
 ISF_EDGE = 2e-12
 ISF_CHARGE = ISF_CURRENT * (ISF_WIDTH + ISF_EDGE)
-BIAS_POINTS = 16
+BIAS_POINTS = 8
 KICK_LEAD = 0.2e-9
 
 # Start-up before the first change, and the dwell of each group. The bank
 # settles within 0.3 ns of a code edge, but the core's bias drifts for a few
 # nanoseconds after the start kick and after the tail step, which the
 # quadratic baseline of each fit takes up.
+# The run's fixed step. Its readings are corrected for the trapezoidal
+# rule as the survey's are.
+RUN_STEP = 2e-12
+
 SETTLE = 2.5e-9
-DWELLS = {"cell": 1.2e-9, "pulse": 1.2e-9, "fine": 1.2e-9, "tail": 2.0e-9}
-DETECTOR_SPACING = 0.8e-9
-TAIL = "xfix.xdco.xcore.tail"
+DWELLS = {"fine": 1.0e-9, "last": 1.5e-9, "cell": 1.0e-9, "pulse": 1.0e-9, "tail": 1.5e-9}
+DETECTOR_SPACING = 0.5e-9
 PUSH_CURRENT = 40e-6
-FINE_STATES = {-2: "fine-2", -1: "fine-1", 0: "pushed", 1: "fine+1", 2: "fine+2"}
+FINE_STATES = {-2: "start", -1: "fine-1", 0: "fine0", 1: "fine+1", 2: "fine+2"}
 
 
 @dataclass
@@ -160,27 +181,40 @@ class OscillatorPlan:
     detector:   dict
     stop:       float
     bias_state: str
+    start:      tuple = None
 
 
-def oscillator_plan(band, fine, frequency, dwells=DWELLS, settle=SETTLE):
+def both_ways(before, after):
+    """Whether a change turns some fine cells on and others off."""
+    ports = [port for port in before if port[0] in "TF"]
+    return (any(after[port] > before[port] for port in ports)
+            and any(after[port] < before[port] for port in ports))
+
+
+def oscillator_plan(band, fine, frequency, start=None, dwells=DWELLS, settle=SETTLE):
     if not 2 <= fine <= 125:
         raise BenchError(f"fine code {fine} leaves no room for the local steps")
-    codes = dict(coarse=band, fine=fine, quarter=2, dither=0, prop=4, pulse=1, window=0)
-    # the quarter, dither and proportional cells are one design and share
-    # their lag, and the pulsed unit adds the delay of its gate
-    changes = [("quarter", "cell", "", {"quarter": 3}), ("dither", "cell", "", {"dither": 1}),
+    codes = dict(coarse=band, fine=fine - 2, quarter=2, dither=0, prop=4, pulse=1, window=0)
+    # the fine code climbs through the lock code one step at a time, and
+    # its last step is held longer, so that the first cell's fit starts
+    # after any carry glitch. The quarter, dither and proportional cells
+    # are one design and share their lag, and the pulsed unit adds the
+    # delay of its gate.
+    changes = [("fine-1", "fine", "", {"fine": fine - 1}), ("fine0", "fine", "", {"fine": fine}),
+               ("fine+1", "fine", "", {"fine": fine + 1}), ("fine+2", "last", "fine", {"fine": fine + 2}),
+               ("quarter", "cell", "", {"quarter": 3}), ("dither", "cell", "", {"dither": 1}),
                ("unit", "cell", "", {"prop": 5}), ("pulsed", "pulse", "cell", {"window": 1}),
-               ("pushed", "tail", "", {}),
-               ("fine+1", "fine", "", {"fine": fine + 1}), ("fine+2", "fine", "", {"fine": fine + 2}),
-               ("fine-1", "fine", "", {"fine": fine - 1}), ("fine-2", "fine", "", {"fine": fine - 2})]
+               ("pushed", "tail", "", {})]
 
     schedule = [(0.0, code_levels(**codes))]
     segments = [fit.Segment(0.0, "start")]
     time = settle
     for name, group, lag, change in changes:
         codes.update(change)
-        schedule.append((time, code_levels(**codes)))
-        segments.append(fit.Segment(time, name, group, lag))
+        before, after = schedule[-1][1], code_levels(**codes)
+        schedule.append((time, after))
+        segments.append(fit.Segment(time, name, "fine" if group == "last" else group, lag,
+                                    split=both_ways(before, after)))
         time += dwells[group]
 
     # tank and tail kicks alternate, half a spacing apart
@@ -195,7 +229,7 @@ def oscillator_plan(band, fine, frequency, dwells=DWELLS, settle=SETTLE):
     push = [segment.start for segment in segments if segment.state == "pushed"][0]
     return OscillatorPlan(band=band, fine=fine, push=push, schedule=schedule, segments=segments,
                           isf_times=isf_times, tail_times=tail_times, detector=detector,
-                          stop=time + 3 * DETECTOR_SPACING, bias_state="pulsed")
+                          stop=time + 3 * DETECTOR_SPACING, bias_state="pulsed", start=start)
 
 
 def oscillator_job(corner, plan, name="oscillator"):
@@ -212,7 +246,7 @@ def oscillator_job(corner, plan, name="oscillator"):
         f"ipush 0 {TAIL} {pwl([(0, 0), (plan.push - 25e-12, 0), (plan.push + 25e-12, PUSH_CURRENT)])}",
         detector_group(ref, div)])
     deck = oscillator_deck(corner, f"Oscillator states, kicks and kickback, band {plan.band}",
-                           plan.schedule, plan.stop, f"{name}.txt", extra=extra,
+                           plan.schedule, plan.stop, f"{name}.txt", extra=extra, start=plan.start, step=RUN_STEP,
                            saved=f"v(lp) v(ln) v({TAIL}) " + " ".join(f"v({node})" for node in SLOPE_NODES))
     return (name, deck)
 
@@ -230,21 +264,24 @@ class Oscillator:
     swing:       float
     frequency:   float
 
+    def readings(self):
+        """Frequency of each fine code read, from code - 2 to code + 2."""
+        return {self.plan.fine + offset: self.fit.frequency[state] for offset, state in FINE_STATES.items()}
+
     def local_steps(self):
         """Fine steps from code - 2 to code + 2, by their lower code."""
-        frequency = self.fit.frequency
-        return {self.plan.fine + offset: frequency[FINE_STATES[offset + 1]] - frequency[FINE_STATES[offset]]
-                for offset in range(-2, 2)}
+        read = self.readings()
+        return {code: read[code + 1] - read[code] for code in sorted(read)[:-1]}
 
     def cell(self, name):
-        before = {"quarter": "start", "dither": "quarter", "unit": "dither", "pulsed": "unit"}[name]
+        before = {"quarter": "fine+2", "dither": "quarter", "unit": "dither", "pulsed": "unit"}[name]
         return self.fit.frequency[name] - self.fit.frequency[before]
 
 
 KICK_LABELS = ("ref_rise", "ref_fall", "div_fall")
 
 
-def oscillator_result(corner, plan, name="oscillator", fit_from=1.0e-9):
+def oscillator_result(corner, plan, name="oscillator", fit_from=1.5e-9):
     table = fit.read_table(corner.path(f"{name}.txt"))
     time, plus, minus = table["time"], table["v(lp)"], table["v(ln)"]
     track = fit.phase_track(time, plus - minus, start=fit_from)
@@ -263,6 +300,7 @@ def oscillator_result(corner, plan, name="oscillator", fit_from=1.0e-9):
                           kicks=[tank_set, tail_set, fit.KickSet.single(detector_kicks)])
     kicks = dict(zip(KICK_LABELS, held.kicks[2]))
     changes.kicks = held.kicks
+    changes.frequency = {state: trapezoid_corrected(value, RUN_STEP) for state, value in changes.frequency.items()}
     changes.residual_s = max(changes.residual_s, held.residual_s)
     result = changes
 
@@ -289,7 +327,7 @@ def oscillator_result(corner, plan, name="oscillator", fit_from=1.0e-9):
                       pushing=pushing,
                       bias=bias, slopes=edge_slopes(table, corner.vdd, plan.detector["rise"] - 0.1e-9),
                       swing=0.5 * (window.max() - window.min()),
-                      frequency=1.0 / (cycle[1] - cycle[0]))
+                      frequency=trapezoid_corrected(1.0 / (cycle[1] - cycle[0]), RUN_STEP))
 
 
 @dataclass
@@ -322,30 +360,38 @@ def edge_slopes(table, vdd, after):
 # ------------------------------------------------------------------------------
 # Detector offset and gray zone
 # ------------------------------------------------------------------------------
-# The detector with its loop loads alone. DIV is moved against REF each
-# cycle by a binary search on EARLY, over +-128 ps in 15 cycles, and then
-# slid across the threshold it found, later and then earlier, in steps of
-# SLIDE_STEP. Each decision is read from the pins afterwards. The search
-# alternates its decisions, and DIV's delay to the pins follows the last
-# decision by up to a picosecond, so the slides span +-2 ps around it.
+# The detector with its loop loads alone. After a first cycle, DIV is put
+# PROBE early and then PROBE late, which gives the detector's polarity. DIV
+# is then moved against REF each cycle by a binary search on EARLY, taken
+# with that polarity, over +-128 ps in 11 cycles, and slid across the
+# threshold it found, later and then earlier, in steps of SLIDE_STEP. Each
+# decision is read from the pins afterwards. The search alternates its
+# decisions, and DIV's delay to the pins follows the last decision by up to
+# a picosecond, so the slides span +-2 ps around it.
 
-SEARCH_CYCLES = 15
+PROBE = 100e-12
+PROBE_CYCLES = 3
+SEARCH_CYCLES = 11
 SEARCH_STEP = 64e-12
-SLIDE_STEP = 0.25e-12
-SLIDE_CYCLES = 17
+SLIDE_STEP = 0.5e-12
+SLIDE_CYCLES = 9
 DETECTOR_FIRST = 4e-9
+DETECTOR_CYCLES = PROBE_CYCLES + 1 + SEARCH_CYCLES + 2 * SLIDE_CYCLES
 # the DIV source lags REF's by about the delay that refbuf and its source add
 DETECTOR_LAG = 30e-12
 
 
 def detector_job(corner, name="detector"):
     period = REFERENCE_PERIOD
-    cycles = 1 + SEARCH_CYCLES + 2 * SLIDE_CYCLES
+    cycles = DETECTOR_CYCLES
     stop = DETECTOR_FIRST + cycles * period
     width = period / 2 - 50e-12
     half = (SLIDE_CYCLES - 1) / 2 * SLIDE_STEP
+    level = corner.vdd / 2
+    last_search = PROBE_CYCLES + SEARCH_CYCLES - 1
+    last_later = PROBE_CYCLES + SEARCH_CYCLES + SLIDE_CYCLES - 1
     deck = "\n".join([
-        "* Detector offset and gray zone with its loop loads",
+        "* Detector polarity, offset and gray zone with its loop loads",
         corner.includes(),
         "vsup vdd 0 {vdd}",
         detector_group(f"pulse(0 {{vdd}} {DETECTOR_FIRST:g} 50p 50p {width:g} {period:g})",
@@ -354,33 +400,48 @@ def detector_job(corner, name="detector"):
         "set wr_singlescale",
         "set wr_vecnames",
         "save v(ref) v(div) v(early)",
-        f"let shift = 0",
+        "let shift = 0",
         f"let step = {SEARCH_STEP:g}",
+        "let polarity = 0",
+        "let first = 0",
         "let cycle = 0",
         f"stop when time > {DETECTOR_FIRST + 0.75 * period:g}",
-        f"tran 20p {stop:g}",
+        f"tran 20p {stop:g} 0 50p",
         f"while cycle < {cycles - 1}",
         "  let decision = v(early)[length(v(early)) - 1]",
-        f"  if cycle < {SEARCH_CYCLES}",
-        f"    if decision > {corner.vdd / 2:g}",
-        "      let shift = shift + step",
+        "  let up = 0",
+        f"  if decision > {level:g}",
+        "    let up = 1",
+        "  end",
+        "  if cycle = 0",
+        f"    let shift = -{PROBE:g}",
+        "  end",
+        "  if cycle = 1",
+        "    let first = up",
+        f"    let shift = {PROBE:g}",
+        "  end",
+        "  if cycle = 2",
+        "    let polarity = first - up",
+        "    let shift = 0",
+        "  end",
+        f"  if cycle >= {PROBE_CYCLES}",
+        f"    if cycle <= {last_search}",
+        "      let shift = shift + step * (2 * up - 1) * polarity",
+        "      let step = step / 2",
+        f"      if cycle = {last_search}",
+        "        let centre = shift",
+        f"        let shift = centre - {half:g}",
+        "      end",
         "    else",
-        "      let shift = shift - step",
-        "    end",
-        "    let step = step / 2",
-        f"    if cycle = {SEARCH_CYCLES - 1}",
-        f"      let centre = shift",
-        f"      let shift = centre - {half:g}",
-        "    end",
-        "  else",
-        f"    if cycle < {SEARCH_CYCLES + SLIDE_CYCLES - 1}",
-        f"      let shift = shift + {SLIDE_STEP:g}",
-        "    end",
-        f"    if cycle = {SEARCH_CYCLES + SLIDE_CYCLES - 1}",
-        f"      let shift = centre + {half:g}",
-        "    end",
-        f"    if cycle > {SEARCH_CYCLES + SLIDE_CYCLES - 1}",
-        f"      let shift = shift - {SLIDE_STEP:g}",
+        f"      if cycle < {last_later}",
+        f"        let shift = shift + {SLIDE_STEP:g}",
+        "      end",
+        f"      if cycle = {last_later}",
+        f"        let shift = centre + {half:g}",
+        "      end",
+        f"      if cycle > {last_later}",
+        f"        let shift = shift - {SLIDE_STEP:g}",
+        "      end",
         "    end",
         "  end",
         f"  let delay = {DETECTOR_FIRST + DETECTOR_LAG:g} + shift",
@@ -418,33 +479,47 @@ def decisions(table, vdd, period=REFERENCE_PERIOD):
     return found
 
 
+def polarity(early_probe, late_probe):
+    """+1 when EARLY is high for DIV early and low for DIV late, -1 when
+    the detector answers the other way round."""
+    (early_offset, early_decision), (late_offset, late_decision) = early_probe, late_probe
+    if not (early_offset < -0.5 * PROBE and late_offset > 0.5 * PROBE):
+        raise BenchError("the polarity probes did not put DIV early and then late")
+    if early_decision == late_decision:
+        raise BenchError("EARLY did not change between DIV early and DIV late")
+    return 1 if early_decision else -1
+
+
 def detector_result(corner, name="detector"):
     found = decisions(fit.read_table(corner.path(f"{name}.txt")), corner.vdd)
-    expected = 1 + SEARCH_CYCLES + 2 * SLIDE_CYCLES
-    if len(found) != expected:
-        raise BenchError(f"the detector run gave {len(found)} decisions, not {expected}")
-    search = found[1:1 + SEARCH_CYCLES]
+    if len(found) != DETECTOR_CYCLES:
+        raise BenchError(f"the detector run gave {len(found)} decisions, not {DETECTOR_CYCLES}")
+    sign = polarity(found[1], found[2])
+    if sign < 0:
+        found = [(offset, 1 - early) for offset, early in found]
+    begin = PROBE_CYCLES + 1
+    search = found[begin:begin + SEARCH_CYCLES]
     if len({early for _, early in search}) < 2:
         raise BenchError("the detector's threshold lies outside the search range")
-    later = found[1 + SEARCH_CYCLES:1 + SEARCH_CYCLES + SLIDE_CYCLES]
-    earlier = found[1 + SEARCH_CYCLES + SLIDE_CYCLES:]
-    return fit.detector_figures(later, earlier)
+    later = found[begin + SEARCH_CYCLES:begin + SEARCH_CYCLES + SLIDE_CYCLES]
+    earlier = found[begin + SEARCH_CYCLES + SLIDE_CYCLES:]
+    return dict(fit.detector_figures(later, earlier), polarity=sign)
 
 
 # ------------------------------------------------------------------------------
 # F4 edge pattern at N = 31
 # ------------------------------------------------------------------------------
-# The prescaler with its counters and the monitor's input load, driven from
+# The prescaler with its counters and the monitor's input stages, driven from
 # the coil at the corner's Q, tuned to 3.875 GHz by a capacitor and fed by a
 # sine current for the swing that the oscillator gives at that frequency,
 # as the prescaler bench drives it. The tank starts at a peak of its
 # steady state, with the dividers in opposite states, so the counters are
 # released on the second REF edge at 1.5 ns and read from DIVIDER_FROM. The
-# step is that of the prescaler bench, 35 an input period.
+# step is 25 an input period, against the prescaler bench's 35.
 
 DIVIDER_INPUT = 31 / REFERENCE_PERIOD
 DIVIDER_PERIODS = 4
-DIVIDER_STEPS = 35
+DIVIDER_STEPS = 25
 DIVIDER_FROM = 3.0e-9
 COIL_HENRY = 1.6e-9
 
@@ -515,7 +590,7 @@ def divider_job(corner, current, swing, name="divider"):
     step = 1.0 / frequency / DIVIDER_STEPS
     # the first periods after the restart drop steps (two at ff_cold), so
     # two more are run
-    stop = 1.5e-9 + (DIVIDER_PERIODS + 2) * REFERENCE_PERIOD + 1e-9
+    stop = 1.5e-9 + (DIVIDER_PERIODS + 2) * REFERENCE_PERIOD + 0.4e-9
     vdd = corner.vdd
     static = []
     for pin, bit in zip(("P2", "P1", "P0", "S2", "S1", "S0"), (1, 1, 1, 0, 1, 1)):
@@ -538,9 +613,8 @@ def divider_job(corner, current, swing, name="divider"):
         "+ I IB Q QB F4 DIV DIVB PW VDDA VDD VSS divider",
         "ven    en_in 0 0",
         "ren    en_in EN 1k",
-        "vclr   clr_in 0 0",
-        "rclr   clr_in CLR 1k",
-        "xmon   I IB Q QB EN CLR mon2 mon1 mon0 VDD VSS ripple3",
+        "xmoni  I IB EN mon_ck VDD VSS rip_front",
+        "xmonq  Q QB EN mon_dummy VDD VSS rip_front",
         "xwdiv  DIV VSS cparasitic C=10f",
         "xwdivb DIVB VSS cparasitic C=10f",
         "xldiv  div_load DIV VDD VSS sg13g2_inv_1",
