@@ -138,6 +138,12 @@ class DeckTest(unittest.TestCase):
         self.assertEqual([segment.split for segment in carry.segments[1:5]], [False, True, False, True])
         self.assertFalse(any(segment.split for segment in plan.segments[5:]))
         self.assertLess(plan.segments[-1].start, plan.isf_times[0])
+        kicks = np.sort(np.r_[plan.isf_times, plan.tail_times])
+        self.assertGreater(np.diff(kicks).min(), 3 * (measure.ISF_WIDTH + 2 * measure.ISF_EDGE))
+        phases = np.sort((np.array(plan.isf_times) - plan.isf_times[0]) * 4e9 % 1)
+        self.assertTrue(np.allclose(phases, np.arange(measure.ISF_KICKS) / measure.ISF_KICKS))
+        order = np.argsort((np.array(plan.isf_times) - plan.isf_times[0]) * 4e9 % 1)
+        self.assertFalse(np.all(np.diff(order) > 0))
         self.assertLess(max(plan.tail_times), plan.detector["rise"])
         self.assertLess(plan.detector["div_fall"], plan.stop)
         with self.assertRaises(decks.BenchError):

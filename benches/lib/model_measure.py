@@ -147,6 +147,7 @@ def place(survey, target):
 # part stays within the fit's residual.
 
 ISF_KICKS = 12
+ISF_STRIDE = 5
 ISF_CURRENT = 0.1e-3
 ISF_WIDTH = 8e-12
 ISF_EDGE = 2e-12
@@ -217,13 +218,16 @@ def oscillator_plan(band, fine, frequency, start=None, dwells=DWELLS, settle=SET
                                     split=both_ways(before, after)))
         time += dwells[group]
 
-    # tank and tail kicks alternate, half a spacing apart
+    # One tank kick a period, its phase stepped on by ISF_STRIDE twelfths
+    # of a cycle each time, so that a slow drift of the phase does not line
+    # up with a harmonic of the sensitivity. Each tail kick follows its
+    # tank kick by a quarter period.
     period = 1.0 / frequency
-    spacing = period * (1 + 1.0 / ISF_KICKS)
     first = time + KICK_LEAD
-    isf_times = [first + index * spacing for index in range(ISF_KICKS)]
-    tail_times = [first + (index + 0.5) * spacing for index in range(ISF_KICKS)]
-    time = first + ISF_KICKS * spacing + 0.3e-9
+    offsets = [(ISF_STRIDE * index) % ISF_KICKS / ISF_KICKS for index in range(ISF_KICKS)]
+    isf_times = [first + (index + offset) * period for index, offset in enumerate(offsets)]
+    tail_times = [kick + 0.25 * period for kick in isf_times]
+    time = first + (ISF_KICKS + 1) * period + 0.3e-9
 
     detector = {"rise": time, "ref_fall": time + DETECTOR_SPACING, "div_fall": time + 2 * DETECTOR_SPACING}
     push = [segment.start for segment in segments if segment.state == "pushed"][0]
@@ -296,7 +300,7 @@ def oscillator_result(corner, plan, name="oscillator", fit_from=1.5e-9):
     rises = fit.crossings(time, plus - minus, 0.0, "rise")
     tank_set = fit.KickSet(plan.isf_times, fit.kick_basis(fit.kick_phases(plan.isf_times, rises)))
     tail_set = fit.KickSet(plan.tail_times, fit.kick_basis(fit.kick_phases(plan.tail_times, rises)))
-    held = fit.fit_states(track, [fit.Segment(hold, "held")],
+    held = fit.fit_states(track, [fit.Segment(hold, "held")], drift=2,
                           kicks=[tank_set, tail_set, fit.KickSet.single(detector_kicks)])
     kicks = dict(zip(KICK_LABELS, held.kicks[2]))
     changes.kicks = held.kicks
