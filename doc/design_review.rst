@@ -26,7 +26,7 @@ The findings are listed in the following table.
      - Counters free-running through the band search leave DIV anywhere within 4 ns of REF with up to 60 MHz of error, and gear 0 winds its integral to the end before the phase crosses zero.
      - High
      - A 128-cycle monitor reading presets the fine code. At gear-0 entry the counters restart from a REF edge with a preload that lands DIV within 0.5 ns. Gains and gear lengths come from a model Monte Carlo.
-     - The restart landing is built and measured (benches/counters.sp, -434 to +320 ps over the corners, and the first DIV edge of every loop bench run). The fine preset, the Monte Carlo and the cold-start cases are pending with the band search, sequencer and loop model.
+     - The logic bench (cases cold_n32 and cold_n31, lock at 5.40 and 5.91 us) and the cold-start sweep of the logic around the phase-domain plant (benches/lock_sweep.py, 1000 fixed-seed starts over the plant ranges of the three corners, worst lock 7.45 us, none unlocked; model with the RTL). The restart landing is measured on transistors (benches/counters.sp, -434 to +320 ps over the corners). lock_time of the model bench at every corner.
    * - R2 Half the planned swing
      - 1.6 mA in the core gives 0.225 V a side, which underdrives div2fast at 4.3 GHz.
      - High
@@ -36,12 +36,12 @@ The findings are listed in the following table.
      - A plain binary search leaves up to 60 MHz, more than the fine half-range with the gain 30% low, and the same band is chosen again after each loss without cal_fail.
      - High
      - A 128-cycle reading after the search, one band move when the implied fine code lies over half a band from mid-range, and cal_fail after a second search followed by a loss.
-     - Pending with the band search and the logic bench.
+     - The logic bench cases fine_gain_low_r3 and midway_gain_low_r3 (the fine gain 30 % low, lock), beyond_top_cal_fail and beyond_bottom_cal_fail (cal_fail set with the codes held) and dead_fine_cal_fail (cal_fail after a second search and a loss), model with the RTL.
    * - R4 A change of N is never seen
      - Switching N in lock slips one REF period a window, so the sign sum stays near zero.
      - High
      - Any write to P or S drops lock and restarts at the band search, and lock also needs a 64-cycle monitor reading within W N/4 plus or minus 2.
-     - Pending with the register block, the lock detector and the logic bench.
+     - The logic bench cases write_s_r4 (a write to S in lock drops lock, searches again and locks with a 64-cycle reading of 496) and write_s_searching, model with the RTL, and its planted fault band_search_reversed, which fails spec:logic_bench.
    * - R5 Transistor loop step error and preset
      - 5.1 ps steps run the tank 5.5 MHz slow, and a gear-2 run from 30 ps meets 10 ps only within about 1 MHz of the right code.
      - High
@@ -61,7 +61,7 @@ The findings are listed in the following table.
      - Counting rising edges of the ripple MSB reads 519 for 511 edges.
      - High
      - The logic counter advances on the wrap of an up-counting ripple chain, the falling edge of its MSB.
-     - ripple3 counts up and its MSB falls on the wrap (benches/ripple3.sp, 64 edges in windows of 7, 9 and 16 with no miscount at five corners). The monitor counter and the monitor bench are pending.
+     - ripple3 counts up and its MSB falls on the wrap (benches/ripple3.sp, 64 edges in windows of 7, 9 and 16 with no miscount at five corners). The logic bench cases monitor_n32 (128, 512 and 8192 at windows 16, 64 and 1024) and monitor_n31 (496 at 64), and the monitor bench on transistors with the counter logic through d_cosim (row monitor at every corner, 512 on the schematic).
    * - R9 The monitor loads only I
      - ripple3 on I and IB alone moves their crossings by 2.3 to 3.5 ps against Q.
      - Medium
@@ -75,10 +75,10 @@ The findings are listed in the following table.
    * - R11 Carry errors of the binary fine bank
      - A 64-step bit 1% large leaves a 0.64 MHz gap at the 63-to-64 carry near mid-range. The integral dithers across it, about 10 ps peak-to-peak, and a dj figure swept only over the fractional code misses it.
      - High
-     - Carry steps measured on transistors, with mismatch, must feed dj. Hysteresis of the integral at a carry needs a fourth quarter-step cell, because three quarter cells and the dither cell span exactly one fine step.
-     - Still open, and worse than the case assumed. make fine-carry (recorded in doc/fine_carry.txt) runs the loaded oscillator fixture at tt in band 10 with five fixed-seed mismatch samples. With settled readings the 63-to-64 carry came out between -0.94 and +2.95 mean fine steps, with a fold in one sample, against 1.53 with nominal devices. The nominal carries are already 1.4 to 1.5 steps in that band, because the trim of the bank was set on readings taken before its nodes settle. The cause within the bank is not isolated yet. A bank whose capacitance depends less on device thresholds, segmented upper bits and the fourth quarter-step cell are the candidates. Listed in signoff/pending (review-r11) with the loop model, which must take the measured carry steps.
+     - Carry steps measured on transistors, with mismatch, must feed dj. The binary fine bank measured worse than the case assumed (settled 63-to-64 carry from -0.94 to +2.95 mean steps in five fixed-seed samples at tt, with a fold), so the bank was rebuilt: seven thermometer cells of 16 steps and a 4-bit binary part, every MOS capacitor driven from a rail inverter, settling within about 0.3 ns (dco notes, section 1).
+     - The fine bench (rows fine_step_low, fine_step_high and their mismatch rows, 0.5 to 1.5 mean steps, settled, at every corner and in five fixed-seed samples at tt) and make fine-carry (every step of the range at three corners and five samples, recorded in doc/fine_carry.txt: 0.82 to 1.23 mean steps, no fold, schematic). dj of the model bench takes the measured local steps and the worst step that the rows allow.
    * - R12 Band correction can alternate for ever
      - With a 45 MHz band step and the target midway, each 128-cycle reading implies about 23 fine steps, more than half a band, on either side, so the band moves back and forth without lock or cal_fail.
      - High
      - Allow one band move at most, never past an end band, and keep the band whose reading is nearer mid-range. The logic bench gets a midway target with a 45 MHz step.
-     - Pending with the band search and the logic bench.
+     - The logic bench case midway_r12 (a target midway between two bands 45 MHz apart locks after at most one band move, at 6.30 us), model with the RTL.
