@@ -82,3 +82,73 @@ The findings are listed in the following table.
      - High
      - Allow one band move at most, never past an end band, and keep the band whose reading is nearer mid-range. The logic bench gets a midway target with a 45 MHz step.
      - The logic bench case midway_r12 (a target midway between two bands 45 MHz apart locks after at most one band move, at 6.30 us), model with the RTL.
+
+2 Review of the changed banks and detector
+==========================================
+
+The fine bank and the detector were changed from the plan (a segmented fine bank with every MOS capacitor driven from a rail inverter, and a NAND arbiter resolved by a StrongARM in place of the StrongARM that samples DIV). A reviewer who had no part in either worked cases through the specification, the plan and the changed design, with hand calculations and a phase-domain sketch of the last gear, and no circuit simulation. The departures were judged sound and must be recorded beside the plan. The review's findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 42
+
+   * - Finding
+     - Case
+     - Verdict
+     - Covered by
+   * - B1 Fine-code boundary in the last gear
+     - The last gear carries from fine code c to c + 1 with a frequency change of the local step less the span of the quarter cells and dither (1.16 to 1.28 steps with the quarter unit at 0.29 to 0.32 step). A target that drifts across the boundary leaves the 0.06 ps proportional kick unable to hold the phase while the integral climbs, 21 to 215 ps peak-to-peak in the review's own gear-3 sketch.
+     - Fails, high
+     - Pending: the logic case of a slow drift across a thermometer carry and a binary boundary, with the worst step that the fine rows allow and the measured quarter weight (review-b1).
+   * - B2 Carry with mismatch at the corners
+     - At ss_hot the carries lie at 1.10 to 1.16 mean steps, so a 3-sigma carry with mismatch reaches about 1.49. A skew of 100 ps between a T cell and the binary part at a carry kicks the phase by about 0.32 ps.
+     - Holds with a condition, medium
+     - Pending: fine_all with mismatch samples at ss_hot and ff_cold, and the kick of a carry at ss_hot (review-b2). The fine rows hold with mismatch at tt.
+   * - B3 Tracking range and the low fine gain
+     - The overlap with the fine gain 30 % low is 54 % at ss_hot, above 30 %. The mean step is 0.73 to 0.98 MHz in band 8, below the specification's about 1 MHz, so the logic's preset and gains must take the measured step.
+     - Holds, low
+     - osc bench row band_overlap_low_gain at every corner, and lock_time of the model bench, whose gains are fitted at the corner.
+   * - B4 Settling and code lag
+     - The frequency is within 0.05 MHz 0.6 ns after a code edge, which the loop sees as one cycle plus the lag.
+     - Holds with a condition, low
+     - osc bench row settle_error, and the code lag fitted by the model bench at every corner.
+   * - B5 VL under code activity and at power-up
+     - Gear 0 kicks raise VL by 7 to 14 mV through its divider, 0.2 to 0.44 step at mid-code, relaxing with 200 ns. At power-up VL starts near VDDA and is about 0.3 V high at the first band trial.
+     - Holds with a condition, low
+     - Pending: the start-up of VL against the sequencer's wait (review-b5).
+   * - B6 Supply noise through the drivers
+     - Below about 1 to 2 MHz the units on see 0.72 of a VDDA change, about 20 kHz/mV. The divider's thermal noise gives about -143 dBc/Hz at 1 MHz.
+     - Holds, low
+     - ref_spur and rj of the model bench.
+   * - B7 Stress on the MOS capacitors
+     - 1.574 V at ff_cold leaves 76 mV below the limit. A band change near a voltage peak can lift the swing by up to 8 % until the tail settles.
+     - Holds with a condition, low
+     - osc_stress at every corner. The band-search transient is not run on transistors (review-b7).
+   * - B8 Unit 0 of capprop
+     - The gated unit is on only while P0 and PW are high, so its kick in the last gear is one-sided.
+     - Holds with a condition, low
+     - The model carries the one-sided gear-3 pulse (R19).
+   * - B9 Detector offset
+     - The first inverters' threshold spread gives about 1 ps sigma, 3 ps at 3 sigma (estimate). A 10 ps difference of the REF and DIV rise times moves the threshold by about 2 ps.
+     - Holds with a condition, low
+     - detector bench rows detector_offset at every corner and detector_offset_mismatch in five fixed-seed samples (within +-5 ps).
+   * - B10 Near ties
+     - A balanced arbiter is resolved by the StrongARM, which has over 3.5 ns to regenerate before EARLY is used.
+     - Holds, low
+     - detector bench rows detector_gray_zone and detector_hysteresis.
+   * - B11 Memory across cycles
+     - Both inputs are low for 4 ns each cycle, so the arbiter keeps no state, but the latched StrongARM must hold while its inputs swap.
+     - Holds with a condition, low
+     - detector bench row detector_hysteresis (at most 0.5 ps). Long runs of one sign at a hot fast corner are not run (review-b11).
+   * - B12 Sign window
+     - An early DIV gives the right sign only while DIV is still high at the StrongARM clock, -3.07 ns at tt, so the window is -2.9 to +4.9 ns, not +-4 ns. The restart landing puts DIV within 0.5 ns.
+     - Holds with a condition, low
+     - detector bench row detector_early_margin, and the restart landing on transistors (R1).
+   * - B13 Kickback and pin loads
+     - The new detector slows DIV to 93 ps and REF to 93 ps, and draws more supply charge a cycle.
+     - Holds with a condition, medium
+     - Pending: the prescaler bench loads DIV and DIVB with one small inverter each, not the detector's inputs, so only the loop bench's transistor cycles count with the detector's load, near 4 GHz (review-b13). The loop bench's power row takes the detector's supply charge.
+   * - B14 EARLY against the logic's sampling edge
+     - EARLY changes after the falling REF edge and holds across the next rising one, so the logic has about 3.8 ns and the REF duty cycle must be bounded.
+     - Holds with a condition, low
+     - Pending with the logic flow, whose constraints give EARLY that input delay (logic-flow).
