@@ -81,7 +81,11 @@ def draw(random, index):
     value["midway"] = bool(random.random() < MIDWAY_SHARE)
     if value["gain_low"]:
         value["fine_step_hz"] *= 0.7
+    # The cell size drawn above is not the one used. It is drawn again here,
+    # as in the recorded runs, so that the fixed-seed plants stay the same,
+    # and the record takes the size that the plant uses.
     cell = float(random.uniform(*RANGES["cell_hz"]))
+    value["cell_hz"] = cell
     cells = {name: cell * (1 + float(random.uniform(-spread, spread))) for name, spread in CELL_SPREAD.items()}
     cells["pulse"] = float(random.uniform(*RANGES["cell_hz"]))
 
@@ -127,6 +131,17 @@ def run_chunk(arguments):
     return found
 
 
+def histogram(lock_us, run_us, width=0.5):
+    """Locks by bin of width microseconds from 0 up to the run's end, as
+    (low edge, count) pairs of the bins that hold any."""
+    lock_us = np.asarray(lock_us, dtype=float)
+    if lock_us.ndim != 1 or not np.all(np.isfinite(lock_us)) or np.any((lock_us < 0) | (lock_us > run_us)):
+        raise ValueError(f"histogram: lock times must lie within the run's {run_us} us")
+    edges = np.arange(0.0, run_us + 2 * width, width)
+    counts, edges = np.histogram(lock_us, bins=edges)
+    return [(float(low), int(count)) for low, count in zip(edges, counts) if count]
+
+
 def quantiles(values):
     values = np.asarray(values, dtype=float)
     return {name: float(np.quantile(values, share)) for name, share in
@@ -163,8 +178,8 @@ def main():
     print(f"runs {len(results)}, seed {options.seed}, parameters {parameters or 'default'}")
     print(f"unlocked within {options.cycles} cycles: {len(unlocked)} {unlocked[:10]}")
     print("lock (us): " + ", ".join(f"{name} {value * PERIOD_S * 1e6:.2f}" for name, value in summary.items()))
-    histogram, edges = np.histogram(np.asarray(finite) * PERIOD_S * 1e6, bins=np.arange(4.0, 12.5, 0.5))
-    print("histogram (us): " + ", ".join(f"{low:.1f}:{count}" for low, count in zip(edges, histogram) if count))
+    bins = histogram(np.asarray(finite) * PERIOD_S * 1e6, options.cycles * PERIOD_S * 1e6)
+    print("histogram (us): " + ", ".join(f"{low:.1f}:{count}" for low, count in bins))
     means = {step: float(np.mean([result["steps"][step] for result in results])) for step in STEPS}
     print("mean cycles by step: " + ", ".join(f"{step} {value:.1f}" for step, value in means.items()))
     print(f"runs with a loss: {sum(1 for result in results if result['losses'])}, "

@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(1, os.path.join(ROOT, "benches"))
 
-from lock_sweep import TARGET_HZ, band_table, draw, fine_table  # noqa: E402
+from lock_sweep import TARGET_HZ, band_table, draw, fine_table, histogram  # noqa: E402
 from model import Codes, OscillatorParams  # noqa: E402
 
 
@@ -72,10 +72,38 @@ class DrawTest(unittest.TestCase):
         self.assertTrue(all(0.7 * 0.79e6 <= step <= 0.7 * 1.10e6 for step in low))
         self.assertTrue(all(0.79e6 <= step <= 1.10e6 for step in normal))
 
+    def test_record_holds_the_cells_used(self):
+        random = np.random.default_rng(3)
+        for index in range(40):
+            scenario, value = draw(random, index)
+            oscillator = scenario["oscillator"]
+            self.assertTrue(0.2e6 <= value["cell_hz"] <= 0.3e6)
+            self.assertAlmostEqual(oscillator["quarter_hz"] / value["cell_hz"], 1.0, delta=0.03)
+            self.assertAlmostEqual(oscillator["prop_hz"] / value["cell_hz"], 1.0, delta=0.08)
+            self.assertAlmostEqual(oscillator["dither_hz"] / value["cell_hz"], 1.0, delta=0.08)
+
     def test_fixed_seed(self):
         first = draw(np.random.default_rng(31), 0)[1]
         again = draw(np.random.default_rng(31), 0)[1]
         self.assertEqual(first, again)
+
+
+class HistogramTest(unittest.TestCase):
+
+    def test_known_bins(self):
+        # a lock before 4 us and one at the run's last cycle are both counted
+        bins = histogram([7.4, 5.2, 3.9, 5.1, 12.0], 12.0)
+        self.assertEqual(bins, [(3.5, 1), (5.0, 2), (7.0, 1), (12.0, 1)])
+
+    def test_later_runs_are_kept(self):
+        bins = histogram([18.2, 7.3], 20.0)
+        self.assertEqual(bins, [(7.0, 1), (18.0, 1)])
+        self.assertEqual(sum(count for _, count in bins), 2)
+
+    def test_garbled_fails(self):
+        for locks in ([5.0, float("nan")], [5.0, 12.5], [-1.0], [[5.0]]):
+            with self.assertRaises(ValueError, msg=str(locks)):
+                histogram(locks, 12.0)
 
 
 if __name__ == "__main__":
