@@ -10,10 +10,10 @@ The logic is split into one module a file, as listed in the following table.
 |--------|----------|
 | `ctrl` | Top level, divider program, owner of the monitor |
 | `sequencer` | Bias wait, band search start, counter restart, losses, `cal_fail` |
-| `band_search` | Binary band search, 128-cycle preset reading, one band move, fine preset |
-| `pi_filter` | Bang-bang PI filter with four gears, quarter cells, segmented fine code |
+| `band_search` | Binary band search, preset reading in two halves, one band move, fine preset |
+| `pi_filter` | Bang-bang PI filter with four gears, shift on balanced sign windows, held fine code, quarter cells and units |
 | `sigma_delta` | First-order modulator of the dither cell |
-| `lock_detector` | Sign sums over 32-cycle windows, frequency check, loss |
+| `lock_detector` | Sign sums over 32-cycle windows, frequency check, fall-back to gear 2, loss |
 | `register_block` | Register port and table |
 | `monitor_counter` | Monitor window and wrap counter |
 | `ctrl_cosim` | d_cosim wrapper for Icarus |
@@ -28,6 +28,7 @@ The ports of `ctrl` are given in the following table. The straps and the registe
 | mon[2:0] | in | ripple3 count bits |
 | preset_en | in | strap: start from the presets instead of a cold start |
 | preset_coarse[3:0], preset_fine[6:0], preset_gear[1:0] | in | straps: start band, fine code and gear |
+| preset_swallow[2:0] | in | strap: S out of reset when `preset_en` is high |
 | reg_addr[2:0], reg_wdata[15:0], reg_we | in | register port, written at the REF edge |
 | coarse[3:0] | out | band |
 | fine_therm[6:0] | out | thermometer cells of the fine bank, 16 steps each, T0 on from code 16, T6 from code 112 |
@@ -45,58 +46,88 @@ The ports of `ctrl` are given in the following table. The straps and the registe
 
 ### 2.1 Cold start
 
-With `preset_en` low the logic leaves reset with band 8, fine code 64, the quarter cells at mid-scale (011), four units on and the counters held in restart. It then runs the following steps:
+With `preset_en` low the logic leaves reset with band 8, fine code 64, the quarter cells at mid-scale (011), four units on, N = 32 and the counters held in restart. It then runs the following steps:
 
 1. The bias settles for 25 cycles.
 2. The band search sets the coarse bits from the top. Each trial band is read over a 32-cycle monitor window with the fine code at 64, and its bit is kept when the reading is at or below 8N.
-3. The chosen band is read over 128 cycles (3.9 MHz a count). The fine code is preset to 64 + 4 (32N - R), clipped to the bank. If the reading lies more than 5 counts (about half a band) from 32N, the band moves by one towards the target and is read again. Only one move is made, never past band 0 or 15, and the band whose reading lies nearer 32N is kept. A tie keeps the first band.
-4. The counters and phase rotation restart. RESTART stays high at the first edge of the restart and falls at the second, so the counters start on the third edge and the filter acts from the fifth.
-5. The filter runs gears 0 to 3.
+3. The chosen band is read over 64 cycles. If twice that reading lies more than 5 counts (about half a band) from 32N, the band moves by one towards the target and the new band is read over 128 cycles. The band whose reading lies nearer 32N is kept, and a tie keeps the first. Only one move is made, never past band 0 or 15. Without a move a second 64-cycle half is read and added to the first.
+4. The fine code is preset to 64 + 4 (32N - R), clipped to the bank, where R is the kept band's reading scaled to 128 cycles.
+5. The counters and phase rotation restart. RESTART stays high at the first edge of the restart and falls at the second, so the counters start on the third edge and the filter acts from the fifth.
+6. The filter runs gears 0 to 3.
+
+Every reading is requested in the cycle that its predecessor is handed back, with the band already set for it, and the monitor grants a request in the cycle it arrives. Note that when a move is made and the first band is kept, its fine preset comes from the doubled half reading, whose count is 7.8 MHz.
 
 If the band kept in step 3 is band 0 or 15 and its reading lies more than 10 counts (about 39 MHz) from 32N, `cal_fail` is set and every code is held. The tolerance is about the reach of the fine bank from mid-range with its gain 30% low (63 codes of 0.66 MHz, 42 MHz). The counters then stay in restart.
 
-A trial takes 40 cycles from one trial to the next and a preset reading about 135, so a cold start with no band move reaches gear 0 after about 320 cycles, and gear 3 after 448 more. In the logic bench (section 6) lock was declared at cycle 943 (7.54 us) at N = 32.
+A cold start reaches gear 0 at cycle 322 without a band move and at cycle 386 with one (sweep of section 7, every start). Gears 0 to 2 take at least 192 decisions and the lock windows at least 129 cycles, so the earliest lock is at cycle 643 (5.14 us).
 
-### 2.2 Preset start
+### 2.2 Gears
 
-With `preset_en` high the logic leaves reset with the preset band, fine code and gear, skips the bias wait, band search and preset reading, and starts at step 4. The lock detector and the register block work as in a cold start. This start serves the transistor benches.
+The gains and lengths of each gear are listed in the following table. A late decision (EARLY low) raises the frequency, and both ends of the integral and of the fine code are clipped. The integral holds the fine code in its top seven bits and ten bits below it, so its step is given in 1/1024 of a fine step.
 
-### 2.3 Lock and loss
+| Gear | Proportional path | Integral step | Shortest (decisions) | Balance | Longest (decisions) |
+|------|-------------------|---------------|----------------------|---------|---------------------|
+| 0 | 16 fine steps on the fine code | 512 | 32 | 4 | 256 |
+| 1 | 2 fine steps on the fine code | 64 | 64 | 2 | 256 |
+| 2 | one unit up or down, and P0 high on a late decision | 8 | 96 | 2 | 512 |
+| 3 | P0 high on a late decision | 1 | until a loss | | |
 
-The lock detector counts windows of 32 decisions while the filter runs in gear 3. A late decision counts +1 and an early one -1. Lock is declared after four consecutive windows whose sum has a magnitude of 8 or less, together with a 64-cycle monitor reading within 16N ± 2. The reading is requested after the second of those windows, so it ends eight cycles after the fourth window. A window with a larger sum starts the count again and discards a reading under way.
+The decisions of gears 0 to 2 are summed in windows of 16 from the start of the gear. A gear ends at the end of a window once it has run its shortest length, when the sign sum of that window and of the window before both lie within the balance. It ends at its longest length in any case. In a gear that follows its error the mean sign is the frequency error over the proportional step, so two balanced windows leave an error that the next gear's smaller step still follows. One window is not enough because it can straddle the crossing of a large swing. The lengths must be multiples of 16, and the last decision of a gear takes that gear's own proportional path.
 
-Lock is lost after two consecutive windows whose sum has a magnitude of 24 or more, when the integral is clipped at either end of its range, or when the lock reading is off by more than 2. A loss restarts the counters and returns the filter to gear 0 with its integral kept. A second loss with no lock between the two starts the band search again. A loss before lock after that second search sets `cal_fail` and holds every code, the dither cell included.
+In gear 2 the pulsed unit P0 is driven as in gear 3 (GEAR2_PULSE), so the mean of gear 2 already holds the pulse's bias of half a unit for one F4 period. Gear 3 still steps P0 alone, half a unit about that bias (R19).
+
+### 2.3 Held fine code
+
+The fine code follows the integral only when the integral lies more than two cells (half a fine step) outside the held step. Between those bounds the level of the integral against the held code sets the quarter cells and the units, as given in the following table, where a cell is a quarter of a fine step (256 LSB of the integral).
+
+| Level from the held code (cells) | Quarter cells | Units on P7..P1 |
+|----------------------------------|---------------|-----------------|
+| -2 | 000 | 2 |
+| -1 | 000 | 3 |
+| 0 | 000 | 4 |
+| 1 | 001 | 4 |
+| 2 | 011 | 4 |
+| 3 | 111 | 4 |
+| 4 | 111 | 5 |
+| 5 | 111 | 6 |
+
+Within the held step (levels 0 to 3) the quarter cells follow the level as without hysteresis and the units stay at four, so in lock only the quarter cells, the dither cell and the pulsed unit switch. Below and above the held step the units carry the level. When the integral leaves the bounds, the held code takes the integral's top seven bits and the level restarts from its fraction. A load puts the level at 2 cells, the reset pattern of two quarter cells and four units. The hysteresis is needed because four cells and a fine step differ by up to half a step over the corners. A carry that toggled with the integral would trap the loop where four cells exceed the step and dither across the gap where they fall short.
+
+The fine code drives a segmented bank of seven thermometer cells of 16 steps above a 4-bit binary part. Both parts are decoded ahead of their registers, so no decode glitch reaches the tank, and a carry at a multiple of 16 switches one cell and the four binary bits. Bits 7 to 0 of the integral feed the sigma-delta, and every load sets the ten bits below the fine code to half a step.
+
+### 2.4 Lock, fall-back and loss
+
+The lock detector counts windows of 32 decisions while the filter runs in gear 3. A late decision counts +1 and an early one -1. Lock is declared after four consecutive windows whose sum has a magnitude of 12 or less, together with a 64-cycle monitor reading within 16N ± 2. The reading is requested after the first of those windows, so it is back before the fourth ends and lock comes at the end of the fourth window. A window with a larger sum starts the count again and discards a reading under way. Note that the lock sum of 8 in Bulvane Architecture (section 5) was raised to 12 (LOCK_SUM), and section 7.3 gives the sweep at 8.
+
+Before the first lock, gear 3 may still be pulling in the error that gear 2 left, which its small steps take a few windows to remove. The first two consecutive windows whose sum has a magnitude of 24 or more then send the filter back to gear 2 with its integral kept, with no counter restart and no loss counted. This fall-back acts once. Its flag is cleared only with the lock detector (by a loss, a write to P or S, or leaving the run state), so the next such pair is a loss.
+
+Lock is lost after two consecutive windows whose sum has a magnitude of 24 or more once the fall-back is spent or lock has been declared, when the integral is clipped at either end of its range, or when the lock reading is off by more than 2. A loss restarts the counters and returns the filter to gear 0 with its integral kept. A second loss with no lock between the two starts the band search again. A loss before lock after that second search sets `cal_fail` and holds every code, the dither cell included.
 
 Any write to P or S drops lock, clears `cal_fail` and the record of earlier losses, and starts the band search at once with the counters held (a write during the bias wait only sets the value, which the coming search uses), because a change of N slips exactly one REF period in a 32-cycle window and leaves the sign sum near zero (R4).
 
-### 2.4 Filter
+### 2.5 Preset start and swallow strap
 
-The gains of each gear are listed in the following table. A late decision (EARLY low) raises the frequency, and both ends of the integral and of the fine code are clipped. The integral holds the fine code in its top seven bits and ten bits below it. Bits 9 and 8 drive the three quarter-step cells as a thermometer, and bits 7 to 0 feed the sigma-delta. The fraction is set to half a step at every load.
+With `preset_en` high the logic leaves reset with the preset band, fine code and gear, skips the bias wait, band search and preset reading, and starts at step 5. S then comes from `preset_swallow` with P at 7, so a preset start can be strapped at N = 28 to 35 (N = 31 with S = 3). With `preset_en` low, S resets to 4 whatever the strap. The lock detector and the register block work as in a cold start, and a write to P or S still starts the band search. This start serves the transistor benches.
 
-| Gear | Proportional | Integral step (LSB of 1/1024 step) | Decisions |
-|------|--------------|------------------------------------|-----------|
-| 0 | 16 fine steps on the fine code | 512 | 64 |
-| 1 | 2 fine steps on the fine code | 64 | 128 |
-| 2 | P7..P1 at 5 or 3 units (mid-scale 4) | 8 | 256 |
-| 3 | P0 high on a late decision, P7..P1 at 4 units | 1 | until a loss |
+### 2.6 Parameters
 
-The fine code drives a segmented bank: seven thermometer cells of 16 steps above a 4-bit binary part. Both parts are decoded ahead of their registers, so no decode glitch reaches the tank. A carry at a multiple of 16 switches one cell and the four binary bits, and no code toggles a 64-step bit.
-
-### 2.5 Parameters
-
-The gains and lengths are module parameters of `ctrl`, so that the model's Monte Carlo can set them. They are listed in the following table with their defaults.
+The gains, lengths and thresholds are module parameters of `ctrl`, so that a sweep can set them. They are listed in the following table with their defaults. The hysteresis of two cells is a local parameter of `pi_filter`.
 
 | Parameter | Default | Meaning |
 |-----------|---------|---------|
 | GEAR0_PROP, GEAR1_PROP | 16, 2 | proportional kick on the fine code, fine steps |
 | GEAR0_INTEGRAL to GEAR3_INTEGRAL | 512, 64, 8, 1 | integral step, 1/1024 fine step |
-| GEAR0_CYCLES to GEAR2_CYCLES | 64, 128, 256 | decisions in each gear |
+| GEAR0_CYCLES to GEAR2_CYCLES | 32, 64, 96 | shortest length of each gear, decisions |
+| GEAR0_LIMIT to GEAR2_LIMIT | 256, 256, 512 | longest length of each gear, decisions |
+| SHIFT_WINDOW | 16 | decisions in a shift window |
+| GEAR0_BALANCE to GEAR2_BALANCE | 4, 2, 2 | largest sign sum of a balanced shift window |
+| GEAR2_PULSE | 1 | gear 2 drives P0 on a late decision |
 | BIAS_CYCLES | 25 | bias wait of a cold start |
-| HALF_BAND_COUNTS | 5 | 128-cycle reading error that moves the band |
-| END_TOLERANCE_COUNTS | 10 | 128-cycle reading error at an end band that sets `cal_fail` |
+| HALF_BAND_COUNTS | 5 | preset reading error, scaled to 128 cycles, that moves the band |
+| END_TOLERANCE_COUNTS | 10 | preset reading error at an end band that sets `cal_fail` |
 | PRESET_GAIN | 4 | fine codes a count of the 128-cycle reading |
-| LOCK_WINDOW, LOCK_WINDOWS, LOCK_SUM | 32, 4, 8 | lock windows |
-| LOSS_WINDOWS, LOSS_SUM | 2, 24 | loss windows |
+| LOCK_WINDOW, LOCK_WINDOWS, LOCK_SUM | 32, 4, 12 | lock windows |
+| LOSS_WINDOWS, LOSS_SUM | 2, 24 | loss and fall-back windows |
 | READ_TOLERANCE | 2 | lock reading tolerance, counts |
 
 ## 3 Monitor
@@ -112,13 +143,13 @@ The register port is synchronous to REF. A write takes effect at the REF edge wi
 | Address | Name | Bits | Reset | Access | Function |
 |---------|------|------|-------|--------|----------|
 | 0 | PROGRAM | [2:0] | 7 | read, write | P of the counters. A write restarts the band search |
-| 1 | SWALLOW | [2:0] | 4 | read, write | S of the counters, at most P. A write restarts the band search |
+| 1 | SWALLOW | [2:0] | 4, or `preset_swallow` in preset mode | read, write | S of the counters, at most P. A write restarts the band search |
 | 2 | WINDOW | [10:0] | 64 | read, write | monitor window in REF cycles, a write below 16 or above 1024 is clipped to the range |
 | 3 | MONITOR | [0] | 0 | write | writing 1 requests a reading over WINDOW cycles |
 | | | [2:0] | 0 | read | valid (bit 2), under way (bit 1), waiting (bit 0) |
 | 4 | READING | [13:0] | 0 | read | last requested reading, 8 × wraps + ripple bits |
 | 5 | STATUS | [10:0] | | read | sequencer state [10:8] (0 bias, 1 search, 2 restart, 3 run, 4 hold), losses since reset [7:4] (stops at 15), gear [3:2], `cal_fail` [1], lock [0] |
-| 6 | CODES | [10:0] | | read | fine code of the integral [10:4], band [3:0] |
+| 6 | CODES | [10:0] | | read | held fine code [10:4], band [3:0] |
 | 7 | | | 0 | read | reads 0 |
 
 ## 5 Co-Simulation Wrapper and Top
@@ -129,21 +160,22 @@ The register port is synchronous to REF. A write takes effect at the REF edge wi
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["ctrl_cosim.vvp"] delay=100p
 ```
 
-The Icarus shim passes each port in one 32-bit word, so the 40 inputs arrive on two ports and the 55 outputs leave on three (section 8.1). d_cosim joins them in declaration order, with the first node of each vector on the most significant bit of the first port. The input vector is given in the following table, first node first.
+The Icarus shim passes each port in one 32-bit word, so the 43 inputs arrive on two ports and the 55 outputs leave on three (section 9.1). d_cosim joins them in declaration order, with the first node of each vector on the most significant bit of the first port. The input vector is given in the following table, first node first.
 
 | Nodes | Port bits | Signal |
 |-------|-----------|--------|
-| 1 | loop_in[19] | clk (REF) |
-| 2 | loop_in[18] | rst_n |
-| 3 | loop_in[17] | early |
-| 4..6 | loop_in[16:14] | mon[2:0] |
-| 7 | loop_in[13] | preset_en |
-| 8..11 | loop_in[12:9] | preset_coarse[3:0] |
-| 12..18 | loop_in[8:2] | preset_fine[6:0] |
-| 19..20 | loop_in[1:0] | preset_gear[1:0] |
-| 21 | register_in[19] | reg_we |
-| 22..24 | register_in[18:16] | reg_addr[2:0] |
-| 25..40 | register_in[15:0] | reg_wdata[15:0] |
+| 1 | loop_in[22] | clk (REF) |
+| 2 | loop_in[21] | rst_n |
+| 3 | loop_in[20] | early |
+| 4..6 | loop_in[19:17] | mon[2:0] |
+| 7 | loop_in[16] | preset_en |
+| 8..11 | loop_in[15:12] | preset_coarse[3:0] |
+| 12..18 | loop_in[11:5] | preset_fine[6:0] |
+| 19..20 | loop_in[4:3] | preset_gear[1:0] |
+| 21..23 | loop_in[2:0] | preset_swallow[2:0] |
+| 24 | register_in[19] | reg_we |
+| 25..27 | register_in[18:16] | reg_addr[2:0] |
+| 28..43 | register_in[15:0] | reg_wdata[15:0] |
 
 The output vector is given in the following table, first node first.
 
@@ -165,85 +197,199 @@ The output vector is given in the following table, first node first.
 | 39 | status_out[16] | cal_fail |
 | 40..55 | status_out[15:0] | reg_rdata[15:0] |
 
-In spice/bulvane.spice every logic output that reaches an analog block goes through a kit buffer (sg13g2_buf_1), and REF, EARLY and MON[2:0] reach the logic through a kit inverter load. The straps (RSTN, PRESET_EN, PRESET_COARSE3..0, PRESET_FINE6..0, PRESET_GEAR1..0) and the register port (REG_WE, REG_ADDR2..0, REG_WDATA15..0) are pins of the top, read as digital levels through adc bridges. The fine outputs drive FINET6..FINET0 and FINE3..FINE0 of `pll_analog`. The status outputs and the read data stay digital nodes of the top (d_locked, d_calfail, d_rd15..d_rd0) with no analog pin.
+In spice/bulvane.spice every logic output that reaches an analog block goes through a kit buffer (sg13g2_buf_1), and REF, EARLY and MON[2:0] reach the logic through a kit inverter load. The straps (RSTN, PRESET_EN, PRESET_COARSE3..0, PRESET_FINE6..0, PRESET_GEAR1..0, PRESET_SWALLOW2..0) and the register port (REG_WE, REG_ADDR2..0, REG_WDATA15..0) are pins of the top, read as digital levels through adc bridges. The fine outputs drive FINET6..FINET0 and FINE3..FINE0 of `pll_analog`. The status outputs and the read data stay digital nodes of the top (d_locked, d_calfail, d_rd15..d_rd0) with no analog pin.
 
-A 3 ns run of the top at tt (every analog block on the schematic, logic through d_cosim, straps for band 9, fine code 62 and gear 1) parsed and ran in ngspice 45 with 52.6 s of CPU. It was made with a copy of spice/pll_analog.spice outside the project whose fine ports follow the segmented bank, because the project's copy still has the binary ports. After the first REF edge the bank pins read band 9, three thermometer cells and 14 on the binary part, four units on, P0 low and RESTART, MONCLR and PCOUNT2 high. The loop bench was not run.
+A 3 ns run of the top at tt (every analog block on the schematic, logic through d_cosim, straps for band 9, fine code 62 and gear 1) parsed and ran in ngspice 45 with 52.6 s of CPU. It was made before the swallow strap was added, with a copy of spice/pll_analog.spice from outside the project whose fine ports followed the segmented bank, which the project's copy has since taken. After the first REF edge the bank pins read band 9, three thermometer cells and 14 on the binary part, four units on, P0 low and RESTART, MONCLR and PCOUNT2 high. That run has not been repeated with the present logic.
 
 ## 6 Logic Bench
 
 The logic bench (benches/logic.py, bench `logic`) closes `ctrl` in Icarus around the model's plant (model.Plant, one call a REF edge) through the closed-loop harness model/closed_loop.py, which runs every scenario in one cocotb call. The plant parameters are the case file tests/cases/logic_plant.json, written for this bench near the typical corner of the first loop: bands from 3.600 GHz in steps of 38 MHz, a fine step of 0.946 MHz, quarter and dither cells of 0.235 MHz, units of 0.240 MHz (each at 4 GHz, scaling with the cube of the band frequency), 0.3 ns of code delay, no code lag, 0.2 ps rms of detector noise and a counter landing 0.2 ns late. The variants change the bands or the fine step as named in the table below.
 
-Each case checks the figures given in the following table. Lock must come within 1250 cycles (10 us) of reset, or of the event that starts it again, and hold to the end, with DIV within 5 ps of REF and the mean frequency within 10 kHz of N × 125 MHz while locked. Each case passed in `signoff sim signoff/bulvane.toml logic --corner tt` (the model's plant and the RTL, no transistor), whose figures are quoted.
+The harness records every DIV rise with the cycle that holds it and every PW window in which the pulsed unit can act, and it can move each REF edge by a phase sequence of one value a cycle (`ref_phase_s`) on top of REF steps.
+
+Each case checks the figures given in the following table. Lock must come within 1250 cycles (10 us) of reset, or of the event that starts it again, and hold to the end, with DIV within 5 ps of REF and the mean frequency within 10 kHz of N × 125 MHz while locked. The results are those of `signoff sim signoff/bulvane.toml logic --out build/logic` (the model's plant and the RTL, no transistor), in which every case passed.
 
 | Case | Plant | Checks | Result |
 |------|-------|--------|--------|
-| cold_n32 | case file | lock, no `cal_fail`, four trials and one or two preset readings | lock at cycle 943 |
+| cold_n32 | case file | lock, no `cal_fail`, four trials, the preset read in two halves or in a half and a whole reading of the band moved to | lock at cycle 675 (5.40 us) |
 | monitor_n32 | case file | register readings after lock, each equal to the plant's ripple edges | W = 16, 64, 1024 read 128, 512, 8192 |
-| cold_n31 | case file, S = 3 written in the bias wait | lock at 3.875 GHz | lock at cycle 1007 |
+| cold_n31 | case file, S = 3 written in the bias wait | lock at 3.875 GHz, no `cal_fail` | lock at cycle 739 (5.91 us) |
 | monitor_n31 | case file, N = 31 | readings equal to the ripple edges, 1 and 7 edges past a wrap (R8) | W = 64, 28, 36 read 496, 217, 279 |
-| midway_r12 | bands 45 MHz apart, target midway | exactly one band move, band 8 or 9 kept, lock | lock at cycle 1079 |
-| beyond_top_cal_fail | band 15 reads 3.90 GHz at mid-code | `cal_fail` within 400 cycles, codes held, band 15, counters held, never locked | `cal_fail` at cycle 322 |
-| beyond_bottom_cal_fail | band 0 starts at 4.036 GHz | as above with band 0 | `cal_fail` at cycle 322 |
-| write_s_r4 | case file, S = 3 written in lock at cycle 1300 | lock drops and the search starts within 2 cycles, lock at 3.875 GHz, reading 496 | lock 8.45 us after the write |
-| write_s_searching | case file, S = 3 written during the second trial | one search begun again, six trials, no reading outside the search and lock check, lock | lock 8.62 us after the write |
-| jump | every band 6 MHz higher from cycle 1300 | lock lost within 200 cycles, gear 0 and no search, lock regained within 1000 cycles, one loss counted | lost at cycle 1383, locked again 4.97 us later |
-| fine_gain_low_r3 | fine step 0.662 MHz | lock | lock at cycle 943 |
-| midway_gain_low_r3 | as midway_r12 with the fine step 0.662 MHz | one band move, lock | lock at cycle 1079 |
-| dead_fine_cal_fail | fine step 0 | two searches, `cal_fail` after the second, codes held, never locked | `cal_fail` at cycle 1686 |
-| preset_start | case file, preset band 9, code 62, gear 1 | restart timing, presets out of reset, filter from the fifth edge, no search, lock | lock at cycle 524 |
+| midway_r12 | bands 45 MHz apart, target midway | a half and a whole preset reading (one move), band 8 or 9 kept, lock | lock at cycle 787 (6.30 us) |
+| beyond_top_cal_fail | band 15 reads about 3.91 GHz at mid-code | `cal_fail` within 400 cycles and held, codes held, band 15, counters held, never locked | `cal_fail` at cycle 318 |
+| beyond_bottom_cal_fail | band 0 starts at 4.036 GHz | as above with band 0 | `cal_fail` at cycle 318 |
+| write_s_r4 | case file, S = 3 written in lock at cycle 1300 | lock drops and the search starts within 2 cycles with the counters held, lock at 3.875 GHz, reading 496 | lock at cycle 675, again 5.73 us after the write, W = 64 reads 496 |
+| write_s_searching | case file, S = 3 written during the second trial | one search begun again, six trials, no reading outside the search and lock check, lock | lock 5.88 us after the write |
+| jump | every band 6 MHz higher from cycle 1300 | lock lost within 200 cycles, gear 0 and no search, lock regained within 1000 cycles, one loss counted | lost at cycle 1379, locked again 3.62 us later |
+| fine_gain_low_r3 | fine step 0.662 MHz | lock, no `cal_fail` | lock at cycle 659 (5.27 us) |
+| midway_gain_low_r3 | as midway_r12 with the fine step 0.662 MHz | one band move, lock | lock at cycle 755 (6.04 us) |
+| dead_fine_cal_fail | fine step 0 | two searches, `cal_fail` after the second, codes held, never locked | `cal_fail` at cycle 853 |
+| preset_start | case file, preset band 9, code 62, gear 1 | restart at the first edge only, presets out of reset, filter from the fifth edge, no search, band held, lock within 700 cycles | lock at cycle 356 (2.85 us) |
+| preset_n31 | case file, preset band 6, code 55, gear 1, swallow strap 3 | S reads 3 out of reset, no search, band held, lock at 3.875 GHz within 700 cycles, no `cal_fail` and no loss | lock at cycle 436 (3.49 us) |
+| harness_trace | as preset_start, with REF moved by a 0.5 ps sine of 500 cycles (250 kHz) and a 1 ps step at cycle 700 | each phase error equals its DIV rise less the moved REF edge within 1 fs, a PW window opens `pw_delay_s` after every DIV rise and lasts five oscillator cycles (the phase step of the first F4 period at S = 4), lock within 700 cycles | lock at cycle 372 (2.98 us) |
 
-Every reading of the logic in every case, band search and lock readings included, is also compared with the number of ripple edges that the plant counted in its window. The bench prints `cases = 14` and `failures = 0`. It took 15.8 s of CPU (14.9 s user, 0.9 s system) for 18,790 cycles in 12 scenarios and the reset test, 22 s of wall time.
+Every reading of the logic in every case, band search and lock readings included, is also compared with the number of ripple edges that the plant counted in its window. The bench printed `cases = 16`, `failures = 0` and `reset_unknowns = 0`. Its 14 scenarios ran 20,590 cycles with 5.9 s of CPU in the simulator, and the whole signoff run took 11.3 s of user and 0.6 s of system CPU (11.1 s of wall time).
 
 The reset test (benches/logic_reset.py) drives the wrapper `ctrl_cosim` in Icarus. It applies one REF edge with `rst_n` low, first with `preset_en` low and then high, and then 300 cycles each of random decisions, monitor bits and register writes, and reads all 55 output bits after every edge. It fails when it sees no unknown output before the first reset edge, because it would then not be reading the outputs. It printed `reset_unknowns = 0` over 602 samples.
 
-The measurements of the bench (lock cycle, held codes, monitor windows, unknown bits) are in benches/logic_checks.py and are tested by tests/logic_checks.test.py. The harness's decoding of the outputs into the plant's codes is tested by tests/closed_loop.test.py.
+The measurements of the bench (lock cycle, held codes, monitor windows, unknown bits, the split of a cold start) are in benches/logic_checks.py and are tested by tests/logic_checks.test.py (16 tests, passed). The harness's decoding of the outputs into the plant's codes, its REF phase sequence, DIV rises and PW windows are tested by tests/closed_loop.test.py (18 tests, passed).
 
-The planted fault tests/faults/band_search_reversed.patch keeps a trial band when it reads at or above the target. On a copy with the patch the bench printed `failures = 31`, with 12 of its 14 cases missed, and the clean logic printed `failures = 0`.
+The planted fault tests/faults/band_search_reversed.patch keeps a trial band when it reads at or above the target. On a copy of the tree with the patch applied, the bench printed `failures = 31`, with 12 of its 16 cases missed. The four cases that still passed are the three preset starts, which run no band search, and dead_fine_cal_fail, which reached `cal_fail` from the wrong band as well. The clean logic printed `failures = 0`.
 
-In the harness a REF cycle cost about 0.2 ms of CPU in the simulator process besides the plant's own 0.11 to 0.18 ms, from the `cpu_seconds` of a 20,000-cycle preset start in lock while other runs shared the machine. About half of it is Icarus and cocotb scheduling, because each cycle needs two waits (three while the monitor runs), and half is the harness's Python.
+## 7 Cold-Start Sweep
 
-## 7 Unit Testbench
+### 7.1 Plants
 
-The Icarus testbench (tests/rtl/ctrl_tb.sv, run by tests/ctrl.test.tcl) checks `ctrl` in preset mode with a 1 GHz ripple counter on MON, and a separate `pi_filter` and `sigma_delta`. Its cases are the reset values, the restart timing, the registers (reset values, window clipping, P and S to the counters, search restart), a register reading of 40 cycles (320), lock after exactly 137 decisions from four windows of +8, no loss after windows of 24 and 22, loss after two windows of -24, no lock from windows of +10, loss from a lock reading 4 off, the fine segments of all 128 codes, the proportional sign and size in each gear, the quarter cells, the integral steps, clipping and its flag, the sigma-delta average and its hold, the gear lengths and the return to gear 0. Every cycle it checks that no output is unknown, that the fine segments form a thermometer and that the wrapper's vectors match `ctrl`.
+benches/lock_sweep.py runs cold starts of the logic through the same harness, each against its own plant drawn from one fixed seed (31), for 1500 cycles (12 us). A start that has not locked by the end counts as unlocked. The ranges of the draw are given in the following table. Each value is uniform over its range, and the weights are given at 4 GHz and scale with the cube of the band frequency.
 
-## 8 Failures Met
+| Parameter | Range |
+|-----------|-------|
+| Band step | 37 to 47 MHz |
+| Band nearest the target | 5 to 12 |
+| Target from that band's mid-range | within half a band step, and 0.48 to 0.5 of a step (midway) in a quarter of the starts |
+| Mean fine step | 0.79 to 1.10 MHz, 30% lower in a quarter of the starts |
+| Each fine step | 0.9 to 1.1 mean steps, 0.5 to 1.5 at the carries of the thermometer cells |
+| Cell | 0.20 to 0.30 MHz, with the quarter cells within 3% of it and the dither cell and units within 8% |
+| Pulsed unit | 0.20 to 0.30 MHz |
+| Code delay | 0.22 to 0.25 ns |
+| Code lag | 0.26 to 0.30 ns |
+| Detector offset | -5 to +5 ps |
+| Detector noise | 0.15 to 0.40 ps rms |
+| Detector gray zone | 0 to 0.3 ps |
+| DIV phase before the restart | -4 to +4 ns |
+| DIV landing after the restart | -0.5 to +0.5 ns |
+| PW delay after DIV | 0.1 to 0.3 ns |
+| Monitor phase | 0 to 4 oscillator cycles |
 
-### 8.1 A 33-bit output port hangs ngspice
+The fine step and cell ranges hold the fits of the first loop's bench at tt, ss_hot and ff_cold (0.789 to 1.100 MHz a fine step, 0.200 to 0.265 MHz a quarter step and 0.200 to 0.270 MHz a unit), and the offset range is the limit of the detector's project row.
+
+### 7.2 Lock time
+
+The record is the 1000-start run `python3 benches/lock_sweep.py --runs 1000 --seed 31 --jobs 4` of the present logic. The same 1000 plants were run with the logic as it stood before the rework (gear lengths of 64, 128 and 256, no hysteresis, no fall-back, one whole preset reading, lock sum 8), for 2500 cycles so that the slow starts could finish. Both are model plants around the RTL, with no transistor. The distributions are given in the following table, where a start that never locked counts as the slowest.
+
+| Figure | Before the rework | Present logic |
+|--------|-------------------|---------------|
+| Starts | 1000 | 1000 |
+| Never locked in the run | 2 (20 us) | 0 (12 us) |
+| Locked after 10 us, or never | 33 | 0 |
+| Starts with a loss before lock | 26 | 0 |
+| Starts that fell back to gear 2 | no fall-back | 3 |
+| Starts with more than four lock windows | 862 | 420 |
+| Shortest (us) | 7.29 | 5.14 |
+| Median (us) | 7.80 | 5.78 |
+| 90th percentile (us) | 8.89 | 6.30 |
+| 99th percentile (us) | 12.19 | 6.81 |
+| Slowest that locked (us) | 18.20 | 7.45 |
+
+The present logic locked 225 starts within 5.0 to 5.5 us, 443 within 5.5 to 6.0 us, 292 within 6.0 to 6.5 us, 38 within 6.5 to 7.0 us and 2 within 7.0 to 7.5 us. The mean cycles spent in each step are given in the following table.
+
+| Step | Before the rework | Present logic |
+|------|-------------------|---------------|
+| Bias | 24.0 | 24.0 |
+| Trials | 165.0 | 155.0 |
+| Preset reading | 179.0 | 166.4 |
+| Restart | 4.0 | 4.0 |
+| Gear 0 | 64.0 | 48.5 |
+| Gear 1 | 128.0 | 81.9 |
+| Gear 2 | 256.0 | 100.3 |
+| Lock windows | 187.6 | 145.2 |
+| Recovery from a loss | 18.4 | 0.0 |
+
+The preset reading took 133 cycles without a band move and 269 with one before the rework, and 139 and 203 in the present logic. A move came in 338 of the starts before and in 428 now, because the move is decided on the coarser half reading. The gears took 448 decisions in every start before the rework, and 192 to 352 (mean 230.7) now.
+
+The five slowest starts of each run are split in the following table, in cycles. The bias (24) and restart (4) are the same in every start.
+
+| Run | Start | Lock | Trials | Preset | Gear 0 | Gear 1 | Gear 2 | Windows | Recovery | Plant |
+|-----|-------|------|--------|--------|--------|--------|--------|---------|----------|-------|
+| before | cold_14 | never | 165 | 269 | 64 | 128 | 256 | 65 | 1525 | band 10, target midway, fine gain 30% low, 2 losses |
+| before | cold_718 | never | 165 | 269 | 64 | 128 | 256 | 833 | 757 | band 8, 2 losses |
+| before | cold_649 | 2275 | 165 | 133 | 64 | 128 | 256 | 65 | 1436 | band 5, target midway, 2 losses |
+| before | cold_419 | 1724 | 165 | 269 | 64 | 128 | 256 | 65 | 749 | band 6, target midway, 1 loss |
+| before | cold_261 | 1628 | 165 | 269 | 64 | 128 | 256 | 65 | 653 | band 7, 1 loss |
+| present | cold_851 | 931 | 155 | 139 | 48 | 112 | 128 | 321 | 0 | band 5, offset +4.66 ps |
+| present | cold_446 | 883 | 155 | 203 | 48 | 112 | 112 | 225 | 0 | band 12, offset +3.75 ps |
+| present | cold_181 | 867 | 155 | 203 | 32 | 64 | 192 | 193 | 0 | band 9, target midway, one fall-back |
+| present | cold_333 | 867 | 155 | 203 | 80 | 80 | 128 | 193 | 0 | band 6, target midway, fine gain 30% low |
+| present | cold_686 | 867 | 155 | 203 | 64 | 80 | 112 | 225 | 0 | band 7, fine gain 30% low |
+
+Before the rework, 26 of the 33 starts that took longer than 10 us had a loss before their first lock. Each loss cost a counter restart and every gear again, and a second one a new band search. In the present logic no start lost lock, and the slowest spent 10 windows in gear 3 (six more than lock needs) with the detector offset near its +5 ps end.
+
+The sweep of the present logic took 556 s of user and 11 s of system CPU (2 min 25 s of wall time on 4 processes), and the 2500-cycle sweep of the earlier logic 872 s and 13 s (5 min of wall time on 4 processes, with other runs sharing the machine). The fall-backs were counted in a separate run of the same 1000 plants that kept each start's gear trace.
+
+### 7.3 Lock sum
+
+The lock sum was raised from 8 to 12 in the rework. Run with LOCK_SUM at 8 (`--parameters '{"LOCK_SUM": 8}'`), the same 1000 plants all locked, with a median of 5.91 us, a 99th percentile of 7.32 us and a slowest start of 8.34 us, against 5.78, 6.81 and 7.45 us at 12. The gears took the same cycles, and the difference lies in the lock windows (163.6 cycles on average against 145.2, and 631 starts with more than four windows against 420). A sum of 12 in 32 decisions accepts a mean sign of up to 0.375, where 8 accepted 0.25. That run took 802 s of user and 18 s of system CPU.
+
+## 8 Unit Testbench
+
+The Icarus testbench (tests/rtl/ctrl_tb.sv, run by tests/ctrl.test.tcl) checks `ctrl` in preset mode with a 1 GHz ripple counter on MON, and a separate `pi_filter` and `sigma_delta`. Its cases are the reset values, the restart timing, the registers (reset values, window clipping, P and S to the counters, search restart), a register reading of 40 cycles (320), lock after exactly 129 decisions from four windows of +8, no loss after windows of 24 and 22, loss after two windows of -24, neither lock nor loss from windows of +14, lock from windows of -12, loss from a lock reading 4 off, the fine segments of all 128 codes, the proportional sign and size in each gear, the quarter cells, the held fine code with its carries two cells past either end of the step, the integral steps, clipping and its flag, the sigma-delta average and its hold, the gear lengths (shortest with balanced decisions, longest with one-sided ones), the balance rule of the shift windows, the return to gear 0, the fall-back to gear 2 and the loss after it, and the swallow strap. Every cycle it checks that no output is unknown, that the fine segments form a thermometer and that the wrapper's vectors match `ctrl`. It ran 23 cases and 15,620 checks with no failure and no unknown output, and tests/ctrl.test.tcl passed its 5 tests.
+
+## 9 Failures Met
+
+### 9.1 A 33-bit output port hangs ngspice
 
 A wrapper with one 33-bit output port hung ngspice at the first transient step, while the same test with 32 bits ran. The Icarus shim of d_cosim keeps each port's value in one 32-bit word. The signals therefore leave the wrapper on ports of 32 bits or fewer, which d_cosim joins into one vector.
 
-### 8.2 `$isunknown` is wrong on wide operands
+### 9.2 `$isunknown` is wrong on wide operands
 
 In Icarus 13, `$isunknown` returned 1 for a fully known operand wider than 32 bits, so the testbench counted every output as unknown. The testbench tests a reduction XOR against `1'bx` instead.
 
-### 8.3 Constant selects in `always_comb`
+### 9.3 Constant selects in `always_comb`
 
 Icarus warned that part selects inside `always_comb` were not fully supported. The saturating adders and the quarter decode were rewritten as continuous assignments, which compile without warnings.
 
-### 8.4 Keywords as names
+### 9.4 Keywords as names
 
 A register named `program` and a loop variable named `cell` gave syntax errors in Icarus, because both are keywords of SystemVerilog and of Verilog configurations. They were renamed `program_count` and `index`.
 
-### 8.5 A false wrap at the start of a window
+### 9.5 A false wrap at the start of a window
 
 The first closed-loop run read band 12 as 272 where the plant had counted 264 edges. Plant.cycle reports no event for the clear of the ripple count, because it empties its event list after applying the controls, so MON kept the last count of the previous window (5, MON2 high). The first edge of the next window then drove MON from 5 to 1, a falling edge of MON2 and a false wrap. The harness now drives MON to zero when CLR arrives, and the bench checks every reading against the plant's edge count.
 
-### 8.6 Dither toggling with the codes held
+### 9.6 Dither toggling with the codes held
 
 With the lock window shortened by one cycle on a copy, while a slip was chosen for the planted fault, the case dead_fine_cal_fail reached `cal_fail` with the fraction of the integral not zero, and the bench found the dither cell still toggling after `cal_fail`, because the sigma-delta ran on. The modulator now stops with `cal_fail`, so every code holds.
 
-### 8.7 A stale reading after a write to S
+### 9.7 A stale reading after a write to S
 
 With S written while a trial reading was under way, the restarted search took that reading, of band 12, as the result of its first trial of band 8. Its own request then started one reading too many, which ran into the restart after the search (case write_s_searching). The monitor's owner now drops a reading whose owner has started over.
 
-### 8.8 Start phase of the behavioural loop
+### 9.8 Start phase of the behavioural loop
 
 The first behavioural run started 44 ps late instead of 30 ps. The dac bridges hold every code at 0 V until the first REF edge has reset the logic, so the oscillator ran 380 MHz low for about 0.2 ns. That deck runs the oscillator at the preset frequency for the first nanosecond.
 
-### 8.9 linearize and cutout limits
+### 9.9 linearize and cutout limits
 
 `linearize` and `cutout` ignored limits given with `set`, and wrote every time point. They read the limits from vectors of the current plot (`let lin-tstep = 10p`, `let cut-tstart = ...`), which the behavioural deck uses.
 
-## 9 Open Items
+### 9.10 Gears that ran their whole length
 
-benches/loop_behavioural.sp and the fine-code readings of the loop bench (the saved FINE6..FINE0 nodes and `loop::codes_after` in benches/lib/loop_run.tcl) still use the wrapper and pins of the first logic, so neither has been run with this logic. The cold starts of the logic bench locked after 7.54 to 8.63 us, against the 10 us limit, and the gains and gear lengths are the plan's starting values until the model's Monte Carlo sets them.
+Every gear ran its fixed length of 64, 128 and 256 decisions, so gears 0 to 2 took 448 of the 975 cycles of the median cold start in the sweep, whatever error the preset left. A gear now ends on two balanced shift windows once it has run its shortest length (section 2.2), and gears 0 to 2 took 192 to 352 cycles (mean 230.7) over the same plants.
+
+### 9.11 Losses before the first lock
+
+Gear 3 could still be pulling in the error that gear 2 left when two windows of 24 or more came, and the loss restarted the counters and ran every gear again. A second loss started a new band search. In the sweep of the earlier logic 26 of 1000 starts had a loss before their first lock, and 2 did not lock within 20 us. Before the first lock the first such pair now sends the filter back to gear 2 (section 2.4). In the sweep of the present logic 3 starts fell back and none lost lock.
+
+### 9.12 A toggling fine carry
+
+The fine code followed the integral's top bits, so a carry toggled whenever the integral crossed a step. Four cells and a fine step differ by up to half a step over the corners, so the loop could be trapped where four cells exceed the step and dither across the gap where they fall short. The fine code is now held with two cells of hysteresis, and the units carry the level outside the held step (section 2.3). The sweep does not separate the effect of this change from the others.
+
+### 9.13 A band move cost a whole reading
+
+The preset reading was one 128-cycle window, and a band move read the new band over another 128 cycles, so a start with a move spent 269 cycles in the preset reading against 133 without. The first 64-cycle half now decides the move, which gave 203 and 139 cycles. Each reading is also requested in the cycle its predecessor is handed back and granted in the cycle it arrives, which took the four trials from 165 to 155 cycles.
+
+### 9.14 A late lock reading
+
+The lock reading was requested after the second good window and came back 8 cycles after the fourth, so lock came at decision 137 of gear 3 at the earliest. It is now requested after the first good window, and lock comes with the fourth window (decision 129).
+
+### 9.15 No preset start at N = 31
+
+The counters take P and S from registers that reset to 7 and 4, and a write to either starts the band search, so a preset start could only run at N = 32. The swallow strap now sets S out of reset in preset mode (section 2.5), and the case preset_n31 locks at 3.875 GHz from it.
+
+### 9.16 The next gear's kick on a gear's last decision
+
+In the first version of the balanced shift, the last decision of a gear took the proportional path of the next gear. Over the 1000 plants of the sweep that version locked every start with the same median and 99th percentile (5.78 and 6.81 us), but its slowest start took 8.47 us (cold_905, with 256 decisions in gear 2 and 10 windows in gear 3) and 7 starts took longer than 7 us. With each decision on its own gear's path, as in the earlier logic, the slowest took 7.45 us and 2 starts took longer than 7 us.
+
+## 10 Open Items
+
+benches/loop_behavioural.sp and the fine-code readings of the loop bench (the saved FINE6..FINE0 nodes and `loop::codes_after` in benches/lib/loop_run.tcl) still use the wrapper and pins of the first logic, so neither has been run with this logic. The model bench's cold starts, dj runs and rj runs were made with the logic before its rework for lock time, and its lock_time figures (8.63, 8.89 and 11.42 us at tt, ss_hot and ff_cold) are of that logic. The cold-start sweep is run by hand, and its record is not kept in the repository. Gear 3 still steps the pulsed unit alone, half a unit about a bias of half a unit for one F4 period, so the model must carry that step (R19).
