@@ -32,7 +32,7 @@ Every figure below comes from the schematic netlists of the blocks, with no layo
 
 The power row is set at tt only. The loop bench printed 12.12 mW at ss_hot and 15.40 mW at ff_cold.
 
-The rows dj, ref_spur, rj, lock_time and model_agreement need the phase-domain loop model, monitor needs the monitor counter, and the logic and flow rows need the logic bench and the OpenROAD flow. None of these is built yet, so they fail and stand in signoff/pending with every other open item.
+The rows dj, ref_spur, rj, lock_time and model_agreement need the phase-domain loop model, monitor needs the monitor counter, and the flow rows need the OpenROAD flow. None of these is built yet, so they fail and stand in signoff/pending with every other open item. The logic rows are met, as given at the end of this section.
 
 The oscillator's own rows are given in the following table, from the same runs of the osc and fine benches.
 
@@ -68,9 +68,28 @@ The osc and fine benches read every frequency once the tank has settled. The ban
 
 The prescaler figures come from `signoff sim signoff/bulvane.toml prescaler --corner CORNER` on the committed netlists, with `--samples 0` at ss_hot and ff_cold. Each input frequency is driven with the swing of the band that gives it at the corner, or of the nearer end band outside the band range. The swing at ss_hot in the lowest band (0.32 V a side) is below the 0.45 V that the plan aimed at, and the prescaler divides correctly from 0.360 V at 3.6 GHz, where band 2 gives that frequency. The 23 prescaler runs of the three corners, mismatch samples included, took 98 minutes together. The four F4 step periods at N = 31 spread by up to 1.08 ps with nominal devices (ss_hot, 4.3 GHz) and by up to 29 ps with mismatch, above the 1.0 ps that the plan allots to the quadrature error seen through phasesel, because the input offsets of the phasesel amplifiers move their edges (prescaler: phase selection and design failures, section 19). This stands in signoff/pending.
 
+The logic rows come from the logic bench, which closes the RTL in Icarus around the model's phase-domain plant and holds no transistor, so they are judged at one corner. The figures printed by `signoff sim signoff/bulvane.toml logic --out build/logic` are given in the following table.
+
+| Row | Limit | Figure | Bench |
+|-----|-------|--------|-------|
+| logic_bench, failed checks of the self-checking bench | 0 | 0 | logic |
+| logic_cases, cases run, among them calibrations that cannot succeed | at least 6 | 16 | logic |
+| logic_reset, outputs unknown after reset in Icarus | 0 | 0 | logic |
+
+In the same run the cold starts locked within 5.27 to 6.30 us and the preset starts within 2.85 to 3.49 us, and the run took 11.9 s of CPU (Control logic notes, section 6). The cold-start sweep of the logic around the model's plant (benches/lock_sweep.py, 1000 plants drawn from seed 31 over ranges that hold the fits at the three corners) is given in the following table, beside the logic before its rework for lock time on the same plants. Both are model figures with the RTL.
+
+| Figure | Before the rework | Present logic |
+|--------|-------------------|---------------|
+| Starts locked after 10 us, or never | 33 | 0 |
+| Median lock time (us) | 7.80 | 5.78 |
+| 99th percentile (us) | 12.19 | 6.81 |
+| Slowest start that locked (us) | 18.20 | 7.45 |
+
+The sweep of the present logic took 9.5 core-minutes. It is run by hand and is not part of CI.
+
 ## 2 Closed Loop on Transistors
 
-The loop bench runs the whole top cell, every analog block as transistors and the control logic in ngspice through d_cosim, with a fixed maximum step of 2 ps. It starts from preset codes read from the loaded oscillator fixture at its corner, in gear 1, with the counters restarted from a REF edge. The bench and its failures are described in the Closed loop notes.
+The loop bench runs the whole top cell, every analog block as transistors and the control logic in ngspice through d_cosim, with a fixed maximum step of 2 ps. It starts from preset codes read from the loaded oscillator fixture at its corner, in gear 1, with the counters restarted from a REF edge. The bench and its failures are described in the Closed loop notes. Every loop figure in this section was made with the first logic, before its present ports and its rework for lock time.
 
 The whole transistor run from a 30 ps phase error, 30 reference cycles after the start, took 68 minutes at tt with its preset search, while up to six other runs shared the 8 cores (`signoff sim signoff/bulvane.toml loop_full --corner tt`, the run that `make loop` makes, on the schematic). That is over the 30 minutes a corner that the specification allows for the whole run, so CI uses the two-run form. A settling run of the behavioural oscillator and divider, with their gains fitted on the loaded oscillator at the corner, starts from the 30 ps error with the real logic and must hold DIV within 10 ps of REF over its last 16 cycles. Ten transistor cycles, started in lock, must then hold 32 oscillator periods each and show corrections of the right sign on the fine code and on the phase. Each figure below names its run. The whole transistor run is not part of CI.
 
@@ -111,7 +130,7 @@ Every block is a first-cut transistor circuit of sg13_lv MOS and kit passives, d
 | Output path | cmlbuf, cml2cmos | 18 | CML isolation buffer, self-biased CML-to-CMOS chain into the forwarding driver | clkout: cmlbuf and cml2cmos |
 | Monitor front end | ripple3 (with rip_front, rip_div2) | 72 | Gated CML-to-CMOS input on I with a dummy on Q, three TSPC divide-by-two stages, held off in lock | ripple3: monitor front end and ripple counter |
 | Bias | bias | 13 | Beta multiplier with rppd and start-up, 50 uA outputs and VB | bias: reference, mirrors and VB |
-| Logic | ctrl, pi_filter, sigma_delta, ctrl_cosim (SystemVerilog) | | PI filter with four gears, sigma-delta on the dither cell, counter restart, d_cosim wrapper | Control logic notes |
+| Logic | ctrl, sequencer, band_search, pi_filter, sigma_delta, lock_detector, monitor_counter, register_block, ctrl_cosim (SystemVerilog) | | Band search, PI filter with four gears shifted on balanced sign windows, held fine code, sigma-delta on the dither cell, lock detector with one fall-back, counter restart, monitor counter, registers, d_cosim wrapper | Control logic notes |
 
 In the loop at tt, VDDA (oscillator and dividers) draws 6.9 mA and VDD (everything else) 4.6 mA, 13.8 mW in all, averaged over the last 8 transistor cycles of the loop bench at tt from the supply currents that it saves (schematic). The counters hold 176 MOS against a budget of 150 (Counters notes, section 4), and ripple3 holds 72 against about 70.
 
