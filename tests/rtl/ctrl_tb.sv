@@ -450,14 +450,14 @@ module ctrl_tb;
         start_up();
         count = 0;
         for (int w = 0; w < 6; w++) begin
-            window(23);
+            window(21);
             count += mon_en;
         end
         check(locked === 1'b0 && count == 0 && dut.lock.good === 3'd0,
-              "windows of +14 never count toward lock");
+              "windows of +10 never count toward lock");
         check(restart === 1'b0 && dut.filter.gear === 2'd3, "and are no loss");
-        repeat (5) window(10);
-        check(locked === 1'b1, "windows of -12 give lock");
+        repeat (5) window(12);
+        check(locked === 1'b1, "windows of -8 give lock");
 
         // ---------------------------------------------------------------------
         begin_case("lock_reading_off");

@@ -97,7 +97,7 @@ The fine code drives a segmented bank of seven thermometer cells of 16 steps abo
 
 ### 2.4 Lock, fall-back and loss
 
-The lock detector counts windows of 32 decisions while the filter runs in gear 3. A late decision counts +1 and an early one -1. Lock is declared after four consecutive windows whose sum has a magnitude of 12 or less, together with a 64-cycle monitor reading within 16N ± 2. The reading is requested after the first of those windows, so it is back before the fourth ends and lock comes at the end of the fourth window. A window with a larger sum starts the count again and discards a reading under way. Note that the lock sum of 8 in Bulvane Architecture (section 5) was raised to 12 (LOCK_SUM), and section 7.3 gives the sweep at 8.
+The lock detector counts windows of 32 decisions while the filter runs in gear 3. A late decision counts +1 and an early one -1. Lock is declared after four consecutive windows whose sum has a magnitude of 8 or less, together with a 64-cycle monitor reading within 16N ± 2. The reading is requested after the first of those windows, so it is back before the fourth ends and lock comes at the end of the fourth window. A window with a larger sum starts the count again and discards a reading under way.
 
 Before the first lock, gear 3 may still be pulling in the error that gear 2 left, which its small steps take a few windows to remove. The first two consecutive windows whose sum has a magnitude of 24 or more then send the filter back to gear 2 with its integral kept, with no counter restart and no loss counted. This fall-back acts once. Its flag is cleared only with the lock detector (by a loss, a write to P or S, or leaving the run state), so the next such pair is a loss.
 
@@ -126,7 +126,7 @@ The gains, lengths and thresholds are module parameters of `ctrl`, so that a swe
 | HALF_BAND_COUNTS | 5 | preset reading error, scaled to 128 cycles, that moves the band |
 | END_TOLERANCE_COUNTS | 10 | preset reading error at an end band that sets `cal_fail` |
 | PRESET_GAIN | 4 | fine codes a count of the 128-cycle reading |
-| LOCK_WINDOW, LOCK_WINDOWS, LOCK_SUM | 32, 4, 12 | lock windows |
+| LOCK_WINDOW, LOCK_WINDOWS, LOCK_SUM | 32, 4, 8 | lock windows |
 | LOSS_WINDOWS, LOSS_SUM | 2, 24 | loss and fall-back windows |
 | READ_TOLERANCE | 2 | lock reading tolerance, counts |
 
@@ -318,11 +318,11 @@ The sweep of the present logic took 556 s of user and 11 s of system CPU (2 min 
 
 ### 7.3 Lock sum
 
-The lock sum was raised from 8 to 12 in the rework. Run with LOCK_SUM at 8 (`--parameters '{"LOCK_SUM": 8}'`), the same 1000 plants all locked, with a median of 5.91 us, a 99th percentile of 7.32 us and a slowest start of 8.34 us, against 5.78, 6.81 and 7.45 us at 12. The gears took the same cycles, and the difference lies in the lock windows (163.6 cycles on average against 145.2, and 631 starts with more than four windows against 420). A sum of 12 in 32 decisions accepts a mean sign of up to 0.375, where 8 accepted 0.25. That run took 802 s of user and 18 s of system CPU.
+The rework first raised the lock sum from 8 to 12, and the record of section 7.2 was run at 12. The lock sum is back at the 8 of Bulvane Architecture (section 5), because a sum of 12 accepts a larger mean sign in lock and the lock time does not need it. Run with LOCK_SUM at 8 (`--parameters '{"LOCK_SUM": 8}'`), the same 1000 plants all locked, with a median of 5.91 us, a 99th percentile of 7.32 us and a slowest start of 8.34 us, against 5.78, 6.81 and 7.45 us at 12. The gears took the same cycles, and the difference lies in the lock windows (163.6 cycles on average against 145.2, and 631 starts with more than four windows against 420). A sum of 12 in 32 decisions accepts a mean sign of up to 0.375, where 8 accepted 0.25. That run took 802 s of user and 18 s of system CPU.
 
 ## 8 Unit Testbench
 
-The Icarus testbench (tests/rtl/ctrl_tb.sv, run by tests/ctrl.test.tcl) checks `ctrl` in preset mode with a 1 GHz ripple counter on MON, and a separate `pi_filter` and `sigma_delta`. Its cases are the reset values, the restart timing, the registers (reset values, window clipping, P and S to the counters, search restart), a register reading of 40 cycles (320), lock after exactly 129 decisions from four windows of +8, no loss after windows of 24 and 22, loss after two windows of -24, neither lock nor loss from windows of +14, lock from windows of -12, loss from a lock reading 4 off, the fine segments of all 128 codes, the proportional sign and size in each gear, the quarter cells, the held fine code with its carries two cells past either end of the step, the integral steps, clipping and its flag, the sigma-delta average and its hold, the gear lengths (shortest with balanced decisions, longest with one-sided ones), the balance rule of the shift windows, the return to gear 0, the fall-back to gear 2 and the loss after it, and the swallow strap. Every cycle it checks that no output is unknown, that the fine segments form a thermometer and that the wrapper's vectors match `ctrl`. It ran 23 cases and 15,620 checks with no failure and no unknown output, and tests/ctrl.test.tcl passed its 5 tests.
+The Icarus testbench (tests/rtl/ctrl_tb.sv, run by tests/ctrl.test.tcl) checks `ctrl` in preset mode with a 1 GHz ripple counter on MON, and a separate `pi_filter` and `sigma_delta`. Its cases are the reset values, the restart timing, the registers (reset values, window clipping, P and S to the counters, search restart), a register reading of 40 cycles (320), lock after exactly 129 decisions from four windows of +8, no loss after windows of 24 and 22, loss after two windows of -24, neither lock nor loss from windows of +10, lock from windows of -8, loss from a lock reading 4 off, the fine segments of all 128 codes, the proportional sign and size in each gear, the quarter cells, the held fine code with its carries two cells past either end of the step, the integral steps, clipping and its flag, the sigma-delta average and its hold, the gear lengths (shortest with balanced decisions, longest with one-sided ones), the balance rule of the shift windows, the return to gear 0, the fall-back to gear 2 and the loss after it, and the swallow strap. Every cycle it checks that no output is unknown, that the fine segments form a thermometer and that the wrapper's vectors match `ctrl`. It ran 23 cases and 15,620 checks with no failure and no unknown output, and tests/ctrl.test.tcl passed its 5 tests.
 
 ## 9 Failures Met
 
