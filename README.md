@@ -32,7 +32,7 @@ Every figure below comes from the schematic netlists of the blocks, with no layo
 
 The power row is set at tt only. The loop bench printed 12.12 mW at ss_hot and 15.40 mW at ff_cold.
 
-The rows dj, ref_spur, rj, lock_time and model_agreement need the phase-domain loop model, monitor needs the monitor counter, and the flow rows need the OpenROAD flow. None of these is built yet, so they fail and stand in signoff/pending with every other open item. The logic rows are met, as given at the end of this section.
+The model rows (dj, ref_spur, rj, lock_time, bandwidth) come from the model bench and model_agreement from the loop bench, as given in their sections. The flow rows need the OpenROAD flow of the logic, which is not built yet, so they fail and stand in signoff/pending with every other open item.
 
 The oscillator's own rows are given in the following table, from the same runs of the osc and fine benches.
 
