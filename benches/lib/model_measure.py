@@ -143,12 +143,12 @@ def place(survey, target):
 # same supplies for its kickback.
 #
 # Each kick also moves the swing, and the swing moves the frequency for
-# about a nanosecond after it. The kicks are kept to 1 fC, so that this
+# about a nanosecond after it. The kicks are kept to 0.5 fC, so that this
 # part stays within the fit's residual.
 
 ISF_KICKS = 12
 ISF_STRIDE = 5
-ISF_CURRENT = 0.1e-3
+ISF_CURRENT = 0.05e-3
 ISF_WIDTH = 8e-12
 ISF_EDGE = 2e-12
 ISF_CHARGE = ISF_CURRENT * (ISF_WIDTH + ISF_EDGE)
