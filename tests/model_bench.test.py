@@ -144,6 +144,7 @@ class DeckTest(unittest.TestCase):
         self.assertTrue(np.allclose(phases, np.arange(measure.ISF_KICKS) / measure.ISF_KICKS))
         order = np.argsort((np.array(plan.isf_times) - plan.isf_times[0]) * 4e9 % 1)
         self.assertFalse(np.all(np.diff(order) > 0))
+        self.assertLess(max(plan.isf_times), min(plan.tail_times))
         self.assertLess(max(plan.tail_times), plan.detector["rise"])
         self.assertLess(plan.detector["div_fall"], plan.stop)
         with self.assertRaises(decks.BenchError):
@@ -314,12 +315,14 @@ class DecisionTest(unittest.TestCase):
                 self.assertAlmostEqual(found["offset"], threshold, delta=0.3e-12)
 
     def test_polarity_probes(self):
-        self.assertEqual(measure.polarity((-100e-12, 1), (100e-12, 0)), 1)
-        self.assertEqual(measure.polarity((-100e-12, 0), (100e-12, 1)), -1)
+        self.assertEqual(measure.polarity((-40e-12, 1), (160e-12, 0)), 1)
+        self.assertEqual(measure.polarity((-40e-12, 0), (160e-12, 1)), -1)
         with self.assertRaises(decks.BenchError):
-            measure.polarity((-100e-12, 1), (100e-12, 1))
+            measure.polarity((-40e-12, 1), (160e-12, 1))
         with self.assertRaises(decks.BenchError):
             measure.polarity((100e-12, 1), (-100e-12, 0))
+        with self.assertRaises(decks.BenchError):
+            measure.polarity((-5e-12, 1), (160e-12, 0))
 
     def test_short_detector_run_fails(self):
         folder = Folder()

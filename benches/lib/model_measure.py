@@ -218,16 +218,18 @@ def oscillator_plan(band, fine, frequency, start=None, dwells=DWELLS, settle=SET
                                     split=both_ways(before, after)))
         time += dwells[group]
 
-    # One tank kick a period, its phase stepped on by ISF_STRIDE twelfths
-    # of a cycle each time, so that a slow drift of the phase does not line
-    # up with a harmonic of the sensitivity. Each tail kick follows its
-    # tank kick by a quarter period.
+    # One kick a period, its phase stepped on by ISF_STRIDE twelfths of a
+    # cycle each time, so that a slow drift of the phase does not line up
+    # with a harmonic of the sensitivity. The tail kicks follow the tank
+    # kicks as a set of their own, because a tail kick close behind each
+    # tank kick could not be told from it.
     period = 1.0 / frequency
     first = time + KICK_LEAD
     offsets = [(ISF_STRIDE * index) % ISF_KICKS / ISF_KICKS for index in range(ISF_KICKS)]
     isf_times = [first + (index + offset) * period for index, offset in enumerate(offsets)]
-    tail_times = [kick + 0.25 * period for kick in isf_times]
-    time = first + (ISF_KICKS + 1) * period + 0.3e-9
+    second = first + (ISF_KICKS + 1) * period
+    tail_times = [second + (index + offset) * period for index, offset in enumerate(offsets)]
+    time = second + (ISF_KICKS + 1) * period + 0.3e-9
 
     detector = {"rise": time, "ref_fall": time + DETECTOR_SPACING, "div_fall": time + 2 * DETECTOR_SPACING}
     push = [segment.start for segment in segments if segment.state == "pushed"][0]
@@ -364,16 +366,18 @@ def edge_slopes(table, vdd, after):
 # ------------------------------------------------------------------------------
 # Detector offset and gray zone
 # ------------------------------------------------------------------------------
-# The detector with its loop loads alone. After a first cycle, DIV is put
-# PROBE early and then PROBE late, which gives the detector's polarity. DIV
-# is then moved against REF each cycle by a binary search on EARLY, taken
-# with that polarity, over +-128 ps in 11 cycles, and slid across the
-# threshold it found, later and then earlier, in steps of SLIDE_STEP. Each
-# decision is read from the pins afterwards. The search alternates its
-# decisions, and DIV's delay to the pins follows the last decision by up to
-# a picosecond, so the slides span +-2 ps around it.
+# The detector with its loop loads alone. After a first cycle, the DIV
+# source moves PROBE earlier and then PROBE later, which puts DIV at least
+# PROBE_MARGIN early and late at the pins and gives the detector's
+# polarity. DIV is then moved against REF each cycle by a binary search on
+# EARLY, taken with that polarity, over +-128 ps in 11 cycles, and slid
+# across the threshold it found, later and then earlier, in steps of
+# SLIDE_STEP. Each decision is read from the pins afterwards. The search
+# alternates its decisions, and DIV's delay to the pins follows the last
+# decision by up to a picosecond, so the slides span +-2 ps around it.
 
-PROBE = 100e-12
+PROBE = 120e-12
+PROBE_MARGIN = 20e-12
 PROBE_CYCLES = 3
 SEARCH_CYCLES = 11
 SEARCH_STEP = 64e-12
@@ -487,7 +491,7 @@ def polarity(early_probe, late_probe):
     """+1 when EARLY is high for DIV early and low for DIV late, -1 when
     the detector answers the other way round."""
     (early_offset, early_decision), (late_offset, late_decision) = early_probe, late_probe
-    if not (early_offset < -0.5 * PROBE and late_offset > 0.5 * PROBE):
+    if not (early_offset < -PROBE_MARGIN and late_offset > PROBE_MARGIN):
         raise BenchError("the polarity probes did not put DIV early and then late")
     if early_decision == late_decision:
         raise BenchError("EARLY did not change between DIV early and DIV late")
