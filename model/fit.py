@@ -339,7 +339,8 @@ def fit_step(track, start, event, stop, nominal=4e9, earlier=(), lag_bounds=(2e-
                    residual_s=float(np.sqrt(np.mean(residual ** 2)) / nominal), parts=parts)
 
 
-def fit_changes(track, segments, end, baseline=1.5e-9, nominal=4e9, guard=0.1e-9, split_guard=0.5e-9):
+def fit_changes(track, segments, end, baseline=1.5e-9, nominal=4e9, guard=0.1e-9, split_guard=0.5e-9,
+                max_delay=0.3e-9):
     """A StateFit from one fit a change; end closes the last dwell. The
     window of a change starts guard after the change before it, or
     split_guard after a split change, whose glitch no ramp follows
@@ -359,10 +360,12 @@ def fit_changes(track, segments, end, baseline=1.5e-9, nominal=4e9, guard=0.1e-9
         before = max(starts[index - 1] + after, starts[index] - baseline)
         if before >= starts[index]:
             raise FitError(f"the dwell before the change to state {segments[index].state} is shorter than its guard")
-        # a lag or delay longer than the dwell cannot be told from drift
+        # A lag longer than the dwell cannot be told from drift. A delay of
+        # more than max_delay would let the ramp leave the window and the
+        # quadratic baseline take the step.
         dwell = starts[index + 1] - starts[index]
         step = fit_step(track, before, starts[index], starts[index + 1], nominal, earlier,
-                        lag_bounds=(2e-12, dwell), delay_bounds=(0.0, 0.5 * dwell),
+                        lag_bounds=(2e-12, dwell), delay_bounds=(0.0, min(0.5 * dwell, max_delay)),
                         split=segments[index].split)
         steps.append(step)
         earlier.append((starts[index],) + tuple(value for part in step.parts for value in part))

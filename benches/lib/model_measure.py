@@ -164,7 +164,7 @@ KICK_LEAD = 0.2e-9
 RUN_STEP = 2e-12
 
 SETTLE = 2.5e-9
-DWELLS = {"fine": 1.0e-9, "last": 1.5e-9, "cell": 1.0e-9, "pulse": 1.0e-9, "tail": 1.5e-9}
+DWELLS = {"fine": 1.0e-9, "last": 1.5e-9, "cell": 1.5e-9, "pulse": 1.5e-9, "tail": 1.5e-9}
 DETECTOR_SPACING = 0.5e-9
 PUSH_CURRENT = 40e-6
 FINE_STATES = {-2: "start", -1: "fine-1", 0: "fine0", 1: "fine+1", 2: "fine+2"}
