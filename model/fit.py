@@ -332,10 +332,20 @@ def fit_step(track, start, event, stop, nominal=4e9, earlier=(), lag_bounds=(2e-
     solution, residual = solve(result.x)
     parts = [(float(solution[4 + index]), float(result.x[2 * index] * 1e-9), float(result.x[2 * index + 1] * 1e-9))
              for index in range(ramps)]
-    # the larger part gives the delay, and the later of the two settles last
+    # The larger part gives the delay. The lag is that of one ramp which
+    # leaves the same share of the step unsettled at the end of the dwell,
+    # which for a single ramp is its own lag.
     main = max(parts, key=lambda part: abs(part[0]))
-    return StepFit(step=float(sum(part[0] for part in parts)), before=float(nominal + solution[1]),
-                   delay=main[1], lag=max(part[1] + part[2] for part in parts) - main[1],
+    size = sum(part[0] for part in parts)
+    after = stop - event - main[1]
+    left = abs(sum(part[0] * math.exp(-max(stop - event - part[1], 0.0) / part[2]) for part in parts))
+    if len(parts) == 1:
+        lag = main[2]
+    elif left == 0 or size == 0 or left >= abs(size) or after <= 0:
+        lag = lag_bounds[1] if left else lag_bounds[0]
+    else:
+        lag = after / math.log(abs(size) / left)
+    return StepFit(step=float(size), before=float(nominal + solution[1]), delay=main[1], lag=float(lag),
                    residual_s=float(np.sqrt(np.mean(residual ** 2)) / nominal), parts=parts)
 
 

@@ -187,6 +187,9 @@ class ChangeFitTest(unittest.TestCase):
             self.assertAlmostEqual(result.frequency["high"] - result.frequency["low"], 1.0e6, delta=2e3)
             self.assertLess(result.residual_s, 1e-17)
             self.assertEqual(len(result.changes[0][1].parts), 2)
+            # the two halves are settled well within the dwell
+            self.assertLess(result.changes[0][1].lag, 0.15e-9)
+            self.assertEqual(result.unsettled(), [])
             # a single ramp cannot follow the glitch
             single = fit.fit_changes(track, [split[0], fit.Segment(4e-9, "high", "fine")], 8e-9)
             self.assertGreater(single.residual_s, 1e-15)
