@@ -87,6 +87,24 @@ In the same run the cold starts locked within 5.27 to 6.30 us and the preset sta
 
 The sweep of the present logic took 9.5 core-minutes. It is run by hand and is not part of CI.
 
+The model rows come from the loop model, fitted at each corner from the schematic netlists of the blocks and closed around the RTL in Icarus (Loop model notes). The figures printed by `signoff sim signoff/bulvane.toml model --corner CORNER --samples 0 --out build/model-CORNER` are given in the following table. rj is an estimate from device noise.
+
+| Row | Limit | tt | ss_hot | ff_cold | Bench |
+|-----|-------|----|--------|---------|-------|
+| dj, worst of 44 noiseless runs (ps) | at most 8 | 1.534 | 1.721 | 2.027 | model |
+| dj_stretch (ps) | at most 4 | 1.534 | 1.721 | 2.027 | model |
+| ref_spur (dBc) | at most -40 | -74.77 | -75.62 | -74.16 | model |
+| ref_spur_stretch (dBc) | at most -45 | -74.77 | -75.62 | -74.16 | model |
+| rj, 10 kHz to 100 MHz (ps rms) | at most 1.5 | 47.63 | 2112 | 1349 | model |
+| lock_time, slowest of 8 cold starts (us) | at most 10 | 6.936 | 7.320 | 6.296 | model |
+| bandwidth, stretch (MHz) | 1.5 to 2.5 | not decided | not decided | not decided | model |
+| model_fit (project row), largest residual of the oscillator run's fits (fs) | at most 2 | 1.889 | 1.676 | 1.699 | model |
+| model_fit_settled (project row), code changes that lag over a third of their dwell | 0 | 0 | 0 | 0 | model |
+| model_dj_held (project row), dj runs that left the final gear | 0 | 0 | 0 | 0 | model |
+| model_rj_held (project row), noise runs that left the final gear | 0 | 1 | 1 | 1 | model |
+
+At every corner the run with device noise leaves the final gear, because the noise of the oscillator's tail current, pushed into frequency, outruns the final gear's correction. rj therefore holds the wander of a loop out of lock and no bandwidth is decided, and rj stands in signoff/pending. These runs used the dcocore whose tail mirror is not filtered. The model bench took 502 s of CPU at tt, 466 s at ss_hot and 511 s at ff_cold, with 8 to 14 other processes on the 8 cores.
+
 ## 2 Closed Loop on Transistors
 
 The loop bench runs the whole top cell, every analog block as transistors and the control logic in ngspice through d_cosim, with a fixed maximum step of 2 ps. It starts from preset codes read from the loaded oscillator fixture at its corner, in gear 1, with the counters restarted from a REF edge. The bench and its failures are described in the Closed loop notes. Every loop figure in this section was made with the first logic, before its present ports and its rework for lock time.

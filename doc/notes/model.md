@@ -2,13 +2,26 @@
 
 ## 1 Design
 
-The loop model is a phase-domain plant (model/oscillator.py, divider.py, detector.py, loop.py) closed around the logic itself: every closed-loop run drives the RTL `ctrl` in Icarus through cocotb (model/closed_loop.py), one reference cycle a step. Its parameters are fitted at each corner from transients of the blocks' schematic netlists, which the model bench (benches/model.py) runs itself through the sign-off header and netlist of that corner. Every figure below therefore comes from the model, fitted from the schematic at the corner, and names the run that made it.
+The loop model is a phase-domain plant (model/oscillator.py, divider.py, detector.py, loop.py) closed around the logic itself. Every closed-loop run drives the RTL `ctrl` in Icarus through cocotb (model/closed_loop.py), one reference cycle a step. The plant's parameters are fitted at each corner from transients and noise analyses of the blocks' schematic netlists, which the model bench (benches/model.py) runs itself through the sign-off header and netlist of that corner. Every figure below therefore comes from the model, fitted from the schematic at the corner, and names the run that made it.
 
 The bench runs in three stages, each timed in CPU seconds, ngspice and the logic simulator included:
 
-1. measure: ngspice transients and noise analyses of the blocks (benches/lib/model_measure.py, decks from benches/lib/model_decks.py), at most two at once.
+1. measure: ngspice transients and noise analyses of the blocks, one at a time (benches/lib/model_measure.py, decks from benches/lib/model_decks.py).
 2. fit: the model's parameters (model/fit.py, model/noise.py, benches/lib/model_loop.py).
 3. model: closed-loop runs with the logic and the figures read from them (model/measures.py, model/spur.py).
+
+The ngspice runs of the measure stage are listed in the following table.
+
+| Run | Circuit | Length and step | Gives |
+|-----|---------|-----------------|-------|
+| survey_4, survey_12 | loaded oscillator fixture (benches/osc_fixture.spice), band 4 at fine code 64, band 12 at 64 and then 32 | 2.6 and 4.2 ns at 4 ps | band line, mean fine step, swing, tail level and start kick |
+| oscillator | loaded fixture at the lock band, with the detector and its loop loads on the same supplies | 23.0 ns at 2 ps | absolute frequency, local fine steps, cells, delays and lags, pushing, impulse sensitivities, kickback, bias points, edge slopes |
+| calibration, divider | prescaler, counters and the monitor's input stages, driven from the coil at 3.875 GHz with the swing of its band | 3 ns, then 49.9 ns at 25 steps an input period | F4 step pattern at N = 31 |
+| detector | refbuf and bbpd with their loop loads | 36 reference cycles | polarity, offset, hysteresis, gray zone |
+| stage_* | one stage of the detector's input paths, held at its switching point | DC sweep and `.noise` | timing noise of the decision |
+| osc_noise | fixture at the lock codes, LP, LN and the tail held at 8 bias points of one cycle | `.noise` | noise currents of the tank and the tail |
+
+The detector run first puts DIV 100 ps early and then 100 ps late, which gives the detector's polarity, and its search and slides take EARLY with that polarity. The model's detector answers with the polarity measured, so a detector that answers the wrong way round reaches the model as a loop that never locks, and the bench still prints every row.
 
 ## 2 Equations
 
@@ -22,11 +35,11 @@ with f_B the band's frequency at fine code 0, T the table of the 128 fine codes,
 
     f(t) = f_T + (f_0 - f_T) exp(-(t - t_0) / tau)
 
-The oscillator's own noise enters as a seeded phase step each reference cycle.
+The oscillator's own noise enters as a seeded phase step each reference cycle. The plant takes every code from the logic as the logic drives it, so gear 3's one-sided step (P0 on a late decision only, with P7 to P1 held) is carried as it is.
 
 ### 2.2 Divider and detector
 
-N = 4P + S. At each phase step the F4 period deviates by the step's deviation d_j (j counted from the restart), so DIV moves by the running sum of the deviations. At N = 32 every DIV period holds all four steps, and at N = 31 the sum repeats every four periods. The detector samples DIV at the REF edge moved by its offset, with a gray zone, a white timing noise and a seeded sequence of sampling offsets (slow noise, or a phase modulation of REF).
+N = 4P + S. At each phase step the F4 period deviates by the step's deviation d_j (j counted from the restart), so DIV moves by the running sum of the deviations. At N = 32 every DIV period holds all four steps, and at N = 31 the sum repeats every four periods. With every deviation within a spread s, the running sum moves DIV by at most s peak to peak, which two adjacent steps at +s/2 and two at -s/2 reach (model/divider.py, worst_pattern). The detector samples DIV at the REF edge moved by its offset, with a gray zone, a white timing noise and a seeded sequence of sampling offsets (slow noise, or a phase modulation of REF).
 
 ### 2.3 Phase noise
 
@@ -40,22 +53,24 @@ where h_tank is the sensitivity to charge moved across the tank, h_tail that to 
 
 ## 3 Fits
 
-The parameters come from the runs listed in the following table. Each run is a transient or a noise analysis of the schematic at the corner.
+The parameters come from the runs listed in the following table.
 
 | Parameter | Run | Method |
 |-----------|-----|--------|
-| Band line | survey_4_64, survey_12_64 (loaded fixture, DC codes, 3.5 ns) | 1/f^2 linear in the band code through the two readings from 1.5 ns |
-| Mean fine step | survey_12_32 against survey_12_64 | difference over 32 codes, scaled to the lock band by f^3 |
-| Lock band and code | survey line | placed before the oscillator run, while the model's own lock code follows from the fitted table |
-| Absolute frequency, local fine steps, cells, delays, lags, pushing | oscillator (loaded fixture, one transient) | phase at each zero crossing of LP - LN, and each code change fitted on its own window with a delayed one-pole step, a quadratic baseline and the offset of falling crossings |
-| Impulse sensitivities of tank and tail | oscillator, 24 kicks of 4 fC across the tank and 24 into the tail node, with the codes held | the phase steps of each set tied to a Fourier series of five harmonics in the kick's phase, fitted with the held codes' frequency and a settling term |
+| Band line | survey_4, survey_12 | 1/f^2 linear in the band code through the readings at fine code 64 |
+| Mean fine step | survey_12 | difference of fine codes 64 and 32, scaled to the lock band by f^3 |
+| Survey readings | survey_4, survey_12 | rising crossings from 1.5 ns, or 0.6 ns after the code change, each reading f corrected to tan(pi f h) / (pi h) for the trapezoidal rule at the step h |
+| Tail start and kick of the oscillator run | survey_4, survey_12 | mean of the tail in the reading window, and the kick scaled so that the first swing lies 3 % above the settled one, as in the osc bench, linear in frequency between the bands |
+| Absolute frequency, local fine steps, cells, delays, lags, pushing | oscillator | phase at each zero crossing of LP - LN, each code change fitted on its own window with a delayed one-pole step, a quadratic baseline and the offset of falling crossings |
+| Fine changes that turn some cells on and others off | oscillator | two delayed one-pole ramps with their own delays and lags, whose sum is the step |
+| Impulse sensitivities of tank and tail | oscillator, 12 kicks of 0.5 fC across the tank and then 12 into the tail node, one a period with the phase stepped by 5/12 of a cycle, with the codes held | the phase steps of each set tied to a Fourier series of five harmonics in the kick's phase, fitted with the held codes' frequency and two settling terms |
 | Detector kickback on the tank | oscillator, REF and DIV edges of the detector with its loop loads on the fixture's supplies | phase steps at the REF rise, REF fall and DIV fall |
-| Detector offset, hysteresis, gray zone | detector (bbpd with refbuf, the counters' restart flop and output pair, 50 cycles) | 15-cycle binary search on EARLY over +-128 ps, then slides of 0.25 ps a cycle over +-2 ps, later and earlier, with the offsets read at the pins |
-| Detector and reference timing noise | stage_* (one a stage of refbuf, bbpd's input paths and the counters' output pair) | `.noise` of each stage held at its switching point, integrated over 1 kHz to 100 GHz, over the stage's edge slope in the oscillator run, with the a/f part kept as slow wander |
-| F4 pattern at N = 31 | calibration, divider (prescaler, counters and monitor load driven from the coil at 3.875 GHz with the swing of its band) | step deviations solved from the deviation of whole DIV periods, over four DIV periods |
-| Oscillator noise currents | osc_noise (fixture at the lock codes, LP, LN and the tail held at 16 bias points of one cycle) | `.noise` of the differential tank current and of the tail current, the core pair's share taken out of the tail's |
+| Detector polarity, offset, hysteresis, gray zone | detector | two probes at -100 and +100 ps, an 11-cycle binary search on EARLY over +-128 ps, then slides of 0.5 ps a cycle over +-2 ps, later and earlier, with the offsets read at the pins |
+| Detector and reference timing noise | stage_* | `.noise` of each stage held at its switching point, integrated over 1 kHz to 100 GHz, over the stage's edge slope in the oscillator run, with the a/f part kept as slow wander |
+| F4 pattern at N = 31 | calibration, divider | step deviations solved from the deviation of whole DIV periods, over four DIV periods |
+| Oscillator noise currents | osc_noise | `.noise` of the differential tank current and of the tail current, the core pair's share taken out of the tail's |
 
-The code delay is the top cell's REF-to-bridge delay (logic input inverter, adc bridge, restore, d_cosim and half the dac edge, 156 ps) plus the fitted delay of the cells, and the code lag that of the cells, which the final gear moves. The fine bank's own delay and lag are printed beside them.
+The fine code is held 1 ns at each step and 1.5 ns at the last, and each cell, the pulsed unit and the tail step 1.5 ns. The fit window of a code change starts 0.1 ns after the change before it, or 0.5 ns after a split change, and ends at the next change. Its delay is bounded by 0.3 ns and its lag by the dwell, and the search starts from several delays and keeps the best. The lag of a split change is that of one ramp that leaves the same share of the step unsettled at the end of the dwell. The code delay is the top cell's REF-to-bridge delay (logic input inverter, adc bridge, restore, d_cosim and half the dac edge, 156 ps) plus the fitted delay of the cells, and the code lag that of the cells, which the final gear moves. The fine bank's own delay and lag are printed beside them.
 
 ## 4 Figures
 
@@ -63,77 +78,101 @@ Each figure that the bench prints for the specification is made as listed in the
 
 | Figure | Runs | Reading |
 |--------|------|---------|
-| dj_pp_ps | 96 noiseless runs: N = 32 and 31, eight fractional codes (the target placed 1/16 to 15/16 of the step above the lock code by moving every band), start phases -10 and +10 ps, and the step at the lock code as measured, 0.5 and 1.5 mean steps | peak-to-peak of the output's time error over the last 1024 cycles, all in gear 3, worst run, plus the sawtooth of the detector kicks |
-| ref_spur_dbc | the code sequences of the runs with the measured table | excess phase of the oscillator from the codes, PW windows, weights, delay, lag and kicks, line at 125 MHz, worst run |
-| rj_rms_ps | one run at N = 32 with the device noise as seeded sequences (2048 + 65536 cycles) | Welch density of the output's time error from 10 kHz to 62.5 MHz, and the free-running oscillator from 62.5 to 100 MHz |
+| dj_pp_ps | 44 noiseless runs, listed below | peak-to-peak of the output's time error over the last 1024 of 1400 cycles, all in gear 3, worst run, plus the sawtooth of the detector kicks |
+| ref_spur_dbc | the code sequences of the dj runs with the measured table and F4 pattern | excess phase of the oscillator from the codes, PW windows, weights, delay, lag and kicks, line at 125 MHz, worst run |
+| rj_rms_ps | one run at N = 32 with the device noise as seeded sequences (2048 + 32768 cycles) | Welch density of the output's time error from 10 kHz to 62.5 MHz, and the free-running oscillator from 62.5 to 100 MHz |
 | lock_time_us | eight cold starts at N = 32, start phases within +-0.5 ns and band tables moved within half a band step, fixed seeds | first cycle with lock, slowest run |
-| bandwidth_mhz | the noise run again with nine tones of 0.1 ps of REF phase modulation at the detector, 0.25 to 12 MHz | transfer from the difference of the two outputs over the last 32768 cycles, -3 dB point past any peak |
+| bandwidth_mhz | the noise run's first 2048 + 16384 cycles again with nine tones of 0.1 ps of REF phase modulation at the detector, 0.25 to 12 MHz | transfer from the difference of the two outputs over the 16384 cycles, -3 dB point past any peak |
 
-N = 32 starts from the lock band and code in gear 2, which pulls in the start phase before the final gear. A write to S restarts the band search, so N = 31 starts cold. A run that leaves the final gear within its window is counted in `dj_runs_out_of_gear`, a cold start without lock in `lock_runs_unlocked`.
+The dj runs are listed in the following table. Each runs at N = 32 and at N = 31, and every run starts from the lock band and code in gear 2, N = 31 through the swallow strap (preset S = 3), since a write to S would restart the band search. A fractional code places the target that fraction of the step above the lock code, by moving every band.
+
+| Runs at each N | Fractional codes | Start phase | Step at the lock code | F4 pattern |
+|----------------|------------------|-------------|-----------------------|------------|
+| 8 | 1/16 to 15/16 in steps of 1/8 | +10 ps | measured | measured |
+| 4 | 1/16, 5/16, 9/16, 13/16 | -10 ps | measured | measured |
+| 4 | the same four | +10 ps | 0.5 mean steps | measured |
+| 4 | the same four | +10 ps | 1.5 mean steps | measured |
+| 4, at N = 31 only | the same four | +10 ps | measured | worst within the spread bound |
+
+The steps of 0.5 and 1.5 mean steps are the bounds of the project rows on the worst step of the fine range (fine_step_low and fine_step_high, with their mismatch rows). The spread bound is 1.0 ps, the quadrature line of the jitter budget (Bulvane Architecture, section 6). The prescaler's own row on f4_spread_ps is not in the configuration yet, so the bound is held as F4_SPREAD_BOUND in benches/lib/model_loop.py until it is. A run that leaves the final gear within its window is counted in `dj_runs_out_of_gear`, a cold start without lock in `lock_runs_unlocked`.
 
 rj_rms_ps is an estimate from device noise, as the specification allows: ngspice has no periodic noise analysis and its devices are silent in transient. It holds the loop's own deterministic wander too, so it bounds the random part from above.
 
 ## 5 Results
 
-The figures below come from `signoff sim signoff/bulvane.toml model --corner CORNER --samples 0` at each corner (model, fitted from the schematic at the corner, with the current cells: the binary fine bank F6..F0 and the arbiter detector). The fitted parameters are given in the following table.
+The figures below come from `signoff sim signoff/bulvane.toml model --corner CORNER --samples 0 --out build/model-CORNER` at each corner, run on the schematic netlists with the segmented fine bank (ports T6..T0 and F3..F0), the present logic and the dcocore whose tail mirror is not filtered. They are model figures, fitted from the schematic at the corner. The fitted parameters are given in the following table.
 
 | Parameter | tt | ss_hot | ff_cold |
 |-----------|----|--------|---------|
-| Band step at the lock band (MHz) | 42.45 | 47.40 | 37.36 |
-| Mean fine step (MHz) | 0.887 | 0.759 | 1.029 |
-| Lock band and code of the oscillator run | 10, 47 | 12, 83 | 7, 48 |
-| Local fine steps, smallest and largest (MHz), not settled (section 7.14) | -7.77, 4.01 | -2.66, 1.56 | -3.88, 0.98 |
-| Quarter-step cell, dither cell, unit, pulsed unit (MHz) | 0.282, 0.281, 0.279, 0.212 | 0.227, 0.238, 0.229, 0.218 | 0.285, 0.302, 0.276, 0.216 |
-| Code delay and lag of the cells (ns) | 0.228, 0.301 | 0.250, 0.301 | 0.216, 0.260 |
-| Delay and lag of the fine bank (ns) | 0.164, 0.812 | 0.208, 0.901 | 0.233, 1.154 |
-| Largest fit residual (fs), changes not settled in their dwell | 8.42, 1 | 9.17, 1 | 11.20, 2 |
-| Detector offset, hysteresis, gray zone (ps) | -0.352, 0.055, 0 | -0.318, -0.102, 0.307 | 0.008, 0.006, 0 |
-| Detector timing noise, white (fs rms) | 249 | 397 | 153 |
-| F4 step deviations at N = 31 (ps) | -0.42, 0.43, -0.40, 0.39 | -0.55, 0.59, -0.53, 0.49 | -0.28, 0.26, -0.28, 0.30 |
-| F4 spread (ps) | 0.85 | 1.14 | 0.59 |
-| Kicks on the tank at REF rise, REF fall, DIV fall (fs) | 14.0, -0.3, -2.9 | 2.3, -1.5, 2.8 | 11.2, 1.4, 0.2 |
-| Pushing by the tail current (MHz/mA) | 6.0 | 6.3 | 6.6 |
-| Sensitivity rms, tank and tail (rad/fC) | 7.3e-4, 2.3e-4 | 7.2e-4, 1.9e-4 | 6.7e-4, 2.2e-4 |
-| L(1 MHz), free running (dBc/Hz) | -104.6 | -104.0 | -104.3 |
+| Band step at the lock band (MHz) | 41.29 | 46.98 | 36.92 |
+| Mean fine step (MHz) | 0.833 | 0.798 | 0.862 |
+| Lock band and code of the oscillator run | 9, 80 | 12, 86 | 6, 52 |
+| Local fine steps from code - 2 to code + 2, smallest and largest (MHz) | 0.863, 0.911 | 0.623, 0.867 | 0.911, 0.960 |
+| Quarter-step cell, dither cell, unit, pulsed unit (MHz) | 0.282, 0.257, 0.258, 0.288 | 0.268, 0.266, 0.298, 0.265 | 0.326, 0.310, 0.308, 0.319 |
+| Code delay and lag of the cells (ns) | 0.223, 0.002 | 0.271, 0.040 | 0.156, 0.003 |
+| Delay and lag of the fine bank (ns) | 0.281, 0.037 | 0.305, 0.053 | 0.219, 0.103 |
+| Largest fit residual (fs), changes not settled in their dwell | 1.89, 0 | 1.68, 0 | 1.70, 0 |
+| Detector polarity, offset, hysteresis, gray zone (ps) | +1, -0.003, -0.102, 0.000 | +1, -0.254, 0.320, 1.079 | +1, -0.114, -0.149, 0.000 |
+| Detector timing noise, white (fs rms) | 248 | 397 | 153 |
+| F4 step deviations at N = 31 (ps) | -0.07, -0.27, 0.15, 0.20 | -0.14, -0.15, -0.09, 0.38 | -0.07, -0.13, 0.07, 0.13 |
+| F4 spread (ps) | 0.467 | 0.525 | 0.265 |
+| Kicks on the tank at REF rise, REF fall, DIV fall (fs) | 2.35, 0.75, 1.66 | 2.32, 1.02, 1.16 | 1.96, 0.84, 1.24 |
+| Pushing by the tail current (MHz/mA) | 8.45 | 7.39 | 10.12 |
+| Sensitivity rms, tank and tail (rad/fC) | 7.1e-04, 2.1e-04 | 8.0e-04, 1.9e-04 | 7.1e-04, 2.0e-04 |
+| L(1 MHz), free running (dBc/Hz) | -101.7 | -102.6 | -100.6 |
 
 The figures of the specification's rows are given in the following table.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |--------|----|--------|---------|-------|
-| dj_pp_ps | 10580 | 14920 | 6.74 | at most 8 |
-| dj runs out of the final gear, of 96 | 9 | 3 | 0 | 0 (project row) |
-| ref_spur_dbc | -75.6 | -77.2 | -76.2 | at most -40 |
-| rj_rms_ps | 498.5 | 11.6 | 986.6 | at most 1.5 |
-| lock_time_us | 8.63 | 8.89 | 11.42 | at most 10 |
+| dj_pp_ps | 1.534 | 1.721 | 2.027 | at most 8 (stretch 4) |
+| dj runs out of the final gear, of 44 | 0 | 0 | 0 | 0 (project row) |
+| ref_spur_dbc | -74.77 | -75.62 | -74.16 | at most -40 (stretch -45) |
+| rj_rms_ps | 47.63 | 2112 | 1349 | at most 1.5 |
+| noise runs out of the final gear | 1 | 1 | 1 | 0 (project row) |
+| lock_time_us | 6.936 | 7.320 | 6.296 | at most 10 |
+| cold starts without lock, of 8 | 0 | 0 | 0 | |
 | bandwidth_mhz | not decided | not decided | not decided | 1.5 to 2.5, stretch |
 
-At tt and ss_hot the dj runs that leave the final gear do so with the fine table fitted across the current bank's carries (section 7.14). At every corner the run with device noise leaves the final gear (section 7.15), so rj holds the wander of a loop out of lock and no bandwidth is decided. ff_cold misses the lock time with the slowest of eight cold starts (start phase -473 ps, band table 5.2 MHz high).
+The worst dj run of each kind is given in the following table, before the sawtooth of the kicks is added (ps).
 
-The same tt fit with a fine table of mean steps in place of the local steps (the model stage run by hand on the files of an earlier run of the bench at tt, outside the bench) gave dj_pp_ps 4.33 with every run in the final gear, ref_spur_dbc -75.8, lock_time_us 9.91, and again lost lock in the noise run. It shows the runs, not a figure of the design.
+| Runs | tt | ss_hot | ff_cold |
+|------|----|--------|---------|
+| N = 32, measured table | 1.312 | 1.235 | 1.441 |
+| N = 32, 0.5 mean steps at the lock code | 1.201 | 1.592 | 2.023 |
+| N = 32, 1.5 mean steps at the lock code | 0.761 | 1.158 | 0.718 |
+| N = 31, measured table and F4 pattern | 1.529 | 1.232 | 1.295 |
+| N = 31, 0.5 mean steps at the lock code | 1.114 | 1.716 | 1.779 |
+| N = 31, 1.5 mean steps at the lock code | 0.794 | 1.196 | 0.807 |
+| N = 31, worst F4 pattern within 1.0 ps | 1.103 | 1.150 | 0.818 |
 
-The phase noise by source at tt is shown in the following figure (doc/phase_noise_tt.png, made by scripts/plot_phase_noise.py from the folder of a second tt run, which gave the same figures). The closed loop lies above the free-running oscillator because the loop left the final gear.
+The worst run was at N = 31 with the measured table and F4 pattern at tt (fractional code 15/16), and with half a mean step at the lock code at ss_hot (N = 31, 1/16) and ff_cold (N = 32, 13/16). The worst F4 pattern within the 1.0 ps bound gave 0.82 to 1.15 ps, below the 1.23 to 1.53 ps of the measured pattern, so neither pattern sets dj. The F4 spread with mismatch reaches 3.4 to 29 ps in the prescaler bench (five samples at tt, 4.3 GHz), far beyond the bound, and no model run covers it.
+
+At every corner the run with device noise leaves the final gear (section 7.15), so rj holds the wander of a loop out of lock and no bandwidth is decided. The slowest of the eight cold starts locked after 6.30 to 7.32 us at the three corners, with the present logic.
+
+The phase noise by source at tt is shown in the following figure (doc/phase_noise_tt.png, made by scripts/plot_phase_noise.py from the folder of the tt run above). The closed loop lies far above the free-running oscillator because the loop left the final gear.
 
 ![Phase noise at tt](../phase_noise_tt.png)
 
 ## 6 Cost
 
-The CPU time of each run, measured by the bench itself (getrusage of the bench and of every child it waited for), is given in the following table, in seconds. With two runs at once a corner took 8 to 10 minutes of wall time.
+The CPU time of each run, measured by the bench itself (getrusage of the bench and of every ngspice run it waited for), is given in the following table, in seconds. The runs shared the 8 cores with 8 to 14 other processes, which inflates CPU time. An 18.6 ns version of the oscillator run took 120 to 134 s at tt with less load.
 
 | Stage or run | tt | ss_hot | ff_cold |
 |--------------|----|--------|---------|
-| survey, three runs | 55 | 56 | 65 |
-| oscillator (44 ns at 2 ps) | 282 | 287 | 320 |
-| detector search and slides (50 cycles) | 47 | 46 | 50 |
-| detector path stages (eight runs) and the bench's own work | 17 | 16 | 17 |
-| calibration and divider (50.5 ns at 35 steps an input period) | 124 | 112 | 146 |
-| oscillator noise, 16 bias points | 26 | 24 | 29 |
-| measure, in all | 551 | 541 | 628 |
-| model, closed-loop runs with the logic (139 scenarios) | 135 | 135 | 141 |
-| whole bench | 686 | 676 | 769 |
+| survey, two runs | 35.7 | 30.6 | 36.7 |
+| oscillator (23.0 ns at 2 ps) | 223.6 | 215.5 | 227.6 |
+| calibration and divider (49.9 ns at 25 steps an input period) | 121.0 | 103.1 | 122.1 |
+| detector (36 cycles) | 22.4 | 19.9 | 21.9 |
+| detector path stages, eight runs | 16.0 | 10.9 | 15.8 |
+| oscillator noise, 8 bias points | 17.6 | 11.7 | 17.9 |
+| measure, in all | 442.8 | 395.0 | 450.1 |
+| model, closed-loop runs with the logic (54 scenarios, about 131,000 cycles) | 58.9 | 70.6 | 61.2 |
+| whole bench | 502 | 466 | 511 |
 
-That is 11 to 13 core-minutes a corner, against the 4 aimed at. The oscillator run is long because the current fine bank settles over nanoseconds: it starts with 8 ns of settling and holds each fine code and the tail step for 4 ns (SETTLE and FINE_DWELL in benches/lib/model_measure.py). A bank that settles within a few hundred picoseconds allows 2.5 ns and 1.5 ns, which cuts the run to about 27 ns and some 180 s. The F4 pattern needs four whole DIV periods after the restart, and the model stage some 200,000 cycles of the logic, of which the dj sweep takes two thirds.
+That is 7.8 to 8.5 core-minutes a corner under this load, against the 4 aimed at and the 11 to 13 of the first bench, so the bench and its fault at three corners would take about 49 core-minutes against the 24 allotted. The runs were cut as follows: two survey runs at 4 ps instead of three at 2 ps, the divider at 25 steps an input period instead of 35 (at tt the F4 spread read 0.490 ps against 0.462 ps at 35 steps, each step within 0.03 ps) with the monitor's input stages in place of the whole ripple3, a detector run of 36 cycles with a maximum step of 50 ps instead of 53 cycles at 20 ps, 8 bias points instead of 16, and 44 dj runs of 1400 cycles instead of 96 of 1800 to 2400. The oscillator run was cut from 44 ns to 18.6 ns, and then grew back to 23.0 ns, because the cells needed dwells of 1.5 ns (section 7.17) and the tail kicks a set of their own (section 7.20). It and the divider run take about three quarters of the bench. Each ngspice run also spends one to two seconds reading the kit's models, about 20 s over the 15 runs.
 
-## 7 Failures met
+## 7 Failures Met
 
 ### 7.1 Start-up settling taken for code steps
 The first oscillator run fitted every state at once, with one exponential for the settling of the bank nodes after the start. That settling ran on for more than 10 ns with more than one time constant, and the quarter-step cells came out between -2.2 and +5.6 MHz at tt. Two exponentials put the cells at 0.25 to 0.29 MHz, but one change that the model did not follow (a carry of the fine bank) still moved every other state through the shared terms. Each change is now fitted on its own window, with a quadratic baseline and the settling of the changes before it taken out.
@@ -154,7 +193,7 @@ After two DC sweeps the first noise analysis left its spectrum in plot noise2, n
 Holding a whole input path at one level gave 1 ps of timing noise for refbuf and 10 ps for the DIVB path, because the first stage's noise reached the last node with the gain of every stage after it. Each stage is now held at its own switching point by a source on its input, and its noise is taken over its own edge slope. At tt the decision's noise then came to 249 fs.
 
 ### 7.7 Mean fine step from a far code
-A last state 32 fine codes away gave the mean step, but the large step of the current fine bank settled over several nanoseconds into the kicks that followed, and the fit's residual rose to 66 fs. The mean step comes from a third survey run (band 12 at fine code 32).
+A last state 32 fine codes away gave the mean step, but the large step of the first fine bank settled over several nanoseconds into the kicks that followed, and the fit's residual rose to 66 fs. The mean step comes from a third survey run (band 12 at fine code 32).
 
 ### 7.8 Tail noise with the core pair's in it
 With LP, LN and the tail node held, the pair's drain noise reaches the held tail node too, though on chip the tail is a current source and that noise circulates through the tank. The pair's share is taken out of the tail current's noise from the per-device densities of ngspice's summary. At 1 kHz at tt the tail current's noise is 24 nA/sqrt(Hz), mostly from the bias cell's devices mirrored 80 times, and the pair's share is 3 nA/sqrt(Hz) a device.
@@ -166,16 +205,37 @@ The tail kicks are fitted as phase steps within about 0.3 ns, while a change of 
 At tt the F4 periods without a step spread by 3.1 ps, because part of a step's deviation moves the next F4 edge. DIV takes one F4 edge a period, so the step deviations are now solved from the deviation of whole DIV periods, which DIV sees. Per-step deviations read from single F4 periods are kept as a check.
 
 ### 7.11 Too few whole DIV periods at ff_cold
-At ff_cold the first two DIV periods after the restart held steps out of the pattern, so a run of five periods gave three whole ones and the bench stopped. The run now holds six periods (50.5 ns).
+At ff_cold the first two DIV periods after the restart held steps out of the pattern, so a run of five periods gave three whole ones and the bench stopped. The run now holds six periods (49.9 ns).
 
 ### 7.12 The arbiter detector's threshold outside the search
-With the arbiter detector the DIV source at the old alignment put DIV 45 ps after REF at the pins, outside the search of +-32 ps. The search spans +-128 ps in 15 cycles.
+With the arbiter detector the DIV source at the old alignment put DIV 45 ps after REF at the pins, outside the search of +-32 ps. The search spans +-128 ps, in 11 cycles since the cuts of section 6.
 
 ### 7.13 The detector's search off by more than its slides
-At ss_hot the binary search alternated its decisions to the end, and DIV's delay to the pins moved with the last decision by up to 1 ps, so the search settled 0.5 ps or more from the threshold of a slide. The slides of +-0.5 ps then started past it, and the bench stopped. The slides now span +-2 ps in steps of 0.25 ps.
+At ss_hot the binary search alternated its decisions to the end, and DIV's delay to the pins moved with the last decision by up to 1 ps, so the search settled 0.5 ps or more from the threshold of a slide. The slides of +-0.5 ps then started past it, and the bench stopped. The slides now span +-2 ps, in steps of 0.5 ps since the cuts of section 6.
 
-### 7.14 The current fine bank does not follow a one-pole step
-At tt the lock code of the survey is 47, so the local steps cross the 47-to-48 carry. Across it the frequency first moves against the step and then settles over 3 to 4 ns, which no delayed one-pole step follows. The local steps came out between -7.8 and +4.0 MHz, and with that table most dj runs at N = 32 left the final gear. This is the current bank's settling (dco: design failures, sections 6 and 8), not fixed here. The rows `model_fit` and `model_fit_settled` hold it, and the local steps are taken again on the repaired bank.
+### 7.14 The first fine bank does not follow a one-pole step
+At tt the lock code of the survey is 47, so the local steps cross the 47-to-48 carry. Across it the frequency first moves against the step and then settles over 3 to 4 ns, which no delayed one-pole step follows. The local steps came out between -7.8 and +4.0 MHz, and with that table most dj runs at N = 32 left the final gear. This was the first bank's settling (dco notes, sections 2.6 and 2.8). The segmented bank replaced it, and its carries needed the split fit of section 7.16.
 
 ### 7.15 Lock lost under the oscillator's own noise
-With the device noise as seeded sequences the loop left the final gear at tt, with the measured fine table and with a plain one alike, while the same run with only the detector's noise held lock with 0.40 ps rms of phase error. The tail current's noise through the pushing gives L(f) of -49, -78 and -105 dBc/Hz at 10 kHz, 100 kHz and 1 MHz, against a final gear whose pulsed unit corrects about 0.07 ps a cycle. This is a finding on the oscillator and its bias (the tail mirror carries the bias cell's noise 80 times, unfiltered), not fixed here. The row `model_rj_held` holds it, and rj stands in signoff/pending.
+With the device noise as seeded sequences the loop left the final gear at tt, with the measured fine table and with a plain one alike, while the same run with only the detector's noise held lock with 0.40 ps rms of phase error. The tail current's noise through the pushing gives L(f) of -49, -78 and -105 dBc/Hz at 10 kHz, 100 kHz and 1 MHz, against a final gear whose pulsed unit corrects about 0.07 ps a cycle. This is a finding on the oscillator and its bias (the tail mirror carries the bias cell's noise 80 times, unfiltered), not fixed here. It still holds with the segmented bank and the present logic (section 5), the row `model_rj_held` holds it, and rj stands in signoff/pending.
+
+### 7.16 The carry glitch of the segmented bank
+With the segmented bank in place, the first oscillator run at tt (band 9, codes 76 to 80) fitted the change from 79 to 80, which swaps the binary part for a thermometer cell, as a step of 3.56 MHz with a residual of 25 fs, against about 0.9 MHz read from the settled periods. The frequency read 4006 MHz for one period after the change and then settled 1 MHz up. The pull-up of a cell's control node is faster than its pull-down, so the cell that turns on acts some tens of picoseconds before the cells that turn off, and no single delayed step follows that. A change that turns some cells on and others off is now fitted with two ramps, each with its own delay and lag, whose sum is the step (section 3). The same change then fitted to 0.33 fs.
+
+### 7.17 Cell fits taken over by the start-up drift
+With dwells of 1 ns and a window that began half a dwell before each change, the fits of the quarter-step cell and of the units came out between -20 and +39 MHz at tt, with lags at the bound of 20 ns. The core's bias drifted by about 1 MHz over the first 2 ns after the start kick, and a window of 0.5 ns before a change left the quadratic baseline free to take the step. The oscillator run now starts the tail at the level that the survey read, with the kick scaled as in the osc bench, takes the fine changes first and the cells after them, and begins each window 0.1 ns after the change before it (0.5 ns after a split change). At ff_cold the dither cell and the units still came out at -0.3 to -0.6 MHz with delays of 0.35 to 0.42 ns, because a window of 1.9 ns holds only 15 crossings and a late ramp let the quadratic baseline take the step. The cells now hold 1.5 ns each, and a delay is bounded by 0.3 ns.
+
+### 7.18 A 4 ps step in the oscillator run
+The oscillator run was tried at a fixed step of 4 ps, which halves its time points. The residual of the fine changes rose from 0.2 to 0.5 fs at 2 ps to 2.3 fs, and the cells no longer fitted, so the run stays at 2 ps. The survey runs at 4 ps, because they only place the codes and give the band line, and their readings are corrected for the trapezoidal rule (section 3).
+
+### 7.19 Kicks that move the swing
+Each charge kick moves the swing as well as the phase, and the swing moves the frequency for about a nanosecond after it. With 14 kicks of 4 fC a set, in order of phase, the frequency swung by up to 3 MHz across the kicks, and the held fit left 4.4 fs (tt). With the kicks in order of phase, a slow drift of the phase also lines up with the first harmonic of the sensitivity: at 1 fC the tank's rms sensitivity came out 6.0e-4 rad/fC with one settling term and 4.4e-4 rad/fC with two. The kicks now step their phase by 5/12 of a cycle from one to the next, carry 0.5 fC each, and are fitted with two settling terms.
+
+### 7.20 Tail kicks too close behind the tank kicks
+With each tail kick a quarter period behind its tank kick, the two sets could be told apart only by the crossings between them. At 0.5 fC the fit gave 1.65e-3 rad/fC for the tank and 1.88e-3 rad/fC for the tail with two settling terms, against 4.9e-4 and 3.2e-4 with one. The tail kicks now follow all the tank kicks as a set of their own, which gave 7.1e-4 and 2.1e-4 rad/fC at tt (section 5).
+
+### 7.21 Polarity probes short of the pins' offset
+The first polarity probes moved the DIV source by 100 ps and asked for DIV at least 50 ps to each side at the pins. At ss_hot DIV reaches the pins 62 ps after REF at the source's own alignment, so the early probe read -41.5 ps and the bench stopped. The probes now move the source by 120 ps, and each must put DIV at least 20 ps to its side, well outside any offset that the detector's row allows.
+
+### 7.22 The lag of a split change
+A split change first took as its lag the latest settling of its two ramps. At ff_cold the change from 51 to 52 then lagged 0.42 ns in a dwell of 1 ns and counted as not settled, though only 2 % of its step was left at the end of the dwell. The two ramps of a split fit are not unique, and one of them may carry a long lag at a small size. The lag of a split change is now that of one ramp which leaves the same share of the step at the end of the dwell, 0.25 ns there.
