@@ -21,7 +21,7 @@ The ngspice runs of the measure stage are listed in the following table.
 | stage_* | one stage of the detector's input paths, held at its switching point | DC sweep and `.noise` | timing noise of the decision |
 | osc_noise | fixture at the lock codes, LP, LN and the tail held at 8 bias points of one cycle | `.noise` | noise currents of the tank and the tail |
 
-The detector run first puts DIV 100 ps early and then 100 ps late, which gives the detector's polarity, and its search and slides take EARLY with that polarity. The model's detector answers with the polarity measured, so a detector that answers the wrong way round reaches the model as a loop that never locks, and the bench still prints every row.
+The detector run first moves the DIV source 120 ps early and then 120 ps late, which gives the detector's polarity, and its search and slides take EARLY with that polarity. The model's detector answers with the polarity measured, so a detector that answers the wrong way round reaches the model as a loop with positive feedback, and the bench still prints every row (section 8).
 
 ## 2 Equations
 
@@ -65,7 +65,7 @@ The parameters come from the runs listed in the following table.
 | Fine changes that turn some cells on and others off | oscillator | two delayed one-pole ramps with their own delays and lags, whose sum is the step |
 | Impulse sensitivities of tank and tail | oscillator, 12 kicks of 0.5 fC across the tank and then 12 into the tail node, one a period with the phase stepped by 5/12 of a cycle, with the codes held | the phase steps of each set tied to a Fourier series of five harmonics in the kick's phase, fitted with the held codes' frequency and two settling terms |
 | Detector kickback on the tank | oscillator, REF and DIV edges of the detector with its loop loads on the fixture's supplies | phase steps at the REF rise, REF fall and DIV fall |
-| Detector polarity, offset, hysteresis, gray zone | detector | two probes at -100 and +100 ps, an 11-cycle binary search on EARLY over +-128 ps, then slides of 0.5 ps a cycle over +-2 ps, later and earlier, with the offsets read at the pins |
+| Detector polarity, offset, hysteresis, gray zone | detector | two probes that move the DIV source by -120 and +120 ps, an 11-cycle binary search on EARLY over +-128 ps, then slides of 0.5 ps a cycle over +-2 ps, later and earlier, with the offsets read at the pins |
 | Detector and reference timing noise | stage_* | `.noise` of each stage held at its switching point, integrated over 1 kHz to 100 GHz, over the stage's edge slope in the oscillator run, with the a/f part kept as slow wander |
 | F4 pattern at N = 31 | calibration, divider | step deviations solved from the deviation of whole DIV periods, over four DIV periods |
 | Oscillator noise currents | osc_noise | `.noise` of the differential tank current and of the tail current, the core pair's share taken out of the tail's |
@@ -239,3 +239,18 @@ The first polarity probes moved the DIV source by 100 ps and asked for DIV at le
 
 ### 7.22 The lag of a split change
 A split change first took as its lag the latest settling of its two ramps. At ff_cold the change from 51 to 52 then lagged 0.42 ns in a dwell of 1 ns and counted as not settled, though only 2 % of its step was left at the end of the dwell. The two ramps of a split fit are not unique, and one of them may carry a long lag at a small size. The lag of a split change is now that of one ramp which leaves the same share of the step at the end of the dwell, 0.25 ns there.
+
+## 8 Planted Fault
+
+The fault bbpd_pair_crossed (tests/faults/bbpd_pair_crossed.patch) crosses the gates of the StrongARM input pair in bbpd, so EARLY answers with the opposite sign. Its [[fault]] entry in the Model section of signoff/bulvane.toml expects spec:dj to fail. It was checked on a patched copy of the project, with its netlists made again by `make netlists`, by `signoff sim signoff/bulvane.toml model --corner CORNER --samples 0` at each corner. The figures of the patched copy and of the clean runs of section 5 are given in the following table.
+
+| Figure | tt | ss_hot | ff_cold |
+|--------|----|--------|---------|
+| Detector polarity, patched | -1 | -1 | -1 |
+| dj_pp_ps, patched (ps) | 10740 | 14220 | 10710 |
+| dj_pp_ps, clean (ps) | 1.534 | 1.721 | 2.027 |
+| dj runs out of the final gear, patched, of 44 | 44 | 44 | 44 |
+| lock_time_us, patched | 7.192 | 16 (no lock) | 7.064 |
+| CPU of the patched run (s) | 477 | 459 | 477 |
+
+spec:dj fails at every corner with the fault and passes at every corner without it. lock_time is no guard against this slip: at tt and ff_cold the logic declared lock in every cold start with the detector's sign reversed, though no dj run held the final gear. With positive feedback the phase runs away, DIV is sampled at both of its levels in turn, and the sign windows balance.
