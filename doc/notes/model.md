@@ -253,4 +253,4 @@ The fault bbpd_pair_crossed (tests/faults/bbpd_pair_crossed.patch) crosses the g
 | lock_time_us, patched | 7.192 | 16 (no lock) | 7.064 |
 | CPU of the patched run (s) | 477 | 459 | 477 |
 
-spec:dj fails at every corner with the fault and passes at every corner without it. lock_time is no guard against this slip: at tt and ff_cold the logic declared lock in every cold start with the detector's sign reversed, though no dj run held the final gear. With positive feedback the phase runs away, DIV is sampled at both of its levels in turn, and the sign windows balance.
+spec:dj fails at every corner with the fault and passes at every corner without it. lock_time is no guard against this slip: at tt and ff_cold the logic declared lock in every cold start with the detector's sign reversed, though no dj run held the final gear. How the sign windows came to balance was not traced.
