@@ -146,7 +146,7 @@ The worst dj run of each kind is given in the following table, before the sawtoo
 | N = 31, 1.5 mean steps at the lock code | 0.794 | 1.196 | 0.807 |
 | N = 31, worst F4 pattern within 1.0 ps | 1.103 | 1.150 | 0.818 |
 
-The worst run was at N = 31 with the measured table and F4 pattern at tt (fractional code 15/16), and with half a mean step at the lock code at ss_hot (N = 31, 1/16) and ff_cold (N = 32, 13/16). The worst F4 pattern within the 1.0 ps bound gave 0.82 to 1.15 ps, below the 1.23 to 1.53 ps of the measured pattern, so neither pattern sets dj. The F4 spread with mismatch reaches 3.4 to 29 ps in the prescaler bench (five samples at tt, 4.3 GHz), far beyond the bound, and no model run covers it.
+The worst run was at N = 31 with the measured table and F4 pattern at tt (fractional code 15/16), and with half a mean step at the lock code at ss_hot (N = 31, 1/16) and ff_cold (N = 32, 13/16). The worst F4 pattern within the 1.0 ps bound, run at four fractional codes, gave 0.82 to 1.15 ps, against 1.23 to 1.53 ps for the measured pattern over all eight. The F4 spread with mismatch reaches 3.4 to 29 ps in the prescaler bench (five samples at tt, 4.3 GHz), far beyond the bound, and no model run covers it.
 
 At every corner the run with device noise leaves the final gear (section 7.15), so rj holds the wander of a loop out of lock and no bandwidth is decided. The slowest of the eight cold starts locked after 6.30 to 7.32 us at the three corners, with the present logic.
 
@@ -226,7 +226,7 @@ With the segmented bank in place, the first oscillator run at tt (band 9, codes 
 With dwells of 1 ns and a window that began half a dwell before each change, the fits of the quarter-step cell and of the units came out between -20 and +39 MHz at tt, with lags at the bound of 20 ns. The core's bias drifted by about 1 MHz over the first 2 ns after the start kick, and a window of 0.5 ns before a change left the quadratic baseline free to take the step. The oscillator run now starts the tail at the level that the survey read, with the kick scaled as in the osc bench, takes the fine changes first and the cells after them, and begins each window 0.1 ns after the change before it (0.5 ns after a split change). At ff_cold the dither cell and the units still came out at -0.3 to -0.6 MHz with delays of 0.35 to 0.42 ns, because a window of 1.9 ns holds only 15 crossings and a late ramp let the quadratic baseline take the step. The cells now hold 1.5 ns each, and a delay is bounded by 0.3 ns.
 
 ### 7.18 A 4 ps step in the oscillator run
-The oscillator run was tried at a fixed step of 4 ps, which halves its time points. The residual of the fine changes rose from 0.2 to 0.5 fs at 2 ps to 2.3 fs, and the cells no longer fitted, so the run stays at 2 ps. The survey runs at 4 ps, because they only place the codes and give the band line, and their readings are corrected for the trapezoidal rule (section 3).
+The oscillator run was tried once at a fixed step of 4 ps (tt), which halves its time points. The residual of the fine changes rose to 1.2 to 2.3 fs, against 0.2 to 0.5 fs in the runs at 2 ps, so the run stays at 2 ps. The survey runs at 4 ps, because they only place the codes and give the band line, and their readings are corrected for the trapezoidal rule (section 3).
 
 ### 7.19 Kicks that move the swing
 Each charge kick moves the swing as well as the phase, and the swing moves the frequency for about a nanosecond after it. With 14 kicks of 4 fC a set, in order of phase, the frequency swung by up to 3 MHz across the kicks, and the held fit left 4.4 fs (tt). With the kicks in order of phase, a slow drift of the phase also lines up with the first harmonic of the sensitivity: at 1 fC the tank's rms sensitivity came out 6.0e-4 rad/fC with one settling term and 4.4e-4 rad/fC with two. The kicks now step their phase by 5/12 of a cycle from one to the next, carry 0.5 fC each, and are fitted with two settling terms.
