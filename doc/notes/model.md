@@ -17,7 +17,7 @@ The ngspice runs of the measure stage are listed in the following table.
 | survey_4, survey_12 | loaded oscillator fixture (benches/osc_fixture.spice), band 4 at fine code 64, band 12 at 64 and then 32 | 2.6 and 4.2 ns at 4 ps | band line, mean fine step, swing, tail level and start kick |
 | oscillator | loaded fixture at the lock band, with the detector and its loop loads on the same supplies | 23.0 ns at 2 ps | absolute frequency, local fine steps, cells, delays and lags, pushing, impulse sensitivities, kickback, bias points, edge slopes |
 | calibration, divider | prescaler, counters and the monitor's input stages, driven from the coil at 3.875 GHz with the swing of its band | 3 ns, then 49.9 ns at 25 steps an input period | F4 step pattern at N = 31 |
-| detector | refbuf and bbpd with their loop loads | 36 reference cycles | polarity, offset, hysteresis, gray zone |
+| detector | refbuf and bbpd with their loop loads | 33 reference cycles, maximum step 50 ps | polarity, offset, hysteresis, gray zone |
 | stage_* | one stage of the detector's input paths, held at its switching point | DC sweep and `.noise` | timing noise of the decision |
 | osc_noise | fixture at the lock codes, LP, LN and the tail held at 8 bias points of one cycle | `.noise` | noise currents of the tank and the tail |
 
@@ -163,14 +163,14 @@ The CPU time of each run, measured by the bench itself (getrusage of the bench a
 | survey, two runs | 35.7 | 30.6 | 36.7 |
 | oscillator (23.0 ns at 2 ps) | 223.6 | 215.5 | 227.6 |
 | calibration and divider (49.9 ns at 25 steps an input period) | 121.0 | 103.1 | 122.1 |
-| detector (36 cycles) | 22.4 | 19.9 | 21.9 |
+| detector (33 cycles) | 22.4 | 19.9 | 21.9 |
 | detector path stages, eight runs | 16.0 | 10.9 | 15.8 |
 | oscillator noise, 8 bias points | 17.6 | 11.7 | 17.9 |
 | measure, in all | 442.8 | 395.0 | 450.1 |
 | model, closed-loop runs with the logic (54 scenarios, about 131,000 cycles) | 58.9 | 70.6 | 61.2 |
 | whole bench | 502 | 466 | 511 |
 
-That is 7.8 to 8.5 core-minutes a corner under this load, against the 4 aimed at and the 11 to 13 of the first bench, so the bench and its fault at three corners would take about 49 core-minutes against the 24 allotted. The runs were cut as follows: two survey runs at 4 ps instead of three at 2 ps, the divider at 25 steps an input period instead of 35 (at tt the F4 spread read 0.490 ps against 0.462 ps at 35 steps, each step within 0.03 ps) with the monitor's input stages in place of the whole ripple3, a detector run of 36 cycles with a maximum step of 50 ps instead of 53 cycles at 20 ps, 8 bias points instead of 16, and 44 dj runs of 1400 cycles instead of 96 of 1800 to 2400. The oscillator run was cut from 44 ns to 18.6 ns, and then grew back to 23.0 ns, because the cells needed dwells of 1.5 ns (section 7.17) and the tail kicks a set of their own (section 7.20). It and the divider run take about three quarters of the bench. Each ngspice run also spends one to two seconds reading the kit's models, about 20 s over the 15 runs.
+That is 7.8 to 8.5 core-minutes a corner under this load, against the 4 aimed at and the 11 to 13 of the first bench, so the bench and its fault at three corners would take about 49 core-minutes against the 24 allotted. The runs were cut as follows: two survey runs at 4 ps instead of three at 2 ps, the divider at 25 steps an input period instead of 35 (at tt the F4 spread read 0.490 ps against 0.462 ps at 35 steps, each step within 0.03 ps) with the monitor's input stages in place of the whole ripple3, a detector run of 33 cycles with a maximum step of 50 ps instead of 50 cycles at 20 ps, 8 bias points instead of 16, and 44 dj runs of 1400 cycles instead of 96 of 1800 to 2400. The oscillator run was cut from 44 ns to 18.6 ns, and then grew back to 23.0 ns, because the cells needed dwells of 1.5 ns (section 7.17) and the tail kicks a set of their own (section 7.20). It and the divider run take about three quarters of the bench. Each ngspice run also spends one to two seconds reading the kit's models, about 20 s over the 15 runs.
 
 ## 7 Failures Met
 
