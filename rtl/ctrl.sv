@@ -20,6 +20,9 @@ module ctrl #(
     parameter int GEAR1_BALANCE        = 2,
     parameter int GEAR2_BALANCE        = 2,
     parameter bit GEAR2_PULSE          = 1,
+    parameter int TRIM_INTEGRAL        = 64,
+    parameter int TRIM_STAGE           = 16,
+    parameter int TRIM_STAGES          = 5,
     parameter int BIAS_CYCLES          = 25,
     parameter int HALF_BAND_COUNTS     = 5,
     parameter int END_TOLERANCE_COUNTS = 10,
@@ -203,7 +206,10 @@ module ctrl #(
         .GEAR0_BALANCE  (GEAR0_BALANCE),
         .GEAR1_BALANCE  (GEAR1_BALANCE),
         .GEAR2_BALANCE  (GEAR2_BALANCE),
-        .GEAR2_PULSE    (GEAR2_PULSE)
+        .GEAR2_PULSE    (GEAR2_PULSE),
+        .TRIM_INTEGRAL  (TRIM_INTEGRAL),
+        .TRIM_STAGE     (TRIM_STAGE),
+        .TRIM_STAGES    (TRIM_STAGES)
     ) filter (
         .clk           (clk),
         .rst_n         (rst_n),

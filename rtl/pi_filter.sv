@@ -19,7 +19,10 @@ module pi_filter #(
     parameter int GEAR0_BALANCE  = 4,
     parameter int GEAR1_BALANCE  = 2,
     parameter int GEAR2_BALANCE  = 2,
-    parameter bit GEAR2_PULSE    = 1
+    parameter bit GEAR2_PULSE    = 1,
+    parameter int TRIM_INTEGRAL  = 64,
+    parameter int TRIM_STAGE     = 16,
+    parameter int TRIM_STAGES    = 5
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -56,6 +59,24 @@ module pi_filter #(
     logic [WIDTH-1:0] integral;
     logic [WIDTH-1:0] integral_next;
     logic [9:0]       gear_count;
+
+    // -------------------------------------------------------------------------
+    // Trim after a fine-code change in gear 3
+    // -------------------------------------------------------------------------
+    // A carry of the held code changes the frequency by the local step less
+    // four cells, which can reach 0.8 step with the bank's spread, and gear
+    // 3 alone needs hundreds of one-sided decisions to take that up. After
+    // every carry in gear 3 the filter therefore runs TRIM_STAGES stages of
+    // TRIM_STAGE decisions, with the units as in gear 2 and an integral step
+    // of TRIM_INTEGRAL halved at each stage. Gear and lock windows go on.
+
+    logic [2:0] trim_stage;
+    logic [7:0] trim_count;
+    logic       trimming;
+    logic [2:0] trim_shift;
+
+    assign trimming   = trim_stage != 3'd0;
+    assign trim_shift = 3'(TRIM_STAGES) - trim_stage;
 
     // -------------------------------------------------------------------------
     // Gains and lengths by gear
@@ -115,7 +136,8 @@ module pi_filter #(
                 balance       = 8'(GEAR2_BALANCE);
             end
             default: begin
-                integral_gain = WIDTH'(GEAR3_INTEGRAL);
+                integral_gain = trimming ? WIDTH'(TRIM_INTEGRAL) >> trim_shift
+                                         : WIDTH'(GEAR3_INTEGRAL);
                 fine_gain     = 7'd0;
                 gear_first    = '1;
                 gear_last     = '1;
@@ -225,9 +247,9 @@ module pi_filter #(
         endcase
     end
 
-    // Gear 2 drives the pulsed unit as gear 3 does, so that its mean already
-    // holds the pulse's bias of half a unit for one F4 period.
-    assign prop_units = (gear != 2'd2) ? units_next
+    // Gear 2 and the trim drive the pulsed unit as gear 3 does, so that its
+    // mean already holds the pulse's bias of half a unit for one F4 period.
+    assign prop_units = (gear != 2'd2 && !trimming) ? units_next
                       : early ? units_next - 3'd1 : units_next + 3'd1;
 
     always_comb begin
@@ -259,6 +281,8 @@ module pi_filter #(
             shift_sum       <= '0;
             balanced_before <= 1'b0;
             clipped         <= 1'b0;
+            trim_stage      <= '0;
+            trim_count      <= '0;
         end else begin
             clipped <= run && integral_clips;
 
@@ -280,6 +304,21 @@ module pi_filter #(
                 quarter    <= quarter_next;
                 units      <= units_next;
                 prop       <= prop_next;
+            end
+
+            if (regear || fallback) begin
+                trim_stage <= '0;
+                trim_count <= '0;
+            end else if (run && gear == 2'd3 && carry) begin
+                trim_stage <= 3'(TRIM_STAGES);
+                trim_count <= 8'(TRIM_STAGE - 1);
+            end else if (run && trimming) begin
+                if (trim_count == 8'd0) begin
+                    trim_stage <= trim_stage - 3'd1;
+                    trim_count <= 8'(TRIM_STAGE - 1);
+                end else begin
+                    trim_count <= trim_count - 8'd1;
+                end
             end
 
             if (regear) begin
