@@ -10,7 +10,7 @@ set cases {
     reset_values restart_timing registers user_reading lock_windows
     lock_sum_limit lock_reading_off fine_segments proportional_gear0
     proportional_gear1 proportional_gear2 proportional_gear3 quarter_cells
-    fine_hysteresis integral_steps clipping sigma_delta_average sigma_delta_hold
+    fine_hysteresis carry_trim integral_steps clipping sigma_delta_average sigma_delta_hold
     gear_lengths gear_balance regear fallback preset_swallow
 }
 

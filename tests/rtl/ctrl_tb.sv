@@ -561,6 +561,50 @@ module ctrl_tb;
               "past two cells under the step: carry down");
 
         // ---------------------------------------------------------------------
+        // A carry in gear 3 starts five stages of 16 decisions with integral
+        // steps of 64 down to 4 and the units of gear 2. A carry in gear 2
+        // starts none, and a regear ends the trim.
+        begin_case("carry_trim");
+        load_unit(7'd64, 2'd3);
+        repeat (1023) decide(1'b0);
+        check(unit_code() == 64 && !filter.trimming, "gear 3: held two cells past the step, no trim");
+        decide(1'b0);
+        check(unit_code() == 65 && filter.trimming && unit_prop === 8'b0001_1111,
+              "carry up starts the trim, units of the old level");
+        count = 0;
+        for (int cycle = 0; cycle < 80; cycle++) begin
+            expected = 64 >> (cycle / 16);
+            previous = integral();
+            decide(cycle % 2 == 1);
+            latest = integral();
+            if ((cycle % 2 == 1 ? previous - latest : latest - previous) !== 17'(expected))
+                count++;
+            if (unit_prop !== (cycle % 2 == 1 ? 8'b0000_1110 : 8'b0011_1111))
+                count++;
+        end
+        check(count == 0, $sformatf("%0d misses in the 80 trim decisions", count));
+        check(!filter.trimming && unit_code() == 65, "trim over after 80 decisions");
+        previous = integral();
+        decide(1'b0);
+        check(integral() - previous === 17'd1 && unit_prop === 8'b0001_1111, "gear 3 step and units after the trim");
+        repeat (1025) decide(1'b1);
+        check(unit_code() == 65 && !filter.trimming, "held two cells under the step");
+        decide(1'b1);
+        check(unit_code() == 64 && filter.trimming, "carry down starts the trim");
+        previous = integral();
+        decide(1'b1);
+        check(previous - integral() === 17'd64, "first trim step down is 64");
+        @(negedge clk);
+        unit_regear = 1'b1;
+        @(posedge clk);
+        #1;
+        unit_regear = 1'b0;
+        check(!filter.trimming && gear === 2'd0, "regear ends the trim");
+        load_unit(7'd64, 2'd2);
+        repeat (128) decide(1'b0);
+        check(unit_code() == 65 && gear === 2'd2 && !filter.trimming, "a carry in gear 2 starts no trim");
+
+        // ---------------------------------------------------------------------
         begin_case("integral_steps");
         for (int g = 0; g < 4; g++) begin
             expected = 512 >> (3 * g);
