@@ -16,8 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[0] = str(ROOT)
 sys.path.insert(1, str(ROOT / "benches"))
 
-from logic_checks import (entries, first_high, first_low, held, lock_cycle,  # noqa: E402
-                          mean_frequency, monitor_windows)
+from logic_checks import (code_changes, entries, excursion, first_high, first_low,  # noqa: E402
+                          held, lock_cycle, longest_run, mean_frequency, monitor_windows)
 from model.closed_loop import run_scenarios  # noqa: E402
 
 CASE_FILE = ROOT / "tests" / "cases" / "logic_plant.json"
@@ -37,6 +37,8 @@ WRITE_LATENCY = 2         # cycles from a write of P or S to lock low and search
 REF_WANDER_S  = 0.5e-12   # REF phase sequence of the harness case, 250 kHz sine
 REF_WANDER_CYCLES = 500
 REF_STEP_S    = 1e-12     # and a REF step on top of it
+DJ_LIMIT_S    = 8e-12     # deterministic jitter in lock, peak-to-peak
+TARGET_HZ     = 4.0e9     # N = 32
 
 # ------------------------------------------------------------------------------
 # Register map and sequencer states
@@ -74,6 +76,74 @@ def plant(settings, variant=None, band_shift_hz=0.0):
     }
     return {"oscillator": oscillator, "divider": values["divider"],
             "detector": values["detector"], "monitor_phase": values["monitor_phase"]}
+
+
+# ------------------------------------------------------------------------------
+# Drift of the target across one fine boundary
+# ------------------------------------------------------------------------------
+# The plant has one local step at the boundary and one weight for the quarter,
+# dither and unit cells. Band 9 is placed so that the preset code in gear 3,
+# with two quarter cells and four units on, meets the target. REF then
+# speeds up at fast_rate fine steps a cycle until the level stands margin_lsb
+# under the carry, and at slow_rate from there on.
+
+def drift_ramp(drift, weight, cycles):
+    """Rise of the target in fine steps at each cycle, and the first cycle of
+    the slow ramp."""
+    reach = (1024 - drift["margin_lsb"]) / 256 * weight
+    slow_from = drift["ramp_start"] + int(reach / drift["fast_rate"])
+    cycle = np.arange(cycles)
+    slope = np.where(cycle < drift["ramp_start"], 0.0,
+                     np.where(cycle < slow_from, drift["fast_rate"], drift["slow_rate"]))
+    return np.concatenate([[0.0], np.cumsum(slope)[:-1]]), slow_from
+
+
+def drift_scenario(settings, name, step=None, weight=None, boundary=None, slow_rate=None):
+    """Scenario of a drift case of the case file, or of the same ramp with the
+    step, weight, boundary or slow rate given. Returns it with the target
+    frequency of each cycle and the first cycle of the slow ramp."""
+    values = settings["plant"]
+    drift = dict(settings["drift"])
+    case = dict(drift["cases"][name]) if name in drift["cases"] else {}
+    for key, given in (("step", step), ("weight", weight), ("boundary", boundary)):
+        if given is not None:
+            case[key] = given
+    if slow_rate is not None:
+        drift["slow_rate"] = slow_rate
+
+    step_hz = values["fine_step_hz"]
+    steps = np.full(127, step_hz)
+    steps[case["boundary"]] = case["step"] * step_hz
+    fine = np.concatenate([[0.0], np.cumsum(steps)])
+    cell = case["weight"] * step_hz
+    tracking = fine[case["boundary"]] + cell * (6 + drift["pulse_share"])
+    band = TARGET_HZ - tracking
+    for _ in range(30):
+        band = TARGET_HZ - tracking * (band / values["reference_hz"]) ** 3
+    scale = (band / values["reference_hz"]) ** 3
+
+    cycles = drift["cycles"]
+    rise, slow_from = drift_ramp(drift, case["weight"], cycles)
+    target = rise * step_hz * scale
+    offsets = np.concatenate([[0.0], np.cumsum(-PERIOD_S * target / TARGET_HZ)[:-1]])
+    oscillator = {
+        "band_hz":        [band + values["band_step_hz"] * (index - 9) for index in range(16)],
+        "fine_offset_hz": list(fine),
+        "quarter_hz":     cell,
+        "dither_hz":      cell,
+        "prop_hz":        cell,
+        "pulse_hz":       cell,
+        "reference_hz":   values["reference_hz"],
+        "code_delay_s":   values["code_delay_s"],
+        "code_lag_s":     values["code_lag_s"],
+    }
+    # The counters land on REF, so gear 3 starts with no phase to pull in.
+    scenario = {"name": name, "cycles": cycles, "oscillator": oscillator,
+                "divider": dict(values["divider"], landing_s=0.0), "detector": values["detector"],
+                "monitor_phase": values["monitor_phase"],
+                "preset": {"coarse": 9, "fine": case["boundary"], "gear": 3},
+                "ref_phase_s": list(offsets)}
+    return scenario, TARGET_HZ + target, slow_from
 
 
 def reading_request(at, window):
@@ -126,7 +196,7 @@ def scenarios(settings):
         scenario("ref_phase", 900, plant(settings), preset={"coarse": 9, "fine": 62, "gear": 1},
                  ref_phase_s=list(REF_WANDER_S * np.sin(2 * np.pi * np.arange(900) / REF_WANDER_CYCLES)),
                  ref_steps=[{"cycle": 700, "step_s": REF_STEP_S}]),
-    ]
+    ] + [drift_scenario(settings, name)[0] for name in settings["drift"]["cases"]]
 
 
 # ------------------------------------------------------------------------------
@@ -383,7 +453,46 @@ def evaluate(traces, settings):
     case = new("harness_trace", "ref_phase")
     check_harness(case, settings)
     check_lock(case, limit=700)
+
+    # slow drift across a carry with the worst steps the rows allow
+    for name in settings["drift"]["cases"]:
+        check_drift(new(name, name), settings)
     return cases
+
+
+def check_drift(case, settings):
+    """Lock before the ramp, held through one carry of the held code, with
+    DIV inside the jitter limit across it."""
+    trace = case.trace
+    _, target, slow_from = drift_scenario(settings, case.name)
+    boundary = settings["drift"]["cases"][case.name]["boundary"]
+    start = settings["drift"]["ramp_start"]
+    locked = first_high(trace["locked"])
+    case.check(locked is not None and locked < start and lock_cycle(trace["locked"]) == locked,
+               f"locked before cycle {start} and held to the end (first lock {locked})")
+    if locked is None:
+        return
+    phase = np.asarray(trace["phase_error_s"][locked:])
+    worst = float(np.max(np.abs(phase))) if np.all(np.isfinite(phase)) else np.inf
+    case.check(worst <= PHASE_LIMIT_S,
+               f"DIV within {PHASE_LIMIT_S * 1e12:.0f} ps of REF while locked (worst {worst * 1e12:.2f} ps)")
+    error = mean_frequency(trace, locked) - float(np.mean(target[locked:]))
+    case.check(abs(error) <= FREQUENCY_TOL,
+               f"mean frequency within {FREQUENCY_TOL / 1e3:.0f} kHz of the moving target ({error / 1e3:.2f} kHz)")
+    case.check(np.all(np.asarray(trace["gear"][locked:]) == 3), "gear 3 throughout")
+    changes = code_changes(trace["fine"], locked)
+    case.check(len(changes) == 1 and changes[0][1:] == (boundary, boundary + 1) and changes[0][0] > slow_from,
+               f"one carry from {boundary} to {boundary + 1} on the slow ramp (got {len(changes)}: {changes[:4]})")
+    # A restart of the counters holds DIV, which leaves no excursion to measure
+    try:
+        swing = excursion(trace["phase_error_s"], slow_from)
+    except ValueError:
+        swing = np.inf
+    case.check(swing <= DJ_LIMIT_S,
+               f"DIV within {DJ_LIMIT_S * 1e12:.0f} ps peak-to-peak on the slow ramp (got {swing * 1e12:.2f} ps)")
+    if changes:
+        case.figure(f"carry at cycle {changes[0][0]}")
+    case.figure(f"{swing * 1e12:.2f} ps peak-to-peak, longest run {longest_run(trace['early'], slow_from)}")
 
 
 def check_harness(case, settings):

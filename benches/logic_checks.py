@@ -96,6 +96,44 @@ def mean_frequency(trace, start, end=None):
 
 
 # ------------------------------------------------------------------------------
+# Drift across a fine boundary
+# ------------------------------------------------------------------------------
+
+def excursion(phase, start, end=None):
+    """Peak-to-peak of DIV against REF over start to end, in the unit given.
+    A span with a held DIV (nan) or no sample is refused."""
+    values = np.asarray(phase, dtype=float)
+    if values.ndim != 1:
+        raise ValueError("excursion: expected a column")
+    start, end = _span(len(values), start, end)
+    span = values[start:end]
+    if span.size == 0 or not np.all(np.isfinite(span)):
+        raise ValueError(f"excursion: no finite phase over cycles {start} to {end}")
+    return float(span.max() - span.min())
+
+
+def code_changes(values, start=0, end=None):
+    """(cycle, old, new) for each change of a code column within the span."""
+    column = np.asarray(values, dtype=float)
+    if column.ndim != 1 or not np.all(np.isfinite(column)) or np.any(column != np.round(column)):
+        raise ValueError("code_changes: expected a column of whole codes")
+    start, end = _span(len(column), start, end)
+    return [(cycle, int(column[cycle - 1]), int(column[cycle]))
+            for cycle in range(max(start, 1), end) if column[cycle] != column[cycle - 1]]
+
+
+def longest_run(early, start=0, end=None):
+    """Most decisions of one sign in a row within the span."""
+    decisions = flags(early, "early")
+    start, end = _span(len(decisions), start, end)
+    best = run = 0
+    for cycle in range(start, end):
+        run = run + 1 if cycle > start and decisions[cycle] == decisions[cycle - 1] else 1
+        best = max(best, run)
+    return best
+
+
+# ------------------------------------------------------------------------------
 # Monitor
 # ------------------------------------------------------------------------------
 

@@ -11,8 +11,9 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from logic_checks import (entries, first_high, first_low, flags, held,  # noqa: E402
-                          lock_cycle, lock_steps, mean_frequency, monitor_windows, unknown_bits)
+from logic_checks import (code_changes, entries, excursion, first_high, first_low,  # noqa: E402
+                          flags, held, lock_cycle, lock_steps, longest_run, mean_frequency,
+                          monitor_windows, unknown_bits)
 
 
 class FlagTest(unittest.TestCase):
@@ -79,6 +80,45 @@ class CodesTest(unittest.TestCase):
             mean_frequency({"frequency_hz": [1.0, np.nan]}, 0)
         with self.assertRaises(ValueError):
             mean_frequency(trace, 2, 2)
+
+
+class DriftTest(unittest.TestCase):
+
+    def test_excursion_of_a_sine(self):
+        phase = 3e-12 * np.sin(2 * np.pi * np.arange(400) / 40) + 1e-12
+        self.assertAlmostEqual(excursion(phase, 0) * 1e12, 6.0, places=6)
+        # half a period runs from the mean to the crest and back
+        self.assertAlmostEqual(excursion(phase, 0, 21) * 1e12, 3.0, places=6)
+        self.assertAlmostEqual(excursion(phase, 10, 11), 0.0)
+
+    def test_excursion_refuses_a_held_or_empty_span(self):
+        phase = np.array([np.nan, 1.0, 2.0, -1.0])
+        self.assertEqual(excursion(phase, 1), 3.0)
+        with self.assertRaises(ValueError):
+            excursion(phase, 0)
+        with self.assertRaises(ValueError):
+            excursion(phase, 2, 2)
+        with self.assertRaises(ValueError):
+            excursion(phase, 0, 9)
+
+    def test_code_changes(self):
+        fine = [63, 63, 64, 64, 63, 65]
+        self.assertEqual(code_changes(fine), [(2, 63, 64), (4, 64, 63), (5, 63, 65)])
+        self.assertEqual(code_changes(fine, 3, 5), [(4, 64, 63)])
+        self.assertEqual(code_changes([7, 7, 7]), [])
+        for garbled in ([63, np.nan], [63.5, 64], [[63, 64]]):
+            with self.assertRaises(ValueError, msg=repr(garbled)):
+                code_changes(garbled)
+
+    def test_longest_run(self):
+        early = [1, 1, 0, 0, 0, 1, 0, 0]
+        self.assertEqual(longest_run(early), 3)
+        self.assertEqual(longest_run(early[::-1]), 3)
+        self.assertEqual(longest_run(early, 3), 2)
+        self.assertEqual(longest_run(early, 6), 2)
+        self.assertEqual(longest_run([0] * 5), 5)
+        with self.assertRaises(ValueError):
+            longest_run([1, 2, 0])
 
 
 class MonitorTest(unittest.TestCase):
