@@ -98,9 +98,11 @@ def drift_ramp(drift, weight, cycles):
     return np.concatenate([[0.0], np.cumsum(slope)[:-1]]), slow_from
 
 
-def drift_scenario(settings, name, step=None, weight=None, boundary=None, slow_rate=None):
+def drift_scenario(settings, name, step=None, weight=None, boundary=None, slow_rate=None,
+                   cycles=None, falling=False):
     """Scenario of a drift case of the case file, or of the same ramp with the
-    step, weight, boundary or slow rate given. Returns it with the target
+    step, weight, boundary, slow rate or length given. A falling ramp crosses
+    the step under the boundary code. Returns the scenario with the target
     frequency of each cycle and the first cycle of the slow ramp."""
     values = settings["plant"]
     drift = dict(settings["drift"])
@@ -110,10 +112,12 @@ def drift_scenario(settings, name, step=None, weight=None, boundary=None, slow_r
             case[key] = given
     if slow_rate is not None:
         drift["slow_rate"] = slow_rate
+    if cycles is not None:
+        drift["cycles"] = cycles
 
     step_hz = values["fine_step_hz"]
     steps = np.full(127, step_hz)
-    steps[case["boundary"]] = case["step"] * step_hz
+    steps[case["boundary"] - 1 if falling else case["boundary"]] = case["step"] * step_hz
     fine = np.concatenate([[0.0], np.cumsum(steps)])
     cell = case["weight"] * step_hz
     tracking = fine[case["boundary"]] + cell * (6 + drift["pulse_share"])
@@ -124,7 +128,7 @@ def drift_scenario(settings, name, step=None, weight=None, boundary=None, slow_r
 
     cycles = drift["cycles"]
     rise, slow_from = drift_ramp(drift, case["weight"], cycles)
-    target = rise * step_hz * scale
+    target = (-rise if falling else rise) * step_hz * scale
     offsets = np.concatenate([[0.0], np.cumsum(-PERIOD_S * target / TARGET_HZ)[:-1]])
     oscillator = {
         "band_hz":        [band + values["band_step_hz"] * (index - 9) for index in range(16)],
@@ -467,12 +471,15 @@ def check_drift(case, settings):
     _, target, slow_from = drift_scenario(settings, case.name)
     boundary = settings["drift"]["cases"][case.name]["boundary"]
     start = settings["drift"]["ramp_start"]
+    # The harness moves no REF edge past the last cycle, so the last phase
+    # is taken against an edge off the ramp and is left out.
+    end = len(trace["locked"]) - 1
     locked = first_high(trace["locked"])
     case.check(locked is not None and locked < start and lock_cycle(trace["locked"]) == locked,
                f"locked before cycle {start} and held to the end (first lock {locked})")
     if locked is None:
         return
-    phase = np.asarray(trace["phase_error_s"][locked:])
+    phase = np.asarray(trace["phase_error_s"][locked:end])
     worst = float(np.max(np.abs(phase))) if np.all(np.isfinite(phase)) else np.inf
     case.check(worst <= PHASE_LIMIT_S,
                f"DIV within {PHASE_LIMIT_S * 1e12:.0f} ps of REF while locked (worst {worst * 1e12:.2f} ps)")
@@ -485,7 +492,7 @@ def check_drift(case, settings):
                f"one carry from {boundary} to {boundary + 1} on the slow ramp (got {len(changes)}: {changes[:4]})")
     # A restart of the counters holds DIV, which leaves no excursion to measure
     try:
-        swing = excursion(trace["phase_error_s"], slow_from)
+        swing = excursion(trace["phase_error_s"], slow_from, end)
     except ValueError:
         swing = np.inf
     case.check(swing <= DJ_LIMIT_S,

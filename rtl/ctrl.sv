@@ -22,7 +22,7 @@ module ctrl #(
     parameter bit GEAR2_PULSE          = 1,
     parameter int TRIM_INTEGRAL        = 64,
     parameter int TRIM_STAGE           = 16,
-    parameter int TRIM_STAGES          = 5,
+    parameter int TRIM_STAGES          = 6,
     parameter int BIAS_CYCLES          = 25,
     parameter int HALF_BAND_COUNTS     = 5,
     parameter int END_TOLERANCE_COUNTS = 10,

@@ -22,7 +22,7 @@ module pi_filter #(
     parameter bit GEAR2_PULSE    = 1,
     parameter int TRIM_INTEGRAL  = 64,
     parameter int TRIM_STAGE     = 16,
-    parameter int TRIM_STAGES    = 5
+    parameter int TRIM_STAGES    = 6
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -561,8 +561,8 @@ module ctrl_tb;
               "past two cells under the step: carry down");
 
         // ---------------------------------------------------------------------
-        // A carry in gear 3 starts five stages of 16 decisions with integral
-        // steps of 64 down to 4 and the units of gear 2. A carry in gear 2
+        // A carry in gear 3 starts six stages of 16 decisions with integral
+        // steps of 64 down to 2 and the units of gear 2. A carry in gear 2
         // starts none, and a regear ends the trim.
         begin_case("carry_trim");
         load_unit(7'd64, 2'd3);
@@ -572,7 +572,7 @@ module ctrl_tb;
         check(unit_code() == 65 && filter.trimming && unit_prop === 8'b0001_1111,
               "carry up starts the trim, units of the old level");
         count = 0;
-        for (int cycle = 0; cycle < 80; cycle++) begin
+        for (int cycle = 0; cycle < 96; cycle++) begin
             expected = 64 >> (cycle / 16);
             previous = integral();
             decide(cycle % 2 == 1);
@@ -582,8 +582,8 @@ module ctrl_tb;
             if (unit_prop !== (cycle % 2 == 1 ? 8'b0000_1110 : 8'b0011_1111))
                 count++;
         end
-        check(count == 0, $sformatf("%0d misses in the 80 trim decisions", count));
-        check(!filter.trimming && unit_code() == 65, "trim over after 80 decisions");
+        check(count == 0, $sformatf("%0d misses in the 96 trim decisions", count));
+        check(!filter.trimming && unit_code() == 65, "trim over after 96 decisions");
         previous = integral();
         decide(1'b0);
         check(integral() - previous === 17'd1 && unit_prop === 8'b0001_1111, "gear 3 step and units after the trim");
