@@ -129,7 +129,8 @@ def drift_scenario(settings, name, step=None, weight=None, boundary=None, slow_r
     cycles = drift["cycles"]
     rise, slow_from = drift_ramp(drift, case["weight"], cycles)
     target = (-rise if falling else rise) * step_hz * scale
-    offsets = np.concatenate([[0.0], np.cumsum(-PERIOD_S * target / TARGET_HZ)[:-1]])
+    periods = PERIOD_S * TARGET_HZ / (TARGET_HZ + target)
+    offsets = np.concatenate([[0.0], np.cumsum(periods - PERIOD_S)[:-1]])
     oscillator = {
         "band_hz":        [band + values["band_step_hz"] * (index - 9) for index in range(16)],
         "fine_offset_hz": list(fine),
