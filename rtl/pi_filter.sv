@@ -69,13 +69,16 @@ module pi_filter #(
     // every carry in gear 3 the filter therefore runs TRIM_STAGES stages of
     // TRIM_STAGE decisions, with the units as in gear 2 and an integral step
     // of TRIM_INTEGRAL halved at each stage. Gear and lock windows go on.
+    // The decision that arrives next was taken before the new code acted,
+    // so the trim waits one decision in plain gear 3 rather than kick on it.
 
     logic [2:0] trim_stage;
     logic [7:0] trim_count;
+    logic       trim_wait;
     logic       trimming;
     logic [2:0] trim_shift;
 
-    assign trimming   = trim_stage != 3'd0;
+    assign trimming   = trim_stage != 3'd0 && !trim_wait;
     assign trim_shift = 3'(TRIM_STAGES) - trim_stage;
 
     // -------------------------------------------------------------------------
@@ -283,6 +286,7 @@ module pi_filter #(
             clipped         <= 1'b0;
             trim_stage      <= '0;
             trim_count      <= '0;
+            trim_wait       <= 1'b0;
         end else begin
             clipped <= run && integral_clips;
 
@@ -309,9 +313,13 @@ module pi_filter #(
             if (regear || fallback) begin
                 trim_stage <= '0;
                 trim_count <= '0;
+                trim_wait  <= 1'b0;
             end else if (run && gear == 2'd3 && carry) begin
                 trim_stage <= 3'(TRIM_STAGES);
                 trim_count <= 8'(TRIM_STAGE - 1);
+                trim_wait  <= 1'b1;
+            end else if (run && trim_wait) begin
+                trim_wait <= 1'b0;
             end else if (run && trimming) begin
                 if (trim_count == 8'd0) begin
                     trim_stage <= trim_stage - 3'd1;

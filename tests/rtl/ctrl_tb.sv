@@ -561,16 +561,20 @@ module ctrl_tb;
               "past two cells under the step: carry down");
 
         // ---------------------------------------------------------------------
-        // A carry in gear 3 starts six stages of 16 decisions with integral
-        // steps of 64 down to 2 and the units of gear 2. A carry in gear 2
-        // starts none, and a regear ends the trim.
+        // A carry in gear 3 starts, one decision later, six stages of 16
+        // decisions with integral steps of 64 down to 2 and the units of
+        // gear 2. A carry in gear 2 starts none, and a regear ends the trim.
         begin_case("carry_trim");
         load_unit(7'd64, 2'd3);
         repeat (1023) decide(1'b0);
         check(unit_code() == 64 && !filter.trimming, "gear 3: held two cells past the step, no trim");
         decide(1'b0);
-        check(unit_code() == 65 && filter.trimming && unit_prop === 8'b0001_1111,
-              "carry up starts the trim, units of the old level");
+        check(unit_code() == 65 && filter.trim_wait && !filter.trimming && unit_prop === 8'b0001_1111,
+              "carry up: the trim waits one decision");
+        previous = integral();
+        decide(1'b1);
+        check(previous - integral() === 17'd1 && unit_prop === 8'b0001_1110 && filter.trimming,
+              "the decision waited on takes the gear 3 step and units");
         count = 0;
         for (int cycle = 0; cycle < 96; cycle++) begin
             expected = 64 >> (cycle / 16);
@@ -587,10 +591,11 @@ module ctrl_tb;
         previous = integral();
         decide(1'b0);
         check(integral() - previous === 17'd1 && unit_prop === 8'b0001_1111, "gear 3 step and units after the trim");
-        repeat (1025) decide(1'b1);
+        repeat (1024) decide(1'b1);
         check(unit_code() == 65 && !filter.trimming, "held two cells under the step");
         decide(1'b1);
-        check(unit_code() == 64 && filter.trimming, "carry down starts the trim");
+        check(unit_code() == 64 && filter.trim_wait, "carry down starts the trim");
+        decide(1'b1);
         previous = integral();
         decide(1'b1);
         check(previous - integral() === 17'd64, "first trim step down is 64");
@@ -599,10 +604,11 @@ module ctrl_tb;
         @(posedge clk);
         #1;
         unit_regear = 1'b0;
-        check(!filter.trimming && gear === 2'd0, "regear ends the trim");
+        check(!filter.trimming && !filter.trim_wait && gear === 2'd0, "regear ends the trim");
         load_unit(7'd64, 2'd2);
         repeat (128) decide(1'b0);
-        check(unit_code() == 65 && gear === 2'd2 && !filter.trimming, "a carry in gear 2 starts no trim");
+        check(unit_code() == 65 && gear === 2'd2 && !filter.trimming && !filter.trim_wait,
+              "a carry in gear 2 starts no trim");
 
         // ---------------------------------------------------------------------
         begin_case("integral_steps");
