@@ -247,3 +247,105 @@ The first behavioural run started 44 ps late instead of 30 ps. The dac bridges h
 ## 9 Open Items
 
 benches/loop_behavioural.sp and the fine-code readings of the loop bench (the saved FINE6..FINE0 nodes and `loop::codes_after` in benches/lib/loop_run.tcl) still use the wrapper and pins of the first logic, so neither has been run with this logic. The cold starts of the logic bench locked after 7.54 to 8.63 us, against the 10 us limit, and the gains and gear lengths are the plan's starting values until the model's Monte Carlo sets them.
+
+
+## 10 Last Gear Across a Fine Boundary
+
+### 10.1 Case
+
+In gear 3 the integral moves one LSB (1/1024 of a fine step) a decision, and the held fine code changes only when the integral lies two cells past either end of its step. At a carry up from code c to c + 1 the cells below drop by four, so the frequency changes by the local step s less the four cells 4w. The fine bench holds every settled step within 0.82 to 1.23 mean steps, the project rows allow 0.5 to 1.5, and a quarter-step unit weighs 0.29 to 0.32 of a fine step at the three corners (dco: banks and design failures, sections 1.4 to 1.6). The change can therefore reach 0.78 step, about 1.4 ps of DIV a cycle. The pulsed unit of gear 3 moves DIV by only about 0.06 ps a cycle, and the integral takes hundreds of decisions to follow. When the target drifts slowly across a boundary, as it does with temperature and supply, the signs stay one-sided after the carry and the lock detector declares a loss.
+
+### 10.2 Trim after a carry
+
+Every carry of the held code in gear 3 starts a trim. The trim first waits one decision in plain gear 3, because the decision that arrives next was taken before the new code acted. It then runs six stages of 16 decisions. During these the units follow the sign for the whole cycle as in gear 2, one unit more on a late decision and one less on an early one, and the integral step starts at 64 LSB and halves at each stage (64, 32, 16, 8, 4 and 2). Gear 3 then resumes with its step of 1 LSB and the pulsed unit. The trim needs no knowledge of the step, so no register was added.
+
+The first stage moves the frequency by 0.06 to 0.08 step a decision, which takes up a change of 0.78 step within about a dozen decisions while one unit (0.25 to 0.32 step, about 0.5 ps a cycle) holds DIV. The halving leaves the integral within a few LSB of the target when gear 3 resumes. A stage of 16 decisions lets the limit cycle of each stage settle before the next.
+
+The gear stays 3 and the lock windows go on counting, so lock stays asserted through a trim, and a trim that does not settle still ends in a loss. A carry during a trim starts it again, and a regear or a fallback ends it. A carry in gears 0 to 2 starts none, because those gears follow any change with their own steps.
+
+The trim is set by the module parameters of `ctrl` and `pi_filter` given in the following table.
+
+| Parameter | Default | Meaning |
+|-----------|---------|---------|
+| TRIM_INTEGRAL | 64 | integral step of the first stage, 1/1024 fine step |
+| TRIM_STAGE | 16 | decisions a stage |
+| TRIM_STAGES | 6 | stages, at most 7, with 0 turning the trim off |
+
+### 10.3 Drift runs
+
+The sweep benches/logic_drift.py runs the RTL in Icarus around the model's plant through the closed-loop harness (the model with the RTL, no transistor). The plant is that of the logic bench's case file with one local step s at the boundary and the quarter, dither and unit cells all at the weight w. Two boundaries are crossed, code 63 to 64 (a thermometer carry) and code 71 to 72 (a binary carry that turns F3 on and F2 to F0 off). Each run starts in gear 3 at the boundary code, with band 9 placed so that the preset level meets the target and the counters landing on REF. From cycle 400 REF raises the target by 4e-4 fine step a cycle until the level stands 24 LSB under the carry, and by 1e-5 fine step a cycle from there to cycle 7000. The figure is DIV peak-to-peak from the start of the slow ramp to the end of the run, or up to the loss where lock was lost. The detector has 0.2 ps rms of noise with seed 11.
+
+The results are given in the following table, as lock held or lost and DIV peak-to-peak in ps. The runs before the trim used the same sweep on the logic as it stood before the trim was added.
+
+| Step s | Weight w | 4w | Thermometer, before | Thermometer, after | Binary, before | Binary, after |
+|--------|----------|----|---------------------|--------------------|----------------|---------------|
+| 0.50 | 0.25 | 1.00 | lost, 50.43 | held, 3.59 | lost, 50.16 | held, 3.57 |
+| 0.50 | 0.29 | 1.16 | lost, 81.48 | held, 4.58 | lost, 81.06 | held, 4.55 |
+| 0.50 | 0.32 | 1.28 | lost, 77.84 | held, 6.17 | lost, 77.44 | held, 6.14 |
+| 0.82 | 0.25 | 1.00 | lost, 14.71 | held, 3.34 | lost, 14.64 | held, 3.32 |
+| 0.82 | 0.29 | 1.16 | lost, 36.92 | held, 3.21 | lost, 36.73 | held, 3.19 |
+| 0.82 | 0.32 | 1.28 | lost, 42.55 | held, 3.33 | lost, 42.33 | held, 3.31 |
+| 1.00 | 0.25 | 1.00 | held, 1.30 | held, 2.80 | held, 1.29 | held, 2.78 |
+| 1.00 | 0.29 | 1.16 | lost, 12.58 | held, 3.76 | lost, 12.51 | held, 3.74 |
+| 1.00 | 0.32 | 1.28 | lost, 23.35 | held, 4.11 | lost, 23.23 | held, 4.09 |
+| 1.23 | 0.25 | 1.00 | lost, 22.10 | held, 3.10 | lost, 21.99 | held, 3.09 |
+| 1.23 | 0.29 | 1.16 | lost, 3.88 | held, 3.79 | lost, 3.86 | held, 3.77 |
+| 1.23 | 0.32 | 1.28 | held, 1.40 | held, 3.82 | held, 1.39 | held, 3.80 |
+| 1.50 | 0.25 | 1.00 | lost, 52.82 | held, 4.43 | lost, 52.54 | held, 4.41 |
+| 1.50 | 0.29 | 1.16 | lost, 40.52 | held, 3.79 | lost, 40.31 | held, 3.68 |
+| 1.50 | 0.32 | 1.28 | lost, 19.73 | held, 3.18 | lost, 19.63 | held, 3.17 |
+
+Before the trim, lock was lost 61 to 77 cycles after the carry wherever s and 4w differed by 0.07 step or more, and held only where they differed by 0.05 or less. A difference of 0.07 step lost lock with DIV within 3.9 ps, because the signs stayed one-sided for two lock windows while the integral caught up. After the trim every run held lock with 2.78 to 6.17 ps peak-to-peak, against the 8 ps limit of the specification, and no run had more than 21 decisions of one sign in a row. The two boundaries gave nearly the same figures, since the plant differs between them only in where the step lies.
+
+The static runs park the target 24 LSB under the carry and read DIV from 1000 cycles after the fast ramp to the end. They gave 0.87 to 1.17 ps at every step and weight, the same before and after, because no carry is made. Where the step matches four cells the trim raises the excursion of a carry from about 1.3 ps to about 2.8 ps, because it drives the units whatever the step.
+
+Further runs of the same sweep with the trim are given in the following table. Each varies one setting of the runs above, over both boundaries unless a step range is named.
+
+| Run | Points | Lock | DIV peak-to-peak (ps) | Longest run of one sign |
+|-----|--------|------|-----------------------|-------------------------|
+| Falling ramp across the step under the code (`--falling`) | 30 | all held | 2.51 to 6.18 | 31 |
+| Detector seed 3 (`--seed 3`) | 30 | all held | 2.60 to 6.14 | 27 |
+| Detector seed 7 (`--seed 7`) | 30 | all held | 2.50 to 6.34 | 25 |
+| Slow ramp 2e-5 step a cycle, thermometer, s of 0.5, 1.0 and 1.5, w of 0.29 and 0.32 | 6 | all held | 3.25 to 6.13 | 27 |
+| Slow ramp 3e-6 step a cycle over 17,000 cycles, same points | 6 | all held | 3.11 to 6.14 | 17 |
+
+The worst point was s = 0.5 with w = 0.32 in every run, the largest difference between the step and four cells. Its figure moved by less than 0.2 ps with the ramp rate and the detector's seed.
+
+### 10.4 Bench cases
+
+The logic bench carries two drift cases, built as in section 10.3 with the steps that the rows allow at their ends. Their plants are given in the following table.
+
+| Case | Boundary | Step s | Weight w | s less 4w |
+|------|----------|--------|----------|-----------|
+| drift_carry_low | 63 to 64, thermometer | 0.5 | 0.32 | -0.78 |
+| drift_binary_high | 71 to 72, binary | 1.5 | 0.29 | +0.34 |
+
+Each case checks that lock comes before the ramp and holds to the end, that DIV stays within 5 ps of REF while locked, that the mean frequency lies within 10 kHz of the moving target, that the gear stays 3, that exactly one carry is made, from the boundary code up and on the slow ramp, and that DIV stays within 8 ps peak-to-peak on the slow ramp. In `signoff sim signoff/bulvane.toml logic --out build/logic` both passed, drift_carry_low with the carry at cycle 5383 and 6.17 ps, drift_binary_high with the carry at cycle 4983 and 3.68 ps. With the trim turned off (TRIM_STAGES = 0) both cases missed five of their six checks. The bench printed `cases = 18` and `failures = 0`. That run took 21.4 s of CPU (20.6 s user, 0.8 s system) with other runs sharing the machine, and `python3 benches/logic.py` alone took 20.8 s, against 15.6 s before the two cases were added.
+
+The measurements of the cases (excursion, code changes, longest run) are tested in tests/logic_checks.test.py, and the plant and REF of the cases in tests/logic_drift.test.py. The Icarus testbench has a case carry_trim, which checks the wait, the six stages of integral steps and units, the return to gear 3, a carry down, the end of a trim at a regear and that a carry in gear 2 starts no trim.
+
+### 10.5 Failures met
+
+#### 10.5.1 Loss at a small difference
+
+The first runs of the drift lost lock even where the step and four cells differed by 0.07 step, while DIV stayed within 2.7 ps of REF. After the carry the signs stayed early for about 75 decisions while the integral caught up, and the loss rule counts two one-sided windows of 32 whatever the phase. The trim takes the difference up within its first stage, so the windows stay balanced.
+
+#### 10.5.2 Runs after a fixed trim
+
+The first trims, a fixed first stage of 32 or 64 LSB followed by 8 LSB up to the 80th decision, held lock at every point but left up to 33 decisions of one sign in a row (s = 0.5, w = 0.32), with sliding 32-decision sums up to 32. Gear 3 then resumed with an error of some tens of LSB that its own step took a window to remove. A first stage of 128 for 4 decisions lost lock at s = 1.0, w = 0.32. The trim now halves its step at every stage, and a sixth stage of 2 LSB brought the longest run of four detector seeds down from 37 to 24.
+
+#### 10.5.3 Kick on a stale decision
+
+The decision that the logic uses right after a carry was taken before the new code acted. When it happened to be early while the carry had lowered the frequency, the first trim step added to the error, and DIV rose 3.4 ps in two cycles. The case drift_carry_low then gave 7.69 ps peak-to-peak and missed its 5 ps check with DIV 5.47 ps from REF. The trim now waits that one decision in plain gear 3, which gave 6.17 ps there.
+
+#### 10.5.4 A lock on another code
+
+A drift run that started from a preset in gear 1 locked on code 65 at a level of 424 LSB in place of code 63 near 2024, because the hysteresis lets two held codes make the same frequency and the acquisition chose the other. The drift runs start in gear 3 at the boundary code with the counters landing on REF, so no acquisition takes place.
+
+#### 10.5.5 The last phase against an unmoved edge
+
+The static runs first read 2.4 to 3.0 ps. The harness moves no REF edge past the last cycle of a scenario, so the phase of the last cycle was taken against an edge off the ramp, about 2.2 ps away. The last cycle is left out of every drift figure.
+
+### 10.6 Open items
+
+The figures of this section come from the logic bench's plant, which has no code lag, detector offset, gray zone or F4 step pattern, and the worst carry took 6.34 ps of the 8 ps that the specification allows the whole deterministic jitter. The model bench's dj runs do not yet drift across a fine boundary. A correction of the carry learned from the integral's movement during the trim (a normalisation of the oscillator gain) would shrink later crossings of a boundary already crossed, and is not built. These stand in signoff/pending.
