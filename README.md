@@ -73,10 +73,10 @@ The logic rows come from the logic bench, which closes the RTL in Icarus around 
 | Row | Limit | Figure | Bench |
 |-----|-------|--------|-------|
 | logic_bench, failed checks of the self-checking bench | 0 | 0 | logic |
-| logic_cases, cases run, among them calibrations that cannot succeed | at least 6 | 16 | logic |
+| logic_cases, cases run, among them calibrations that cannot succeed | at least 6 | 18 | logic |
 | logic_reset, outputs unknown after reset in Icarus | 0 | 0 | logic |
 
-In the same run the cold starts locked within 5.27 to 6.30 us and the preset starts within 2.85 to 3.49 us, and the run took 11.9 s of CPU (Control logic notes, section 6). The cold-start sweep of the logic around the model's plant (benches/lock_sweep.py, 1000 plants drawn from seed 31 over ranges that hold the fits at the three corners) is given in the following table, beside the logic before its rework for lock time on the same plants. Both are model figures with the RTL.
+In the same run the cold starts locked within 5.27 to 6.30 us and the preset starts within 2.85 to 3.49 us (Control logic notes, section 6). Two cases drift the target across a fine carry in gear 3 with local steps of 0.5 and 1.5 mean steps, and both held lock with 6.17 and 3.68 ps of DIV peak-to-peak (Control logic notes, section 11). The run took 21.8 s of CPU. The cold-start sweep of the logic around the model's plant (benches/lock_sweep.py, 1000 plants drawn from seed 31 over ranges that hold the fits at the three corners) is given in the following table, beside the logic before its rework for lock time on the same plants. Both are model figures with the RTL.
 
 | Figure | Before the rework | Present logic |
 |--------|-------------------|---------------|

@@ -465,7 +465,7 @@ The logic bench carries two drift cases, built as in section 11.3 with the steps
 | drift_carry_low | 63 to 64, thermometer | 0.5 | 0.32 | -0.78 |
 | drift_binary_high | 71 to 72, binary | 1.5 | 0.29 | +0.34 |
 
-Each case checks that lock comes before the ramp and holds to the end, that DIV stays within 5 ps of REF while locked, that the mean frequency lies within 10 kHz of the moving target, that the gear stays 3, that exactly one carry is made, from the boundary code up and on the slow ramp, and that DIV stays within 8 ps peak-to-peak on the slow ramp. In `signoff sim signoff/bulvane.toml logic --out build/logic` both passed, drift_carry_low with the carry at cycle 5383 and 6.17 ps, drift_binary_high with the carry at cycle 4983 and 3.68 ps. With the trim turned off (TRIM_STAGES = 0) both cases missed five of their six checks. The bench printed `cases = 18` and `failures = 0`. That run took 21.4 s of CPU (20.6 s user, 0.8 s system) with other runs sharing the machine, and `python3 benches/logic.py` alone took 20.8 s, against 15.6 s before the two cases were added.
+Each case checks that lock comes before the ramp and holds to the end, that DIV stays within 5 ps of REF while locked, that the mean frequency lies within 10 kHz of the moving target, that the gear stays 3, that exactly one carry is made, from the boundary code up and on the slow ramp, and that DIV stays within 8 ps peak-to-peak on the slow ramp. In `signoff sim signoff/bulvane.toml logic --out build/logic` both passed, drift_carry_low with the carry at cycle 5383 and 6.17 ps, drift_binary_high with the carry at cycle 4983 and 3.68 ps. With the trim turned off (TRIM_STAGES = 0) both cases missed five of their six checks. The bench printed `cases = 18` and `failures = 0`. The two cases add 14,000 cycles, and the run took 21.8 s of CPU (21.1 s user, 0.7 s system, 22.1 s of wall time) with other runs sharing the machine, where `python3 benches/logic.py` took 15.6 s before they were added. On a copy with tests/faults/band_search_reversed.patch applied the bench printed `failures = 31`. Both drift cases passed there, since they start from a preset and run no band search.
 
 The measurements of the cases (excursion, code changes, longest run) are tested in tests/logic_checks.test.py, and the plant and REF of the cases in tests/logic_drift.test.py. The Icarus testbench has a case carry_trim, which checks the wait, the six stages of integral steps and units, the return to gear 3, a carry down, the end of a trim at a regear and that a carry in gear 2 starts no trim.
 
