@@ -83,9 +83,9 @@ def plant(settings, variant=None, band_shift_hz=0.0):
 # ------------------------------------------------------------------------------
 # The plant has one local step at the boundary and one weight for the quarter,
 # dither and unit cells. Band 9 is placed so that the preset code in gear 3,
-# with two quarter cells and four units on, meets the target. REF then
-# speeds up at fast_rate fine steps a cycle until the level stands margin_lsb
-# under the carry, and at slow_rate from there on.
+# with two quarter cells and four units on, meets the target. REF then moves
+# the target by fast_rate fine steps a cycle until the level stands
+# margin_lsb from the carry, and by slow_rate from there on.
 
 def drift_ramp(drift, weight, cycles):
     """Rise of the target in fine steps at each cycle, and the first cycle of
@@ -121,6 +121,7 @@ def drift_scenario(settings, name, step=None, weight=None, boundary=None, slow_r
     fine = np.concatenate([[0.0], np.cumsum(steps)])
     cell = case["weight"] * step_hz
     tracking = fine[case["boundary"]] + cell * (6 + drift["pulse_share"])
+    # band 9, whose weights scale with its own cube
     band = TARGET_HZ - tracking
     for _ in range(30):
         band = TARGET_HZ - tracking * (band / values["reference_hz"]) ** 3
