@@ -26,7 +26,7 @@ The findings are listed in the following table.
      - Counters free-running through the band search leave DIV anywhere within 4 ns of REF with up to 60 MHz of error, and gear 0 winds its integral to the end before the phase crosses zero.
      - High
      - A 128-cycle monitor reading presets the fine code. At gear-0 entry the counters restart from a REF edge with a preload that lands DIV within 0.5 ns. Gains and gear lengths come from a model Monte Carlo.
-     - The logic bench (cases cold_n32 and cold_n31, lock at 5.40 and 5.91 us) and the cold-start sweep of the logic around the phase-domain plant (benches/lock_sweep.py, 1000 fixed-seed starts over the plant ranges of the three corners, worst lock 7.45 us, none unlocked; model with the RTL). The restart landing is measured on transistors (benches/counters.sp, -434 to +320 ps over the corners). lock_time of the model bench at every corner.
+     - The logic bench (cases cold_n32 and cold_n31, lock at 5.40 and 5.91 us) and the cold-start sweep of the logic around the phase-domain plant (benches/lock_sweep.py, 1000 fixed-seed starts over the plant ranges of the three corners, worst lock 8.34 us, none unlocked; model with the RTL). The restart landing is measured on transistors (benches/counters.sp, -434 to +320 ps over the corners). lock_time of the model bench at every corner.
    * - R2 Half the planned swing
      - 1.6 mA in the core gives 0.225 V a side, which underdrives div2fast at 4.3 GHz.
      - High
@@ -99,7 +99,7 @@ The fine bank and the detector were changed from the plan (a segmented fine bank
    * - B1 Fine-code boundary in the last gear
      - The last gear carries from fine code c to c + 1 with a frequency change of the local step less the span of the quarter cells and dither (1.16 to 1.28 steps with the quarter unit at 0.29 to 0.32 step). A target that drifts across the boundary leaves the 0.06 ps proportional kick unable to hold the phase while the integral climbs, 21 to 215 ps peak-to-peak in the review's own gear-3 sketch.
      - Fails, high
-     - Pending: the logic case of a slow drift across a thermometer carry and a binary boundary, with the worst step that the fine rows allow and the measured quarter weight (review-b1).
+     - Fixed in the logic: every carry of the held code in gear 3 starts a trim of six stages with a halving integral step (Control logic notes, section 11). The logic bench cases drift_carry_low and drift_binary_high (0.5 and 1.5 mean steps, lock held, 6.17 and 3.68 ps peak-to-peak) and benches/logic_drift.py (162 drift runs, worst 6.34 ps), model with the RTL. Still open in part (review-b1), because the model bench's dj runs do not cross a boundary.
    * - B2 Carry with mismatch at the corners
      - At ss_hot the carries lie at 1.10 to 1.16 mean steps, so a 3-sigma carry with mismatch reaches about 1.49. A skew of 100 ps between a T cell and the binary part at a carry kicks the phase by about 0.32 ps.
      - Holds with a condition, medium

@@ -78,14 +78,14 @@ The logic rows come from the logic bench, which closes the RTL in Icarus around 
 
 In the same run the cold starts locked within 5.27 to 6.30 us and the preset starts within 2.85 to 3.49 us (Control logic notes, section 6). Two cases drift the target across a fine carry in gear 3 with local steps of 0.5 and 1.5 mean steps, and both held lock with 6.17 and 3.68 ps of DIV peak-to-peak (Control logic notes, section 11). The run took 21.8 s of CPU. The cold-start sweep of the logic around the model's plant (benches/lock_sweep.py, 1000 plants drawn from seed 31 over ranges that hold the fits at the three corners) is given in the following table, beside the logic before its rework for lock time on the same plants. Both are model figures with the RTL.
 
-| Figure | Before the rework | Present logic |
-|--------|-------------------|---------------|
-| Starts locked after 10 us, or never | 33 | 0 |
-| Median lock time (us) | 7.80 | 5.78 |
-| 99th percentile (us) | 12.19 | 6.81 |
-| Slowest start that locked (us) | 18.20 | 7.45 |
+| Figure | Before the rework | Rework, lock sum 12 | Present logic |
+|--------|-------------------|---------------------|---------------|
+| Starts locked after 10 us, or never | 33 | 0 | 0 |
+| Median lock time (us) | 7.80 | 5.78 | 5.91 |
+| 99th percentile (us) | 12.19 | 6.81 | 7.32 |
+| Slowest start that locked (us) | 18.20 | 7.45 | 8.34 |
 
-The sweep of the present logic took 9.5 core-minutes. It is run by hand and is not part of CI.
+The present logic has the lock sum of 8 that the plan gives and the carry trim of the last gear. A sweep took 9.5 to 13 core-minutes. It is run by hand and is not part of CI.
 
 The model rows come from the loop model, fitted at each corner from the schematic netlists of the blocks and closed around the RTL in Icarus (Loop model notes). The figures printed by `signoff sim signoff/bulvane.toml model --corner CORNER --samples 0 --out build/model-CORNER` are given in the following table. rj is an estimate from device noise.
 

@@ -228,13 +228,13 @@ Each case checks the figures given in the following table. Lock must come within
 | preset_n31 | case file, preset band 6, code 55, gear 1, swallow strap 3 | S reads 3 out of reset, no search, band held, lock at 3.875 GHz within 700 cycles, no `cal_fail` and no loss | lock at cycle 436 (3.49 us) |
 | harness_trace | as preset_start, with REF moved by a 0.5 ps sine of 500 cycles (250 kHz) and a 1 ps step at cycle 700 | each phase error equals its DIV rise less the moved REF edge within 1 fs, a PW window opens `pw_delay_s` after every DIV rise and lasts five oscillator cycles (the phase step of the first F4 period at S = 4), lock within 700 cycles | lock at cycle 372 (2.98 us) |
 
-Every reading of the logic in every case, band search and lock readings included, is also compared with the number of ripple edges that the plant counted in its window. The bench printed `cases = 16`, `failures = 0` and `reset_unknowns = 0`. Its 14 scenarios ran 20,590 cycles with 5.9 s of CPU in the simulator, and the whole signoff run took 11.3 s of user and 0.6 s of system CPU (11.1 s of wall time).
+Every reading of the logic in every case, band search and lock readings included, is also compared with the number of ripple edges that the plant counted in its window. The bench printed `cases = 18`, `failures = 0` and `reset_unknowns = 0`, with the two drift cases of section 11, and the whole signoff run took 21.8 s of CPU (22.1 s of wall time on a shared machine).
 
 The reset test (benches/logic_reset.py) drives the wrapper `ctrl_cosim` in Icarus. It applies one REF edge with `rst_n` low, first with `preset_en` low and then high, and then 300 cycles each of random decisions, monitor bits and register writes, and reads all 55 output bits after every edge. It fails when it sees no unknown output before the first reset edge, because it would then not be reading the outputs. It printed `reset_unknowns = 0` over 602 samples.
 
 The measurements of the bench (lock cycle, held codes, monitor windows, unknown bits, the split of a cold start) are in benches/logic_checks.py and are tested by tests/logic_checks.test.py (16 tests, passed). The harness's decoding of the outputs into the plant's codes, its REF phase sequence, DIV rises and PW windows are tested by tests/closed_loop.test.py (18 tests, passed).
 
-The planted fault tests/faults/band_search_reversed.patch keeps a trial band when it reads at or above the target. On a copy of the tree with the patch applied, the bench printed `failures = 31`, with 12 of its 16 cases missed. The four cases that still passed are the three preset starts, which run no band search, and dead_fine_cal_fail, which reached `cal_fail` from the wrong band as well. The clean logic printed `failures = 0`.
+The planted fault tests/faults/band_search_reversed.patch keeps a trial band when it reads at or above the target. On a copy of the tree with the patch applied, the bench printed `failures = 31`, with 12 of its 18 cases missed (run before the two drift cases were added, which pass under the fault because they run no band search). The four cases that still passed are the three preset starts, which run no band search, and dead_fine_cal_fail, which reached `cal_fail` from the wrong band as well. The clean logic printed `failures = 0`.
 
 ## 7 Cold-Start Sweep
 
@@ -265,9 +265,9 @@ The fine step and cell ranges hold the fits of the first loop's bench at tt, ss_
 
 ### 7.2 Lock time
 
-The record is the 1000-start run `python3 benches/lock_sweep.py --runs 1000 --seed 31 --jobs 4` of the present logic. The same 1000 plants were run with the logic as it stood before the rework (gear lengths of 64, 128 and 256, no hysteresis, no fall-back, one whole preset reading, lock sum 8), for 2500 cycles so that the slow starts could finish. Both are model plants around the RTL, with no transistor. The distributions are given in the following table, where a start that never locked counts as the slowest.
+The record is the 1000-start run `python3 benches/lock_sweep.py --runs 1000 --seed 31 --jobs 4` of the reworked logic with a lock sum of 12 (section 7.3). The same 1000 plants were run with the logic as it stood before the rework (gear lengths of 64, 128 and 256, no hysteresis, no fall-back, one whole preset reading, lock sum 8), for 2500 cycles so that the slow starts could finish. Both are model plants around the RTL, with no transistor. The distributions are given in the following table, where a start that never locked counts as the slowest.
 
-| Figure | Before the rework | Present logic |
+| Figure | Before the rework | Rework, lock sum 12 |
 |--------|-------------------|---------------|
 | Starts | 1000 | 1000 |
 | Never locked in the run | 2 (20 us) | 0 (12 us) |
@@ -281,9 +281,9 @@ The record is the 1000-start run `python3 benches/lock_sweep.py --runs 1000 --se
 | 99th percentile (us) | 12.19 | 6.81 |
 | Slowest that locked (us) | 18.20 | 7.45 |
 
-The present logic locked 225 starts within 5.0 to 5.5 us, 443 within 5.5 to 6.0 us, 292 within 6.0 to 6.5 us, 38 within 6.5 to 7.0 us and 2 within 7.0 to 7.5 us. The mean cycles spent in each step are given in the following table.
+The present logic, with the lock sum of 8 and the carry trim of section 11, locked every one of the same 1000 starts, with a median of 5.91 us, a 99th percentile of 7.32 us and a slowest start of 8.34 us (the same command). With a lock sum of 12 the logic locked 225 starts within 5.0 to 5.5 us, 443 within 5.5 to 6.0 us, 292 within 6.0 to 6.5 us, 38 within 6.5 to 7.0 us and 2 within 7.0 to 7.5 us. The mean cycles spent in each step are given in the following table.
 
-| Step | Before the rework | Present logic |
+| Step | Before the rework | Rework, lock sum 12 |
 |------|-------------------|---------------|
 | Bias | 24.0 | 24.0 |
 | Trials | 165.0 | 155.0 |
