@@ -51,12 +51,12 @@ The findings are listed in the following table.
      - A 2 ps dither cell with a 0.5 ps proportional unit gives 5.9 ps at the worst fractional code, 8.6 ps in total.
      - High
      - The sigma-delta drives a quarter-step cell (capsub D), and the jitter total comes from the model.
-     - The quarter-step dither is built (capsub, sigma_delta). dj is pending with the loop model.
+     - The quarter-step dither is built (capsub, sigma_delta). dj of the model bench, swept over the fractional code, the start phase, N = 32 and 31, the worst steps that the fine rows allow and the worst F4 pattern, gave 1.53, 1.72 and 2.03 ps at tt, ss_hot and ff_cold (model fitted from the schematic).
    * - R7 Final-gear bandwidth near 20 MHz
      - A 0.5 ps proportional step against a few hundred femtoseconds of detector noise gives a loop gain near 1.3 a cycle.
      - Medium
      - The last gear enables one 0.25 MHz unit for one F4 period each reference cycle (capprop unit 0 gated by PW from the counters).
-     - The gated unit is built. bandwidth is pending with the loop model.
+     - The gated unit is built. bandwidth_mhz of the model bench is not decided while the run with device noise leaves the final gear (signoff/pending, rj).
    * - R8 Monitor reading wrong for most remainders
      - Counting rising edges of the ripple MSB reads 519 for 511 edges.
      - High
@@ -66,7 +66,7 @@ The findings are listed in the following table.
      - ripple3 on I and IB alone moves their crossings by 2.3 to 3.5 ps against Q.
      - Medium
      - An identical dummy of ripple3's input stage sits on Q and QB inside ripple3.
-     - prescaler bench quadrature_skew_ps at every corner. dj at N = 31 is pending with the loop model.
+     - prescaler bench quadrature_skew_ps at every corner. dj at N = 31 comes from the model bench, which starts N = 31 through the swallow strap.
    * - R10 Phase rotation inside the slow C0 transition
      - Changing C0, C1 and C2 on the same F4 edge inverts the I amplifier while the slow C0 still selects I, which adds an F4 pulse.
      - Medium
