@@ -74,12 +74,13 @@ C {lab_pin.sym} 20 750 0 1 {name=l31 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 20 720 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {start-up injection
 reverse biased when running} 130 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 720 0 0 {name=M8 l=1u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 720 0 0 {name=M8 l=1u w=8u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 690 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 720 0 0 {name=l34 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 440 750 0 1 {name=l35 sig_type=std_logic lab=IDCO}
 C {lab_pin.sym} 440 720 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {twice the unit, 50 uA} 550 690 0 0 0.2 0.2 {}
+T {eight times the unit, 200 uA, so the
+tail filter of dcocore charges quickly} 550 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 720 0 0 {name=M9 l=1u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 690 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 720 0 0 {name=l38 sig_type=std_logic lab=pg}
