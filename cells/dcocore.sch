@@ -33,8 +33,8 @@ C {lab_pin.sym} 20 70 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=ng}
 C {lab_pin.sym} 20 130 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 100 0 0 {name=l12 lab=VSS}
-T {81 units of M4: 4 mA from 200 uA. The 81st unit makes up
-the 1 to 2 mV that the gate leakage drops across R1.
+T {81 units, 4.1 mA from the 200 uA of M4. The 81st unit makes
+up the 1 to 2 mV that the gate leakage drops across R1.
 Gate area kept at 81 um2, since a larger one leaks more} 40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M4 l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l13 lab=IBIAS}
@@ -60,9 +60,10 @@ T {ng wire to the 81 gates} 1220 50 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 Power-up bypass of R1
 ------------------------------------------------------------} -300 230 0 0 0.3 0.3 {}
-T {R1 C1 alone would take some 1 ms to start the tail. While fast
-is high, M5 shorts R1 and the bias charges C1 directly. The benches
-start from the operating point, where hold and fast sit at VSS.} -300 320 0 0 0.25 0.25 {}
+T {R1 and C1 alone would take about 1 ms to start the tail. While fast is
+high, M5 shorts R1 and the bias charges C1 directly. fast falls about
+0.6 us after C1 has charged. A supply ramp slower than about 2 us ends
+the window before the bias has settled, and the tail then follows R1 C1.} -300 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M5 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l23 lab=IBIAS}
 C {lab_pin.sym} -20 500 0 0 {name=l24 lab=fast}
@@ -70,41 +71,43 @@ C {lab_pin.sym} 20 530 0 0 {name=l25 lab=ng}
 C {lab_pin.sym} 20 500 0 0 {name=l26 lab=VSS}
 T {bypass switch, wide for a short tail
 start at ss_hot, where its gate drive is 0.1 V} 40 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=C2 model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 470 0 0 {name=l27 lab=VDDA}
-C {lab_pin.sym} 300 530 0 0 {name=l28 lab=hold}
-T {1.5 pF, lifts hold with VDDA
-and sets the window with M6} 320 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 500 0 0 {name=M6 l=6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 470 0 0 {name=l29 lab=hold}
-C {lab_pin.sym} 580 500 0 0 {name=l30 lab=IBIAS}
-C {lab_pin.sym} 620 530 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 620 500 0 0 {name=l32 lab=VSS}
-T {timer sink from the bias, well under 1 uA,
-so the window ends 1.5 to 2.4 us after the bias starts} 640 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 760 0 0 {name=M7 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 730 0 0 {name=l33 lab=VDDA}
-C {lab_pin.sym} -20 760 0 0 {name=l34 lab=hold}
-C {lab_pin.sym} 20 790 0 0 {name=l35 lab=holdb}
-C {lab_pin.sym} 20 760 0 0 {name=l36 lab=VDDA}
-T {two small inverters square up the slow
-hold ramp, long to limit crossover current} 40 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 760 0 0 {name=M8 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 730 0 0 {name=l37 lab=holdb}
-C {lab_pin.sym} 280 760 0 0 {name=l38 lab=hold}
-C {lab_pin.sym} 320 790 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 320 760 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 760 0 0 {name=M9 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 730 0 0 {name=l41 lab=VDDA}
-C {lab_pin.sym} 580 760 0 0 {name=l42 lab=holdb}
-C {lab_pin.sym} 620 790 0 0 {name=l43 lab=fast}
-C {lab_pin.sym} 620 760 0 0 {name=l44 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 760 0 0 {name=M10 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 730 0 0 {name=l45 lab=fast}
-C {lab_pin.sym} 880 760 0 0 {name=l46 lab=holdb}
-C {lab_pin.sym} 920 790 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 920 760 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 760 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 730 0 0 {name=l49 lab=fast}
-C {lab_pin.sym} 1200 790 0 0 {name=l50 lab=VSS}
-T {fast wire to M5} 1220 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=M6 l=6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 470 0 0 {name=l27 lab=timer}
+C {lab_pin.sym} 280 500 0 0 {name=l28 lab=ng}
+C {lab_pin.sym} 320 530 0 0 {name=l29 lab=VSS}
+C {lab_pin.sym} 320 500 0 0 {name=l30 lab=VSS}
+T {timer sink, well under 1 uA, gated by ng
+so that the timer waits for C1 to charge} 340 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=M7 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 470 0 0 {name=l31 lab=VDDA}
+C {lab_pin.sym} 580 500 0 0 {name=l32 lab=timer}
+C {lab_pin.sym} 620 530 0 0 {name=l33 lab=timer}
+C {lab_pin.sym} 620 500 0 0 {name=l34 lab=VDDA}
+T {diode of the timer mirror} 640 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=M8 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 470 0 0 {name=l35 lab=VDDA}
+C {lab_pin.sym} 880 500 0 0 {name=l36 lab=timer}
+C {lab_pin.sym} 920 530 0 0 {name=l37 lab=hold}
+C {lab_pin.sym} 920 500 0 0 {name=l38 lab=VDDA}
+T {charges C2, matches M7} 940 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=C2 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 470 0 0 {name=l39 lab=hold}
+C {lab_pin.sym} 1200 530 0 0 {name=l40 lab=VSS}
+T {1.0 pF to VSS, empty at power-up,
+sets the window with M6, about 1 us} 1220 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 760 0 0 {name=M9 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 730 0 0 {name=l41 lab=VDDA}
+C {lab_pin.sym} -20 760 0 0 {name=l42 lab=hold}
+C {lab_pin.sym} 20 790 0 0 {name=l43 lab=fast}
+C {lab_pin.sym} 20 760 0 0 {name=l44 lab=VDDA}
+T {inverter, long to limit the crossover
+current while hold rises} 40 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 760 0 0 {name=M10 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 730 0 0 {name=l45 lab=fast}
+C {lab_pin.sym} 280 760 0 0 {name=l46 lab=hold}
+C {lab_pin.sym} 320 790 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 320 760 0 0 {name=l48 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 760 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 600 730 0 0 {name=l49 lab=fast}
+C {lab_pin.sym} 600 790 0 0 {name=l50 lab=VSS}
+T {fast wire to M5} 620 710 0 0 0.2 0.2 {}
