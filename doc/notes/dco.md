@@ -141,3 +141,100 @@ With VL at 0.24 VDDA, the osc bench gave 1.629 V at ff_cold on a quarter-step un
 ### 2.13 Tuning range high after the new banks
 
 The new fine bank holds less fixed capacitance than the old one, and the range at tt moved to 3.69 to 4.44 GHz. At ff_cold the lowest band began at 3.827 GHz, 23 MHz inside the coverage limit, and the top band's swing set the stress. The fixed MIM of capcoarse was widened from 19.4 um to 20.2 um square (+46 fF), which put the range at 3.62 to 4.31 GHz at tt.
+
+## 3 Tail current
+
+### 3.1 Design
+
+The tail device M3 of the core mirrors the diode M4 through a low-pass filter. M4 takes 200 uA from the IDCO output of the bias cell, and M3, 81 units of the same device, carries 4.09 mA at tt. R1 (4.0 MOhm of rhigh) and C1 (60 pF of MIM) between the diode and the gates of M3, node ng, place a pole at about 660 Hz, and at 480 to 980 Hz over the resistor and capacitor corners. The noise of the bias cell and of M4 reaches the tail through that pole, so above a few tens of kilohertz the tail carries the noise of M3 alone. No DC current flows in R1 except the gate leakage of M3, which drops 1.1 to 2.2 mV across it, and the 81st unit of M3 makes up for that drop. A longer M3 would lower its own flicker noise, but its larger gate would leak more across R1.
+
+The filter would take about 1 ms to charge through R1, so M5 shorts R1 at power-up while its gate, fast, is high, and C1 charges from the 200 uA of IDCO. A timer ends this window once C1 has charged. M6, whose gate is ng, draws well under 1 uA once ng has risen, M7 and M8 mirror it into C2, which starts empty, and fast falls when C2 passes the threshold of the inverter M9 and M10. M5 then opens slowly, and ng settles to its leakage drop with the time constant of R1 and C1 (240 us at tt). That drift moves the tail current by about 0.7 % over a millisecond, which the integral path of the loop follows.
+
+The devices of the tail are listed in the following table. The pair M1 and M2 is unchanged (section 2.4).
+
+| Device | Type | Size | Function |
+|--------|------|------|----------|
+| M4 | sg13_lv_nmos | 4 units of 2 um / 0.5 um | Mirror diode at 200 uA |
+| M3 | sg13_lv_nmos | 81 units of 2 um / 0.5 um | Tail, 4.09 mA at tt |
+| R1 | rhigh | 0.5 um by 1353 um | 4.0 MOhm, 3.0 to 5.0 MOhm over the corners |
+| C1 | cap_cmim | 24 of 40.82 um square | 60 pF from ng to VSS |
+| M5 | sg13_lv_nmos | 40 um / 0.13 um, 8 fingers | Bypass of R1 while fast is high |
+| M6 | sg13_lv_nmos | 0.15 um / 6 um | Timer current, gated by ng |
+| M7, M8 | sg13_lv_pmos | 0.5 um / 2 um | Timer mirror into C2 |
+| C2 | cap_cmim | 25.8 um square | 1.0 pF from hold to VSS |
+| M9, M10 | sg13_lv_pmos, sg13_lv_nmos | 0.5 um / 0.5 um | Inverter from hold to fast |
+
+The IDCO output of the bias cell was raised from 50 to 200 uA for the charge of C1 (bias notes, section 4.3).
+
+### 3.2 Noise
+
+A current into the tail moves the frequency by the oscillator's pushing K (Hz/A), so a tail noise density S_i(f) gives L(f) = K^2 S_i(f) / (2 f^2). Without the filter the tail carried the noise of the bias cell and of its 50 uA diode, mirrored 80 times. The noise of the drain current of M3, from benches/tail.sp at tt (schematic), is given in the following table in nA/sqrt(Hz).
+
+| Tail | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 10 MHz |
+|------|-------|--------|---------|-------|--------|
+| Unfiltered, 80 units from 50 uA | 24.4 | 7.79 | 2.65 | 1.28 | 0.741 |
+| Filtered, 81 units from 200 uA | 11.7 | 0.744 | 0.151 | 0.049 | 0.023 |
+
+At 10 kHz the remainder is mostly the bias cell's noise through the pole, and from 100 kHz up the flicker noise of M3 itself.
+
+The oscillator's phase noise without and with the filter, from the oscillator noise stage of the model bench, is given in the following table. Each figure comes from the survey, oscillator and osc_noise runs of benches/lib/model_measure.py and from model/noise.py, on the schematic with the segmented fine bank at the corner's sign-off settings. The filtered ff_cold row is the model bench itself (`signoff sim signoff/bulvane.toml model --corner ff_cold --samples 0`), and every other row ran that stage alone. The model bench's table of fixture pins still follows the first fine bank (F6 to F0), so each run was made with it set to the pins of the segmented bank (T6 to T0 and F3 to F0). L(f) is free running, in dBc/Hz.
+
+| Corner | Tail | Lock band, code | Pushing (MHz/mA) | L(10 kHz) | L(100 kHz) | L(1 MHz) | L(10 MHz) |
+|--------|------|-----------------|------------------|-----------|------------|----------|-----------|
+| tt      | unfiltered | 9, 79  | 9.9  | -44.8 | -74.1 | -100.4 | -125.1 |
+| tt      | filtered   | 9, 73  | 13.8 | -62.2 | -94.1 | -117.7 | -138.3 |
+| ss_hot  | unfiltered | 12, 87 | 8.0  | -46.4 | -75.8 | -102.0 | -127.2 |
+| ss_hot  | filtered   | 12, 82 | 9.6  | -66.1 | -96.0 | -118.1 | -138.3 |
+| ff_cold | unfiltered | 6, 53  | 11.4 | -43.9 | -73.3 | -99.6  | -123.9 |
+| ff_cold | filtered   | 6, 48  | 17.3 | -59.0 | -93.0 | -118.3 | -139.3 |
+
+The filter lowers L(f) by 15 to 20 dB from 10 kHz to 1 MHz. At 1 MHz the oscillator now lies within 1.3 dB of its white floor (-118.6 to -119.6 dBc/Hz), which the tank and the pair set. The pushing rose with the filter, by 1.2 to 1.5 times, and took back 1.6 to 3.6 dB of the gain. The rise was not traced further. The one change at the tail is its gate, which sat on the diode and followed the tail node's ripple through the gate-drain capacitance, and which C1 now holds still. The rms jitter of the free-running oscillator from 10 kHz to 100 MHz fell from 23.2 to 2.7 ps at tt and from 19.1 to 1.8 ps at ss_hot.
+
+### 3.3 Start-up
+
+With the bypass, the tail starts with the bias cell (110 to 190 ns), the charge of C1 by 200 uA (about 170 ns) and the settling of the diode into C1, whose time constant is about 25 ns. Without the bypass the time constant would be that of R1 and C1, 240 us. The start of the tail from a supply ramp, from benches/tail.sp with each corner's models (schematic), is given in the following table. Times are counted from the end of the ramp, and a negative time lies within it.
+
+| Figure | tt | ss_hot | ff_cold |
+|--------|----|--------|---------|
+| Tail current without and with the filter (mA) | 4.080, 4.087 | 4.224, 4.251 | 4.075, 4.055 |
+| Leakage drop across R1 (mV) | 1.58 | 1.09 | 2.18 |
+| Tail within 2 %, 10 ns ramp (ns) | 355 | 572 | 265 |
+| Tail 200 ns and 456 ns after a 10 ns ramp (% of final) | 52, 101 | 28, 94 | 81, 102 |
+| Window end, 10 ns ramp (ns) | 1002 | 1237 | 750 |
+| Tail within 2 %, 1 us and 2 us ramps (ns) | 39, -27 | 272, 207 | -20, -59 |
+| Window end, 1 us and 2 us ramps (ns) | 638, 344 | 902, 690 | 360, -13 |
+
+The start-up sequence gives the bias 25 reference cycles (200 ns) before the band search reads its first 32-cycle window, from 200 to 456 ns. That window decides the top coarse bit, and at ss_hot it sees the tail rise from 28 to 94 % of its final value. A tail that is still starting reads the frequency low, which can only turn the first decision upward, toward the upper eight bands. At tt and ss_hot, where the lock bands are 9 and 12, that is the right decision. At ff_cold the lock band is 6, and band 8 at fine code 64 reads 85 MHz above the target (osc bench), against some 13 MHz for a tail 19 % short at the pushing above. The second window begins with the tail within 6 % of its final value, and the fine preset, read from 1.4 us, sees a settled tail. The tail settling time of 0.27 to 0.57 us is therefore allowed.
+
+The window ends 0.49 to 0.67 us after the tail has settled, within the band search. A supply ramp slower than about 2 us ends it before the bias cell has settled, because IDCO still rises with the supply. The tail then settles with R1 and C1, about 1 ms, and the start-up sequence must not be released before that. Driving M5 from the logic's start-up sequencer would remove the limit, but it needs a port on dcocore and on the logic.
+
+### 3.4 Loop and oscillator results
+
+The model bench at ff_cold with the filtered tail (`signoff sim signoff/bulvane.toml model --corner ff_cold --samples 0`, model fitted from the schematic) held the final gear in its run with device noise. It gave rj_rms_ps 0.283 against the limit of 1.5, and bandwidth_mhz 3.80 against the stretch range of 1.5 to 2.5. The same run gave dj_pp_ps 2.11, ref_spur_dbc -65.0 and lock_time_us 6.30, with no dj run out of the final gear and every cold start locked. Before the filter the loop model notes (section 5) record the noise run leaving the final gear at every corner, with the first fine bank. No model run of the segmented bank with the unfiltered tail was made.
+
+The osc bench with the filtered tail (`signoff sim signoff/bulvane.toml osc --corner CORNER --samples 0`, schematic) is given in the following table, to be read against section 1.6.
+
+| Figure | tt | ss_hot | ff_cold |
+|--------|----|--------|---------|
+| Lowest and highest frequency (GHz) | 3.623, 4.315 | 3.482, 4.178 | 3.759, 4.454 |
+| Smallest band overlap, and with the fine gain 30 % low (% of the band step) | 166, 86 | 119, 54 | 214, 120 |
+| Largest gate-source or gate-drain voltage (V) | 1.471 | 1.344 | 1.580 |
+| Swing a side, lowest band to highest (V) | 0.427 to 0.570 | 0.324 to 0.526 | 0.496 to 0.597 |
+| Mean fine step in band 8 (MHz) | 0.846 | 0.734 | 0.974 |
+| Band 8, code 64: reading and its change 30 ns later (MHz) | 3950.2, 0.069 | 3812.1, 0.033 | 4085.4, 0.104 |
+
+The swing and the stress rose by about 1 % with the filter, and the coverage, overlap and stress rows are met at every corner. The change of the band 8 reading over 30 ns at ff_cold, 0.104 MHz, misses the bench's own row of 0.1 MHz (section 3.5.3).
+
+### 3.5 Design failures
+
+#### 3.5.1 Tail noise beyond the final gear
+
+The model bench found that the loop left its final gear under the oscillator's own device noise at every corner (loop model notes, section 5). The tail had no filter, and the flicker noise of the bias cell and of the diode reached it 80 times over, which gave -49 dBc/Hz at 10 kHz at tt with the first fine bank and -44.8 dBc/Hz with the segmented one. The filter of section 3.1 was added between the diode and the tail.
+
+#### 3.5.2 Bypass window closed before C1 charged
+
+The first timer took its current from a sink whose gate was on IBIAS, into a 0.5 pF capacitor. With a supply ramp of 20 us the bias cell started near 8 us, the timer ran at once, and fast fell before 10 us with ng at 0.16 V. Four microseconds after the end of the ramp the tail carried 11 uA, and it would have settled only with R1 and C1 (tt, the circuit of benches/tail.sp run by hand with that ramp, schematic). The gate of the sink was moved to ng, so that the timer waits for C1, and C2 was doubled. Ramps of up to 2 us now leave the tail within 2 % of its operating point when the window ends.
+
+#### 3.5.3 Osc reading drifts with VB at ff_cold
+
+With the filter, the reading of band 8 at code 64 fell by 0.104 MHz over 30 ns at ff_cold, against 0.043 MHz without it (section 1.6). The settle run of the bench was repeated by hand with both tails (ff_cold, schematic, VB and the tail node saved). In both runs VB of div2fast rose by 2.6 mV over about 20 ns as it recovered from the start-up kick. Without the filter the frequency fell by 0.065 MHz from 5 to 12 ns and then held, and with it the frequency fell by 0.092 MHz from 3 to 30 ns, following VB. The miss is 3.5 % of the row and is not fixed here. It stands in signoff/pending.
