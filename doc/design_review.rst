@@ -26,7 +26,7 @@ The findings are listed in the following table.
      - Counters free-running through the band search leave DIV anywhere within 4 ns of REF with up to 60 MHz of error, and gear 0 winds its integral to the end before the phase crosses zero.
      - High
      - A 128-cycle monitor reading presets the fine code. At gear-0 entry the counters restart from a REF edge with a preload that lands DIV within 0.5 ns. Gains and gear lengths come from a model Monte Carlo.
-     - The restart landing is built and measured (benches/counters.sp, -434 to +320 ps over the corners, and the first DIV edge of every loop bench run). The fine preset, the Monte Carlo and the cold-start cases are pending with the band search, sequencer and loop model.
+     - The logic bench (cases cold_n32 and cold_n31, lock at 5.40 and 5.91 us) and the cold-start sweep of the logic around the phase-domain plant (benches/lock_sweep.py, 1000 fixed-seed starts over the plant ranges of the three corners, worst lock 7.45 us, none unlocked; model with the RTL). The restart landing is measured on transistors (benches/counters.sp, -434 to +320 ps over the corners). lock_time of the model bench at every corner.
    * - R2 Half the planned swing
      - 1.6 mA in the core gives 0.225 V a side, which underdrives div2fast at 4.3 GHz.
      - High
@@ -36,12 +36,12 @@ The findings are listed in the following table.
      - A plain binary search leaves up to 60 MHz, more than the fine half-range with the gain 30% low, and the same band is chosen again after each loss without cal_fail.
      - High
      - A 128-cycle reading after the search, one band move when the implied fine code lies over half a band from mid-range, and cal_fail after a second search followed by a loss.
-     - Pending with the band search and the logic bench.
+     - The logic bench cases fine_gain_low_r3 and midway_gain_low_r3 (the fine gain 30 % low, lock), beyond_top_cal_fail and beyond_bottom_cal_fail (cal_fail set with the codes held) and dead_fine_cal_fail (cal_fail after a second search and a loss), model with the RTL.
    * - R4 A change of N is never seen
      - Switching N in lock slips one REF period a window, so the sign sum stays near zero.
      - High
      - Any write to P or S drops lock and restarts at the band search, and lock also needs a 64-cycle monitor reading within W N/4 plus or minus 2.
-     - Pending with the register block, the lock detector and the logic bench.
+     - The logic bench cases write_s_r4 (a write to S in lock drops lock, searches again and locks with a 64-cycle reading of 496) and write_s_searching, model with the RTL, and its planted fault band_search_reversed, which fails spec:logic_bench.
    * - R5 Transistor loop step error and preset
      - 5.1 ps steps run the tank 5.5 MHz slow, and a gear-2 run from 30 ps meets 10 ps only within about 1 MHz of the right code.
      - High
@@ -61,7 +61,7 @@ The findings are listed in the following table.
      - Counting rising edges of the ripple MSB reads 519 for 511 edges.
      - High
      - The logic counter advances on the wrap of an up-counting ripple chain, the falling edge of its MSB.
-     - ripple3 counts up and its MSB falls on the wrap (benches/ripple3.sp, 64 edges in windows of 7, 9 and 16 with no miscount at five corners). The monitor counter and the monitor bench are pending.
+     - ripple3 counts up and its MSB falls on the wrap (benches/ripple3.sp, 64 edges in windows of 7, 9 and 16 with no miscount at five corners). The logic bench cases monitor_n32 (128, 512 and 8192 at windows 16, 64 and 1024) and monitor_n31 (496 at 64), and the monitor bench on transistors with the counter logic through d_cosim (row monitor at every corner, 512 on the schematic).
    * - R9 The monitor loads only I
      - ripple3 on I and IB alone moves their crossings by 2.3 to 3.5 ps against Q.
      - Medium
@@ -75,10 +75,80 @@ The findings are listed in the following table.
    * - R11 Carry errors of the binary fine bank
      - A 64-step bit 1% large leaves a 0.64 MHz gap at the 63-to-64 carry near mid-range. The integral dithers across it, about 10 ps peak-to-peak, and a dj figure swept only over the fractional code misses it.
      - High
-     - Carry steps measured on transistors, with mismatch, must feed dj. Hysteresis of the integral at a carry needs a fourth quarter-step cell, because three quarter cells and the dither cell span exactly one fine step.
-     - Still open, and worse than the case assumed. make fine-carry (recorded in doc/fine_carry.txt) runs the loaded oscillator fixture at tt in band 10 with five fixed-seed mismatch samples. With settled readings the 63-to-64 carry came out between -0.94 and +2.95 mean fine steps, with a fold in one sample, against 1.53 with nominal devices. The nominal carries are already 1.4 to 1.5 steps in that band, because the trim of the bank was set on readings taken before its nodes settle. The cause within the bank is not isolated yet. A bank whose capacitance depends less on device thresholds, segmented upper bits and the fourth quarter-step cell are the candidates. Listed in signoff/pending (review-r11) with the loop model, which must take the measured carry steps.
+     - Carry steps measured on transistors, with mismatch, must feed dj. The binary fine bank measured worse than the case assumed (settled 63-to-64 carry from -0.94 to +2.95 mean steps in five fixed-seed samples at tt, with a fold), so the bank was rebuilt: seven thermometer cells of 16 steps and a 4-bit binary part, every MOS capacitor driven from a rail inverter, settling within about 0.3 ns (dco notes, section 1).
+     - The fine bench (rows fine_step_low, fine_step_high and their mismatch rows, 0.5 to 1.5 mean steps, settled, at every corner and in five fixed-seed samples at tt) and make fine-carry (every step of the range at three corners and five samples, recorded in doc/fine_carry.txt: 0.82 to 1.23 mean steps, no fold, schematic). dj of the model bench takes the measured local steps and the worst step that the rows allow.
    * - R12 Band correction can alternate for ever
      - With a 45 MHz band step and the target midway, each 128-cycle reading implies about 23 fine steps, more than half a band, on either side, so the band moves back and forth without lock or cal_fail.
      - High
      - Allow one band move at most, never past an end band, and keep the band whose reading is nearer mid-range. The logic bench gets a midway target with a 45 MHz step.
-     - Pending with the band search and the logic bench.
+     - The logic bench case midway_r12 (a target midway between two bands 45 MHz apart locks after at most one band move, at 6.30 us), model with the RTL.
+
+2 Review of the changed banks and detector
+==========================================
+
+The fine bank and the detector were changed from the plan (a segmented fine bank with every MOS capacitor driven from a rail inverter, and a NAND arbiter resolved by a StrongARM in place of the StrongARM that samples DIV). A reviewer who had no part in either worked cases through the specification, the plan and the changed design, with hand calculations and a phase-domain sketch of the last gear, and no circuit simulation. The departures were judged sound and must be recorded beside the plan. The review's findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 42
+
+   * - Finding
+     - Case
+     - Verdict
+     - Covered by
+   * - B1 Fine-code boundary in the last gear
+     - The last gear carries from fine code c to c + 1 with a frequency change of the local step less the span of the quarter cells and dither (1.16 to 1.28 steps with the quarter unit at 0.29 to 0.32 step). A target that drifts across the boundary leaves the 0.06 ps proportional kick unable to hold the phase while the integral climbs, 21 to 215 ps peak-to-peak in the review's own gear-3 sketch.
+     - Fails, high
+     - Pending: the logic case of a slow drift across a thermometer carry and a binary boundary, with the worst step that the fine rows allow and the measured quarter weight (review-b1).
+   * - B2 Carry with mismatch at the corners
+     - At ss_hot the carries lie at 1.10 to 1.16 mean steps, so a 3-sigma carry with mismatch reaches about 1.49. A skew of 100 ps between a T cell and the binary part at a carry kicks the phase by about 0.32 ps.
+     - Holds with a condition, medium
+     - Pending: fine_all with mismatch samples at ss_hot and ff_cold, and the kick of a carry at ss_hot (review-b2). The fine rows hold with mismatch at tt.
+   * - B3 Tracking range and the low fine gain
+     - The overlap with the fine gain 30 % low is 54 % at ss_hot, above 30 %. The mean step is 0.73 to 0.98 MHz in band 8, below the specification's about 1 MHz, so the logic's preset and gains must take the measured step.
+     - Holds, low
+     - osc bench row band_overlap_low_gain at every corner, and lock_time of the model bench, whose gains are fitted at the corner.
+   * - B4 Settling and code lag
+     - The frequency is within 0.05 MHz 0.6 ns after a code edge, which the loop sees as one cycle plus the lag.
+     - Holds with a condition, low
+     - osc bench row settle_error, and the code lag fitted by the model bench at every corner.
+   * - B5 VL under code activity and at power-up
+     - Gear 0 kicks raise VL by 7 to 14 mV through its divider, 0.2 to 0.44 step at mid-code, relaxing with 200 ns. At power-up VL starts near VDDA and is about 0.3 V high at the first band trial.
+     - Holds with a condition, low
+     - Pending: the start-up of VL against the sequencer's wait (review-b5).
+   * - B6 Supply noise through the drivers
+     - Below about 1 to 2 MHz the units on see 0.72 of a VDDA change, about 20 kHz/mV. The divider's thermal noise gives about -143 dBc/Hz at 1 MHz.
+     - Holds, low
+     - ref_spur and rj of the model bench.
+   * - B7 Stress on the MOS capacitors
+     - 1.574 V at ff_cold leaves 76 mV below the limit. A band change near a voltage peak can lift the swing by up to 8 % until the tail settles.
+     - Holds with a condition, low
+     - osc_stress at every corner. The band-search transient is not run on transistors (review-b7).
+   * - B8 Unit 0 of capprop
+     - The gated unit is on only while P0 and PW are high, so its kick in the last gear is one-sided.
+     - Holds with a condition, low
+     - The model carries the one-sided gear-3 pulse (R19).
+   * - B9 Detector offset
+     - The first inverters' threshold spread gives about 1 ps sigma, 3 ps at 3 sigma (estimate). A 10 ps difference of the REF and DIV rise times moves the threshold by about 2 ps.
+     - Holds with a condition, low
+     - detector bench rows detector_offset at every corner and detector_offset_mismatch in five fixed-seed samples (within +-5 ps).
+   * - B10 Near ties
+     - A balanced arbiter is resolved by the StrongARM, which has over 3.5 ns to regenerate before EARLY is used.
+     - Holds, low
+     - detector bench rows detector_gray_zone and detector_hysteresis.
+   * - B11 Memory across cycles
+     - Both inputs are low for 4 ns each cycle, so the arbiter keeps no state, but the latched StrongARM must hold while its inputs swap.
+     - Holds with a condition, low
+     - detector bench row detector_hysteresis (at most 0.5 ps). Long runs of one sign at a hot fast corner are not run (review-b11).
+   * - B12 Sign window
+     - An early DIV gives the right sign only while DIV is still high at the StrongARM clock, -3.07 ns at tt, so the window is -2.9 to +4.9 ns, not +-4 ns. The restart landing puts DIV within 0.5 ns.
+     - Holds with a condition, low
+     - detector bench row detector_early_margin, and the restart landing on transistors (R1).
+   * - B13 Kickback and pin loads
+     - The new detector slows DIV to 93 ps and REF to 93 ps, and draws more supply charge a cycle.
+     - Holds with a condition, medium
+     - Pending: the prescaler bench loads DIV and DIVB with one small inverter each, not the detector's inputs, so only the loop bench's transistor cycles count with the detector's load, near 4 GHz (review-b13). The loop bench's power row takes the detector's supply charge.
+   * - B14 EARLY against the logic's sampling edge
+     - EARLY changes after the falling REF edge and holds across the next rising one, so the logic has about 3.8 ns and the REF duty cycle must be bounded.
+     - Holds with a condition, low
+     - Pending with the logic flow, whose constraints give EARLY that input delay (logic-flow).
