@@ -210,7 +210,19 @@ The window ends 0.49 to 0.67 us after the tail has settled, within the band sear
 
 ### 3.4 Loop and oscillator results
 
-The model bench at ff_cold with the filtered tail (`signoff sim signoff/bulvane.toml model --corner ff_cold --samples 0`, model fitted from the schematic) held the final gear in its run with device noise. It gave rj_rms_ps 0.283 against the limit of 1.5, and bandwidth_mhz 3.80 against the stretch range of 1.5 to 2.5. The same run gave dj_pp_ps 2.11, ref_spur_dbc -65.0 and lock_time_us 6.30, with no dj run out of the final gear and every cold start locked. Before the filter the loop model notes (section 5) record the noise run leaving the final gear at every corner, with the first fine bank. No model run of the segmented bank with the unfiltered tail was made.
+The model bench with the filtered tail held the final gear in its runs with device noise at tt and ff_cold. At ss_hot one of its two runs with device noise, the quiet run or the run with REF tones for the bandwidth, left the final gear, so no bandwidth was decided there, although L(f) is lowest at that corner. The bench does not say which run left, and the cause was not traced. The figures (`signoff sim signoff/bulvane.toml model --corner CORNER --samples 0`, model fitted from the schematic with the segmented fine bank) are given in the following table. The ff_cold run used the logic with a lock sum of 12, and the tt and ss_hot runs the logic with a lock sum of 8.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|--------|----|--------|---------|-------|
+| rj_rms_ps | 0.359 | 0.534 | 0.283 | at most 1.5 |
+| Runs with device noise out of the final gear | 0 | 1 | 0 | 0 (project row) |
+| bandwidth_mhz | 2.73 | not decided | 3.80 | 1.5 to 2.5, stretch |
+| dj_pp_ps | 1.65 | 1.34 | 2.11 | at most 8 |
+| ref_spur_dbc | -66.6 | -72.1 | -65.0 | at most -40 |
+| lock_time_us | 6.30 | 6.30 | 6.30 | at most 10 |
+| Largest fit residual (fs) | 17.2 | 7.97 | 11.5 | at most 2 (project row) |
+
+Before the filter the loop model notes (section 5) record the noise run leaving the final gear at every corner, with the first fine bank. No model run of the segmented bank with the unfiltered tail was made. At tt and ss_hot the largest fit residual is that of a step of the fine code, and at ff_cold that of the kicks with the codes held, where the largest residual of a code change is 3.1 fs. None of them was traced further.
 
 The osc bench with the filtered tail (`signoff sim signoff/bulvane.toml osc --corner CORNER --samples 0`, schematic) is given in the following table, to be read against section 1.6.
 
