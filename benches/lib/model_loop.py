@@ -172,11 +172,10 @@ def final_window(trace, length):
 # output's time error over the last DJ_WINDOW cycles, plus the sawtooth of
 # the kicks at the REF and DIV edges.
 
-# Bound on the spread of the four F4 step periods at N = 31. It is the
-# quadrature line of the jitter budget (Bulvane Architecture, section 6),
-# held here until the prescaler's own row on f4_spread_ps is in the
-# configuration.
-F4_SPREAD_BOUND = 1.0e-12
+# Bound on the spread of the four F4 step periods at N = 31 with mismatch,
+# the limit of the prescaler's project row prescaler_f4_spread. It must
+# follow that row.
+F4_SPREAD_BOUND = 15.0e-12
 
 DJ_FRACTIONS = (1 / 16, 3 / 16, 5 / 16, 7 / 16, 9 / 16, 11 / 16, 13 / 16, 15 / 16)
 DJ_HALF_FRACTIONS = DJ_FRACTIONS[0::2]
