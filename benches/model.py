@@ -60,7 +60,8 @@ def measure_blocks(corner):
             return
         found["survey"] = measure.survey_result(corner)
         band, fine = measure.place(found["survey"], loop.TARGETS[32])
-        found["plan"] = measure.oscillator_plan(band, fine, loop.TARGETS[32])
+        found["plan"] = measure.oscillator_plan(band, fine, loop.TARGETS[32],
+                                                found["survey"].start_at(loop.TARGETS[32]))
         found["swing"] = found["survey"].swing_at(measure.DIVIDER_INPUT)
 
     def oscillator_deck():
@@ -184,11 +185,13 @@ def main():
               f"residual {step.residual_s * 1e15:.2f} fs")
 
     # model figures
-    dj, dj_name, _, dj_unlocked = results["dj"]
+    dj, dj_name, dj_found, dj_unlocked = results["dj"]
     rj, inside, outside, _, gains, rj_held = results["rj"]
     (lock_name, lock_seconds), lock_times = results["lock"]
     unlocked = [name for name, value in lock_times.items() if math.isinf(value)]
     print(f"# worst dj: {dj_name}")
+    for key, value in sorted(loop.dj_groups(dj_found).items()):
+        print(f"# dj {key.replace('_', ' ')}: {value * 1e12:.3f} ps before the kicks")
     print(f"# slowest lock: {lock_name}")
     for name in dj_unlocked:
         print(f"# left the final gear: {name}")

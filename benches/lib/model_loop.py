@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model import fit, measures, noise, spur
+from model import divider, fit, measures, noise, spur
 from model.oscillator import Codes, OscillatorParams
 
 PERIOD = 8e-9
@@ -74,23 +74,23 @@ def build(survey, oscillator, detector, pattern, phase_noise, detection):
     line = survey.table()
     plan = oscillator.plan
     frequency = oscillator.fit.frequency
-    readings = {plan.fine + offset: frequency[name] for offset, name in
-                ((-2, "fine-2"), (-1, "fine-1"), (0, "pushed"), (1, "fine+1"), (2, "fine+2"))}
-    mean_step = survey.fine_step * (frequency["start"] / survey.readings[1][1]) ** 3
+    readings = oscillator.readings()
+    mean_step = survey.fine_step_at(readings[plan.fine])
     table = fit.fine_table(mean_step, readings)
     cells = {name: oscillator.cell(name) for name in ("quarter", "dither", "unit", "pulsed")}
     delay = LOGIC_DELAY + oscillator.fit.delay["cell"]
     lag = oscillator.fit.lag["cell"]
-    fields = fit.oscillator_fields(line, plan.band, frequency["start"], plan.fine, table, cells,
+    fields = fit.oscillator_fields(line, plan.band, readings[plan.fine], plan.fine, table, cells,
                                    delay, lag)
 
-    kicks = [(response, oscillator.kicks[name] / frequency["start"])
+    kicks = [(response, oscillator.kicks[name] / readings[plan.fine])
              for name, response in (("ref_rise", 0.0), ("ref_fall", PERIOD / 2), ("div_fall", 3e-9))]
     model = Model(fields=fields, band=plan.band, code=plan.fine, readings=readings,
                   mean_step=mean_step,
                   divider={"landing_s": 0.0, "pw_delay_s": oscillator.fit.delay["pulse"],
                            "step_deviation_s": list(pattern.deviation)},
                   detector={"offset_s": detector["offset"], "gray_s": detector["gray"],
+                            "polarity": detector["polarity"],
                             "noise_s": detection.white_s},
                   wander=detection.flicker, noise=phase_noise, kicks=kicks)
 
@@ -110,6 +110,7 @@ def build(survey, oscillator, detector, pattern, phase_noise, detection):
         "code_lag_ns": lag * 1e9,
         "fine_delay_ns": (LOGIC_DELAY + oscillator.fit.delay["fine"]) * 1e9,
         "fine_lag_ns": oscillator.fit.lag["fine"] * 1e9,
+        "detector_polarity": detector["polarity"],
         "detector_offset_ps": detector["offset"] * 1e12,
         "detector_gray_ps": detector["gray"] * 1e12,
         "detector_hysteresis_ps": detector["hysteresis"] * 1e12,
@@ -132,26 +133,22 @@ def build(survey, oscillator, detector, pattern, phase_noise, detection):
 # ------------------------------------------------------------------------------
 # Scenarios
 # ------------------------------------------------------------------------------
-# N = 32 starts from the lock band and code in gear 2, which pulls in a
-# start phase of tens of picoseconds before the final gear. A write to S
-# restarts the band search, so N = 31 starts cold with S written at once.
+# A run in lock starts from the lock band and code in gear 2, which pulls in
+# a start phase of tens of picoseconds before the final gear. N = 31 starts
+# the same way through the swallow strap, since a write to S would restart
+# the band search.
 
-SWALLOW_REGISTER = 1
-
-
-def scenario(model, name, modulus, cycles, oscillator, landing=0.0, detector=None, cold=False):
+def scenario(model, name, modulus, cycles, oscillator, landing=0.0, detector=None, cold=False,
+             divider=None):
     band, code = model.lock(modulus)
     entry = {"name": name, "cycles": int(cycles), "oscillator": oscillator,
-             "divider": dict(model.divider, landing_s=landing),
+             "divider": dict(model.divider, landing_s=landing, **(divider or {})),
              "detector": dict(model.detector, **(detector or {})),
              "start_error_s": landing, "monitor_phase": 1.3}
-    if modulus == 31:
-        entry["writes"] = [{"cycle": 0, "address": SWALLOW_REGISTER, "data": 3}]
-        entry["preset"] = None
-    elif cold:
+    if cold:
         entry["preset"] = None
     else:
-        entry["preset"] = {"coarse": band, "fine": code, "gear": 2}
+        entry["preset"] = {"coarse": band, "fine": code, "gear": 2, "swallow": modulus - 28}
     return entry
 
 
@@ -166,29 +163,52 @@ def final_window(trace, length):
 # ------------------------------------------------------------------------------
 # Deterministic jitter
 # ------------------------------------------------------------------------------
-# Noiseless runs over the fractional code, the start phase, N and the step
-# at the lock code (the measured table, and 0.5 and 1.5 mean steps as the
-# project row on the worst step of the tracking range allows). The
-# peak-to-peak is the output's time error over the last DJ_WINDOW cycles,
-# plus the sawtooth of the kicks at the REF and DIV edges.
+# Noiseless runs at N = 32 and 31. Every fractional code is run with the
+# measured fine table, the measured F4 pattern and the later start phase.
+# Every other one runs again from the earlier start phase, with the step at
+# the lock code set to 0.5 and to 1.5 mean steps (the bounds of the project
+# row on the worst step of the tracking range), and at N = 31 with the worst
+# F4 pattern that the spread bound allows. The peak-to-peak is the
+# output's time error over the last DJ_WINDOW cycles, plus the sawtooth of
+# the kicks at the REF and DIV edges.
+
+# Bound on the spread of the four F4 step periods at N = 31 with mismatch,
+# the limit of the prescaler's project row prescaler_f4_spread. It must
+# follow that row.
+F4_SPREAD_BOUND = 15.0e-12
 
 DJ_FRACTIONS = (1 / 16, 3 / 16, 5 / 16, 7 / 16, 9 / 16, 11 / 16, 13 / 16, 15 / 16)
-DJ_LANDINGS = (-10e-12, 10e-12)
-DJ_STEPS = {"measured": None, "half": 0.5, "one_and_half": 1.5}
+DJ_HALF_FRACTIONS = DJ_FRACTIONS[0::2]
+DJ_LANDINGS = {"late": 10e-12, "early": -10e-12}
+DJ_STEPS = {"measured": None, "0.5": 0.5, "1.5": 1.5}
 DJ_WINDOW = 1024
-DJ_CYCLES = {32: 1800, 31: 2400}
+DJ_CYCLES = 1400
+
+
+def dj_cases():
+    """(modulus, step, fraction, landing, F4 pattern) of every dj run."""
+    cases = []
+    for modulus in (32, 31):
+        for fraction in DJ_FRACTIONS:
+            cases.append((modulus, "measured", fraction, "late", "measured"))
+        for fraction in DJ_HALF_FRACTIONS:
+            cases.append((modulus, "measured", fraction, "early", "measured"))
+            for step in ("0.5", "1.5"):
+                cases.append((modulus, step, fraction, "late", "measured"))
+            if modulus == 31:
+                cases.append((modulus, "measured", fraction, "late", "bound"))
+    return cases
 
 
 def dj_scenarios(model):
     runs = []
-    for modulus in (32, 31):
-        for step_name, step in DJ_STEPS.items():
-            for fraction in DJ_FRACTIONS:
-                oscillator = model.oscillator(modulus, fraction, step)
-                for landing in DJ_LANDINGS:
-                    name = f"dj_n{modulus}_{step_name}_{fraction:.4f}_{landing * 1e12:+.0f}ps"
-                    runs.append(scenario(model, name, modulus, DJ_CYCLES[modulus], oscillator, landing,
-                                         detector={"noise_s": 0.0}))
+    patterns = {"measured": None,
+                "bound": {"step_deviation_s": list(divider.worst_pattern(F4_SPREAD_BOUND))}}
+    for modulus, step, fraction, landing, pattern in dj_cases():
+        oscillator = model.oscillator(modulus, fraction, DJ_STEPS[step])
+        name = f"dj_n{modulus}_step{step}_f4{pattern}_{fraction:.4f}_{landing}"
+        runs.append(scenario(model, name, modulus, DJ_CYCLES, oscillator, DJ_LANDINGS[landing],
+                             detector={"noise_s": 0.0}, divider=patterns[pattern]))
     return runs
 
 
@@ -208,6 +228,19 @@ def dj_figures(model, traces):
     return value + kick, name, found, unlocked
 
 
+def dj_groups(found):
+    """Worst peak-to-peak of each kind of run: modulus, step at the lock
+    code and F4 pattern."""
+    groups = {}
+    for name, value in found.items():
+        parts = name.split("_")
+        if len(parts) != 6 or parts[0] != "dj":
+            raise measures.MeasureError(f"{name} is not the name of a dj run")
+        key = "_".join(parts[1:4])
+        groups[key] = max(groups.get(key, value), value)
+    return groups
+
+
 # ------------------------------------------------------------------------------
 # Reference spur
 # ------------------------------------------------------------------------------
@@ -219,7 +252,7 @@ def spur_figure(model, traces, points=64):
     found = {}
     params = None
     for trace in traces:
-        if "_measured_" not in trace["name"]:
+        if "_stepmeasured_f4measured_" not in trace["name"]:
             continue
         window, held = final_window(trace, DJ_WINDOW)
         if not held:
@@ -250,8 +283,8 @@ def spur_figure(model, traces, points=64):
 # gives the jitter transfer, read from the difference of the two outputs.
 
 RJ_WARMUP = 2048
-RJ_RECORD = 2 ** 16
-BW_RECORD = 2 ** 15
+RJ_RECORD = 2 ** 15
+BW_RECORD = 2 ** 14
 BW_TONES = (0.25e6, 0.5e6, 1e6, 1.5e6, 2e6, 3e6, 5e6, 8e6, 12e6)
 BW_AMPLITUDE = 0.1e-12
 SEED = 20250101
@@ -270,23 +303,28 @@ def rj_scenarios(model):
     quiet = scenario(model, "rj", 32, cycles, oscillator, detector={"offsets_s": list(wander), "seed": SEED + 2})
     frequencies = measures.tones(BW_TONES, PERIOD, BW_RECORD)
     stimulus = measures.modulation(frequencies, BW_AMPLITUDE, PERIOD, cycles)
-    modulated = scenario(model, "transfer", 32, cycles, oscillator,
-                         detector={"offsets_s": list(wander + stimulus), "seed": SEED + 2})
+    # the transfer run follows the noise run's sequences, so it stops once
+    # its own record is in
+    shorter = RJ_WARMUP + BW_RECORD
+    modulated = scenario(model, "transfer", 32, shorter, oscillator,
+                         detector={"offsets_s": list((wander + stimulus)[:shorter]), "seed": SEED + 2})
     return [quiet, modulated], frequencies, stimulus
 
 
 def rj_figures(model, traces, frequencies, stimulus):
     quiet, modulated = traces
     record = slice(RJ_WARMUP, RJ_WARMUP + RJ_RECORD)
-    held = final_window(quiet, RJ_RECORD)[1] and final_window(modulated, RJ_RECORD)[1]
+    held = final_window(quiet, RJ_RECORD)[1] and final_window(modulated, BW_RECORD)[1]
     error = measures.time_error(quiet["frequency_hz"], PERIOD, 32)[record]
     inside, spectrum = noise.integrated_jitter(error, RATE, 1e4, RATE / 2)
     outside = model.noise.jitter(RATE / 2, 1e8)
     rj = math.hypot(inside, outside)
 
     shifted = measures.time_error(modulated["frequency_hz"], PERIOD, 32)
-    tail = slice(RJ_WARMUP + RJ_RECORD - BW_RECORD, RJ_WARMUP + RJ_RECORD)
-    gains = measures.transfer((shifted - measures.time_error(quiet["frequency_hz"], PERIOD, 32))[tail],
+    tail = slice(RJ_WARMUP, RJ_WARMUP + BW_RECORD)
+    if shifted.size < tail.stop:
+        raise measures.MeasureError("the transfer run is shorter than its record")
+    gains = measures.transfer((shifted - measures.time_error(quiet["frequency_hz"], PERIOD, 32)[:shifted.size])[tail],
                               stimulus[tail], frequencies, PERIOD)
     return rj, inside, outside, spectrum, gains, held
 

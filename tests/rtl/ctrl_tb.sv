@@ -450,14 +450,14 @@ module ctrl_tb;
         start_up();
         count = 0;
         for (int w = 0; w < 6; w++) begin
-            window(23);
+            window(21);
             count += mon_en;
         end
         check(locked === 1'b0 && count == 0 && dut.lock.good === 3'd0,
-              "windows of +14 never count toward lock");
+              "windows of +10 never count toward lock");
         check(restart === 1'b0 && dut.filter.gear === 2'd3, "and are no loss");
-        repeat (5) window(10);
-        check(locked === 1'b1, "windows of -12 give lock");
+        repeat (5) window(12);
+        check(locked === 1'b1, "windows of -8 give lock");
 
         // ---------------------------------------------------------------------
         begin_case("lock_reading_off");
@@ -559,6 +559,56 @@ module ctrl_tb;
         decide(1'b1);
         check(unit_code() == 64 && unit_quarter === 3'b001 && filter.units === 3'd4,
               "past two cells under the step: carry down");
+
+        // ---------------------------------------------------------------------
+        // A carry in gear 3 starts, one decision later, six stages of 16
+        // decisions with integral steps of 64 down to 2 and the units of
+        // gear 2. A carry in gear 2 starts none, and a regear ends the trim.
+        begin_case("carry_trim");
+        load_unit(7'd64, 2'd3);
+        repeat (1023) decide(1'b0);
+        check(unit_code() == 64 && !filter.trimming, "gear 3: held two cells past the step, no trim");
+        decide(1'b0);
+        check(unit_code() == 65 && filter.trim_wait && !filter.trimming && unit_prop === 8'b0001_1111,
+              "carry up: the trim waits one decision");
+        previous = integral();
+        decide(1'b1);
+        check(previous - integral() === 17'd1 && unit_prop === 8'b0001_1110 && filter.trimming,
+              "the decision waited on takes the gear 3 step and units");
+        count = 0;
+        for (int cycle = 0; cycle < 96; cycle++) begin
+            expected = 64 >> (cycle / 16);
+            previous = integral();
+            decide(cycle % 2 == 1);
+            latest = integral();
+            if ((cycle % 2 == 1 ? previous - latest : latest - previous) !== 17'(expected))
+                count++;
+            if (unit_prop !== (cycle % 2 == 1 ? 8'b0000_1110 : 8'b0011_1111))
+                count++;
+        end
+        check(count == 0, $sformatf("%0d misses in the 96 trim decisions", count));
+        check(!filter.trimming && unit_code() == 65, "trim over after 96 decisions");
+        previous = integral();
+        decide(1'b0);
+        check(integral() - previous === 17'd1 && unit_prop === 8'b0001_1111, "gear 3 step and units after the trim");
+        repeat (1024) decide(1'b1);
+        check(unit_code() == 65 && !filter.trimming, "held two cells under the step");
+        decide(1'b1);
+        check(unit_code() == 64 && filter.trim_wait, "carry down starts the trim");
+        decide(1'b1);
+        previous = integral();
+        decide(1'b1);
+        check(previous - integral() === 17'd64, "first trim step down is 64");
+        @(negedge clk);
+        unit_regear = 1'b1;
+        @(posedge clk);
+        #1;
+        unit_regear = 1'b0;
+        check(!filter.trimming && !filter.trim_wait && gear === 2'd0, "regear ends the trim");
+        load_unit(7'd64, 2'd2);
+        repeat (128) decide(1'b0);
+        check(unit_code() == 65 && gear === 2'd2 && !filter.trimming && !filter.trim_wait,
+              "a carry in gear 2 starts no trim");
 
         // ---------------------------------------------------------------------
         begin_case("integral_steps");
