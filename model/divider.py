@@ -107,6 +107,17 @@ def worst_pattern(spread):
     return np.array([half, half, -half, -half])
 
 
+# The same spread can instead split the four DIV edges into two pairs s/2
+# apart, which leaves the detector no phase information between them: one
+# step at -s/2 and the opposite one at +s/2.
+
+def split_pattern(spread):
+    if not spread >= 0:
+        raise ValueError("the spread of the F4 steps must be zero or more")
+    half = 0.5 * spread
+    return np.array([0.0, -half, 0.0, half])
+
+
 def shift_sequence(params, periods):
     """DIV shift after each of a number of periods from a restart."""
     rotation = Rotation(params)

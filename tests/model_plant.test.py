@@ -177,6 +177,26 @@ class PlantTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             divider.worst_pattern(-1e-12)
 
+    def test_split_pattern_at_n31(self):
+        spread = 2e-12
+        split = divider.split_pattern(spread)
+        self.assertAlmostEqual(np.ptp(split), spread, delta=1e-18)
+        params = DividerParams(program=7, swallow=3, step_deviation_s=split)
+        shifts = np.sort(divider.shift_sequence(params, 4))
+        self.assertAlmostEqual(shifts[1] - shifts[0], 0.0, delta=1e-18)
+        self.assertAlmostEqual(shifts[2] - shifts[1], 0.5 * spread, delta=1e-18)
+        self.assertAlmostEqual(shifts[3] - shifts[2], 0.0, delta=1e-18)
+        # no pattern inside the same spread leaves a wider middle gap
+        random = np.random.default_rng(7)
+        for _ in range(500):
+            steps = random.uniform(0, 1, 4)
+            steps = (steps - steps.min()) / np.ptp(steps) * spread
+            other = DividerParams(program=7, swallow=3, step_deviation_s=steps)
+            edges = np.sort(divider.shift_sequence(other, 4))
+            self.assertLessEqual(edges[2] - edges[1], 0.5 * spread + 1e-18)
+        with self.assertRaises(ValueError):
+            divider.split_pattern(-1e-12)
+
     def test_code_delay_must_cover_decision(self):
         with self.assertRaises(ValueError):
             Plant(oscillator(delay=5e-12), DividerParams(), DetectorParams(offset_s=6e-12))

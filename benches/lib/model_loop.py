@@ -168,7 +168,8 @@ def final_window(trace, length):
 # Every other one runs again from the earlier start phase, with the step at
 # the lock code set to 0.5 and to 1.5 mean steps (the bounds of the project
 # row on the worst step of the tracking range), and at N = 31 with the worst
-# F4 pattern that the spread bound allows. The peak-to-peak is the
+# F4 patterns that the spread bound allows, the widest DIV swing and the
+# widest gap between DIV edges. The peak-to-peak is the
 # output's time error over the last DJ_WINDOW cycles, plus the sawtooth of
 # the kicks at the REF and DIV edges.
 
@@ -197,13 +198,15 @@ def dj_cases():
                 cases.append((modulus, step, fraction, "late", "measured"))
             if modulus == 31:
                 cases.append((modulus, "measured", fraction, "late", "bound"))
+                cases.append((modulus, "measured", fraction, "late", "split"))
     return cases
 
 
 def dj_scenarios(model):
     runs = []
     patterns = {"measured": None,
-                "bound": {"step_deviation_s": list(divider.worst_pattern(F4_SPREAD_BOUND))}}
+                "bound": {"step_deviation_s": list(divider.worst_pattern(F4_SPREAD_BOUND))},
+                "split": {"step_deviation_s": list(divider.split_pattern(F4_SPREAD_BOUND))}}
     for modulus, step, fraction, landing, pattern in dj_cases():
         oscillator = model.oscillator(modulus, fraction, DJ_STEPS[step])
         name = f"dj_n{modulus}_step{step}_f4{pattern}_{fraction:.4f}_{landing}"
