@@ -180,6 +180,7 @@ set deck [join [list \
     "save lp ln i ib en clr mon2 mon1 mon0 done $probe_nodes" \
     "set xtrtol=7" \
     "run" \
+    "rusage traniter tranpoints trantime" \
     "set wr_singlescale" \
     "set wr_vecnames" \
     "wrdata window.txt v(lp) v(ln) v(i) v(ib) v(en) v(clr) v(mon2) v(mon1) v(mon0) v(done)\

@@ -319,6 +319,11 @@ test band-garbled {a reading that is not a frequency fails} -body {
 test codes-band {band 10 at fine code 64 with the logic's start codes} -body {
     set codes [monitor::fixture_codes 10]
     list [llength [dict keys $codes]] [join [dict values $codes] ""]
-} -result {24 101010000000110000111100}
+} -result {28 1010000111100000110000111100}
+
+test codes-pins {the fine code reaches T6 to T0 and F3 to F0} -body {
+    set codes [monitor::fixture_codes 0]
+    list [lrange [dict keys $codes] 4 14] [join [lrange [dict values $codes] 4 14] ""]
+} -result {{t6 t5 t4 t3 t2 t1 t0 f3 f2 f1 f0} 00011110000}
 
 cleanupTests

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] prescaler.tcl]
+source [file join [file dirname [file normalize [info script]]] tank.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] ripple3_count.tcl]
 
 namespace eval monitor {
@@ -29,12 +30,12 @@ proc monitor::clamp {value low high} {
 # ------------------------------------------------------------------------------
 # Every code pin of the fixture, in port order, with its level. This is the
 # only place that knows the fixture's code ports. The banks other than the
-# coarse one sit where the logic starts: fine code 64, quarter cells at
-# mid-scale (011), dither low, units 1 to 4 on and no pulsed unit.
+# coarse one sit where the logic starts: fine code 64 (T3 to T0 on), quarter
+# cells at mid-scale (011), dither low, units 1 to 4 on and no pulsed unit.
 
 proc monitor::fixture_codes {band} {
-    set pins {c3 c2 c1 c0 f6 f5 f4 f3 f2 f1 f0 q2 q1 q0 d p7 p6 p5 p4 p3 p2 p1 p0 pw}
-    set levels [concat [monitor::bits $band 4] [monitor::bits 64 7] {0 1 1} 0 \
+    set pins {c3 c2 c1 c0 t6 t5 t4 t3 t2 t1 t0 f3 f2 f1 f0 q2 q1 q0 d p7 p6 p5 p4 p3 p2 p1 p0 pw}
+    set levels [concat [monitor::bits $band 4] [tank::bits 64] {0 1 1} 0 \
         [monitor::bits 30 8] 0]
     set codes {}
     foreach pin $pins level $levels { lappend codes $pin $level }
