@@ -101,6 +101,15 @@ phasesel-sweep: all
 fine-carry: all
 	tclsh benches/fine_carry.tcl doc/fine_carry.txt
 
+# The shortest bench of each block at the crossings of the corner ranges.
+# BENCHES picks some of them, and the record is written from every run made.
+CROSSINGS_JOBS ?= 1
+
+.PHONY: crossings
+
+crossings: all
+	CROSSINGS_JOBS=$(CROSSINGS_JOBS) tclsh benches/crossings.tcl doc/crossings.txt $(BENCHES)
+
 clean:
 	rm -rf $(BUILD)
 
