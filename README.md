@@ -29,10 +29,13 @@ Every figure below comes from the schematic netlists of the blocks, with no layo
 | prescaler_transfer (project row), smallest lead of a make or break over the old phase's edge (ps) | at least 100 | 372.5 | 235.9 | 455.5 | prescaler |
 | lock_tt and lock, locked (two-run form) | 1 | 1 | 1 | 1 | loop |
 | power, in lock (mW) | at most 50 | 13.78 | | | loop |
+| monitor, reading over a 64-cycle window at N = 32 | 511 to 513 | 512 | 512 | 512 | monitor |
 
 The power row is set at tt only. The loop bench printed 12.12 mW at ss_hot and 15.40 mW at ff_cold.
 
-The rows dj, ref_spur, rj, lock_time and model_agreement need the phase-domain loop model, monitor needs the monitor counter, and the logic and flow rows need the logic bench and the OpenROAD flow. None of these is built yet, so they fail and stand in signoff/pending with every other open item.
+The monitor figures come from `signoff sim signoff/bulvane.toml monitor --corner CORNER`, one corner at a time, on the schematic with the segmented fine bank. Its logic, ripple3 and gated edges of I agreed at every corner. The bench took 12.1, 10.5 and 12.5 minutes of CPU at tt, ss_hot and ff_cold, against the 4 a corner that CI allots to it, because its 546 ns window run needs 170 to 250 Newton iterations a simulated nanosecond over the whole divider and ripple3 (Monitor bench notes, section 5). That cost stands in signoff/pending.
+
+The rows dj, ref_spur, rj, lock_time and model_agreement need the phase-domain loop model, and the logic and flow rows need the logic bench and the OpenROAD flow. None of these is built yet, so they fail and stand in signoff/pending with every other open item.
 
 The oscillator's own rows are given in the following table, from the same runs of the osc and fine benches.
 
@@ -138,5 +141,6 @@ Further targets are listed in the following table.
 | `make loop-behavioural` | Behavioural oscillator and divider around the real logic, through every gear |
 | `make phasesel-sweep` | Launch sweep of the phase selection by the load on C0 and C0B, at ff_cold and ss_hot with 3.6 and 4.3 GHz, recorded in `doc/phasesel_sweep.txt` |
 | `make fine-carry` | Every step of the fine range at tt, ss_hot and ff_cold and in five fixed-seed mismatch samples at tt, recorded in `doc/fine_carry.txt` |
+| `make crossings` | Shortest bench of each block at the four crossings of the corner ranges, recorded in `doc/crossings.txt` (`BENCHES` picks some, `CROSSINGS_JOBS` sets the runs at once) |
 
 Leaf cells are in `cells/` (xschem), the levels above them in `spice/` (dco, prescaler, divider, pll_analog, bulvane), the logic in `rtl/`, the benches in `benches/` and the design-failure notes of each block in `doc/notes/`. The review of the plan and the test or run that covers each finding are in `doc/design_review.rst`.

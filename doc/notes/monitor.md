@@ -61,7 +61,7 @@ A miscount of ripple3 shows as `ripple_reading` unlike `edges`, and a fault of t
 
 ## 4 Results
 
-The figures below come from `signoff sim signoff/bulvane.toml monitor --corner CORNER --out build/signoff-sim-CORNER` on the schematic netlists of every block, with no layout extracted. They are given in the following table.
+The figures below come from `signoff sim signoff/bulvane.toml monitor --corner CORNER --out build/signoff-sim-CORNER`, one corner at a time, on the schematic netlists of every block with the segmented fine bank, and with no layout extracted. They are given in the following table.
 
 | Figure | tt | ss_hot | ff_cold |
 |--------|----|--------|---------|
@@ -69,38 +69,44 @@ The figures below come from `signoff sim signoff/bulvane.toml monitor --corner C
 | edges | 512 | 512 | 512 |
 | ripple_reading | 512 | 512 | 512 |
 | count_error | 0 | 0 | 0 |
-| gate_margin_ps | 96.2 | 48.6 | 382.8 |
-| band | 10 | 12 | 7 |
-| band_ghz | 4.0126 | 3.9835 | 4.0123 |
+| gate_margin_ps | 147.8 | 197.7 | 385.0 |
+| band | 9 | 12 | 6 |
+| band_ghz | 3.9845 | 3.9796 | 4.0069 |
 | Fixture runs for the band | 2 | 3 | 2 |
-| oscillator_swing_v | 0.5266 | 0.4880 | 0.5543 |
-| drive_swing_v | 0.5286 | 0.4889 | 0.5494 |
-| Time points of the window run | 18,753 | 18,481 | 20,755 |
-| CPU of the whole bench (min) | 10.1 | 8.5 | 12.8 |
-| Wall time of the whole bench (min) | 15.5 | 10.3 | 15.9 |
+| oscillator_swing_v | 0.5088 | 0.4754 | 0.5461 |
+| drive_swing_v | 0.5113 | 0.4763 | 0.5413 |
+| Time points of the window run | 18,696 | 18,490 | 26,012 |
+| Newton iterations of the window run | 99,567 | 91,698 | 136,563 |
+| CPU of the whole bench (min) | 12.1 | 10.5 | 12.5 |
+| Wall time of the whole bench (min) | 13.9 | 11.1 | 13.9 |
 
-The CPU times are the user time of signoff sim and the ngspice runs under it, measured with /usr/bin/time, and the wall times are the gap between command.log.cmd and command.log. ss_hot and ff_cold ran at once, tt on its own, each while other simulations shared the machine. The three corners took 31.4 minutes of CPU in all.
+The CPU times are the user and system time of signoff sim and the ngspice runs under it, measured with /usr/bin/time, and the wall times are the gap between command.log.cmd and command.log. Each corner ran while 10 to 13 other simulations shared the 8 cores (load average 9 to 12), and ff_cold shared its first two minutes with one more run of this project. The three corners took 35.1 minutes of CPU in all, against the 12 that CI allots to this bench, and that miss stands in signoff/pending.
 
-An earlier set of runs started the dividers by `.ic` (section 6.3). It read 512 at tt and ss_hot as well, with gate margins of 348.7 and 299.6 ps, so the margin moves with the state in which the dividers start.
+The window run takes about 95% of the bench. At tt the two fixture runs took 39 s of wall time and the two calibration runs 3 s.
 
 ## 5 Run Time
 
-The run is bounded by its length and by the cost of a time point. The window alone is 512 ns, and the run is 546 ns. Near 30 ps, the largest mean step that the truncation error allows here, that is about 18,800 points. Each point costs about 30 ms, about five Newton iterations over some 410 PSP devices, so the window run takes 8 to 12 minutes of CPU and the fixture and calibration runs under one more. The budget of 4 minutes a corner is out of reach with the divider and ripple3 on transistors for the whole window.
+The window run simulates 546 ns, of which the window is 512 ns. Two reference cycles lead it, so that the counters have restarted and the logic has left reset, and two more follow it for the logic's reading, so only 34 ns could be cut. The cost of the run is its Newton iterations times the load of every device at each, and the load took 90% of the analysis time.
 
-A larger limit on the step does not help, as the profile in the following table shows. It was taken at tt by hand on the schematic. The decks without the logic held the divider, ripple3 and the bias from the prescaler bench's parts, with a fixed drive and 20 ns of run. The decks with the logic were the bench's own deck for W = 4 cut to 40 ns, before the reading, with the tank tuned for 41.7 ps. In the decks without the logic EN was opened at 3 ns, and the count was right when the bits of ripple3 at the end matched the rising edges of I after EN.
+The profile in the following table was taken at tt by hand on the bench's own window deck for W = 4 (66 ns, band 9), with `rusage` after the run. The decks as built, at 41.7 ps, with gear and without the counters read 32 from the logic, from ripple3 and from the gated edges. The tables of the four decks with other tolerances were overwritten before they were read. CPU is the user time of ngspice alone.
 
-| Deck | Limit of the step (ps) | Points | CPU (s) | Count |
-|------|------------------------|--------|---------|-------|
-| no logic, 20 ns | 5 | 4056 | 73 | right |
-| no logic, 20 ns | 10 | 2057 | 49 | right |
-| no logic, 20 ns | 20 | 1063 | 29 | right |
-| no logic, 20 ns | 40 | 698 | 27 | right |
-| logic, 40 ns, xtrtol 7 | 25 | 1691 | 49 | not read |
-| logic, 40 ns, xtrtol 7 | 31.25 | 1423 | 45 | not read |
-| logic, 40 ns, xtrtol 7 | 41.7 | 1609 | 47 | not read |
-| logic, 40 ns, xtrtol 40 | 41.7 | aborted at 10.6 ns | | |
+| Deck | Points | Iterations | CPU (s) |
+|------|--------|------------|---------|
+| as built, 31.25 ps, trap, default tolerances | 2316 | 11,907 | 61.3 |
+| reltol 3e-3 | 2260 | 11,410 | 45.4 |
+| reltol 1e-2 | 2260 | 10,997 | 47.7 |
+| reltol 1e-2, vntol 1e-4, abstol 1e-9, chgtol 1e-13 | 2260 | 10,677 | 72.7 |
+| reltol 3e-3, vntol 1e-5, abstol 1e-10 | 2260 | 11,205 | 74.9 |
+| 41.7 ps (6 steps an input period), reltol 1e-2, tank tuned for the step | 1728 | 11,327 | 72.7 (transient) |
+| 62.5 ps (4 steps an input period), reltol 1e-2, tank tuned for the step | aborted at 38.4 ns | | |
+| gear, order 2 | 4868 | 20,630 | 125.3 |
+| counters taken out, MC held low (profile only) | 2338 | 11,765 | 42.0 |
 
-Above 40 ps each point needs more Newton iterations (4.6 a point at a limit of 40 ps and 6.3 at 60 ps, without the logic and with trtol raised so that the limit held), so the cost per simulated nanosecond stays near 0.9 s without the logic and 1.1 s with it, however large the limit. The CPU times of the profile moved by up to 25% with the load of the machine. The bench uses a limit of 31.25 ps (eight steps an input period), where the steps are nearly even, so the tank's tuning for the step (section 6.2) holds.
+The iterations stay between 10,700 and 11,900, about 170 a simulated nanosecond, whatever the tolerances or the step. A larger step takes fewer points but more iterations at each, and a looser tolerance saves at most 10%. The gear method halves the step through its truncation error. The CPU times moved by up to 60% with the load of the machine, so only the counts of points and iterations compare. The counters hold about a third of the deck's MOS, and the deck without them took the fewest seconds, but the specification runs the whole divider in this bench, so they stay.
+
+The bench is therefore kept as it was. A corner costs 170 to 250 iterations for each of its 546 ns (section 4, more at ff_cold, whose faster edges cut the step), and an iteration took 5 to 7 ms on this machine under load, so a corner takes 8 to 13 minutes. The budget of 4 minutes a corner is out of reach with the divider and ripple3 on transistors for the whole window.
+
+An earlier profile on decks without the logic and 20 ns long gave the same picture (4.6 iterations a point at a limit of 40 ps and 6.3 at 60 ps), with a cost near 0.9 s a simulated nanosecond without the logic and 1.1 s with it. The bench uses a limit of 31.25 ps (eight steps an input period), where the steps are nearly even, so the tank's tuning for the step (section 6.2) holds.
 
 ## 6 Failures Met
 
@@ -120,6 +126,14 @@ At ff_cold the operating point of the window run did not converge. Source steppi
 
 The fixture runs took 26 s of CPU each at a 2 ps step, so two or three of them cost about a tenth of the bench. At 4 ps the reading lay 2.4 MHz lower at tt (4.0126 against 4.0150 GHz in band 10) and the swing was unchanged to 0.001 V, at 60% of the cost. Both errors are far below a band step of 35 to 45 MHz.
 
+### 6.5 The fixture kept the old fine pins
+
+The segmented fine bank changed the fixture's fine ports from F6 to F0 into T6 to T0 (thermometer cells of 16 steps) and F3 to F0. The bench still named F6 to F0, which left its fixture instance four nodes short. `monitor::fixture_codes` now takes the pins and levels from `tank::bits`, so fine code 64 sets T3 to T0 and leaves the rest off, and a test holds the pin order.
+
+### 6.6 Four steps an input period
+
+At 62.5 ps the window run stopped at 38.4 ns with "Timestep too small" on LP, although the tank was tuned for that step. Eight steps an input period stay the limit.
+
 ## 7 Tests
 
-The readings and the drive's helpers are tested by tests/monitor.test.tcl on synthetic runs. The known answers are 10 gated edges in a window of 10 falling edges, 8 where a count of rising edges would give 9, 9 with I and IB swapped, 512 in a long window, and ripple and logic readings of 10, 17, 16 (wraps alone), 512 and 8193. A ripple3 that misses an edge reads one low. The margin picks the nearer EN edge with either edge nearer. The fit reads 0.400 V through uneven steps and 0.250 V at eight samples a period, and the tuning factor is 1.0548 at eight steps a period. The band choice is checked with even and uneven band steps, at the top end, and for the nearer of two bands on either side. A run without a window, with two windows, with a window that never closes, with a table that ends early, without DONE, with a bit at mid-level, a missing column, a garbled or missing table, too few samples, a band below the one under it and a frequency that is not a number must each fail, and do.
+The readings and the drive's helpers are tested by tests/monitor.test.tcl on synthetic runs. The known answers are 10 gated edges in a window of 10 falling edges, 8 where a count of rising edges would give 9, 9 with I and IB swapped, 512 in a long window, and ripple and logic readings of 10, 17, 16 (wraps alone), 512 and 8193. A ripple3 that misses an edge reads one low. The margin picks the nearer EN edge with either edge nearer. The fit reads 0.400 V through uneven steps and 0.250 V at eight samples a period, and the tuning factor is 1.0548 at eight steps a period. The fixture codes of band 10 and the order of the fine pins (T6 to T0, then F3 to F0) are checked. The band choice is checked with even and uneven band steps, at the top end, and for the nearer of two bands on either side. A run without a window, with two windows, with a window that never closes, with a table that ends early, without DONE, with a bit at mid-level, a missing column, a garbled or missing table, too few samples, a band below the one under it and a frequency that is not a number must each fail, and do.
