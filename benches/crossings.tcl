@@ -26,21 +26,26 @@ set runs {
     detector  {}
         30  "the detector's own bench, one run a corner"
     monitor16 {}
-        40  "the monitor bench over a 16-cycle window, which must read 128 +-1"
+        45  "the monitor bench over a 16-cycle window, which must read 128 +-1"
     bias      {}
         15  "the bias cell's hand bench"
     refbuf    {}
         15  "the reference buffer's hand bench"
-    counters  {}
-        30  "the counters' hand bench with its table reader"
     ripple3   {}
-        20  "the ripple counter's hand bench with its count check"
+        40  "the ripple counter's hand bench with its count check"
     clkout    {}
-        15  "the output path's hand bench"
+        30  "the output path's hand bench"
     fine      {}
-        30  "the fine-step bench, the oscillator's shortest"
+        45  "the fine-step bench, the oscillator's shortest"
     prescaler {--at fin_ghz=3.6,4.3 --at modulus=31}
-        60  "one run at each end of the input range, at N = 31, which steps every phase in turn"
+        90  "one run at each end of the input range, at N = 31, which steps every phase in turn"
+}
+
+# Benches left out, with the reason
+set skipped {
+    osc      "the fine bench serves for the oscillator, since osc reads every band and costs about 8 core-minutes a corner"
+    loop     "the two-run loop bench takes 36 to 45 minutes a corner"
+    counters "its hand bench holds 30 transients, and the first 4 took about 4 minutes of the first corner, so the 4 corners would take about 50 core-minutes. The counters run at every crossing inside the monitor16 and prescaler benches, which check each divider period"
 }
 
 set known {}
@@ -116,6 +121,10 @@ lappend lines "The benches run, and the reason for each choice, are given in the
 lappend lines ""
 foreach {bench arguments minutes reason} $runs {
     lappend lines [format "%-10s %s" $bench $reason]
+}
+
+foreach {bench reason} $skipped {
+    lappend lines [format "%-10s not run: %s" $bench $reason]
 }
 
 set section 2
