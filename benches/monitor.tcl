@@ -160,7 +160,7 @@ set deck [join [list \
     "+      \[d_en d_clr d_busy d_done $reading_nodes\] monitor_logic" \
     "" \
     "* EN and CLR into ripple3 through kit buffers" \
-    "adrive \[d_en d_clr\] \[l_en l_clr\] to_ripple" \
+    "adrive \[d_en d_clr\] \[l_en l_clr\] from_logic" \
     "xbuf_en  EN  l_en  VDD VSS sg13g2_buf_1" \
     "xbuf_clr CLR l_clr VDD VSS sg13g2_buf_1" \
     "" \
@@ -169,7 +169,6 @@ set deck [join [list \
     "" \
     ".model to_logic      adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p" \
     ".model restore       d_inverter rise_delay=1p fall_delay=1p" \
-    ".model to_ripple     dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p" \
     ".model from_logic    dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p" \
     ".model monitor_logic d_cosim simulation=\"ivlng\" sim_args=\[\"monitor_cosim.vvp\"\] delay=100p" \
     "" \
@@ -188,23 +187,7 @@ set deck [join [list \
  [lmap node $probe_nodes {string cat v( $node )}]" \
     ".endc" \
     ".end"] "\n"]
-# The logic's outputs are unknown until its first clock edge, so EN and CLR
-# reach ripple3's kit buffers at mid-rail in the operating point. At ss,
-# -40 C and 1.14 V with worst-case passives that operating point did not
-# converge. Where ngspice reports so, the run is repeated with both low while
-# they are unknown, and op_retry says which start was taken.
-set retry 0
-if {[catch {prescaler::simulate $folder window $deck} path]} {
-    set log [prescaler::slurp [file join $folder window.log]]
-    if {![string match "*operating point could not be simulated*" $log]} {
-        error $path
-    }
-    file rename -force [file join $folder window.log] [file join $folder window_op_failed.log]
-    set deck [monitor::drive_low_when_unknown $deck]
-    set retry 1
-    set path [prescaler::simulate $folder window $deck]
-}
-set table [waves::read $path]
+set table [waves::read [prescaler::simulate $folder window $deck]]
 
 # ------------------------------------------------------------------------------
 # Figures
@@ -226,4 +209,3 @@ puts "band = [dict get $oscillator band]"
 puts [format "band_ghz = %.4f" [expr {[dict get $oscillator frequency] / 1e9}]]
 puts [format "oscillator_swing_v = %.4f" $target]
 puts [format "drive_swing_v = %.4f" $swing]
-puts "op_retry = $retry"

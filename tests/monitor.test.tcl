@@ -326,21 +326,4 @@ test codes-pins {the fine code reaches T6 to T0 and F3 to F0} -body {
     list [lrange [dict keys $codes] 4 14] [join [lrange [dict values $codes] 4 14] ""]
 } -result {{t6 t5 t4 t3 t2 t1 t0 f3 f2 f1 f0} 00011110000}
 
-# ------------------------------------------------------------------------------
-# Retried start
-# ------------------------------------------------------------------------------
-
-test drive-low {only the drive model's unknown level goes low} -body {
-    set deck [join {
-        "adrive [d_en d_clr] [l_en l_clr] to_ripple"
-        ".model to_ripple     dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p"
-        ".model from_logic    dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p"
-    } \n]
-    lrange [split [monitor::drive_low_when_unknown $deck] \n] 1 2
-} -result {{.model to_ripple     dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p} {.model from_logic    dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p}}
-
-test drive-missing {a deck without the drive model fails} -body {
-    monitor::drive_low_when_unknown ".model from_logic dac_bridge out_undef={vdd/2}"
-} -returnCodes error -match glob -result {*no drive model*}
-
 cleanupTests

@@ -240,16 +240,6 @@ proc monitor::link_logic {folder} {
     file link -symbolic $link $image
 }
 
-# The window deck with its EN and CLR drive (model to_ripple) held low, in
-# place of mid-rail, while the logic's outputs are unknown.
-proc monitor::drive_low_when_unknown {deck} {
-    set pattern {(\.model to_ripple +dac_bridge[^\n]* out_undef=)\{vdd/2\}}
-    if {[regsub $pattern $deck {\10} deck] != 1} {
-        error "monitor: the deck has no drive model to_ripple with a mid-rail unknown level"
-    }
-    return $deck
-}
-
 # ------------------------------------------------------------------------------
 # Readings
 # ------------------------------------------------------------------------------
