@@ -20,13 +20,16 @@ module ctrl #(
     parameter int GEAR1_BALANCE        = 2,
     parameter int GEAR2_BALANCE        = 2,
     parameter bit GEAR2_PULSE          = 1,
+    parameter int TRIM_INTEGRAL        = 64,
+    parameter int TRIM_STAGE           = 16,
+    parameter int TRIM_STAGES          = 6,
     parameter int BIAS_CYCLES          = 25,
     parameter int HALF_BAND_COUNTS     = 5,
     parameter int END_TOLERANCE_COUNTS = 10,
     parameter int PRESET_GAIN          = 4,
     parameter int LOCK_WINDOW          = 32,
     parameter int LOCK_WINDOWS         = 4,
-    parameter int LOCK_SUM             = 12,
+    parameter int LOCK_SUM             = 8,
     parameter int LOSS_WINDOWS         = 2,
     parameter int LOSS_SUM             = 24,
     parameter int READ_TOLERANCE       = 2
@@ -203,7 +206,10 @@ module ctrl #(
         .GEAR0_BALANCE  (GEAR0_BALANCE),
         .GEAR1_BALANCE  (GEAR1_BALANCE),
         .GEAR2_BALANCE  (GEAR2_BALANCE),
-        .GEAR2_PULSE    (GEAR2_PULSE)
+        .GEAR2_PULSE    (GEAR2_PULSE),
+        .TRIM_INTEGRAL  (TRIM_INTEGRAL),
+        .TRIM_STAGE     (TRIM_STAGE),
+        .TRIM_STAGES    (TRIM_STAGES)
     ) filter (
         .clk           (clk),
         .rst_n         (rst_n),

@@ -35,7 +35,7 @@ The power row is set at tt only. The loop bench printed 12.12 mW at ss_hot and 1
 
 The monitor figures come from `signoff sim signoff/bulvane.toml monitor --corner CORNER`, one corner at a time, on the schematic with the segmented fine bank. Its logic, ripple3 and gated edges of I agreed at every corner. The bench took 12.1, 10.5 and 12.5 minutes of CPU at tt, ss_hot and ff_cold, against the 4 a corner that CI allots to it, because its 546 ns window run needs 170 to 250 Newton iterations a simulated nanosecond over the whole divider and ripple3 (Monitor bench notes, section 5). That cost stands in signoff/pending.
 
-The rows dj, ref_spur, rj, lock_time and model_agreement need the phase-domain loop model, and the logic and flow rows need the logic bench and the OpenROAD flow. None of these is built yet, so they fail and stand in signoff/pending with every other open item.
+The model rows (dj, ref_spur, rj, lock_time, bandwidth) come from the model bench and model_agreement from the loop bench, as given in their sections. The flow rows need the OpenROAD flow of the logic, which is not built yet, so they fail and stand in signoff/pending with every other open item.
 
 The oscillator's own rows are given in the following table, from the same runs of the osc and fine benches.
 
@@ -71,9 +71,46 @@ The osc and fine benches read every frequency once the tank has settled. The ban
 
 The prescaler figures come from `signoff sim signoff/bulvane.toml prescaler --corner CORNER` on the committed netlists, with `--samples 0` at ss_hot and ff_cold. Each input frequency is driven with the swing of the band that gives it at the corner, or of the nearer end band outside the band range. The swing at ss_hot in the lowest band (0.32 V a side) is below the 0.45 V that the plan aimed at, and the prescaler divides correctly from 0.360 V at 3.6 GHz, where band 2 gives that frequency. The 23 prescaler runs of the three corners, mismatch samples included, took 98 minutes together. The four F4 step periods at N = 31 spread by up to 1.08 ps with nominal devices (ss_hot, 4.3 GHz) and by up to 29 ps with mismatch, above the 1.0 ps that the plan allots to the quadrature error seen through phasesel, because the input offsets of the phasesel amplifiers move their edges (prescaler: phase selection and design failures, section 19). This stands in signoff/pending.
 
+The logic rows come from the logic bench, which closes the RTL in Icarus around the model's phase-domain plant and holds no transistor, so they are judged at one corner. The figures printed by `signoff sim signoff/bulvane.toml logic --out build/logic` are given in the following table.
+
+| Row | Limit | Figure | Bench |
+|-----|-------|--------|-------|
+| logic_bench, failed checks of the self-checking bench | 0 | 0 | logic |
+| logic_cases, cases run, among them calibrations that cannot succeed | at least 6 | 18 | logic |
+| logic_reset, outputs unknown after reset in Icarus | 0 | 0 | logic |
+
+In the same run the cold starts locked within 5.27 to 6.30 us and the preset starts within 2.85 to 3.49 us (Control logic notes, section 6). Two cases drift the target across a fine carry in gear 3 with local steps of 0.5 and 1.5 mean steps, and both held lock with 6.17 and 3.68 ps of DIV peak-to-peak (Control logic notes, section 11). The run took 21.8 s of CPU. The cold-start sweep of the logic around the model's plant (benches/lock_sweep.py, 1000 plants drawn from seed 31 over ranges that hold the fits at the three corners) is given in the following table, beside the logic before its rework for lock time on the same plants. Both are model figures with the RTL.
+
+| Figure | Before the rework | Rework, lock sum 12 | Present logic |
+|--------|-------------------|---------------------|---------------|
+| Starts locked after 10 us, or never | 33 | 0 | 0 |
+| Median lock time (us) | 7.80 | 5.78 | 5.91 |
+| 99th percentile (us) | 12.19 | 6.81 | 7.32 |
+| Slowest start that locked (us) | 18.20 | 7.45 | 8.34 |
+
+The present logic has the lock sum of 8 that the plan gives and the carry trim of the last gear. A sweep took 9.5 to 13 core-minutes. It is run by hand and is not part of CI.
+
+The model rows come from the loop model, fitted at each corner from the schematic netlists of the blocks and closed around the RTL in Icarus (Loop model notes). The figures printed by `signoff sim signoff/bulvane.toml model --corner CORNER --samples 0 --out build/model-CORNER` are given in the following table. rj is an estimate from device noise.
+
+| Row | Limit | tt | ss_hot | ff_cold | Bench |
+|-----|-------|----|--------|---------|-------|
+| dj, worst of 44 noiseless runs (ps) | at most 8 | 1.534 | 1.721 | 2.027 | model |
+| dj_stretch (ps) | at most 4 | 1.534 | 1.721 | 2.027 | model |
+| ref_spur (dBc) | at most -40 | -74.77 | -75.62 | -74.16 | model |
+| ref_spur_stretch (dBc) | at most -45 | -74.77 | -75.62 | -74.16 | model |
+| rj, 10 kHz to 100 MHz (ps rms) | at most 1.5 | 47.63 | 2112 | 1349 | model |
+| lock_time, slowest of 8 cold starts (us) | at most 10 | 6.936 | 7.320 | 6.296 | model |
+| bandwidth, stretch (MHz) | 1.5 to 2.5 | not decided | not decided | not decided | model |
+| model_fit (project row), largest residual of the oscillator run's fits (fs) | at most 2 | 1.889 | 1.676 | 1.699 | model |
+| model_fit_settled (project row), code changes that lag over a third of their dwell | 0 | 0 | 0 | 0 | model |
+| model_dj_held (project row), dj runs that left the final gear | 0 | 0 | 0 | 0 | model |
+| model_rj_held (project row), noise runs that left the final gear | 0 | 1 | 1 | 1 | model |
+
+At every corner the run with device noise leaves the final gear, because the noise of the oscillator's tail current, pushed into frequency, outruns the final gear's correction. rj therefore holds the wander of a loop out of lock and no bandwidth is decided, and rj stands in signoff/pending. These runs used the dcocore whose tail mirror is not filtered. The model bench took 502 s of CPU at tt, 466 s at ss_hot and 511 s at ff_cold, with 8 to 14 other processes on the 8 cores.
+
 ## 2 Closed Loop on Transistors
 
-The loop bench runs the whole top cell, every analog block as transistors and the control logic in ngspice through d_cosim, with a fixed maximum step of 2 ps. It starts from preset codes read from the loaded oscillator fixture at its corner, in gear 1, with the counters restarted from a REF edge. The bench and its failures are described in the Closed loop notes.
+The loop bench runs the whole top cell, every analog block as transistors and the control logic in ngspice through d_cosim, with a fixed maximum step of 2 ps. It starts from preset codes read from the loaded oscillator fixture at its corner, in gear 1, with the counters restarted from a REF edge. The bench and its failures are described in the Closed loop notes. Every loop figure in this section was made with the first logic, before its present ports and its rework for lock time.
 
 The whole transistor run from a 30 ps phase error, 30 reference cycles after the start, took 68 minutes at tt with its preset search, while up to six other runs shared the 8 cores (`signoff sim signoff/bulvane.toml loop_full --corner tt`, the run that `make loop` makes, on the schematic). That is over the 30 minutes a corner that the specification allows for the whole run, so CI uses the two-run form. A settling run of the behavioural oscillator and divider, with their gains fitted on the loaded oscillator at the corner, starts from the 30 ps error with the real logic and must hold DIV within 10 ps of REF over its last 16 cycles. Ten transistor cycles, started in lock, must then hold 32 oscillator periods each and show corrections of the right sign on the fine code and on the phase. Each figure below names its run. The whole transistor run is not part of CI.
 
@@ -114,7 +151,7 @@ Every block is a first-cut transistor circuit of sg13_lv MOS and kit passives, d
 | Output path | cmlbuf, cml2cmos | 18 | CML isolation buffer, self-biased CML-to-CMOS chain into the forwarding driver | clkout: cmlbuf and cml2cmos |
 | Monitor front end | ripple3 (with rip_front, rip_div2) | 72 | Gated CML-to-CMOS input on I with a dummy on Q, three TSPC divide-by-two stages, held off in lock | ripple3: monitor front end and ripple counter |
 | Bias | bias | 13 | Beta multiplier with rppd and start-up, 50 uA outputs and VB | bias: reference, mirrors and VB |
-| Logic | ctrl, pi_filter, sigma_delta, ctrl_cosim (SystemVerilog) | | PI filter with four gears, sigma-delta on the dither cell, counter restart, d_cosim wrapper | Control logic notes |
+| Logic | ctrl, sequencer, band_search, pi_filter, sigma_delta, lock_detector, monitor_counter, register_block, ctrl_cosim (SystemVerilog) | | Band search, PI filter with four gears shifted on balanced sign windows, held fine code, sigma-delta on the dither cell, lock detector with one fall-back, counter restart, monitor counter, registers, d_cosim wrapper | Control logic notes |
 
 In the loop at tt, VDDA (oscillator and dividers) draws 6.9 mA and VDD (everything else) 4.6 mA, 13.8 mW in all, averaged over the last 8 transistor cycles of the loop bench at tt from the supply currents that it saves (schematic). The counters hold 176 MOS against a budget of 150 (Counters notes, section 4), and ripple3 holds 72 against about 70.
 
