@@ -83,6 +83,7 @@ foreach {bench arguments minutes reason} $runs {
         signoff sim $config $bench --corner [join $corners ,] --samples 0 -j $jobs --out $out \
         {*}$arguments]
     spill $out.command "[lrange $command 7 end]\n"
+    spill $out.commit "[exec git rev-parse --short HEAD] [expr {[llength [split [string trim [exec git status --porcelain -- cells spice benches]] \n]] ? "with changes" : "clean"}]\n"
     set status [catch {exec {*}$command >& $out.log} message options]
     set code 0
     if {$status} {
@@ -90,7 +91,6 @@ foreach {bench arguments minutes reason} $runs {
         if {![string is integer -strict $code]} { set code 1 }
     }
     spill $out.status "$code\n"
-    spill $out.commit "[exec git rev-parse --short HEAD] [expr {[llength [split [string trim [exec git status --porcelain -- cells spice benches]] \n]] ? "with changes" : "clean"}]\n"
 }
 
 # ------------------------------------------------------------------------------
@@ -142,8 +142,8 @@ foreach {bench arguments minutes reason} $runs {
     if {[file exists $out.cpu] && [regexp {([0-9.]+) ([0-9.]+)\s*$} [slurp $out.cpu] -> user system]} {
         set cpu [format "%.1f" [expr {($user + $system) / 60.0}]]
     }
-    lappend lines "Command: [string trim [slurp $out.command]]"
-    lappend lines "Commit: [string trim [slurp $out.commit]]. CPU: $cpu core-minutes. Exit status: $code."
+    lappend lines "Command: [string map [list $root/ {}] [string trim [slurp $out.command]]]"
+    lappend lines "Commit when the run started: [string trim [slurp $out.commit]]. CPU: $cpu core-minutes. Exit status: $code."
     if {$code != 0} { lappend failed "$bench (exit $code)" }
     lappend lines "" "The run printed the following." ""
     foreach line [split [string trimright [slurp $out.log]] \n] {

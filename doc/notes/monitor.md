@@ -61,7 +61,7 @@ A miscount of ripple3 shows as `ripple_reading` unlike `edges`, and a fault of t
 
 ## 4 Results
 
-The figures below come from `signoff sim signoff/bulvane.toml monitor --corner CORNER --out build/signoff-sim-CORNER`, one corner at a time, on the schematic netlists of every block with the segmented fine bank, and with no layout extracted. They are given in the following table.
+The figures below come from `signoff sim signoff/bulvane.toml monitor --corner CORNER --out build/signoff-sim-CORNER`, one corner at a time, on the schematic netlists of every block with the segmented fine bank and the unfiltered tail (before the filtered tail landed), and with no layout extracted. They were not repeated with the filtered tail. They are given in the following table.
 
 | Figure | tt | ss_hot | ff_cold |
 |--------|----|--------|---------|
@@ -133,6 +133,10 @@ The segmented fine bank changed the fixture's fine ports from F6 to F0 into T6 t
 ### 6.6 Four steps an input period
 
 At 62.5 ps the window run stopped at 38.4 ns with "Timestep too small" on LP, although the tank was tuned for that step. Eight steps an input period stay the limit.
+
+### 6.7 The operating point failed at ss_cold
+
+At the crossing of ss MOS, -40 °C and 1.14 V with worst-case passives (make crossings, W = 16), the operating point of the window run did not converge. Source stepping failed and the transient operating point stopped with "Timestep too small", after about 4.5 minutes of CPU. The fixture and calibration runs of the same corner converged, and the window run converged at the other three crossings. Gmin stepping in place of `gminsteps=0`, and `itl1=500`, were tried by hand on the failing deck, and a run of the bench whose dac bridge drove EN and CLR low, in place of mid-rail, while the logic's outputs were still unknown before its first clock edge. Each failed the same way. The bench is unchanged, and the miss stands in signoff/pending.
 
 ## 7 Tests
 
