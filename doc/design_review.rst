@@ -152,3 +152,57 @@ The fine bank and the detector were changed from the plan (a segmented fine bank
      - EARLY changes after the falling REF edge and holds across the next rising one, so the logic has about 3.8 ns and the REF duty cycle must be bounded.
      - Holds with a condition, low
      - Pending with the logic flow, whose constraints give EARLY that input delay (logic-flow).
+
+3 Review of the changed phase selection
+=======================================
+
+The phase selection was rebuilt from the plan's slope-limited C0 into enable latches that make the new phase before the old one is broken, with the fall of each enable slope-limited and F4 formed in one AND-OR gate. pscctrl launches its request on the falling F4 edge. A reviewer who had no part in it worked cases through the specification, the plan, the changed design and the prescaler paper, with hand calculations and a loop sketch of its own, and no circuit simulation. The review found the departure from the plan's launch timing sound in principle, because the windows move with the phases and not with a delay, but not sound as written (P1 and P2). Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 42
+
+   * - Finding
+     - Case
+     - Verdict
+     - Covered by
+   * - P1 Make window of the amplifier switched in
+     - While an amplifier's enable is low its NAND output is high whatever the phase does, so the term of its make window that should read the phase low cannot be formed from it, and the window stands open. A request more than 218.6 ps late at ss_hot (4.3 GHz), or early by more than 20 to 110 ps at ff_cold (3.6 GHz, the reviewer's scaling), would then make the new phase while it is high and add an F4 pulse.
+     - Fails, high
+     - Pending (review-p1). The launch sweep at ss_hot and 4.3 GHz missed with 50 fF added on C0 and C0B, where the first latched selection passed up to 100 fF (doc/phasesel_sweep.txt). The fix is to take the window term from the phase output through its own inverter, and a make_early_ps figure with a sweep of the request over five input periods.
+   * - P2 Break tied to the make at ss_hot
+     - At ss_hot and 4.3 GHz the break lead (217.5 ps) follows the make lead (218.6 ps), because the latch and ramp take about two input periods. A request just late enough to still make the step puts the break ramp on the next rise of I, and for about 65 ps of arrival times F4 can carry a runt.
+     - Fails, high
+     - Pending (review-p2): a faster break, and a launch sweep in steps of 2 ps or less across the zero of the make lead.
+   * - P3 Slope limit in the paper's sense
+     - The break window, not the ramp, keeps the old phase in until the new one has risen (the ramp did not show at F4 in any bench run), so the slope limit meets the purpose of the smooth phase transfer (A 1.75-GHz/3-V Dual-Modulus Divide-by-128/129 Prescaler in 0.7-um CMOS, Section III) in name more than in effect, and costs break lead.
+     - Holds with a condition, medium
+     - Prescaler notes, section 1.4, state the ramp and the window. Whether to keep the ramp is open (review-p3).
+   * - P4 Polarity gate opened by the top of the ramp
+     - The transmission gate that passes C1 to the I amplifier conducts once its enable falls below about 61 % of the supply, while the enable still holds the AND gate, so at ss_hot the I output can turn while its enable conducts and notch the falling F4 edge that clocks pscctrl.
+     - Holds with a condition, medium
+     - Pending (review-p4): merged monotonic and the falling F4 delay after a step equal to that after none, at ss_hot with mismatch.
+   * - P5 Margin against load, supply and mismatch
+     - The 218 ps lead at ss_hot less about 70 ps for a 5 % droop on every delay and about 32 ps for mismatch at 4.5 sigma leaves about 116 ps against the 100 ps of the margin row.
+     - Holds with a condition, medium
+     - prescaler_transfer at every corner (217.5 ps at ss_hot). Mismatch at ss_hot and a droop case are not run (review-p5).
+   * - P6 Latch write ratio
+     - The break writes its latch through a 1 um stack against the hold, and its start spreads over 134 ps in a nominal run.
+     - Holds with a condition, medium
+     - Pending (review-p6): static write margins at ss_hot with local mismatch.
+   * - P7 Lead formula
+     - The make lead is four input periods less the F4 delay and the launch delay for every step, not three periods less the launch delay.
+     - Holds, low
+     - The prescaler bench measures every step's lead.
+   * - P8 Reset and start-up
+     - A reset device that clears the Q latch also fights the I latch's make, so F4 is a train of shortened pulses during reset and the state at release depends on the phase of I.
+     - Holds with a condition, low
+     - Pending as prescaler-reset, with a release sweep over four input periods.
+   * - P9 F4 pattern at N = 31 against the deterministic jitter
+     - At N = 31 the selected phase moves one place each reference cycle, so DIV carries a four-cycle pattern. Split into two pairs of edges it leaves the detector a dead zone of half the step spread, and the reviewer's loop sketch gave 7.35 ps peak-to-peak at the output for a 14 ps spread, about 10.8 ps with the rest of the budget.
+     - Fails above about 2 ps of spread, high
+     - The model bench's dj runs at N = 31 take the measured pattern, the pattern of the widest swing and the pattern that splits the edges in two pairs, each at the 15 ps of the prescaler_f4_spread row. The spread itself (5.3 to 14.4 ps with mismatch) stands in signoff/pending (prescaler-f4-pattern), and retiming DIV on a fixed phase is not built.
+   * - P10 Write-up
+     - The rule that merged must complete the fall of F4 within one input period has no number, and the timeline leaves 2 to 11 ps of slack where it binds.
+     - Holds with a condition, low
+     - Pending (review-p10).
