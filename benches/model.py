@@ -186,15 +186,15 @@ def main():
 
     # model figures
     dj, dj_name, dj_found, dj_unlocked = results["dj"]
-    rj, inside, outside, _, gains, rj_held = results["rj"]
+    rj, inside, outside, _, gains, rj_exits = results["rj"]
     (lock_name, lock_seconds), lock_times = results["lock"]
     unlocked = [name for name, value in lock_times.items() if math.isinf(value)]
     print(f"# worst dj: {dj_name}")
     for key, value in sorted(loop.dj_groups(dj_found).items()):
         print(f"# dj {key.replace('_', ' ')}: {value * 1e12:.3f} ps before the kicks")
     print(f"# slowest lock: {lock_name}")
-    for name in dj_unlocked:
-        print(f"# left the final gear: {name}")
+    for name, cycle, reason in dj_unlocked + rj_exits:
+        print(f"# left the final gear: {name} at cycle {cycle}, {reason}")
     for name in unlocked:
         print(f"# no lock within {loop.LOCK_CYCLES} cycles: {name}")
     print("# rj_rms_ps is an estimate from device noise: .noise at the bias points, the impulse")
@@ -211,9 +211,9 @@ def main():
     say("lock_time_us", (loop.LOCK_CYCLES * loop.PERIOD if unlocked else lock_seconds) * 1e6)
     say("dj_runs_out_of_gear", len(dj_unlocked))
     say("lock_runs_unlocked", len(unlocked))
-    say("rj_runs_out_of_gear", 0 if rj_held else 1)
-    if not rj_held:
-        print("# bandwidth_mhz not decided: the noise run left the final gear")
+    say("rj_runs_out_of_gear", len(rj_exits))
+    if rj_exits:
+        print(f"# bandwidth_mhz not decided: {', '.join(name for name, _, _ in rj_exits)} left the final gear")
     else:
         try:
             say("bandwidth_mhz", measures.bandwidth(results["tones"], gains) / 1e6)

@@ -376,7 +376,8 @@ class DetectionTest(unittest.TestCase):
 def trace(name, errors, gear=3):
     frequency = 32 / loop.PERIOD * (1 + np.diff(np.concatenate([[0.0], errors])) / loop.PERIOD)
     count = frequency.size
-    return {"name": name, "frequency_hz": frequency, "gear": np.full(count, gear)}
+    return {"name": name, "frequency_hz": frequency, "gear": np.full(count, gear),
+            "restart": np.zeros(count), "early": np.arange(count) % 2, "fine": np.full(count, 64)}
 
 
 class LoopFigureTest(unittest.TestCase):
@@ -437,6 +438,85 @@ class LoopFigureTest(unittest.TestCase):
             self.assertAlmostEqual(value, 450 * loop.PERIOD)
         (name, value), _ = loop.lock_figures([early, never])
         self.assertEqual((name, value), ("never", math.inf))
+
+
+# ------------------------------------------------------------------------------
+# Exit from the final gear
+# ------------------------------------------------------------------------------
+
+def signs(late, early):
+    return [0] * late + [1] * early
+
+
+def exit_trace(first, second, restart=600, length=1000):
+    """Gear 3 from cycle 10, then a restart with two windows of the given
+    sign sums ending two cycles before it. Each window starts on its late
+    decisions, and the cycles around the pair differ from its edges, so a
+    window moved by one cycle changes a sum."""
+    gear = np.full(length, 3)
+    gear[:10] = 2
+    gear[restart + 1:] = 0
+    early = np.arange(length) % 2
+    start = restart - 2 - 2 * loop.LOSS_WINDOW
+    early[start - 1] = 0
+    early[start:start + loop.LOSS_WINDOW] = signs((32 + first) // 2, (32 - first) // 2)
+    early[start + loop.LOSS_WINDOW:restart - 2] = signs((32 + second) // 2, (32 - second) // 2)
+    early[restart - 2:restart] = 1
+    pulse = np.zeros(length)
+    pulse[restart:restart + 2] = 1
+    return {"name": "rj", "gear": gear, "restart": pulse, "early": early, "fine": np.full(length, 64)}
+
+
+class GearExitTest(unittest.TestCase):
+
+    def test_held(self):
+        self.assertIsNone(loop.gear_exit(trace("rj", np.zeros(2000)), 1024))
+
+    def test_opposite_windows_in_both_orders(self):
+        for first, second in ((-26, 24), (24, -26)):
+            cycle, reason = loop.gear_exit(exit_trace(first, second), 900)
+            self.assertEqual(cycle, 601)
+            self.assertIn("opposite sign", reason)
+            self.assertTrue(reason.endswith(f"{first:+d}, {second:+d})"), reason)
+
+    def test_same_sign_windows(self):
+        cycle, reason = loop.gear_exit(exit_trace(-24, -28), 900)
+        self.assertEqual(cycle, 601)
+        self.assertIn("same sign", reason)
+        self.assertTrue(reason.endswith("-24, -28)"), reason)
+
+    def test_integral_at_an_end(self):
+        found = exit_trace(0, 2)
+        found["fine"][598] = 127
+        self.assertEqual(loop.gear_exit(found, 900), (601, "loss of lock with the integral at an end"))
+        found["fine"][598] = 64
+        self.assertIn("lock reading", loop.gear_exit(found, 900)[1])
+
+    def test_fallback(self):
+        found = exit_trace(-30, -26, restart=600)
+        found["restart"][:] = 0
+        found["gear"][600:] = 2
+        self.assertEqual(loop.gear_exit(found, 900), (600, "fall-back to gear 2 after windows of -30 and -26"))
+
+    def test_late_entry_and_none(self):
+        found = exit_trace(0, 0)
+        found["gear"][:] = 3
+        found["gear"][:200] = 2
+        self.assertEqual(loop.gear_exit(found, 900), (200, "reached the final gear only 100 cycles into the record"))
+        found["gear"][:] = 1
+        self.assertEqual(loop.gear_exit(found, 900), (100, "never reached the final gear"))
+
+    def test_missing_or_short_input_fails(self):
+        found = exit_trace(-26, 24)
+        del found["restart"]
+        with self.assertRaises(measures.MeasureError):
+            loop.gear_exit(found, 900)
+        found = exit_trace(-26, 24)
+        found["early"] = found["early"][:-1]
+        with self.assertRaises(measures.MeasureError):
+            loop.gear_exit(found, 900)
+        with self.assertRaises(measures.MeasureError):
+            loop.gear_exit(exit_trace(-26, 24), 2000)
 
 
 if __name__ == "__main__":

@@ -161,6 +161,70 @@ def final_window(trace, length):
 
 
 # ------------------------------------------------------------------------------
+# Exit from the final gear
+# ------------------------------------------------------------------------------
+# EARLY of trace cycle k reaches the logic at edge k + 2, and a loss shows as
+# RESTART one edge after the window that ends it. The two windows of a loss
+# therefore end two cycles before the restart. LOSS_WINDOW and LOSS_SUM must
+# follow the lock detector's parameters in ctrl.
+
+LOSS_WINDOW = 32
+LOSS_SUM = 24
+EXIT_FIELDS = ("gear", "restart", "early", "fine")
+
+
+def loss_windows(early, restart, count):
+    """Sign sums, late +1, of the count windows whose end set RESTART at
+    the given cycle, oldest first."""
+    end = restart - 2
+    if end - count * LOSS_WINDOW < 0:
+        return []
+    signs = np.where(np.asarray(early[end - count * LOSS_WINDOW:end]) > 0.5, -1, 1)
+    return [int(total) for total in signs.reshape(count, LOSS_WINDOW).sum(axis=1)]
+
+
+def gear_exit(trace, length, windows=3):
+    """None if the last length cycles all run in the final gear, else the
+    cycle at which the trace left it (or first reached it) and the reason."""
+    missing = [key for key in EXIT_FIELDS if key not in trace]
+    if missing:
+        raise measures.MeasureError(f"{trace.get('name', 'a trace')} lacks {', '.join(missing)}")
+    gear, restart, early, fine = (np.asarray(trace[key]) for key in EXIT_FIELDS)
+    if not gear.size == restart.size == early.size == fine.size:
+        raise measures.MeasureError(f"{trace['name']} holds columns of unequal length")
+    window, held = final_window(trace, length)
+    if held:
+        return None
+
+    first = window.start + int(np.argmax(gear[window] != 3))
+    exits = [cycle for cycle in range(1, first + 1) if gear[cycle - 1] == 3 and gear[cycle] != 3]
+    if not exits:
+        reached = np.nonzero(gear == 3)[0]
+        if reached.size == 0:
+            return int(first), "never reached the final gear"
+        return int(reached[0]), f"reached the final gear only {int(reached[0]) - window.start} cycles into the record"
+
+    cycle = exits[-1]
+    rise = next((index for index in range(cycle, max(cycle - 3, 0), -1)
+                 if restart[index] and not restart[index - 1]), None)
+    if rise is None:
+        target = int(gear[cycle])
+        sums = loss_windows(early, cycle, 2)
+        if target == 2 and len(sums) == 2:
+            return cycle, f"fall-back to gear 2 after windows of {sums[0]:+d} and {sums[1]:+d}"
+        return cycle, f"gear {target} without a restart"
+
+    sums = loss_windows(early, rise, windows)
+    shown = ", ".join(f"{total:+d}" for total in sums)
+    if len(sums) >= 2 and all(abs(total) >= LOSS_SUM for total in sums[-2:]):
+        kind = "same" if sums[-1] * sums[-2] > 0 else "opposite"
+        return cycle, f"loss of lock by two windows of {kind} sign (last windows {shown})"
+    if np.any(np.isin(fine[max(rise - 3, 0):rise], (0, 127))):
+        return cycle, "loss of lock with the integral at an end"
+    return cycle, f"loss of lock by the lock reading or a write (last windows {shown})"
+
+
+# ------------------------------------------------------------------------------
 # Deterministic jitter
 # ------------------------------------------------------------------------------
 # Noiseless runs at N = 32 and 31. Every fractional code is run with the
@@ -214,15 +278,17 @@ def dj_scenarios(model):
 
 def dj_figures(model, traces):
     """Worst peak-to-peak with the kicks, its run, every run's figure and
-    the runs that left the final gear within their window."""
+    the runs that left the final gear within their window, each with its
+    cycle and reason."""
     found, unlocked = {}, []
     for trace in traces:
         modulus = 31 if "_n31_" in trace["name"] else 32
         error = measures.time_error(trace["frequency_hz"], PERIOD, modulus)
-        window, held = final_window(trace, DJ_WINDOW)
+        window, _ = final_window(trace, DJ_WINDOW)
         found[trace["name"]] = measures.peak_to_peak(error[window])
-        if not held:
-            unlocked.append(trace["name"])
+        left = gear_exit(trace, DJ_WINDOW)
+        if left:
+            unlocked.append((trace["name"],) + left)
     name, value = measures.worst(found)
     kick = sum(abs(shift) for _, shift in model.kicks)
     return value + kick, name, found, unlocked
@@ -314,7 +380,8 @@ def rj_scenarios(model):
 def rj_figures(model, traces, frequencies, stimulus):
     quiet, modulated = traces
     record = slice(RJ_WARMUP, RJ_WARMUP + RJ_RECORD)
-    held = final_window(quiet, RJ_RECORD)[1] and final_window(modulated, BW_RECORD)[1]
+    exits = [(trace["name"],) + left for trace, length in ((quiet, RJ_RECORD), (modulated, BW_RECORD))
+             if (left := gear_exit(trace, length))]
     error = measures.time_error(quiet["frequency_hz"], PERIOD, 32)[record]
     inside, spectrum = noise.integrated_jitter(error, RATE, 1e4, RATE / 2)
     outside = model.noise.jitter(RATE / 2, 1e8)
@@ -326,7 +393,7 @@ def rj_figures(model, traces, frequencies, stimulus):
         raise measures.MeasureError("the transfer run is shorter than its record")
     gains = measures.transfer((shifted - measures.time_error(quiet["frequency_hz"], PERIOD, 32)[:shifted.size])[tail],
                               stimulus[tail], frequencies, PERIOD)
-    return rj, inside, outside, spectrum, gains, held
+    return rj, inside, outside, spectrum, gains, exits
 
 
 # ------------------------------------------------------------------------------
