@@ -30,7 +30,7 @@ module ctrl #(
     parameter int LOCK_WINDOW          = 32,
     parameter int LOCK_WINDOWS         = 4,
     parameter int LOCK_SUM             = 8,
-    parameter int LOSS_WINDOWS         = 2,
+    parameter int LOSS_WINDOWS         = 3,
     parameter int LOSS_SUM             = 24,
     parameter int READ_TOLERANCE       = 2
 ) (

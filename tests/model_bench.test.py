@@ -448,19 +448,20 @@ def signs(late, early):
     return [0] * late + [1] * early
 
 
-def exit_trace(first, second, restart=600, length=1000):
-    """Gear 3 from cycle 10, then a restart with two windows of the given
-    sign sums ending two cycles before it. Each window starts on its late
-    decisions, and the cycles around the pair differ from its edges, so a
+def exit_trace(sums, restart=600, length=1000):
+    """Gear 3 from cycle 10, then a restart after windows of the given sign
+    sums that end two cycles before it. Each window starts on its late
+    decisions, and the cycles around the run differ from its edges, so a
     window moved by one cycle changes a sum."""
     gear = np.full(length, 3)
     gear[:10] = 2
     gear[restart + 1:] = 0
     early = np.arange(length) % 2
-    start = restart - 2 - 2 * loop.LOSS_WINDOW
+    start = restart - 2 - len(sums) * loop.LOSS_WINDOW
     early[start - 1] = 0
-    early[start:start + loop.LOSS_WINDOW] = signs((32 + first) // 2, (32 - first) // 2)
-    early[start + loop.LOSS_WINDOW:restart - 2] = signs((32 + second) // 2, (32 - second) // 2)
+    for index, total in enumerate(sums):
+        begin = start + index * loop.LOSS_WINDOW
+        early[begin:begin + loop.LOSS_WINDOW] = signs((32 + total) // 2, (32 - total) // 2)
     early[restart - 2:restart] = 1
     pulse = np.zeros(length)
     pulse[restart:restart + 2] = 1
@@ -472,34 +473,38 @@ class GearExitTest(unittest.TestCase):
     def test_held(self):
         self.assertIsNone(loop.gear_exit(trace("rj", np.zeros(2000)), 1024))
 
-    def test_opposite_windows_in_both_orders(self):
-        for first, second in ((-26, 24), (24, -26)):
-            cycle, reason = loop.gear_exit(exit_trace(first, second), 900)
+    def test_windows_of_both_signs_in_both_orders(self):
+        for sums in ([2, -26, 24, -28], [-2, 24, -28, -26]):
+            cycle, reason = loop.gear_exit(exit_trace(sums), 900)
             self.assertEqual(cycle, 601)
-            self.assertIn("opposite sign", reason)
-            self.assertTrue(reason.endswith(f"{first:+d}, {second:+d})"), reason)
+            self.assertIn("windows of both signs", reason)
+            self.assertTrue(reason.endswith(", ".join(f"{total:+d}" for total in sums) + ")"), reason)
 
-    def test_same_sign_windows(self):
-        cycle, reason = loop.gear_exit(exit_trace(-24, -28), 900)
+    def test_windows_of_one_sign(self):
+        cycle, reason = loop.gear_exit(exit_trace([0, -24, -28, -26]), 900)
         self.assertEqual(cycle, 601)
-        self.assertIn("same sign", reason)
-        self.assertTrue(reason.endswith("-24, -28)"), reason)
+        self.assertEqual(reason, "loss of lock by windows of one sign (last windows +0, -24, -28, -26)")
+
+    def test_short_run_of_windows_is_no_window_loss(self):
+        cycle, reason = loop.gear_exit(exit_trace([0, 22, -26, 24]), 900)
+        self.assertIn("lock reading", reason)
 
     def test_integral_at_an_end(self):
-        found = exit_trace(0, 2)
+        found = exit_trace([0, 2])
         found["fine"][598] = 127
         self.assertEqual(loop.gear_exit(found, 900), (601, "loss of lock with the integral at an end"))
         found["fine"][598] = 64
         self.assertIn("lock reading", loop.gear_exit(found, 900)[1])
 
     def test_fallback(self):
-        found = exit_trace(-30, -26, restart=600)
+        found = exit_trace([4, -30, -26, -32])
         found["restart"][:] = 0
         found["gear"][600:] = 2
-        self.assertEqual(loop.gear_exit(found, 900), (600, "fall-back to gear 2 after windows of -30 and -26"))
+        self.assertEqual(loop.gear_exit(found, 900),
+                         (600, "fall-back to gear 2 by windows of one sign (last windows +4, -30, -26, -32)"))
 
     def test_late_entry_and_none(self):
-        found = exit_trace(0, 0)
+        found = exit_trace([0, 0])
         found["gear"][:] = 3
         found["gear"][:200] = 2
         self.assertEqual(loop.gear_exit(found, 900), (200, "reached the final gear only 100 cycles into the record"))
@@ -507,16 +512,16 @@ class GearExitTest(unittest.TestCase):
         self.assertEqual(loop.gear_exit(found, 900), (100, "never reached the final gear"))
 
     def test_missing_or_short_input_fails(self):
-        found = exit_trace(-26, 24)
+        found = exit_trace([0, -26, 24, -24])
         del found["restart"]
         with self.assertRaises(measures.MeasureError):
             loop.gear_exit(found, 900)
-        found = exit_trace(-26, 24)
+        found = exit_trace([0, -26, 24, -24])
         found["early"] = found["early"][:-1]
         with self.assertRaises(measures.MeasureError):
             loop.gear_exit(found, 900)
         with self.assertRaises(measures.MeasureError):
-            loop.gear_exit(exit_trace(-26, 24), 2000)
+            loop.gear_exit(exit_trace([0, -26, 24, -24]), 2000)
 
 
 if __name__ == "__main__":

@@ -164,26 +164,36 @@ def final_window(trace, length):
 # Exit from the final gear
 # ------------------------------------------------------------------------------
 # EARLY of trace cycle k reaches the logic at edge k + 2, and a loss shows as
-# RESTART one edge after the window that ends it. The two windows of a loss
-# therefore end two cycles before the restart. LOSS_WINDOW and LOSS_SUM must
-# follow the lock detector's parameters in ctrl.
+# RESTART one edge after the window that ends it. The windows of a loss or a
+# fall-back therefore end two cycles before the restart or the gear change.
+# LOSS_WINDOW, LOSS_WINDOWS and LOSS_SUM must follow the lock detector's
+# parameters in ctrl.
 
 LOSS_WINDOW = 32
+LOSS_WINDOWS = 3
 LOSS_SUM = 24
 EXIT_FIELDS = ("gear", "restart", "early", "fine")
 
 
-def loss_windows(early, restart, count):
-    """Sign sums, late +1, of the count windows whose end set RESTART at
+def loss_windows(early, cycle, count):
+    """Sign sums, late +1, of the count windows that end two cycles before
     the given cycle, oldest first."""
-    end = restart - 2
+    end = cycle - 2
     if end - count * LOSS_WINDOW < 0:
         return []
     signs = np.where(np.asarray(early[end - count * LOSS_WINDOW:end]) > 0.5, -1, 1)
     return [int(total) for total in signs.reshape(count, LOSS_WINDOW).sum(axis=1)]
 
 
-def gear_exit(trace, length, windows=3):
+def window_run(sums):
+    """Whether the last LOSS_WINDOWS sums all reach LOSS_SUM, and their signs."""
+    last = sums[-LOSS_WINDOWS:]
+    if len(last) < LOSS_WINDOWS or any(abs(total) < LOSS_SUM for total in last):
+        return None
+    return "one sign" if len({total > 0 for total in last}) == 1 else "both signs"
+
+
+def gear_exit(trace, length):
     """None if the last length cycles all run in the final gear, else the
     cycle at which the trace left it (or first reached it) and the reason."""
     missing = [key for key in EXIT_FIELDS if key not in trace]
@@ -207,18 +217,15 @@ def gear_exit(trace, length, windows=3):
     cycle = exits[-1]
     rise = next((index for index in range(cycle, max(cycle - 3, 0), -1)
                  if restart[index] and not restart[index - 1]), None)
-    if rise is None:
-        target = int(gear[cycle])
-        sums = loss_windows(early, cycle, 2)
-        if target == 2 and len(sums) == 2:
-            return cycle, f"fall-back to gear 2 after windows of {sums[0]:+d} and {sums[1]:+d}"
-        return cycle, f"gear {target} without a restart"
-
-    sums = loss_windows(early, rise, windows)
+    sums = loss_windows(early, rise if rise is not None else cycle, LOSS_WINDOWS + 1)
     shown = ", ".join(f"{total:+d}" for total in sums)
-    if len(sums) >= 2 and all(abs(total) >= LOSS_SUM for total in sums[-2:]):
-        kind = "same" if sums[-1] * sums[-2] > 0 else "opposite"
-        return cycle, f"loss of lock by two windows of {kind} sign (last windows {shown})"
+    run = window_run(sums)
+    if rise is None:
+        if gear[cycle] == 2 and run:
+            return cycle, f"fall-back to gear 2 by windows of {run} (last windows {shown})"
+        return cycle, f"gear {int(gear[cycle])} without a restart"
+    if run:
+        return cycle, f"loss of lock by windows of {run} (last windows {shown})"
     if np.any(np.isin(fine[max(rise - 3, 0):rise], (0, 127))):
         return cycle, "loss of lock with the integral at an end"
     return cycle, f"loss of lock by the lock reading or a write (last windows {shown})"

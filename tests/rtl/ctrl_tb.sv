@@ -431,7 +431,7 @@ module ctrl_tb;
         check(lock_edge == 129, $sformatf("lock after decision 129 (got %0d)", lock_edge));
         check(dut.lock.frequency_ok === 1'b1, "reading of 512 within 2 of 16 N");
 
-        // a window of +24 then one of +22 is not a loss
+        // a window of +24 then one of +22 is not a loss, nor are two of 24
         window(28);
         window(27);
         check(locked === 1'b1, "one window of 24 is not a loss");
@@ -439,7 +439,9 @@ module ctrl_tb;
         check(locked === 1'b1 && restart === 1'b0, "one more window of 24 is not yet lost");
         window(4);
         repeat (2) decide(1'b1);
-        check(locked === 1'b0 && restart === 1'b1, "two windows of -24 lose lock and restart");
+        check(locked === 1'b1 && restart === 1'b0, "windows of +24 and -24 are not yet lost");
+        window(2);
+        check(locked === 1'b0 && restart === 1'b1, "a third window of 24 or more loses lock and restarts");
         check(dut.filter.gear === 2'd0, "back to gear 0 after the loss");
         read_register(3'd5, value);
         check(value[7:4] === 4'd1, "one loss counted");
@@ -748,25 +750,27 @@ module ctrl_tb;
         check(integral() - previous === 17'd512, "gear 0 step after regear");
 
         // ---------------------------------------------------------------------
-        // Before the first lock, one pair of one-sided windows in gear 3 sends
-        // the filter back to gear 2 without a restart. The next pair is a loss.
+        // Before the first lock, one run of three one-sided windows in gear 3
+        // sends the filter back to gear 2 without a restart. The next run is a
+        // loss.
         begin_case("fallback");
         reset_to(4'd9, 7'd64, 2'd3);
         start_up();
         window(0);
         window(0);
+        check(dut.filter.gear === 2'd3, "two windows of -32 keep gear 3");
+        window(0);
         @(posedge clk);
         #1;
         check(dut.filter.gear === 2'd2 && restart === 1'b0 && dut.losses === 4'd0,
-              "first pair of -32 windows: back to gear 2, no restart, no loss");
+              "first three windows of -32: back to gear 2, no restart, no loss");
         for (int cycle = 0; cycle < 96; cycle++)
             decide(cycle % 2 == 0);
         check(dut.filter.gear === 2'd3, "gear 2 ends after balanced windows");
-        window(32);
-        window(32);
+        repeat (3) window(32);
         repeat (2) decide(1'b1);
         check(dut.losses === 4'd1 && dut.filter.gear === 2'd0 && dut.steps.state !== 3'd4,
-              "second pair before lock: a loss, counters restarted in gear 0");
+              "second run before lock: a loss, counters restarted in gear 0");
 
         // ---------------------------------------------------------------------
         // The swallow strap sets S out of reset in preset mode only, and a
