@@ -496,3 +496,42 @@ The static runs first read 2.4 to 3.0 ps. The harness moves no REF edge past the
 ### 11.6 Open items
 
 The figures of this section come from the logic bench's plant, which has no code lag, detector offset, gray zone or F4 step pattern, and the worst carry took 6.34 ps of the 8 ps that the specification allows the whole deterministic jitter. The model bench's dj runs do not yet drift across a fine boundary. A correction of the carry learned from the integral's movement during the trim (a normalisation of the oscillator gain) would shrink later crossings of a boundary already crossed, and is not built. These stand in signoff/pending.
+
+## 12 Loss After Three Sign Windows
+
+### 12.1 Case
+
+The model bench's quiet run with device noise at tt (filtered tail, fitted from the schematic) lost lock at cycle 5060 with DIV within about 1 ps of REF. Its last two windows summed -24 and +24. After an excursion of the detector's slow wander the final gear slews for about 30 decisions and then overshoots, so one window of a swing is one-sided and the next is one-sided the other way. The rule of section 2.4 counted the pair as a loss, restarted the counters and sent the filter to gear 0. Over 16 fixed noise seeds of that model the loss came once, in 557,000 cycles (4.5 ms). No carry, trim or clip of the integral took part (Loop model notes, section 7.23).
+
+### 12.2 Change
+
+A loss, and the fall-back before the first lock, now take three consecutive windows whose sums have a magnitude of 24 or more, in place of the two of sections 2.4 and 2.6. The default of LOSS_WINDOWS in `ctrl` is 3, and the lock detector's `bad` count already holds it. A loss from a frequency error comes one window (32 cycles) later than before.
+
+A swing of the final gear gives windows of both signs, while a frequency error keeps one sign, so a rule that counts only windows of one sign would separate the two without the extra window. It would need a change to the lock detector's window logic and is not built. The settings tried on the bench's own seed and on further fixed seeds (`ctrl` parameters in the model's RTL loop, tt) are given in the following table.
+
+| Setting | Seeds | Seeds that left the final gear | rj_loop_ps of the seeds |
+|---------|-------|--------------------------------|-------------------------|
+| LOSS_WINDOWS = 2, LOSS_SUM = 24 (former) | 16 | 1 | 0.319 to 0.371, and 0.538 for the one that left |
+| LOSS_WINDOWS = 3 | 16 | 0 | 0.319 to 0.371 |
+| LOSS_SUM = 28 | 4 | 0 | 0.319 to 0.359 |
+| GEAR3_INTEGRAL = 2 | 4 | 0 | 0.341 to 0.379 |
+
+A sum threshold of 28 leaves little margin against the single windows of 26 to 30 that the noise runs gave, and a doubled integral step raised rj and gave windows of up to 28, so neither was taken.
+
+### 12.3 Results
+
+The figures before and after the change are given in the following table. The logic bench figures come from `signoff sim signoff/bulvane.toml logic --out build/logic` (model plant and RTL). The model figures come from the fit and RTL stage of the model bench, run again from the measured files of the tt run with the filtered tail (model fitted from the schematic).
+
+| Figure | LOSS_WINDOWS = 2 | LOSS_WINDOWS = 3 |
+|--------|------------------|------------------|
+| Logic bench failures, of 18 cases | 0 | 0 |
+| Logic bench with band_search_reversed, failures | | 31 |
+| jump case, loss (cycle) and relock after it (us) | 1379, 3.88 | 1411, 3.11 |
+| Every other logic bench case | | unchanged |
+| Model dj_pp_ps, tt | 1.562 | 1.562 |
+| Model lock_time_us, tt, slowest of 8 | 6.296 | 6.296 |
+| Model rj_rms_ps, tt | 0.538 | 0.336 |
+| Model noise runs out of the final gear, tt | 2 | 0 |
+| Model bandwidth_mhz, tt | not decided | 2.54 |
+
+The bandwidth lies 0.04 MHz above the stretch range of 1.5 to 2.5 MHz, with 2.2 dB of peaking at 1 MHz.
