@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import sys
 import tempfile
 import unittest
@@ -510,6 +511,15 @@ class GearExitTest(unittest.TestCase):
         self.assertEqual(loop.gear_exit(found, 900), (200, "reached the final gear only 100 cycles into the record"))
         found["gear"][:] = 1
         self.assertEqual(loop.gear_exit(found, 900), (100, "never reached the final gear"))
+
+    def test_loss_rule_follows_the_logic(self):
+        with open(os.path.join(ROOT, "rtl", "ctrl.sv")) as handle:
+            text = handle.read()
+        for name, value in (("LOCK_WINDOW", loop.LOSS_WINDOW), ("LOSS_WINDOWS", loop.LOSS_WINDOWS),
+                            ("LOSS_SUM", loop.LOSS_SUM)):
+            found = re.search(rf"parameter int {name}\s*=\s*(\d+)", text)
+            self.assertIsNotNone(found, name)
+            self.assertEqual(int(found.group(1)), value, name)
 
     def test_missing_or_short_input_fails(self):
         found = exit_trace([0, -26, 24, -24])
