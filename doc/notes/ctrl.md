@@ -535,3 +535,14 @@ The figures before and after the change are given in the following table. The lo
 | Model bandwidth_mhz, tt | not decided | 2.54 |
 
 The bandwidth lies 0.04 MHz above the stretch range of 1.5 to 2.5 MHz, with 2.2 dB of peaking at 1 MHz.
+
+The whole model bench was then run with the change at tt and ss_hot (`signoff sim signoff/bulvane.toml model --corner CORNER --samples 0`, model fitted from the schematic). Its figures are given in the following table. At tt they equal those of the rerun stage above. The ss_hot run's noise runs held the final gear with the former rule as well, when its fit and RTL stage was run again with LOSS_WINDOWS = 2, and gave the same rj. ff_cold was not run.
+
+| Figure | tt | ss_hot | Limit |
+|--------|----|--------|-------|
+| dj_pp_ps | 1.562 | 1.608 | at most 8 |
+| ref_spur_dbc | -74.66 | -75.62 | at most -40 |
+| rj_rms_ps | 0.336 | 0.514 | at most 1.5 |
+| Noise runs out of the final gear | 0 | 0 | 0 |
+| lock_time_us | 6.296 | 7.704 | at most 10 |
+| bandwidth_mhz | 2.542 | 1.522 | 1.5 to 2.5, stretch |

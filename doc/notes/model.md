@@ -241,7 +241,7 @@ The first polarity probes moved the DIV source by 100 ps and asked for DIV at le
 A split change first took as its lag the latest settling of its two ramps. At ff_cold the change from 51 to 52 then lagged 0.42 ns in a dwell of 1 ns and counted as not settled, though only 2 % of its step was left at the end of the dwell. The two ramps of a split fit are not unique, and one of them may carry a long lag at a small size. The lag of a split change is now that of one ramp which leaves the same share of the step at the end of the dwell, 0.25 ns there.
 
 ### 7.23 A false loss of lock in the noise run
-The tt run with the filtered tail gave rj_rms_ps = 0.538 with `rj_runs_out_of_gear` = 1. Its fit and RTL stage was run again from the measured files of that run folder, with no ngspice run. Both runs with device noise, the quiet run and the run with REF tones, lost lock at cycle 5060 and relocked at cycle 5385 after a restart from gear 0. The last two sign windows before the loss summed -24 and +24 (-26 and +26 with the tones). No carry, trim, end of the integral or fall-back took part, the fine code held 73 throughout, and DIV stayed within about 1 ps of REF. After an excursion of the detector's slow wander the final gear slews for about 30 decisions and then overshoots, and the loss rule counted that swing although its windows have opposite signs. Each source alone (the oscillator's phase steps, the detector's white noise or its wander) held the final gear, with window sums of at most 18, 10 and 20. Of 16 noise seeds with the same model and the former rule, only the bench's own seed lost lock, and the other 15 held with rj of 0.32 to 0.37 ps. The loop therefore follows this noise, and the fault lay in the loss rule. A loss now takes three consecutive windows of 24 or more (Control logic notes, section 12). The same run then holds the final gear with rj_rms_ps = 0.336, and all 16 seeds hold.
+The tt run with the filtered tail gave rj_rms_ps = 0.538 with `rj_runs_out_of_gear` = 1. Its fit and RTL stage was run again from the measured files of that run folder, with no ngspice run. Both runs with device noise, the quiet run and the run with REF tones, lost lock at cycle 5060 and relocked at cycle 5385 after a restart from gear 0. The last two sign windows before the loss summed -24 and +24 (-26 and +26 with the tones). No carry, trim, end of the integral or fall-back took part, the fine code held 73 throughout, and DIV stayed within about 1 ps of REF. After an excursion of the detector's slow wander the final gear slews for about 30 decisions and then overshoots, and the loss rule counted that swing although its windows have opposite signs. Each source alone (the oscillator's phase steps, the detector's white noise or its wander) held the final gear, with window sums of at most 18, 10 and 20. Of 16 noise seeds with the same model and the former rule, only the bench's own seed lost lock, and the other 15 held with rj of 0.32 to 0.37 ps. The loop therefore follows this noise, and the fault lay in the loss rule. A loss now takes three consecutive windows of 24 or more (Control logic notes, section 12). The same run then holds the final gear with rj_rms_ps = 0.336, and all 16 seeds hold. The whole bench with the change (`signoff sim signoff/bulvane.toml model --corner tt --samples 0`) gave the same rj, `rj_runs_out_of_gear` = 0 and bandwidth_mhz = 2.542, and at ss_hot rj_rms_ps = 0.514 and bandwidth_mhz = 1.522.
 
 ## 8 Planted Fault
 
