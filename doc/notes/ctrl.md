@@ -525,16 +525,15 @@ The figures before and after the change are given in the following table. The lo
 | Figure | LOSS_WINDOWS = 2 | LOSS_WINDOWS = 3 |
 |--------|------------------|------------------|
 | Logic bench failures, of 18 cases | 0 | 0 |
-| Logic bench with band_search_reversed, failures | | 31 |
+| Logic bench with band_search_reversed, failures | 31 (section 6) | 31 |
 | jump case, loss (cycle) and relock after it (us) | 1379, 3.88 | 1411, 3.11 |
-| Every other logic bench case | | unchanged |
 | Model dj_pp_ps, tt | 1.562 | 1.562 |
 | Model lock_time_us, tt, slowest of 8 | 6.296 | 6.296 |
 | Model rj_rms_ps, tt | 0.538 | 0.336 |
 | Model noise runs out of the final gear, tt | 2 | 0 |
 | Model bandwidth_mhz, tt | not decided | 2.54 |
 
-The bandwidth lies 0.04 MHz above the stretch range of 1.5 to 2.5 MHz, with 2.2 dB of peaking at 1 MHz.
+Every other case of the logic bench gave the same figures with either setting. The bandwidth lies 0.04 MHz above the stretch range of 1.5 to 2.5 MHz, with 2.2 dB of peaking at 1 MHz.
 
 The whole model bench was then run with the change at tt and ss_hot (`signoff sim signoff/bulvane.toml model --corner CORNER --samples 0`, model fitted from the schematic). Its figures are given in the following table. At tt they equal those of the rerun stage above. The ss_hot run's noise runs held the final gear with the former rule as well, when its fit and RTL stage was run again with LOSS_WINDOWS = 2, and gave the same rj. ff_cold was not run.
 
