@@ -507,6 +507,8 @@ The model bench's quiet run with device noise at tt (filtered tail, fitted from 
 
 A loss, and the fall-back before the first lock, now take three consecutive windows whose sums have a magnitude of 24 or more, in place of the two of sections 2.4 and 2.6. The default of LOSS_WINDOWS in `ctrl` is 3, and the lock detector's `bad` count already holds it. A loss from a frequency error comes one window (32 cycles) later than before.
 
+The unit testbench now checks that windows of +24 and then -24 are no loss while a third window of 24 or more is, and that the fall-back takes three windows of -32 and not two. Section 8 still describes the two-window checks. The testbench ran 24 cases and 20,385 checks with no failure and no unknown output, and tests/ctrl.test.tcl passed its 5 tests.
+
 A swing of the final gear gives windows of both signs, while a frequency error keeps one sign, so a rule that counts only windows of one sign would separate the two without the extra window. It would need a change to the lock detector's window logic and is not built. The settings tried on the bench's own seed and on further fixed seeds (`ctrl` parameters in the model's RTL loop, tt) are given in the following table.
 
 | Setting | Seeds | Seeds that left the final gear | rj_loop_ps of the seeds |
