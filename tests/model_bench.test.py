@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import sys
 import tempfile
 import unittest
@@ -376,7 +377,8 @@ class DetectionTest(unittest.TestCase):
 def trace(name, errors, gear=3):
     frequency = 32 / loop.PERIOD * (1 + np.diff(np.concatenate([[0.0], errors])) / loop.PERIOD)
     count = frequency.size
-    return {"name": name, "frequency_hz": frequency, "gear": np.full(count, gear)}
+    return {"name": name, "frequency_hz": frequency, "gear": np.full(count, gear),
+            "restart": np.zeros(count), "early": np.arange(count) % 2, "fine": np.full(count, 64)}
 
 
 class LoopFigureTest(unittest.TestCase):
@@ -437,6 +439,99 @@ class LoopFigureTest(unittest.TestCase):
             self.assertAlmostEqual(value, 450 * loop.PERIOD)
         (name, value), _ = loop.lock_figures([early, never])
         self.assertEqual((name, value), ("never", math.inf))
+
+
+# ------------------------------------------------------------------------------
+# Exit from the final gear
+# ------------------------------------------------------------------------------
+
+def signs(late, early):
+    return [0] * late + [1] * early
+
+
+def exit_trace(sums, restart=600, length=1000):
+    """Gear 3 from cycle 10, then a restart after windows of the given sign
+    sums that end two cycles before it. Each window starts on its late
+    decisions, and the cycles around the run differ from its edges, so a
+    window moved by one cycle changes a sum."""
+    gear = np.full(length, 3)
+    gear[:10] = 2
+    gear[restart + 1:] = 0
+    early = np.arange(length) % 2
+    start = restart - 2 - len(sums) * loop.LOSS_WINDOW
+    early[start - 1] = 0
+    for index, total in enumerate(sums):
+        begin = start + index * loop.LOSS_WINDOW
+        early[begin:begin + loop.LOSS_WINDOW] = signs((32 + total) // 2, (32 - total) // 2)
+    early[restart - 2:restart] = 1
+    pulse = np.zeros(length)
+    pulse[restart:restart + 2] = 1
+    return {"name": "rj", "gear": gear, "restart": pulse, "early": early, "fine": np.full(length, 64)}
+
+
+class GearExitTest(unittest.TestCase):
+
+    def test_held(self):
+        self.assertIsNone(loop.gear_exit(trace("rj", np.zeros(2000)), 1024))
+
+    def test_windows_of_both_signs_in_both_orders(self):
+        for sums in ([2, -26, 24, -28], [-2, 24, -28, -26]):
+            cycle, reason = loop.gear_exit(exit_trace(sums), 900)
+            self.assertEqual(cycle, 601)
+            self.assertIn("windows of both signs", reason)
+            self.assertTrue(reason.endswith(", ".join(f"{total:+d}" for total in sums) + ")"), reason)
+
+    def test_windows_of_one_sign(self):
+        cycle, reason = loop.gear_exit(exit_trace([0, -24, -28, -26]), 900)
+        self.assertEqual(cycle, 601)
+        self.assertEqual(reason, "loss of lock by windows of one sign (last windows +0, -24, -28, -26)")
+
+    def test_short_run_of_windows_is_no_window_loss(self):
+        cycle, reason = loop.gear_exit(exit_trace([0, 22, -26, 24]), 900)
+        self.assertIn("lock reading", reason)
+
+    def test_integral_at_an_end(self):
+        found = exit_trace([0, 2])
+        found["fine"][598] = 127
+        self.assertEqual(loop.gear_exit(found, 900), (601, "loss of lock with the integral at an end"))
+        found["fine"][598] = 64
+        self.assertIn("lock reading", loop.gear_exit(found, 900)[1])
+
+    def test_fallback(self):
+        found = exit_trace([4, -30, -26, -32])
+        found["restart"][:] = 0
+        found["gear"][600:] = 2
+        self.assertEqual(loop.gear_exit(found, 900),
+                         (600, "fall-back to gear 2 by windows of one sign (last windows +4, -30, -26, -32)"))
+
+    def test_late_entry_and_none(self):
+        found = exit_trace([0, 0])
+        found["gear"][:] = 3
+        found["gear"][:200] = 2
+        self.assertEqual(loop.gear_exit(found, 900), (200, "reached the final gear only 100 cycles into the record"))
+        found["gear"][:] = 1
+        self.assertEqual(loop.gear_exit(found, 900), (100, "never reached the final gear"))
+
+    def test_loss_rule_follows_the_logic(self):
+        with open(os.path.join(ROOT, "rtl", "ctrl.sv")) as handle:
+            text = handle.read()
+        for name, value in (("LOCK_WINDOW", loop.LOSS_WINDOW), ("LOSS_WINDOWS", loop.LOSS_WINDOWS),
+                            ("LOSS_SUM", loop.LOSS_SUM)):
+            found = re.search(rf"parameter int {name}\s*=\s*(\d+)", text)
+            self.assertIsNotNone(found, name)
+            self.assertEqual(int(found.group(1)), value, name)
+
+    def test_missing_or_short_input_fails(self):
+        found = exit_trace([0, -26, 24, -24])
+        del found["restart"]
+        with self.assertRaises(measures.MeasureError):
+            loop.gear_exit(found, 900)
+        found = exit_trace([0, -26, 24, -24])
+        found["early"] = found["early"][:-1]
+        with self.assertRaises(measures.MeasureError):
+            loop.gear_exit(found, 900)
+        with self.assertRaises(measures.MeasureError):
+            loop.gear_exit(exit_trace([0, -26, 24, -24]), 2000)
 
 
 if __name__ == "__main__":
