@@ -174,6 +174,7 @@ set deck [join [list \
     "" \
     ".nodeset v(xdiv.xpsc.xfast.master_p)={vdd} v(xdiv.xpsc.xfast.master_n)={vdd-0.4}" \
     ".nodeset v(I)={vdd} v(IB)={vdd-0.4}" \
+    ".nodeset v(xdiv.xpsc.xsel.merged)={vdd} v(F4)=0" \
     ".option gminsteps=0" \
     ".tran $step $stop 0 $step" \
     ".control" \
