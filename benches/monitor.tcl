@@ -79,8 +79,10 @@ set current [monitor::drive_current $folder $common $fin $coil_q $step $target]
 # ngspice lowers trtol from 7 to 1 in any deck that holds XSPICE devices,
 # which took the mean step down to 12 ps here. xtrtol restores the default.
 # The dividers start from opposite states through a nodeset, not .ic as in
-# the prescaler bench, because .ic with any XSPICE device in the deck failed
-# the operating point at ff_cold.
+# the prescaler bench, because .ic on them with the XSPICE devices in the deck
+# failed the operating point at ff_cold. The AND-OR node of phasesel and F4
+# take their reset levels by .ic, because a nodeset there left source
+# stepping without a solution at tt.
 
 set period_ref [expr {$modulus / $fin}]
 set first_ref 0.3e-9
@@ -174,7 +176,7 @@ set deck [join [list \
     "" \
     ".nodeset v(xdiv.xpsc.xfast.master_p)={vdd} v(xdiv.xpsc.xfast.master_n)={vdd-0.4}" \
     ".nodeset v(I)={vdd} v(IB)={vdd-0.4}" \
-    ".nodeset v(xdiv.xpsc.xsel.merged)={vdd} v(F4)=0" \
+    ".ic v(xdiv.xpsc.xsel.merged)={vdd} v(F4)=0" \
     ".option gminsteps=0" \
     ".tran $step $stop 0 $step" \
     ".control" \
