@@ -136,7 +136,7 @@ At 62.5 ps the window run stopped at 38.4 ns with "Timestep too small" on LP, al
 
 ### 6.7 The operating point failed at ss_cold
 
-At the crossing of ss MOS, -40 °C and 1.14 V with worst-case passives (make crossings, W = 16), the operating point of the window run did not converge. Source stepping failed and the transient operating point stopped with "Timestep too small", after about 4.5 minutes of CPU. The fixture and calibration runs of the same corner converged, and the window run converged at the other three crossings. Gmin stepping in place of `gminsteps=0`, and `itl1=500`, were tried by hand on the failing deck, and a run of the bench whose dac bridge drove EN and CLR low, in place of mid-rail, while the logic's outputs were still unknown before its first clock edge. Each failed the same way. The bench is unchanged, and the miss stands in signoff/pending.
+At the crossing of ss MOS, -40 °C and 1.14 V with worst-case passives (make crossings, W = 16), the operating point of the window run did not converge. Source stepping failed and the transient operating point stopped with "Timestep too small", after about 4.5 minutes of CPU. The fixture and calibration runs of the same corner converged, and the window run converged at the other three crossings. Gmin stepping in place of `gminsteps=0`, and `itl1=500`, were tried by hand on the failing deck, and a run of the bench whose dac bridge drove EN and CLR low, in place of mid-rail, while the logic's outputs were still unknown before its first clock edge. Each failed the same way. At the same crossing the prescaler bench, which holds the same divider and bias cell with no XSPICE device, failed its operating point too, at node xbias.ng (make crossings, after the AND-OR phase selection landed). The bench is unchanged, and the miss stands in signoff/pending.
 
 ## 7 Tests
 
