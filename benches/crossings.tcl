@@ -6,7 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
 if {[llength $argv] < 1} {
-    puts stderr "usage: tclsh benches/crossings.tcl OUTPUT \[BENCH ...\]"
+    puts stderr "usage: tclsh benches/crossings.tcl OUTPUT \[BENCH ... | record\]"
     exit 2
 }
 set output  [file normalize [lindex $argv 0]]
@@ -48,8 +48,10 @@ set skipped {
     counters "its hand bench holds 30 transients, and the first 4 took about 4 minutes of the first corner, so the 4 corners would take about 50 core-minutes. The counters run at every crossing inside the monitor16 and prescaler benches, which check each divider period"
 }
 
+# "record" alone writes the record from the runs already made
 set known {}
 foreach {bench arguments minutes reason} $runs { lappend known $bench }
+if {$chosen eq "record"} { set chosen {none} ; set known [concat $known none] }
 foreach bench $chosen {
     if {$bench ni $known} {
         puts stderr "crossings: unknown bench '$bench' (known: $known)"
@@ -143,7 +145,7 @@ foreach {bench arguments minutes reason} $runs {
         set cpu [format "%.1f" [expr {($user + $system) / 60.0}]]
     }
     lappend lines "Command: [string map [list $root/ {}] [string trim [slurp $out.command]]]"
-    lappend lines "Commit when the run started: [string trim [slurp $out.commit]]. CPU: $cpu core-minutes. Exit status: $code."
+    lappend lines "Commit recorded with the run: [string trim [slurp $out.commit]]. CPU: $cpu core-minutes. Exit status: $code."
     if {$code != 0} { lappend failed "$bench (exit $code)" }
     lappend lines "" "The run printed the following." ""
     foreach line [split [string trimright [slurp $out.log]] \n] {
