@@ -34,7 +34,7 @@ Every figure below comes from the schematic netlists of the blocks, with no layo
 
 The power row is set at tt only. The loop bench printed 12.12 mW at ss_hot and 15.40 mW at ff_cold.
 
-The monitor figures come from `signoff sim signoff/bulvane.toml monitor --corner CORNER`, one corner at a time, on the schematic with the segmented fine bank. Its logic, ripple3 and gated edges of I agreed at every corner. The bench took 12.1, 10.5 and 12.5 minutes of CPU at tt, ss_hot and ff_cold, against the 4 a corner that CI allots to it, because its 546 ns window run needs 170 to 250 Newton iterations a simulated nanosecond over the whole divider and ripple3 (Monitor bench notes, section 5). That cost stands in signoff/pending.
+The monitor figures come from `signoff sim signoff/bulvane.toml monitor --corner CORNER`, one corner at a time, on the schematic with the segmented fine bank and the tail as it was before the filtered tail landed. Its logic, ripple3 and gated edges of I agreed at every corner. The bench took 12.1, 10.5 and 12.5 minutes of CPU at tt, ss_hot and ff_cold, against the 4 a corner that CI allots to it, because its 546 ns window run needs 170 to 250 Newton iterations a simulated nanosecond over the whole divider and ripple3 (Monitor bench notes, section 5). That cost stands in signoff/pending.
 
 The model rows (dj, ref_spur, rj, lock_time, bandwidth) come from the model bench and model_agreement from the loop bench, as given in their sections. The flow rows need the OpenROAD flow of the logic, which is not built yet, so they fail and stand in signoff/pending with every other open item.
 
@@ -108,6 +108,21 @@ The model rows come from the loop model, fitted at each corner from the schemati
 | model_rj_held (project row), noise runs that left the final gear | 0 | 1 | 1 | 1 | model |
 
 At every corner the run with device noise leaves the final gear, because the noise of the oscillator's tail current, pushed into frequency, outruns the final gear's correction. rj therefore holds the wander of a loop out of lock and no bandwidth is decided, and rj stands in signoff/pending. These runs used the dcocore whose tail mirror is not filtered. The model bench took 502 s of CPU at tt, 466 s at ss_hot and 511 s at ff_cold, with 8 to 14 other processes on the 8 cores.
+
+The shortest bench of each block was also run once at the four crossings of the corner ranges, by `make crossings` outside CI: ss MOS at -40 °C and 1.14 V with worst-case passives (ss_cold), ff MOS at 105 °C and 1.14 V with best-case passives (ff_hot), and the ss_hot and ff_cold corners with their passives crossed (ss_bcs at 1.14 V and 105 °C, ff_wcs at 1.26 V and -40 °C). Coil Q follows temperature as in the sign-off corners. The corners are defined in benches/crossings.toml, which takes the sign-off configuration's benches, cells and rows and lies outside signoff/ so that CI does not run it whole. The record, with the figures that the sign-off tool printed and its table of each run's rows, is doc/crossings.txt, and all figures are from the schematic. The results are given in the following table.
+
+| Block | Bench, figure | ss_cold | ff_hot | ss_bcs | ff_wcs |
+|-------|---------------|---------|--------|--------|--------|
+| Detector | detector, offset (ps), every detector row met | -1.75 | +0.23 | -0.61 | -0.19 |
+| Monitor | monitor16, reading over 16 cycles (row 127 to 129) | operating point failed | 128 | 128 | 128 |
+| Bias | bias, ICML and IDCO (uA), filtered tail | 32.8, 128 | 79.7, 270 | 75.0, 220 | 38.1, 150 |
+| Reference buffer | refbuf, duty cycle (%) and rise delay (ps) | 50.1, 145 | 50.0, 103 | 50.0, 149 | 50.0, 85 |
+| Ripple counter | ripple3, miscounts over 64 edges | 0 | 0 | 0 | not finished |
+| Output path | clkout, duty at 4 GHz (%) and largest cmlbuf VGS or VGD (V) | 52.4, 1.367 | 51.2, 1.566 | 48.0, 1.571 | 51.2, 1.426 |
+| Oscillator | fine, smallest and largest step (mean steps), filtered tail | 0.666, 1.303 | 0.915, 1.169 | 0.937, 1.238 | 0.929, 1.066 |
+| Prescaler | prescaler at N = 31, miscounts at 3.6 and 4.3 GHz, and smallest transfer margin (ps), AND-OR phase selection | operating point failed | 0 and 0, 386.4 | 0 and 0, 233.4 | 0 at 3.6 GHz, 558.0; 4.3 GHz not finished |
+
+At ss_cold the operating point of the monitor's window run failed, while its fixture and calibration runs converged (Monitor bench notes, section 6.7), and the prescaler bench's operating point failed there too, at node xbias.ng of the bias cell. Neither the monitor reading nor the prescaler's count is therefore shown at ss_cold. The monitor16 and ripple3 runs were made before the filtered tail landed. The monitor16 run started on a version of the monitor bench that retried a failed operating point, which was taken out after it failed at ss_cold, and the record names the commit at the end of that run. The prescaler run was stopped at 14:06 UTC before the ff_wcs run at 4.3 GHz had begun its simulations, so the record holds none of its figures, and the prescaler figures above are read from each point's command.log in build/crossings/prescaler/spec. The ripple3 run was stopped by its 20-minute time-out while ff_wcs was running, so the record holds none of its figures, and the ripple3 figures above are read from the count check's logs of that run (build/crossings/ripple3/spec). The counters' hand bench, the osc bench and the loop bench were not run at the crossings, for the reasons given in the record. The runs whose figures the record holds took 32.0 core-minutes, the stopped prescaler run ran for 29 minutes of wall time with two simulations at once, and the stopped ripple3 run and the first four of the counters' 30 transients ran for about 20 and 4 more minutes of wall time, one simulation at a time, whose CPU time was not recorded. These open points stand in signoff/pending.
 
 ## 2 Closed Loop on Transistors
 
