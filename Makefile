@@ -103,12 +103,3 @@ fine-carry: all
 
 clean:
 	rm -rf $(BUILD)
-
-# ------------------------------------------------------------------------------
-# Behavioural closed loop with the real logic
-# ------------------------------------------------------------------------------
-
-.PHONY: loop-behavioural
-
-loop-behavioural: rtl
-	tclsh benches/loop_behavioural.tcl

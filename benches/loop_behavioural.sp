@@ -1,199 +1,217 @@
-Bulvane behavioural closed loop around the ctrl logic
 * ------------------------------------------------------------------------------
-* loop_behavioural.sp    Behavioural oscillator and divider with real ctrl
+* loop_behavioural.sp    Settling top with behavioural oscillator and divider
 * ------------------------------------------------------------------------------
+* The top has the ports of spice/bulvane.spice and the same logic and
+* bridges. The kit buffers of the code outputs are left out, because here
+* they would drive only the behavioural blocks, and the lag read on the
+* fixture runs from the buffer input. The bench replaces every
+* .param below with the figures read on the loaded oscillator at its corner.
 
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
-* The oscillator gives 4.000 GHz at coarse 8, fine 64.4 and four proportional
-* units, so the preset fine code of 62 with the sub-step cells at half a step
-* starts it 1.9 MHz low. fbase is the frequency at coarse 8 and fine 64 with
-* no quarter cell or unit on. A bench fitted to a corner overrides these.
+* Frequencies are in MHz from fpreset, the fixture's reading at the preset
+* band and fine code with two quarter cells and four units on. The bench
+* also rewrites the table of bfine, pairs of fine code and MHz read on the
+* fixture around the preset. tlag is the settling of a code change from the
+* buffer input.
 
-.param vdd      = 1.2
-.param tref     = 8n
-.param tedge    = 50p
-.param ratio    = 32
-.param twopi    = 6.283185307179586
-.param fbase    = 3.9986e9
-.param kcoarse  = 40e6
-.param kfine    = 1e6
-.param kunit    = 0.25e6
-.param kprop    = 0.25e6
-.param pcoarse  = 8
-.param pfine    = 62
-.param pgear    = 1
-.param tlate    = 30p
-.param tstop    = 4.4u
-.param fpreset  = {fbase + kcoarse*(pcoarse - 8) + kfine*(pfine - 64) + kunit*2 + kprop*4}
-.csparam tstop  = {tstop}
-.csparam tcut   = {tstop - 20*tref}
+.param ratio   = 32
+.param twopi   = 6.283185307179586
+.param fpreset = 4.0e9
+.param pcoarse = 8
+.param pfine   = 64
+.param kcoarse = 40
+.param kunit   = 0.25
+.param kprop   = 0.25
+.param tlag    = 0.3n
+.param thold   = 2n
+.param tdiv    = 33.1n
 
-* DIV rises where the oscillator has run a multiple of 32 cycles. The offset
-* puts the fourth DIV edge, the first one the filter uses, tlate after REF,
-* whose crossing lags its source by the 100 ohm and 20 fF of its input.
-.param tfirst   = {4*tref + tedge/2 + 100*20f}
-.param phase0   = {4*ratio - fpreset*(tfirst + tlate)}
+.subckt pll_behavioural VDDA VDD VSS REFIN CLKOUT
++ COARSE3 COARSE2 COARSE1 COARSE0
++ FINET6 FINET5 FINET4 FINET3 FINET2 FINET1 FINET0 FINE3 FINE2 FINE1 FINE0
++ QUARTER2 QUARTER1 QUARTER0 DITHER
++ PROP7 PROP6 PROP5 PROP4 PROP3 PROP2 PROP1 PROP0
++ RESTART RSTB PCOUNT2 PCOUNT1 PCOUNT0 SCOUNT2 SCOUNT1 SCOUNT0
++ MONEN MONCLR
++ REF EARLY
 
 * ------------------------------------------------------------------------------
-* Reference, reset and static inputs
+* Oscillator
 * ------------------------------------------------------------------------------
+* Codes are read at the bank pins as fractions of vdd. The target is held at
+* the preset until the logic has driven its reset codes, because the bridges
+* give 0 V before the first REF edge. Node flag follows the target with the
+* bank's lag, and node dev integrates it, in cycles, against fpreset.
 
-vref    refsrc  0  pulse(0 {vdd} 0 {tedge} {tedge} {tref/2 - tedge} {tref})
-rref    refsrc  ref  100
-cref    ref     0    20f
+bcode code VSS v = (16 * (v(FINET6) + v(FINET5) + v(FINET4) + v(FINET3) + v(FINET2)
++   + v(FINET1) + v(FINET0)) + 8 * v(FINE3) + 4 * v(FINE2) + 2 * v(FINE1) + v(FINE0)) / vdd
+bunit unit VSS v = (kunit * (v(QUARTER2) + v(QUARTER1) + v(QUARTER0) + v(DITHER) - 2 * vdd)
++   + kprop * (v(PROP7) + v(PROP6) + v(PROP5) + v(PROP4) + v(PROP3) + v(PROP2) + v(PROP1) - 4 * vdd)
++   + kprop * v(PROP0) * v(pw) / vdd
++   + kcoarse * (8 * v(COARSE3) + 4 * v(COARSE2) + 2 * v(COARSE1) + v(COARSE0) - pcoarse * vdd)) / vdd
+bfine fine VSS v = pwl(v(code), 0, -64, 127, 63)
+btarget target VSS v = time < thold ? 0 : v(fine) + v(unit)
 
-vrst    rstsrc  0  pwl(0 0 3n 0 3.05n {vdd})
-rrst    rstsrc  rst_n  1k
-crst    rst_n   0      10f
+blag VSS flag i = 1p * (v(target) - v(flag)) / tlag
+clag flag VSS 1p
+bdev VSS dev i = 1n * 1e6 * v(flag)
+cdev dev VSS 1n
+rdev dev VSS 1e15
 
-vlow    low     0  0
-vhigh   high    0  {vdd}
-
-* preset codes, most significant bit first
-vpc3    pc3  0  {vdd*(floor(pcoarse/8) - 2*floor(pcoarse/16))}
-vpc2    pc2  0  {vdd*(floor(pcoarse/4) - 2*floor(pcoarse/8))}
-vpc1    pc1  0  {vdd*(floor(pcoarse/2) - 2*floor(pcoarse/4))}
-vpc0    pc0  0  {vdd*(floor(pcoarse)   - 2*floor(pcoarse/2))}
-vpf6    pf6  0  {vdd*(floor(pfine/64) - 2*floor(pfine/128))}
-vpf5    pf5  0  {vdd*(floor(pfine/32) - 2*floor(pfine/64))}
-vpf4    pf4  0  {vdd*(floor(pfine/16) - 2*floor(pfine/32))}
-vpf3    pf3  0  {vdd*(floor(pfine/8)  - 2*floor(pfine/16))}
-vpf2    pf2  0  {vdd*(floor(pfine/4)  - 2*floor(pfine/8))}
-vpf1    pf1  0  {vdd*(floor(pfine/2)  - 2*floor(pfine/4))}
-vpf0    pf0  0  {vdd*(floor(pfine)    - 2*floor(pfine/2))}
-vpg1    pg1  0  {vdd*(floor(pgear/2) - 2*floor(pgear/4))}
-vpg0    pg0  0  {vdd*(floor(pgear)   - 2*floor(pgear/2))}
+* phase in cycles, with DIV rising first at tdiv
+bphase phase VSS v = fpreset * (time - tdiv) + v(dev)
+bosc osc VSS v = cos(twopi * v(phase))
 
 * ------------------------------------------------------------------------------
-* Control logic through d_cosim
+* Divider
 * ------------------------------------------------------------------------------
-* Program: P 7, S 4.
+* DIV is high for the first 15 oscillator cycles of its 32, as the counters
+* give it at S = 4, and PW for the last four. Both come from the phase, and
+* DIV reaches the detector through the counters' own output pair.
 
-abits [ref rst_n early low low low
-+      pc3 pc2 pc1 pc0
-+      pf6 pf5 pf4 pf3 pf2 pf1 pf0
-+      pg1 pg0
-+      high high high high low low]
-+     [dref drst_n dearly dmon2 dmon1 dmon0
-+      dpc3 dpc2 dpc1 dpc0
-+      dpf6 dpf5 dpf4 dpf3 dpf2 dpf1 dpf0
-+      dpg1 dpg0
-+      dpp2 dpp1 dpp0 dps2 dps1 dps0]  tologic
+bcount count VSS v = vdd / 2 * (1 + tanh(40 * (cos(twopi * (v(phase) - 7.5) / ratio)
++   - cos(twopi * 7.5 / ratio))))
+bpw pw VSS v = vdd / 2 * (1 + tanh(40 * (cos(twopi * (v(phase) - 30) / ratio)
++   - cos(twopi * 2 / ratio))))
 
-alogic [dref drst_n dearly dmon2 dmon1 dmon0
-+       dpc3 dpc2 dpc1 dpc0
-+       dpf6 dpf5 dpf4 dpf3 dpf2 dpf1 dpf0
-+       dpg1 dpg0
-+       dpp2 dpp1 dpp0 dps2 dps1 dps0]
-+      [dc3 dc2 dc1 dc0
-+       df6 df5 df4 df3 df2 df1 df0
-+       dq2 dq1 dq0 ddith
-+       dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+       drestart drstb dpo2 dpo1 dpo0 dso2 dso1 dso0 dmon_en dmon_clr]  ctrl_logic
-
-acodes [dc3 dc2 dc1 dc0
-+       df6 df5 df4 df3 df2 df1 df0
-+       dq2 dq1 dq0 ddith
-+       dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+       drestart drstb dpo2 dpo1 dpo0 dso2 dso1 dso0 dmon_en dmon_clr]
-+      [c3 c2 c1 c0
-+       f6 f5 f4 f3 f2 f1 f0
-+       q2 q1 q0 dith
-+       p7 p6 p5 p4 p3 p2 p1 p0
-+       restart rstb po2 po1 po0 so2 so1 so0 mon_en mon_clr]  fromlogic
-
-.model ctrl_logic d_cosim simulation="ivlng" sim_args=["ctrl_cosim.vvp"]
-+      delay=100p
-.model tologic    adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
-.model fromlogic  dac_bridge out_low=0 out_high=1.2 out_undef=0.6
-+      t_rise=50p t_fall=50p
+xoutbp DIVB count VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 m=1
+xoutbn DIVB count VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xoutp  DIV  DIVB  VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 m=1
+xoutn  DIV  DIVB  VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xoutwb DIVB VSS cparasitic C=2f
+xoutw  DIV  VSS cparasitic C=2f
 
 * ------------------------------------------------------------------------------
-* Behavioural oscillator
+* Reference and detector
 * ------------------------------------------------------------------------------
-* The node cycles integrates the frequency, one volt an oscillator cycle.
-* Unit 0 acts only inside the PW window. The bridges hold every code at 0 V
-* until the first REF edge has reset the logic, so the first nanosecond runs
-* at the preset frequency to keep the start phase set by phase0 alone.
 
-bfreq   0  cycles  i = 1n * (time < 1n ? fpreset : fbase
-+   + kcoarse * ((8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)) / vdd - 8)
-+   + kfine   * ((64*v(f6) + 32*v(f5) + 16*v(f4) + 8*v(f3)
-+                 + 4*v(f2) + 2*v(f1) + v(f0)) / vdd - 64)
-+   + kunit   * (v(q2) + v(q1) + v(q0) + v(dith)) / vdd
-+   + kprop   * (v(p7) + v(p6) + v(p5) + v(p4) + v(p3) + v(p2) + v(p1)) / vdd
-+   + kprop   * v(p0) * v(pw) / (vdd * vdd)))
-ccycles cycles  0  1n
-rcycles cycles  0  1e15
+xrefbuf REFIN REF VDD VSS refbuf
+xbbpd REF DIV DIVB EARLY VDD VSS bbpd
 
-* Oscillator edges sit a quarter cycle after each DIV edge, so a count
-* between DIV edges never sees an oscillator edge on the boundary.
-bosc    osc  0  v = vdd/2 * (1 + cos(twopi * (v(cycles) + phase0)))
+xwire_ref   REF   VSS cparasitic C=20f
+xwire_div   DIV   VSS cparasitic C=10f
+xwire_divb  DIVB  VSS cparasitic C=10f
+xwire_early EARLY VSS cparasitic C=10f
 
 * ------------------------------------------------------------------------------
-* Behavioural divider and PW window
+* Output
 * ------------------------------------------------------------------------------
-* DIV has 50 ps edges and a 50% duty cycle. PW is one F4 period (four
-* oscillator cycles) centred in each DIV period.
+* The output path is not part of the settling run, so CLKOUT is held low.
 
-bdiv    div  0  v = vdd/2 * (1 + tanh(56 * sin(twopi * (v(cycles) + phase0) / ratio)))
-bpw     pw   0  v = vdd/2 * (1 + tanh(130 * (cos(twopi * (v(cycles) + phase0 - ratio/2) / ratio)
-+                  - cos(twopi * 2 / ratio))))
+rclkout CLKOUT VSS 1k
 
-* ------------------------------------------------------------------------------
-* Behavioural detector
-* ------------------------------------------------------------------------------
-* DIV is sampled on the rising REF edge and presented on the falling edge.
-
-asense  [div ref] [ddiv dclk] tologic
-ainvert dclk dclkb  invert
-asample ddiv dclk  null null  dheld  dheldb  sampler
-aretime dheld dclkb  null null  dlead  dleadb  sampler
-adecide [dlead] [early] fromlogic
-
-.model invert   d_inverter rise_delay=10p fall_delay=10p
-.model sampler  d_dff clk_delay=30p set_delay=30p reset_delay=30p
-+      rise_delay=10p fall_delay=10p ic=0
+.ends pll_behavioural
 
 * ------------------------------------------------------------------------------
-* Run
+* Settling top
 * ------------------------------------------------------------------------------
-* Three tables are written in the folder ngspice runs in: tail.txt at every
-* time point over the last 20 reference cycles, history.txt every 10 ps over
-* the whole run and codes.txt every 1 ns. The cut and linearize limits are
-* vectors of the plot, as those commands expect.
 
-.options method=trap
-.save v(ref) v(div) v(osc) v(early)
-+     v(c3) v(c2) v(c1) v(c0) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
-+     v(q2) v(q1) v(q0) v(dith) v(p7) v(p6) v(p5) v(p4) v(p3) v(p2) v(p1) v(p0)
-+     v(restart) v(rstb)
+.subckt loop_settling VDDA VDD VSS REFIN CLKOUT RSTN
++ PRESET_EN PRESET_COARSE3 PRESET_COARSE2 PRESET_COARSE1 PRESET_COARSE0
++ PRESET_FINE6 PRESET_FINE5 PRESET_FINE4 PRESET_FINE3 PRESET_FINE2 PRESET_FINE1 PRESET_FINE0
++ PRESET_GEAR1 PRESET_GEAR0 PRESET_SWALLOW2 PRESET_SWALLOW1 PRESET_SWALLOW0
++ REG_WE REG_ADDR2 REG_ADDR1 REG_ADDR0
++ REG_WDATA15 REG_WDATA14 REG_WDATA13 REG_WDATA12 REG_WDATA11 REG_WDATA10 REG_WDATA9 REG_WDATA8
++ REG_WDATA7 REG_WDATA6 REG_WDATA5 REG_WDATA4 REG_WDATA3 REG_WDATA2 REG_WDATA1 REG_WDATA0
 
-.control
-tran 1p $&tstop 0 2p uic
+* ------------------------------------------------------------------------------
+* Analog
+* ------------------------------------------------------------------------------
 
-set wr_vecnames
-set wr_singlescale
+xanalog VDDA VDD VSS REFIN CLKOUT
++ COARSE3 COARSE2 COARSE1 COARSE0
++ FINET6 FINET5 FINET4 FINET3 FINET2 FINET1 FINET0 FINE3 FINE2 FINE1 FINE0
++ QUARTER2 QUARTER1 QUARTER0 DITHER
++ PROP7 PROP6 PROP5 PROP4 PROP3 PROP2 PROP1 PROP0
++ RESTART RSTB PCOUNT2 PCOUNT1 PCOUNT0 SCOUNT2 SCOUNT1 SCOUNT0
++ MONEN MONCLR
++ REF EARLY
++ pll_behavioural
 
-let cut-tstart = tcut
-let cut-tstop  = tstop
-cutout v(ref) v(div) v(osc)
-wrdata tail.txt v(ref) v(div) v(osc)
+* ------------------------------------------------------------------------------
+* Analog to logic
+* ------------------------------------------------------------------------------
+* Each signal is loaded by a kit inverter, whose output the bridge reads.
+* The digital inverter restores the polarity.
 
-setplot tran1
-let lin-tstart = 0
-let lin-tstop  = tstop
-let lin-tstep  = 10p
-linearize v(ref) v(div) v(early)
-wrdata history.txt v(ref) v(div) v(early)
+xload_ref   ref_n   REF   VDD VSS sg13g2_inv_1
+xload_early early_n EARLY VDD VSS sg13g2_inv_1
 
-setplot tran1
-let lin-tstep = 1n
-linearize v(c3) v(c2) v(c1) v(c0) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(q2) v(q1) v(q0) v(dith) v(p7) v(p6) v(p5) v(p4) v(p3) v(p2) v(p1) v(p0) v(restart) v(rstb)
-wrdata codes.txt v(c3) v(c2) v(c1) v(c0) v(f6) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0) v(q2) v(q1) v(q0) v(dith) v(p7) v(p6) v(p5) v(p4) v(p3) v(p2) v(p1) v(p0) v(restart) v(rstb)
-quit
-.endc
+* The run ends before the lock detector's first monitor reading, so the
+* ripple bits are held at zero.
+asense [ref_n early_n VDD VDD VDD]
++      [d_ref_n d_early_n d_mon2_n d_mon1_n d_mon0_n] to_logic
+arestore_ref   d_ref_n   d_ref   restore
+arestore_early d_early_n d_early restore
+arestore_mon2  d_mon2_n  d_mon2  restore
+arestore_mon1  d_mon1_n  d_mon1  restore
+arestore_mon0  d_mon0_n  d_mon0  restore
 
-.end
+* ------------------------------------------------------------------------------
+* Straps and register port
+* ------------------------------------------------------------------------------
+
+astraps [RSTN PRESET_EN PRESET_COARSE3 PRESET_COARSE2 PRESET_COARSE1 PRESET_COARSE0
++        PRESET_FINE6 PRESET_FINE5 PRESET_FINE4 PRESET_FINE3 PRESET_FINE2 PRESET_FINE1 PRESET_FINE0
++        PRESET_GEAR1 PRESET_GEAR0 PRESET_SWALLOW2 PRESET_SWALLOW1 PRESET_SWALLOW0]
++       [d_rstn d_pen d_pc3 d_pc2 d_pc1 d_pc0
++        d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0
++        d_pg1 d_pg0 d_ps2 d_ps1 d_ps0] to_logic
+
+aport [REG_WE REG_ADDR2 REG_ADDR1 REG_ADDR0
++      REG_WDATA15 REG_WDATA14 REG_WDATA13 REG_WDATA12 REG_WDATA11 REG_WDATA10 REG_WDATA9 REG_WDATA8
++      REG_WDATA7 REG_WDATA6 REG_WDATA5 REG_WDATA4 REG_WDATA3 REG_WDATA2 REG_WDATA1 REG_WDATA0]
++     [d_we d_ad2 d_ad1 d_ad0
++      d_wd15 d_wd14 d_wd13 d_wd12 d_wd11 d_wd10 d_wd9 d_wd8
++      d_wd7 d_wd6 d_wd5 d_wd4 d_wd3 d_wd2 d_wd1 d_wd0] to_logic
+
+* ------------------------------------------------------------------------------
+* Logic
+* ------------------------------------------------------------------------------
+* The status outputs (lock, cal_fail, register read data) stay digital nodes
+* with no analog pin.
+
+alogic [d_ref d_rstn d_early d_mon2 d_mon1 d_mon0
++       d_pen d_pc3 d_pc2 d_pc1 d_pc0
++       d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0
++       d_pg1 d_pg0 d_ps2 d_ps1 d_ps0
++       d_we d_ad2 d_ad1 d_ad0
++       d_wd15 d_wd14 d_wd13 d_wd12 d_wd11 d_wd10 d_wd9 d_wd8
++       d_wd7 d_wd6 d_wd5 d_wd4 d_wd3 d_wd2 d_wd1 d_wd0]
++      [d_c3 d_c2 d_c1 d_c0
++       d_ft6 d_ft5 d_ft4 d_ft3 d_ft2 d_ft1 d_ft0 d_f3 d_f2 d_f1 d_f0
++       d_q2 d_q1 d_q0 d_dither
++       d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0
++       d_restart d_rstb d_po2 d_po1 d_po0 d_so2 d_so1 d_so0 d_monen d_monclr
++       d_locked d_calfail
++       d_rd15 d_rd14 d_rd13 d_rd12 d_rd11 d_rd10 d_rd9 d_rd8
++       d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0] ctrl_logic
+
+* ------------------------------------------------------------------------------
+* Logic to analog
+* ------------------------------------------------------------------------------
+* The bridges drive the pins of the behavioural blocks directly.
+
+adrive [d_c3 d_c2 d_c1 d_c0
++       d_ft6 d_ft5 d_ft4 d_ft3 d_ft2 d_ft1 d_ft0 d_f3 d_f2 d_f1 d_f0
++       d_q2 d_q1 d_q0 d_dither
++       d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0
++       d_restart d_rstb d_po2 d_po1 d_po0 d_so2 d_so1 d_so0 d_monen d_monclr]
++      [COARSE3 COARSE2 COARSE1 COARSE0
++       FINET6 FINET5 FINET4 FINET3 FINET2 FINET1 FINET0 FINE3 FINE2 FINE1 FINE0
++       QUARTER2 QUARTER1 QUARTER0 DITHER
++       PROP7 PROP6 PROP5 PROP4 PROP3 PROP2 PROP1 PROP0
++       RESTART RSTB PCOUNT2 PCOUNT1 PCOUNT0 SCOUNT2 SCOUNT1 SCOUNT0 MONEN MONCLR] from_logic
+
+* ------------------------------------------------------------------------------
+* Bridge and logic models
+* ------------------------------------------------------------------------------
+
+.model to_logic   adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model restore    d_inverter rise_delay=1p fall_delay=1p
+.model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["ctrl_cosim.vvp"] delay=100p
+
+.ends loop_settling

@@ -226,4 +226,10 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["loop"]:
+        import model_transistor
+        model_transistor.main(ROOT)
+    elif sys.argv[1:]:
+        raise SystemExit(f"model.py: the only argument is loop, not {' '.join(sys.argv[1:])}")
+    else:
+        main()

@@ -121,7 +121,7 @@ test corrections-lengths {offsets and codes of different lengths fail} -body {
 test codes-after {the fine code is read half a period after an edge} -body {
     set table [waves::read [file join $cases loop_history.txt]]
     loop::codes_after $table {1e-9 9e-9} 8e-9 1.2
-} -result {64 65}
+} -result {62 65}
 
 test codes-after-end {an edge too near the end of the run fails} -body {
     set table [waves::read [file join $cases loop_history.txt]]
@@ -136,7 +136,7 @@ test history {each REF edge gets its offset and fine code} -body {
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
     lrange $lines 1 end
-} -result {{0 1.0000 20.000 64} {1 9.0000 -10.000 65}}
+} -result {{0 1.0000 20.000 62} {1 9.0000 -10.000 65}}
 
 test set-params {named parameters take new values} -body {
     set text ".param vdd = 1.2\n.param kfine  = 1e6\nvx a 0 {kfine}\n"
@@ -146,5 +146,151 @@ test set-params {named parameters take new values} -body {
 test set-params-missing {a parameter the deck lacks fails} -body {
     loop::set_params ".param vdd = 1.2\n" {kfine 0.9e6}
 } -returnCodes error -match glob -result {*other than once*}
+
+test fine-code {thermometer cells and binary part, T6 first} -body {
+    list [loop::fine_code {0 0 0 1.2 1.2 1.2 1.2 0 0 0 1.2} 1.2] \
+        [loop::fine_code {1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2} 1.2] \
+        [loop::fine_code {0 0 0 0 0 0 0 0 0 0 0} 1.2]
+} -result {65 127 0}
+
+test fine-code-order {a cell set above an empty one fails} -body {
+    loop::fine_code {0 0 0 1.2 0 1.2 1.2 0 0 0 0} 1.2
+} -returnCodes error -match glob -result {*not a thermometer*}
+
+test fine-code-width {a pin list of the old binary bank fails} -body {
+    loop::fine_code {0 1.2 0 0 0 0 0} 1.2
+} -returnCodes error -match glob -result {*7 fine pins*}
+
+# Rising oscillator crossings of a sweep whose segment k runs at f(k) and
+# approaches it from the frequency before with the time constant lag.
+proc sweep_rises {frequencies starts stop lag} {
+    set rises {}
+    set phase 0.0
+    set previous [lindex $frequencies 0]
+    set bounds [concat [lrange $starts 1 end] $stop]
+    foreach target $frequencies from [concat 0.0 [lrange $starts 1 end]] to $bounds {
+        set goal [expr {floor($phase) + 1}]
+        set time $from
+        while 1 {
+            # Newton on the phase of this segment
+            for {set round 0} {$round < 30} {incr round} {
+                set span [expr {$time - $from}]
+                set value [expr {$phase + $target * $span + ($previous - $target) * $lag * (1 - exp(-$span / $lag))}]
+                set rate [expr {$target + ($previous - $target) * exp(-$span / $lag)}]
+                set time [expr {$time - ($value - $goal) / $rate}]
+            }
+            if {$time > $to} break
+            lappend rises $time
+            set goal [expr {$goal + 1}]
+        }
+        set span [expr {$to - $from}]
+        set phase [expr {$phase + $target * $span + ($previous - $target) * $lag * (1 - exp(-$span / $lag))}]
+        set previous [expr {$target + ($previous - $target) * exp(-$span / $lag)}]
+    }
+    return $rises
+}
+
+proc sweep_case {lag {buffer 40e-12} {fine 62}} {
+    set segments [loop::sweep_segments $fine]
+    set frequencies {}
+    set starts {}
+    foreach segment $segments index [lsearch -all $segments *] {
+        lassign $segment code codes
+        set cells [expr {[dict get $codes quarter] == 7 ? 2 : 0}]
+        set units [expr {[dict get $codes prop] == 62 ? 1 : 0}]
+        lappend frequencies [expr {4e9 + 1e6 * ($code - 62) + 0.25e6 * $cells + 0.3e6 * $units}]
+        lappend starts [expr {$index == 0 ? 0.0 : $loop::sweep_start + $index * $loop::sweep_dwell}]
+    }
+    set stop [expr {$loop::sweep_start + [llength $segments] * $loop::sweep_dwell}]
+    set pins [lmap start [lrange $starts 1 end-2] {expr {$start + $buffer}}]
+    loop::sweep_result $segments [lrange $starts 1 end] [sweep_rises $frequencies $starts $stop $lag] $pins $stop
+}
+
+test sweep-known {readings, weights, lag and buffer delay of a known sweep} -body {
+    set result [sweep_case 0.3e-9]
+    list [dict keys [dict get $result table]] \
+        [near [dict get [dict get $result table] 66] 4.004e9 10e3] \
+        [near [dict get $result frequency] 4e9 10e3] \
+        [near [dict get $result quarter] 0.25e6 10e3] [near [dict get $result unit] 0.3e6 10e3] \
+        [near [dict get $result lag] 0.3e-9 0.01e-9] [near [dict get $result buffer] 40e-12 1e-15] \
+        [near [dict get $result repeat] 0 10e3]
+} -result {{58 59 60 61 62 63 64 65 66} 1 1 1 1 1 1 1}
+
+test sweep-lag-double {a lag twice as long reads near twice as long} -body {
+    near [dict get [sweep_case 0.6e-9] lag] 0.6e-9 0.06e-9
+} -result 1
+
+test sweep-edge-codes {codes near the end of the bank are not repeated} -body {
+    lmap segment [lrange [loop::sweep_segments 125] 0 end-4] {lindex $segment 0}
+} -result {121 122 123 124 125 126 127}
+
+test sweep-short {a segment with too few periods fails} -body {
+    loop::sweep_result [loop::sweep_segments 62] [lrange {0 6e-9 9e-9 12e-9 15e-9 18e-9 21e-9 24e-9 27e-9 30e-9 33e-9 36e-9 39e-9} 1 end] {3.1e-9 3.2e-9} {6.04e-9} 42e-9
+} -returnCodes error -match glob -result {*too few for a line*}
+
+test sweep-pin-missing {a sweep whose F0 pin never moved fails} -body {
+    set segments [loop::sweep_segments 62]
+    set starts [lmap index [lsearch -all $segments *] {expr {$index == 0 ? 0.0 : 3e-9 + $index * 3e-9}}]
+    set rises {}
+    for {set k 1} {$k < 194} {incr k} { lappend rises [expr {$k / 4e9}] }
+    loop::sweep_result $segments [lrange $starts 1 end] $rises {} 48.5e-9
+} -returnCodes error -match glob -result {*never changed*}
+
+test change-lag-sign {a lag reads positive for steps up and down, a lead negative} -body {
+    list [loop::change_lag {-0.3e-3 0.6e-3} {1e6 -2e6}] [loop::change_lag {0.3e-3} {1e6}]
+} -result {3e-10 -3e-10}
+
+test change-lag-empty {no change or a change of no size fails} -body {
+    list [catch {loop::change_lag {} {}}] [catch {loop::change_lag {0.1} {0.0}}]
+} -result {1 1}
+
+test fine-table {the table runs from code 0 to 127 in MHz from the preset} -body {
+    set text "x\nbfine fine VSS v = pwl(v(code), 0, -64, 127, 63)\ny\n"
+    set text [loop::fine_table $text {61 3.999e9 62 4.0e9 63 4.0012e9} 4.0e9]
+    regexp -line {^bfine .*$} $text line
+    set line
+} -result {bfine fine VSS v = pwl(v(code), 0, -68.1, 61, -1, 62, 0, 63, 1.2, 127, 71.6)}
+
+test fine-table-falling {readings that fall with the code fail} -body {
+    loop::fine_table "bfine x\n" {61 4.0e9 62 3.999e9} 4.0e9
+} -returnCodes error -match glob -result {*do not rise*}
+
+test fine-table-line {a deck without the table line fails} -body {
+    loop::fine_table "bother\n" {61 3.999e9 62 4.0e9} 4.0e9
+} -returnCodes error -match glob -result {*no bfine*}
+
+test units-read {units and the pulsed unit are read half a period after each edge} -body {
+    set table [dict create time {0 2e-9 6e-9 10e-9 14e-9 20e-9}]
+    foreach pin $loop::prop_pins bits {{0 0 0 0 0 0} {0 0 0 1 1 1} {0 0 0 1 1 1} {1 1 1 1 1 1}
+            {1 1 1 1 1 1} {1 1 1 1 1 1} {1 1 1 1 1 1} {0 0 0 1 1 1}} {
+        dict set table v(xtop.$pin) [lmap bit $bits {expr {$bit * 1.2}}]
+    }
+    loop::units_after $table {0 8e-9} 8e-9 1.2
+} -result {{4 6} {0 1}}
+
+test units-end {an edge too near the end of the codes fails} -body {
+    set table [dict create time {0 1e-9}]
+    foreach pin $loop::prop_pins { dict set table v(xtop.$pin) {0 0} }
+    loop::units_after $table {0} 8e-9 1.2
+} -returnCodes error -match glob -result {*end before*}
+
+test gear-three-start {gear 3 starts after the last kick of the fine code or the units} -body {
+    list [loop::gear_three_start {60 62 58 60 60 60 61 61} {4 4 4 5 3 4 4 4}] \
+        [loop::gear_three_start {60 62 58 60 60 60 61 61} {4 4 4 4 4 4 4 4}] \
+        [loop::gear_three_start {60 60 60} {4 4 4}]
+} -result {5 4 0}
+
+test gear-three-window {the window must lie in gear 3 and see P0 both ways} -body {
+    set fines {60 62 58 60 60 60 60 60}
+    set units {4 4 4 5 3 4 4 4}
+    list [loop::in_gear_three $fines $units {0 0 0 1 0 1 0 1} 3] \
+        [loop::in_gear_three $fines $units {0 0 0 1 0 1 0 1} 4] \
+        [loop::in_gear_three $fines $units {0 0 0 1 0 1 1 1} 2] \
+        [loop::in_gear_three {60 62 60 62} {4 4 4 4} {0 0 0 0} 2]
+} -result {1 0 0 0}
+
+test gear-three-lengths {fine codes and units of different lengths fail} -body {
+    loop::gear_three_start {60 61} {4}
+} -returnCodes error -match glob -result {*against*}
 
 cleanupTests

@@ -83,28 +83,29 @@ proc loop::bits {value width} {
 
 set loop::start_codes {quarter 3 dither 0 prop 30}
 
-proc loop::fixture_frequency {includes vdd band fine {codes {}}} {
-    set codes [dict merge $loop::start_codes $codes]
+proc loop::fixture_levels {band fine codes} {
     set cells {}
     for {set cell 6} {$cell >= 0} {incr cell -1} {
         lappend cells [expr {$fine >= 16 * ($cell + 1) ? 1 : 0}]
     }
-    set bits [concat [loop::bits $band 4] $cells [loop::bits [expr {$fine % 16}] 4] \
+    concat [loop::bits $band 4] $cells [loop::bits [expr {$fine % 16}] 4] \
         [loop::bits [dict get $codes quarter] 3] [dict get $codes dither] \
-        [loop::bits [dict get $codes prop] 8] 0]
-    set sources {}
-    foreach code {c3 c2 c1 c0 t6 t5 t4 t3 t2 t1 t0 f3 f2 f1 f0 q2 q1 q0 d
-            p7 p6 p5 p4 p3 p2 p1 p0 pw} bit $bits {
-        append sources "v$code $code 0 [expr {$bit * $vdd}]\n"
-    }
+        [loop::bits [dict get $codes prop] 8] 0
+}
+
+set loop::fixture_pins {c3 c2 c1 c0 t6 t5 t4 t3 t2 t1 t0 f3 f2 f1 f0 q2 q1 q0 d
+    p7 p6 p5 p4 p3 p2 p1 p0 pw}
+
+# Fixture deck around the given code sources, with the two-step start of
+# the tail described above. reading is the control text after the start.
+proc loop::fixture_deck {includes vdd sources stop saved reading} {
     set body [loop::includes $includes]
     append body "
 .param tail_start=0 kick_amp=0.012
 vsupa vdda 0 $vdd
 vsupd vdd  0 $vdd
 $sources
-xfix lp ln vdda vdd 0 c3 c2 c1 c0 t6 t5 t4 t3 t2 t1 t0 f3 f2 f1 f0 q2 q1 q0 d
-+ p7 p6 p5 p4 p3 p2 p1 p0 pw osc_fixture
+xfix lp ln vdda vdd 0 [join $loop::fixture_pins] osc_fixture
 ikick lp ln pulse(0 {kick_amp} 0 10p 10p 100p 1)
 .ic v(xfix.xdco.xcore.tail)={tail_start}
 .control
@@ -122,16 +123,187 @@ let kick_next = 0.012 * 1.03 * steady_peak / first_peak
 alterparam tail_start = \$&tail_mean
 alterparam kick_amp = \$&kick_next
 reset
-save lp ln
-tran 2p 8n 0 2p
-let vdiff = v(lp) - v(ln)
+save $saved
+tran 2p [format %.6e $stop] 0 2p
+$reading
+.endc"
+}
+
+proc loop::fixture_frequency {includes vdd band fine {codes {}}} {
+    set codes [dict merge $loop::start_codes $codes]
+    set sources {}
+    foreach code $loop::fixture_pins bit [loop::fixture_levels $band $fine $codes] {
+        append sources "v$code $code 0 [expr {$bit * $vdd}]\n"
+    }
+    set reading {let vdiff = v(lp) - v(ln)
 meas tran t_first when vdiff=0 rise=1 td=3n
 meas tran t_last  when vdiff=0 rise=17 td=3n
 let freq = 16/(t_last - t_first)
-print freq
-.endc"
+print freq}
     set name [format "fixture_%02d_%03d_%d_%d_%03d" $band $fine {*}[dict values $codes]]
-    loop::value [loop::simulate $name $body] freq
+    loop::value [loop::simulate $name [loop::fixture_deck $includes $vdd $sources 8e-9 "lp ln" $reading]] freq
+}
+
+# ------------------------------------------------------------------------------
+# Local steps and code lag on the loaded oscillator
+# ------------------------------------------------------------------------------
+# One transient steps through the fine codes around the preset, one code up
+# each dwell, then back down by eight codes, then reads the preset with two
+# more sub-step cells and with one more unit. Each change is placed at a
+# segment start, where its sources cross mid-supply. Every segment is read
+# from 1.5 ns after its start, and the lag of each change comes from the
+# phase lines before and after it (loop::change_lag).
+
+set loop::sweep_start 3e-9
+set loop::sweep_dwell 3.5e-9
+set loop::sweep_settle 1.5e-9
+
+proc loop::sweep_segments {fine} {
+    set codes {}
+    for {set step -4} {$step <= 4} {incr step} {
+        set code [loop::clamp [expr {$fine + $step}] 0 127]
+        if {$code ni $codes} { lappend codes $code }
+    }
+    set segments {}
+    foreach code [concat $codes [lindex $codes 0] $fine $fine $fine] \
+            extra [concat [lrepeat [expr {[llength $codes] + 2}] {}] {{quarter 7 dither 1}} {{prop 62}}] {
+        lappend segments [list $code [dict merge $loop::start_codes $extra]]
+    }
+    return $segments
+}
+
+proc loop::pwl_source {name node levels times vdd} {
+    variable edge
+    set text "v$name $node 0 pwl(0 [expr {[lindex $levels 0] * $vdd}]"
+    set level [lindex $levels 0]
+    foreach next [lrange $levels 1 end] time [lrange $times 1 end] {
+        if {$next != $level} {
+            append text "\n+ [format %.6e [expr {$time - $edge / 2}]] [expr {$level * $vdd}]"
+            append text " [format %.6e [expr {$time + $edge / 2}]] [expr {$next * $vdd}]"
+            set level $next
+        }
+    }
+    append text ")\n"
+}
+
+proc loop::fixture_sweep {includes vdd band fine} {
+    variable sweep_start
+    variable sweep_dwell
+    set segments [loop::sweep_segments $fine]
+    set starts {}
+    set levels {}
+    foreach segment $segments index [lsearch -all $segments *] {
+        lappend starts [expr {$index == 0 ? 0.0 : $sweep_start + $index * $sweep_dwell}]
+        lappend levels [loop::fixture_levels $band {*}$segment]
+    }
+    set stop [expr {$sweep_start + [llength $segments] * $sweep_dwell}]
+    set sources {}
+    foreach pin $loop::fixture_pins position [lsearch -all $loop::fixture_pins *] {
+        append sources [loop::pwl_source $pin $pin [lmap row $levels {lindex $row $position}] $starts $vdd]
+    }
+    set name [format "sweep_%02d_%03d" $band $fine]
+    set reading "set wr_vecnames\nset wr_singlescale\nwrdata $name.txt v(lp) v(ln) v(xfix.f0_b)"
+    loop::simulate $name [loop::fixture_deck $includes $vdd $sources $stop "lp ln xfix.f0_b" $reading]
+
+    set table [waves::read $name.txt]
+    set times [waves::column $table time]
+    set osc [lmap p [waves::column $table v(lp)] n [waves::column $table v(ln)] {expr {$p - $n}}]
+    set rises [waves::crossings $times $osc 0.0 rise]
+    set pins [waves::crossings $times [waves::column $table v(xfix.f0_b)] [expr {$vdd / 2}] both]
+    loop::sweep_result $segments [lrange $starts 1 end] $rises $pins $stop
+}
+
+# Frequency of each segment, the local table, sub-step weights and the lag,
+# from the oscillator's rising crossings and the crossings of the buffered
+# F0 pin. changes holds the start of every segment after the first.
+proc loop::sweep_result {segments changes rises pins stop} {
+    variable sweep_start
+    variable sweep_dwell
+    variable sweep_settle
+    set count [llength $segments]
+    if {[llength $changes] != $count - 1} {
+        error "loop: [llength $changes] changes for $count segments"
+    }
+    set bounds [concat $sweep_start $changes $stop]
+    set lines {}
+    for {set index 0} {$index < $count} {incr index} {
+        set from [expr {[lindex $bounds $index] + ($index == 0 ? 0.0 : $sweep_settle)}]
+        lappend lines [loop::phase_line $rises $from [lindex $bounds [expr {$index + 1}]]]
+    }
+
+    set gaps {}
+    set steps {}
+    set delays {}
+    foreach change $changes before [lrange $lines 0 end-1] after [lrange $lines 1 end] {
+        lassign $before a0 f0
+        lassign $after a1 f1
+        lappend gaps [expr {($a1 + $f1 * $change) - ($a0 + $f0 * $change)}]
+        lappend steps [expr {$f1 - $f0}]
+        set near [lmap pin $pins {expr {abs($pin - $change) < 0.3e-9 ? $pin - $change : [continue]}}]
+        if {[llength $near] == 1} { lappend delays [lindex $near 0] }
+    }
+    if {[llength $delays] == 0} {
+        error "loop: the buffered F0 pin never changed near a code change"
+    }
+
+    set table {}
+    set preset {}
+    set fine [lindex $segments end 0]
+    foreach segment [lrange $segments 0 end-4] line [lrange $lines 0 end-4] {
+        lappend table [lindex $segment 0] [lindex $line 1]
+    }
+    set frequency [lindex $lines end-2 1]
+    dict create \
+        table     $table \
+        frequency $frequency \
+        repeat    [expr {[lindex $lines end-3 1] - [lindex $lines 0 1]}] \
+        quarter   [expr {([lindex $lines end-1 1] - $frequency) / 2}] \
+        unit      [expr {[lindex $lines end 1] - $frequency}] \
+        lag       [loop::change_lag $gaps $steps] \
+        buffer    [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+}
+
+# Least-squares line through the phase, one cycle a rising crossing, of the
+# crossings between two times: {phase at time zero, frequency}.
+proc loop::phase_line {rises from to} {
+    set points {}
+    foreach rise $rises {
+        if {$rise >= $from && $rise <= $to} { lappend points $rise }
+    }
+    set count [llength $points]
+    if {$count < 4} {
+        error "loop: [format %.3g $from] to [format %.3g $to] s holds $count oscillator periods, too few for a line"
+    }
+    set mean_time [expr {[tcl::mathop::+ {*}$points] / $count}]
+    set mean_phase [expr {($count - 1) / 2.0}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach point $points index [lsearch -all $points *] {
+        set sxx [expr {$sxx + ($point - $mean_time) ** 2}]
+        set sxy [expr {$sxy + ($point - $mean_time) * ($index - $mean_phase)}]
+    }
+    set frequency [expr {$sxy / $sxx}]
+    set first [lsearch -exact $rises [lindex $points 0]]
+    list [expr {$first + $mean_phase - $frequency * $mean_time}] $frequency
+}
+
+# Phase-equivalent lag of the changes: a change of df that settles late by
+# lag leaves the phase behind by df times lag, so lag is the least-squares
+# fit of -gap / step over every change, weighted by the step.
+proc loop::change_lag {gaps steps} {
+    if {[llength $gaps] != [llength $steps] || [llength $gaps] == 0} {
+        error "loop: [llength $gaps] phase gaps against [llength $steps] frequency steps"
+    }
+    set num 0.0
+    set den 0.0
+    foreach gap $gaps step $steps {
+        set num [expr {$num - $gap * $step}]
+        set den [expr {$den + $step * $step}]
+    }
+    if {$den == 0} {
+        error "loop: no code change moved the frequency"
+    }
+    expr {$num / $den}
 }
 
 # measure is a command prefix taking band and fine code, giving a frequency
@@ -225,10 +397,17 @@ proc loop::straps {plan} {
     return $text
 }
 
+set loop::run_options(transistor) ""
+set loop::run_options(behavioural) ""
+set loop::fine_pins {finet6 finet5 finet4 finet3 finet2 finet1 finet0 fine3 fine2 fine1 fine0}
+set loop::prop_pins {prop7 prop6 prop5 prop4 prop3 prop2 prop1 prop0}
+
 # plan: vdd band fine gear program swallow period frequency phase cycles,
 # where phase is DIV minus REF wanted at edge 5 and cycles the REF periods
-# run after it.
-proc loop::transistor_run {name includes plan} {
+# run after it. form is transistor (the whole top) or behavioural (the
+# settling run's analog top, which must be among the includes), with the
+# maximum step of the run.
+proc loop::closed_run {name includes plan {form transistor} {step 2e-12}} {
     dict with plan {}
     variable kick
     variable t_first
@@ -247,9 +426,37 @@ proc loop::transistor_run {name includes plan} {
     set start_stop [expr {$t_first + 3 * $period + 1e-9}]
     set stop [expr {$t_first + (5 + $cycles) * $period + abs($phase) + 1.5e-9}]
     set width [expr {$period / 2 - $edge}]
-    set saved "v(xtop.ref) v(xtop.xanalog.div) v(xtop.xanalog.lp) v(xtop.xanalog.ln)"
-    append saved " v(xtop.fine6) v(xtop.fine5) v(xtop.fine4) v(xtop.fine3) v(xtop.fine2)"
-    append saved " v(xtop.fine1) v(xtop.fine0) i(vsupa) i(vsupd) v(refmid)"
+    set saved "v(xtop.ref) v(xtop.xanalog.div) v(refmid)"
+    foreach pin $loop::fine_pins { append saved " v(xtop.$pin)" }
+    if {$form eq "transistor"} {
+        append saved " v(xtop.xanalog.lp) v(xtop.xanalog.ln) i(vsupa) i(vsupd)"
+        set start "* bench source that starts the tank, 0.8 V differential at t=0
+ikick xtop.xanalog.lp xtop.xanalog.ln $kick"
+        set output "wrdata $name.txt $saved"
+        set top bulvane
+    } elseif {$form eq "behavioural"} {
+        append saved " v(xtop.xanalog.osc) v(xtop.early)"
+        foreach pin $loop::prop_pins { append saved " v(xtop.$pin)" }
+        set start ""
+        set top loop_settling
+        set tail [expr {$stop - 20 * $period}]
+        set output "let cut-tstart = [format %.6e $tail]
+let cut-tstop = [format %.6e $stop]
+cutout v(xtop.ref) v(xtop.xanalog.div) v(xtop.xanalog.osc)
+wrdata $name.tail.txt v(xtop.ref) v(xtop.xanalog.div) v(xtop.xanalog.osc)
+setplot tran1
+let lin-tstart = 0
+let lin-tstop = [format %.6e $stop]
+let lin-tstep = 10p
+linearize v(xtop.ref) v(xtop.xanalog.div)
+wrdata $name.history.txt v(xtop.ref) v(xtop.xanalog.div)
+setplot tran1
+let lin-tstep = 1n
+linearize [lrange $saved 3 end]
+wrdata $name.codes.txt [lrange $saved 3 end]"
+    } else {
+        error "loop: the run form is transistor or behavioural, not $form"
+    }
 
     set body [loop::includes $includes]
     append body "
@@ -269,19 +476,19 @@ xfww fwd 0 cparasitic c=100f
 
 xtop vdda vdd 0 refin clkout rstn pen pc3 pc2 pc1 pc0 pf6 pf5 pf4 pf3 pf2 pf1 pf0
 + pg1 pg0 ps2 ps1 ps0 we ad2 ad1 ad0 wd15 wd14 wd13 wd12 wd11 wd10 wd9 wd8
-+ wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 bulvane
++ wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 $top
 
-* bench source that starts the tank, 0.8 V differential at t=0
-ikick xtop.xanalog.lp xtop.xanalog.ln $kick
+$start
 
 .control
 set wr_vecnames
 set wr_singlescale
+$loop::run_options($form)
 save $saved
 
 * run to the first DIV edge after the restart
 stop when time > [format %.6e $start_stop]
-tran 2p [format %.6e $stop] 0 2p
+tran 2p [format %.6e $stop] 0 [format %.3g $step]
 delete all
 stop when v(xtop.xanalog.div) < [expr {$vdd / 4}]
 resume
@@ -298,11 +505,19 @@ let delay = [format %.6e [expr {$ratio / $frequency - $phase - $edge / 2}]] + di
 print delay
 alter @vlate\[pulse\] = \[ 0 $vdd \$&delay $edge $edge $width $period \]
 resume
-wrdata $name.txt $saved
+$output
 .endc"
 
     set text [loop::simulate $name $body]
-    dict create table [file normalize $name.txt]
+    if {$form eq "transistor"} {
+        return [dict create table [file normalize $name.txt]]
+    }
+    dict create tail [file normalize $name.tail.txt] history [file normalize $name.history.txt] \
+        codes [file normalize $name.codes.txt]
+}
+
+proc loop::transistor_run {name includes plan} {
+    loop::closed_run $name $includes $plan transistor
 }
 
 # Trapezoidal mean of vdd times the supply currents between two times, in mW.
@@ -388,11 +603,35 @@ proc loop::phase_corrections {offsets {guard 5e-12}} {
     dict create checked $checked wrong $wrong
 }
 
+# Fine code of the segmented bank from its pin levels, T6 first: sixteen
+# steps a thermometer cell, T0 on from code 16, and the binary part F3..F0.
+proc loop::fine_code {levels vdd} {
+    if {[llength $levels] != 11} {
+        error "loop: [llength $levels] fine pins, not 11"
+    }
+    set cells 0
+    set seen_off 0
+    foreach level [lreverse [lrange $levels 0 6]] {
+        if {$level > $vdd / 2} {
+            if {$seen_off} {
+                error "loop: fine cells [lrange $levels 0 6] are not a thermometer code"
+            }
+            incr cells
+        } else {
+            set seen_off 1
+        }
+    }
+    set low 0
+    foreach level [lrange $levels 7 10] {
+        set low [expr {2 * $low + ($level > $vdd / 2)}]
+    }
+    expr {16 * $cells + $low}
+}
+
 # Fine code read half a period after each of the given edges.
 proc loop::codes_after {table edges period vdd} {
     set times [waves::column $table time]
-    set bits {}
-    foreach bit {6 5 4 3 2 1 0} { lappend bits [waves::column $table v(xtop.fine$bit)] }
+    set columns [lmap pin $loop::fine_pins {waves::column $table v(xtop.$pin)}]
     set row 0
     set codes {}
     foreach edge $edges {
@@ -401,11 +640,7 @@ proc loop::codes_after {table edges period vdd} {
             error "loop: the run ends before the code after [format %.3g $edge] s can be read"
         }
         while {[lindex $times $row] < $when} { incr row }
-        set code 0
-        foreach column $bits {
-            set code [expr {2 * $code + ([lindex $column $row] > $vdd / 2)}]
-        }
-        lappend codes $code
+        lappend codes [loop::fine_code [lmap column $columns {lindex $column $row}] $vdd]
     }
     return $codes
 }
@@ -427,8 +662,9 @@ proc loop::write_history {table ref_edges div_edges period vdd output} {
     close $channel
 }
 
+
 # ------------------------------------------------------------------------------
-# Behavioural settling run
+# Settling run
 # ------------------------------------------------------------------------------
 
 # The deck's text with each named .param line given a new value. A name that
@@ -443,32 +679,95 @@ proc loop::set_params {text values} {
     return $text
 }
 
-proc loop::behavioural_run {name values} {
+# The fine table of the behavioural oscillator: the readings around the
+# preset in MHz from the preset's, carried to codes 0 and 127 with the mean
+# slope of the readings.
+proc loop::fine_table {text table frequency} {
+    set codes [dict keys $table]
+    if {[llength $codes] < 2} {
+        error "loop: a fine table needs two codes or more"
+    }
+    set low [lindex $codes 0]
+    set high [lindex $codes end]
+    set slope [expr {([dict get $table $high] - [dict get $table $low]) / double($high - $low)}]
+    if {$slope <= 0} {
+        error "loop: the fine readings do not rise with the code"
+    }
+    set points {}
+    if {$low > 0} {
+        lappend points 0 [expr {([dict get $table $low] - $slope * $low - $frequency) / 1e6}]
+    }
+    dict for {code reading} $table {
+        lappend points $code [expr {($reading - $frequency) / 1e6}]
+    }
+    if {$high < 127} {
+        lappend points 127 [expr {([dict get $table $high] + $slope * (127 - $high) - $frequency) / 1e6}]
+    }
+    set line "bfine fine VSS v = pwl(v(code), [join [lmap value $points {format %.6g $value}] {, }])"
+    if {[regsub -line {^bfine .*$} $text $line text] != 1} {
+        error "loop: the deck has no bfine line"
+    }
+    return $text
+}
+
+# fit: fpreset pcoarse pfine kunit kprop tlag tdiv and table (code to Hz).
+proc loop::settling_run {name includes plan fit step} {
     variable root
     set channel [open [file join $root benches loop_behavioural.sp] r]
     set text [read $channel]
     close $channel
-    set vvp [file join $root build rtl ctrl_cosim.vvp]
-    if {![file exists $vvp]} {
-        error "loop: $vvp is missing; run make rtl"
-    }
-    file mkdir $name
-    file delete [file join $name ctrl_cosim.vvp]
-    file link -symbolic [file join $name ctrl_cosim.vvp] $vvp
-    set channel [open [file join $name $name.sp] w]
-    puts -nonewline $channel [loop::set_params $text $values]
+    set values [dict remove $fit table frequency]
+    set text [loop::fine_table [loop::set_params $text $values] [dict get $fit table] [dict get $fit frequency]]
+    set analog [file normalize $name.analog.spice]
+    set channel [open $analog w]
+    puts -nonewline $channel $text
     close $channel
+    loop::closed_run $name [concat $includes [list $analog]] $plan behavioural $step
+}
 
-    set here [pwd]
-    cd $name
-    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
-    set channel [open $name.log r]
-    set log [read $channel]
-    close $channel
-    cd $here
-    set found [loop::errors $log]
-    if {$status != 0 || [llength $found] > 0} {
-        error "loop: behavioural run failed: [lindex [concat $found [list $message]] 0] (see [file normalize $name/$name.log])"
+# Proportional pins read half a period after each edge: the units on
+# (P7..P1) and the pulsed unit P0.
+proc loop::units_after {table edges period vdd} {
+    set times [waves::column $table time]
+    set columns [lmap pin $loop::prop_pins {waves::column $table v(xtop.$pin)}]
+    set units {}
+    set pulses {}
+    foreach edge $edges {
+        set when [expr {$edge + $period / 2}]
+        if {$when > [lindex $times end]} {
+            error "loop: the codes end before the units after [format %.3g $edge] s can be read"
+        }
+        set bits [lmap column $columns {expr {[waves::value_at $times $column $when] > $vdd / 2}}]
+        lappend units [tcl::mathop::+ {*}[lrange $bits 0 6]]
+        lappend pulses [lindex $bits 7]
     }
-    lock::measure [file join $name tail.txt]
+    list $units $pulses
+}
+
+# Gear 3 seen on the pins. Gears 0 and 1 kick the fine code by 16 or 2
+# steps, gear 2 moves the units by one either side of their level with each
+# decision, and gear 3 holds the units and drives P0 from the decision, so
+# the gear-3 span starts after the last fine step over one code or unit
+# step of two. A window lies in gear 3 when it starts in that span and its
+# P0 is both high and low, which no other gear gives with the units held.
+proc loop::gear_three_start {fines units} {
+    if {[llength $fines] != [llength $units] || [llength $fines] < 2} {
+        error "loop: [llength $fines] fine codes against [llength $units] unit counts"
+    }
+    set start 0
+    for {set index 1} {$index < [llength $fines]} {incr index} {
+        set before [expr {$index - 1}]
+        if {abs([lindex $fines $index] - [lindex $fines $before]) > 1 ||
+                abs([lindex $units $index] - [lindex $units $before]) == 2} {
+            set start [expr {$index + 1}]
+        }
+    }
+    return $start
+}
+
+proc loop::in_gear_three {fines units pulses window} {
+    set start [loop::gear_three_start $fines $units]
+    set from [expr {[llength $pulses] - $window}]
+    set seen [lsort -unique [lrange $pulses $from end]]
+    expr {$from >= 0 && $start <= $from && $seen eq {0 1}}
 }
