@@ -1,10 +1,10 @@
 * ------------------------------------------------------------------------------
-* loop_behavioural.sp    Settling top with behavioural oscillator and divider
+* loop_behavioural.sp    Settling top with behavioural oscillator and dividers
 * ------------------------------------------------------------------------------
 * The top has the ports of spice/bulvane.spice and the same logic and
 * bridges. The kit buffers of the code outputs are left out, because here
-* they would drive only the behavioural blocks, and the lag read on the
-* fixture runs from the buffer input. The bench replaces every
+* they would drive only the behavioural blocks. Their delay of about 50 ps
+* is left out with them, which moves DIV by well under 0.1 ps a code step. The bench replaces every
 * .param below with the figures read on the loaded oscillator at its corner.
 
 * ------------------------------------------------------------------------------
@@ -13,8 +13,8 @@
 * Frequencies are in MHz from fpreset, the fixture's reading at the preset
 * band and fine code with two quarter cells and four units on. The bench
 * also rewrites the table of bfine, pairs of fine code and MHz read on the
-* fixture around the preset. tlag is the settling of a code change from the
-* buffer input.
+* fixture around the preset. tlag is the settling of a code change after the
+* kit buffer.
 
 .param ratio   = 32
 .param twopi   = 6.283185307179586
@@ -35,7 +35,7 @@
 + PROP7 PROP6 PROP5 PROP4 PROP3 PROP2 PROP1 PROP0
 + RESTART RSTB PCOUNT2 PCOUNT1 PCOUNT0 SCOUNT2 SCOUNT1 SCOUNT0
 + MONEN MONCLR
-+ REF EARLY
++ REF EARLY MON2 MON1 MON0
 
 * ------------------------------------------------------------------------------
 * Oscillator
@@ -96,6 +96,25 @@ xwire_divb  DIVB  VSS cparasitic C=10f
 xwire_early EARLY VSS cparasitic C=10f
 
 * ------------------------------------------------------------------------------
+* Monitor ripple counter
+* ------------------------------------------------------------------------------
+* Node ripple counts I periods (a quarter of the oscillator's) while MONEN is
+* high and returns to zero while MONCLR is high, when every bit is held low
+* at once as the ripple's clear does. Bit k is high while the count, taken
+* half a period on, lies in the upper half of a span of 2^(k+1).
+
+bripple VSS ripple i = 1n * (v(MONCLR) > vdd / 2 ? -v(ripple) / 100p :
++   v(MONEN) > vdd / 2 ? (fpreset + 1e6 * v(flag)) / 4 : 0)
+cripple ripple VSS 1n
+rripple ripple VSS 1e15
+bmon0 MON0 VSS v = v(MONCLR) > vdd / 2 ? 0 :
++   vdd / 2 * (1 - tanh(20 * sin(twopi / 2 * (v(ripple) + 0.5))))
+bmon1 MON1 VSS v = v(MONCLR) > vdd / 2 ? 0 :
++   vdd / 2 * (1 - tanh(20 * sin(twopi / 2 * (v(ripple) + 0.5) / 2)))
+bmon2 MON2 VSS v = v(MONCLR) > vdd / 2 ? 0 :
++   vdd / 2 * (1 - tanh(20 * sin(twopi / 2 * (v(ripple) + 0.5) / 4)))
+
+* ------------------------------------------------------------------------------
 * Output
 * ------------------------------------------------------------------------------
 * The output path is not part of the settling run, so CLKOUT is held low.
@@ -127,7 +146,7 @@ xanalog VDDA VDD VSS REFIN CLKOUT
 + PROP7 PROP6 PROP5 PROP4 PROP3 PROP2 PROP1 PROP0
 + RESTART RSTB PCOUNT2 PCOUNT1 PCOUNT0 SCOUNT2 SCOUNT1 SCOUNT0
 + MONEN MONCLR
-+ REF EARLY
++ REF EARLY MON2 MON1 MON0
 + pll_behavioural
 
 * ------------------------------------------------------------------------------
@@ -138,10 +157,11 @@ xanalog VDDA VDD VSS REFIN CLKOUT
 
 xload_ref   ref_n   REF   VDD VSS sg13g2_inv_1
 xload_early early_n EARLY VDD VSS sg13g2_inv_1
+xload_mon2  mon2_n  MON2  VDD VSS sg13g2_inv_1
+xload_mon1  mon1_n  MON1  VDD VSS sg13g2_inv_1
+xload_mon0  mon0_n  MON0  VDD VSS sg13g2_inv_1
 
-* The run ends before the lock detector's first monitor reading, so the
-* ripple bits are held at zero.
-asense [ref_n early_n VDD VDD VDD]
+asense [ref_n early_n mon2_n mon1_n mon0_n]
 +      [d_ref_n d_early_n d_mon2_n d_mon1_n d_mon0_n] to_logic
 arestore_ref   d_ref_n   d_ref   restore
 arestore_early d_early_n d_early restore
