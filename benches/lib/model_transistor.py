@@ -196,10 +196,12 @@ def main(root):
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("model.py loop: SIGNOFF_DIR is not set, so this is not a signoff run")
+    started = cpu_seconds()
     status = subprocess.call(["tclsh", os.path.join(root, "benches", "loop.tcl")], cwd=folder)
     sys.stdout.flush()
     if status != 0:
         raise SystemExit(f"model.py loop: the loop runner exited with {status}")
+    runner = cpu_seconds() - started
 
     started = cpu_seconds()
     fit = read_fit(os.path.join(folder, "fit.txt"))
@@ -219,4 +221,5 @@ def main(root):
     print(f"step_ps = {transistor[0] * 1e12:.3f}")
     print(f"model_worst_edge = {worst_edge}")
     print(f"model_error_pct = {error:.2f}")
+    print(f"cpu_runner_s = {runner:.1f}")
     print(f"cpu_model_s = {cpu_seconds() - started:.1f}", flush=True)

@@ -19,11 +19,11 @@ The first five REF edges come from one source. Each run stops at the first DIV r
 
 Every oscillator figure of the bench is read on the loaded oscillator fixture (benches/osc_fixture.spice) at the corner, at a fixed step of 2 ps, as in the transistor runs. The preset comes from a binary search over the bands at fine code 64, a reading at codes 0 and 127 of the chosen band, and one corrected reading, each over 16 periods from 3 ns.
 
-One more transient then steps through the fine codes from the preset less four to the preset plus four, one code each 3.5 ns, then back down by eight codes, then to the preset with two more sub-step cells, and last with one more unit. Each segment is read from 1.5 ns after its change. The local fine table, the quarter-step weight and the unit come from those readings. The lag of a code change is taken from the oscillator's phase: a change of df that settles late by a lag leaves the phase behind the line of the new frequency by df times the lag, so the lag is the least-squares fit of that gap over the fine changes, weighted by their steps. It runs from the code source's mid-supply crossing, through the kit buffer, to the bank, and is dominated by the change of eight codes.
+One more transient then steps through the fine codes from the preset less four to the preset plus four, one code each 3.5 ns, then back down by eight codes, then to the preset with two more sub-step cells, and last with one more unit. Each segment is read from 1.5 ns after its change. The local fine table, the quarter-step weight and the unit come from those readings. The lag of a code change is taken from the oscillator's phase: a change of df that settles late by a lag leaves the phase behind the line of the new frequency by df times the lag, so the lag is the least-squares fit of that gap over the fine changes, weighted by their steps. It is taken from the crossing of the buffered F0 pin, whose delay from the source is read at the same changes, and it is dominated by the change of eight codes.
 
 ### 1.3 Settling run
 
-In the settling run only the oscillator and the dividers are behavioural. The top (benches/loop_behavioural.sp, subcircuit `loop_settling`) has the ports of spice/bulvane.spice and the same logic, bridges and kit inverter loads on REF and EARLY, and its analog part holds the transistor cells refbuf and bbpd with their wire loads. The oscillator reads the code pins, looks the fine code up in the fixture's local table (carried on by its mean slope outside it), adds the quarter-step, dither and unit weights, and follows the result with the fixture's lag. DIV is high for 15 of its 32 oscillator cycles, as the counters give it at S = 4, and reaches the detector through a copy of the counters' output pair (2 um and 1 um kit MOS). PW gates unit 0 for the last F4 period. The kit buffers of the code outputs are left out, because they would drive only behavioural blocks and their delay is inside the fixture's lag. MON reads zero, because the run ends before the lock detector's first monitor reading.
+In the settling run only the oscillator and the dividers are behavioural. The top (benches/loop_behavioural.sp, subcircuit `loop_settling`) has the ports of spice/bulvane.spice and the same logic, bridges and kit inverter loads on REF and EARLY, and its analog part holds the transistor cells refbuf and bbpd with their wire loads. The oscillator reads the code pins, looks the fine code up in the fixture's local table (carried on by its mean slope outside it), adds the quarter-step, dither and unit weights, and follows the result with the fixture's lag. DIV is high for 15 of its 32 oscillator cycles, as the counters give it at S = 4, and reaches the detector through a copy of the counters' output pair (2 um and 1 um kit MOS). PW gates unit 0 for the last F4 period. The kit buffers of the code outputs are left out, because they would drive only behavioural blocks and their delay is inside the fixture's lag. The monitor's ripple count is behavioural too. It counts I periods, a quarter of the oscillator's, while MONEN is high, and its bits are cleared together while MONCLR is high, so the lock detector's reading in gear 3 sees the oscillator's frequency.
 
 The run starts from the preset in gear 1 with DIV 30 ps late at edge 5 and lasts 420 cycles after it, at a maximum step of 20 ps. The gear is read from the pins after each REF edge. Gears 0 and 1 kick the fine code by 16 or 2 steps, gear 2 moves the units by one either side of their level with every decision, and gear 3 holds the units and drives P0 from the decision. The gear-3 span therefore starts after the last fine step over one code or unit step of two, and the last 16 cycles must lie in it with P0 seen both high and low. The mean DIV - REF over those cycles is where the transistor detector holds the loop, and the model takes it as the detector's offset.
 
@@ -40,5 +40,37 @@ The model repeats the ten transistor cycles with its own plant (model.loop.Plant
 ## 2 Results
 
 ## 3 Failures Met
+
+The first five failures below were met with the first fine bank and the first logic, the others with the segmented bank and the reworked logic.
+
+### 3.1 Kit cells missing in command decks
+The kit buffers at the logic outputs and the inverters at its inputs are cells of sg13g2_stdcell, which the sign-off header does not include. Each deck that the loop bench writes includes the kit's standard-cell netlist.
+
+### 3.2 Detector threshold 35 ps late in the loop
+The first two-run bench at tt settled in the behavioural run, but the transistor cycles drifted late and were corrected only once DIV was 33 to 41 ps behind REF. The counters drove DIV and DIVB with 1 um inverters into the loop's wire, which gave 88 ps edges, and the delay of the detector's input inverters grows with the edge. The counters' output pair was made twice as wide and the detector was retuned on a bench with the loop's loads (Bang-bang detector notes, section 3.5).
+
+### 3.3 Correction check undecided
+The first ten-cycle runs, started in lock, gave the right count in every cycle but reported no lock, because the check judged only reversals of the decision with DIV more than 5 ps from REF on both sides, and none came. The check now judges every decision beyond 5 ps on the code and on the phase, and the phase only in the period after two agreeing decisions, when the code has settled.
+
+### 3.4 Fine code settling over several nanoseconds
+With the first fine bank, a code step moved the frequency within 2 to 3 ns and its last part over a further 3 to 8 ns, because every bit settled through its bias resistors. The segmented bank settles within about 0.3 ns (dco notes, section 1), and the settling run now carries the lag read on the fixture at the corner (section 1.2).
+
+### 3.5 Preset read before the bank settled
+The first whole transistor run at tt started from a preset whose fixture reading had been taken from 1.5 ns, while the bank nodes were still settling, and lay 1.6 MHz above the settled frequency. DIV came back from 40 ps at less than 1 ps a cycle. The fixture now reads from 3 ns with the tail started at its oscillating mean (dco notes, section 1.7).
+
+### 3.6 Behavioural detector hid the transistor detector's offset
+The first settling run sampled DIV with an XSPICE flip-flop and stepped the oscillator at once. It held 7.1 ps at tt while the whole transistor run reached -11.26 ps. The settling run now keeps refbuf and bbpd as transistor cells, with the lag and local steps of the oscillator read on the fixture (section 1.3).
+
+### 3.7 Settling run too slow on the whole top
+With the whole logic side of spice/bulvane.spice, 37 kit buffers included, a settling run of 17 cycles at a 10 ps maximum step took about 1.1 s of CPU a nanosecond, about an hour for the 420 cycles needed. The buffers of the code outputs drive only behavioural blocks in that run, so the settling top leaves them out and the lag is read after them. The same 17 cycles then took 50 s at 10 ps, 28 s at 20 ps and 21 s at 40 ps.
+
+### 3.8 Settling run sensitive to its step
+In those 17-cycle runs, the offset at the first compared edge read 29.8, 27.7 and 28.1 ps at maximum steps of 10, 20 and 40 ps, and later offsets differed by up to 4 ps, because the DIV edges of the behavioural divider and the detector's sampling are resolved only as finely as the step allows. The bench uses 20 ps, whose offsets lay within about 2 ps of the 10 ps run. The ten transistor cycles run at 2 ps.
+
+### 3.9 Units taken for a gear
+A first reading of the gear took any unit count other than four as gear 2. The logic also moves the units between two and six when the quarter cells overflow, so a count of five appeared in gear 1. The gear is now read from the pin patterns of section 1.3.
+
+### 3.10 Lock lost at the lock reading
+The first settling run at tt with MON held at zero reached gear 3 at edge 197 and held DIV within 2 ps of REF, but the lock detector's monitor reading then read zero, the logic declared a loss at edge 305, restarted the counters in gear 0 and was still in gear 2 at the end of the run. The behavioural oscillator now counts I periods into MON[2:0] while MONEN is high (section 1.3).
 
 ## 4 Open Items
