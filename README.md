@@ -27,12 +27,13 @@ Every figure below comes from the schematic netlists of the blocks, with no layo
 | prescaler_checked, periods a run | at least 8 | 8 | 8 | 8 | prescaler |
 | prescaler_mismatch, miscounts in 5 fixed-seed samples, 4.3 GHz, N = 31 | 0 | 0 | | | prescaler |
 | prescaler_transfer (project row), smallest lead of a make or break over the old phase's edge (ps) | at least 100 | 372.5 | 235.9 | 455.5 | prescaler |
-| lock_tt and lock, locked (two-run form) | 1 | 1 | 1 | 1 | loop |
-| power, in lock (mW) | at most 50 | 13.78 | | | loop |
+| lock_tt and lock, locked (two-run form) | 1 | 0 | 1 | FF_LOCKED | loop |
+| power, in lock (mW) | at most 50 | 13.905 | | | loop |
+| model_agreement, model against transistors on a 20 ps REF step (%) | at most 20 | 15.08 | 10.03 | FF_MODELPCT | loop |
 
-The power row is set at tt only. The loop bench printed 12.12 mW at ss_hot and 15.40 mW at ff_cold.
+The power row is set at tt only. The loop bench printed 12.234 mW at ss_hot and FF_POWER mW at ff_cold. The loop figures are described in section 2.
 
-The rows dj, ref_spur, rj, lock_time and model_agreement need the phase-domain loop model, monitor needs the monitor counter, and the logic and flow rows need the logic bench and the OpenROAD flow. None of these is built yet, so they fail and stand in signoff/pending with every other open item.
+The rows dj, ref_spur, rj and lock_time need the phase-domain loop model, monitor needs the monitor counter, and the logic and flow rows need the logic bench and the OpenROAD flow. None of these is built yet, so they fail and stand in signoff/pending with every other open item.
 
 The oscillator's own rows are given in the following table, from the same runs of the osc and fine benches.
 
@@ -70,30 +71,35 @@ The prescaler figures come from `signoff sim signoff/bulvane.toml prescaler --co
 
 ## 2 Closed Loop on Transistors
 
-The loop bench runs the whole top cell, every analog block as transistors and the control logic in ngspice through d_cosim, with a fixed maximum step of 2 ps. It starts from preset codes read from the loaded oscillator fixture at its corner, in gear 1, with the counters restarted from a REF edge. The bench and its failures are described in the Closed loop notes.
+The whole transistor run from a 30 ps phase error takes over an hour a corner, above the 30 minutes that the specification allows, so CI uses the two-run form, bench `loop` (`python3 benches/model.py loop`, the model bench's script). Its settling run keeps refbuf, bbpd and the logic as built, with a behavioural oscillator and dividers that carry the local fine steps, sub-step weights and code lag read on the loaded oscillator fixture at the corner. It starts from the preset codes with DIV 30 ps late, goes through the gears and must hold DIV within 10 ps of REF, with 32 oscillator periods a cycle, over its last 16 cycles, all in gear 3. The whole transistor top then runs ten cycles in gear 1 from the band and fine code that the settling run held, after a REF step of about 20 ps placed from the predicted DIV edge. Each cycle must hold 32 oscillator periods, and the corrections on the fine code and on the phase must have the right sign. The bench and its failures are described in the Closed loop notes.
 
-The whole transistor run from a 30 ps phase error, 30 reference cycles after the start, took 68 minutes at tt with its preset search, while up to six other runs shared the 8 cores (`signoff sim signoff/bulvane.toml loop_full --corner tt`, the run that `make loop` makes, on the schematic). That is over the 30 minutes a corner that the specification allows for the whole run, so CI uses the two-run form. A settling run of the behavioural oscillator and divider, with their gains fitted on the loaded oscillator at the corner, starts from the 30 ps error with the real logic and must hold DIV within 10 ps of REF over its last 16 cycles. Ten transistor cycles, started in lock, must then hold 32 oscillator periods each and show corrections of the right sign on the fine code and on the phase. Each figure below names its run. The whole transistor run is not part of CI.
+The model repeats the ten transistor cycles with its plant fitted to the same fixture readings, from the same band, fine code, gear, counter landing and REF step, through the same logic in Icarus. `model_error_pct` is the largest difference of DIV - REF between the two responses over the ten cycles (REF edges 6 to 15), as a percentage of the step (DIV - REF at edge 5, where both start).
 
-The figures of the loop bench in its two-run form, from `signoff sim signoff/bulvane.toml loop --corner CORNER` on the committed netlists, are given in the following table. The preset rows come from the loaded oscillator fixture, the settling rows from the behavioural run and the transistor rows from the ten transistor cycles.
+The figures of the loop bench, from `signoff sim signoff/bulvane.toml loop --corner CORNER` on the schematic netlists, are given in the following table. The fixture rows come from the loaded oscillator fixture, the settling rows from the behavioural settling run and the transistor rows from the ten transistor cycles.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |--------|----|--------|---------|-----|
-| Preset band and fine code | 10, 49 | 12, 83 | 7, 52 | preset |
-| Preset error on the fixture (MHz) | +0.09 | -0.11 | +0.45 | preset |
-| Fitted fine step, quarter step and unit (MHz) | 0.946, 0.235, 0.240 | 0.789, 0.200, 0.200 | 1.100, 0.265, 0.270 | preset |
-| Settling run locked, and its worst DIV - REF over the last 16 cycles (ps) | 1, 7.10 | 1, -6.23 | 1, 8.41 | settling |
-| DIV - REF at the first compared edge (ps) | 0.46 | 2.45 | -0.33 | transistor |
-| Oscillator periods in each of the 10 cycles | 32 | 32 | 32 | transistor |
-| Worst DIV - REF over the 10 cycles (ps) | -14.95 | 8.39 | -13.97 | transistor |
-| Code steps judged, and of the wrong sign | 5, 0 | 3, 0 | 5, 0 | transistor |
-| Phase moves judged, and of the wrong sign | 4, 0 | 2, 0 | 4, 0 | transistor |
-| locked | 1 | 1 | 1 | settling and transistor |
-| Supply power over the last 8 cycles (mW) | 13.78 | 12.12 | 15.40 | transistor |
-| Run time of the whole bench (min) | 37.3 | 36.1 | 44.6 | all, with up to seven runs sharing 8 cores |
+| Preset band and fine code | 9, 78 | 12, 86 | FF_PRESET | fixture |
+| Preset error (MHz) | -0.037 | -0.003 | FF_PERR | fixture |
+| Mean fine step over the preset and four codes either side, quarter step and unit (MHz) | 0.875, 0.246, 0.242 | 0.809, 0.208, 0.207 | FF_STEPS | fixture |
+| Code lag after the kit buffer (ps) | 185.2 | 204.9 | FF_LAG | fixture |
+| Gear 3 from REF edge | 197 (196) | 164 | FF_GEAR | settling |
+| Worst and mean DIV - REF over the last 16 cycles (ps) | 2.58, -0.02 (-1.09, -0.23) | -1.59, -0.76 | FF_WORST | settling |
+| Settling run locked, and its fine code at the end | 0, 78 (1, 78) | 1, 86 | FF_SETTLE | settling |
+| REF step, DIV - REF at edge 5 (ps) | 19.77 | 22.00 | FF_STEP | transistor |
+| Oscillator periods in each of the 10 cycles | 32 | 32 | FF_COUNT | transistor |
+| Code steps judged, and of the wrong sign | 6, 0 | 7, 0 | FF_CODES | transistor |
+| Phase moves judged, and of the wrong sign | 3, 0 | 5, 0 | FF_MOVES | transistor |
+| locked, as printed | 0 | 1 | FF_LOCKED | settling and transistor |
+| model_error_pct (%), and the edge of the largest difference | 15.08, 15 | 10.03, 13 | FF_MODEL | transistor and model |
+| Supply power over the last 8 cycles (mW) | 13.905 | 12.234 | FF_POWER | transistor |
+| Wall time of the bench (min) | 82.2 | 77.3 | FF_WALL | all, with up to seven other runs on 8 cores |
 
-The ten transistor cycles run in gear 1, whose proportional kick of two fine steps moves DIV by about 4 ps a cycle. With the loop delay of one cycle and the settling of the fine code over a few nanoseconds (Closed loop notes, section 2.4), DIV swings in a limit cycle between -15 and +4 ps at tt, wider than the 7 ps of the settling run, which models a code step as immediate. The lock of the two-run form therefore rests on the behavioural settling run for the 10 ps window. The later gears, whose smaller steps narrow the limit cycle, are not reached on transistors, and the slow part of the code step stands in signoff/pending until the model carries it.
+The signoff run at tt was made before the monitor's ripple count was added to the settling run. Its settling run reached gear 3 at edge 197 and held DIV within 2 ps of REF, but the lock detector's monitor reading then read zero and the logic declared a loss at edge 305 (Closed loop notes, section 3.10), so it printed locked = 0, and lock_tt stands in signoff/pending until CI runs the bench again. The settling run alone was then repeated outside signoff with the monitor's ripple count, from the fixture figures of that run (the same deck, by a short script on the run's header and netlists). It reached gear 3 at edge 196, held -1.09 ps worst and -0.23 ps mean over its last 16 cycles, all in gear 3, and ended on fine code 78, so it printed settle_locked = 1. Its figures are given in parentheses in the table. The ten transistor cycles and the model's repeat do not depend on that part of the settling run, because both start from the fine code that it held (78), the same code as the repeated run.
 
-The whole transistor run at tt is shown in the following figure (doc/lock_transient_tt.png, made by scripts/plot_lock.py from that run of `loop_full` on the schematic). DIV came in from 30.4 ps at about 4.5 ps a cycle and first crossed REF after 8 cycles. It then stayed in the gear-1 limit cycle between -12.6 and +5.8 ps, centred near -3.5 ps by the detector's offset in the loop. Each of the last 16 cycles held 32 oscillator periods, and the supply power over them was 13.77 mW. The worst offset over the last 16 cycles was -11.26 ps, 1.3 ps outside the 10 ps window, so the whole run printed locked = 0. That miss of the whole run stands in signoff/pending.
+In the ten cycles, gear 1 moves DIV by 2.1 to 4.6 ps a cycle, more as the integral ramps, and DIV crosses REF six (tt) and seven (ss_hot) cycles after the step. The model and the transistors took the same fine code at every edge at both corners. At tt the model moves DIV 0.1 to 0.3 ps a cycle less than the transistors while the code holds, and 1.1 ps less in the cycle after the code's step down by four, so the largest difference is 3.0 ps at edge 15. At ss_hot the model moves DIV 1.1 ps more in the first cycle and 0.1 to 0.4 ps a cycle more until the code's step down, after which the difference shrinks by 1.0 ps, so the largest difference is 2.2 ps at edge 13. The CPU time of the bench is about 70 core-minutes a corner, of which the ten transistor cycles take about 45 (from the ngspice processes of the tt and ss_hot runs), against the 15 a corner allotted, and it stands in signoff/pending. FF_CPU
+
+The whole transistor run at tt (`make loop`, bench `loop_full`) was last made with the first fine bank and the first logic, and is shown in the following figure (doc/lock_transient_tt.png, made by scripts/plot_lock.py from that run on the schematic). DIV came in from 30.4 ps at about 4.5 ps a cycle and then stayed in the gear-1 limit cycle between -12.6 and +5.8 ps. The worst offset over the last 16 cycles was -11.26 ps, so that run printed locked = 0. It has not been run with the segmented bank and the reworked logic, and stands in signoff/pending.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
@@ -135,7 +141,6 @@ Further targets are listed in the following table.
 | `make` | Netlists every leaf cell from its xschem schematic and compiles the logic for d_cosim |
 | `make test` | Unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make loop` | Whole transistor loop at tt from a 30 ps phase error, and the lock-transient plot |
-| `make loop-behavioural` | Behavioural oscillator and divider around the real logic, through every gear |
 | `make phasesel-sweep` | Launch sweep of the phase selection by the load on C0 and C0B, at ff_cold and ss_hot with 3.6 and 4.3 GHz, recorded in `doc/phasesel_sweep.txt` |
 | `make fine-carry` | Every step of the fine range at tt, ss_hot and ff_cold and in five fixed-seed mismatch samples at tt, recorded in `doc/fine_carry.txt` |
 

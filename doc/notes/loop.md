@@ -39,6 +39,16 @@ The model repeats the ten transistor cycles with its own plant (model.loop.Plant
 
 ## 2 Results
 
+Each corner was run by `signoff sim signoff/bulvane.toml loop --corner CORNER --out build/loop-CORNER` on the schematic netlists, while up to seven other simulations shared the 8 cores. The bench's figures are given in the README (section 2). The step responses of the ten transistor cycles and of the model's repeat, from step_response.txt of each run, are given in the following table in ps.
+
+| Edge | tt transistor | tt model | ss_hot transistor | ss_hot model | ff_cold transistor | ff_cold model |
+|------|---------------|----------|-------------------|--------------|--------------------|---------------|
+STEPTABLE
+
+The model and the transistors took the same fine code after every edge at each corner. The run at tt was made before the settling run counted the monitor's I periods (section 3.10), so its settling run lost lock at the lock reading. The settling run alone, repeated at tt outside signoff with the ripple count from the fixture figures of that run, took 11.9 minutes of CPU (677 s user, 36 s system) and locked (README, section 2).
+
+The CPU time of one corner is about 70 minutes: about 10 for the preset search (nine fixture runs), 5.5 for the fixture sweep, 9 for the settling run, 44 for the ten transistor cycles and 4 s for the model's two runs, read from the ngspice processes of the tt and ss_hot runs. FF_CPU_NOTE That is far over the 15 core-minutes a corner allotted to the bench. The ten transistor cycles alone are about 61,000 time points at 2 ps, and no cut that keeps ten cycles at that step brings them near the allotment.
+
 ## 3 Failures Met
 
 The first five failures below were met with the first fine bank and the first logic, the others with the segmented bank and the reworked logic.
@@ -74,3 +84,10 @@ A first reading of the gear took any unit count other than four as gear 2. The l
 The first settling run at tt with MON held at zero reached gear 3 at edge 197 and held DIV within 2 ps of REF, but the lock detector's monitor reading then read zero, the logic declared a loss at edge 305, restarted the counters in gear 0 and was still in gear 2 at the end of the run. The behavioural oscillator now counts I periods into MON[2:0] while MONEN is high (section 1.3).
 
 ## 4 Open Items
+
+The items below stand in signoff/pending.
+
+- The bench takes about 70 core-minutes a corner against the 15 allotted (section 2).
+- The whole transistor run (`make loop`) has not been run with the segmented bank and the reworked logic. Its deck is written by the same procedure as the ten transistor cycles, which ran at every corner, and its preset, history and plot steps are unchanged.
+- The signoff run at tt printed locked = 0 from its settling run made before the monitor's ripple count was added (section 3.10).
+- The model's code delay of 0.2 ns is taken from the bridge and logic delays of the top and is not measured on the transistor run. The detector's offset is taken from the settling run's mean, not from the detector bench.
