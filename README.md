@@ -27,11 +27,11 @@ Every figure below comes from the schematic netlists of the blocks, with no layo
 | prescaler_checked, periods a run | at least 8 | 8 | 8 | 8 | prescaler |
 | prescaler_mismatch, miscounts in 5 fixed-seed samples, 4.3 GHz, N = 31 | 0 | 0 | | | prescaler |
 | prescaler_transfer (project row), smallest lead of a make or break over the old phase's edge (ps) | at least 100 | 372.5 | 235.9 | 455.5 | prescaler |
-| lock_tt and lock, locked (two-run form) | 1 | 0 | 1 | FF_LOCKED | loop |
+| lock_tt and lock, locked (two-run form) | 1 | 0 | 1 | not decided | loop |
 | power, in lock (mW) | at most 50 | 13.905 | | | loop |
-| model_agreement, model against transistors on a 20 ps REF step (%) | at most 20 | 15.08 | 10.03 | FF_MODELPCT | loop |
+| model_agreement, model against transistors on a 20 ps REF step (%) | at most 20 | 15.08 | 10.03 | not decided | loop |
 
-The power row is set at tt only. The loop bench printed 12.234 mW at ss_hot and FF_POWER mW at ff_cold. The loop figures are described in section 2.
+The power row is set at tt only. The loop bench printed 12.234 mW at ss_hot and not decided mW at ff_cold. The loop figures are described in section 2.
 
 The rows dj, ref_spur, rj and lock_time need the phase-domain loop model, monitor needs the monitor counter, and the logic and flow rows need the logic bench and the OpenROAD flow. None of these is built yet, so they fail and stand in signoff/pending with every other open item.
 
@@ -79,25 +79,25 @@ The figures of the loop bench, from `signoff sim signoff/bulvane.toml loop --cor
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |--------|----|--------|---------|-----|
-| Preset band and fine code | 9, 78 | 12, 86 | FF_PRESET | fixture |
-| Preset error (MHz) | -0.037 | -0.003 | FF_PERR | fixture |
-| Mean fine step over the preset and four codes either side, quarter step and unit (MHz) | 0.875, 0.246, 0.242 | 0.809, 0.208, 0.207 | FF_STEPS | fixture |
-| Code lag after the kit buffer (ps) | 185.2 | 204.9 | FF_LAG | fixture |
-| Gear 3 from REF edge | 197 (196) | 164 | FF_GEAR | settling |
-| Worst and mean DIV - REF over the last 16 cycles (ps) | 2.58, -0.02 (-1.09, -0.23) | -1.59, -0.76 | FF_WORST | settling |
-| Settling run locked, and its fine code at the end | 0, 78 (1, 78) | 1, 86 | FF_SETTLE | settling |
-| REF step, DIV - REF at edge 5 (ps) | 19.77 | 22.00 | FF_STEP | transistor |
-| Oscillator periods in each of the 10 cycles | 32 | 32 | FF_COUNT | transistor |
-| Code steps judged, and of the wrong sign | 6, 0 | 7, 0 | FF_CODES | transistor |
-| Phase moves judged, and of the wrong sign | 3, 0 | 5, 0 | FF_MOVES | transistor |
-| locked, as printed | 0 | 1 | FF_LOCKED | settling and transistor |
-| model_error_pct (%), and the edge of the largest difference | 15.08, 15 | 10.03, 13 | FF_MODEL | transistor and model |
-| Supply power over the last 8 cycles (mW) | 13.905 | 12.234 | FF_POWER | transistor |
-| Wall time of the bench (min) | 82.2 | 77.3 | FF_WALL | all, with up to seven other runs on 8 cores |
+| Preset band and fine code | 9, 78 | 12, 86 | 6, 53 | fixture |
+| Preset error (MHz) | -0.037 | -0.003 | -0.198 | fixture |
+| Mean fine step over the preset and four codes either side, quarter step and unit (MHz) | 0.875, 0.246, 0.242 | 0.809, 0.208, 0.207 | 0.924, 0.282, 0.277 | fixture |
+| Code lag after the kit buffer (ps) | 185.2 | 204.9 | 109.1 | fixture |
+| Gear 3 from REF edge | 197 (196) | 164 | 180 | settling |
+| Worst and mean DIV - REF over the last 16 cycles (ps) | 2.58, -0.02 (-1.09, -0.23) | -1.59, -0.76 | -1.22, -0.39 | settling |
+| Settling run locked, and its fine code at the end | 0, 78 (1, 78) | 1, 86 | 1, 53 | settling |
+| REF step, DIV - REF at edge 5 (ps) | 19.77 | 22.00 | not decided | transistor |
+| Oscillator periods in each of the 10 cycles | 32 | 32 | not decided | transistor |
+| Code steps judged, and of the wrong sign | 6, 0 | 7, 0 | not decided | transistor |
+| Phase moves judged, and of the wrong sign | 3, 0 | 5, 0 | not decided | transistor |
+| locked, as printed | 0 | 1 | not decided | settling and transistor |
+| model_error_pct (%), and the edge of the largest difference | 15.08, 15 | 10.03, 13 | not decided | transistor and model |
+| Supply power over the last 8 cycles (mW) | 13.905 | 12.234 | not decided | transistor |
+| Wall time of the bench (min) | 82.2 | 77.3 | over 90 | all, with up to seven other runs on 8 cores |
 
 The signoff run at tt was made before the monitor's ripple count was added to the settling run. Its settling run reached gear 3 at edge 197 and held DIV within 2 ps of REF, but the lock detector's monitor reading then read zero and the logic declared a loss at edge 305 (Closed loop notes, section 3.10), so it printed locked = 0, and lock_tt stands in signoff/pending until CI runs the bench again. The settling run alone was then repeated outside signoff with the monitor's ripple count, from the fixture figures of that run (the same deck, by a short script on the run's header and netlists). It reached gear 3 at edge 196, held -1.09 ps worst and -0.23 ps mean over its last 16 cycles, all in gear 3, and ended on fine code 78, so it printed settle_locked = 1. Its figures are given in parentheses in the table. The ten transistor cycles and the model's repeat do not depend on that part of the settling run, because both start from the fine code that it held (78), the same code as the repeated run.
 
-In the ten cycles, gear 1 moves DIV by 2.1 to 4.6 ps a cycle, more as the integral ramps, and DIV crosses REF six (tt) and seven (ss_hot) cycles after the step. The model and the transistors took the same fine code at every edge at both corners. At tt the model moves DIV 0.1 to 0.3 ps a cycle less than the transistors while the code holds, and 1.1 ps less in the cycle after the code's step down by four, so the largest difference is 3.0 ps at edge 15. At ss_hot the model moves DIV 1.1 ps more in the first cycle and 0.1 to 0.4 ps a cycle more until the code's step down, after which the difference shrinks by 1.0 ps, so the largest difference is 2.2 ps at edge 13. The CPU time of the bench is about 70 core-minutes a corner, of which the ten transistor cycles take about 45 (from the ngspice processes of the tt and ss_hot runs), against the 15 a corner allotted, and it stands in signoff/pending. FF_CPU
+In the ten cycles, gear 1 moves DIV by 2.1 to 4.6 ps a cycle, more as the integral ramps, and DIV crosses REF six (tt) and seven (ss_hot) cycles after the step. The model and the transistors took the same fine code at every edge at both corners. At tt the model moves DIV 0.1 to 0.3 ps a cycle less than the transistors while the code holds, and 1.1 ps less in the cycle after the code's step down by four, so the largest difference is 3.0 ps at edge 15. At ss_hot the model moves DIV 1.1 ps more in the first cycle and 0.1 to 0.4 ps a cycle more until the code's step down, after which the difference shrinks by 1.0 ps, so the largest difference is 2.2 ps at edge 13. The CPU time of the bench is about 70 core-minutes a corner, of which the ten transistor cycles take about 45 (from the ngspice processes of the tt and ss_hot runs), against the 15 a corner allotted, and it stands in signoff/pending. At ff_cold the ten transistor cycles had not ended when the run reached the bench's time limit of 90 minutes (since raised to 150), so that run printed no transistor, power or model figure.
 
 The whole transistor run at tt (`make loop`, bench `loop_full`) was last made with the first fine bank and the first logic, and is shown in the following figure (doc/lock_transient_tt.png, made by scripts/plot_lock.py from that run on the schematic). DIV came in from 30.4 ps at about 4.5 ps a cycle and then stayed in the gear-1 limit cycle between -12.6 and +5.8 ps. The worst offset over the last 16 cycles was -11.26 ps, so that run printed locked = 0. It has not been run with the segmented bank and the reworked logic, and stands in signoff/pending.
 

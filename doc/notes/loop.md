@@ -43,11 +43,21 @@ Each corner was run by `signoff sim signoff/bulvane.toml loop --corner CORNER --
 
 | Edge | tt transistor | tt model | ss_hot transistor | ss_hot model | ff_cold transistor | ff_cold model |
 |------|---------------|----------|-------------------|--------------|--------------------|---------------|
-STEPTABLE
+| 5 | 19.77 | 19.77 | 22.00 | 22.00 |  |  |
+| 6 | 16.37 | 16.46 | 19.92 | 18.84 |  |  |
+| 7 | 12.72 | 13.00 | 17.03 | 15.52 |  |  |
+| 8 | 9.06 | 9.53 | 13.95 | 12.20 |  |  |
+| 9 | 4.49 | 5.12 | 10.03 | 8.09 |  |  |
+| 10 | 0.24 | 1.14 | 6.32 | 4.33 |  |  |
+| 11 | -3.94 | -2.82 | 2.66 | 0.60 |  |  |
+| 12 | -8.57 | -7.25 | -1.39 | -3.53 |  |  |
+| 13 | -7.40 | -4.98 | -5.87 | -8.07 |  |  |
+| 14 | -4.64 | -1.90 | -4.42 | -5.64 |  |  |
+| 15 | -1.78 | 1.20 | -1.58 | -2.83 |  |  |
 
 The model and the transistors took the same fine code after every edge at each corner. The run at tt was made before the settling run counted the monitor's I periods (section 3.10), so its settling run lost lock at the lock reading. The settling run alone, repeated at tt outside signoff with the ripple count from the fixture figures of that run, took 11.9 minutes of CPU (677 s user, 36 s system) and locked (README, section 2).
 
-The CPU time of one corner is about 70 minutes: about 10 for the preset search (nine fixture runs), 5.5 for the fixture sweep, 9 for the settling run, 44 for the ten transistor cycles and 4 s for the model's two runs, read from the ngspice processes of the tt and ss_hot runs. FF_CPU_NOTE That is far over the 15 core-minutes a corner allotted to the bench. The ten transistor cycles alone are about 61,000 time points at 2 ps, and no cut that keeps ten cycles at that step brings them near the allotment.
+The CPU time of one corner is about 70 minutes: about 10 for the preset search (nine fixture runs), 5.5 for the fixture sweep, 9 for the settling run, 44 for the ten transistor cycles and 4 s for the model's two runs, read from the ngspice processes of the tt and ss_hot runs. The ff_cold run reached the bench's time limit of 90 minutes in its ten transistor cycles, so its CPU time was not printed. That is far over the 15 core-minutes a corner allotted to the bench. The ten transistor cycles alone are about 61,000 time points at 2 ps, and no cut that keeps ten cycles at that step brings them near the allotment.
 
 ## 3 Failures Met
 
