@@ -31,7 +31,7 @@ Every figure below comes from the schematic netlists of the blocks, with no layo
 | power, in lock (mW) | at most 50 | 13.905 | | | loop |
 | model_agreement, model against transistors on a 20 ps REF step (%) | at most 20 | 15.08 | 10.03 | not decided | loop |
 
-The power row is set at tt only. The loop bench printed 12.234 mW at ss_hot and not decided mW at ff_cold. The loop figures are described in section 2.
+The power row is set at tt only. The loop bench printed 12.234 mW at ss_hot, and its run at ff_cold printed no power. The loop figures are described in section 2.
 
 The rows dj, ref_spur, rj and lock_time need the phase-domain loop model, monitor needs the monitor counter, and the logic and flow rows need the logic bench and the OpenROAD flow. None of these is built yet, so they fail and stand in signoff/pending with every other open item.
 

@@ -55,9 +55,9 @@ Each corner was run by `signoff sim signoff/bulvane.toml loop --corner CORNER --
 | 14 | -4.64 | -1.90 | -4.42 | -5.64 |  |  |
 | 15 | -1.78 | 1.20 | -1.58 | -2.83 |  |  |
 
-The model and the transistors took the same fine code after every edge at each corner. The run at tt was made before the settling run counted the monitor's I periods (section 3.10), so its settling run lost lock at the lock reading. The settling run alone, repeated at tt outside signoff with the ripple count from the fixture figures of that run, took 11.9 minutes of CPU (677 s user, 36 s system) and locked (README, section 2).
+The model and the transistors took the same fine code after every edge at tt and ss_hot. The run at tt was made before the settling run counted the monitor's I periods (section 3.10), so its settling run lost lock at the lock reading. The settling run alone, repeated at tt outside signoff with the ripple count from the fixture figures of that run, took 11.9 minutes of CPU (677 s user, 36 s system) and locked (README, section 2).
 
-The CPU time of one corner is about 70 minutes: about 10 for the preset search (nine fixture runs), 5.5 for the fixture sweep, 9 for the settling run, 44 for the ten transistor cycles and 4 s for the model's two runs, read from the ngspice processes of the tt and ss_hot runs. The ff_cold run reached the bench's time limit of 90 minutes in its ten transistor cycles, so its CPU time was not printed. That is far over the 15 core-minutes a corner allotted to the bench. The ten transistor cycles alone are about 61,000 time points at 2 ps, and no cut that keeps ten cycles at that step brings them near the allotment.
+The CPU time of one corner is about 70 minutes: about 10 for the preset search (nine fixture runs), 5.5 for the fixture sweep, about 12 for the settling run, 44 for the ten transistor cycles and 4 s for the model's two runs, read from the ngspice processes of the tt and ss_hot runs. That is far over the 15 core-minutes a corner allotted to the bench. The ten transistor cycles alone are about 61,000 time points at 2 ps, and no cut that keeps ten cycles at that step brings them near the allotment. The ff_cold run reached the bench's time limit of 90 minutes in its ten transistor cycles, so its CPU time was not printed.
 
 ## 3 Failures Met
 
