@@ -112,12 +112,3 @@ crossings: all
 
 clean:
 	rm -rf $(BUILD)
-
-# ------------------------------------------------------------------------------
-# Behavioural closed loop with the real logic
-# ------------------------------------------------------------------------------
-
-.PHONY: loop-behavioural
-
-loop-behavioural: rtl
-	tclsh benches/loop_behavioural.tcl
