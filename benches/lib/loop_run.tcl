@@ -431,7 +431,11 @@ proc loop::closed_run {name includes plan {form transistor} {step 2e-12}} {
     if {$form eq "transistor"} {
         append saved " v(xtop.xanalog.lp) v(xtop.xanalog.ln) i(vsupa) i(vsupd)"
         set start "* bench source that starts the tank, 0.8 V differential at t=0
-ikick xtop.xanalog.lp xtop.xanalog.ln $kick"
+ikick xtop.xanalog.lp xtop.xanalog.ln $kick
+
+* phasesel's AND-OR node and F4 at their reset levels, without which source
+* stepping finds no operating point
+.ic v(xtop.xanalog.xdivider.xpsc.xsel.merged)=$vdd v(xtop.xanalog.f4)=0"
         set output "wrdata $name.txt $saved"
         set top bulvane
     } elseif {$form eq "behavioural"} {
