@@ -93,6 +93,10 @@ A first reading of the gear took any unit count other than four as gear 2. The l
 ### 3.10 Lock lost at the lock reading
 The first settling run at tt with MON held at zero reached gear 3 at edge 197 and held DIV within 2 ps of REF, but the lock detector's monitor reading then read zero, the logic declared a loss at edge 305, restarted the counters in gear 0 and was still in gear 2 at the end of the run. The behavioural oscillator now counts I periods into MON[2:0] while MONEN is high (section 1.3).
 
+### 3.11 No operating point with the AND-OR phase selection
+
+Once phasesel formed F4 in one AND-OR gate, the operating point of the ten transistor cycles failed at tt (gmin and source stepping both failed, hand run of the deck that the bench writes, schematic), as the prescaler bench's had. The transistor run now starts phasesel's AND-OR node at VDD and F4 at ground by `.ic`, their levels while RSTB is low, and the operating point then converged at tt, ss_hot and ff_cold (hand runs of a 20 ps transient, schematic).
+
 ## 4 Open Items
 
 The items below stand in signoff/pending.
