@@ -9,7 +9,7 @@ Design review
 1 Findings
 ==========
 
-Findings R1 to R10 come from the review of the architecture before design work, and R11 and R12 from a second set of cases worked from the architecture and the specification. Each finding carries its failing case, its severity, the fix and the test or run that covers it. A finding whose part is not built yet is marked pending, with the part that will bring it, and stands in signoff/pending.
+Findings R1 to R10 come from the review of the architecture before design work, and R11 and R12 from a second set of cases worked from the architecture and the specification. Sections 2 and 3 hold the reviews of the changed banks, detector and phase selection, and section 4 the findings R13 to R21 of the review of the first loop. Each finding carries its failing case, its severity, the fix and the test or run that covers it. A finding whose part is not built yet is marked pending, with the part that will bring it, and stands in signoff/pending.
 
 The findings are listed in the following table.
 
@@ -206,3 +206,74 @@ The phase selection was rebuilt from the plan's slope-limited C0 into enable lat
      - The rule that merged must complete the fall of F4 within one input period has no number, and the timeline leaves 2 to 11 ps of slack where it binds.
      - Holds with a condition, low
      - Pending (review-p10).
+
+4 Review of the first loop
+==========================
+
+Findings R13 to R21 come from the review of the first closed loop on transistors. The fix as built and the test or run that covers each are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Finding
+     - Fix as built
+     - Covered by
+   * - R13 The settling run stands in for more than the oscillator and dividers
+     - The settling run keeps refbuf, bbpd and the logic as built, and only the oscillator, dividers and the monitor's ripple count are behavioural. Its oscillator carries the fine steps at the preset plus and minus four codes, the quarter step, the unit and the code lag, all read in one transient of the loaded fixture at the corner. The ten transistor cycles start from the settled codes in gear 1 with a REF step of about 20 ps placed from the predicted DIV edge (Closed loop notes).
+     - loop bench at every corner: locked (lock_tt, lock), power_mw, the count of each cycle, the sign checks on phase and code, and model_error_pct on the same ten cycles. Before the final runs the bench gave model errors of 15.08 % at tt and 10.03 % at ss_hot and 32 periods in every cycle (schematic); the figures of the final run are in the README.
+   * - R14 The fine bank tracks across its major binary carry
+     - The fine bank was rebuilt as seven thermometer cells of 16 steps and a 4-bit binary part, every MOS capacitor driven from a rail inverter (dco notes, section 1).
+     - fine bench rows fine_step_low and fine_step_high, and their mismatch rows over five fixed-seed samples at tt (0.5 to 1.5 mean steps, settled); make fine-carry (doc/fine_carry.txt, every step at three corners and five samples, 0.82 to 1.23 mean steps); dj of the model bench, whose runs take the measured local steps and the 0.5 and 1.5 mean steps that the rows allow at the lock code.
+   * - R15 The osc bench reads before the bank settles
+     - The banks settle within about 0.3 ns. The osc and fine benches read every frequency after settling, and the osc bench's first run reads band 8 at code 64 against a reading 30 ns later. The trims were redone and doc/tuning_curves_tt.png was redrawn from the settled osc run at tt.
+     - osc bench row settle_error (at most 0.1 MHz). It stands in signoff/pending at ff_cold, where the filtered tail leaves 0.1035 MHz (dco notes, section 3).
+   * - R16 The phase selector enables the new phase after the old one has fallen
+     - Enable latches make the new phase while the old one holds F4 and break the old one only once the new one is high, with the break slope-limited on a mirrored current and F4 formed in one AND-OR gate (Prescaler notes, section 1). Its own review found two failing cases (P1, P2 in section 3).
+     - prescaler bench row prescaler_transfer (smallest lead of a make or break, at least 100 ps) at every corner; make phasesel-sweep at ff_cold and ss_hot with 3.6 and 4.3 GHz and pscctrl clocked by F4 (doc/phasesel_sweep.txt), whose miss at ss_hot and 4.3 GHz with 50 fF added stands in signoff/pending.
+   * - R17 The prescaler bench drives one swing and measures skew at the wrong node
+     - Each input frequency is driven with the swing of the band that gives it at the corner. The bench measures the F4 period at each phase step at N = 31 over four or more reference cycles, nominal and in five fixed-seed samples.
+     - prescaler bench figure f4_spread_ps and the project row prescaler_f4_spread (at most 15 ps, the design's own bound, against the 1.0 ps of the budget line, which stands in signoff/pending); the model bench measures the nominal pattern at its corner and runs dj at N = 31 with it and with the two worst patterns that the row allows.
+   * - R18 CI will not land on a smaller machine
+     - Benches were profiled and cut: several codes read in one transient (osc, fine, model), a fine bench of its own, faults aimed at the 5-run prescaler_mismatch row and at the model's dj, the model bench down from 11 to 13 core-minutes a corner to about 8.
+     - .ci/run prints the CPU time of the whole run (README, section on CI). The loop bench takes about 70 core-minutes a corner and the monitor bench about 11, so the whole CI does not fit 300 core-minutes; both stand in signoff/pending (loop-cpu, monitor-cost).
+   * - R19 Smaller faults of the first loop
+     - The model runs the real logic, so it carries gear 3's one-sided step on P0. make loop runs with pipefail and checks for one history of its own. .ci/run runs apt-get update.
+     - tests/model_plant.test.py (test_pulsed_step_is_one_sided), the loop target of the Makefile, .ci/run.
+   * - R20 The lock window leaves little room for the detector's offset
+     - The detector was rebuilt as a NAND arbiter between equal REF and DIV paths, resolved by a StrongARM (Bang-bang detector notes, section 1).
+     - detector bench rows detector_offset (within +-5 ps at every corner) and detector_offset_mismatch (five fixed-seed samples at tt), with detector_hysteresis, detector_gray_zone and detector_early_margin.
+   * - R21 Faults that the drawing would break
+     - Not built yet. The drawing of the prescaler comes after this review.
+     - Pending (prescaler-layout, fault-layout).
+
+5 Departures from the plan
+==========================
+
+The design departs from Bulvane Architecture where the following table says, each for the reason given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Part
+     - Plan
+     - As built, and why
+   * - Fine bank
+     - Binary-weighted, 7 bits
+     - Seven thermometer cells of 16 steps and a 4-bit binary part, driven from rail inverters, because the binary carries spanned -0.94 to +2.95 steps with mismatch (R11, R14, section 2).
+   * - Detector
+     - StrongARM that samples DIV at the rising REF edge
+     - NAND arbiter between equal REF and DIV paths, resolved by a StrongARM, because the sampling detector's offset spread 9.7 ps over the corners (R20, section 2).
+   * - Phase selection
+     - Slope-limited C0 launched after the rising F4 edge
+     - Enable latches written where F4 cannot see the write, make before break, with the break slope-limited and C0 launched on the falling F4 edge (R16, section 3).
+   * - Oscillator tail
+     - Mirror of the bias cell's current
+     - Mirror fed 200 uA with its gate filtered by 4 MOhm and 60 pF, bypassed for about a microsecond after power-up, because the unfiltered tail's flicker noise left the final gear unable to hold lock (dco notes, section 3).
+   * - Last gear
+     - Integral of one LSB a decision
+     - The same, with a trim of six halving stages after every carry of the held fine code, because a slow drift across a boundary lost lock (B1, Control logic notes, section 11).
+   * - Loss of lock
+     - Two windows with a sum of 24 or more
+     - Three such windows, because the detector's slow wander gave a false loss of two opposite windows in the model's noise run (Control logic notes, section 12). A real loss is seen 32 cycles later.
