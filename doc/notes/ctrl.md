@@ -99,9 +99,9 @@ The fine code drives a segmented bank of seven thermometer cells of 16 steps abo
 
 The lock detector counts windows of 32 decisions while the filter runs in gear 3. A late decision counts +1 and an early one -1. Lock is declared after four consecutive windows whose sum has a magnitude of 8 or less, together with a 64-cycle monitor reading within 16N ± 2. The reading is requested after the first of those windows, so it is back before the fourth ends and lock comes at the end of the fourth window. A window with a larger sum starts the count again and discards a reading under way.
 
-Before the first lock, gear 3 may still be pulling in the error that gear 2 left, which its small steps take a few windows to remove. The first two consecutive windows whose sum has a magnitude of 24 or more then send the filter back to gear 2 with its integral kept, with no counter restart and no loss counted. This fall-back acts once. Its flag is cleared only with the lock detector (by a loss, a write to P or S, or leaving the run state), so the next such pair is a loss.
+Before the first lock, gear 3 may still be pulling in the error that gear 2 left, which its small steps take a few windows to remove. The first three consecutive windows whose sums have a magnitude of 24 or more (section 12) then send the filter back to gear 2 with its integral kept, with no counter restart and no loss counted. This fall-back acts once. Its flag is cleared only with the lock detector (by a loss, a write to P or S, or leaving the run state), so the next such pair is a loss.
 
-Lock is lost after two consecutive windows whose sum has a magnitude of 24 or more once the fall-back is spent or lock has been declared, when the integral is clipped at either end of its range, or when the lock reading is off by more than 2. A loss restarts the counters and returns the filter to gear 0 with its integral kept. A second loss with no lock between the two starts the band search again. A loss before lock after that second search sets `cal_fail` and holds every code, the dither cell included.
+Lock is lost after three consecutive windows whose sums have a magnitude of 24 or more (section 12) once the fall-back is spent or lock has been declared, when the integral is clipped at either end of its range, or when the lock reading is off by more than 2. A loss restarts the counters and returns the filter to gear 0 with its integral kept. A second loss with no lock between the two starts the band search again. A loss before lock after that second search sets `cal_fail` and holds every code, the dither cell included.
 
 Any write to P or S drops lock, clears `cal_fail` and the record of earlier losses, and starts the band search at once with the counters held (a write during the bias wait only sets the value, which the coming search uses), because a change of N slips exactly one REF period in a 32-cycle window and leaves the sign sum near zero (R4).
 
@@ -127,7 +127,7 @@ The gains, lengths and thresholds are module parameters of `ctrl`, so that a swe
 | END_TOLERANCE_COUNTS | 10 | preset reading error at an end band that sets `cal_fail` |
 | PRESET_GAIN | 4 | fine codes a count of the 128-cycle reading |
 | LOCK_WINDOW, LOCK_WINDOWS, LOCK_SUM | 32, 4, 8 | lock windows |
-| LOSS_WINDOWS, LOSS_SUM | 2, 24 | loss and fall-back windows |
+| LOSS_WINDOWS, LOSS_SUM | 3, 24 | loss and fall-back windows |
 | READ_TOLERANCE | 2 | lock reading tolerance, counts |
 
 ## 3 Monitor
@@ -392,7 +392,7 @@ In the first version of the balanced shift, the last decision of a gear took the
 
 ## 10 Open Items
 
-benches/loop_behavioural.sp and the fine-code readings of the loop bench (the saved FINE6..FINE0 nodes and `loop::codes_after` in benches/lib/loop_run.tcl) still use the wrapper and pins of the first logic, so neither has been run with this logic. The model bench's cold starts, dj runs and rj runs were made with the logic before its rework for lock time, and its lock_time figures (8.63, 8.89 and 11.42 us at tt, ss_hot and ff_cold) are of that logic. The cold-start sweep is run by hand, and its record is not kept in the repository. Gear 3 still steps the pulsed unit alone, half a unit about a bias of half a unit for one F4 period, so the model must carry that step (R19).
+The loop bench's settling run and ten transistor cycles follow the present ports and straps (Closed loop notes). The model bench runs the present logic, so its cold starts, dj runs and rj runs carry the present gears, trim and loss rule. The cold-start sweep is run by hand, and its record is not kept in the repository. Gear 3 steps the pulsed unit alone, half a unit about a bias of half a unit for one F4 period, and the model carries that step because it runs this logic (R19).
 
 ## 11 Last Gear Across a Fine Boundary
 
