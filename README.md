@@ -165,14 +165,14 @@ Every block is a first-cut transistor circuit of sg13_lv MOS and kit passives, d
 
 | Block | Leaf cells | MOS | Function | Notes |
 |-------|------------|-----|----------|-------|
-| Oscillator | coil, dcocore, capcoarse, capfine, capsub, capprop | 139 | 1.6 nH tank, NMOS pair with tail, 4-bit coarse, fine bank of seven 16-step thermometer cells and a 4-bit binary part, three quarter-step cells and a dither cell, 8 proportional units, every MOS capacitor driven from a rail inverter | dco: banks and design failures |
+| Oscillator | coil, dcocore, capcoarse, capfine, capsub, capprop | 145 | 1.6 nH tank, NMOS pair with a filtered tail, 4-bit coarse, fine bank of seven 16-step thermometer cells and a 4-bit binary part, three quarter-step cells and a dither cell, 8 proportional units, every MOS capacitor driven from a rail inverter | dco: banks and design failures |
 | Prescaler | div2fast, div2ms, phasesel, pscctrl | 173 | Tail-less and master-slave CML dividers, phase selection through enable latches written only where F4 cannot see the write, slope-limited breaks and one AND-OR gate into F4, rotation state | prescaler: phase selection and design failures |
 | Counters | counters (with cnt_dff, cnt_dffn, cnt_back, cnt_backd, cnt_maj) | 176 | TSPC program and swallow counters, restart from REF, PW window | Counters notes |
 | Detector | bbpd | 59 | NAND arbiter behind equal REF and DIV buffers, StrongARM capture on a delayed REF, NOR latch, output latch | Bang-bang detector notes |
 | Reference buffer | refbuf | 4 | Two inverters from REFIN to REF | Reference buffer notes |
 | Output path | cmlbuf, cml2cmos | 18 | CML isolation buffer, self-biased CML-to-CMOS chain into the forwarding driver | clkout: cmlbuf and cml2cmos |
 | Monitor front end | ripple3 (with rip_front, rip_div2) | 72 | Gated CML-to-CMOS input on I with a dummy on Q, three TSPC divide-by-two stages, held off in lock | ripple3: monitor front end and ripple counter |
-| Bias | bias | 13 | Beta multiplier with rppd and start-up, 50 uA outputs and VB | bias: reference, mirrors and VB |
+| Bias | bias | 13 | Beta multiplier with rppd and start-up, 50 uA outputs, a 200 uA output for the oscillator's tail mirror, and VB | bias: reference, mirrors and VB |
 | Logic | ctrl, sequencer, band_search, pi_filter, sigma_delta, lock_detector, monitor_counter, register_block, ctrl_cosim (SystemVerilog) | | Band search, PI filter with four gears shifted on balanced sign windows, held fine code, sigma-delta on the dither cell, lock detector with one fall-back, counter restart, monitor counter, registers, d_cosim wrapper | Control logic notes |
 
 In the loop at tt, VDDA (oscillator and dividers) draws 6.9 mA and VDD (everything else) 4.6 mA, 13.8 mW in all, averaged over the last 8 transistor cycles of the loop bench at tt from the supply currents that it saves (schematic). The counters hold 176 MOS against a budget of 150 (Counters notes, section 4), and ripple3 holds 72 against about 70.
