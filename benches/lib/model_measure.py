@@ -631,6 +631,7 @@ def divider_job(corner, current, swing, name="divider"):
         "xlpw   pw_load PW VDD VSS sg13g2_inv_1",
         ".ic v(xdiv.xpsc.xfast.master_p)={vdd} v(xdiv.xpsc.xfast.master_n)={vdd-0.4}",
         ".ic v(I)={vdd} v(IB)={vdd-0.4}",
+        ".ic v(xdiv.xpsc.xsel.merged)={vdd} v(F4)=0",
         ".option gminsteps=0",
         ".control",
         "set wr_singlescale",
