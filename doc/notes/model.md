@@ -245,7 +245,7 @@ The tt run with the filtered tail gave rj_rms_ps = 0.538 with `rj_runs_out_of_ge
 
 ## 8 Planted Fault
 
-The fault bbpd_pair_crossed (tests/faults/bbpd_pair_crossed.patch) crosses the gates of the StrongARM input pair in bbpd, so EARLY answers with the opposite sign. Its [[fault]] entry in the Model section of signoff/bulvane.toml expects spec:dj to fail. It was checked on a patched copy of the project, with its netlists made again by `make netlists`, by `signoff sim signoff/bulvane.toml model --corner CORNER --samples 0` at each corner. The figures of the patched copy and of the clean runs of section 5 are given in the following table.
+The fault bbpd_pair_crossed (tests/faults/bbpd_pair_crossed.patch) crosses the gates of the StrongARM input pair in bbpd, so EARLY answers with the opposite sign. Its [[fault]] entry in the Model section of signoff/bulvane.toml expects spec:model_dj_held to fail, because dj itself misses at ff_cold without the fault once the dj runs at N = 31 take the F4 pattern that splits the DIV edges at the 15 ps bound (8.287 ps in the CI run of the present design). It was checked on a patched copy of the project, with its netlists made again by `make netlists`, by `signoff sim signoff/bulvane.toml model --corner CORNER --samples 0` at each corner. The figures of the patched copy and of the clean runs of section 5 are given in the following table.
 
 | Figure | tt | ss_hot | ff_cold |
 |--------|----|--------|---------|
@@ -256,4 +256,4 @@ The fault bbpd_pair_crossed (tests/faults/bbpd_pair_crossed.patch) crosses the g
 | lock_time_us, patched | 7.192 | 16 (no lock) | 7.064 |
 | CPU of the patched run (s) | 477 | 459 | 477 |
 
-spec:dj fails at every corner with the fault and passes at every corner without it. lock_time is no guard against this slip: at tt and ff_cold the logic declared lock in every cold start with the detector's sign reversed, though no dj run held the final gear. How the sign windows came to balance was not traced.
+With the fault every dj run left the final gear (44 of 44), so model_dj_held fails at every corner, and it passes at every corner without the fault. spec:dj failed with the fault too. lock_time is no guard against this slip: at tt and ff_cold the logic declared lock in every cold start with the detector's sign reversed, though no dj run held the final gear. How the sign windows came to balance was not traced.
