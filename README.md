@@ -92,23 +92,23 @@ In the same run the cold starts locked within 5.27 to 6.30 us and the preset sta
 
 The present logic has the lock sum of 8 that the plan gives and the carry trim of the last gear. A sweep took 9.5 to 13 core-minutes. It is run by hand and is not part of CI.
 
-The model rows come from the loop model, fitted at each corner from the schematic netlists of the blocks and closed around the RTL in Icarus (Loop model notes). The figures printed by `signoff sim signoff/bulvane.toml model --corner CORNER --samples 0 --out build/model-CORNER` are given in the following table. rj is an estimate from device noise.
+The model rows come from the loop model, fitted at each corner from the schematic netlists of the blocks and closed around the RTL in Icarus (Loop model notes). The figures at tt and ff_cold were printed by the model bench in the clean-clone CI run of commit 7a1b3bc, and those at ss_hot by `signoff sim signoff/bulvane.toml model --corner ss_hot --samples 0` after the divider run's operating point was mended, on the same circuits and model. They are given in the following table. rj is an estimate from device noise.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |-----|-------|----|--------|---------|-------|
-| dj, worst of 44 noiseless runs (ps) | at most 8 | 1.534 | 1.721 | 2.027 | model |
-| dj_stretch (ps) | at most 4 | 1.534 | 1.721 | 2.027 | model |
-| ref_spur (dBc) | at most -40 | -74.77 | -75.62 | -74.16 | model |
-| ref_spur_stretch (dBc) | at most -45 | -74.77 | -75.62 | -74.16 | model |
-| rj, 10 kHz to 100 MHz (ps rms) | at most 1.5 | 47.63 | 2112 | 1349 | model |
-| lock_time, slowest of 8 cold starts (us) | at most 10 | 6.936 | 7.320 | 6.296 | model |
-| bandwidth, stretch (MHz) | 1.5 to 2.5 | not decided | not decided | not decided | model |
-| model_fit (project row), largest residual of the oscillator run's fits (fs) | at most 2 | 1.889 | 1.676 | 1.699 | model |
+| dj, worst of 48 noiseless runs (ps) | at most 8 | 7.678 | 5.742 | 8.287 | model |
+| dj_stretch (ps) | at most 4 | 7.678 | 5.742 | 8.287 | model |
+| ref_spur (dBc) | at most -40 | -74.66 | -75.61 | -73.92 | model |
+| ref_spur_stretch (dBc) | at most -45 | -74.66 | -75.61 | -73.92 | model |
+| rj, 10 kHz to 100 MHz (ps rms) | at most 1.5 | 0.336 | 0.515 | 0.271 | model |
+| lock_time, slowest of 8 cold starts (us) | at most 10 | 6.296 | 7.704 | 6.680 | model |
+| bandwidth, stretch (MHz) | 1.5 to 2.5 | 2.542 | 1.522 | 3.327 | model |
+| model_fit (project row), largest residual of the oscillator run's fits (fs) | at most 2 | 1.945 | 1.248 | 1.775 | model |
 | model_fit_settled (project row), code changes that lag over a third of their dwell | 0 | 0 | 0 | 0 | model |
 | model_dj_held (project row), dj runs that left the final gear | 0 | 0 | 0 | 0 | model |
-| model_rj_held (project row), noise runs that left the final gear | 0 | 1 | 1 | 1 | model |
+| model_rj_held (project row), noise runs that left the final gear | 0 | 0 | 0 | 0 | model |
 
-At every corner the run with device noise leaves the final gear, because the noise of the oscillator's tail current, pushed into frequency, outruns the final gear's correction. rj therefore holds the wander of a loop out of lock and no bandwidth is decided, and rj stands in signoff/pending. These runs used the dcocore whose tail mirror is not filtered. The model bench took 502 s of CPU at tt, 466 s at ss_hot and 511 s at ff_cold, with 8 to 14 other processes on the 8 cores.
+The worst dj run at every corner is at N = 31 with the F4 pattern that splits the four DIV edges into two pairs, the widest gap that the prescaler's project row on the F4 spread (15 ps) allows. With the pattern measured on nominal devices dj lies near 1.5 to 2 ps, so the spread of the F4 periods with mismatch, not the loop, sets dj, and dj at ff_cold stands in signoff/pending. The runs with device noise hold the final gear at every corner with the filtered tail and the loss of lock after three sign windows. The model bench took 8 to 9 core-minutes a corner.
 
 The shortest bench of each block was also run once at the four crossings of the corner ranges, by `make crossings` outside CI: ss MOS at -40 °C and 1.14 V with worst-case passives (ss_cold), ff MOS at 105 °C and 1.14 V with best-case passives (ff_hot), and the ss_hot and ff_cold corners with their passives crossed (ss_bcs at 1.14 V and 105 °C, ff_wcs at 1.26 V and -40 °C). Coil Q follows temperature as in the sign-off corners. The corners are defined in benches/crossings.toml, which takes the sign-off configuration's benches, cells and rows and lies outside signoff/ so that CI does not run it whole. The record, with the figures that the sign-off tool printed and its table of each run's rows, is doc/crossings.txt, and all figures are from the schematic. The results are given in the following table.
 
