@@ -28,9 +28,9 @@ Every figure below comes from the schematic netlists of the blocks, with no layo
 | prescaler_mismatch, miscounts in 5 fixed-seed samples, 4.3 GHz, N = 31 | 0 | 0 | | | prescaler |
 | prescaler_transfer (project row), smallest lead of a make or break over the old phase's edge (ps) | at least 100 | 355.7 | 217.5 | 437.1 | prescaler |
 | prescaler_f4_spread (project row), spread of the four F4 step periods in 5 fixed-seed samples, 4.3 GHz, N = 31 (ps) | at most 15 | 5.28 to 14.37 | | | prescaler |
-| lock_tt and lock, locked (two-run form) | 1 | 0 | 1 | not decided | loop |
-| power, in lock (mW) | at most 50 | 13.905 | | | loop |
-| model_agreement, model against transistors on a 20 ps REF step (%) | at most 20 | 15.08 | 10.03 | not decided | loop |
+| lock_tt and lock, locked (two-run form), earlier runs (section 2) | 1 | 0 | 1 | not decided | loop |
+| power, in lock (mW), earlier run (section 2) | at most 50 | 13.905 | | | loop |
+| model_agreement, model against transistors on a 20 ps REF step (%), earlier runs (section 2) | at most 20 | 15.08 | 10.03 | not decided | loop |
 | monitor, reading over a 64-cycle window at N = 32 | 511 to 513 | 512 | 512 | 512 | monitor |
 
 The power row is set at tt only. The loop bench printed 12.234 mW at ss_hot, and its run at ff_cold printed no power. The loop figures are described in section 2.
@@ -135,23 +135,23 @@ The figures of the loop bench, from `signoff sim signoff/bulvane.toml loop --cor
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |--------|----|--------|---------|-----|
-| Preset band and fine code | 9, 78 | 12, 86 | 6, 53 | fixture |
-| Preset error (MHz) | -0.037 | -0.003 | -0.198 | fixture |
-| Mean fine step over the preset and four codes either side, quarter step and unit (MHz) | 0.875, 0.246, 0.242 | 0.809, 0.208, 0.207 | 0.924, 0.282, 0.277 | fixture |
-| Code lag after the kit buffer (ps) | 185.2 | 204.9 | 109.1 | fixture |
-| Gear 3 from REF edge | 197 (196) | 164 | 180 | settling |
-| Worst and mean DIV - REF over the last 16 cycles (ps) | 2.58, -0.02 (-1.09, -0.23) | -1.59, -0.76 | -1.22, -0.39 | settling |
-| Settling run locked, and its fine code at the end | 0, 78 (1, 78) | 1, 86 | 1, 53 | settling |
-| REF step, DIV - REF at edge 5 (ps) | 19.77 | 22.00 | not decided | transistor |
-| Oscillator periods in each of the 10 cycles | 32 | 32 | not decided | transistor |
-| Code steps judged, and of the wrong sign | 6, 0 | 7, 0 | not decided | transistor |
-| Phase moves judged, and of the wrong sign | 3, 0 | 5, 0 | not decided | transistor |
-| locked, as printed | 0 | 1 | not decided | settling and transistor |
-| model_error_pct (%), and the edge of the largest difference | 15.08, 15 | 10.03, 13 | not decided | transistor and model |
-| Supply power over the last 8 cycles (mW) | 13.905 | 12.234 | not decided | transistor |
+| Preset band and fine code | 9, 74 | 12, 83 | 6, 50 | fixture, CI run |
+| Preset error (MHz) | 0.134 | 0.262 | -0.136 | fixture, CI run |
+| Quarter step and unit (MHz) | 0.240, 0.239 | 0.206, 0.206 | 0.275, 0.272 | fixture, CI run |
+| Code lag after the kit buffer (ps) | 142.0 | 213.5 | 113.2 | fixture, CI run |
+| Gear 3 from REF edge | 196 | 164 | 179 | settling, CI run |
+| Worst and mean DIV - REF over the last 16 cycles (ps) | -1.51, -0.49 | -2.18, -1.24 | -1.33, -0.56 | settling, CI run |
+| Settling run locked, and its fine code at the end | 1, 74 | 1, 83 | 1, 50 | settling, CI run |
+| REF step, DIV - REF at edge 5 (ps) | 19.77 | 22.00 | not decided | transistor, earlier run |
+| Oscillator periods in each of the 10 cycles | 32 | 32 | not decided | transistor, earlier run |
+| Code steps judged, and of the wrong sign | 6, 0 | 7, 0 | not decided | transistor, earlier run |
+| Phase moves judged, and of the wrong sign | 3, 0 | 5, 0 | not decided | transistor, earlier run |
+| locked, as printed | 0 | 1 | not decided | settling and transistor, earlier run |
+| model_error_pct (%), and the edge of the largest difference | 15.08, 15 | 10.03, 13 | not decided | transistor and model, earlier run |
+| Supply power over the last 8 cycles (mW) | 13.905 | 12.234 | not decided | transistor, earlier run |
 | Wall time of the bench (min) | 82.2 | 77.3 | over 90 | all, with up to seven other runs on 8 cores |
 
-The signoff run at tt was made before the monitor's ripple count was added to the settling run. Its settling run reached gear 3 at edge 197 and held DIV within 2 ps of REF, but the lock detector's monitor reading then read zero and the logic declared a loss at edge 305 (Closed loop notes, section 3.10), so it printed locked = 0, and lock_tt stands in signoff/pending until CI runs the bench again. The settling run alone was then repeated outside signoff with the monitor's ripple count, from the fixture figures of that run (the same deck, by a short script on the run's header and netlists). It reached gear 3 at edge 196, held -1.09 ps worst and -0.23 ps mean over its last 16 cycles, all in gear 3, and ended on fine code 78, so it printed settle_locked = 1. Its figures are given in parentheses in the table. The ten transistor cycles and the model's repeat do not depend on that part of the settling run, because both start from the fine code that it held (78), the same code as the repeated run.
+The CI run is the clean-clone run of commit 7a1b3bc, on the schematic, with the AND-OR phase selection. Its settling runs locked at every corner. Its ten transistor cycles, which take about 45 core-minutes a corner, had not ended when this table was written, so the transistor rows come from the earlier runs of `signoff sim signoff/bulvane.toml loop --corner CORNER`, made before the AND-OR phase selection and from the settled codes 78 (tt) and 86 (ss_hot). The earlier run at tt printed locked = 0 because its settling run, made before the monitor's ripple count was added, lost lock at the lock reading (Closed loop notes, section 3.10), and its run at ff_cold ended at the bench's time limit of that run, inside the ten cycles. The rows lock_tt, lock, power and model_agreement are judged by CI's run of the present design.
 
 In the ten cycles, gear 1 moves DIV by 2.1 to 4.6 ps a cycle, more as the integral ramps, and DIV crosses REF six (tt) and seven (ss_hot) cycles after the step. The model and the transistors took the same fine code at every edge at both corners. At tt the model moves DIV 0.1 to 0.3 ps a cycle less than the transistors while the code holds, and 1.1 ps less in the cycle after the code's step down by four, so the largest difference is 3.0 ps at edge 15. At ss_hot the model moves DIV 1.1 ps more in the first cycle and 0.1 to 0.4 ps a cycle more until the code's step down, after which the difference shrinks by 1.0 ps, so the largest difference is 2.2 ps at edge 13. The CPU time of the bench is about 70 core-minutes a corner, of which the ten transistor cycles take about 45 (from the ngspice processes of the tt and ss_hot runs), against the 15 a corner allotted, and it stands in signoff/pending. At ff_cold the ten transistor cycles had not ended when the run reached the bench's time limit of 90 minutes (since raised to 150), so that run printed no transistor, power or model figure.
 
