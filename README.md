@@ -190,6 +190,23 @@ Two commands set up the tools and run the tests:
 make test        # netlists, logic, unit tests, and signoff run on each configuration
 ```
 
+`.ci/run` prints the CPU time of the whole run, user and system time of its children, as its last line. The whole CI must stay within 300 core-minutes. From the benches' own CPU counts it comes to about 470 core-minutes with the present benches, which is over that budget. The parts are given in the following table (schematic runs, the bench's CPU on a shared machine).
+
+| Runs | Core-minutes |
+|------|--------------|
+| osc, 3 corners | about 24 |
+| fine, 3 corners and 5 samples | about 17 |
+| prescaler, 23 runs | about 104 |
+| Fault phasesel_iq_crossed, 5 prescaler runs | about 23 |
+| detector, 8 runs | about 5 |
+| monitor, 3 corners | about 33 |
+| model, 3 corners | about 26 |
+| Fault bbpd_pair_crossed, 3 model runs | about 26 |
+| loop, 3 corners | about 210 |
+| logic bench, its fault and the unit tests | about 2 |
+
+The loop bench's ten transistor cycles at a 2 ps step (about 45 core-minutes a corner) and the monitor bench's 546 ns window run are the largest parts, and both stand in signoff/pending (loop-cpu, monitor-cost).
+
 Further targets are listed in the following table.
 
 | Target | Action |
