@@ -236,7 +236,7 @@ Findings R13 to R21 come from the review of the first closed loop on transistors
      - prescaler bench figure f4_spread_ps and the project row prescaler_f4_spread (at most 15 ps, the design's own bound, against the 1.0 ps of the budget line, which stands in signoff/pending); the model bench measures the nominal pattern at its corner and runs dj at N = 31 with it and with the two worst patterns that the row allows.
    * - R18 CI will not land on a smaller machine
      - Benches were profiled and cut: several codes read in one transient (osc, fine, model), a fine bench of its own, faults aimed at the 5-run prescaler_mismatch row and at the model's dj, the model bench down from 11 to 13 core-minutes a corner to about 8.
-     - .ci/run prints the CPU time of the whole run (README, section on CI). The loop bench takes about 70 core-minutes a corner and the monitor bench about 11, so the whole CI does not fit 300 core-minutes; both stand in signoff/pending (loop-cpu, monitor-cost).
+     - .ci/run prints the CPU time of the whole run (README, section 4). The loop bench takes about 70 core-minutes a corner and the monitor bench about 11, so the whole CI does not fit 300 core-minutes; both stand in signoff/pending (loop-cpu, monitor-cost).
    * - R19 Smaller faults of the first loop
      - The model runs the real logic, so it carries gear 3's one-sided step on P0. make loop runs with pipefail and checks for one history of its own. .ci/run runs apt-get update.
      - tests/model_plant.test.py (test_pulsed_step_is_one_sided), the loop target of the Makefile, .ci/run.
