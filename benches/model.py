@@ -6,7 +6,6 @@
 import json
 import math
 import os
-import resource
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -22,15 +21,6 @@ from model import measures, noise  # noqa: E402
 from model.closed_loop import run_scenarios  # noqa: E402
 
 
-def cpu_seconds():
-    """CPU time of this process and of every child it has waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
-
-
 class Stages:
     """CPU seconds of each stage, ngspice and the logic simulator included."""
 
@@ -38,9 +28,9 @@ class Stages:
         self.seconds = {}
 
     def __call__(self, name, work):
-        started = cpu_seconds()
+        started = decks.cpu_seconds()
         result = work()
-        self.seconds[name] = cpu_seconds() - started
+        self.seconds[name] = decks.cpu_seconds() - started
         return result
 
 

@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import time as clock
 from dataclasses import dataclass, field
@@ -280,6 +281,15 @@ def pwl(points):
 # Each job is (name, make, needs): make() returns the deck once every job
 # named in needs has finished, so it can place itself from their results.
 # Ready jobs start in list order, at most parallel at once.
+
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
 
 def run_jobs(corner, jobs, parallel=1, timeout=1800):
     waiting = list(jobs)

@@ -4,13 +4,13 @@
 
 import math
 import os
-import resource
 import subprocess
 import sys
 
 import numpy as np
 
 from model.closed_loop import run_scenarios
+from model_decks import cpu_seconds
 
 PERIOD = 8e-9
 BAND_STEP = 40e6
@@ -183,14 +183,6 @@ def repeat(fit, edges, offsets):
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
-
-def cpu_seconds():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
-
 
 def main(root):
     folder = os.environ.get("SIGNOFF_DIR")
