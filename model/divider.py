@@ -60,10 +60,16 @@ class Rotation:
         self.shift = 0.0
 
     def advance_period(self):
-        for _ in range(self.params.swallow):
-            self.shift += self.params.step_deviation_s[self.step]
-            self.step = (self.step + 1) % 4
+        self.shift, self.step = self.next_period()
         return self.shift
+
+    def next_period(self):
+        """Shift and step after the next period, without taking it."""
+        shift, step = self.shift, self.step
+        for _ in range(self.params.swallow):
+            shift += self.params.step_deviation_s[step]
+            step = (step + 1) % 4
+        return shift, step
 
 
 # ------------------------------------------------------------------------------

@@ -230,12 +230,33 @@ class Plant:
     # Detector
     # --------------------------------------------------------------------------
     # DIV is high from each rise for the first three F4 periods, and held high
-    # while the counters wait for their start.
+    # while the counters wait for their start. Once RESTART falls DIV is low
+    # until the counters land it.
+
+    # A DIV rise later than the code delay after REF comes after the cycle's
+    # horizon, so the phase error takes the pending landing or the next rise
+    # at the present frequency, whichever edge lies nearest REF.
+
+    def _coming_rise(self, reference):
+        if self.landing_time is not None:
+            return self.landing_time
+        if self.held:
+            return None
+        limit = reference + 0.5 * self.period
+        time = self.oscillator.time_of_phase(self.next_rise_phase, limit)
+        if time is None:
+            return None
+        shift, _ = self.rotation.next_period()
+        return time + shift
 
     def _decide(self, reference):
         sample = self.detector.sampling_time(reference)
+        coming = self._coming_rise(reference)
         if self.held or (self.landing_time is not None and not self.rises):
-            return 1, math.nan
+            if coming is None or not abs(coming - reference) < 0.5 * self.period:
+                return 1, math.nan
+            # DIV is low until it lands after REF, so REF wins the arbiter
+            return 0, coming - reference
 
         edges = []
         for rise, fall in self.rises:
@@ -251,7 +272,8 @@ class Plant:
         time, rising = min(edges, key=lambda edge: abs(sample - edge[0]))
         early = self.detector.decide(sample - time, high, rising)
 
-        nearest = min((rise for rise, _ in self.rises), key=lambda rise: abs(rise - reference))
+        rises = [rise for rise, _ in self.rises] + ([coming] if coming is not None else [])
+        nearest = min(rises, key=lambda rise: abs(rise - reference))
         return early, nearest - reference
 
     # --------------------------------------------------------------------------

@@ -138,6 +138,20 @@ class PlantTest(unittest.TestCase):
         self.assertEqual(quiet.div_rises, [])
         self.assertAlmostEqual(landed.div_rises[0], 3 * PERIOD - 0.3e-9, delta=1e-15)
 
+    def test_late_landing_reads_late(self):
+        # landing later than the code delay comes after the cycle's horizon
+        for late in (0.35e-9, 0.45e-9):
+            divider = DividerParams(landing_s=late)
+            plant = Plant(oscillator(), divider, DetectorParams(), start_error_s=1.7e-9)
+            plant.cycle(Codes(), restart=1)
+            plant.cycle(Codes(), restart=0)
+            landed = plant.cycle(Codes(), restart=0)
+            after = plant.cycle(Codes(), restart=0)
+            self.assertEqual(landed.early, 0)
+            self.assertAlmostEqual(landed.phase_error_s, late, delta=1e-15)
+            self.assertEqual(after.early, 0)
+            self.assertAlmostEqual(after.phase_error_s, late, delta=1e-13)
+
     def test_pulse_unit_acts_for_one_f4_period(self):
         plant = Plant(oscillator(), DividerParams(), DetectorParams())
         errors = [result.phase_error_s for result in run(plant, Codes(pulse=1), 4)]

@@ -243,6 +243,10 @@ A split change first took as its lag the latest settling of its two ramps. At ff
 ### 7.23 A false loss of lock in the noise run
 The tt run with the filtered tail gave rj_rms_ps = 0.538 with `rj_runs_out_of_gear` = 1. Its fit and RTL stage was run again from the measured files of that run folder, with no ngspice run. Both runs with device noise, the quiet run and the run with REF tones, lost lock at cycle 5060 and relocked at cycle 5385 after a restart from gear 0. The last two sign windows before the loss summed -24 and +24 (-26 and +26 with the tones). No carry, trim, end of the integral or fall-back took part, the fine code held 73 throughout, and DIV stayed within about 1 ps of REF. After an excursion of the detector's slow wander the final gear slews for about 30 decisions and then overshoots, and the loss rule counted that swing although its windows have opposite signs. Each source alone (the oscillator's phase steps, the detector's white noise or its wander) held the final gear, with window sums of at most 18, 10 and 20. Of 16 noise seeds with the same model and the former rule, only the bench's own seed lost lock, and the other 15 held with rj of 0.32 to 0.37 ps. The loop therefore follows this noise, and the fault lay in the loss rule. A loss now takes three consecutive windows of 24 or more (Control logic notes, section 12). The same run then holds the final gear with rj_rms_ps = 0.336, and all 16 seeds hold. The whole bench with the change (`signoff sim signoff/bulvane.toml model --corner tt --samples 0`) gave the same rj, `rj_runs_out_of_gear` = 0 and bandwidth_mhz = 2.542, and at ss_hot rj_rms_ps = 0.514 and bandwidth_mhz = 1.522.
 
+### 7.24 A late landing read one cycle late
+
+In the loop bench's CI run at ss_hot the counters landed DIV 392.8 ps after REF edge 4, and the model's repeat stopped with a DIV that had not landed. The plant runs each cycle only to the code delay (0.2 ns) after REF, so a rise later than that was not yet known when the edge was decided. It reported no phase at the landing edge and then paired every later DIV with the next REF (-7.6 ns), and it took the held-high DIV of the restart as early while the transistors' DIV was low until it landed. The phase error now takes the pending landing, or the next rise at the present frequency, whichever lies nearest REF, and a DIV that lands after REF reads late. Decisions in lock and every logic bench case are unchanged. tests/model_plant.test.py checks landings 0.35 and 0.45 ns late.
+
 ## 8 Planted Fault
 
 The fault bbpd_pair_crossed (tests/faults/bbpd_pair_crossed.patch) crosses the gates of the StrongARM input pair in bbpd, so EARLY answers with the opposite sign. Its [[fault]] entry in the Model section of signoff/bulvane.toml expects spec:model_dj_held to fail, because dj itself misses at ff_cold without the fault once the dj runs at N = 31 take the F4 pattern that splits the DIV edges at the 15 ps bound (8.287 ps in the CI run of the present design). It was checked on a patched copy of the project, with its netlists made again by `make netlists`, by `signoff sim signoff/bulvane.toml model --corner CORNER --samples 0` at each corner. The figures of the patched copy and of the clean runs of section 5 are given in the following table.
