@@ -14,20 +14,20 @@ Bulvane is a 4.000 GHz integer-N bang-bang digital PLL that makes the forwarded 
 
 ## 1 Results
 
-Every figure below comes from the schematic netlists of the blocks, with no layout extracted. The osc, fine, prescaler and loop figures were printed by `signoff sim signoff/bulvane.toml BENCH --corner CORNER`, the same benches that `signoff run` judges in CI. The rows of the specification are given in the following table.
+Every figure below comes from the schematic netlists of the blocks, with no layout extracted. The osc, fine, prescaler, detector and monitor figures of this section were printed in the clean-clone CI run of commit 7a1b3bc (`signoff run signoff/bulvane.toml` through .ci/run), and the other figures name their runs. The rows of the specification are given in the following table.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |-----|-------|----|--------|---------|-------|
-| coverage_low, lowest frequency (GHz) | at most 3.85 | 3.617 | 3.480 | 3.755 | osc |
-| coverage_high, highest frequency (GHz) | at least 4.03 | 4.315 | 4.176 | 4.454 | osc |
+| coverage_low, lowest frequency (GHz) | at most 3.85 | 3.623 | 3.482 | 3.759 | osc |
+| coverage_high, highest frequency (GHz) | at least 4.03 | 4.315 | 4.178 | 4.454 | osc |
 | band_overlap, smallest (% of the band step) | at least 30 | 166 | 120 | 214 | osc |
-| osc_stress, largest device voltage (V) | at most 1.65 | 1.460 | 1.332 | 1.574 | osc |
-| fine_step, stretch (MHz) | 0.5 to 2 | 0.852 | 0.734 | 0.978 | osc |
+| osc_stress, largest device voltage (V) | at most 1.65 | 1.471 | 1.344 | 1.580 | osc |
+| fine_step, stretch (MHz) | 0.5 to 2 | 0.846 | 0.734 | 0.974 | osc |
 | prescaler_count, miscounts at 3.6, 4.0 and 4.3 GHz, N = 31 and 32 | 0 | 0 | 0 | 0 | prescaler |
 | prescaler_checked, periods a run | at least 8 | 8 | 8 | 8 | prescaler |
 | prescaler_mismatch, miscounts in 5 fixed-seed samples, 4.3 GHz, N = 31 | 0 | 0 | | | prescaler |
-| prescaler_transfer (project row), smallest lead of a make or break over the old phase's edge (ps) | at least 100 | 355.7 | 217.5 | 437.1 | prescaler |
-| prescaler_f4_spread (project row), spread of the four F4 step periods in 5 fixed-seed samples, 4.3 GHz, N = 31 (ps) | at most 15 | 5.28 to 14.37 | | | prescaler |
+| prescaler_transfer (project row), smallest lead of a make or break over the old phase's edge (ps) | at least 100 | 355.7 | 217.4 | 437.1 | prescaler |
+| prescaler_f4_spread (project row), spread of the four F4 step periods in 5 fixed-seed samples, 4.3 GHz, N = 31 (ps) | at most 15 | 5.28 to 14.36 | | | prescaler |
 | lock_tt and lock, locked (two-run form), earlier runs (section 2) | 1 | 0 | 1 | not decided | loop |
 | power, in lock (mW), earlier run (section 2) | at most 50 | 13.905 | | | loop |
 | model_agreement, model against transistors on a 20 ps REF step (%), earlier runs (section 2) | at most 20 | 15.08 | 10.03 | not decided | loop |
@@ -35,28 +35,28 @@ Every figure below comes from the schematic netlists of the blocks, with no layo
 
 The power row is set at tt only. The loop bench printed 12.234 mW at ss_hot, and its run at ff_cold printed no power. The loop figures are described in section 2.
 
-The monitor figures come from `signoff sim signoff/bulvane.toml monitor --corner CORNER`, one corner at a time, on the schematic with the segmented fine bank and the tail as it was before the filtered tail landed. Its logic, ripple3 and gated edges of I agreed at every corner. The bench took 12.1, 10.5 and 12.5 minutes of CPU at tt, ss_hot and ff_cold, against the 4 a corner that CI allots to it, because its 546 ns window run needs 170 to 250 Newton iterations a simulated nanosecond over the whole divider and ripple3 (Monitor bench notes, section 5). That cost stands in signoff/pending.
+The monitor row was met at every corner in the CI run, with the filtered tail and the AND-OR phase selection (schematic). Earlier runs of `signoff sim signoff/bulvane.toml monitor --corner CORNER`, one corner at a time and before the filtered tail, took 12.1, 10.5 and 12.5 minutes of CPU at tt, ss_hot and ff_cold, against the 4 a corner that CI allots to it, because its 546 ns window run needs 170 to 250 Newton iterations a simulated nanosecond over the whole divider and ripple3 (Monitor bench notes, section 5). That cost stands in signoff/pending.
 
 The model rows (dj, ref_spur, rj, lock_time, bandwidth) come from the model bench and model_agreement from the loop bench, as given in their sections. The flow rows need the OpenROAD flow of the logic, which is not built yet, so they fail and stand in signoff/pending with every other open item.
 
-The oscillator's own rows are given in the following table, from the same runs of the osc and fine benches.
+The oscillator's own rows are given in the following table, from the osc and fine benches of the clean-clone CI run of commit 7a1b3bc (schematic, filtered tail).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |-----|-------|----|--------|---------|-------|
-| settle_error, band 8 at fine code 64, reading against one 30 ns later (MHz) | at most 0.1 | 0.011 | 0.026 | 0.043 | osc |
+| settle_error, band 8 at fine code 64, reading against one 30 ns later (MHz) | at most 0.1 | 0.069 | 0.033 | 0.104 | osc |
 | band_overlap_low_gain, smallest overlap with the fine gain 30 % low (%) | at least 30 | 86 | 54 | 120 | osc |
-| fine_step_low, smallest step of the fine range (mean steps) | at least 0.5 | 0.943 | 0.938 | 0.897 | fine |
-| fine_step_high, largest step of the fine range (mean steps) | at most 1.5 | 1.042 | 1.158 | 1.145 | fine |
-| fine_step_low_mismatch, 5 fixed-seed samples (mean steps) | at least 0.5 | 0.714 to 0.934 | | | fine |
-| fine_step_high_mismatch, 5 fixed-seed samples (mean steps) | at most 1.5 | 1.043 to 1.136 | | | fine |
+| fine_step_low, smallest step of the fine range (mean steps) | at least 0.5 | 0.947 | 0.868 | 0.938 | fine |
+| fine_step_high, largest step of the fine range (mean steps) | at most 1.5 | 1.053 | 1.188 | 1.114 | fine |
+| fine_step_low_mismatch, 5 fixed-seed samples (mean steps) | at least 0.5 | 0.864 to 0.970 | | | fine |
+| fine_step_high_mismatch, 5 fixed-seed samples (mean steps) | at most 1.5 | 1.133 to 1.444 | | | fine |
 
 Further figures of the same runs are given in the following table.
 
 | Figure | tt | ss_hot | ff_cold | Bench |
 |--------|----|--------|---------|-------|
-| Swing a side, lowest band to highest (V) | 0.421 to 0.566 | 0.318 to 0.518 | 0.494 to 0.596 | osc |
-| Mean fine step in band 8 (MHz) | 0.852 | 0.734 | 0.970 | fine |
-| Every step of the fine range, band 8 (mean steps; nominal, and 5 fixed-seed samples at tt) | 0.924 to 1.091, samples 0.819 to 1.226 | 0.902 to 1.186 | 0.842 to 1.171 | make fine-carry |
+| Swing a side, lowest band to highest (V) | 0.427 to 0.570 | 0.324 to 0.526 | 0.496 to 0.597 | osc |
+| Mean fine step in band 8 (MHz) | 0.845 | 0.733 | 0.963 | fine |
+| Every step of the fine range, band 8 (mean steps; nominal, and 5 fixed-seed samples at tt), unfiltered tail | 0.924 to 1.091, samples 0.819 to 1.226 | 0.902 to 1.186 | 0.842 to 1.171 | make fine-carry |
 | Quadrature skew at div2ms, largest over 6 runs (ps) | 0.32 | 0.42 | 0.39 | prescaler |
 | Quadrature skew with mismatch, 5 fixed-seed samples at 4.3 GHz, N = 31 (ps) | 0.26 to 2.75 | | | prescaler |
 | Spread of the four F4 step periods at N = 31, largest over 3 runs (ps) | 1.11 | 2.15 | 0.51 | prescaler |
