@@ -87,10 +87,10 @@ In the same run the cold starts locked within 5.27 to 6.30 us and the preset sta
 |--------|-------------------|---------------------|---------------|
 | Starts locked after 10 us, or never | 33 | 0 | 0 |
 | Median lock time (us) | 7.80 | 5.78 | 5.91 |
-| 99th percentile (us) | 12.19 | 6.81 | 7.32 |
+| 99th percentile (us) | 12.19 | 6.81 | 7.45 |
 | Slowest start that locked (us) | 18.20 | 7.45 | 8.34 |
 
-The present logic has the lock sum of 8 that the plan gives and the carry trim of the last gear. A sweep took 9.5 to 13 core-minutes. It is run by hand and is not part of CI.
+The present logic has the lock sum of 8 that the plan gives, the carry trim of the last gear and the loss after three windows, and its column was run after the plant read a late landing against its own REF edge (Loop model notes, section 7.24). A sweep took 9.5 to 13 core-minutes. It is run by hand and is not part of CI.
 
 The model rows come from the loop model, fitted at each corner from the schematic netlists of the blocks and closed around the RTL in Icarus (Loop model notes). The figures at tt and ff_cold were printed by the model bench in the clean-clone CI run of commit 7a1b3bc, and those at ss_hot by `signoff sim signoff/bulvane.toml model --corner ss_hot --samples 0` after the divider run's operating point was mended, on the same circuits and model. They are given in the following table. rj is an estimate from device noise.
 

@@ -281,7 +281,7 @@ The record is the 1000-start run `python3 benches/lock_sweep.py --runs 1000 --se
 | 99th percentile (us) | 12.19 | 6.81 |
 | Slowest that locked (us) | 18.20 | 7.45 |
 
-The present logic, with the lock sum of 8 and the carry trim of section 11, locked every one of the same 1000 starts, with a median of 5.91 us, a 99th percentile of 7.32 us and a slowest start of 8.34 us (the same command). With a lock sum of 12 the logic locked 225 starts within 5.0 to 5.5 us, 443 within 5.5 to 6.0 us, 292 within 6.0 to 6.5 us, 38 within 6.5 to 7.0 us and 2 within 7.0 to 7.5 us. The mean cycles spent in each step are given in the following table.
+The present logic, with the lock sum of 8 and the carry trim of section 11, locked every one of the same 1000 starts, with a median of 5.91 us, a 99th percentile of 7.45 us (7.32 us before the plant read a late landing against its own REF edge, Loop model notes, section 7.24) and a slowest start of 8.34 us (the same command). With a lock sum of 12 the logic locked 225 starts within 5.0 to 5.5 us, 443 within 5.5 to 6.0 us, 292 within 6.0 to 6.5 us, 38 within 6.5 to 7.0 us and 2 within 7.0 to 7.5 us. The mean cycles spent in each step are given in the following table.
 
 | Step | Before the rework | Rework, lock sum 12 |
 |------|-------------------|---------------|
