@@ -28,12 +28,12 @@ Every figure below comes from the schematic netlists of the blocks, with no layo
 | prescaler_mismatch, miscounts in 5 fixed-seed samples, 4.3 GHz, N = 31 | 0 | 0 | | | prescaler |
 | prescaler_transfer (project row), smallest lead of a make or break over the old phase's edge (ps) | at least 100 | 355.7 | 217.4 | 437.1 | prescaler |
 | prescaler_f4_spread (project row), spread of the four F4 step periods in 5 fixed-seed samples, 4.3 GHz, N = 31 (ps) | at most 15 | 5.28 to 14.36 | | | prescaler |
-| lock_tt and lock, locked (two-run form), earlier runs (section 2) | 1 | 0 | 1 | not decided | loop |
-| power, in lock (mW), earlier run (section 2) | at most 50 | 13.905 | | | loop |
-| model_agreement, model against transistors on a 20 ps REF step (%), earlier runs (section 2) | at most 20 | 15.08 | 10.03 | not decided | loop |
+| lock_tt and lock, locked (two-run form) | 1 | 1 | 1 | 1 | loop |
+| power, in lock (mW) | at most 50 | 14.338 | | | loop |
+| model_agreement, model against transistors on a 20 ps REF step (%) | at most 20 | 26.55 | 23.01 | 14.85 | loop |
 | monitor, reading over a 64-cycle window at N = 32 | 511 to 513 | 512 | 512 | 512 | monitor |
 
-The power row is set at tt only. The loop bench printed 12.234 mW at ss_hot, and its run at ff_cold printed no power. The loop figures are described in section 2.
+The power row is set at tt only. The loop bench printed 12.602 mW at ss_hot and 16.101 mW at ff_cold in the CI run. The loop figures are described in section 2.
 
 The monitor row was met at every corner in the CI run, with the filtered tail and the AND-OR phase selection (schematic). Earlier runs of `signoff sim signoff/bulvane.toml monitor --corner CORNER`, one corner at a time and before the filtered tail, took 12.1, 10.5 and 12.5 minutes of CPU at tt, ss_hot and ff_cold, against the 4 a corner that CI allots to it, because its 546 ns window run needs 170 to 250 Newton iterations a simulated nanosecond over the whole divider and ripple3 (Monitor bench notes, section 5). That cost stands in signoff/pending.
 
@@ -142,16 +142,15 @@ The figures of the loop bench, from `signoff sim signoff/bulvane.toml loop --cor
 | Gear 3 from REF edge | 196 | 164 | 179 | settling, CI run |
 | Worst and mean DIV - REF over the last 16 cycles (ps) | -1.51, -0.49 | -2.18, -1.24 | -1.33, -0.56 | settling, CI run |
 | Settling run locked, and its fine code at the end | 1, 74 | 1, 83 | 1, 50 | settling, CI run |
-| REF step, DIV - REF at edge 5 (ps) | 19.77 | 22.00 | not decided | transistor, earlier run |
-| Oscillator periods in each of the 10 cycles | 32 | 32 | not decided | transistor, earlier run |
-| Code steps judged, and of the wrong sign | 6, 0 | 7, 0 | not decided | transistor, earlier run |
-| Phase moves judged, and of the wrong sign | 3, 0 | 5, 0 | not decided | transistor, earlier run |
-| locked, as printed | 0 | 1 | not decided | settling and transistor, earlier run |
-| model_error_pct (%), and the edge of the largest difference | 15.08, 15 | 10.03, 13 | not decided | transistor and model, earlier run |
-| Supply power over the last 8 cycles (mW) | 13.905 | 12.234 | not decided | transistor, earlier run |
+| REF step, DIV - REF at edge 5 (ps) | 19.60 | 21.71 | 19.82 | transistor, CI run |
+| Oscillator periods in each of the 10 cycles | 32 | 32 | 32 | transistor, CI run |
+| Code steps and phase moves of the wrong sign | 0, 0 | 0, 0 | 0, 0 | transistor, CI run |
+| locked, as printed | 1 | 1 | 1 | settling and transistor, CI run |
+| model_error_pct (%), and the edge of the largest difference | 26.55, 15 | 23.01, 14 | 14.85, 15 | transistor and model, CI run (ss_hot repeated with the present plant) |
+| Supply power over the last 8 cycles (mW) | 14.338 | 12.602 | 16.101 | transistor, CI run |
 | Wall time of the bench (min) | 82.2 | 77.3 | over 90 | all, with up to seven other runs on 8 cores |
 
-The CI run is the clean-clone run of commit 7a1b3bc, on the schematic, with the AND-OR phase selection. Its settling runs locked at every corner. Its ten transistor cycles, which take about 45 core-minutes a corner, had not ended when this table was written, so the transistor rows come from the earlier runs of `signoff sim signoff/bulvane.toml loop --corner CORNER`, made before the AND-OR phase selection and from the settled codes 78 (tt) and 86 (ss_hot). The earlier run at tt printed locked = 0 because its settling run, made before the monitor's ripple count was added, lost lock at the lock reading (Closed loop notes, section 3.10), and its run at ff_cold ended at the bench's time limit of that run, inside the ten cycles. The rows lock_tt, lock, power and model_agreement are judged by CI's run of the present design.
+The CI run is the clean-clone run of commit 7a1b3bc, on the schematic, with the AND-OR phase selection. Its settling runs locked at every corner, and its ten transistor cycles held 32 periods each with no correction of the wrong sign. At ss_hot the counters landed DIV 392.8 ps after REF edge 4, later than the model's plant could read, so the bench's model repeat stopped there; the repeat was made again from that run's fit and response files with the plant as mended (Loop model notes, section 7.24), which gave 23.01 %. The model follows the transistors within about 1 ps while DIV slews, and the error comes from one detector decision near the zero crossing that falls one edge apart, which moves the fine code by four steps. model_agreement stands in signoff/pending at tt and ss_hot. The ten transistor cycles took about 76 core-minutes at ff_cold (cpu_runner_s of the bench, whole runner).
 
 In the ten cycles, gear 1 moves DIV by 2.1 to 4.6 ps a cycle, more as the integral ramps, and DIV crosses REF six (tt) and seven (ss_hot) cycles after the step. The model and the transistors took the same fine code at every edge at both corners. At tt the model moves DIV 0.1 to 0.3 ps a cycle less than the transistors while the code holds, and 1.1 ps less in the cycle after the code's step down by four, so the largest difference is 3.0 ps at edge 15. At ss_hot the model moves DIV 1.1 ps more in the first cycle and 0.1 to 0.4 ps a cycle more until the code's step down, after which the difference shrinks by 1.0 ps, so the largest difference is 2.2 ps at edge 13. The CPU time of the bench is about 70 core-minutes a corner, of which the ten transistor cycles take about 45 (from the ngspice processes of the tt and ss_hot runs), against the 15 a corner allotted, and it stands in signoff/pending. At ff_cold the ten transistor cycles had not ended when the run reached the bench's time limit of 90 minutes (since raised to 150), so that run printed no transistor, power or model figure.
 
