@@ -150,9 +150,9 @@ The figures of the loop bench, from `signoff sim signoff/bulvane.toml loop --cor
 | Supply power over the last 8 cycles (mW) | 14.338 | 12.602 | 16.101 | transistor, CI run |
 | Wall time of the bench (min) | 82.2 | 77.3 | over 90 | all, with up to seven other runs on 8 cores |
 
-The CI run is the clean-clone run of commit 7a1b3bc, on the schematic, with the AND-OR phase selection. Its settling runs locked at every corner, and its ten transistor cycles held 32 periods each with no correction of the wrong sign. At ss_hot the counters landed DIV 392.8 ps after REF edge 4, later than the model's plant could read, so the bench's model repeat stopped there; the repeat was made again from that run's fit and response files with the plant as mended (Loop model notes, section 7.24), which gave 23.01 %. The model follows the transistors within about 1 ps while DIV slews, and the error comes from one detector decision near the zero crossing that falls one edge apart, which moves the fine code by four steps. model_agreement stands in signoff/pending at tt and ss_hot. The ten transistor cycles took about 76 core-minutes at ff_cold (cpu_runner_s of the bench, whole runner).
+The CI run is the clean-clone run of commit 7a1b3bc, on the schematic, with the AND-OR phase selection. Its settling runs locked at every corner, and its ten transistor cycles held 32 periods each with no correction of the wrong sign. At ss_hot the counters landed DIV 392.8 ps after REF edge 4, later than the model's plant could read, so the bench's model repeat stopped there; the repeat was made again from that run's fit and response files with the plant as mended (Loop model notes, section 7.24), which gave 23.01 %. The model follows the transistors within about 1 ps while DIV slews, and the error comes from one detector decision near the zero crossing that falls one edge apart, which moves the fine code by four steps. model_agreement stands in signoff/pending at tt and ss_hot. The whole loop runner (preset, fixture, settling run and ten transistor cycles) took 75.6 core-minutes at ff_cold (cpu_runner_s of the bench).
 
-In the ten cycles, gear 1 moves DIV by 2.1 to 4.6 ps a cycle, more as the integral ramps, and DIV crosses REF six (tt) and seven (ss_hot) cycles after the step. The model and the transistors took the same fine code at every edge at both corners. At tt the model moves DIV 0.1 to 0.3 ps a cycle less than the transistors while the code holds, and 1.1 ps less in the cycle after the code's step down by four, so the largest difference is 3.0 ps at edge 15. At ss_hot the model moves DIV 1.1 ps more in the first cycle and 0.1 to 0.4 ps a cycle more until the code's step down, after which the difference shrinks by 1.0 ps, so the largest difference is 2.2 ps at edge 13. The CPU time of the bench is about 70 core-minutes a corner, of which the ten transistor cycles take about 45 (from the ngspice processes of the tt and ss_hot runs), against the 15 a corner allotted, and it stands in signoff/pending. At ff_cold the ten transistor cycles had not ended when the run reached the bench's time limit of 90 minutes (since raised to 150), so that run printed no transistor, power or model figure.
+In the ten cycles of the CI run, gear 1 moves DIV by 2.5 to 4.6 ps a cycle, more as the integral ramps, and DIV crosses REF seven or eight cycles after the step. The model took the same fine code as the transistors at every edge up to the crossing, and one edge apart after it.
 
 The whole transistor run at tt (`make loop`, bench `loop_full`) was last made with the first fine bank and the first logic, and is shown in the following figure (doc/lock_transient_tt.png, made by scripts/plot_lock.py from that run on the schematic). DIV came in from 30.4 ps at about 4.5 ps a cycle and then stayed in the gear-1 limit cycle between -12.6 and +5.8 ps. The worst offset over the last 16 cycles was -11.26 ps, so that run printed locked = 0. It has not been run with the segmented bank and the reworked logic, and stands in signoff/pending.
 
