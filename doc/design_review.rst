@@ -221,7 +221,7 @@ Findings R13 to R21 come from the review of the first closed loop on transistors
      - Covered by
    * - R13 The settling run stands in for more than the oscillator and dividers
      - The settling run keeps refbuf, bbpd and the logic as built, and only the oscillator, dividers and the monitor's ripple count are behavioural. Its oscillator carries the fine steps at the preset plus and minus four codes, the quarter step, the unit and the code lag, all read in one transient of the loaded fixture at the corner. The ten transistor cycles start from the settled codes in gear 1 with a REF step of about 20 ps placed from the predicted DIV edge (Closed loop notes).
-     - loop bench at every corner: locked (lock_tt, lock), power_mw, the count of each cycle, the sign checks on phase and code, and model_error_pct on the same ten cycles. Before the final runs the bench gave model errors of 15.08 % at tt and 10.03 % at ss_hot and 32 periods in every cycle (schematic); the figures of the final run are in the README.
+     - loop bench at every corner: locked (lock_tt, lock), power_mw, the count of each cycle, the sign checks on phase and code, and model_error_pct on the same ten cycles. In the clean-clone CI run of commit 7a1b3bc (schematic) the settling run locked and the ten cycles held 32 periods with no correction of the wrong sign at every corner, and model_error_pct was 26.55, 23.01 and 14.85 % at tt, ss_hot and ff_cold (ss_hot repeated with the mended plant), so model_agreement stands in signoff/pending at tt and ss_hot.
    * - R14 The fine bank tracks across its major binary carry
      - The fine bank was rebuilt as seven thermometer cells of 16 steps and a 4-bit binary part, every MOS capacitor driven from a rail inverter (dco notes, section 1).
      - fine bench rows fine_step_low and fine_step_high, and their mismatch rows over five fixed-seed samples at tt (0.5 to 1.5 mean steps, settled); make fine-carry (doc/fine_carry.txt, every step at three corners and five samples, 0.82 to 1.23 mean steps); dj of the model bench, whose runs take the measured local steps and the 0.5 and 1.5 mean steps that the rows allow at the lock code.
