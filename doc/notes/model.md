@@ -247,6 +247,14 @@ The tt run with the filtered tail gave rj_rms_ps = 0.538 with `rj_runs_out_of_ge
 
 In the loop bench's CI run at ss_hot the counters landed DIV 392.8 ps after REF edge 4, and the model's repeat stopped with a DIV that had not landed. The plant runs each cycle only to the code delay (0.2 ns) after REF, so a rise later than that was not yet known when the edge was decided. It reported no phase at the landing edge and then paired every later DIV with the next REF (-7.6 ns), and it took the held-high DIV of the restart as early while the transistors' DIV was low until it landed. The phase error now takes the pending landing, or the next rise at the present frequency, whichever lies nearest REF, and a DIV that lands after REF reads late. Decisions in lock and every logic bench case are unchanged. tests/model_plant.test.py checks landings 0.35 and 0.45 ns late.
 
+### 7.25 No operating point in the divider run at ss_hot
+
+With the AND-OR phase selection the divider run, which reads the F4 pattern, found no operating point at ss_hot in the CI run of commit 7a1b3bc, and the bench stopped there. The run now starts phasesel's AND-OR node at VDD and F4 at ground by `.ic`, as the prescaler bench does, and the bench ran through at ss_hot.
+
+### 7.26 The worst F4 pattern did not split the DIV edges
+
+The dj runs at N = 31 took one pattern at the spread bound, two adjacent steps at +s/2 and two at -s/2, which moves DIV furthest but keeps two DIV edges together in the middle. A review of the phase selection pointed out that the same spread can split the four edges into two pairs s/2 apart, which leaves the bang-bang detector a dead zone. That pattern (0, -s/2, 0, +s/2) now runs as well, and it is the worst run at every corner: 7.678, 5.742 and 8.287 ps at tt, ss_hot and ff_cold, against about 1.5 to 2 ps with the measured pattern. tests/model_plant.test.py checks that no pattern inside the spread leaves a wider middle gap.
+
 ## 8 Planted Fault
 
 The fault bbpd_pair_crossed (tests/faults/bbpd_pair_crossed.patch) crosses the gates of the StrongARM input pair in bbpd, so EARLY answers with the opposite sign. Its [[fault]] entry in the Model section of signoff/bulvane.toml expects spec:model_dj_held to fail, because dj itself misses at ff_cold without the fault once the dj runs at N = 31 take the F4 pattern that splits the DIV edges at the 15 ps bound (8.287 ps in the CI run of the present design). It was checked on a patched copy of the project, with its netlists made again by `make netlists`, by `signoff sim signoff/bulvane.toml model --corner CORNER --samples 0` at each corner. The figures of the patched copy and of the clean runs of section 5 are given in the following table.

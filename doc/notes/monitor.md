@@ -138,6 +138,10 @@ At 62.5 ps the window run stopped at 38.4 ns with "Timestep too small" on LP, al
 
 At the crossing of ss MOS, -40 °C and 1.14 V with worst-case passives (make crossings, W = 16), the operating point of the window run did not converge. Source stepping failed and the transient operating point stopped with "Timestep too small", after about 4.5 minutes of CPU. The fixture and calibration runs of the same corner converged, and the window run converged at the other three crossings. Gmin stepping in place of `gminsteps=0`, and `itl1=500`, were tried by hand on the failing deck, and a run of the bench whose dac bridge drove EN and CLR low, in place of mid-rail, while the logic's outputs were still unknown before its first clock edge. Each failed the same way. At the same crossing the prescaler bench, which holds the same divider and bias cell with no XSPICE device, failed its operating point too, at node xbias.ng (make crossings, after the AND-OR phase selection landed). The bench is unchanged, and the miss stands in signoff/pending.
 
+### 6.8 No operating point with the AND-OR phase selection
+
+Once phasesel formed F4 in one AND-OR gate, the window run's operating point failed at tt, with source stepping and gmin stepping both failing (schematic). A nodeset on the AND-OR node and F4 did not help. Setting the two by `.ic` to their reset levels (VDD and ground), beside the nodesets of the dividers, gave an operating point at tt, ss_hot and ff_cold (hand runs of the window deck), and the CI run then read 512 at every corner.
+
 ## 7 Tests
 
 The readings and the drive's helpers are tested by tests/monitor.test.tcl on synthetic runs. The known answers are 10 gated edges in a window of 10 falling edges, 8 where a count of rising edges would give 9, 9 with I and IB swapped, 512 in a long window, and ripple and logic readings of 10, 17, 16 (wraps alone), 512 and 8193. A ripple3 that misses an edge reads one low. The margin picks the nearer EN edge with either edge nearer. The fit reads 0.400 V through uneven steps and 0.250 V at eight samples a period, and the tuning factor is 1.0548 at eight steps a period. The fixture codes of band 10 and the order of the fine pins (T6 to T0, then F3 to F0) are checked. The band choice is checked with even and uneven band steps, at the top end, and for the nearer of two bands on either side. A run without a window, with two windows, with a window that never closes, with a table that ends early, without DONE, with a bit at mid-level, a missing column, a garbled or missing table, too few samples, a band below the one under it and a frequency that is not a number must each fail, and do.
