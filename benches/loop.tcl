@@ -179,6 +179,18 @@ lassign [report_run $table_run 8] ref_edges div_edges
 set osc [lmap p [waves::column $table_run v(xtop.xanalog.lp)] n [waves::column $table_run v(xtop.xanalog.ln)] {expr {$p - $n}}]
 set osc_edges [waves::crossings [waves::column $table_run time] $osc 0.0 rise]
 
+# Oscillator frequency at the start code, from edge 4 to edge 5 of this
+# run, where the code has not moved yet. The model takes it in place of the
+# fixture's reading, which differs from the top by its loads and by the
+# trapezoidal rule's pull at the steps that each run took.
+set start_codes [loop::codes_after $table_run [lrange $ref_edges 3 4] $period $vdd]
+if {[lsort -unique $start_codes] ne $settled_fine} {
+    error "loop: the fine code moved before edge 5 ($start_codes against $settled_fine)"
+}
+set run_frequency [lindex [loop::phase_line $osc_edges [lindex $ref_edges 4] [lindex $ref_edges 5]] 1]
+puts [format "hold_start_mhz = %.4f" [expr {$run_frequency / 1e6}]]
+puts [format "hold_start_error_mhz = %.4f" [expr {($run_frequency - [fixture_at $table $settled_fine]) / 1e6}]]
+
 set held [lock::check $ref_edges $div_edges $osc_edges -cycles $in_lock -window 1.0 -ratio $ratio]
 set compared [lrange $ref_edges $first end-1]
 set offsets [waves::offsets $compared $div_edges]
@@ -216,7 +228,7 @@ close $channel
 set channel [open fit.txt w]
 foreach {name value} [list band $band fine $settled_fine gear $gear swallow $swallow \
         quarter_hz [dict get $sweep quarter] unit_hz [dict get $sweep unit] lag_s $code_lag \
-        detector_offset_s $detector_offset] {
+        detector_offset_s $detector_offset run_hz $run_frequency] {
     puts $channel "$name $value"
 }
 foreach {code value} $table { puts $channel "table_$code $value" }

@@ -32,6 +32,11 @@ test search-falling {a fine bank that lowers the frequency is refused} -body {
     loop::search falling 4e9
 } -returnCodes error -match glob -result {*does not raise*}
 
+test search-final {the code found is read by the final reading} -body {
+    set found [loop::search {law 1e6} 4e9 {law 1.1e6}]
+    list [dict get $found band] [dict get $found fine] [near [dict get $found frequency] 4e9 1e6]
+} -result {8 54 1}
+
 test search-clamp {a target past the top band ends at the top fine code} -body {
     set found [loop::search {law 1e6} 5e9]
     list [dict get $found band] [dict get $found fine]

@@ -84,7 +84,8 @@ class ResponseErrorTest(unittest.TestCase):
 class FilesTest(unittest.TestCase):
 
     FIT = ("band 9\nfine 62\ngear 1\nswallow 4\nquarter_hz 2.4e5\nunit_hz 2.5e5\n"
-           "lag_s 3e-10\ndetector_offset_s -1e-12\ntable_61 3.999e9\ntable_62 4.0e9\n")
+           "lag_s 3e-10\ndetector_offset_s -1e-12\nrun_hz 4.0003e9\ntable_61 3.999e9\n"
+           "table_62 4.0e9\n")
 
     def test_fit_read(self):
         fit = bench.read_fit(written(self.FIT))
@@ -94,6 +95,19 @@ class FilesTest(unittest.TestCase):
     def test_fit_garbled_fails(self):
         with self.assertRaises(bench.ResponseError):
             bench.read_fit(written(self.FIT.replace("2.4e5", "many")))
+
+    def test_start_at_run_frequency(self):
+        fit = bench.read_fit(written(self.FIT))
+        oscillator = bench.scenario(fit, -100e-12)["oscillator"]
+        start = (oscillator["band_hz"][9] + oscillator["fine_offset_hz"][62]
+                 + 2 * oscillator["quarter_hz"] + 4 * oscillator["prop_hz"])
+        self.assertAlmostEqual(start / 4.0003e9, 1.0, places=12)
+        steps = np.diff(oscillator["fine_offset_hz"][60:63])
+        self.assertTrue(np.allclose(steps, 1e6))
+
+    def test_fit_without_run_frequency_fails(self):
+        with self.assertRaises(bench.ResponseError):
+            bench.read_fit(written(self.FIT.replace("run_hz 4.0003e9\n", "")))
 
     def test_fit_missing_value_fails(self):
         with self.assertRaises(bench.ResponseError):

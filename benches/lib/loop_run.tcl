@@ -4,12 +4,17 @@
 
 source [file join [file dirname [info script]] lock.tcl]
 
+# Largest time steps. The band search and the transistor runs take 4 ps,
+# where the trapezoidal rule pulls the tank about 3.4 MHz low. The preset's
+# last reading and the sweep that the settling run is fitted to take 2 ps,
+# because the fine steps and lag read at 4 ps are coarser than the fit.
 namespace eval loop {
-    variable root    [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable kick    "pulse(0 8m 0 10p 10p 100p 1)"
-    variable step    2e-12
-    variable edge    50e-12
-    variable t_first 1e-9
+    variable root         [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable kick         "pulse(0 8m 0 10p 10p 100p 1)"
+    variable step         4e-12
+    variable fixture_step 2e-12
+    variable edge         50e-12
+    variable t_first      1e-9
 }
 
 proc loop::setting {name} {
@@ -98,7 +103,7 @@ set loop::fixture_pins {c3 c2 c1 c0 t6 t5 t4 t3 t2 t1 t0 f3 f2 f1 f0 q2 q1 q0 d
 
 # Fixture deck around the given code sources, with the two-step start of
 # the tail described above. reading is the control text after the start.
-proc loop::fixture_deck {includes vdd sources stop saved reading} {
+proc loop::fixture_deck {includes vdd sources stop saved reading step} {
     set body [loop::includes $includes]
     append body "
 .param tail_start=0 kick_amp=0.012
@@ -114,7 +119,7 @@ let tail_start = v(xfix.xdco.xcore.tail) + 0.066
 alterparam tail_start = \$&tail_start
 reset
 save lp ln xfix.xdco.xcore.tail
-tran 2p 3n 0 2p
+tran 2p 3n 0 [format %.3g $step]
 let vd = v(lp) - v(ln)
 meas tran tail_mean avg v(xfix.xdco.xcore.tail) from=2.4n to=3n
 meas tran first_peak max vd from=0 to=0.3n
@@ -124,12 +129,12 @@ alterparam tail_start = \$&tail_mean
 alterparam kick_amp = \$&kick_next
 reset
 save $saved
-tran 2p [format %.6e $stop] 0 2p
+tran 2p [format %.6e $stop] 0 [format %.3g $step]
 $reading
 .endc"
 }
 
-proc loop::fixture_frequency {includes vdd band fine {codes {}}} {
+proc loop::fixture_frequency {includes vdd step band fine {codes {}}} {
     set codes [dict merge $loop::start_codes $codes]
     set sources {}
     foreach code $loop::fixture_pins bit [loop::fixture_levels $band $fine $codes] {
@@ -140,8 +145,8 @@ meas tran t_first when vdiff=0 rise=1 td=3n
 meas tran t_last  when vdiff=0 rise=17 td=3n
 let freq = 16/(t_last - t_first)
 print freq}
-    set name [format "fixture_%02d_%03d_%d_%d_%03d" $band $fine {*}[dict values $codes]]
-    loop::value [loop::simulate $name [loop::fixture_deck $includes $vdd $sources 8e-9 "lp ln" $reading]] freq
+    set name [format "fixture_%02d_%03d_%d_%d_%03d_%gps" $band $fine {*}[dict values $codes] [expr {$step * 1e12}]]
+    loop::value [loop::simulate $name [loop::fixture_deck $includes $vdd $sources 8e-9 "lp ln" $reading $step]] freq
 }
 
 # ------------------------------------------------------------------------------
@@ -203,7 +208,7 @@ proc loop::fixture_sweep {includes vdd band fine} {
     }
     set name [format "sweep_%02d_%03d" $band $fine]
     set reading "set wr_vecnames\nset wr_singlescale\nwrdata $name.txt v(lp) v(ln) v(xfix.f0_b)"
-    loop::simulate $name [loop::fixture_deck $includes $vdd $sources $stop "lp ln xfix.f0_b" $reading]
+    loop::simulate $name [loop::fixture_deck $includes $vdd $sources $stop "lp ln xfix.f0_b" $reading $loop::fixture_step]
 
     set table [waves::read $name.txt]
     set times [waves::column $table time]
@@ -307,8 +312,9 @@ proc loop::change_lag {gaps steps} {
 }
 
 # measure is a command prefix taking band and fine code, giving a frequency
-# that rises with both.
-proc loop::search {measure target} {
+# that rises with both. final, measure unless given, reads the code found.
+proc loop::search {measure target {final {}}} {
+    if {$final eq ""} { set final $measure }
     set band 0
     for {set bit 3} {$bit >= 0} {incr bit -1} {
         set trial [expr {$band | (1 << $bit)}]
@@ -331,11 +337,11 @@ proc loop::search {measure target} {
     set fine [loop::clamp [expr {round(64 + ($target - $seen($band,64)) / $slope)}] 0 127]
 
     # one correction from a reading at the estimate
-    set frequency [{*}$measure $band $fine]
+    set frequency [{*}$final $band $fine]
     set better [loop::clamp [expr {round($fine + ($target - $frequency) / $slope)}] 0 127]
     if {$better != $fine} {
         set fine $better
-        set frequency [{*}$measure $band $fine]
+        set frequency [{*}$final $band $fine]
     }
     dict create band $band fine $fine frequency $frequency slope $slope
 }
@@ -345,7 +351,8 @@ proc loop::clamp {value low high} {
 }
 
 proc loop::preset {includes vdd target} {
-    loop::search [list loop::fixture_frequency $includes $vdd] $target
+    loop::search [list loop::fixture_frequency $includes $vdd $loop::step] $target \
+        [list loop::fixture_frequency $includes $vdd $loop::fixture_step]
 }
 
 # ------------------------------------------------------------------------------
@@ -406,13 +413,14 @@ set loop::prop_pins {prop7 prop6 prop5 prop4 prop3 prop2 prop1 prop0}
 # where phase is DIV minus REF wanted at edge 5 and cycles the REF periods
 # run after it. form is transistor (the whole top) or behavioural (the
 # settling run's analog top, which must be among the includes), with the
-# maximum step of the run.
-proc loop::closed_run {name includes plan {form transistor} {step 2e-12}} {
+# maximum step of the run, loop::step unless given.
+proc loop::closed_run {name includes plan {form transistor} {step {}}} {
     dict with plan {}
     variable kick
     variable t_first
     variable edge
     variable root
+    if {$step eq ""} { set step $loop::step }
 
     set vvp [file join $root build rtl ctrl_cosim.vvp]
     if {![file exists $vvp]} {
@@ -435,14 +443,27 @@ ikick xtop.xanalog.lp xtop.xanalog.ln $kick
 
 * phasesel's AND-OR node and F4 at their reset levels, without which source
 * stepping finds no operating point
-.ic v(xtop.xanalog.xdivider.xpsc.xsel.merged)=$vdd v(xtop.xanalog.f4)=0"
+.ic v(xtop.xanalog.xdivider.xpsc.xsel.merged)=$vdd v(xtop.xanalog.f4)=0
+
+* ngspice lowers trtol to 1 in a deck with XSPICE devices, which would cut
+* the steps below the fixture's
+.option xtrtol=7"
         set output "wrdata $name.txt $saved"
         set top bulvane
+
+        # the tank's own period over the last DIV cycle, which the fixture
+        # misses by its loads and its steps
+        set predicted "let tank = v(xtop.xanalog.lp) - v(xtop.xanalog.ln)
+let tank_from = div_first - [format %.6e [expr {$period + 0.5e-9}]]
+meas tran tank_first when tank=0 rise=1 td=\$&tank_from
+meas tran tank_last when tank=0 rise=33 td=\$&tank_from
+let divider_period = $ratio * (tank_last - tank_first) / 32"
     } elseif {$form eq "behavioural"} {
         append saved " v(xtop.xanalog.osc) v(xtop.early)"
         foreach pin $loop::prop_pins { append saved " v(xtop.$pin)" }
         set start ""
         set top loop_settling
+        set predicted "let divider_period = [format %.6e [expr {$ratio / $frequency}]]"
         set tail [expr {$stop - 20 * $period}]
         set output "let cut-tstart = [format %.6e $tail]
 let cut-tstop = [format %.6e $stop]
@@ -505,7 +526,8 @@ delete all
 meas tran div_first when v(xtop.xanalog.div)=$half rise=last
 meas tran source_3 when v(refmid)=$half rise=4
 meas tran buffer_3 when v(xtop.ref)=$half rise=4
-let delay = [format %.6e [expr {$ratio / $frequency - $phase - $edge / 2}]] + div_first - (buffer_3 - source_3)
+$predicted
+let delay = divider_period - [format %.6e [expr {$phase + $edge / 2}]] + div_first - (buffer_3 - source_3)
 print delay
 alter @vlate\[pulse\] = \[ 0 $vdd \$&delay $edge $edge $width $period \]
 resume

@@ -76,7 +76,8 @@ def read_fit(path):
             table[int(name[6:])] = value
         else:
             values[name] = value
-    needed = {"band", "fine", "gear", "swallow", "quarter_hz", "unit_hz", "lag_s", "detector_offset_s"}
+    needed = {"band", "fine", "gear", "swallow", "quarter_hz", "unit_hz", "lag_s", "detector_offset_s",
+              "run_hz"}
     missing = needed - set(values)
     if missing or len(table) < 2:
         raise ResponseError(f"{path} lacks {sorted(missing) or 'the fine readings'}")
@@ -129,9 +130,11 @@ def fine_offsets(table):
 def scenario(fit, landing, steps=(), cycles=FIRST + CYCLES + 2):
     """The logic and plant from the transistor run's start: preset band and
     fine code in gear 1, one reset edge, the counters landing as on
-    transistors, and REF moved from edge 5 on by steps."""
+    transistors, and REF moved from edge 5 on by steps. The fixture gives
+    the steps around the start code, and the run its frequency there."""
     offsets, base = fine_offsets(fit["table"])
     band = int(fit["band"])
+    base += fit["run_hz"] - (base + offsets[int(fit["fine"])])
     # the readings hold two quarter cells and four units
     bottom = base - 2 * fit["quarter_hz"] - 4 * fit["unit_hz"]
     bands = [bottom + BAND_STEP * (index - band) for index in range(16)]
