@@ -43,6 +43,13 @@ set kick_window 0.3e-9
 set tail_rise 0.066
 set order     {8 7 6 5 4 3 2 1 0 9 10 11 12 13 14 15}
 
+# The tail of cmlbuf falls once the tank swings, by 77 mV at tt (44 and 70 mV
+# at ss_hot and ff_cold). Through its mirror device that drop kicks ICML,
+# which recovers with about 5 ns and takes the frequency with it, 0.1 MHz over
+# 30 ns at ff_cold. That tail is started the same way as the core's.
+set cml_fall  0.077
+set cml_tail  xfix.xcml.tail
+
 # ------------------------------------------------------------------------------
 # Stress
 # ------------------------------------------------------------------------------
@@ -114,7 +121,7 @@ foreach {pin level} {q2 0 q1 vdd q0 vdd d 0 p7 0 p6 0 p5 0 p4 vdd p3 vdd p2 vdd 
     append sources "v$pin $pin 0 {$level}\n"
 }
 
-set saved [list lp ln vdda xfix.idco]
+set saved [list lp ln vdda xfix.idco $cml_tail]
 foreach pair $pairs { foreach node $pair { if {$node ne "0"} { lappend saved $node } } }
 set saved [lsort -unique $saved]
 
@@ -139,10 +146,12 @@ foreach run $runs {
     set from [format %.6g [expr {$start - $window}]]
     if {$previous eq ""} {
         set tail "\$tail_dc + $tail_rise"
+        set cml "\$cml_dc - $cml_fall"
         set kick_now $kick
     } else {
         set source [expr {$name eq "band9" ? "band8" : $previous}]
         set tail "\$tail_$source"
+        set cml "\$cml_$source"
         set kick_now "\$kick_$source"
     }
     append control "
@@ -153,6 +162,8 @@ alterparam code_b = $code_b
 alterparam t_switch = $switch
 let tail_next = $tail
 alterparam tail_start = \$&tail_next
+let cml_next = $cml
+alterparam cml_start = \$&cml_next
 alterparam kick_amp = $kick_now
 reset
 tran $step $stop 0 $step
@@ -160,6 +171,8 @@ let vd = v(lp) - v(ln)
 wrdata $name.txt vd
 meas tran tail_mean avg v($dco.xcore.tail) from=$from to=$start
 set tail_$name = \"\$&tail_mean\"
+meas tran cml_mean avg v($cml_tail) from=$from to=$start
+set cml_$name = \"\$&cml_mean\"
 meas tran first_peak max vd from=0 to=$kick_window
 meas tran steady_peak max vd from=$from to=$start
 let kick_next = $kick_now * $kick_ratio * steady_peak / first_peak
@@ -185,14 +198,14 @@ set deck "* osc runs of the loaded oscillator
 .include [file join $root spice dco.spice]
 .include [file join $root benches osc_fixture.spice]
 
-.param band=0 code_a=0 code_b=0 t_switch=1n tail_start=0 kick_amp=$kick
+.param band=0 code_a=0 code_b=0 t_switch=1n tail_start=0 cml_start=0 kick_amp=$kick
 vsupa vdda 0 $vdd
 vsupd vdd  0 $vdd
 $sources
 xfix lp ln vdda vdd 0 c3 c2 c1 c0 t6 t5 t4 t3 t2 t1 t0 f3 f2 f1 f0 q2 q1 q0 d
 + p7 p6 p5 p4 p3 p2 p1 p0 pw osc_fixture
 ikick lp ln pulse(0 {kick_amp} 0 10p 10p 100p 1)
-.ic v($dco.xcore.tail)={tail_start}
+.ic v($dco.xcore.tail)={tail_start} v($cml_tail)={cml_start}
 
 .control
 set wr_singlescale
@@ -201,6 +214,8 @@ option numdgt=10
 op
 let tail_op = v($dco.xcore.tail)
 set tail_dc = \"\$&tail_op\"
+let cml_op = v($cml_tail)
+set cml_dc = \"\$&cml_op\"
 save [join $saved { }]
 $control
 .endc
