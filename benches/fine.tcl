@@ -40,6 +40,16 @@ set tail_rise   0.066
 set kick_ratio  1.03
 set kick_window 0.3e-9
 
+# The tail of cmlbuf falls by 44 to 77 mV once the tank swings, which kicks
+# ICML and drifts the frequency for some 20 ns. The first run reads its mean
+# as well, and the run that is read starts it there (osc bench).
+set cml_fall    0.077
+
+# KLU in place of the default solver halves the factor and solve time, about a
+# tenth of the run. Its first operating-point attempt warns of a singular
+# matrix and falls back to gmin stepping, which converges.
+set solver      klu
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -67,28 +77,33 @@ set deck "* fine-step run of the loaded oscillator, band $band
 .include [file join $root spice dco.spice]
 .include [file join $root benches osc_fixture.spice]
 
-.param tail_start=0 kick_amp=$kick
+.option $solver
+.param tail_start=0 cml_start=0 kick_amp=$kick
 vsupa vdda 0 $vdd
 vsupd vdd  0 $vdd
 $sources
 xfix lp ln vdda vdd 0 c3 c2 c1 c0 t6 t5 t4 t3 t2 t1 t0 f3 f2 f1 f0 q2 q1 q0 d
 + p7 p6 p5 p4 p3 p2 p1 p0 pw osc_fixture
 ikick lp ln pulse(0 {kick_amp} 0 10p 10p 100p 1)
-.ic v(xfix.xdco.xcore.tail)={tail_start}
+.ic v(xfix.xdco.xcore.tail)={tail_start} v(xfix.xcml.tail)={cml_start}
 
 .control
 op
 let tail_start = v(xfix.xdco.xcore.tail) + $tail_rise
 alterparam tail_start = \$&tail_start
+let cml_start = v(xfix.xcml.tail) - $cml_fall
+alterparam cml_start = \$&cml_start
 reset
-save lp ln xfix.xdco.xcore.tail
+save lp ln xfix.xdco.xcore.tail xfix.xcml.tail
 tran $step $start 0 $step
 let vd = v(lp) - v(ln)
 meas tran tail_mean avg v(xfix.xdco.xcore.tail) from=[expr {$start - $window}] to=$start
+meas tran cml_mean avg v(xfix.xcml.tail) from=[expr {$start - $window}] to=$start
 meas tran first_peak max vd from=0 to=$kick_window
 meas tran steady_peak max vd from=[expr {$start - $window}] to=$start
 let kick_next = $kick * $kick_ratio * steady_peak / first_peak
 alterparam tail_start = \$&tail_mean
+alterparam cml_start = \$&cml_mean
 alterparam kick_amp = \$&kick_next
 reset
 save lp ln
@@ -98,7 +113,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 wrdata fine.txt vd
-rusage totaltime
+rusage all
 .endc
 .end
 "
