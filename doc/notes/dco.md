@@ -82,9 +82,29 @@ The osc bench (benches/osc.tcl) makes one transient for each band. The fine code
 
 The fine bench (benches/fine.tcl) steps the fine code in band 8 through 0, 1, 2, 3, 4, 7, 8, 15, 16 and each carry pair up to 111 and 112, then 127, in one transient. Each reading is a least-squares fit to every zero crossing of the differential tank voltage in a window of 0.6 ns, with an offset term for the falling crossings. A step is the frequency change between consecutive codes, in mean steps of the range, (f(127) - f(0)) / 127. With the argument all it reads every step of the range (bench fine_all, run by make fine-carry).
 
-Both benches start the oscillator from its operating point with a current pulse of 100 ps across the tank. A first short run reads the mean of the core's tail node and the swing, and the run that is read starts the tail from that mean (by `.ic`) and scales the pulse so that the first swing lies 3 % above the settled one. Started this way the tank reads within about 0.05 MHz of its settled frequency from 1 ns on (section 2.11).
+Both benches start the oscillator from its operating point with a current pulse of 100 ps across the tank. A first short run reads the mean of the core's tail node, the mean of the tail node of cmlbuf and the swing. The run that is read starts both tails from those means (by `.ic`) and scales the pulse so that the first swing lies 3 % above the settled one. Started this way the tank reads within about 0.05 MHz of its settled frequency from 1 ns on, and within 0.01 MHz from 4 ns on (sections 2.11 and 3.5.3).
 
 The 4 ps step reads each frequency about 3 MHz below a 2 ps run, because the trapezoidal rule slows the tank, and puts each step ratio within 0.06 of a 2 ps run (tt). The loop bench reads its presets on the same fixture at 2 ps, with the same first run, over 16 periods from 3 ns. In band 9 at fine code 64 that reading lay 0.04 MHz (tt) and 0.06 MHz (ff_cold) above one over 16 periods from 30 ns after a plain 8 mA pulse (runs by hand, 2 ps, schematic).
+
+### 1.8 Cost of the fine bench
+
+A fine run simulates 3 ns in its first run and 28.2 ns in the run that is read. ngspice's `rusage all` on the run that is read (tt, schematic, the bench's deck run by hand with the default solver) gave 7439 time points, 25845 Newton iterations (3.5 a point) and 46.5 s of analysis, of which 37.1 s went to device evaluation, 5.9 s to factoring and 1.9 s to solving. The truncation error control holds the step near 3.8 ps, below the 4 ps ceiling, so a ceiling of 4.8 ps removed only 6 % of the time points (run by hand at tt), and it moved the step ratios by up to 0.15. The step therefore stays at 4 ps. The 22 readings and their 0.6 ns of settling (section 1.3) hold the simulated time, and the rows need every one of them.
+
+The bench now uses KLU, which halves the factor and solve time. The CPU time of the whole bench (`signoff sim signoff/bulvane.toml fine -j 3`, three corners and five samples at tt, schematic, on a machine shared with other runs) and its figures are given in the following table. The bench after the change also starts the cmlbuf tail at its mean (section 3.5.3).
+
+| Figure | Before | After |
+|--------|--------|-------|
+| CPU time of the eight runs (s) | 533 | 379 |
+| Sample 5 alone, both decks run side by side (s) | 78.0 | 63.9 |
+| tt, smallest and largest step (mean steps) | 0.947, 1.053 | 0.956, 1.130 |
+| ss_hot | 0.868, 1.188 | 0.911, 1.177 |
+| ff_cold | 0.938, 1.114 | 0.889, 1.098 |
+| Five samples at tt, smallest steps | 0.864 to 0.970 | 0.810 to 0.956 |
+| Five samples at tt, largest steps | 1.133 to 1.444 | 1.143 to 1.396 |
+
+The decks of tt alone, run side by side, took 59.2 s with the default solver and 53.5 s with KLU, and their smallest and largest steps agreed within 0.001. The saving therefore lies between 10 and 29 % with the load of the machine, and in CI, where the bench took about 17 core-minutes, it may still exceed the 12 minutes allotted.
+
+A step ratio moves by up to 0.08 at tt and 0.11 at ff_cold between runs that differ only in round-off or in the start, because a single reading shifts by up to 0.08 MHz. A held code reads within about 0.01 MHz from one window to the next, so the shift comes from the 0.6 ns after a switch. The cause was not traced.
 
 ## 2 Design failures
 
@@ -235,7 +255,7 @@ The osc bench with the filtered tail (`signoff sim signoff/bulvane.toml osc --co
 | Mean fine step in band 8 (MHz) | 0.846 | 0.734 | 0.974 |
 | Band 8, code 64: reading and its change 30 ns later (MHz) | 3950.2, 0.069 | 3812.1, 0.033 | 4085.4, 0.104 |
 
-The swing and the stress rose by about 1 % with the filter, and the coverage, overlap and stress rows are met at every corner. The change of the band 8 reading over 30 ns at ff_cold, 0.104 MHz, misses the bench's own row of 0.1 MHz (section 3.5.3).
+The swing and the stress rose by about 1 % with the filter, and the coverage, overlap and stress rows are met at every corner. The change of the band 8 reading over 30 ns at ff_cold, 0.104 MHz, missed the bench's own row of 0.1 MHz. The start of the cmlbuf tail brought it to 0.003 MHz or less at every corner (section 3.5.3).
 
 ### 3.5 Design failures
 
@@ -247,6 +267,25 @@ The model bench found that the loop left its final gear under the oscillator's o
 
 The first timer took its current from a sink whose gate was on IBIAS, into a 0.5 pF capacitor. With a supply ramp of 20 us the bias cell started near 8 us, the timer ran at once, and fast fell before 10 us with ng at 0.16 V. Four microseconds after the end of the ramp the tail carried 11 uA, and it would have settled only with R1 and C1 (tt, the circuit of benches/tail.sp run by hand with that ramp, schematic). The gate of the sink was moved to ng, so that the timer waits for C1, and C2 was doubled. Ramps of up to 2 us now leave the tail within 2 % of its operating point when the window ends.
 
-#### 3.5.3 Osc reading drifts with VB at ff_cold
+#### 3.5.3 Osc reading drifts after the start at ff_cold
 
-With the filter, the reading of band 8 at code 64 fell by 0.104 MHz over 30 ns at ff_cold, against 0.043 MHz without it (section 1.6). The settle run of the bench was repeated by hand with both tails (ff_cold, schematic, VB and the tail node saved). In both runs VB of div2fast rose by 2.6 mV over about 20 ns as it recovered from the start-up kick. Without the filter the frequency fell by 0.065 MHz from 5 to 12 ns and then held, and with it the frequency fell by 0.092 MHz from 3 to 30 ns, following VB. The miss is 3.5 % of the row and is not fixed here. It stands in signoff/pending.
+With the filter, the reading of band 8 at code 64 fell by 0.104 MHz over 30 ns at ff_cold, against 0.043 MHz without it (section 1.6). A first run by hand with VB and the core's tail saved showed VB of div2fast recovering by 2.6 mV over about 20 ns, and the drift was put down to VB.
+
+A run of 80 ns with every node saved (ff_cold, band 8, code 64, the bench's start, run by hand, schematic) found the cause in cmlbuf. Once the tank swings, the tail node of cmlbuf falls from its operating point by 70 mV, and the gate-drain capacitance of its 40 mirror devices pulls ICML down by 2.5 mV. ICML recovers through its diode with about 5 ns, the tail current of cmlbuf follows, and the frequency fell with it, by 0.10 MHz from 3 to 33 ns. VB dips by the same amount at the start, as the gates of div2fast take charge, and recovers with about 7 ns to its operating point, within 0.01 mV. Its share of the drift is about 0.005 MHz. The two recover at similar rates, which is why the first run did not tell them apart. In operation the drift follows only a start of the tank or a large change of its swing, such as a band change, and it has died out long before the 32-cycle windows of the band search end.
+
+The osc and fine benches now start the tail of cmlbuf as they start the core's tail (section 1.7). The first run starts it 77 mV below its operating point, the fall at tt (44 mV at ss_hot and 70 mV at ff_cold), and reads its mean. Every later run starts it from the mean that the run before read. In a run by hand of the same 80 ns with only that start added, ICML dipped by 0.3 mV, and the frequency from 4 ns on lay within 0.01 MHz of its value at 40 ns while VB still recovered from its dip. Starting VB by `.ic` would not help, because its mean at the end of the first run is still low by 2.4 mV, while its settled value is its operating point.
+
+The osc figures before and after the change (`signoff sim signoff/bulvane.toml osc --corner CORNER --samples 0`, schematic, one run of each at each corner) are given in the following table.
+
+| Figure | tt, before and after | ss_hot, before and after | ff_cold, before and after |
+|--------|----------------------|--------------------------|---------------------------|
+| Band 8, code 64: change of the reading 30 ns later (MHz) | 0.0694, 0.0032 | 0.0331, 0.0034 | 0.1035, 0.0001 |
+| Band 8, code 64: reading (MHz) | 3950.2, 3950.2 | 3812.1, 3812.0 | 4085.4, 4085.3 |
+| Lowest and highest frequency (GHz) | 3.6226, 4.3151; 3.6225, 4.3151 | 3.4824, 4.1779; 3.4825, 4.1779 | 3.7594, 4.4543; 3.7593, 4.4540 |
+| Smallest band overlap (%) | 165.97, 166.24 | 119.39, 119.38 | 214.27, 215.16 |
+| Smallest band overlap with the fine gain 30 % low (%) | 86.18, 86.37 | 53.57, 53.56 | 119.99, 120.61 |
+| Largest gate-source or gate-drain voltage (V) | 1.4707, 1.4701 | 1.3437, 1.3452 | 1.5801, 1.5800 |
+| Mean fine step in band 8 (MHz) | 0.8456, 0.8457 | 0.7338, 0.7339 | 0.9740, 0.9741 |
+| Swing a side, lowest band to highest (V) | 0.4267 to 0.5699, 0.4266 to 0.5699 | 0.3241 to 0.5259, 0.3241 to 0.5258 | 0.4959 to 0.5965, 0.4959 to 0.5967 |
+
+settle_error is met at every corner. The other figures moved by less than their rows could notice. The runs took 231, 226 and 251 s of CPU at tt, ss_hot and ff_cold, against 215, 212 and 238 s before, on a machine shared with other runs. The change adds one saved node and one measure a run, so most of that difference is the load. A run with a first guess of 70 mV instead of 77 mV gave 0.0147, 0.0002 and 0.0071 MHz, so a single reading of 0.6 ns scatters by about 0.01 MHz.
