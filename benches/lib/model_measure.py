@@ -665,6 +665,9 @@ def divider_result(corner, name="divider"):
 # controlled sources read the differential short-circuit current of the
 # tank, (i(vlp) - i(vln)) / 2, and a third the current into the tail node;
 # they serve the analysis only. KLU is not used, since it breaks .noise.
+# Every operating point of the run, two a bias point, goes straight to
+# source stepping (noopiter), because the direct attempt fails here after
+# 100 Newton iterations, which took more than half of the run's time.
 
 NOISE_SWEEP = "dec 4 1k 10g"
 NOISE_OUTPUTS = ("tank", "tail")
@@ -689,7 +692,7 @@ def oscillator_noise_job(corner, levels, bias, name="osc_noise"):
         "hplus  sense_half 0 vlp 0.5",
         "hminus tank sense_half vln -0.5",
         "htail  tail 0 vtail 1",
-        ".option gminsteps=0",
+        ".option gminsteps=0 noopiter",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames"]
