@@ -64,7 +64,7 @@ The parameters come from the runs listed in the following table.
 | Absolute frequency, local fine steps, cells, delays, lags, pushing | oscillator | phase at each zero crossing of LP - LN, each code change fitted on its own window with a delayed one-pole step, a quadratic baseline and the offset of falling crossings |
 | Fine changes that turn some cells on and others off | oscillator | two delayed one-pole ramps with their own delays and lags, whose sum is the step |
 | Impulse sensitivities of tank and tail | oscillator, 12 kicks of 0.5 fC across the tank and then 12 into the tail node, one a period with the phase stepped by 5/12 of a cycle, with the codes held | the phase steps of each set tied to a Fourier series of five harmonics in the kick's phase, fitted with the held codes' frequency and two settling terms |
-| Detector kickback on the tank | oscillator, REF and DIV edges of the detector with its loop loads on the fixture's supplies | phase steps at the REF rise, REF fall and DIV fall |
+| Detector kickback on the tank | oscillator, REF and DIV edges of the detector with its loop loads on the fixture's supplies | phase steps at the REF rise, REF fall and DIV fall, which the integrator makes (section 7.27) |
 | Detector polarity, offset, hysteresis, gray zone | detector | two probes that move the DIV source by -120 and +120 ps, an 11-cycle binary search on EARLY over +-128 ps, then slides of 0.5 ps a cycle over +-2 ps, later and earlier, with the offsets read at the pins |
 | Detector and reference timing noise | stage_* | `.noise` of each stage held at its switching point, integrated over 1 kHz to 100 GHz, over the stage's edge slope in the oscillator run, with the a/f part kept as slow wander |
 | F4 pattern at N = 31 | calibration, divider | step deviations solved from the deviation of whole DIV periods, over four DIV periods |
@@ -156,21 +156,62 @@ The phase noise by source at tt is shown in the following figure (doc/phase_nois
 
 ## 6 Cost
 
-The CPU time of each run, measured by the bench itself (getrusage of the bench and of every ngspice run it waited for), is given in the following table, in seconds. The runs shared the 8 cores with 8 to 14 other processes, which inflates CPU time. An 18.6 ns version of the oscillator run took 120 to 134 s at tt with less load.
+### 6.1 CPU of the bench
 
-| Stage or run | tt | ss_hot | ff_cold |
-|--------------|----|--------|---------|
-| survey, two runs | 35.7 | 30.6 | 36.7 |
-| oscillator (23.0 ns at 2 ps) | 223.6 | 215.5 | 227.6 |
-| calibration and divider (49.9 ns at 25 steps an input period) | 121.0 | 103.1 | 122.1 |
-| detector (33 cycles) | 22.4 | 19.9 | 21.9 |
-| detector path stages, eight runs | 16.0 | 10.9 | 15.8 |
-| oscillator noise, 8 bias points | 17.6 | 11.7 | 17.9 |
-| measure, in all | 442.8 | 395.0 | 450.1 |
-| model, closed-loop runs with the logic (54 scenarios, about 131,000 cycles) | 58.9 | 70.6 | 61.2 |
-| whole bench | 502 | 466 | 511 |
+The bench times itself with getrusage, for its own process and for every ngspice run that it waited for. Its CPU time before and after the change of the noise run (section 6.2) is given in the following table, in seconds. Each column is one run of `signoff sim signoff/bulvane.toml model --corner CORNER --samples 0` on the schematic netlists, at commit 851f6ae (before) and b0c434d (after). Every figure that the two runs printed is the same at each corner (section 6.4).
 
-That is 7.8 to 8.5 core-minutes a corner under this load, against the 4 aimed at and the 11 to 13 of the first bench, so the bench and its fault at three corners would take about 49 core-minutes against the 24 allotted. The runs were cut as follows: two survey runs at 4 ps instead of three at 2 ps, the divider at 25 steps an input period instead of 35 (at tt the F4 spread read 0.490 ps against 0.462 ps at 35 steps, each step within 0.03 ps) with the monitor's input stages in place of the whole ripple3, a detector run of 33 cycles with a maximum step of 50 ps instead of 50 cycles at 20 ps, 8 bias points instead of 16, and 44 dj runs of 1400 cycles instead of 96 of 1800 to 2400. The oscillator run was cut from 44 ns to 18.6 ns, and then grew back to 23.0 ns, because the cells needed dwells of 1.5 ns (section 7.17) and the tail kicks a set of their own (section 7.20). It and the divider run take about three quarters of the bench. Each ngspice run also spends one to two seconds reading the kit's models, about 20 s over the 15 runs.
+| Stage or run | tt, before | tt, after | ss_hot, before | ss_hot, after | ff_cold, before | ff_cold, after |
+|--------------|-----------|----------|---------------|--------------|----------------|---------------|
+| survey, two runs | 15.6 | 13.4 | 17.4 | 13.0 | 13.9 | 14.0 |
+| oscillator (23.0 ns at 2 ps) | 82.4 | 95.6 | 90.5 | 91.1 | 79.0 | 97.7 |
+| calibration and divider (49.9 ns at 25 steps an input period) | 48.5 | 54.9 | 50.1 | 49.7 | 46.3 | 59.9 |
+| detector (33 cycles) | 8.7 | 9.3 | 7.9 | 8.5 | 9.7 | 9.3 |
+| detector path stages, eight runs | 7.4 | 8.0 | 9.4 | 8.1 | 9.5 | 6.7 |
+| oscillator noise, 8 bias points | 8.8 | 5.7 | 10.6 | 4.7 | 6.9 | 4.4 |
+| measure, in all | 174.5 | 190.9 | 188.3 | 177.5 | 170.4 | 195.8 |
+| model, closed-loop runs with the logic (58 scenarios, 136,448 cycles) | 27.8 | 26.5 | 33.5 | 25.6 | 28.0 | 25.1 |
+| whole bench | 202 | 217 | 222 | 203 | 198 | 221 |
+
+CPU time on this machine depends on how many other simulations share it. Every run shared the 8 cores with one to seven other simulations, and the three runs after the change were made together, so the whole bench moves by up to 20 s either way between the columns although only the noise run changed. The oscillator deck of the tt run took 84 s of CPU alone and 108 to 120 s beside four to six other simulations. In the earlier record of this section, with 8 to 14 other processes, the same run took 224 s and the whole bench 466 to 511 s. The bench therefore takes 3.3 to 3.7 core-minutes a corner on a lightly loaded machine and about 8 beside 8 to 14 other processes, against the 4 aimed at. The oscillator and divider runs take two thirds of it.
+
+### 6.2 Noise run
+
+Every operating point of the noise run, two at each bias point, failed its direct Newton attempt after 100 iterations before source stepping found it. The run now goes straight to source stepping (`noopiter`) and takes 1251 Newton iterations in all against 2871, with spectra that are the same to the last digit. Run side by side four times, the two decks took 7.5 and 5.3 s on average.
+
+### 6.3 Levers measured and not taken
+
+The other levers were measured on the decks of the tt run before the change, one at a time, and each oscillator run was fitted again from the same survey. They are given in the following table, with time points and Newton iterations, which do not depend on the load.
+
+| Change | Time points or iterations | Effect | Taken |
+|--------|---------------------------|--------|-------|
+| Oscillator run at 4 ps | 6640 points and 23,306 iterations, against 11,899 and 36,148 | cells -0.64 to -1.23 MHz, residual 4.85 fs, five changes not settled (section 7.18) | no |
+| Oscillator run at 3 ps | 8287 points, 26,569 iterations | local step at the lock code 2.84 MHz against 0.91 MHz, residual 2.94 fs, one change not settled | no |
+| `reltol=2e-3` or `abstol=1e-10` in the oscillator run | 0.7 % and 1.1 % fewer iterations | none | no |
+| KLU in the oscillator run | factor time 6.4 s against 9.0 s, of 80 s in the analysis | first local step 1.4 % lower, lag of the fine bank 11.5 ps against 8.4 ps | no |
+| Tank and tail kicks 7/12 of a period apart, a set of 7 periods in place of 13 | 10,632 points | tank sensitivity -4.6 %, tail sensitivity +25 % (section 7.28) | no |
+| The same, 5/12 of a period apart | 10,170 points | tank -27 %, tail +7.6 % | no |
+| Oscillator run without the detector's devices, with the REF and DIV sources kept | 2474 equations against 2758, the same iterations, 29 % less CPU side by side | every parameter within 0.6 %, the first local step within 2.3 %, kicks within 0.5 % | no (section 7.27) |
+| Detector run at a maximum step of 100 ps | 4748 points and 16,626 iterations, against 6989 and 21,405 | offset and hysteresis within 0.02 ps, early probe read at the pins at -107.3 ps against -75.5 ps | no |
+| Divider run at 20 steps an input period | 3919 points and 15,843 iterations, against 4875 and 18,877 | F4 steps up to 0.10 ps from a run at 35 steps, against 0.036 ps at 25, worst dj runs with the measured pattern up to 0.5 ps apart, rows unchanged | no |
+| Survey runs at 6 and 8 ps | about 1/3 and 1/2 fewer points | band 4 read 2.4 and 6.6 MHz higher, lock code 70 and 64 against 73 | no |
+
+In the oscillator run the device evaluation takes 82 % of the analysis time, at 3.0 Newton iterations a time point whatever the tolerances, so its cost follows the number of time points and of devices. The 4 ps and 3 ps runs fail on the trapezoidal rule (section 7.18), and the layout of the kicks sets the sensitivities (section 7.28), so neither its step nor its length was changed. The divider run at 20 steps would save about a sixth of that run but reads the F4 pattern three times less accurately, and the detector run at 100 ps reads a probe 32 ps off at the pins, where the polarity check keeps a margin of 20 ps. No deck of the bench holds an XSPICE device, so ngspice keeps trtol at its default and `xtrtol` has nothing to restore. Reading the corner's model libraries and the OSDI models takes 0.17 s a run, about 2.5 s over the 15 runs, and a detector stage run spends 0.56 s loading its deck against 0.4 s in its analyses, so merging runs would save a few seconds a corner. The closed-loop runs take about 170 us a cycle in the logic simulator. Their counts were kept, because the dj runs cover the fractional codes, the step bounds and the worst F4 patterns, and the noise run needs its 32,768 cycles for the density down to 10 kHz. The lock runs spend more than half of their 16,000 cycles after lock, about 1.5 s.
+
+The runs were cut earlier as follows: two survey runs at 4 ps instead of three at 2 ps, the divider at 25 steps an input period instead of 35 with the monitor's input stages in place of the whole ripple3, a detector run of 33 cycles with a maximum step of 50 ps instead of 50 cycles at 20 ps, 8 bias points instead of 16, and 44 dj runs of 1400 cycles instead of 96 of 1800 to 2400 (48 since the split F4 pattern, section 7.26). The oscillator run was cut from 44 ns to 18.6 ns, and then grew back to 23.0 ns, because the cells needed dwells of 1.5 ns (section 7.17) and the tail kicks a set of their own (section 7.20).
+
+### 6.4 Figures against the CI run
+
+The figures of the bench at commit 851f6ae, before the change, and the README's figures of the CI run (commit 7a1b3bc at tt and ff_cold, and the run after the divider's operating point was mended at ss_hot) are given in the following table. The runs after the change printed the same figures as those before it.
+
+| Figure | tt, CI | tt, 851f6ae | ss_hot, CI | ss_hot, 851f6ae | ff_cold, CI | ff_cold, 851f6ae |
+|--------|-------|------------|-----------|----------------|------------|-----------------|
+| dj_pp_ps | 7.678 | 7.821 | 5.742 | 5.210 | 8.287 | 7.890 |
+| rj_rms_ps | 0.336 | 0.335 | 0.515 | 0.514 | 0.271 | 0.2715 |
+| lock_time_us | 6.296 | 6.296 | 7.704 | 6.936 | 6.680 | 6.680 |
+| bandwidth_mhz | 2.542 | 2.610 | 1.522 | 1.927 | 3.327 | 3.368 |
+| fit_residual_fs | 1.945 | 1.945 | 1.248 | 1.248 | 1.775 | 1.775 |
+
+dj, bandwidth and the ss_hot lock time differ from the CI run, while the fit's residual is the same, and the detector's offset, hysteresis, gray zone and timing noise equal those of section 5. The plant's change since (section 7.24) does not account for it, because the fit and model stages of the commit before that change, run again on the measured files of each corner, printed the same figures as 851f6ae. The worst dj run takes the split F4 pattern, so the divider's operating point (section 7.25), which moved the measured pattern, does not reach it either. The cause was not traced. At 851f6ae dj at ff_cold is 7.890 ps, within its limit of 8.
 
 ## 7 Failures Met
 
@@ -225,8 +266,8 @@ With the segmented bank in place, the first oscillator run at tt (band 9, codes 
 ### 7.17 Cell fits taken over by the start-up drift
 With dwells of 1 ns and a window that began half a dwell before each change, the fits of the quarter-step cell and of the units came out between -20 and +39 MHz at tt, with lags at the bound of 20 ns. The core's bias drifted by about 1 MHz over the first 2 ns after the start kick, and a window of 0.5 ns before a change left the quadratic baseline free to take the step. The oscillator run now starts the tail at the level that the survey read, with the kick scaled as in the osc bench, takes the fine changes first and the cells after them, and begins each window 0.1 ns after the change before it (0.5 ns after a split change). At ff_cold the dither cell and the units still came out at -0.3 to -0.6 MHz with delays of 0.35 to 0.42 ns, because a window of 1.9 ns holds only 15 crossings and a late ramp let the quadratic baseline take the step. The cells now hold 1.5 ns each, and a delay is bounded by 0.3 ns.
 
-### 7.18 A 4 ps step in the oscillator run
-The oscillator run was tried once at a fixed step of 4 ps (tt), which halves its time points. The residual of the fine changes rose to 1.2 to 2.3 fs, against 0.2 to 0.5 fs in the runs at 2 ps, so the run stays at 2 ps. The survey runs at 4 ps, because they only place the codes and give the band line, and their readings are corrected for the trapezoidal rule (section 3).
+### 7.18 A longer step in the oscillator run
+The oscillator run was first tried at a fixed step of 4 ps (tt), which halves its time points. The residual of the fine changes rose to 1.2 to 2.3 fs, against 0.2 to 0.5 fs in the runs at 2 ps. With the segmented bank and the filtered tail, the tt deck at 4 ps put every cell at -0.64 to -1.23 MHz, with a residual of 4.85 fs and five changes not settled, and at 3 ps the step at the lock code came out at 2.84 MHz with a residual of 2.94 fs. The trapezoidal rule runs the tank 3.4 MHz slow at 4 ps against 0.84 MHz at 2 ps, and that slowing changes wherever a breakpoint of a code ramp or a kick, or a rejected point (148 at 4 ps against 3 at 2 ps), cuts the step. This is the likely cause, since a cell moves the frequency by only 0.25 to 0.3 MHz. The run stays at 2 ps. The survey runs are made at 4 ps, because they only place the codes and give the band line, and their readings are corrected for the trapezoidal rule (section 3). At 6 and 8 ps that correction no longer holds, band 4 read 2.4 and 6.6 MHz higher, and the lock code moved from 73 to 70 and 64.
 
 ### 7.19 Kicks that move the swing
 Each charge kick moves the swing as well as the phase, and the swing moves the frequency for about a nanosecond after it. With 14 kicks of 4 fC a set, in order of phase, the frequency swung by up to 3 MHz across the kicks, and the held fit left 4.4 fs (tt). With the kicks in order of phase, a slow drift of the phase also lines up with the first harmonic of the sensitivity: at 1 fC the tank's rms sensitivity came out 6.0e-4 rad/fC with one settling term and 4.4e-4 rad/fC with two. The kicks now step their phase by 5/12 of a cycle from one to the next, carry 0.5 fC each, and are fitted with two settling terms.
@@ -254,6 +295,14 @@ With the AND-OR phase selection the divider run, which reads the F4 pattern, fou
 ### 7.26 The worst F4 pattern did not split the DIV edges
 
 The dj runs at N = 31 took one pattern at the spread bound, two adjacent steps at +s/2 and two at -s/2, which moves DIV furthest but keeps two DIV edges together in the middle. A review of the phase selection pointed out that the same spread can split the four edges into two pairs s/2 apart, which leaves the bang-bang detector a dead zone. That pattern (0, -s/2, 0, +s/2) now runs as well, and it is the worst run at every corner: 7.678, 5.742 and 8.287 ps at tt, ss_hot and ff_cold, against about 1.5 to 2 ps with the measured pattern. tests/model_plant.test.py checks that no pattern inside the spread leaves a wider middle gap.
+
+### 7.27 Detector kicks made by the integrator
+
+The oscillator run fits phase steps at the detector's REF rise, REF fall and DIV fall, which give the model's kicks on the tank (2.09, 0.85 and 0.89 fs at tt). The fixture and the detector share only ideal supply sources, so the detector has no path to the tank. With the detector's devices taken out and only the REF and DIV sources left, the same steps came out within 0.5 %, and at a 3 ps step they grew to 6.6, 1.7 and 3.8 fs. The steps therefore come from the breakpoints of the two sources in the trapezoidal integration, not from the detector. Without them the model moved dj by -4 fs and ref_spur from -74.66 to -74.82 dBc at tt (fit and model stages run again on the measured files of the tt run). A kickback figure needs the supply or substrate path that couples the detector to the tank, which the fixture does not hold, so this is not fixed here. Without the detector's devices the oscillator run took 29 % less CPU, run side by side with the present deck, and the edge slopes of section 3 would then come from the detector run.
+
+### 7.28 Kicks closer together
+
+Sets of 7 and 5 periods in place of 13, with the kicks 7/12 and 5/12 of a period apart and the same twelve phases, would have cut the oscillator run's time points by 11 and 15 %. Every code change fitted the same, but the tank's sensitivity moved by -4.6 and -27 % and the tail's by +25 and +7.6 % (tt). The sensitivities therefore depend on the layout of the kicks by tens of percent, far more than the held fit's residual shows, and the layout was kept.
 
 ## 8 Planted Fault
 
