@@ -190,7 +190,7 @@ The other levers were measured on the decks of the tt run before the change, one
 | KLU in the oscillator run | factor time 6.4 s against 9.0 s, of 80 s in the analysis | first local step 1.4 % lower, lag of the fine bank 11.5 ps against 8.4 ps | no |
 | Tank and tail kicks 7/12 of a period apart, a set of 7 periods in place of 13 | 10,632 points | tank sensitivity -4.6 %, tail sensitivity +25 % (section 7.28) | no |
 | The same, 5/12 of a period apart | 10,170 points | tank -27 %, tail +7.6 % | no |
-| Oscillator run without the detector's devices, with the REF and DIV sources kept | 2474 equations against 2758, the same iterations, 29 % less CPU side by side | every parameter within 0.6 %, the first local step within 2.3 %, kicks within 0.5 % | no (section 7.27) |
+| Oscillator run without the detector's devices, with the REF and DIV sources kept | 2474 equations against 2758, the same iterations, 16 and 29 % less CPU in two runs side by side | every parameter within 0.6 %, the first local step within 2.3 %, kicks within 0.5 % | no (section 7.27) |
 | Detector run at a maximum step of 100 ps | 4748 points and 16,626 iterations, against 6989 and 21,405 | offset and hysteresis within 0.02 ps, early probe read at the pins at -107.3 ps against -75.5 ps | no |
 | Divider run at 20 steps an input period | 3919 points and 15,843 iterations, against 4875 and 18,877 | F4 steps up to 0.10 ps from a run at 35 steps, against 0.036 ps at 25, worst dj runs with the measured pattern up to 0.5 ps apart, rows unchanged | no |
 | Survey runs at 6 and 8 ps | about 1/3 and 1/2 fewer points | band 4 read 2.4 and 6.6 MHz higher, lock code 70 and 64 against 73 | no |
@@ -298,7 +298,7 @@ The dj runs at N = 31 took one pattern at the spread bound, two adjacent steps a
 
 ### 7.27 Detector kicks made by the integrator
 
-The oscillator run fits phase steps at the detector's REF rise, REF fall and DIV fall, which give the model's kicks on the tank (2.09, 0.85 and 0.89 fs at tt). The fixture and the detector share only ideal supply sources, so the detector has no path to the tank. With the detector's devices taken out and only the REF and DIV sources left, the same steps came out within 0.5 %, and at a 3 ps step they grew to 6.6, 1.7 and 3.8 fs. The steps therefore come from the breakpoints of the two sources in the trapezoidal integration, not from the detector. Without them the model moved dj by -4 fs and ref_spur from -74.66 to -74.82 dBc at tt (fit and model stages run again on the measured files of the tt run). A kickback figure needs the supply or substrate path that couples the detector to the tank, which the fixture does not hold, so this is not fixed here. Without the detector's devices the oscillator run took 29 % less CPU, run side by side with the present deck, and the edge slopes of section 3 would then come from the detector run.
+The oscillator run fits phase steps at the detector's REF rise, REF fall and DIV fall, which give the model's kicks on the tank (2.09, 0.85 and 0.89 fs at tt). The fixture and the detector share only ideal supply sources, so the detector has no path to the tank. With the detector's devices taken out and only the REF and DIV sources left, the same steps came out within 0.5 %, and at a 3 ps step they grew to 6.6, 1.7 and 3.8 fs. The steps therefore come from the breakpoints of the two sources in the trapezoidal integration, not from the detector. Without them the model moved dj by -4 fs and ref_spur from -74.66 to -74.82 dBc at tt (fit and model stages run again on the measured files of the tt run). A kickback figure needs the supply or substrate path that couples the detector to the tank, which the fixture does not hold, so this is not fixed here. Without the detector's devices the oscillator run took 16 and 29 % less CPU in two runs side by side with the present deck, and the edge slopes of section 3 would then come from the detector run.
 
 ### 7.28 Kicks closer together
 
