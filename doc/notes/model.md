@@ -186,7 +186,7 @@ The other levers were measured on the decks of the tt run before the change, one
 |--------|---------------------------|--------|-------|
 | Oscillator run at 4 ps | 6640 points and 23,306 iterations, against 11,899 and 36,148 | cells -0.64 to -1.23 MHz, residual 4.85 fs, five changes not settled (section 7.18) | no |
 | Oscillator run at 3 ps | 8287 points, 26,569 iterations | local step at the lock code 2.84 MHz against 0.91 MHz, residual 2.94 fs, one change not settled | no |
-| `reltol=2e-3` or `abstol=1e-10` in the oscillator run | 0.7 % and 1.1 % fewer iterations | none | no |
+| `reltol=2e-3` or `abstol=1e-10` in the oscillator run | 0.7 % and 1.1 % fewer iterations | not fitted | no |
 | KLU in the oscillator run | factor time 6.4 s against 9.0 s, of 80 s in the analysis | first local step 1.4 % lower, lag of the fine bank 11.5 ps against 8.4 ps | no |
 | Tank and tail kicks 7/12 of a period apart, a set of 7 periods in place of 13 | 10,632 points | tank sensitivity -4.6 %, tail sensitivity +25 % (section 7.28) | no |
 | The same, 5/12 of a period apart | 10,170 points | tank -27 %, tail +7.6 % | no |
