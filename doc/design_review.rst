@@ -226,8 +226,8 @@ Findings R13 to R21 come from the review of the first closed loop on transistors
      - The fine bank was rebuilt as seven thermometer cells of 16 steps and a 4-bit binary part, every MOS capacitor driven from a rail inverter (dco notes, section 1).
      - fine bench rows fine_step_low and fine_step_high, and their mismatch rows over five fixed-seed samples at tt (0.5 to 1.5 mean steps, settled); make fine-carry (doc/fine_carry.txt, every step at three corners and five samples, 0.82 to 1.23 mean steps); dj of the model bench, whose runs take the measured local steps and the 0.5 and 1.5 mean steps that the rows allow at the lock code.
    * - R15 The osc bench reads before the bank settles
-     - The banks settle within about 0.3 ns. The osc and fine benches read every frequency after settling, and the osc bench's first run reads band 8 at code 64 against a reading 30 ns later. The trims were redone and doc/tuning_curves_tt.png was redrawn from the settled osc run at tt.
-     - osc bench row settle_error (at most 0.1 MHz). It stands in signoff/pending at ff_cold, where the filtered tail leaves 0.1035 MHz (dco notes, section 3).
+     - The banks settle within about 0.3 ns. The osc and fine benches read every frequency after settling, and the osc bench's first run reads band 8 at code 64 against a reading 30 ns later. Both benches start the core's tail and the tail of cmlbuf at the oscillating means that a short first run reads, because the start-up kick of cmlbuf's tail drifted the frequency by 0.1 MHz over 30 ns at ff_cold (dco notes, section 3.5.3). The trims were redone and doc/tuning_curves_tt.png was redrawn from the settled osc run at tt.
+     - osc bench row settle_error (at most 0.1 MHz): 0.0032, 0.0034 and 0.0001 MHz at tt, ss_hot and ff_cold (signoff sim of the osc bench at commit 9338ffa, schematic).
    * - R16 The phase selector enables the new phase after the old one has fallen
      - Enable latches make the new phase while the old one holds F4 and break the old one only once the new one is high, with the break slope-limited on a mirrored current and F4 formed in one AND-OR gate (Prescaler notes, section 1). Its own review found two failing cases (P1, P2 in section 3).
      - prescaler bench row prescaler_transfer (smallest lead of a make or break, at least 100 ps) at every corner; make phasesel-sweep at ff_cold and ss_hot with 3.6 and 4.3 GHz and pscctrl clocked by F4 (doc/phasesel_sweep.txt), whose miss at ss_hot and 4.3 GHz with 50 fF added stands in signoff/pending.

@@ -4,10 +4,12 @@
 
 source [file join [file dirname [info script]] lock.tcl]
 
-# Largest time steps. The band search and the transistor runs take 4 ps,
-# where the trapezoidal rule pulls the tank about 3.4 MHz low. The preset's
-# last reading and the sweep that the settling run is fitted to take 2 ps,
-# because the fine steps and lag read at 4 ps are coarser than the fit.
+# Largest time steps. The band search takes 4 ps, where the trapezoidal rule
+# pulls the tank about 3.4 MHz low, and the preset's last reading and the
+# sweep that the settling run is fitted to take 2 ps. The transistor runs
+# allow 4 ps, but ngspice lowers trtol to 1 for their XSPICE devices, which
+# holds their steps near 2.4 ps. Restoring trtol aborted them on too small a
+# step at ss_hot and ff_cold.
 namespace eval loop {
     variable root         [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable kick         "pulse(0 8m 0 10p 10p 100p 1)"
@@ -443,11 +445,7 @@ ikick xtop.xanalog.lp xtop.xanalog.ln $kick
 
 * phasesel's AND-OR node and F4 at their reset levels, without which source
 * stepping finds no operating point
-.ic v(xtop.xanalog.xdivider.xpsc.xsel.merged)=$vdd v(xtop.xanalog.f4)=0
-
-* ngspice lowers trtol to 1 in a deck with XSPICE devices, which would cut
-* the steps below the fixture's
-.option xtrtol=7"
+.ic v(xtop.xanalog.xdivider.xpsc.xsel.merged)=$vdd v(xtop.xanalog.f4)=0"
         set output "wrdata $name.txt $saved"
         set top bulvane
 

@@ -127,9 +127,9 @@ At ss_cold the operating point of the monitor's window run failed, while its fix
 
 ## 2 Closed Loop on Transistors
 
-The whole transistor run from a 30 ps phase error takes over an hour a corner, above the 30 minutes that the specification allows, so CI uses the two-run form, bench `loop` (`python3 benches/model.py loop`, the model bench's script). Its settling run keeps refbuf, bbpd and the logic as built, with a behavioural oscillator and dividers that carry the local fine steps, sub-step weights and code lag read on the loaded oscillator fixture at the corner. It starts from the preset codes with DIV 30 ps late, goes through the gears and must hold DIV within 10 ps of REF, with 32 oscillator periods a cycle, over its last 16 cycles, all in gear 3. The whole transistor top then runs ten cycles in gear 1 from the band and fine code that the settling run held, after a REF step of about 20 ps placed from the predicted DIV edge. Each cycle must hold 32 oscillator periods, and the corrections on the fine code and on the phase must have the right sign. The bench and its failures are described in the Closed loop notes.
+The whole transistor run from a 30 ps phase error takes over an hour a corner, above the 30 minutes that the specification allows, so CI uses the two-run form, bench `loop` (`python3 benches/model.py loop`, the model bench's script). Its settling run keeps refbuf, bbpd and the logic as built, with a behavioural oscillator and dividers that carry the local fine steps, sub-step weights and code lag read on the loaded oscillator fixture at the corner. It starts from the preset codes with DIV 30 ps late, goes through the gears and must hold DIV within 10 ps of REF, with 32 oscillator periods a cycle, over its last 16 cycles, all in gear 3. The whole transistor top then runs ten cycles in gear 1 from the band and fine code that the settling run held, after a REF step of about 20 ps placed from the DIV edge that the tank's own period in the run predicts. Each cycle must hold 32 oscillator periods, and the corrections on the fine code and on the phase must have the right sign. The bench and its failures are described in the Closed loop notes.
 
-The model repeats the ten transistor cycles with its plant fitted to the same fixture readings, from the same band, fine code, gear, counter landing and REF step, through the same logic in Icarus. `model_error_pct` is the largest difference of DIV - REF between the two responses over the ten cycles (REF edges 6 to 15), as a percentage of the step (DIV - REF at edge 5, where both start).
+The model repeats the ten transistor cycles with its plant fitted to the same fixture readings, from the same band, fine code, gear, counter landing and REF step, through the same logic in Icarus. Its frequency at the start code is the tank's in the transistor run between REF edges 4 and 5, and the fixture's readings give the steps from it. `model_error_pct` is the largest difference of DIV - REF between the two responses over the ten cycles (REF edges 6 to 15), as a percentage of the step (DIV - REF at edge 5, where both start).
 
 The figures of the loop bench, from `signoff sim signoff/bulvane.toml loop --corner CORNER` on the schematic netlists, are given in the following table. The fixture rows come from the loaded oscillator fixture, the settling rows from the behavioural settling run and the transistor rows from the ten transistor cycles.
 

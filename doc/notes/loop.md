@@ -17,7 +17,7 @@ The first five REF edges come from one source. Each run stops at the first DIV r
 
 ### 1.2 Fixture readings
 
-Every oscillator figure of the bench is read on the loaded oscillator fixture (benches/osc_fixture.spice) at the corner, with a largest step of 4 ps, as in the transistor runs. Both hold that step nearly everywhere, so the trapezoidal rule places the tank's frequency about 3.4 MHz low in both alike (section 3.13). The preset comes from a binary search over the bands at fine code 64, a reading at codes 0 and 127 of the chosen band, and one corrected reading, each over 16 periods from 3 ns.
+Every oscillator figure of the bench is read on the loaded oscillator fixture (benches/osc_fixture.spice) at the corner. The band search and the readings of the fine slope take a largest step of 4 ps, and the last reading of the preset and the sweep below take 2 ps, because the fine steps and the lag that the settling run is fitted to are too coarse at 4 ps (section 3.12). The preset comes from a binary search over the bands at fine code 64, a reading at codes 0 and 127 of the chosen band, and one corrected reading, each over 16 periods from 3 ns.
 
 One more transient then steps through the fine codes from the preset less four to the preset plus four, one code each 3.5 ns, then back down by eight codes, then to the preset with two more sub-step cells, and last with one more unit. Each segment is read from 1.5 ns after its change. The local fine table, the quarter-step weight and the unit come from those readings. The lag of a code change is taken from the oscillator's phase: a change of df that settles late by a lag leaves the phase behind the line of the new frequency by df times the lag, so the lag is the least-squares fit of that gap over the fine changes, weighted by their steps. It is taken from the crossing of the buffered F0 pin, whose delay from the source is read at the same changes, and it is dominated by the change of eight codes.
 
@@ -29,7 +29,7 @@ The run starts from the preset in gear 1 with DIV 30 ps late at edge 5 and lasts
 
 ### 1.4 Ten transistor cycles
 
-The whole transistor top then starts in gear 1 from the preset band and the fine code that the settling run held at its end. REF edge 5 is placed 20 ps ahead of the predicted DIV edge, so the first compared offset is a REF step of about 20 ps, and the run ends ten cycles later. The DIV edge is predicted from the tank's own period over the 32 periods before DIV edge 4, read in the run, because the start-up of the top leaves the tank some tenths of a megahertz off the fixture's reading at that time. The run takes a largest step of 4 ps and keeps the default truncation tolerance, which ngspice otherwise lowers in a deck with XSPICE devices. Gear 1 moves DIV by about 4 ps a cycle, well above the 0.5 ps of sigma-delta dither, so the sign of each correction can be judged.
+The whole transistor top then starts in gear 1 from the preset band and the fine code that the settling run held at its end. REF edge 5 is placed 20 ps ahead of the predicted DIV edge, so the first compared offset is a REF step of about 20 ps, and the run ends ten cycles later. The DIV edge is predicted from the tank's own period over the 32 periods before DIV edge 4, read in the run, because the start-up of the top leaves the tank some tenths of a megahertz off the fixture's reading at that time. The run allows a step of 4 ps, and ngspice's truncation tolerance, lowered to 1 for the XSPICE devices, holds it near 2.4 ps (section 3.12). Gear 1 moves DIV by about 4 ps a cycle, well above the 0.5 ps of sigma-delta dither, so the sign of each correction can be judged.
 
 Each of the ten cycles must hold 32 oscillator periods. A decision is judged only while DIV lies more than 5 ps from REF, because the detector's own offset decides those nearer. On the fine code (T6 to T0 and F3 to F0 at the bank pins, sixteen steps a thermometer cell), the code read after the next REF edge must not step against the decision, and must step with it where the decision before was the opposite one. On the phase, after two agreeing decisions, the DIV period that follows them must bring DIV toward REF. The DIV - REF offset at every REF edge from 4 on is written to response.txt with the code after it. Power is the mean of VDDA and VDD times their currents over the last 8 cycles of this run.
 
@@ -100,11 +100,17 @@ Once phasesel formed F4 in one AND-OR gate, the operating point of the ten trans
 
 ### 3.12 Ten transistor cycles at 2 ps
 
-The ten transistor cycles took about 44 core-minutes a corner in CI, about 61,000 time points at a largest step of 2 ps. A profile of 6 ns of the same deck (tt, band 8, fine code 64, hand runs of the deck that the bench writes, schematic) took 3105 time points and 64 s at 2 ps, where ngspice had lowered trtol to 1 for the XSPICE devices. With `xtrtol` at 7 and a largest step of 4 ps it took 1572 points and 32 s, about three Newton iterations a point in both, and the matrix load was 85 % of the time. The tank read 3.6711 GHz at 2 ps and 3.6692 GHz at 4 ps, the trapezoidal rule's pull. The fixture runs and the transistor runs now both take 4 ps, and the model takes the run's own frequency at the start code (section 1.5).
+The ten transistor cycles took about 44 core-minutes a corner in CI, about 61,000 time points at a largest step of 2 ps. A profile of 6 ns of the same deck (tt, band 8, fine code 64, hand runs of the deck that the bench writes, schematic) took 3105 time points and 64 s at 2 ps, where ngspice had lowered trtol to 1 for the XSPICE devices. At a limit of 3 to 5 ps the truncation error held the steps near 2.4 ps, with 2544 to 2549 points and 51 to 59 s. With `xtrtol` at 7 and a limit of 4 ps the run took 1572 points and 32 s, and the tank read 3.6692 GHz against 3.6711 GHz at 2 ps, the trapezoidal rule's pull. The matrix load was 85 % of the time and a point took about three Newton iterations in every case.
+
+In bench runs with `xtrtol` at 7, two of five transistor runs aborted on too small a step, at ss_hot 13.0 ns into the run (node vsupf#branch) and at ff_cold 65.5 ns into it (node xsub.x2 of the oscillator). In another pair of runs the sweep stayed at 2 ps while the transistor run took 4 ps, and the tank ran 2.55 MHz (tt) and 3.15 MHz (ss_hot) below the settled frequency, so DIV drifted late through the ten cycles and the bench printed locked = 0. The transistor runs now allow 4 ps with trtol at 1, and the model takes the run's own frequency at the start code (section 1.5). A first cut took the sweep at 4 ps as well. Its settling run at ss_hot reached gear 3 at edge 164, and at about edge 358 the lock detector saw two sign windows whose sums reached 24 and sent the filter back to gear 2, which it still held at the end of the run (section 3.14). The oscillator run of the model bench fits the fine cells poorly at 4 ps (Loop model notes, section 6.3), so the sweep went back to 2 ps.
 
 ### 3.13 Shorter start of the transistor run
 
 A first cut spaced REF edges 0 to 3 by 2 ns instead of 8 ns, because they only sequence the logic out of reset, so that edge 4 came at 15 ns instead of 33 ns. In that run (tt, schematic) the tank started at 3.709 GHz from 3 to 5 ns and reached 3.980 GHz from 15 to 19 ns, 4.001 GHz from 23 to 27 ns and 4.002 GHz from 31 ns on, as the core and its bias came up from the operating point. The DIV period from edge 4 to edge 5 was 21.7 ps longer than predicted, so the step at edge 5 was 41.69 ps. The edges are spaced by the reference period again, and the DIV edge is predicted from the tank's period in the run (section 1.4). A hand run of the first 42 ns of that deck then placed the step at 19.61 ps (tt, schematic).
+
+### 3.14 Gear 3 left at ss_hot in a noiseless settling run
+
+With the sweep at 4 ps (ss_hot, schematic, signoff sim of the bench), the settling run reached gear 3 at edge 164 and held DIV within -2.65 and +1.94 ps of REF from there to edge 357. Gear 3 moves the phase by about 0.05 ps a decision through P0, so with no noise the loop followed a slow cycle of about 130 edges. P0 was high in 8 of the 64 decisions from edge 229 and in 56 of the 64 from edge 293. The lock detector counts a window of 32 decisions whose sum reaches 24 as a loss of the sign, so it saw two in a row and, before the first lock, sent the filter back to gear 2 (Control logic notes, section 2.4). In the CI run of commit 7a1b3bc, with the sweep at 2 ps, the settling run at ss_hot entered gear 3 at edge 164 and held it to the end. The cycle lies in the loop's final gear and stands open in signoff/pending (review-gear3-cycle). The model bench's noiseless dj runs, each with an F4 pattern, held the final gear at every corner (model_dj_held), and no model run without the pattern was made.
 
 ## 4 Open Items
 
