@@ -220,8 +220,8 @@ Findings R13 to R21 come from the review of the first closed loop on transistors
      - Fix as built
      - Covered by
    * - R13 The settling run stands in for more than the oscillator and dividers
-     - The settling run keeps refbuf, bbpd and the logic as built, and only the oscillator, dividers and the monitor's ripple count are behavioural. Its oscillator carries the fine steps at the preset plus and minus four codes, the quarter step, the unit and the code lag, all read in one transient of the loaded fixture at the corner. The ten transistor cycles start from the settled codes in gear 1 with a REF step of about 20 ps placed from the predicted DIV edge (Closed loop notes).
-     - loop bench at every corner: locked (lock_tt, lock), power_mw, the count of each cycle, the sign checks on phase and code, and model_error_pct on the same ten cycles. In the clean-clone CI run of commit 7a1b3bc (schematic) the settling run locked and the ten cycles held 32 periods with no correction of the wrong sign at every corner, and model_error_pct was 26.55, 23.01 and 14.85 % at tt, ss_hot and ff_cold (ss_hot repeated with the mended plant), so model_agreement stands in signoff/pending at tt and ss_hot.
+     - The settling run keeps refbuf, bbpd and the logic as built, and only the oscillator, dividers and the monitor's ripple count are behavioural. Its oscillator carries the fine steps at the preset plus and minus four codes, the quarter step, the unit and the code lag, all read in one transient of the loaded fixture at the corner. The ten transistor cycles start from the settled codes in gear 1 with a REF step of about 20 ps placed from the DIV edge that the tank's period in the run predicts, and the model's repeat takes the tank's frequency in the run at the start code (Closed loop notes).
+     - loop bench at every corner: locked (lock_tt, lock), power_mw, the count of each cycle, the sign checks on phase and code, and model_error_pct on the same ten cycles. In the clean-clone CI run of commit 357880e (schematic) the settling run locked and the ten cycles held 32 periods with no correction of the wrong sign at every corner, and model_error_pct was 3.89, 72.36 and 1.36 % at tt, ss_hot and ff_cold. The miss at ss_hot follows the start-up drift of the top's bias, which the model's frequency read between REF edges 4 and 5 does not carry, and stands in signoff/pending (Closed loop notes, section 2).
    * - R14 The fine bank tracks across its major binary carry
      - The fine bank was rebuilt as seven thermometer cells of 16 steps and a 4-bit binary part, every MOS capacitor driven from a rail inverter (dco notes, section 1).
      - fine bench rows fine_step_low and fine_step_high, and their mismatch rows over five fixed-seed samples at tt (0.5 to 1.5 mean steps, settled); make fine-carry (doc/fine_carry.txt, every step at three corners and five samples, 0.82 to 1.23 mean steps); dj of the model bench, whose runs take the measured local steps and the 0.5 and 1.5 mean steps that the rows allow at the lock code.
@@ -235,8 +235,8 @@ Findings R13 to R21 come from the review of the first closed loop on transistors
      - Each input frequency is driven with the swing of the band that gives it at the corner. The bench measures the F4 period at each phase step at N = 31 over four or more reference cycles, nominal and in five fixed-seed samples.
      - prescaler bench figure f4_spread_ps and the project row prescaler_f4_spread (at most 15 ps, the design's own bound, against the 1.0 ps of the budget line, which stands in signoff/pending); the model bench measures the nominal pattern at its corner and runs dj at N = 31 with it and with the two worst patterns that the row allows.
    * - R18 CI will not land on a smaller machine
-     - Benches were profiled and cut: several codes read in one transient (osc, fine, model), a fine bench of its own, faults aimed at the 5-run prescaler_mismatch row and at the model's dj, the model bench down from 11 to 13 core-minutes a corner to about 8.
-     - .ci/run prints the CPU time of the whole run (README, section 4). The loop bench takes about 70 core-minutes a corner and the monitor bench about 11, so the whole CI does not fit 300 core-minutes; both stand in signoff/pending (loop-cpu, monitor-cost).
+     - Benches were profiled and cut: several codes read in one transient (osc, fine, model), a fine bench of its own with KLU, faults aimed at the 5-run prescaler_mismatch row and at the model's model_dj_held row, the model bench down from 11 to 13 core-minutes a corner to about 5, and the loop bench's band search at 4 ps.
+     - .ci/run prints the CPU time of the whole run (README, section 4). The clean-clone CI run of commit 357880e took 217.6 core-minutes and 50.1 minutes on the 8 cores. The loop bench (90.9 core-minutes against 45) and the monitor bench (23.9 against 12) exceed their shares and stand in signoff/pending (loop-cpu, monitor-cost).
    * - R19 Smaller faults of the first loop
      - The model runs the real logic, so it carries gear 3's one-sided step on P0. make loop runs with pipefail and checks for one history of its own. .ci/run runs apt-get update.
      - tests/model_plant.test.py (test_pulsed_step_is_one_sided), the loop target of the Makefile, .ci/run.

@@ -14,14 +14,14 @@ Bulvane is a 4.000 GHz integer-N bang-bang digital PLL that makes the forwarded 
 
 ## 1 Results
 
-Every figure below comes from the schematic netlists of the blocks, with no layout extracted. The osc, fine, prescaler, detector and monitor figures of this section were printed in the clean-clone CI run of commit 7a1b3bc (`signoff run signoff/bulvane.toml` through .ci/run), and the other figures name their runs. The rows of the specification are given in the following table.
+Every figure below comes from the schematic netlists of the blocks, with no layout extracted. The osc, fine, prescaler, detector, monitor, model and loop figures of this section were printed in the clean-clone CI run of commit 357880e (`signoff run signoff/bulvane.toml` through .ci/run, with an empty HOME), and the other figures name their runs. The rows of the specification are given in the following table.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |-----|-------|----|--------|---------|-------|
 | coverage_low, lowest frequency (GHz) | at most 3.85 | 3.623 | 3.482 | 3.759 | osc |
 | coverage_high, highest frequency (GHz) | at least 4.03 | 4.315 | 4.178 | 4.454 | osc |
-| band_overlap, smallest (% of the band step) | at least 30 | 166 | 120 | 214 | osc |
-| osc_stress, largest device voltage (V) | at most 1.65 | 1.471 | 1.344 | 1.580 | osc |
+| band_overlap, smallest (% of the band step) | at least 30 | 166 | 119 | 215 | osc |
+| osc_stress, largest device voltage (V) | at most 1.65 | 1.470 | 1.345 | 1.580 | osc |
 | fine_step, stretch (MHz) | 0.5 to 2 | 0.846 | 0.734 | 0.974 | osc |
 | prescaler_count, miscounts at 3.6, 4.0 and 4.3 GHz, N = 31 and 32 | 0 | 0 | 0 | 0 | prescaler |
 | prescaler_checked, periods a run | at least 8 | 8 | 8 | 8 | prescaler |
@@ -29,26 +29,26 @@ Every figure below comes from the schematic netlists of the blocks, with no layo
 | prescaler_transfer (project row), smallest lead of a make or break over the old phase's edge (ps) | at least 100 | 355.7 | 217.4 | 437.1 | prescaler |
 | prescaler_f4_spread (project row), spread of the four F4 step periods in 5 fixed-seed samples, 4.3 GHz, N = 31 (ps) | at most 15 | 5.28 to 14.36 | | | prescaler |
 | lock_tt and lock, locked (two-run form) | 1 | 1 | 1 | 1 | loop |
-| power, in lock (mW) | at most 50 | 14.338 | | | loop |
-| model_agreement, model against transistors on a 20 ps REF step (%) | at most 20 | 26.55 | 23.01 | 14.85 | loop |
+| power, in lock (mW) | at most 50 | 14.337 | | | loop |
+| model_agreement, model against transistors on a 20 ps REF step (%) | at most 20 | 3.89 | 72.36 | 1.36 | loop |
 | monitor, reading over a 64-cycle window at N = 32 | 511 to 513 | 512 | 512 | 512 | monitor |
 
-The power row is set at tt only. The loop bench printed 12.602 mW at ss_hot and 16.101 mW at ff_cold in the CI run. The loop figures are described in section 2.
+The power row is set at tt only. The loop bench printed 12.603 mW at ss_hot and 16.100 mW at ff_cold in the CI run. The loop figures are described in section 2.
 
 The monitor row was met at every corner in the CI run, with the filtered tail and the AND-OR phase selection (schematic). Earlier runs of `signoff sim signoff/bulvane.toml monitor --corner CORNER`, one corner at a time and before the filtered tail, took 12.1, 10.5 and 12.5 minutes of CPU at tt, ss_hot and ff_cold, against the 4 a corner that CI allots to it, because its 546 ns window run needs 170 to 250 Newton iterations a simulated nanosecond over the whole divider and ripple3 (Monitor bench notes, section 5). That cost stands in signoff/pending.
 
 The model rows (dj, ref_spur, rj, lock_time, bandwidth) come from the model bench and model_agreement from the loop bench, as given in their sections. The flow rows need the OpenROAD flow of the logic, which is not built yet, so they fail and stand in signoff/pending with every other open item.
 
-The oscillator's own rows are given in the following table, from the osc and fine benches of the clean-clone CI run of commit 7a1b3bc (schematic, filtered tail).
+The oscillator's own rows are given in the following table, from the osc and fine benches of the clean-clone CI run of commit 357880e (schematic, filtered tail).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |-----|-------|----|--------|---------|-------|
-| settle_error, band 8 at fine code 64, reading against one 30 ns later (MHz) | at most 0.1 | 0.069 | 0.033 | 0.104 | osc |
-| band_overlap_low_gain, smallest overlap with the fine gain 30 % low (%) | at least 30 | 86 | 54 | 120 | osc |
-| fine_step_low, smallest step of the fine range (mean steps) | at least 0.5 | 0.947 | 0.868 | 0.938 | fine |
-| fine_step_high, largest step of the fine range (mean steps) | at most 1.5 | 1.053 | 1.188 | 1.114 | fine |
-| fine_step_low_mismatch, 5 fixed-seed samples (mean steps) | at least 0.5 | 0.864 to 0.970 | | | fine |
-| fine_step_high_mismatch, 5 fixed-seed samples (mean steps) | at most 1.5 | 1.133 to 1.444 | | | fine |
+| settle_error, band 8 at fine code 64, reading against one 30 ns later (MHz) | at most 0.1 | 0.0032 | 0.0034 | 0.0001 | osc |
+| band_overlap_low_gain, smallest overlap with the fine gain 30 % low (%) | at least 30 | 86 | 54 | 121 | osc |
+| fine_step_low, smallest step of the fine range (mean steps) | at least 0.5 | 0.956 | 0.911 | 0.889 | fine |
+| fine_step_high, largest step of the fine range (mean steps) | at most 1.5 | 1.130 | 1.177 | 1.098 | fine |
+| fine_step_low_mismatch, 5 fixed-seed samples (mean steps) | at least 0.5 | 0.810 to 0.956 | | | fine |
+| fine_step_high_mismatch, 5 fixed-seed samples (mean steps) | at most 1.5 | 1.143 to 1.396 | | | fine |
 
 Further figures of the same runs are given in the following table.
 
@@ -69,7 +69,7 @@ Further figures of the same runs are given in the following table.
 | Detector offset, DIV after REF where EARLY changes (ps), project row within +-5 | -0.42 | -0.52 | -0.26 | detector |
 | Detector offset with mismatch, 5 fixed-seed samples (ps), project row within +-5 | -2.42 to 1.12 | | | detector |
 
-The osc and fine benches read every frequency once the tank has settled. The banks settle within about 0.3 ns of a code edge, and the core's bias recovers from the start-up kick within about a nanosecond when each run starts the tail node at its oscillating mean with a kick scaled to the swing (dco notes, sections 1.3 and 1.7). Both benches run at a fixed step of 4 ps, which reads every frequency about 3 MHz below a 2 ps run and puts every step ratio within 0.06 of one. The loop bench reads its presets on the same fixture at 2 ps. With about five other simulations on the 8 cores, the osc bench took 464 s of CPU at tt (531 to 638 s of wall time at the three corners), and a fine run 125 s of CPU at tt (139 to 300 s of wall time over its eight runs).
+The osc and fine benches read every frequency once the tank has settled. The banks settle within about 0.3 ns of a code edge, and the core's bias recovers from the start-up kick within about a nanosecond when each run starts the core's tail and the tail of cmlbuf at their oscillating means with a kick scaled to the swing (dco notes, sections 1.3, 1.7 and 3.5.3). Both benches run at a fixed step of 4 ps, which reads every frequency about 3 MHz below a 2 ps run and puts every step ratio within 0.06 of one. The loop bench searches its band on the same fixture at 4 ps and takes the preset's last reading and its sweep at 2 ps. In the CI run the osc bench's runs took 14.9 core-minutes and the fine bench's, with KLU, 9.1 (section 4).
 
 The prescaler figures come from `signoff sim signoff/bulvane.toml prescaler --corner CORNER` on the committed netlists, with `--samples 0` at ss_hot and ff_cold. Each input frequency is driven with the swing of the band that gives it at the corner, or of the nearer end band outside the band range. The swing at ss_hot in the lowest band (0.32 V a side) is below the 0.45 V that the plan aimed at, and the prescaler divides correctly from 0.361 V at 3.6 GHz, where band 3 gives that frequency. The ngspice processes of the 23 prescaler runs, mismatch samples included, took about 104 CPU minutes together, with three runs at a time on a shared machine. phasesel forms F4 in one AND-OR gate behind make-before-break enable latches, and every break ramps the old enable down on a mirrored current, which keeps the paper's slope-limited deselection (prescaler: phase selection and design failures, section 1.4). The four F4 step periods at N = 31 spread by up to 2.15 ps with nominal devices and by 5.28 to 14.37 ps with mismatch, above the 1.0 ps that the plan allots to the quadrature error seen through phasesel (same notes, section 19). The project row prescaler_f4_spread bounds the spread at 15 ps, and the gap to the budget stands in signoff/pending.
 
@@ -92,23 +92,23 @@ In the same run the cold starts locked within 5.27 to 6.30 us and the preset sta
 
 The present logic has the lock sum of 8 that the plan gives, the carry trim of the last gear and the loss after three windows, and its column was run after the plant read a late landing against its own REF edge (Loop model notes, section 7.24). A sweep took 9.5 to 13 core-minutes. It is run by hand and is not part of CI.
 
-The model rows come from the loop model, fitted at each corner from the schematic netlists of the blocks and closed around the RTL in Icarus (Loop model notes). The figures at tt and ff_cold were printed by the model bench in the clean-clone CI run of commit 7a1b3bc, and those at ss_hot by `signoff sim signoff/bulvane.toml model --corner ss_hot --samples 0` after the divider run's operating point was mended, on the same circuits and model. They are given in the following table. rj is an estimate from device noise.
+The model rows come from the loop model, fitted at each corner from the schematic netlists of the blocks and closed around the RTL in Icarus (Loop model notes). The figures were printed by the model bench in the clean-clone CI run of commit 357880e, and are given in the following table. rj is an estimate from device noise.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |-----|-------|----|--------|---------|-------|
-| dj, worst of 48 noiseless runs (ps) | at most 8 | 7.678 | 5.742 | 8.287 | model |
-| dj_stretch (ps) | at most 4 | 7.678 | 5.742 | 8.287 | model |
-| ref_spur (dBc) | at most -40 | -74.66 | -75.61 | -73.92 | model |
-| ref_spur_stretch (dBc) | at most -45 | -74.66 | -75.61 | -73.92 | model |
-| rj, 10 kHz to 100 MHz (ps rms) | at most 1.5 | 0.336 | 0.515 | 0.271 | model |
-| lock_time, slowest of 8 cold starts (us) | at most 10 | 6.296 | 7.704 | 6.680 | model |
-| bandwidth, stretch (MHz) | 1.5 to 2.5 | 2.542 | 1.522 | 3.327 | model |
+| dj, worst of 48 noiseless runs (ps) | at most 8 | 7.821 | 5.210 | 7.890 | model |
+| dj_stretch (ps) | at most 4 | 7.821 | 5.210 | 7.890 | model |
+| ref_spur (dBc) | at most -40 | -74.66 | -75.67 | -73.93 | model |
+| ref_spur_stretch (dBc) | at most -45 | -74.66 | -75.67 | -73.93 | model |
+| rj, 10 kHz to 100 MHz (ps rms) | at most 1.5 | 0.335 | 0.514 | 0.272 | model |
+| lock_time, slowest of 8 cold starts (us) | at most 10 | 6.296 | 6.936 | 6.680 | model |
+| bandwidth, stretch (MHz) | 1.5 to 2.5 | 2.610 | 1.927 | 3.368 | model |
 | model_fit (project row), largest residual of the oscillator run's fits (fs) | at most 2 | 1.945 | 1.248 | 1.775 | model |
 | model_fit_settled (project row), code changes that lag over a third of their dwell | 0 | 0 | 0 | 0 | model |
 | model_dj_held (project row), dj runs that left the final gear | 0 | 0 | 0 | 0 | model |
 | model_rj_held (project row), noise runs that left the final gear | 0 | 0 | 0 | 0 | model |
 
-The worst dj run at every corner is at N = 31 with the F4 pattern that splits the four DIV edges into two pairs, the widest gap that the prescaler's project row on the F4 spread (15 ps) allows. With the pattern measured on nominal devices dj lies near 1.5 to 2 ps, so the spread of the F4 periods with mismatch, not the loop, sets dj, and dj at ff_cold stands in signoff/pending. The runs with device noise hold the final gear at every corner with the filtered tail and the loss of lock after three sign windows. The model bench took 8 to 9 core-minutes a corner.
+The worst dj run at every corner is at N = 31 with the F4 pattern that splits the four DIV edges into two pairs, the widest gap that the prescaler's project row on the F4 spread (15 ps) allows. With the pattern measured on nominal devices dj lies near 1.5 to 2 ps, so the spread of the F4 periods with mismatch, not the loop, sets dj, and at ff_cold it leaves 0.11 ps to the limit. In the CI run of commit 7a1b3bc dj read 8.287 ps at ff_cold, with the same fit residuals and detector figures. Neither the plant's change since nor the divider run's operating point accounts for the difference, and its cause was not traced (Loop model notes, section 6.4). The runs with device noise hold the final gear at every corner with the filtered tail and the loss of lock after three sign windows. The model bench took 3.3 to 3.7 core-minutes a corner with one to seven other simulations on the 8 cores, and 7.8 to 8.5 with 8 to 14 (same notes, section 6).
 
 The shortest bench of each block was also run once at the four crossings of the corner ranges, by `make crossings` outside CI: ss MOS at -40 °C and 1.14 V with worst-case passives (ss_cold), ff MOS at 105 °C and 1.14 V with best-case passives (ff_hot), and the ss_hot and ff_cold corners with their passives crossed (ss_bcs at 1.14 V and 105 °C, ff_wcs at 1.26 V and -40 °C). Coil Q follows temperature as in the sign-off corners. The corners are defined in benches/crossings.toml, which takes the sign-off configuration's benches, cells and rows and lies outside signoff/ so that CI does not run it whole. The record, with the figures that the sign-off tool printed and its table of each run's rows, is doc/crossings.txt, and all figures are from the schematic. The results are given in the following table.
 
@@ -142,19 +142,20 @@ The figures of the loop bench, from `signoff sim signoff/bulvane.toml loop --cor
 | Gear 3 from REF edge | 196 | 164 | 179 | settling, CI run |
 | Worst and mean DIV - REF over the last 16 cycles (ps) | -1.51, -0.49 | -2.18, -1.24 | -1.33, -0.56 | settling, CI run |
 | Settling run locked, and its fine code at the end | 1, 74 | 1, 83 | 1, 50 | settling, CI run |
-| REF step, DIV - REF at edge 5 (ps) | 19.60 | 21.71 | 19.82 | transistor, CI run |
+| REF step, DIV - REF at edge 5 (ps) | 19.54 | 14.81 | 20.04 | transistor, CI run |
+| Tank at the start code between REF edges 4 and 5, against the settled reading (MHz) | -0.083 | -1.077 | -0.356 | transistor and fixture, CI run |
 | Oscillator periods in each of the 10 cycles | 32 | 32 | 32 | transistor, CI run |
 | Code steps and phase moves of the wrong sign | 0, 0 | 0, 0 | 0, 0 | transistor, CI run |
 | locked, as printed | 1 | 1 | 1 | settling and transistor, CI run |
-| model_error_pct (%), and the edge of the largest difference | 26.55, 15 | 23.01, 14 | 14.85, 15 | transistor and model, CI run (ss_hot repeated with the present plant) |
-| Supply power over the last 8 cycles (mW) | 14.338 | 12.602 | 16.101 | transistor, CI run |
-| Wall time of the bench (min) | 82.2 | 77.3 | over 90 | all, with up to seven other runs on 8 cores |
+| model_error_pct (%), and the edge of the largest difference | 3.89, 14 | 72.36, 15 | 1.36, 14 | transistor and model, CI run |
+| Supply power over the last 8 cycles (mW) | 14.337 | 12.603 | 16.100 | transistor, CI run |
+| CPU of the loop runner (core-minutes, cpu_runner_s) | 29.8 | 27.9 | 31.1 | all, CI run |
 
-The CI run is the clean-clone run of commit 7a1b3bc, on the schematic, with the AND-OR phase selection. Its settling runs locked at every corner, and its ten transistor cycles held 32 periods each with no correction of the wrong sign. At ss_hot the counters landed DIV 392.8 ps after REF edge 4, later than the model's plant could read, so the bench's model repeat stopped there; the repeat was made again from that run's fit and response files with the plant as mended (Loop model notes, section 7.24), which gave 23.01 %. The model follows the transistors within about 1 ps while DIV slews, and the error comes from one detector decision near the zero crossing that falls one edge apart, which moves the fine code by four steps. model_agreement stands in signoff/pending at tt and ss_hot. The whole loop runner (preset, fixture, settling run and ten transistor cycles) took 75.6 core-minutes at ff_cold (cpu_runner_s of the bench).
+The CI run is the clean-clone run of commit 357880e, on the schematic. Its settling runs locked at every corner with the presets, gear-3 edges and offsets of the earlier CI run of commit 7a1b3bc, and its ten transistor cycles held 32 periods each with no correction of the wrong sign. The model follows the transistors within 0.8 ps over the ten cycles at tt and ff_cold, through the zero crossing. At ss_hot the tank lay 1.08 MHz below the settled reading between REF edges 4 and 5 and was still rising as the top's bias recovered from the start of the run, so the transistors moved DIV about 1.5 ps a cycle faster than the model and model_agreement misses there (Closed loop notes, section 2, with the three attempts). It stands in signoff/pending. The ten transistor cycles took 24 to 30 of the runner's core-minutes in hand runs of the same bench, and their mean step lies near 2.4 ps, where ngspice's truncation tolerance for the XSPICE devices holds it (same notes, section 3.12).
 
-In the ten cycles of the CI run, gear 1 moves DIV by 2.5 to 4.6 ps a cycle, more as the integral ramps, and DIV crosses REF seven or eight cycles after the step. The model took the same fine code as the transistors at every edge up to the crossing, and one edge apart after it.
+In the ten cycles, gear 1 moves DIV by 2.5 to 4.6 ps a cycle, more as the integral ramps, and at tt and ff_cold DIV crosses REF eight and ten cycles after the step.
 
-The whole transistor run at tt (`make loop`, bench `loop_full`) was last made with the first fine bank and the first logic, and is shown in the following figure (doc/lock_transient_tt.png, made by scripts/plot_lock.py from that run on the schematic). DIV came in from 30.4 ps at about 4.5 ps a cycle and then stayed in the gear-1 limit cycle between -12.6 and +5.8 ps. The worst offset over the last 16 cycles was -11.26 ps, so that run printed locked = 0. It has not been run with the segmented bank and the reworked logic, and stands in signoff/pending.
+The whole transistor run at tt (`make loop`, bench `loop_full`, commit c9ef4c7 on the schematic) is shown in the following figure (doc/lock_transient_tt.png, made by scripts/plot_lock.py from that run). Every analog block is on transistors and the logic runs in Icarus through d_cosim. From the preset (band 9, fine code 74) and a start error of 29.5 ps, DIV came in at about 4 ps a cycle, crossed REF after ten cycles and then held the gear-1 limit cycle between -8.31 and +5.03 ps. The worst offset over the last 16 cycles was -8.31 ps, inside the 10 ps window, with 32 oscillator periods in each of them, so the run printed locked = 1. It took 69.9 minutes on one core, over the 30 minutes a corner that the specification allows for CI, and is run by hand. The run is too short for the logic to leave gear 1, which it holds for at least 64 cycles.
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
@@ -189,22 +190,21 @@ Two commands set up the tools and run the tests:
 make test        # netlists, logic, unit tests, and signoff run on each configuration
 ```
 
-`.ci/run` prints the CPU time of the whole run, user and system time of its children, as its last line. The whole CI must stay within 300 core-minutes. From the benches' own CPU counts it comes to about 470 core-minutes with the present benches, which is over that budget. The parts are given in the following table (schematic runs, the bench's CPU on a shared machine).
+`.ci/run` prints the CPU time of the whole run, user and system time of its children, as its last line. The whole CI must stay within 300 core-minutes. The clean-clone CI run of commit 357880e on the 8 cores printed 217.6 core-minutes and took 50.1 minutes of wall time, of which `signoff run` spent 44.4 on the rows and 5.2 on the faults. Every simulation runs on one core, so the sum of the wall times of a bench's runs bounds its CPU from above. These sums are given in the following table beside the minutes that the specification's plan allots.
 
-| Runs | Core-minutes |
-|------|--------------|
-| osc, 3 corners | about 24 |
-| fine, 3 corners and 5 samples | about 17 |
-| prescaler, 23 runs | about 104 |
-| Fault phasesel_iq_crossed, 5 prescaler runs | about 23 |
-| detector, 8 runs | about 5 |
-| monitor, 3 corners | about 33 |
-| model, 3 corners | about 26 |
-| Fault bbpd_pair_crossed, 3 model runs | about 26 |
-| loop, 3 corners | about 210 |
-| logic bench, its fault and the unit tests | about 2 |
+| Runs | Core-minutes, CI run | Allotted |
+|------|----------------------|----------|
+| osc, 3 corners | 14.9 | 24 |
+| fine, 3 corners and 5 samples | 9.1 | 12 |
+| prescaler, 23 runs | 60.5 | 110 |
+| Fault phasesel_iq_crossed, 5 prescaler runs | 7.2 | 24 |
+| detector, 8 runs | 3.5 | |
+| monitor, 3 corners | 23.9 | 12 |
+| model, 3 corners, and the fault bbpd_pair_crossed, 3 model runs | 14.9 and 7.9 | 24 |
+| loop, 3 corners | 90.9 | 45 |
+| logic bench and its fault | 0.3 | 4 |
 
-The loop bench's ten transistor cycles at a 2 ps step (about 45 core-minutes a corner) and the monitor bench's 546 ns window run are the largest parts, and both stand in signoff/pending (loop-cpu, monitor-cost).
+The loop and monitor benches exceed their shares, and both stand in signoff/pending (loop-cpu, monitor-cost). Earlier estimates of about 470 core-minutes were read from benches that shared the 8 cores with 8 to 14 other processes, under which one run took up to 2.7 times its CPU alone (Loop model notes, section 6).
 
 Further targets are listed in the following table.
 

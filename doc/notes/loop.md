@@ -39,26 +39,35 @@ The model repeats the ten transistor cycles with its own plant (model.loop.Plant
 
 ## 2 Results
 
-The figures below come from the clean-clone CI run of commit 7a1b3bc (`signoff run signoff/bulvane.toml` through .ci/run, schematic netlists, the AND-OR phase selection). The bench's other figures are given in the README (section 2). The settling run locked at every corner, and the ten transistor cycles held 32 periods each with no correction of the wrong sign. The step responses, DIV - REF in picoseconds at each edge, are given in the following table. The model columns were made again from each run's fit and response files with the plant as mended after that run (Loop model notes, section 7.24), which changes only ss_hot, where the counters landed DIV 392.8 ps after REF edge 4 and the bench's own repeat stopped.
+The figures below come from `signoff sim signoff/bulvane.toml loop --corner CORNER` at commit c9ef4c7, and the clean-clone CI run of commit 357880e printed the same figures, on the schematic netlists, with the band search at 4 ps, the last preset reading and the sweep at 2 ps, and the transistor runs at a mean step near 2.4 ps. The bench's other figures are given in the README (section 2). The settling run locked at every corner, with the same presets, gear-3 edges and offsets as in the CI run of commit 7a1b3bc, and the ten transistor cycles held 32 periods each with no correction of the wrong sign. The step responses, DIV - REF in picoseconds at each edge, are given in the following table.
 
 | Edge | tt transistor | tt model | ss_hot transistor | ss_hot model | ff_cold transistor | ff_cold model |
 |------|---------------|----------|-------------------|--------------|--------------------|---------------|
-| 5 | 19.60 | 19.60 | 21.71 | 21.71 | 19.82 | 19.82 |
-| 6 | 22.64 | 23.14 | 19.19 | 18.18 | 23.69 | 24.18 |
-| 7 | 19.71 | 19.77 | 15.93 | 14.49 | 20.80 | 21.14 |
-| 8 | 15.93 | 16.10 | 12.52 | 10.81 | 17.22 | 17.80 |
-| 9 | 11.70 | 11.98 | 8.30 | 6.34 | 13.10 | 13.94 |
-| 10 | 7.83 | 8.29 | 4.28 | 2.22 | 9.45 | 10.59 |
-| 11 | 3.17 | 3.71 | 0.31 | -1.87 | 4.84 | 6.21 |
-| 12 | -1.16 | -0.46 | -4.03 | -6.36 | 0.63 | 2.30 |
-| 13 | -5.43 | -4.60 | -8.79 | -4.88 | -3.52 | -1.58 |
-| 14 | -4.15 | -9.20 | -7.67 | -2.67 | -8.16 | -5.98 |
-| 15 | -1.59 | -6.79 | -5.34 | -0.44 | -5.82 | -2.88 |
-{'tt': np.float64(26.55), 'ss_hot': np.float64(23.01), 'ff_cold': np.float64(14.85)}
+| 5 | 19.54 | 19.54 | 14.81 | 14.81 | 20.04 | 20.04 |
+| 6 | 22.94 | 23.24 | 12.64 | 13.43 | 24.91 | 25.12 |
+| 7 | 20.35 | 20.03 | 9.74 | 11.90 | 22.99 | 22.78 |
+| 8 | 16.92 | 16.54 | 6.65 | 10.36 | 20.38 | 20.16 |
+| 9 | 13.03 | 12.58 | 2.75 | 8.05 | 17.23 | 17.01 |
+| 10 | 9.54 | 9.06 | -0.92 | 6.08 | 14.57 | 14.37 |
+| 11 | 5.23 | 4.64 | -4.57 | 4.14 | 10.90 | 10.69 |
+| 12 | 1.26 | 0.64 | -3.33 | 1.80 | 7.71 | 7.50 |
+| 13 | -2.67 | -3.34 | -0.73 | -0.94 | 4.55 | 4.33 |
+| 14 | -7.02 | -7.78 | 2.30 | -3.32 | 0.91 | 0.63 |
+| 15 | -5.01 | -5.20 | 5.03 | -5.68 | -2.83 | -3.08 |
 
-model_error_pct is 26.55 % at tt, 23.01 % at ss_hot and 14.85 % at ff_cold. The model follows the transistors within about 1 ps while DIV slews. Near the zero crossing one decision falls one edge apart between the two, and the fine code's swing of four steps in gear 1 then leaves 4 to 5 ps between the responses. The model takes the detector offset from the settling run's mean and a code delay of 0.2 ns, neither measured for this start, and either can move that decision.
+model_error_pct is 3.89 % at tt, 72.36 % at ss_hot and 1.36 % at ff_cold. At tt and ff_cold the model follows the transistors within 0.8 ps over the ten cycles and through the zero crossing. At ss_hot the tank ran 1.08 MHz below the fixture's settled reading between REF edges 4 and 5 (hold_start_error_mhz), against 0.08 and 0.36 MHz at tt and ff_cold, and was still rising as the bias of the top recovered from the start of the run. The tank read 3996.70 MHz from 25 to 33 ns and 3999.15 MHz from 33 to 41 ns at ss_hot, against 4000.013 and 4000.017 MHz at tt (the run's saved waveforms). The transistors therefore moved DIV about 1.5 ps a cycle faster than the model, whose frequency is the one read between edges 4 and 5, and the two crossed zero three edges apart. The same drift placed REF edge 5 at 14.81 ps instead of 20 ps, because the edge is predicted from the tank's period over the DIV cycle before edge 4.
 
-The CPU time of one corner is about 70 minutes: about 10 for the preset search (nine fixture runs), 5.5 for the fixture sweep, about 12 for the settling run, 44 for the ten transistor cycles and 4 s for the model's two runs, read from the ngspice processes of the tt and ss_hot runs. That is far over the 15 core-minutes a corner allotted to the bench. The ten transistor cycles alone are about 61,000 time points at 2 ps, and no cut that keeps ten cycles at that step brings them near the allotment. The ff_cold run reached the bench's time limit of 90 minutes in its ten transistor cycles, so its CPU time was not printed.
+Three attempts at model_agreement are recorded in the following table.
+
+| Attempt | Model's frequency at the start code | tt (%) | ss_hot (%) | ff_cold (%) | Run |
+|---------|-------------------------------------|--------|------------|-------------|-----|
+| 1 | fixture reading at 2 ps, transistor run at 2 ps | 26.55 | 23.01 | 14.85 | clean-clone CI run of commit 7a1b3bc (ss_hot repeated with the mended plant) |
+| 2 | the run's own, every run at 4 ps with `xtrtol` at 7 | 32.25 | run aborted | 3.14 | signoff sim of the bench on a working copy before commit ad5abfa |
+| 3 | the run's own, sweep at 2 ps, transistor run near 2.4 ps | 3.89 | 72.36 | 1.36 | signoff sim of the bench at commit c9ef4c7 |
+
+In attempt 1 one detector decision near the zero crossing fell one edge apart at tt and ss_hot. The model's response there fell behind the transistors' by about 0.1 ps a cycle, as a frequency about 0.06 MHz lower would. Attempt 2 took the run's own frequency, and at tt the two responses still turned one edge apart after the zero crossing, from -1.18 ps on the model and -0.35 ps on transistors at edge 12, with the detector's offset taken as -0.22 ps from the settling run. Attempt 3 meets the row at tt and ff_cold, and the miss at ss_hot follows the start-up drift of the top. Starting the top's core and cmlbuf tails at their oscillating means, as the fixture and the osc bench do (dco notes, section 3.5.3), would remove it and is not built.
+
+The CPU time of one corner was 37.9 to 44.3 minutes in the hand runs (cpu_runner_s, with three other simulations on the 8 cores): about 8 for the preset search and the sweep, about 6.5 for the settling run and 24 to 30 for the ten transistor cycles, and 2.4 to 2.8 s for the model's two runs. In the CI run the runner took 29.8, 27.9 and 31.1 core-minutes at tt, ss_hot and ff_cold. That is about twice the 15 core-minutes a corner allotted to the bench (section 3.12).
 
 ## 3 Failures Met
 
@@ -116,7 +125,9 @@ With the sweep at 4 ps (ss_hot, schematic, signoff sim of the bench), the settli
 
 The items below stand in signoff/pending.
 
-- The bench takes about 70 core-minutes a corner against the 15 allotted (section 2).
-- The whole transistor run (`make loop`) has not been run with the segmented bank and the reworked logic. Its deck is written by the same procedure as the ten transistor cycles, which ran at every corner, and its preset, history and plot steps are unchanged.
-- The signoff run at tt printed locked = 0 from its settling run made before the monitor's ripple count was added (section 3.10).
+- The bench takes 38 to 44 core-minutes a corner against the 15 allotted (section 2).
+- model_agreement misses at ss_hot, where the top's bias still drifts from the start of the run when the model reads its frequency (section 2).
+- Gear 3 followed a slow cycle in one settling run with a coarser fit and the lock detector fell back to gear 2 (section 3.14).
 - The model's code delay of 0.2 ns is taken from the bridge and logic delays of the top and is not measured on the transistor run. The detector's offset is taken from the settling run's mean, not from the detector bench.
+
+The whole transistor run (`make loop`) at tt, made at commit c9ef4c7 on the schematic, locked with DIV between -8.31 and +5.03 ps of REF over its last 16 cycles in gear 1 (README, section 2).
