@@ -153,7 +153,7 @@ The figures of the loop bench, from `signoff sim signoff/bulvane.toml loop --cor
 
 The CI run is the clean-clone run of commit 357880e, on the schematic. Its settling runs locked at every corner with the presets, gear-3 edges and offsets of the earlier CI run of commit 7a1b3bc, and its ten transistor cycles held 32 periods each with no correction of the wrong sign. The model follows the transistors within 0.8 ps over the ten cycles at tt and ff_cold, through the zero crossing. At ss_hot the tank lay 1.08 MHz below the settled reading between REF edges 4 and 5 and was still rising as the top's bias recovered from the start of the run, so the transistors moved DIV about 1.5 ps a cycle faster than the model and model_agreement misses there (Closed loop notes, section 2, with the three attempts). It stands in signoff/pending. The ten transistor cycles took 24 to 30 of the runner's core-minutes in hand runs of the same bench, and their mean step lies near 2.4 ps, where ngspice's truncation tolerance for the XSPICE devices holds it (same notes, section 3.12).
 
-In the ten cycles, gear 1 moves DIV by 2.5 to 4.6 ps a cycle, more as the integral ramps, and at tt and ff_cold DIV crosses REF eight and ten cycles after the step.
+In the ten cycles of the CI run, gear 1 moves DIV by 1.9 to 4.4 ps a cycle, more as the integral ramps, and at tt and ff_cold DIV crosses REF eight and ten cycles after the step.
 
 The whole transistor run at tt (`make loop`, bench `loop_full`, commit c9ef4c7 on the schematic) is shown in the following figure (doc/lock_transient_tt.png, made by scripts/plot_lock.py from that run). Every analog block is on transistors and the logic runs in Icarus through d_cosim. From the preset (band 9, fine code 74) and a start error of 29.5 ps, DIV came in at about 4 ps a cycle, crossed REF after ten cycles and then held the gear-1 limit cycle between -8.31 and +5.03 ps. The worst offset over the last 16 cycles was -8.31 ps, inside the 10 ps window, with 32 oscillator periods in each of them, so the run printed locked = 1. It took 69.9 minutes on one core, over the 30 minutes a corner that the specification allows for CI, and is run by hand. The run is too short for the logic to leave gear 1, which it holds for at least 64 cycles.
 
