@@ -201,7 +201,7 @@ The runs were cut earlier as follows: two survey runs at 4 ps instead of three a
 
 ### 6.4 Figures against the CI run
 
-The figures of the bench at commit 851f6ae, before the change, and the README's figures of the CI run (commit 7a1b3bc at tt and ff_cold, and the run after the divider's operating point was mended at ss_hot) are given in the following table. The runs after the change printed the same figures as those before it.
+The figures of the bench at commit 851f6ae, before the change, and the figures that the README then gave from the CI run (commit 7a1b3bc at tt and ff_cold, and the run after the divider's operating point was mended at ss_hot) are given in the following table. The runs after the change printed the same figures as those before it.
 
 | Figure | tt, CI | tt, 851f6ae | ss_hot, CI | ss_hot, 851f6ae | ff_cold, CI | ff_cold, 851f6ae |
 |--------|-------|------------|-----------|----------------|------------|-----------------|
@@ -294,7 +294,7 @@ With the AND-OR phase selection the divider run, which reads the F4 pattern, fou
 
 ### 7.26 The worst F4 pattern did not split the DIV edges
 
-The dj runs at N = 31 took one pattern at the spread bound, two adjacent steps at +s/2 and two at -s/2, which moves DIV furthest but keeps two DIV edges together in the middle. A review of the phase selection pointed out that the same spread can split the four edges into two pairs s/2 apart, which leaves the bang-bang detector a dead zone. That pattern (0, -s/2, 0, +s/2) now runs as well, and it is the worst run at every corner: 7.678, 5.742 and 8.287 ps at tt, ss_hot and ff_cold, against about 1.5 to 2 ps with the measured pattern. tests/model_plant.test.py checks that no pattern inside the spread leaves a wider middle gap.
+The dj runs at N = 31 took one pattern at the spread bound, two adjacent steps at +s/2 and two at -s/2, which moves DIV furthest but keeps two DIV edges together in the middle. A review of the phase selection pointed out that the same spread can split the four edges into two pairs s/2 apart, which leaves the bang-bang detector a dead zone. That pattern (0, -s/2, 0, +s/2) now runs as well, and it is the worst run at every corner: 7.678, 5.742 and 8.287 ps at tt, ss_hot and ff_cold in the CI run of commit 7a1b3bc (7.821, 5.210 and 7.890 ps in that of commit 357880e), against about 1.5 to 2 ps with the measured pattern. tests/model_plant.test.py checks that no pattern inside the spread leaves a wider middle gap.
 
 ### 7.27 Detector kicks made by the integrator
 
@@ -306,7 +306,7 @@ Sets of 7 and 5 periods in place of 13, with the kicks 7/12 and 5/12 of a period
 
 ## 8 Planted Fault
 
-The fault bbpd_pair_crossed (tests/faults/bbpd_pair_crossed.patch) crosses the gates of the StrongARM input pair in bbpd, so EARLY answers with the opposite sign. Its [[fault]] entry in the Model section of signoff/bulvane.toml expects spec:model_dj_held to fail, because dj itself misses at ff_cold without the fault once the dj runs at N = 31 take the F4 pattern that splits the DIV edges at the 15 ps bound (8.287 ps in the CI run of the present design). It was checked on a patched copy of the project, with its netlists made again by `make netlists`, by `signoff sim signoff/bulvane.toml model --corner CORNER --samples 0` at each corner. The figures of the patched copy and of the clean runs of section 5 are given in the following table.
+The fault bbpd_pair_crossed (tests/faults/bbpd_pair_crossed.patch) crosses the gates of the StrongARM input pair in bbpd, so EARLY answers with the opposite sign. Its [[fault]] entry in the Model section of signoff/bulvane.toml expects spec:model_dj_held to fail. It was aimed there while dj itself missed at ff_cold without the fault, once the dj runs at N = 31 took the F4 pattern that splits the DIV edges at the 15 ps bound (8.287 ps in the CI run of commit 7a1b3bc). dj is met at every corner since (section 6.4), and the clean-clone CI run of commit 357880e caught the fault on model_dj_held. It was checked on a patched copy of the project, with its netlists made again by `make netlists`, by `signoff sim signoff/bulvane.toml model --corner CORNER --samples 0` at each corner. The figures of the patched copy and of the clean runs of section 5 are given in the following table.
 
 | Figure | tt | ss_hot | ff_cold |
 |--------|----|--------|---------|
