@@ -132,9 +132,9 @@ def scenario(fit, landing, steps=(), cycles=FIRST + CYCLES + 2):
     fine code in gear 1, one reset edge, the counters landing as on
     transistors, and REF moved from edge 5 on by steps. The fixture gives
     the steps around the start code, and the run its frequency there."""
-    offsets, base = fine_offsets(fit["table"])
+    offsets, _ = fine_offsets(fit["table"])
     band = int(fit["band"])
-    base += fit["run_hz"] - (base + offsets[int(fit["fine"])])
+    base = fit["run_hz"] - offsets[int(fit["fine"])]
     # the readings hold two quarter cells and four units
     bottom = base - 2 * fit["quarter_hz"] - 4 * fit["unit_hz"]
     bands = [bottom + BAND_STEP * (index - band) for index in range(16)]

@@ -131,7 +131,7 @@ The whole transistor run from a 30 ps phase error takes over an hour a corner, a
 
 The model repeats the ten transistor cycles with its plant fitted to the same fixture readings, from the same band, fine code, gear, counter landing and REF step, through the same logic in Icarus. Its frequency at the start code is the tank's in the transistor run between REF edges 4 and 5, and the fixture's readings give the steps from it. `model_error_pct` is the largest difference of DIV - REF between the two responses over the ten cycles (REF edges 6 to 15), as a percentage of the step (DIV - REF at edge 5, where both start).
 
-The figures of the loop bench, from `signoff sim signoff/bulvane.toml loop --corner CORNER` on the schematic netlists, are given in the following table. The fixture rows come from the loaded oscillator fixture, the settling rows from the behavioural settling run and the transistor rows from the ten transistor cycles.
+The figures of the loop bench, from the clean-clone CI run of commit 357880e on the schematic netlists, are given in the following table. The fixture rows come from the loaded oscillator fixture, the settling rows from the behavioural settling run and the transistor rows from the ten transistor cycles.
 
 | Figure | tt | ss_hot | ff_cold | Run |
 |--------|----|--------|---------|-----|

@@ -128,6 +128,7 @@ The items below stand in signoff/pending.
 - The bench takes 38 to 44 core-minutes a corner against the 15 allotted (section 2).
 - model_agreement misses at ss_hot, where the top's bias still drifts from the start of the run when the model reads its frequency (section 2).
 - Gear 3 followed a slow cycle in one settling run with a coarser fit and the lock detector fell back to gear 2 (section 3.14).
+- The fixture deck of the bench starts the core's tail at its oscillating mean but not the tail of cmlbuf, which the osc and fine benches now start as well (dco notes, section 3.5.3), so the preset readings and the sweep carry cmlbuf's start-up drift.
 - The model's code delay of 0.2 ns is taken from the bridge and logic delays of the top and is not measured on the transistor run. The detector's offset is taken from the settling run's mean, not from the detector bench.
 
 The whole transistor run (`make loop`) at tt, made at commit c9ef4c7 on the schematic, locked with DIV between -8.31 and +5.03 ps of REF over its last 16 cycles in gear 1 (README, section 2).
