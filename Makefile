@@ -14,9 +14,9 @@ NETLISTS   := $(CELLS:%=$(BUILD)/cells/%.spice)
 RTL        := $(wildcard rtl/*.sv)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl logic test unit signoff loop phasesel-sweep fine-carry plots clean
+.PHONY: all netlists rtl layout logic test unit signoff loop phasesel-sweep fine-carry plots layout-plot clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -31,6 +31,31 @@ $(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(CURDIR)/$(@D) --netlist_filename $(@F) $< > $(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; echo "no netlist for $*"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Drawn prescaler
+# ------------------------------------------------------------------------------
+# Magic runs the top script, which sources one script a cell, in a folder of
+# its own. Magic writes rppd without EXTBlock, which extblock.py adds to the
+# GDS that the checks read.
+
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_GDS := $(BUILD)/gds/prescaler_core.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): $(wildcard layout/*.tcl) layout/extblock.py
+	rm -rf $(BUILD)/layout
+	@mkdir -p $(BUILD)/layout $(@D)
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/prescaler_core.tcl < /dev/null > magic.log 2>&1
+	@test -s $(BUILD)/layout/prescaler_core.gds || \
+	    { tail -n 30 $(BUILD)/layout/magic.log; echo "layout: Magic wrote no prescaler_core.gds"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/prescaler_core.gds $@
+
+layout-plot: $(LAYOUT_GDS)
+	$(PYTHON_EXE) scripts/plot_layout.py $< doc/prescaler_layout.png 900
 
 # ------------------------------------------------------------------------------
 # Control logic for d_cosim
