@@ -32,6 +32,14 @@ $(BUILD)/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	    -o $(CURDIR)/$(@D) --netlist_filename $(@F) $< > $(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; echo "no netlist for $*"; exit 1; }
 
+# A parent's netlist holds copies of its children's subcircuits, so it
+# depends on their netlists, which carries a change of any cell below it up
+# through every level.
+children = $(filter $(CELLS),$(shell sed -n 's/^C {\([^/}]*\)\.sym}.*/\1/p' cells/$(1).sch))
+
+$(foreach cell,$(CELLS),$(eval $(BUILD)/cells/$(cell).spice: \
+    $(patsubst %,$(BUILD)/cells/%.spice,$(call children,$(cell)))))
+
 # ------------------------------------------------------------------------------
 # Control logic for d_cosim
 # ------------------------------------------------------------------------------
