@@ -143,6 +143,76 @@ class Corner:
     def path(self, name):
         return os.path.join(self.folder, name)
 
+    def net(self, cell, instance, path):
+        return inner_net(f'.include "{self.netlist}"', cell, instance, path)
+
+
+# ------------------------------------------------------------------------------
+# Inner nets
+# ------------------------------------------------------------------------------
+# A deck names an inner net as the schematic does (xfast.master_p). An
+# extracted cell is flat, and signoff names its nets with the instances
+# joined by underscores (xfast_master_p), so the form that the included
+# netlist holds is looked up. A net found in neither form is an error, so
+# that no .ic or probe is lost without notice.
+
+def subcircuits(text, depth=0):
+    """Ports and element lines of each subcircuit, by lower-case name.
+    .include lines are followed, .lib sections (models) are not."""
+    if depth > 4:
+        raise BenchError(".include nested more than four deep")
+    cells = {}
+    name = None
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] in (".include", ".inc"):
+            included = line.split()[1].strip("\"'")
+            if not os.path.isfile(included):
+                raise BenchError(f"cannot read the included netlist {included}")
+            with open(included) as handle:
+                cells.update(subcircuits(handle.read(), depth + 1))
+        elif words[0] == ".subckt":
+            name = words[1]
+            ports = [word for word in words[2:] if "=" not in word]
+            body = []
+        elif words[0] == ".ends" and name:
+            cells[name] = (ports, body)
+            name = None
+        elif name and words[0][0] not in ".*":
+            body.append(words)
+    return cells
+
+
+def holds(cell, net):
+    ports, body = cell
+    return net in ports or any(net in words[1:] for words in body)
+
+
+def inner_net(netlist, cell, instance, path):
+    """Probe path of the net path (instances and net joined by dots) of
+    cell, whose instance in the deck is instance."""
+    cells = subcircuits(netlist)
+    top = cell.lower()
+    if top not in cells:
+        raise BenchError(f"the netlist holds no subcircuit {cell}")
+    parts = path.lower().split(".")
+    current = top
+    for part in parts[:-1]:
+        found = [[word for word in words if "=" not in word][-1]
+                 for words in cells[current][1] if words[0] == part and part.startswith("x")]
+        current = found[0] if found and found[0] in cells else None
+        if current is None:
+            break
+    if current is not None and holds(cells[current], parts[-1]):
+        net = ".".join(parts)
+    elif holds(cells[top], "_".join(parts)):
+        net = "_".join(parts)
+    else:
+        raise BenchError(f"{cell} holds no net {path}, neither in its hierarchy nor flat as {'_'.join(parts)}")
+    return f"{instance}.{net}" if instance else net
+
 
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                     r"no such vector|failed!|singular matrix", re.IGNORECASE | re.MULTILINE)
