@@ -76,7 +76,7 @@ logic:
 
 test: all unit signoff
 
-unit:
+unit: netlists
 	tclsh tests/run.tcl
 
 signoff: all
