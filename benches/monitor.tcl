@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] lib monitor.tcl]
 set root $monitor::root
 set cell_names {
     coil dcocore capcoarse capfine capsub capprop bias cmlbuf cml2cmos
-    div2fast div2ms phasesel pscctrl counters ripple3
+    prescaler_core pscctrl counters ripple3
 }
 
 # ------------------------------------------------------------------------------
@@ -57,6 +57,11 @@ set common [join [list $header $netlist ".include $stdcells"] "\n"]
 # gives no fewer points, only steps of uneven length that the tank's tuning
 # below cannot follow.
 set step [expr {1.0 / $fin / 8}]
+
+# Inner nets of the core as its netlist names them, looked up before any run
+foreach path {xfast.master_p xfast.master_n xsel.merged} {
+    set inner($path) [probe::net $netlist prescaler_core xdiv.xpsc.xcore $path]
+}
 
 # ------------------------------------------------------------------------------
 # Drive
@@ -174,9 +179,9 @@ set deck [join [list \
     ".model from_logic    dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p" \
     ".model monitor_logic d_cosim simulation=\"ivlng\" sim_args=\[\"monitor_cosim.vvp\"\] delay=100p" \
     "" \
-    ".nodeset v(xdiv.xpsc.xfast.master_p)={vdd} v(xdiv.xpsc.xfast.master_n)={vdd-0.4}" \
+    ".nodeset v($inner(xfast.master_p))={vdd} v($inner(xfast.master_n))={vdd-0.4}" \
     ".nodeset v(I)={vdd} v(IB)={vdd-0.4}" \
-    ".ic v(xdiv.xpsc.xsel.merged)={vdd} v(F4)=0" \
+    ".ic v($inner(xsel.merged))={vdd} v(F4)=0" \
     ".option gminsteps=0" \
     ".tran $step $stop 0 $step" \
     ".control" \

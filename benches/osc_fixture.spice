@@ -39,11 +39,14 @@ xbf1 f1_b F1 VDD VSS sg13g2_buf_1
 xbf0 f0_b F0 VDD VSS sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
-* Tank loads: prescaler input and output path
+* Tank loads: prescaler core and output path
 * ------------------------------------------------------------------------------
+* The core's rotation is held in reset, with C0, C1 and C2 low and C0B high
+* as pscctrl holds them before RSTB rises, so no pscctrl is needed and the
+* selection is defined at the operating point. div2ms still drives the
+* inputs of phasesel, as in the loop.
 
-xdiv  LP LN VB dq dqb VDDA VSS div2fast
-xms   dq dqb ID2MS mi mib mq mqb VDDA VSS div2ms
+xpsc  LP LN VB ID2MS IPSEL VSS VDD VSS VSS VSS mi mib mq mqb f4 VDDA VDD VSS prescaler_core
 xcml  LP LN ICML op on VDD VSS cmlbuf
 xc2c  op on clk VDD VSS cml2cmos
 

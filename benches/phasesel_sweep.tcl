@@ -13,7 +13,7 @@ set root $prescaler::root
 
 set cell_names {
     coil dcocore capcoarse capfine capsub capprop bias cmlbuf cml2cmos
-    div2fast div2ms phasesel pscctrl counters ripple3
+    prescaler_core pscctrl counters ripple3
 }
 set points   {ff_cold 3.6e9 ff_cold 4.3e9 ss_hot 3.6e9 ss_hot 4.3e9}
 set loads    {0 50 100 150 200 300}
@@ -57,7 +57,10 @@ proc sloped_cells {common units} {
 
 proc sweep_deck {common fin current load stop} {
     set step [expr {1.0 / $fin / 35}]
-    set sel xpsc.xsel
+    foreach path {xfast.master_p xfast.master_n xsel.merged xsel.en_i xsel.en_q
+        xsel.out_i xsel.out_q xsel.pol_i xsel.pol_q} {
+        set inner($path) [probe::net $common prescaler_core xpsc.xcore $path]
+    }
     return [join [list \
         "Phase-step launch sweep, [format %.0f $load] fF more on C0 and C0B" \
         $common \
@@ -81,21 +84,21 @@ proc sweep_deck {common fin current load stop} {
         "xmoni  I IB low mon_ck VDD VSS rip_front" \
         "xmonq  Q QB low mon_dummy VDD VSS rip_front" \
         "" \
-        ".ic v(xpsc.xfast.master_p)={vdd} v(xpsc.xfast.master_n)={vdd-0.4}" \
+        ".ic v($inner(xfast.master_p))={vdd} v($inner(xfast.master_n))={vdd-0.4}" \
         ".ic v(I)={vdd} v(IB)={vdd-0.4}" \
-        ".ic v($sel.merged)={vdd} v(F4)=0" \
+        ".ic v($inner(xsel.merged))={vdd} v(F4)=0" \
         ".option gminsteps=0" \
         ".tran $step $stop 0 $step" \
         ".control" \
         "run" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "let en_i = v($sel.en_i)" \
-        "let en_q = v($sel.en_q)" \
-        "let out_i = v($sel.out_i)" \
-        "let out_q = v($sel.out_q)" \
-        "let pol_i = v($sel.pol_i)" \
-        "let pol_q = v($sel.pol_q)" \
+        "let en_i = v($inner(xsel.en_i))" \
+        "let en_q = v($inner(xsel.en_q))" \
+        "let out_i = v($inner(xsel.out_i))" \
+        "let out_q = v($inner(xsel.out_q))" \
+        "let pol_i = v($inner(xsel.pol_i))" \
+        "let pol_q = v($inner(xsel.pol_q))" \
         "wrdata sweep.txt v(f4) v(i) v(ib) v(q) v(qb) en_i en_q out_i out_q pol_i pol_q" \
         ".endc" \
         ".end"] "\n"]

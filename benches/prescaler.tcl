@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] lib prescaler.tc
 set root $prescaler::root
 set cell_names {
     coil dcocore capcoarse capfine capsub capprop bias cmlbuf cml2cmos
-    div2fast div2ms phasesel pscctrl counters ripple3
+    prescaler_core pscctrl counters ripple3
 }
 
 # ------------------------------------------------------------------------------
@@ -49,6 +49,12 @@ set common [join [list $header $netlist ".include $stdcells"] "\n"]
 # 35 steps an input period: the figures agree with 50 within 0.03 ps (tt,
 # 4.3 GHz, N = 31, schematic) for 30 % fewer time points.
 set step [expr {1.0 / $fin / 35}]
+
+# Inner nets of the core as its netlist names them, looked up before any run
+foreach path {xfast.master_p xfast.master_n xsel.merged xsel.en_i xsel.en_q
+    xsel.out_i xsel.out_q xsel.pol_i xsel.pol_q} {
+    set inner($path) [probe::net $netlist prescaler_core xdiv.xpsc.xcore $path]
+}
 
 # ------------------------------------------------------------------------------
 # Drive
@@ -100,7 +106,6 @@ foreach {rise width} $edges {
     }
 }
 
-set sel xdiv.xpsc.xsel
 set deck [join [list \
     "Prescaler count check" \
     $common \
@@ -138,9 +143,9 @@ set deck [join [list \
     "xwpw   PW VSS cparasitic C=15f" \
     "xlpw   pw_load PW VDD VSS sg13g2_inv_1" \
     "" \
-    ".ic v(xdiv.xpsc.xfast.master_p)={vdd} v(xdiv.xpsc.xfast.master_n)={vdd-0.4}" \
+    ".ic v($inner(xfast.master_p))={vdd} v($inner(xfast.master_n))={vdd-0.4}" \
     ".ic v(I)={vdd} v(IB)={vdd-0.4}" \
-    ".ic v($sel.merged)={vdd} v(F4)=0" \
+    ".ic v($inner(xsel.merged))={vdd} v(F4)=0" \
     ".option gminsteps=0" \
     ".tran $step $stop 0 $step" \
     ".control" \
@@ -148,12 +153,12 @@ set deck [join [list \
     "set wr_singlescale" \
     "set wr_vecnames" \
     "let vin = v(lp) - v(ln)" \
-    "let en_i = v($sel.en_i)" \
-    "let en_q = v($sel.en_q)" \
-    "let out_i = v($sel.out_i)" \
-    "let out_q = v($sel.out_q)" \
-    "let pol_i = v($sel.pol_i)" \
-    "let pol_q = v($sel.pol_q)" \
+    "let en_i = v($inner(xsel.en_i))" \
+    "let en_q = v($inner(xsel.en_q))" \
+    "let out_i = v($inner(xsel.out_i))" \
+    "let out_q = v($inner(xsel.out_q))" \
+    "let pol_i = v($inner(xsel.pol_i))" \
+    "let pol_q = v($inner(xsel.pol_q))" \
     "let mc = v(xdiv.mc)" \
     "wrdata divider.txt vin v(lp) v(i) v(ib) v(q) v(qb) v(div) v(f4) en_i en_q out_i out_q pol_i pol_q mc" \
     ".endc" \

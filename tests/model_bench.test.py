@@ -97,12 +97,22 @@ class CodeTest(unittest.TestCase):
 # Decks
 # ------------------------------------------------------------------------------
 
+# The decks look up the core's inner nets, here in the flat form of an
+# extraction.
+CORE = """.subckt prescaler_core LP LN VB IBMS IBPS C0 C0B C1 C2 RSTB I IB Q QB F4 VDDA VDD VSS
+C1 xfast_master_p xfast_master_n 1f
+C2 xsel_merged VSS 1f
+.ends prescaler_core
+"""
+
+
 class DeckTest(unittest.TestCase):
 
     def setUp(self):
         folder = tempfile.mkdtemp(prefix="model_decks_")
-        for name in ("header.spice", "cells.spice"):
-            open(os.path.join(folder, name), "w").close()
+        open(os.path.join(folder, "header.spice"), "w").close()
+        with open(os.path.join(folder, "cells.spice"), "w") as handle:
+            handle.write(CORE)
         self.corner = decks.Corner(folder=folder, header=os.path.join(folder, "header.spice"),
                                    netlist=os.path.join(folder, "cells.spice"), vdd=1.2, name="tt",
                                    coil_q=11.0)

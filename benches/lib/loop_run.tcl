@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] lock.tcl]
+source [file join [file dirname [info script]] probe.tcl]
 
 # Largest time steps. The band search takes 4 ps, where the trapezoidal rule
 # pulls the tank about 3.4 MHz low, and the preset's last reading and the
@@ -445,7 +446,7 @@ ikick xtop.xanalog.lp xtop.xanalog.ln $kick
 
 * phasesel's AND-OR node and F4 at their reset levels, without which source
 * stepping finds no operating point
-.ic v(xtop.xanalog.xdivider.xpsc.xsel.merged)=$vdd v(xtop.xanalog.f4)=0"
+.ic v([probe::net [loop::includes $includes] prescaler_core xtop.xanalog.xdivider.xpsc.xcore xsel.merged])=$vdd v(xtop.xanalog.f4)=0"
         set output "wrdata $name.txt $saved"
         set top bulvane
 

@@ -561,17 +561,26 @@ def tank_bias():
         "xicml icml icml VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1"])
 
 
+# The tank's load in the drive runs is the whole prescaler core with the
+# rotation held in reset (C0, C1 and C2 low, C0B high, as pscctrl holds
+# them before RSTB rises), so div2ms drives the inputs of phasesel.
+CORE_LOAD = "xcore LP LN VB IBMS IBPS VSS VDD VSS VSS VSS i ib q qb f4 VDDA VDD VSS prescaler_core"
+
+
 def calibration_job(corner, coil_q, swing, name="calibration"):
     frequency = DIVIDER_INPUT
     step = 1.0 / frequency / 50
+    master_p = corner.net("prescaler_core", "xcore", "xfast.master_p")
+    master_n = corner.net("prescaler_core", "xcore", "xfast.master_n")
+    merged = corner.net("prescaler_core", "xcore", "xsel.merged")
     deck = "\n".join([
         "* Tank drive for the F4 pattern",
         corner.includes(),
         tank_bias(),
         tank(frequency, tank_current(frequency, coil_q, swing), swing),
-        "xfast LP LN VB ck ckb VDDA VSS div2fast",
-        "xms   ck ckb IBMS i ib q qb VDDA VSS div2ms",
-        ".ic v(xfast.master_p)={vdd} v(xfast.master_n)={vdd-0.4} v(i)={vdd} v(ib)={vdd-0.4}",
+        CORE_LOAD,
+        f".ic v({master_p})={{vdd}} v({master_n})={{vdd-0.4}} v(i)={{vdd}} v(ib)={{vdd-0.4}}",
+        f".ic v({merged})={{vdd}} v(f4)=0",
         ".option gminsteps=0",
         ".control",
         "set wr_singlescale",
@@ -600,6 +609,9 @@ def divider_job(corner, current, swing, name="divider"):
     # two more are run
     stop = 1.5e-9 + (DIVIDER_PERIODS + 2) * REFERENCE_PERIOD + 0.4e-9
     vdd = corner.vdd
+    master_p = corner.net("prescaler_core", "xdiv.xpsc.xcore", "xfast.master_p")
+    master_n = corner.net("prescaler_core", "xdiv.xpsc.xcore", "xfast.master_n")
+    merged = corner.net("prescaler_core", "xdiv.xpsc.xcore", "xsel.merged")
     static = []
     for pin, bit in zip(("P2", "P1", "P0", "S2", "S1", "S0"), (1, 1, 1, 0, 1, 1)):
         static += [f"v{pin} {pin}_in 0 {bit * vdd:g}", f"r{pin} {pin}_in {pin} 1k"]
@@ -629,9 +641,9 @@ def divider_job(corner, current, swing, name="divider"):
         "xldivb divb_load DIVB VDD VSS sg13g2_inv_1",
         "xwpw   PW VSS cparasitic C=15f",
         "xlpw   pw_load PW VDD VSS sg13g2_inv_1",
-        ".ic v(xdiv.xpsc.xfast.master_p)={vdd} v(xdiv.xpsc.xfast.master_n)={vdd-0.4}",
+        f".ic v({master_p})={{vdd}} v({master_n})={{vdd-0.4}}",
         ".ic v(I)={vdd} v(IB)={vdd-0.4}",
-        ".ic v(xdiv.xpsc.xsel.merged)={vdd} v(F4)=0",
+        f".ic v({merged})={{vdd}} v(F4)=0",
         ".option gminsteps=0",
         ".control",
         "set wr_singlescale",

@@ -187,11 +187,13 @@ proc monitor::fundamental {times values frequency from to} {
     expr {hypot($a, $b)}
 }
 
-# Current for a swing a side at LP and LN: a run of the tank with div2fast,
-# div2ms and the bias at the long run's step, scaled from the tank's own
-# formula until the fitted swing lies within 2% of the target.
+# Current for a swing a side at LP and LN: a run of the tank with the
+# prescaler core and the bias at the long run's step, scaled from the tank's
+# own formula until the fitted swing lies within 2% of the target.
 proc monitor::drive_current {folder common fin coil_q step swing} {
     set current [prescaler::tank_current $fin $coil_q $swing]
+    set master_p [probe::net $common prescaler_core xcore xfast.master_p]
+    set master_n [probe::net $common prescaler_core xcore xfast.master_n]
     for {set run 1} {$run <= 3} {incr run} {
         set deck [join [list \
             "Drive calibration for the monitor bench" \
@@ -199,9 +201,8 @@ proc monitor::drive_current {folder common fin coil_q step swing} {
             [prescaler::supplies] \
             [monitor::tank $fin $step $current] \
             [prescaler::bias] \
-            "xfast LP LN VB ck ckb VDDA VSS div2fast" \
-            "xms   ck ckb IBMS i ib q qb VDDA VSS div2ms" \
-            ".ic v(xfast.master_p)={vdd} v(xfast.master_n)={vdd-0.4}" \
+            [prescaler::core_load] \
+            ".ic v($master_p)={vdd} v($master_n)={vdd-0.4}" \
             ".option gminsteps=0" \
             ".tran $step 6n 0 $step" \
             ".control" \

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] waves.tcl]
+source [file join [file dirname [file normalize [info script]]] probe.tcl]
 
 namespace eval prescaler {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -315,10 +316,18 @@ proc prescaler::bias {} {
     } "\n"]
 }
 
+# The tank's load in a drive run: the prescaler core on the bias, with the
+# rotation held in reset (C0, C1 and C2 low, C0B high, as pscctrl holds them
+# before RSTB rises), so div2ms drives the inputs of phasesel as in the
+# divider.
+proc prescaler::core_load {} {
+    return "xcore LP LN VB IBMS IBPS VSS VDD VSS VSS VSS i ib q qb f4 VDDA VDD VSS prescaler_core"
+}
+
 # The first guess of the drive current ignores the divider's loading, so a
-# short run of the tank with div2fast, div2ms and the bias scales it to give
-# the oscillator's swing at LP. The tank settles with a time constant near
-# 1 ns, so the swing is read from 5 ns on.
+# short run of the tank with the prescaler core and the bias scales it to
+# give the oscillator's swing at LP. The tank settles with a time constant
+# near 1 ns, so the swing is read from 5 ns on.
 proc prescaler::drive_current {folder common fin coil_q swing} {
     set current [prescaler::tank_current $fin $coil_q $swing]
     set step [expr {1.0 / $fin / 50}]
@@ -328,8 +337,7 @@ proc prescaler::drive_current {folder common fin coil_q swing} {
         [prescaler::supplies] \
         [prescaler::tank $fin $current] \
         [prescaler::bias] \
-        "xfast LP LN VB ck ckb VDDA VSS div2fast" \
-        "xms   ck ckb IBMS i ib q qb VDDA VSS div2ms" \
+        [prescaler::core_load] \
         ".tran $step 6n 0 $step" \
         ".control" \
         "run" \
