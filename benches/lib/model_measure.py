@@ -561,9 +561,9 @@ def tank_bias():
         "xicml icml icml VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1"])
 
 
-# The tank's load in the drive runs is the whole prescaler core with the
-# rotation held in reset (C0, C1 and C2 low, C0B high, as pscctrl holds
-# them before RSTB rises), so div2ms drives the inputs of phasesel.
+# The tank's load in the drive runs is the whole prescaler core, held in
+# reset with RSTB low and C0, C1, C2 and C0B at the levels that pscctrl
+# gives them there, so div2ms drives the inputs of phasesel.
 CORE_LOAD = "xcore LP LN VB IBMS IBPS VSS VDD VSS VSS VSS i ib q qb f4 VDDA VDD VSS prescaler_core"
 
 
@@ -572,7 +572,6 @@ def calibration_job(corner, coil_q, swing, name="calibration"):
     step = 1.0 / frequency / 50
     master_p = corner.net("prescaler_core", "xcore", "xfast.master_p")
     master_n = corner.net("prescaler_core", "xcore", "xfast.master_n")
-    merged = corner.net("prescaler_core", "xcore", "xsel.merged")
     deck = "\n".join([
         "* Tank drive for the F4 pattern",
         corner.includes(),
@@ -580,7 +579,6 @@ def calibration_job(corner, coil_q, swing, name="calibration"):
         tank(frequency, tank_current(frequency, coil_q, swing), swing),
         CORE_LOAD,
         f".ic v({master_p})={{vdd}} v({master_n})={{vdd-0.4}} v(i)={{vdd}} v(ib)={{vdd-0.4}}",
-        f".ic v({merged})={{vdd}} v(f4)=0",
         ".option gminsteps=0",
         ".control",
         "set wr_singlescale",

@@ -316,9 +316,9 @@ proc prescaler::bias {} {
     } "\n"]
 }
 
-# The tank's load in a drive run: the prescaler core on the bias, with the
-# rotation held in reset (C0, C1 and C2 low, C0B high, as pscctrl holds them
-# before RSTB rises), so div2ms drives the inputs of phasesel as in the
+# The tank's load in a drive run: the prescaler core on the bias, held in
+# reset with RSTB low and C0, C1, C2 and C0B at the levels that pscctrl
+# gives them there, so div2ms drives the inputs of phasesel as in the
 # divider.
 proc prescaler::core_load {} {
     return "xcore LP LN VB IBMS IBPS VSS VDD VSS VSS VSS i ib q qb f4 VDDA VDD VSS prescaler_core"
