@@ -166,7 +166,7 @@ Every block is a first-cut transistor circuit of sg13_lv MOS and kit passives, d
 | Block | Leaf cells | MOS | Function | Notes |
 |-------|------------|-----|----------|-------|
 | Oscillator | coil, dcocore, capcoarse, capfine, capsub, capprop | 145 | 1.6 nH tank, NMOS pair with a filtered tail, 4-bit coarse, fine bank of seven 16-step thermometer cells and a 4-bit binary part, three quarter-step cells and a dither cell, 8 proportional units, every MOS capacitor driven from a rail inverter | dco: banks and design failures |
-| Prescaler | div2fast, div2ms, phasesel, pscctrl | 173 | Tail-less and master-slave CML dividers, phase selection through enable latches written only where F4 cannot see the write, slope-limited breaks and one AND-OR gate into F4, rotation state | prescaler: phase selection and design failures |
+| Prescaler | prescaler_core (with div2fast, div2ms, phasesel), pscctrl | 173 | Tail-less and master-slave CML dividers, phase selection through enable latches written only where F4 cannot see the write, slope-limited breaks and one AND-OR gate into F4, rotation state | prescaler: phase selection and design failures |
 | Counters | counters (with cnt_dff, cnt_dffn, cnt_back, cnt_backd, cnt_maj) | 176 | TSPC program and swallow counters, restart from REF, PW window | Counters notes |
 | Detector | bbpd | 59 | NAND arbiter behind equal REF and DIV buffers, StrongARM capture on a delayed REF, NOR latch, output latch | Bang-bang detector notes |
 | Reference buffer | refbuf | 4 | Two inverters from REFIN to REF | Reference buffer notes |

@@ -102,6 +102,50 @@ REF rises at 0.3 ns with RESTART high, RSTB rises at 2 ns, and the counters star
 
 The bench runs at 35 steps an input period. At tt, 4.3 GHz and N = 31 on the schematic, before the make stacks were widened, 50, 40 and 35 steps gave a margin of 403.5, 403.4 and 403.3 ps and an F4 spread of 0.469, 0.473 and 0.489 ps, for 14,916, 11,963 and 10,520 time points. The monitor's counter stages are left out of the deck, since their clock does not move while the monitor is gated off.
 
+### 3.3 Drawn core
+
+div2fast, div2ms and phasesel are drawn as one layout cell, prescaler_core, and pscctrl and the counters stay schematic. The sign-off configuration lists prescaler_core in place of the three cells. Its ports are given in the following table.
+
+| Port | Direction | Function |
+|------|-----------|----------|
+| LP, LN | in | Tank, into div2fast |
+| VB | in | div2fast input bias |
+| IBMS | in | div2ms bias (IBIAS of div2ms) |
+| IBPS | in | phasesel bias (IBIAS of phasesel) |
+| C0, C0B, C1, C2, RSTB | in | Request, polarities and reset from pscctrl (sel0, sel0b, sel1, sel2 of the prescaler level) |
+| I, IB, Q, QB | out | Quadrature phases, also to the monitor |
+| F4 | out | Prescaler output |
+| VDDA | supply | Dividers |
+| VDD | supply | phasesel |
+| VSS | ground | |
+
+The estimated wires inside the core (ck, ckb and the phases between div2ms and phasesel) were removed from the prescaler level, because the core's extraction will carry them. The select lines, F4 and the run of the four phases to the monitor and its dummy input keep their estimates. The schematic alone therefore runs with less wire load than before, until the extracted core is simulated.
+
+Every bench that loaded the tank with div2fast and div2ms alone (the oscillator fixture and the drive runs of the prescaler, monitor and model benches) now holds the whole core. It is held in reset with RSTB low and C0, C1, C2 and C0B at the levels that pscctrl gives them there, and phasesel takes its bias as in the divider. Initial conditions and probes of the core's inner nets are looked up in the netlist that the run includes, since an extracted core is flat and names a net xfast_master_p where the schematic has xfast.master_p. A net found in neither form stops the run.
+
+The figures before and after the change are given in the following table. Each comes from `signoff sim signoff/bulvane.toml BENCH --corner tt --samples 0` on the schematic, with `--at fin_ghz=4.0 --at modulus=31` for the prescaler, before on the design with div2fast, div2ms and phasesel listed alone and after with prescaler_core.
+
+| Bench, figure | Before | After |
+|---------------|--------|-------|
+| osc, lowest and highest frequency (GHz) | 3.6225, 4.3151 | 3.6225, 4.3151 |
+| osc, smallest band overlap and with the fine gain 30 % low (%) | 166.24, 86.37 | 165.97, 86.18 |
+| osc, fine step (MHz) | 0.8457 | 0.8452 |
+| osc, largest device voltage (V) | 1.4701 | 1.4714 |
+| osc, settle error (MHz) | 0.0032 | 0.0198 |
+| prescaler, miscounts and periods checked | 0, 8 | 0, 8 |
+| prescaler, transfer margin, make and break lead (ps) | 406.6, 483.6, 406.6 | 407.2, 484.1, 407.2 |
+| prescaler, F4 spread (ps) | 0.959 | 0.977 |
+| prescaler, MC setup (ps) | 383 | 383 |
+| prescaler, quadrature skew (ps) | 0.051 | 0.056 |
+| prescaler, drive swing (V) | 0.5118 | 0.5128 |
+| monitor, count and count error | 512, 0 | 512, 0 |
+| monitor, gate margin (ps) | 147.9 | 153.8 |
+| monitor, drive swing (V) | 0.5088 | 0.5078 |
+
+The settle error is the only figure that moved by more than a few tenths of a percent, and it stays well inside its row. The fixture's dividers leave their symmetric point after the kick, and over the 30 ns of the settle run the common mode of div2ms and VB drift with them. A run by hand of band 8 at code 64 to 34 ns (tt, schematic, a start of its own) read a drift of -23.4 kHz with the former loads and -15.6 kHz with the core, and VB rose by 1.6 mV in both, so the drift is not new. Why the bench's reading moved more was not traced.
+
+The prescaler run was repeated by hand with the core flattened into the form of an extraction, with its inner nets renamed as an extraction names them. It gave the same figures as the hierarchical run.
+
 ## 4 div2ms held no state at ss_hot
 
 The first div2ms (0.65 mA tails, 6 um pairs, 0.8 kOhm loads) divided at tt, but at ss_hot a kick on I died away within a few cycles, even with the hold clock held on. The output common mode left too little room under the latch pair, so the clock pair and the tail sat in triode. The clock device that should have been off still carried about 30 uA through the master's data pair, and that closed a loop of the opposite sign through the slave around the latch. The data and latch pairs are now 10 um, the tail fingers 4 um, the loads 1.1 kOhm, and div2fast swings far enough to turn the off clock device off.
