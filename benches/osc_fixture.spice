@@ -42,9 +42,9 @@ xbf0 f0_b F0 VDD VSS sg13g2_buf_1
 * Tank loads: prescaler core and output path
 * ------------------------------------------------------------------------------
 * The core is held in reset, with RSTB low and C0, C1, C2 and C0B at the
-* levels that pscctrl gives them there, so no pscctrl is needed and the
-* selection is defined at the operating point. div2ms still drives the
-* inputs of phasesel, and phasesel takes its bias from IPSEL, as in the loop.
+* levels that pscctrl gives them there, so no pscctrl is needed. div2ms
+* still drives the inputs of phasesel, and phasesel takes its bias from
+* IPSEL, as in the loop.
 
 xpsc  LP LN VB ID2MS IPSEL VSS VDD VSS VSS VSS mi mib mq mqb f4 VDDA VDD VSS prescaler_core
 xcml  LP LN ICML op on VDD VSS cmlbuf
