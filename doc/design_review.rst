@@ -71,7 +71,7 @@ The findings are listed in the following table.
      - Changing C0, C1 and C2 on the same F4 edge inverts the I amplifier while the slow C0 still selects I, which adds an F4 pulse.
      - Medium
      - C1 and C2 change on the falling F4 edge after each step.
-     - make phasesel-sweep (C0 launch over a whole F4 period in steps of 10 ps or less, at ff_cold with 3.6 GHz and ss_hot with 4.3 GHz, recorded in doc/phasesel_sweep.txt). On the schematic no run misses from 137 ps early to 283 ps late at ff_cold, and from 396 ps early to 286 ps late at ss_hot, around the design's own launch. prescaler_count at every corner, and the planted fault phasesel_iq_crossed, which the prescaler bench catches.
+     - make phasesel-sweep (C0 launch over a whole F4 period in steps of 10 ps or less, at ff_cold with 3.6 GHz and ss_hot with 4.3 GHz, recorded in doc/phasesel_sweep.txt). On the schematic no run misses from 137 ps early to 283 ps late at ff_cold, and from 396 ps early to 286 ps late at ss_hot, around the design's own launch. prescaler_count at every corner, and the planted fault pscctrl_polarity_crossed, which the prescaler bench catches (R21).
    * - R11 Carry errors of the binary fine bank
      - A 64-step bit 1% large leaves a 0.64 MHz gap at the 63-to-64 carry near mid-range. The integral dithers across it, about 10 ps peak-to-peak, and a dj figure swept only over the fractional code misses it.
      - High
@@ -244,8 +244,8 @@ Findings R13 to R21 come from the review of the first closed loop on transistors
      - The detector was rebuilt as a NAND arbiter between equal REF and DIV paths, resolved by a StrongARM (Bang-bang detector notes, section 1).
      - detector bench rows detector_offset (within +-5 ps at every corner) and detector_offset_mismatch (five fixed-seed samples at tt), with detector_hysteresis, detector_gray_zone and detector_early_margin.
    * - R21 Faults that the drawing would break
-     - Not built yet. The drawing of the prescaler comes after this review.
-     - Pending (prescaler-layout, fault-layout).
+     - The fault that crossed C1 and C2 on the pscctrl instance line of the prescaler deck held the instance lines that the drawn core replaces as its context, so it is replaced by pscctrl_polarity_crossed, which places the C1 and C2 output pins of pscctrl in each other's order. The prescaler joins pscctrl by position, so the circuit is the same crossing, but the patch lies in pscctrl, which stays a schematic when the prescaler core is drawn. It is aimed at row prescaler_mismatch, five fixed-seed samples at tt, against 18 runs for prescaler_count, which it fails as well. The faults on bbpd and on the band search lie outside the drawn cells.
+     - Fault pscctrl_polarity_crossed. In signoff sim of the prescaler bench at tt, 4.3 GHz and N = 31 with five samples on a copy of commit bb12dcf with the patch applied (schematic), every sample counted 8 or 9 of its 8 or 9 DIV periods wrong, with periods of 27 to 29 input periods against 31. The same run at commit bb12dcf met the row with no miscount in any sample. The run on the drawn core is pending (prescaler-layout), and a fault in the layout itself stays pending (fault-layout).
 
 5 Departures from the plan
 ==========================

@@ -197,7 +197,7 @@ make test        # netlists, logic, unit tests, and signoff run on each configur
 | osc, 3 corners | 14.9 | 24 |
 | fine, 3 corners and 5 samples | 9.1 | 12 |
 | prescaler, 23 runs | 60.5 | 110 |
-| Fault phasesel_iq_crossed, 5 prescaler runs | 7.2 | 24 |
+| Fault phasesel_iq_crossed (the crossing that pscctrl_polarity_crossed now plants), 5 prescaler runs | 7.2 | 24 |
 | detector, 8 runs | 3.5 | |
 | monitor, 3 corners | 23.9 | 12 |
 | model, 3 corners, and the fault bbpd_pair_crossed, 3 model runs | 14.9 and 7.9 | 24 |
