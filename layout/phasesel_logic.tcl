@@ -12,19 +12,23 @@ namespace eval phasesel_logic {
     # ------------------------------------------------------------------
     # One NMOS row over the VSS rail and one PMOS row under the VDD rail,
     # with a routing channel between them. Metal1 runs along the channel
-    # on a 0.4 um track grid that puts tracks 4, 9, 14, 19 and 24 exactly
-    # at the side ports. Metal2 drops from source and drain contacts and
-    # poly from the gates straight onto their net's track, so no wire
-    # leaves its device's own columns.
-    variable rail       1.5     ;# both rails, Metal1
+    # on a 0.4 um track grid that puts tracks 4 and 9 exactly at out_i and
+    # out_q. Metal2 drops from source and drain contacts and poly from the
+    # gates straight onto their net's track, so no wire leaves its
+    # device's own columns. The side ports reach up to 18 um, far above
+    # what the channel needs, so the PMOS row sits right over the channel
+    # to keep the columns between the rows short, and the spare height
+    # lies between its ntap strip and the VDD rail.
+    variable rail       1.5     ;# both rails, as in every prescaler cell, so abutted rails join
     variable ndiff_y    1.9     ;# NMOS diffusion bottom, clear of the ptap strip
     variable track0     4.4     ;# first channel track, 0.5 above the tallest NMOS
     variable pitch      0.4     ;# 0.21 Metal1 track, 0.19 space
-    variable tracks     26
-    variable pdiff_y    14.9    ;# PMOS diffusion bottom, 0.5 above the last track
-    variable height     18.7
-    variable width      59.15
-    variable axis       29.47   ;# I half left of it, Q half its mirror image
+    variable tracks     18
+    variable pdiff_y    [expr {$track0 + $pitch * ($tracks - 1) + 0.5}]
+    variable ntap_y     [expr {$pdiff_y + 2.4}]   ;# 0.4 over the tallest PMOS
+    variable height     18.7    ;# IBIAS's port at 18.0 sets it
+    variable width      53.03
+    variable axis       26.66   ;# I half left of it, Q half its mirror image
 
     # ------------------------------------------------------------------
     # Devices
@@ -33,87 +37,89 @@ namespace eval phasesel_logic {
     # The Q half is the I half mirrored about the axis with I and Q nets
     # exchanged, so both paths see the same devices, wires and tracks.
     # Each PMOS sits over the NMOS that shares its gate, as in a standard
-    # cell, so one poly and one Metal2 column serve both.
+    # cell, so one poly and one Metal2 column serve both. Neighbours of
+    # equal width that share a net are drawn 0.51 apart so that their
+    # diffusions overlap on that contact.
     # w is per finger: nf 2 w 1.25 draws M54's 2.5 um.
     variable devices {
-    M20  n 1 0.5  0.13  2.500  {pol_ib VSS}                 pol_i
-    M29  n 1 0.3  0.13  3.560  {VSS hold_in}                pol_ib
-    M28  n 1 0.3  0.13  4.620  {hold_in pol_i}              en_i
-    M24  n 1 0.5  0.13  5.680  {pol_i C1}                   mib
-    M46  n 1 0.3  0.13  7.190  {pol_i VSS}                  rst
-    M36  n 1 1    0.13  8.250  {sel_i nand_i}               out_i
-    M37  n 1 1.5  0.13  9.310  {nand_i VSS}                 en_i
-    M48  n 1 0.5  0.13 10.370  {win_i win_i_s}              out_i
-    M49  n 1 0.5  0.13 11.430  {win_i_s VSS}                sel_q
-    M52  n 1 0.3  0.13 12.490  {brk_i VSS}                  sel_q
-    M57  n 1 1    0.13 13.550  {VSS bk_i}                   brk_i
-    M56  n 1 1    0.13 14.610  {bk_i mi}                    C0
-    M58  n 1 0.3  0.13 15.670  {mi VSS}                     mib
-    M60  n 1 0.3  0.13 16.730  {mib VSS}                    mi
-    M62  n 1 0.5  0.13 17.790  {mi VSS}                     rst
-    M63  n 1 1    0.13 18.850  {en_i slope_i}               mib
-    M82  n 3 2    0.5  19.910  {slope_i VSS slope_i VSS}    IBIAS
-    M55  n 2 1.25 0.13 23.100  {VSS mk_i VSS}               win_i
-    M54  n 2 1.25 0.13 24.670  {mk_i mib mk_i}              C0B
-    M85  n 1 2    0.13 26.690  {VSS and_i}                  en_i
-    M84  n 1 2    0.13 27.750  {and_i merged}               out_i
-    M96  n 2 1    0.13 28.810  {VSS F4 VSS}                 merged
-    M86  n 1 2    0.13 30.380  {merged and_q}               out_q
-    M87  n 1 2    0.13 31.440  {and_q VSS}                  en_q
-    M71  n 2 1.25 0.13 32.950  {mk_q mqb mk_q}              C0
-    M72  n 2 1.25 0.13 34.520  {VSS mk_q VSS}               win_q
-    M83  n 3 2    0.5  36.090  {VSS slope_q VSS slope_q}    IBIAS
-    M80  n 1 1    0.13 39.280  {slope_q en_q}               mqb
-    M79  n 1 0.5  0.13 40.340  {VSS mq}                     rst
-    M77  n 1 0.3  0.13 41.400  {VSS mqb}                    mq
-    M75  n 1 0.3  0.13 42.460  {VSS mq}                     mqb
-    M73  n 1 1    0.13 43.520  {mq bk_q}                    C0B
-    M74  n 1 1    0.13 44.580  {bk_q VSS}                   brk_q
-    M69  n 1 0.3  0.13 45.640  {VSS brk_q}                  sel_i
-    M66  n 1 0.5  0.13 46.700  {VSS win_q_s}                sel_i
-    M65  n 1 0.5  0.13 47.760  {win_q_s win_q}              out_q
-    M41  n 1 1.5  0.13 48.820  {VSS nand_q}                 en_q
-    M40  n 1 1    0.13 49.880  {nand_q sel_q}               out_q
-    M47  n 1 0.3  0.13 50.940  {VSS pol_q}                  rst
-    M30  n 1 0.5  0.13 52.450  {C2 pol_q}                   mqb
-    M34  n 1 0.3  0.13 53.510  {pol_q hold_qn}              en_q
-    M35  n 1 0.3  0.13 54.570  {hold_qn VSS}                pol_qb
-    M22  n 1 0.5  0.13 55.630  {VSS pol_qb}                 pol_q
-    M44  n 1 0.3  0.13 57.140  {rst VSS}                    RSTB
-    M21  p 1 1    0.13  2.500  {pol_ib VDD}                 pol_i
-    M26  p 1 0.3  0.13  3.560  {VDD hold_ip}                pol_ib
-    M25  p 1 0.5  0.13  4.620  {C1 pol_i}                   en_i
-    M27  p 1 0.3  0.13  5.680  {pol_i hold_ip}              mib
-    M38  p 1 1    0.13  8.250  {sel_i VDD}                  out_i
-    M39  p 1 0.5  0.13  9.310  {VDD sel_i}                  en_i
-    M50  p 1 0.5  0.13 10.370  {win_i VDD}                  out_i
-    M51  p 1 0.5  0.13 11.430  {VDD win_i}                  sel_q
-    M53  p 1 0.6  0.13 12.490  {brk_i VDD}                  sel_q
-    M59  p 1 0.4  0.13 15.670  {mi VDD}                     mib
-    M61  p 1 0.4  0.13 16.730  {mib VDD}                    mi
-    M64  p 1 2    0.13 18.850  {en_i VDD}                   mib
-    M88  p 1 2    0.13 24.570  {VDD pull_a}                 out_i
-    M89  p 1 2    0.13 25.630  {pull_a VDD}                 en_i
-    M95  p 1 2    0.13 26.690  {merged pull_b}              en_i
-    M94  p 1 2    0.13 27.750  {pull_b merged}              out_i
-    M97  p 2 2    0.13 28.810  {VDD F4 VDD}                 merged
-    M90  p 1 2    0.13 30.380  {merged pull_a}              out_q
-    M91  p 1 2    0.13 31.440  {pull_a merged}              en_q
-    M93  p 1 2    0.13 32.500  {VDD pull_b}                 en_q
-    M92  p 1 2    0.13 33.560  {pull_b VDD}                 out_q
-    M81  p 1 2    0.13 39.280  {VDD en_q}                   mqb
-    M78  p 1 0.4  0.13 41.400  {VDD mqb}                    mq
-    M76  p 1 0.4  0.13 42.460  {VDD mq}                     mqb
-    M70  p 1 0.6  0.13 45.640  {VDD brk_q}                  sel_i
-    M68  p 1 0.5  0.13 46.700  {win_q VDD}                  sel_i
-    M67  p 1 0.5  0.13 47.760  {VDD win_q}                  out_q
-    M43  p 1 0.5  0.13 48.820  {sel_q VDD}                  en_q
-    M42  p 1 1    0.13 49.880  {VDD sel_q}                  out_q
-    M33  p 1 0.3  0.13 52.450  {hold_qp pol_q}              mqb
-    M31  p 1 0.5  0.13 53.510  {pol_q C2}                   en_q
-    M32  p 1 0.3  0.13 54.570  {hold_qp VDD}                pol_qb
-    M23  p 1 1    0.13 55.630  {VDD pol_qb}                 pol_q
-    M45  p 1 0.6  0.13 57.140  {rst VDD}                    RSTB
+        M20  n 1 0.5  0.13  3.000  {pol_ib VSS}                 pol_i
+        M29  n 1 0.3  0.13  4.020  {VSS hold_in}                pol_ib
+        M28  n 1 0.3  0.13  5.040  {hold_in pol_i}              en_i
+        M24  n 1 0.5  0.13  6.060  {pol_i C1}                   mib
+        M46  n 1 0.3  0.13  7.570  {pol_i VSS}                  rst
+        M36  n 1 1    0.13  8.590  {sel_i nand_i}               out_i
+        M37  n 1 1.5  0.13  9.610  {nand_i VSS}                 en_i
+        M48  n 1 0.5  0.13 10.630  {win_i win_i_s}              out_i
+        M49  n 1 0.5  0.13 11.140  {win_i_s VSS}                sel_q
+        M52  n 1 0.3  0.13 12.160  {brk_i VSS}                  sel_q
+        M57  n 1 1    0.13 13.180  {VSS bk_i}                   brk_i
+        M56  n 1 1    0.13 13.690  {bk_i mi}                    C0
+        M58  n 1 0.3  0.13 14.710  {mi VSS}                     mib
+        M60  n 1 0.3  0.13 15.220  {VSS mib}                    mi
+        M62  n 1 0.5  0.13 16.240  {mi VSS}                     rst
+        M63  n 1 1    0.13 17.260  {en_i slope_i}               mib
+        M82  n 3 2    0.5  18.280  {slope_i VSS slope_i VSS}    IBIAS
+        M55  n 2 1.25 0.13 21.430  {mk_i VSS mk_i}              win_i
+        M54  n 2 1.25 0.13 22.450  {mk_i mib mk_i}              C0B
+        M85  n 1 2    0.13 24.470  {VSS and_i}                  en_i
+        M84  n 1 2    0.13 24.980  {and_i merged}               out_i
+        M96  n 2 1    0.13 26.000  {VSS F4 VSS}                 merged
+        M86  n 1 2    0.13 27.530  {merged and_q}               out_q
+        M87  n 1 2    0.13 28.040  {and_q VSS}                  en_q
+        M71  n 2 1.25 0.13 29.550  {mk_q mqb mk_q}              C0
+        M72  n 2 1.25 0.13 30.570  {mk_q VSS mk_q}              win_q
+        M83  n 3 2    0.5  32.100  {VSS slope_q VSS slope_q}    IBIAS
+        M80  n 1 1    0.13 35.250  {slope_q en_q}               mqb
+        M79  n 1 0.5  0.13 36.270  {VSS mq}                     rst
+        M77  n 1 0.3  0.13 37.290  {mqb VSS}                    mq
+        M75  n 1 0.3  0.13 37.800  {VSS mq}                     mqb
+        M73  n 1 1    0.13 38.820  {mq bk_q}                    C0B
+        M74  n 1 1    0.13 39.330  {bk_q VSS}                   brk_q
+        M69  n 1 0.3  0.13 40.350  {VSS brk_q}                  sel_i
+        M66  n 1 0.5  0.13 41.370  {VSS win_q_s}                sel_i
+        M65  n 1 0.5  0.13 41.880  {win_q_s win_q}              out_q
+        M41  n 1 1.5  0.13 42.900  {VSS nand_q}                 en_q
+        M40  n 1 1    0.13 43.920  {nand_q sel_q}               out_q
+        M47  n 1 0.3  0.13 44.940  {VSS pol_q}                  rst
+        M30  n 1 0.5  0.13 46.450  {C2 pol_q}                   mqb
+        M34  n 1 0.3  0.13 47.470  {pol_q hold_qn}              en_q
+        M35  n 1 0.3  0.13 48.490  {hold_qn VSS}                pol_qb
+        M22  n 1 0.5  0.13 49.510  {VSS pol_qb}                 pol_q
+        M44  n 1 0.3  0.13 51.020  {rst VSS}                    RSTB
+        M21  p 1 1    0.13  3.000  {pol_ib VDD}                 pol_i
+        M26  p 1 0.3  0.13  4.020  {VDD hold_ip}                pol_ib
+        M25  p 1 0.5  0.13  5.040  {C1 pol_i}                   en_i
+        M27  p 1 0.3  0.13  6.060  {pol_i hold_ip}              mib
+        M38  p 1 1    0.13  8.590  {sel_i VDD}                  out_i
+        M39  p 1 0.5  0.13  9.610  {VDD sel_i}                  en_i
+        M50  p 1 0.5  0.13 10.630  {win_i VDD}                  out_i
+        M51  p 1 0.5  0.13 11.140  {VDD win_i}                  sel_q
+        M53  p 1 0.6  0.13 12.160  {brk_i VDD}                  sel_q
+        M59  p 1 0.4  0.13 14.710  {mi VDD}                     mib
+        M61  p 1 0.4  0.13 15.220  {VDD mib}                    mi
+        M64  p 1 2    0.13 17.260  {en_i VDD}                   mib
+        M89  p 1 2    0.13 22.430  {pull_a VDD}                 en_i
+        M88  p 1 2    0.13 23.450  {VDD pull_a}                 out_i
+        M95  p 1 2    0.13 24.470  {merged pull_b}              en_i
+        M94  p 1 2    0.13 24.980  {pull_b merged}              out_i
+        M97  p 2 2    0.13 26.000  {VDD F4 VDD}                 merged
+        M90  p 1 2    0.13 27.530  {merged pull_a}              out_q
+        M91  p 1 2    0.13 28.040  {pull_a merged}              en_q
+        M92  p 1 2    0.13 29.060  {pull_b VDD}                 out_q
+        M93  p 1 2    0.13 30.080  {VDD pull_b}                 en_q
+        M81  p 1 2    0.13 35.250  {VDD en_q}                   mqb
+        M78  p 1 0.4  0.13 37.290  {mqb VDD}                    mq
+        M76  p 1 0.4  0.13 37.800  {VDD mq}                     mqb
+        M70  p 1 0.6  0.13 40.350  {VDD brk_q}                  sel_i
+        M68  p 1 0.5  0.13 41.370  {win_q VDD}                  sel_i
+        M67  p 1 0.5  0.13 41.880  {VDD win_q}                  out_q
+        M43  p 1 0.5  0.13 42.900  {sel_q VDD}                  en_q
+        M42  p 1 1    0.13 43.920  {VDD sel_q}                  out_q
+        M33  p 1 0.3  0.13 46.450  {hold_qp pol_q}              mqb
+        M31  p 1 0.5  0.13 47.470  {pol_q C2}                   en_q
+        M32  p 1 0.3  0.13 48.490  {hold_qp VDD}                pol_qb
+        M23  p 1 1    0.13 49.510  {VDD pol_qb}                 pol_q
+        M45  p 1 0.6  0.13 51.020  {rst VDD}                    RSTB
     }
 
     # ------------------------------------------------------------------
@@ -121,45 +127,43 @@ namespace eval phasesel_logic {
     # ------------------------------------------------------------------
     # Each I net and its Q twin share a track. A net whose pins in the two
     # rows would meet in one column takes the lower track when its pins
-    # are in the NMOS row.
+    # are in the NMOS row. Nets missing here (and_i, win_i_s, bk_i and
+    # their twins) live only in the diffusion two neighbours share.
     variable track_of {
-    and_i     0  and_q     0  hold_in   0  hold_qn   0
-    nand_i    0  nand_q    0  win_i     0  win_q     0
-    RSTB      1  merged    1  mib       1  mqb       1
-    C1        2  C2        2  sel_i     2  rst       3
-    C0        4  brk_i     4  brk_q     4  hold_ip   4
-    hold_qp   4  win_i_s   4  win_q_s   4  sel_q     5
-    bk_i      6  bk_q      6  mi        6  mk_i      6
-    mk_q      6  mq        6  slope_i   6  slope_q   6
-    IBIAS     7  C0B       8  out_q     9  en_i     10
-    en_q     10  out_i    11  F4       12  pull_a   13
-    pol_i    14  pull_b   14  pol_qb   15  pol_ib   19
-    pol_q    24
+        hold_in   0  hold_qn   0  nand_i    0  nand_q    0
+        win_i     0  win_q     0  RSTB      1  mib       1
+        mqb       1  pol_ib    1  C0        2  C1        2
+        C2        2  brk_i     2  brk_q     2  rst       3
+        out_i     4  mi        5  mk_i      5  mk_q      5
+        mq        5  slope_i   5  slope_q   5  IBIAS     6
+        C0B       7  F4        8  out_q     9  pol_q    10
+        pol_qb   11  pull_b   12  en_i     13  en_q     13
+        merged   14  pol_i    14  sel_q    15  sel_i    16
+        hold_ip  17  hold_qp  17  pull_a   17
     }
 
     # side ports: y, and the margin column where a Metal2 jog meets a
     # track that is not at the port's own height
     variable side_ports {
-        out_i   6.0   1.0
+        out_i   6.0   {}
         out_q   8.0   {}
         pol_i  10.0   {}
-        pol_ib 12.0   {}
-        pol_q  14.0   {}
-        pol_qb 16.0   1.5
-        IBIAS  18.0   2.0
+        pol_ib 12.0   1.0
+        pol_q  14.0   1.5
+        pol_qb 16.0   2.0
+        IBIAS  18.0   2.5
     }
     variable bottom_ports {
-        C1     6.84
-        C0B   26.34
-        C0    32.60
-        C2    52.10
-        RSTB  56.79
+        C1      7.22
+        C0B    24.12
+        C0     29.20
+        C2     46.10
+        RSTB   50.67
     }
-    variable f4_column  58.55   ;# F4 jogs here to its port height
+    variable f4_column  52.43   ;# F4 jogs here to its port height
     variable f4_y       8.0
 
     variable pins
-    array set pins {}
 
     proc rect {layer x1 y1 x2 y2} {
         box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -217,10 +221,13 @@ namespace eval phasesel_logic {
         set top [expr {$bottom + $w}]
 
         # sources and drains
+        variable track_of
         set i 0
         foreach net $contacts {
             set xc [expr {$x + 0.15 + $i * $step}]
-            if {$net eq "VSS"} {
+            if {$net ni {VSS VDD} && ![dict exists $track_of $net]} {
+                # node inside a shared diffusion, nothing to wire
+            } elseif {$net eq "VSS"} {
                 rect metal1 [expr {$xc - 0.13}] [expr {$rail - 0.1}] [expr {$xc + 0.13}] [expr {$bottom + 0.25}]
             } elseif {$net eq "VDD"} {
                 rect metal1 [expr {$xc - 0.13}] [expr {$top - 0.25}] [expr {$xc + 0.13}] [expr {$height - $rail + 0.1}]
@@ -245,21 +252,24 @@ namespace eval phasesel_logic {
 
     proc draw {} {
         variable devices; variable pins; variable width; variable height; variable rail
-        variable pdiff_y; variable side_ports; variable bottom_ports
+        variable pdiff_y; variable ntap_y; variable side_ports; variable bottom_ports
         variable f4_column; variable f4_y
+        array unset pins
 
         # ------------------------------------------------------------------
         # Rails, taps and well
         # ------------------------------------------------------------------
-        # Taps run the full length under both rails, so every device has
-        # one within 2 um. The ntap is 1 um tall (NBL.a).
+        # Tap strips run the full length beside both rows, so every device
+        # has one within 2.5 um. The ntap is 1 um tall (NBL.a). The PMOS
+        # straps to the VDD rail cross the ntap strip's Metal1 and tie it.
         rect metal1 0 0 $width $rail
         rect ptap  0.3 0.25 [expr {$width - 0.3}] 1.25
         rect ptapc 0.37 0.32 [expr {$width - 0.37}] 1.18
         rect nwell 0 [expr {$pdiff_y - 0.31}] $width $height
         rect metal1 0 [expr {$height - $rail}] $width $height
-        rect ntap  0.3 [expr {$height - 1.25}] [expr {$width - 0.3}] [expr {$height - 0.25}]
-        rect ntapc 0.37 [expr {$height - 1.18}] [expr {$width - 0.37}] [expr {$height - 0.32}]
+        rect metal1 0.3 [expr {$ntap_y - 0.05}] [expr {$width - 0.3}] [expr {$ntap_y + 1.05}]
+        rect ntap  0.3 $ntap_y [expr {$width - 0.3}] [expr {$ntap_y + 1.0}]
+        rect ntapc 0.37 [expr {$ntap_y + 0.07}] [expr {$width - 0.37}] [expr {$ntap_y + 0.93}]
 
         # ------------------------------------------------------------------
         # Devices and their columns
