@@ -12,8 +12,8 @@ namespace eval phasesel_logic {
     # ------------------------------------------------------------------
     # One NMOS row over the VSS rail and one PMOS row under the VDD rail,
     # with a routing channel between them. Metal1 runs along the channel
-    # on a 0.4 um track grid that puts tracks 4 and 9 exactly at out_i and
-    # out_q. Metal2 drops from source and drain contacts and poly from the
+    # on a 0.4 um track grid that puts tracks 4, 9 and 14 exactly at
+    # out_i, out_q and pol_i. Metal2 drops from source and drain contacts and poly from the
     # gates straight onto their net's track, so no wire leaves its
     # device's own columns. The side ports reach up to 18 um, far above
     # what the channel needs, so the PMOS row sits right over the channel
@@ -28,13 +28,12 @@ namespace eval phasesel_logic {
     variable ntap_y     [expr {$pdiff_y + 2.4}]   ;# 0.4 over the tallest PMOS
     variable height     18.7    ;# IBIAS's port at 18.0 sets it
     variable width      53.03
-    variable axis       26.66   ;# I half left of it, Q half its mirror image
 
     # ------------------------------------------------------------------
     # Devices
     # ------------------------------------------------------------------
     # name row nf w l x {contact nets, left to right} gate
-    # The Q half is the I half mirrored about the axis with I and Q nets
+    # The Q half is the I half mirrored about x = 26.66 with I and Q nets
     # exchanged, so both paths see the same devices, wires and tracks.
     # Each PMOS sits over the NMOS that shares its gate, as in a standard
     # cell, so one poly and one Metal2 column serve both. Neighbours of
@@ -125,19 +124,25 @@ namespace eval phasesel_logic {
     # ------------------------------------------------------------------
     # Tracks
     # ------------------------------------------------------------------
-    # Each I net and its Q twin share a track. A net whose pins in the two
-    # rows would meet in one column takes the lower track when its pins
-    # are in the NMOS row. Nets missing here (and_i, win_i_s, bk_i and
-    # their twins) live only in the diffusion two neighbours share.
+    # Each I net and its Q twin share a track, except the pairs that cross
+    # the axis (sel, pull, C0 and C0B) and those entering at the left edge.
+    # Where pins of two nets in the two rows would meet in one column, the
+    # net coming from the NMOS row takes the lower track. out_i and out_q
+    # each run between two quiet nets (rst and IBIAS, pol_qb and pol_q) so
+    # that no switching net, F4 above all, couples into one output only.
+    # merged sits next
+    # to the PMOS row, which holds four of its drains, to keep the merge
+    # node short. Nets missing here (and_i, win_i_s, bk_i and their twins)
+    # live only in the diffusion two neighbours share.
     variable track_of {
         hold_in   0  hold_qn   0  nand_i    0  nand_q    0
         win_i     0  win_q     0  RSTB      1  mib       1
         mqb       1  pol_ib    1  C0        2  C1        2
         C2        2  brk_i     2  brk_q     2  rst       3
-        out_i     4  mi        5  mk_i      5  mk_q      5
-        mq        5  slope_i   5  slope_q   5  IBIAS     6
-        C0B       7  F4        8  out_q     9  pol_q    10
-        pol_qb   11  pull_b   12  en_i     13  en_q     13
+        out_i     4  IBIAS     5  mi        6  mk_i      6
+        mk_q      6  mq        6  slope_i   6  slope_q   6
+        C0B       7  pol_qb    8  out_q     9  pol_q    10
+        F4       11  pull_b   12  en_i     13  en_q     13
         merged   14  pol_i    14  sel_q    15  sel_i    16
         hold_ip  17  hold_qp  17  pull_a   17
     }
@@ -260,7 +265,7 @@ namespace eval phasesel_logic {
         # Rails, taps and well
         # ------------------------------------------------------------------
         # Tap strips run the full length beside both rows, so every device
-        # has one within 2.5 um. The ntap is 1 um tall (NBL.a). The PMOS
+        # has one within 3 um. The ntap is 1 um tall (NBL.a). The PMOS
         # straps to the VDD rail cross the ntap strip's Metal1 and tie it.
         rect metal1 0 0 $width $rail
         rect ptap  0.3 0.25 [expr {$width - 0.3}] 1.25
@@ -308,8 +313,12 @@ namespace eval phasesel_logic {
         lappend pins(F4) $f4_column
 
         # out_i runs on as far as out_q, which crosses the I half to reach
-        # the Q half, so both amplifier outputs carry the same wire
-        lappend pins(out_i) [tcl::mathfunc::max {*}$pins(out_q)]
+        # the Q half, and IBIAS runs on beside it, so both amplifier outputs
+        # carry the same wire between two quiet neighbours (rst and IBIAS,
+        # pol_qb and pol_q)
+        set out_end [tcl::mathfunc::max {*}$pins(out_q)]
+        lappend pins(out_i) $out_end
+        lappend pins(IBIAS) $out_end
 
         # ------------------------------------------------------------------
         # Channel tracks
