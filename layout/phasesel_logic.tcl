@@ -130,10 +130,9 @@ namespace eval phasesel_logic {
     # net coming from the NMOS row takes the lower track. out_i and out_q
     # each run between two quiet nets (rst and IBIAS, pol_qb and pol_q) so
     # that no switching net, F4 above all, couples into one output only.
-    # merged sits next
-    # to the PMOS row, which holds four of its drains, to keep the merge
-    # node short. Nets missing here (and_i, win_i_s, bk_i and their twins)
-    # live only in the diffusion two neighbours share.
+    # merged sits next to the PMOS row, which holds four of its drains, to
+    # keep the merge node short. Nets missing here (and_i, win_i_s, bk_i
+    # and their twins) live only in the diffusion two neighbours share.
     variable track_of {
         hold_in   0  hold_qn   0  nand_i    0  nand_q    0
         win_i     0  win_q     0  RSTB      1  mib       1
