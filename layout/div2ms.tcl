@@ -405,6 +405,9 @@ namespace eval div2ms {
 
 select top cell
 save div2ms
-gds write div2ms.gds
-
-if {![info exists layout_parent]} {quit -noprompt}
+# A parent that writes its own GDS later in this session loses the rppd
+# implants of a cell written before, so only a run alone writes it.
+if {![info exists layout_parent]} {
+    gds write div2ms.gds
+    quit -noprompt
+}

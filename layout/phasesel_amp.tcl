@@ -548,5 +548,9 @@ port_label VSS metal1 0 0 1.0 $rail_h
 }
 
 save phasesel_amp
-gds write phasesel_amp.gds
-if {![info exists layout_parent]} {quit -noprompt}
+# A parent that writes its own GDS later in this session loses the rppd
+# implants of a cell written before, so only a run alone writes it.
+if {![info exists layout_parent]} {
+    gds write phasesel_amp.gds
+    quit -noprompt
+}

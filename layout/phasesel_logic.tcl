@@ -358,6 +358,9 @@ file delete -force phasesel_logic.mag
 load phasesel_logic -silent
 phasesel_logic::draw
 save phasesel_logic
-gds write phasesel_logic.gds
-
-if {![info exists layout_parent]} {quit -noprompt}
+# A parent that writes its own GDS later in this session loses the rppd
+# implants of a cell written before, so only a run alone writes it.
+if {![info exists layout_parent]} {
+    gds write phasesel_logic.gds
+    quit -noprompt
+}

@@ -16,12 +16,17 @@ foreach cell {div2fast div2ms phasesel_amp phasesel_logic} {
 # Each side port is a Metal2 stub whose label spans its end at the cell's
 # edge, so the label's box gives both the edge and the stub's centre.
 
+# findlabel leaves the box where it was when it finds nothing, and refuses a
+# box from the cell loaded before, so the box is set first in this cell.
 proc label_box {cell net} {
     load $cell
-    if {[catch {findlabel $net}]} {
+    box -1um -1um -1um -1um
+    findlabel $net
+    set found [box values]
+    if {$found eq {-1 -1 -1 -1}} {
         error "prescaler_core: no label $net in $cell"
     }
-    return [box values]
+    return $found
 }
 
 proc at {value} {
@@ -110,17 +115,20 @@ set right_stub {div2fast Q div2ms I phasesel_amp out_i phasesel_logic F4}
 proc rail_join {left right net} {
     set a [dict get $::ports $left $net]
     set b [dict get $::ports $right $net]
-    set x1 [expr {$::x($left) + [edge $left [dict get $::right_stub $left] right] - 0.1}]
-    set x2 [expr {$::x($right) + 0.1}]
-    set low  [expr {min([lindex $a 1], [lindex $b 1])}]
-    set high [expr {max([lindex $a 3], [lindex $b 3])}]
+    set x1 [expr {$::x($left) + [edge $left [dict get $::right_stub $left] right]}]
+    set x2 [expr {$::x($right)}]
     if {$net eq "VSS"} {
-        metal metal1 $x1 $low $x2 $high
+        metal metal1 [expr {$x1 - 0.1}] 0 [expr {$x2 + 0.1}] 1.5
         return
     }
-    set lower [expr {[lindex $a 3] < [lindex $b 3] ? $a : $b}]
-    metal metal1 $x1 [lindex $lower 1] $x2 [lindex $lower 3]
-    metal metal1 [expr {$x2 - 0.1 - 1.5}] [lindex $lower 1] [expr {$x2 - 0.1}] $high
+
+    # Each rail enters the gap only at its own height, where its cell has no
+    # other Metal1 near the edge, and the strap stays 0.3 um clear of both cells.
+    metal metal1 [expr {$x1 - 0.1}] [lindex $a 1] [expr {$x2 - 0.3}] [lindex $a 3]
+    metal metal1 [expr {$x1 + 0.3}] [lindex $b 1] [expr {$x2 + 0.1}] [lindex $b 3]
+    set low  [expr {min([lindex $a 1], [lindex $b 1])}]
+    set high [expr {max([lindex $a 3], [lindex $b 3])}]
+    metal metal1 [expr {$x1 + 0.3}] $low [expr {$x2 - 0.3}] $high
 }
 
 rail_join div2fast     div2ms         VSS
