@@ -30,9 +30,10 @@ set stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_st
 set step [expr {1.0 / $fin / 100}]
 
 # The oscillator is not part of this configuration, so its fixture runs on
-# the schematic cells with its own dividers.
+# the schematic cells, loaded by the core of this run.
 set fixture [join [list $header \
-    [prescaler::cells {coil dcocore capcoarse capfine capsub capprop bias cmlbuf cml2cmos div2fast div2ms}] \
+    ".include $::env(SIGNOFF_NETLIST)" \
+    [prescaler::cells {coil dcocore capcoarse capfine capsub capprop bias cmlbuf cml2cmos}] \
     ".include $stdcells"] "\n"]
 set common [join [list $header \
     ".include $::env(SIGNOFF_NETLIST)" \
