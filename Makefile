@@ -135,13 +135,20 @@ fine-carry: all
 	tclsh benches/fine_carry.tcl doc/fine_carry.txt
 
 # The shortest bench of each block at the crossings of the corner ranges.
-# BENCHES picks some of them, and the record is written from every run made.
-CROSSINGS_JOBS ?= 1
+# BENCHES picks some of them, and the record is written from every run made
+# into CROSSINGS_BUILD. The benches on the drawn prescaler core keep a record
+# of their own:
+#   make crossings BENCHES="osc prescaler" CROSSINGS_RECORD=doc/crossings_drawn.txt \
+#       CROSSINGS_BUILD=build/crossings_drawn
+CROSSINGS_JOBS   ?= 1
+CROSSINGS_RECORD ?= doc/crossings.txt
+CROSSINGS_BUILD  ?= $(BUILD)/crossings
 
 .PHONY: crossings
 
 crossings: all
-	CROSSINGS_JOBS=$(CROSSINGS_JOBS) tclsh benches/crossings.tcl doc/crossings.txt $(BENCHES)
+	CROSSINGS_JOBS=$(CROSSINGS_JOBS) CROSSINGS_BUILD=$(CROSSINGS_BUILD) \
+	    tclsh benches/crossings.tcl $(CROSSINGS_RECORD) $(BENCHES)
 
 clean:
 	rm -rf $(BUILD)
