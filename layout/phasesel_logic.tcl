@@ -12,8 +12,8 @@ namespace eval phasesel_logic {
     # ------------------------------------------------------------------
     # One NMOS row over the VSS rail and one PMOS row under the VDD rail,
     # with a routing channel between them. Metal1 runs along the channel
-    # on a 0.4 um track grid that puts tracks 4, 9 and 14 exactly at
-    # out_i, out_q and pol_i. Metal2 drops from source and drain contacts and poly from the
+    # on a 0.4 um track grid that puts tracks 4 and 9 exactly at out_i
+    # and out_q. Metal2 drops from source and drain contacts and poly from the
     # gates straight onto their net's track, so no wire leaves its
     # device's own columns. The side ports reach up to 18 um, far above
     # what the channel needs, so the PMOS row sits right over the channel
@@ -23,11 +23,11 @@ namespace eval phasesel_logic {
     variable ndiff_y    1.9     ;# NMOS diffusion bottom, clear of the ptap strip
     variable track0     4.4     ;# first channel track, 0.5 above the tallest NMOS
     variable pitch      0.4     ;# 0.21 Metal1 track, 0.19 space
-    variable tracks     18
+    variable tracks     19
     variable pdiff_y    [expr {$track0 + $pitch * ($tracks - 1) + 0.5}]
     variable ntap_y     [expr {$pdiff_y + 2.4}]   ;# 0.4 over the tallest PMOS
     variable height     18.7    ;# IBIAS's port at 18.0 sets it
-    variable width      53.03
+    variable width      53.53
 
     # ------------------------------------------------------------------
     # Devices
@@ -41,84 +41,84 @@ namespace eval phasesel_logic {
     # diffusions overlap on that contact.
     # w is per finger: nf 2 w 1.25 draws M54's 2.5 um.
     variable devices {
-        M20  n 1 0.5  0.13  3.000  {pol_ib VSS}                 pol_i
-        M29  n 1 0.3  0.13  4.020  {VSS hold_in}                pol_ib
-        M28  n 1 0.3  0.13  5.040  {hold_in pol_i}              en_i
-        M24  n 1 0.5  0.13  6.060  {pol_i C1}                   mib
-        M46  n 1 0.3  0.13  7.570  {pol_i VSS}                  rst
-        M36  n 1 1    0.13  8.590  {sel_i nand_i}               out_i
-        M37  n 1 1.5  0.13  9.610  {nand_i VSS}                 en_i
-        M48  n 1 0.5  0.13 10.630  {win_i win_i_s}              out_i
-        M49  n 1 0.5  0.13 11.140  {win_i_s VSS}                sel_q
-        M52  n 1 0.3  0.13 12.160  {brk_i VSS}                  sel_q
-        M57  n 1 1    0.13 13.180  {VSS bk_i}                   brk_i
-        M56  n 1 1    0.13 13.690  {bk_i mi}                    C0
-        M58  n 1 0.3  0.13 14.710  {mi VSS}                     mib
-        M60  n 1 0.3  0.13 15.220  {VSS mib}                    mi
-        M62  n 1 0.5  0.13 16.240  {mi VSS}                     rst
-        M63  n 1 1    0.13 17.260  {en_i slope_i}               mib
-        M82  n 3 2    0.5  18.280  {slope_i VSS slope_i VSS}    IBIAS
-        M55  n 2 1.25 0.13 21.430  {mk_i VSS mk_i}              win_i
-        M54  n 2 1.25 0.13 22.450  {mk_i mib mk_i}              C0B
-        M85  n 1 2    0.13 24.470  {VSS and_i}                  en_i
-        M84  n 1 2    0.13 24.980  {and_i merged}               out_i
-        M96  n 2 1    0.13 26.000  {VSS F4 VSS}                 merged
-        M86  n 1 2    0.13 27.530  {merged and_q}               out_q
-        M87  n 1 2    0.13 28.040  {and_q VSS}                  en_q
-        M71  n 2 1.25 0.13 29.550  {mk_q mqb mk_q}              C0
-        M72  n 2 1.25 0.13 30.570  {mk_q VSS mk_q}              win_q
-        M83  n 3 2    0.5  32.100  {VSS slope_q VSS slope_q}    IBIAS
-        M80  n 1 1    0.13 35.250  {slope_q en_q}               mqb
-        M79  n 1 0.5  0.13 36.270  {VSS mq}                     rst
-        M77  n 1 0.3  0.13 37.290  {mqb VSS}                    mq
-        M75  n 1 0.3  0.13 37.800  {VSS mq}                     mqb
-        M73  n 1 1    0.13 38.820  {mq bk_q}                    C0B
-        M74  n 1 1    0.13 39.330  {bk_q VSS}                   brk_q
-        M69  n 1 0.3  0.13 40.350  {VSS brk_q}                  sel_i
-        M66  n 1 0.5  0.13 41.370  {VSS win_q_s}                sel_i
-        M65  n 1 0.5  0.13 41.880  {win_q_s win_q}              out_q
-        M41  n 1 1.5  0.13 42.900  {VSS nand_q}                 en_q
-        M40  n 1 1    0.13 43.920  {nand_q sel_q}               out_q
-        M47  n 1 0.3  0.13 44.940  {VSS pol_q}                  rst
-        M30  n 1 0.5  0.13 46.450  {C2 pol_q}                   mqb
-        M34  n 1 0.3  0.13 47.470  {pol_q hold_qn}              en_q
-        M35  n 1 0.3  0.13 48.490  {hold_qn VSS}                pol_qb
-        M22  n 1 0.5  0.13 49.510  {VSS pol_qb}                 pol_q
-        M44  n 1 0.3  0.13 51.020  {rst VSS}                    RSTB
-        M21  p 1 1    0.13  3.000  {pol_ib VDD}                 pol_i
-        M26  p 1 0.3  0.13  4.020  {VDD hold_ip}                pol_ib
-        M25  p 1 0.5  0.13  5.040  {C1 pol_i}                   en_i
-        M27  p 1 0.3  0.13  6.060  {pol_i hold_ip}              mib
-        M38  p 1 1    0.13  8.590  {sel_i VDD}                  out_i
-        M39  p 1 0.5  0.13  9.610  {VDD sel_i}                  en_i
-        M50  p 1 0.5  0.13 10.630  {win_i VDD}                  out_i
-        M51  p 1 0.5  0.13 11.140  {VDD win_i}                  sel_q
-        M53  p 1 0.6  0.13 12.160  {brk_i VDD}                  sel_q
-        M59  p 1 0.4  0.13 14.710  {mi VDD}                     mib
-        M61  p 1 0.4  0.13 15.220  {VDD mib}                    mi
-        M64  p 1 2    0.13 17.260  {en_i VDD}                   mib
-        M89  p 1 2    0.13 22.430  {pull_a VDD}                 en_i
-        M88  p 1 2    0.13 23.450  {VDD pull_a}                 out_i
-        M95  p 1 2    0.13 24.470  {merged pull_b}              en_i
-        M94  p 1 2    0.13 24.980  {pull_b merged}              out_i
-        M97  p 2 2    0.13 26.000  {VDD F4 VDD}                 merged
-        M90  p 1 2    0.13 27.530  {merged pull_a}              out_q
-        M91  p 1 2    0.13 28.040  {pull_a merged}              en_q
-        M92  p 1 2    0.13 29.060  {pull_b VDD}                 out_q
-        M93  p 1 2    0.13 30.080  {VDD pull_b}                 en_q
-        M81  p 1 2    0.13 35.250  {VDD en_q}                   mqb
-        M78  p 1 0.4  0.13 37.290  {mqb VDD}                    mq
-        M76  p 1 0.4  0.13 37.800  {VDD mq}                     mqb
-        M70  p 1 0.6  0.13 40.350  {VDD brk_q}                  sel_i
-        M68  p 1 0.5  0.13 41.370  {win_q VDD}                  sel_i
-        M67  p 1 0.5  0.13 41.880  {VDD win_q}                  out_q
-        M43  p 1 0.5  0.13 42.900  {sel_q VDD}                  en_q
-        M42  p 1 1    0.13 43.920  {VDD sel_q}                  out_q
-        M33  p 1 0.3  0.13 46.450  {hold_qp pol_q}              mqb
-        M31  p 1 0.5  0.13 47.470  {pol_q C2}                   en_q
-        M32  p 1 0.3  0.13 48.490  {hold_qp VDD}                pol_qb
-        M23  p 1 1    0.13 49.510  {VDD pol_qb}                 pol_q
-        M45  p 1 0.6  0.13 51.020  {rst VDD}                    RSTB
+        M20  n 1 0.5  0.13   3.500  {pol_ib VSS}                 pol_i
+        M29  n 1 0.3  0.13   4.520  {VSS hold_in}                pol_ib
+        M28  n 1 0.3  0.13   5.540  {hold_in pol_i}              en_i
+        M24  n 1 0.5  0.13   6.560  {pol_i C1}                   mib
+        M46  n 1 0.3  0.13   8.070  {pol_i VSS}                  rst
+        M36  n 1 1    0.13   9.090  {sel_i nand_i}               out_i
+        M37  n 1 1.5  0.13  10.110  {nand_i VSS}                 en_i
+        M48  n 1 0.5  0.13 11.130  {win_i win_i_s}              out_i
+        M49  n 1 0.5  0.13 11.640  {win_i_s VSS}                sel_q
+        M52  n 1 0.3  0.13 12.660  {brk_i VSS}                  sel_q
+        M57  n 1 1    0.13 13.680  {VSS bk_i}                   brk_i
+        M56  n 1 1    0.13 14.190  {bk_i mi}                    C0
+        M58  n 1 0.3  0.13 15.210  {mi VSS}                     mib
+        M60  n 1 0.3  0.13 15.720  {VSS mib}                    mi
+        M62  n 1 0.5  0.13 16.740  {mi VSS}                     rst
+        M63  n 1 1    0.13 17.760  {en_i slope_i}               mib
+        M82  n 3 2    0.5  18.780  {slope_i VSS slope_i VSS}    IBIAS
+        M55  n 2 1.25 0.13 21.930  {mk_i VSS mk_i}              win_i
+        M54  n 2 1.25 0.13 22.950  {mk_i mib mk_i}              C0B
+        M85  n 1 2    0.13 24.970  {VSS and_i}                  en_i
+        M84  n 1 2    0.13 25.480  {and_i merged}               out_i
+        M96  n 2 1    0.13 26.500  {VSS F4 VSS}                 merged
+        M86  n 1 2    0.13 28.030  {merged and_q}               out_q
+        M87  n 1 2    0.13 28.540  {and_q VSS}                  en_q
+        M71  n 2 1.25 0.13 30.050  {mk_q mqb mk_q}              C0
+        M72  n 2 1.25 0.13 31.070  {mk_q VSS mk_q}              win_q
+        M83  n 3 2    0.5  32.600  {VSS slope_q VSS slope_q}    IBIAS
+        M80  n 1 1    0.13 35.750  {slope_q en_q}               mqb
+        M79  n 1 0.5  0.13 36.770  {VSS mq}                     rst
+        M77  n 1 0.3  0.13 37.790  {mqb VSS}                    mq
+        M75  n 1 0.3  0.13 38.300  {VSS mq}                     mqb
+        M73  n 1 1    0.13 39.320  {mq bk_q}                    C0B
+        M74  n 1 1    0.13 39.830  {bk_q VSS}                   brk_q
+        M69  n 1 0.3  0.13 40.850  {VSS brk_q}                  sel_i
+        M66  n 1 0.5  0.13 41.870  {VSS win_q_s}                sel_i
+        M65  n 1 0.5  0.13 42.380  {win_q_s win_q}              out_q
+        M41  n 1 1.5  0.13 43.400  {VSS nand_q}                 en_q
+        M40  n 1 1    0.13 44.420  {nand_q sel_q}               out_q
+        M47  n 1 0.3  0.13 45.440  {VSS pol_q}                  rst
+        M30  n 1 0.5  0.13 46.950  {C2 pol_q}                   mqb
+        M34  n 1 0.3  0.13 47.970  {pol_q hold_qn}              en_q
+        M35  n 1 0.3  0.13 48.990  {hold_qn VSS}                pol_qb
+        M22  n 1 0.5  0.13 50.010  {VSS pol_qb}                 pol_q
+        M44  n 1 0.3  0.13 51.520  {rst VSS}                    RSTB
+        M21  p 1 1    0.13   3.500  {pol_ib VDD}                 pol_i
+        M26  p 1 0.3  0.13   4.520  {VDD hold_ip}                pol_ib
+        M25  p 1 0.5  0.13   5.540  {C1 pol_i}                   en_i
+        M27  p 1 0.3  0.13   6.560  {pol_i hold_ip}              mib
+        M38  p 1 1    0.13   9.090  {sel_i VDD}                  out_i
+        M39  p 1 0.5  0.13  10.110  {VDD sel_i}                  en_i
+        M50  p 1 0.5  0.13 11.130  {win_i VDD}                  out_i
+        M51  p 1 0.5  0.13 11.640  {VDD win_i}                  sel_q
+        M53  p 1 0.6  0.13 12.660  {brk_i VDD}                  sel_q
+        M59  p 1 0.4  0.13 15.210  {mi VDD}                     mib
+        M61  p 1 0.4  0.13 15.720  {VDD mib}                    mi
+        M64  p 1 2    0.13 17.760  {en_i VDD}                   mib
+        M89  p 1 2    0.13 22.930  {pull_a VDD}                 en_i
+        M88  p 1 2    0.13 23.950  {VDD pull_a}                 out_i
+        M95  p 1 2    0.13 24.970  {merged pull_b}              en_i
+        M94  p 1 2    0.13 25.480  {pull_b merged}              out_i
+        M97  p 2 2    0.13 26.500  {VDD F4 VDD}                 merged
+        M90  p 1 2    0.13 28.030  {merged pull_a}              out_q
+        M91  p 1 2    0.13 28.540  {pull_a merged}              en_q
+        M92  p 1 2    0.13 29.560  {pull_b VDD}                 out_q
+        M93  p 1 2    0.13 30.580  {VDD pull_b}                 en_q
+        M81  p 1 2    0.13 35.750  {VDD en_q}                   mqb
+        M78  p 1 0.4  0.13 37.790  {mqb VDD}                    mq
+        M76  p 1 0.4  0.13 38.300  {VDD mq}                     mqb
+        M70  p 1 0.6  0.13 40.850  {VDD brk_q}                  sel_i
+        M68  p 1 0.5  0.13 41.870  {win_q VDD}                  sel_i
+        M67  p 1 0.5  0.13 42.380  {VDD win_q}                  out_q
+        M43  p 1 0.5  0.13 43.400  {sel_q VDD}                  en_q
+        M42  p 1 1    0.13 44.420  {VDD sel_q}                  out_q
+        M33  p 1 0.3  0.13 46.950  {hold_qp pol_q}              mqb
+        M31  p 1 0.5  0.13 47.970  {pol_q C2}                   en_q
+        M32  p 1 0.3  0.13 48.990  {hold_qp VDD}                pol_qb
+        M23  p 1 1    0.13 50.010  {VDD pol_qb}                 pol_q
+        M45  p 1 0.6  0.13 51.520  {rst VDD}                    RSTB
     }
 
     # ------------------------------------------------------------------
@@ -127,23 +127,23 @@ namespace eval phasesel_logic {
     # Each I net and its Q twin share a track, except the pairs that cross
     # the axis (sel, pull, C0 and C0B) and those entering at the left edge.
     # Where pins of two nets in the two rows would meet in one column, the
-    # net coming from the NMOS row takes the lower track. out_i and out_q
-    # each run between two quiet nets (rst and IBIAS, pol_qb and pol_q) so
-    # that no switching net, F4 above all, couples into one output only.
-    # merged sits next to the PMOS row, which holds four of its drains, to
-    # keep the merge node short. Nets missing here (and_i, win_i_s, bk_i
-    # and their twins) live only in the diffusion two neighbours share.
+    # net coming from the NMOS row takes the lower track. The polarity
+    # lines lie 2 um apart on tracks 1, 6, 11 and 16, each 5.2 um below its
+    # port, so the four jogs are equal. No amplifier output and not F4
+    # runs beside a polarity line, because a held polarity line picks up
+    # any edge next to it. Nets missing here (and_i, win_i_s, bk_i and
+    # their twins) live only in the diffusion two neighbours share.
     variable track_of {
         hold_in   0  hold_qn   0  nand_i    0  nand_q    0
-        win_i     0  win_q     0  RSTB      1  mib       1
-        mqb       1  pol_ib    1  C0        2  C1        2
-        C2        2  brk_i     2  brk_q     2  rst       3
-        out_i     4  IBIAS     5  mi        6  mk_i      6
-        mk_q      6  mq        6  slope_i   6  slope_q   6
-        C0B       7  pol_qb    8  out_q     9  pol_q    10
-        F4       11  pull_b   12  en_i     13  en_q     13
-        merged   14  pol_i    14  sel_q    15  sel_i    16
-        hold_ip  17  hold_qp  17  pull_a   17
+        win_i     0  win_q     0  pol_i     1  IBIAS     2
+        C0        3  C1        3  C2        3  brk_i     3
+        brk_q     3  out_i     4  rst       5  pol_ib    6
+        RSTB      7  mib       7  mqb       7  merged    8
+        mi        8  mk_i      8  mk_q      8  mq        8
+        slope_i   8  slope_q   8  out_q     9  C0B      10
+        pol_q    11  en_i     12  en_q     12  F4       13
+        pull_b   14  sel_q    15  pol_qb   16  sel_i    17
+        hold_ip  18  hold_qp  18  pull_a   18
     }
 
     # side ports: y, and the margin column where a Metal2 jog meets a
@@ -151,21 +151,23 @@ namespace eval phasesel_logic {
     variable side_ports {
         out_i   6.0   {}
         out_q   8.0   {}
-        pol_i  10.0   {}
-        pol_ib 12.0   1.0
-        pol_q  14.0   1.5
-        pol_qb 16.0   2.0
-        IBIAS  18.0   2.5
+        pol_i  10.0   1.0
+        pol_ib 12.0   1.5
+        pol_q  14.0   2.0
+        pol_qb 16.0   2.5
+        IBIAS  18.0   3.0
     }
     variable bottom_ports {
-        C1      7.22
-        C0B    24.12
-        C0     29.20
-        C2     46.10
-        RSTB   50.67
+        C1      7.72
+        C0B    24.62
+        C0     29.70
+        C2     46.60
+        RSTB   51.17
     }
-    variable f4_column  52.43   ;# F4 jogs here to its port height
+    variable f4_column  52.93   ;# F4 jogs here to its port height
     variable f4_y       8.0
+    variable pol_trim   -24.8   ;# from the extracted core, pol_i within 0.1 fF of pol_q
+    variable polb_trim  -22.2
 
     variable pins
 
@@ -257,7 +259,7 @@ namespace eval phasesel_logic {
     proc draw {} {
         variable devices; variable pins; variable width; variable height; variable rail
         variable pdiff_y; variable ntap_y; variable side_ports; variable bottom_ports
-        variable f4_column; variable f4_y
+        variable f4_column; variable f4_y; variable pol_trim; variable polb_trim
         array unset pins
 
         # ------------------------------------------------------------------
@@ -312,12 +314,15 @@ namespace eval phasesel_logic {
         lappend pins(F4) $f4_column
 
         # out_i runs on as far as out_q, which crosses the I half to reach
-        # the Q half, and IBIAS runs on beside it, so both amplifier outputs
-        # carry the same wire between two quiet neighbours (rst and IBIAS,
-        # pol_qb and pol_q)
+        # the Q half
         set out_end [tcl::mathfunc::max {*}$pins(out_q)]
         lappend pins(out_i) $out_end
-        lappend pins(IBIAS) $out_end
+
+        # The I polarity lines run on as far as the Q lines, which cross the
+        # I half to reach their latch. The trims balance the neighbours that
+        # each line passes and the amplifier's own share of the lines.
+        lappend pins(pol_i)  [expr {[tcl::mathfunc::max {*}$pins(pol_q)] + $pol_trim}]
+        lappend pins(pol_ib) [expr {[tcl::mathfunc::max {*}$pins(pol_qb)] + $polb_trim}]
 
         # ------------------------------------------------------------------
         # Channel tracks
