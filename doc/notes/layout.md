@@ -74,3 +74,34 @@ The GDS that Magic writes has no EXTBlock (111/0), and read from that GDS the ce
 #### 4.5 No rppd after a GDS write in the same session
 
 In one Magic session, `extract` after `gds write` found none of the six rppd, while the saved .mag extracted in a new session had all of them. layout/div2fast.tcl therefore saves its .mag always but writes the GDS only when it runs alone, so a parent script that sources it can still extract.
+
+## phasesel_logic
+
+### 5 Failures Met
+
+The figures of this section come from the spread bench on the extracted prescaler core (`signoff sim signoff/prescaler.toml spread --corner CORNER`, 4.0 GHz, N = 31), which reports the F4 step spread only while the count holds. On the schematic the spread is 1.004 ps at tt, 1.071 ps at ss_hot and 0.443 ps at ff_cold.
+
+#### 5.1 Polarity lines beside out_q and F4
+
+In the first drawing pol_q and pol_qb crossed the I half on the tracks on either side of out_q, and pol_q ran beside F4. They coupled 9.05 and 8.83 fF into out_q and 4.90 fF into F4, and each carried about 9.5 fF more than its I twin, whose latch sits at the left edge. The spread was 14.6 ps at tt and 8.9 ps at ff_cold. The four polarity lines now lie on tracks 1, 6, 11 and 16, 2 um apart, and each reaches its track by a 5.2 um jog in the left margin, so the four jogs are equal. No amplifier output and not F4 runs on a track next to a polarity line. The I lines run on past their latch, and their length is trimmed from the extracted core until pol_i and pol_ib are within 0.1 fF of pol_q and pol_qb. The spread became 4.2 ps at tt and 7.0 ps at ff_cold, and the count still holds at both corners.
+
+#### 5.2 Polarity latches moved to the axis
+
+Both polarity latches were once moved next to the axis, with the make stack beside its window, to shorten en, mib and win. The polarity lines then ran 18 to 38 um on four neighbouring tracks, pol_ib coupled 7.8 fF into pol_q, and pol_i and pol_ib carried 33.9 and 30.4 fF. The count failed at tt (one F4 period of 8.8 input periods), the spread reached 19.6 ps at ff_cold, and ss_hot still failed. mib fell only from 12.7 to 9.9 fF, because most of its wiring is in the three gate columns that cross the whole channel. The placement was reverted.
+
+#### 5.3 Late break at ss_hot
+
+At ss_hot every phase step gives an F4 period of nine input periods in place of five, in the first drawing and in the present one. Probes of the first drawing's extracted core at a step from Q to I show the following sequence, in ps from the rise of F4 that opens the step.
+
+| Time (ps) | Event |
+|-----------|-------|
+| -471 | F4 falls, and pscctrl launches the request |
+| -115 | C0B rises |
+| -20 | mib falls (make of I) |
+| 71 | en_i crosses VDD/2 |
+| 180 | sel_i falls, and the break window of Q opens |
+| 609 | mqb crosses VDD/2, raised by its 0.4 um keeper |
+| 718 | Q rises again at out_q, while en_q is still high |
+| 849 | en_q crosses VDD/2 |
+
+The Q branch of the AND-OR gate therefore pulls merged low again, merged is high for only 142 ps, F4 does not fall, and one F4 pulse is lost. In the schematic at 4.3 GHz the old enable crosses VDD/2 some 225 ps before the old phase rises again (*prescaler: phase selection and design failures*, section 1.7). The wiring of the break chain (sel, brk, mi, mib, en and slope, 3 to 15 fF a net, against device capacitance only in the schematic) takes that margin. Wider keepers, break stacks, break inverters and make stacks and a stronger slope mirror were tried by editing the extracted netlist at ss_hot. None restored the count. Wider keepers slow the make, which they must oppose, and a faster slope cuts notches into F4. This failure is not fixed. It needs the latch, window and enable nets near 3 fF each, which one channel of 19 tracks cannot give, because each complementary gate column spans the whole channel.
