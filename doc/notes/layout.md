@@ -104,4 +104,4 @@ At ss_hot every phase step gives an F4 period of nine input periods in place of 
 | 718 | Q rises again at out_q, while en_q is still high |
 | 849 | en_q crosses VDD/2 |
 
-The Q branch of the AND-OR gate therefore pulls merged low again, merged is high for only 142 ps, F4 does not fall, and one F4 pulse is lost. In the schematic at 4.3 GHz the old enable crosses VDD/2 some 225 ps before the old phase rises again (*prescaler: phase selection and design failures*, section 1.7). The wiring of the break chain (sel, brk, mi, mib, en and slope, 3 to 15 fF a net, against device capacitance only in the schematic) takes that margin. Wider keepers, break stacks, break inverters and make stacks and a stronger slope mirror were tried by editing the extracted netlist at ss_hot. None restored the count. Wider keepers slow the make, which they must oppose, and a faster slope cuts notches into F4. This failure is not fixed. It needs the latch, window and enable nets near 3 fF each, which one channel of 19 tracks cannot give, because each complementary gate column spans the whole channel.
+The Q branch of the AND-OR gate therefore pulls merged low again, merged is high for only 142 ps, F4 does not fall, and one F4 pulse is lost. In the schematic at 4.3 GHz the old enable crosses VDD/2 some 225 ps before the old phase rises again (*prescaler: phase selection and design failures*, section 1.7). The wiring of the break chain (sel, brk, mi, mib, en and slope, 3 to 15 fF a net, against device capacitance only in the schematic) takes that margin. Wider keepers, break stacks, break inverters and make stacks and a stronger slope mirror were tried by editing the extracted netlist at ss_hot. None restored the count, and neither did halving the wiring capacitance of every latch, window, enable and slope net. Wider keepers slow the make, which they must oppose, and a faster slope cuts notches into F4. On the present core the prescaler bench (`signoff sim signoff/bulvane.toml prescaler --corner ss_hot --samples 0 --at fin_ghz=4.3 --at modulus=31`) gave 6 miscounts and a transfer margin of -695.3 ps, with a make lead of 48.4 ps and a break lead of -695.3 ps. This failure is not fixed. It needs the latch, window and enable nets near 3 fF each, which one channel of 19 tracks cannot give, because each complementary gate column spans the whole channel.
