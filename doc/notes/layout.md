@@ -83,13 +83,17 @@ The figures of this section come from the spread bench on the extracted prescale
 
 #### 5.1 Polarity lines beside out_q and F4
 
-In the first drawing pol_q and pol_qb crossed the I half on the tracks on either side of out_q, and pol_q ran beside F4. They coupled 9.05 and 8.83 fF into out_q and 4.90 fF into F4, and each carried about 9.5 fF more than its I twin, whose latch sits at the left edge. The spread was 14.6 ps at tt and 8.9 ps at ff_cold. The four polarity lines now lie on tracks 1, 6, 11 and 16, 2 um apart, and each reaches its track by a 5.2 um jog in the left margin, so the four jogs are equal. No amplifier output and not F4 runs on a track next to a polarity line. The I lines run on past their latch, and their length is trimmed from the extracted core until pol_i and pol_ib are within 0.1 fF of pol_q and pol_qb. The spread became 4.2 ps at tt and 7.0 ps at ff_cold, and the count still holds at both corners.
+In the first drawing pol_q and pol_qb crossed the I half on the tracks on either side of out_q, and pol_q ran beside F4. They coupled 9.05 and 8.83 fF into out_q and 4.90 fF into F4, and each carried about 9.5 fF more than its I twin, whose latch sits at the left edge. The spread was 14.6 ps at tt and 8.9 ps at ff_cold. The four polarity lines now lie on tracks 1, 6, 11 and 16, 2 um apart, and each reaches its track by a 5.2 um jog in the left margin, so the four jogs are equal. No amplifier output and not F4 runs on a track next to a polarity line. The I lines run on past their latch, and their length is trimmed from the extracted core until pol_i and pol_ib are within 0.1 fF of pol_q and pol_qb. The spread became 4.2 ps at tt and 7.0 ps at ff_cold, and the count still holds at both corners. F4 still runs beside en_q, which makes en_q 3.2 fF heavier than en_i. Moving F4 beside sel_q balanced the enables but gave 8.4 ps at tt (4.7 ps at ff_cold), and moving it to the top track beside sel_i gave 21.9 ps at tt and 14.1 ps at ff_cold, so F4 was left beside en_q.
 
 #### 5.2 Polarity latches moved to the axis
 
 Both polarity latches were once moved next to the axis, with the make stack beside its window, to shorten en, mib and win. The polarity lines then ran 18 to 38 um on four neighbouring tracks, pol_ib coupled 7.8 fF into pol_q, and pol_i and pol_ib carried 33.9 and 30.4 fF. The count failed at tt (one F4 period of 8.8 input periods), the spread reached 19.6 ps at ff_cold, and ss_hot still failed. mib fell only from 12.7 to 9.9 fF, because most of its wiring is in the three gate columns that cross the whole channel. The placement was reverted.
 
-#### 5.3 Late break at ss_hot
+#### 5.3 Compact latch group
+
+The latch, the enable driver and the mib gate of the polarity gate (M24 with M27) were once placed next to each other, with the make stack and the window beside them, to shorten the latch nodes. mib fell from 13.7 to 8.7 fF, mi from 5.5 to 4.2 fF and win from 6.6 to 3.8 fF, but en rose to 13.5 fF and sel to 17 to 18 fF, the spread rose to 20.6 ps at tt and 42.8 ps at ff_cold, and ss_hot still failed, also with the keepers M59, M61, M76 and M78 at 1 um and the break stacks at 2 um in the extracted netlist. That placement was not kept.
+
+#### 5.4 Late break at ss_hot
 
 At ss_hot every phase step gives an F4 period of nine input periods in place of five, in the first drawing and in the present one. Probes of the first drawing's extracted core at a step from Q to I show the following sequence, in ps from the rise of F4 that opens the step.
 
@@ -104,4 +108,4 @@ At ss_hot every phase step gives an F4 period of nine input periods in place of 
 | 718 | Q rises again at out_q, while en_q is still high |
 | 849 | en_q crosses VDD/2 |
 
-The Q branch of the AND-OR gate therefore pulls merged low again, merged is high for only 142 ps, F4 does not fall, and one F4 pulse is lost. In the schematic at 4.3 GHz the old enable crosses VDD/2 some 225 ps before the old phase rises again (*prescaler: phase selection and design failures*, section 1.7). The wiring of the break chain (sel, brk, mi, mib, en and slope, 3 to 15 fF a net, against device capacitance only in the schematic) takes that margin. Wider keepers, break stacks, break inverters and make stacks and a stronger slope mirror were tried by editing the extracted netlist at ss_hot. None restored the count, and neither did halving the wiring capacitance of every latch, window, enable and slope net. Wider keepers slow the make, which they must oppose, and a faster slope cuts notches into F4. On the present core the prescaler bench (`signoff sim signoff/bulvane.toml prescaler --corner ss_hot --samples 0 --at fin_ghz=4.3 --at modulus=31`) gave 6 miscounts and a transfer margin of -695.3 ps, with a make lead of 48.4 ps and a break lead of -695.3 ps. This failure is not fixed. It needs the latch, window and enable nets near 3 fF each, which one channel of 19 tracks cannot give, because each complementary gate column spans the whole channel.
+The Q branch of the AND-OR gate therefore pulls merged low again, merged is high for only 142 ps, F4 does not fall, and one F4 pulse is lost. In the schematic at 4.3 GHz the old enable crosses VDD/2 some 225 ps before the old phase rises again (*prescaler: phase selection and design failures*, section 1.7). The wiring of the break chain (sel, brk, mi, mib, en and slope, 3 to 15 fF a net, against device capacitance only in the schematic) takes that margin. Wider keepers, break stacks, break inverters and make stacks and a stronger slope mirror were tried by editing the extracted netlist at ss_hot. None restored the count, and neither did halving the wiring capacitance of every latch, window, enable and slope net. Wider keepers oppose the make, and a faster slope cuts notches into F4. On the present core the prescaler bench (`signoff sim signoff/bulvane.toml prescaler --corner ss_hot --samples 0 --at fin_ghz=4.3 --at modulus=31`) gave 6 miscounts and a transfer margin of -695.3 ps, with a make lead of 48.4 ps and a break lead of -695.3 ps. This failure is not fixed. It needs the latch, window and enable nets near 3 fF each, which one channel of 19 tracks cannot give, because each complementary gate column spans the whole channel.
