@@ -37,7 +37,7 @@ The VDDA join reached 0.1 um into div2ms at the height of div2fast's rail, 0.05 
 
 #### 1.2.5 F4 pulses lost at ss_hot on the extracted core
 
-The first extraction of the whole core (signoff sim signoff/prescaler.toml spread, 4.0 GHz, N = 31) lost an F4 pulse on every phase step at ss_hot, where each step period came out as 9 input periods instead of 5, and spread the four step periods by 14.586 ps at tt and 8.86 ps at ff_cold, against 1.004, 1.071 and 0.443 ps on the schematic. Waveforms of both runs at ss_hot showed a late break. After the break window opens, the break stack pulls mi low, and mib rises through the latch's 0.4 um PMOS (M61, M78 for Q) into about 16 fF, 12.7 fF of it wiring. mib took about 800 ps to rise against 250 ps on the schematic, so en_i fell only after I had risen again, and I's pulse merged with Q's. The schematic of phasesel carries no estimated wire inside the cell, so none of its latch, window and enable nets was designed with its wiring, which is 5 to 14 fF each in the drawing (mib 12.72 fF, sel_i 13.79 fF, out_i 39.94 fF). Runs of the extracted netlist with some capacitors removed by hand placed the fault. The count held at ss_hot with the wiring of mi, mib, mq and mqb alone removed, and failed with that of en, sel or win alone removed. With the wiring of those four nets cut to a third, M61 and M78 2.5 times wider and the break stacks twice as wide, the count held at tt and ss_hot, but the step periods still spread by 6.9 and 13.7 ps. The polarity lines pol_q and pol_qb ran beside out_q and F4 (9 fF of coupling) and carried 9.5 fF more than pol_i and pol_ib, and balancing them by hand took the tt spread from 14.6 to 6.5 ps. A second drawing of phasesel_logic that moved the polarity lines and the latches is recorded in section 5. No drawing so far holds the count at ss_hot, so the sign-off configuration still simulates the schematic of the core, and the fix is open (signoff/pending, prescaler-extracted).
+The first extraction of the whole core (signoff sim signoff/prescaler.toml spread, 4.0 GHz, N = 31) lost an F4 pulse on every phase step at ss_hot, where each step period came out as 9 input periods instead of 5, and spread the four step periods by 14.586 ps at tt and 8.86 ps at ff_cold, against 1.004, 1.071 and 0.443 ps on the schematic. Waveforms of both runs at ss_hot showed a late break. After the break window opens, the break stack pulls mi low, and mib rises through the latch's 0.4 um PMOS (M61, M78 for Q) into about 16 fF, 12.7 fF of it wiring. mib took about 800 ps to rise against 250 ps on the schematic, so en_i fell only after I had risen again, and I's pulse merged with Q's. The schematic of phasesel carries no estimated wire inside the cell, so none of its latch, window and enable nets was designed with its wiring, which is 5 to 14 fF each in the drawing (mib 12.72 fF, sel_i 13.79 fF, out_i 39.94 fF). Runs of the extracted netlist with some capacitors removed by hand placed the fault. The count held at ss_hot with the wiring of mi, mib, mq and mqb alone removed, and failed with that of en, sel or win alone removed. With the wiring of those four nets cut to a third, M61 and M78 2.5 times wider and the break stacks twice as wide, the count held at tt and ss_hot, but the step periods still spread by 6.9 and 13.7 ps. The polarity lines pol_q and pol_qb ran beside out_q and F4 (9 fF of coupling) and carried 9.5 fF more than pol_i and pol_ib, and balancing them by hand took the tt spread from 14.6 to 6.5 ps. The second drawing of phasesel_logic, which moved the polarity lines and tried two placements of the latches, is recorded in section 5.2. No drawing so far holds the count at ss_hot, so the sign-off configuration still simulates the schematic of the core, and the fix is open (signoff/pending, prescaler-extracted).
 
 ## 2 div2fast
 
@@ -221,3 +221,36 @@ The track assignment first put F4 on the track next to out_q, over the whole Q h
 #### 5.1.4 Columns spanning the full cell height
 
 The side ports reach up to 18 um, and the first floor plan hung the PMOS row from the VDD rail at the top. The channel between the rows was then 26 tracks tall, although 18 suffice, and every net with pins in both rows, the AND-OR merge node among them, ran an 11 um Metal2 or poly column. The PMOS row now sits right over an 18-track channel, which shortens those columns to 7.8 um, and the spare height lies between the ntap strip and the VDD rail, crossed only by the PMOS supply straps. The four ports above the channel (pol_ib, pol_q, pol_qb, IBIAS) reach their tracks through Metal2 jogs in the left margin.
+
+### 5.2 Failures Met on the extracted core
+
+The figures of this section come from the spread bench on the extracted prescaler core (`signoff sim signoff/prescaler.toml spread --corner CORNER`, 4.0 GHz, N = 31), which reports the F4 step spread only while the count holds. On the schematic the spread is 1.004 ps at tt, 1.071 ps at ss_hot and 0.443 ps at ff_cold.
+
+#### 5.2.1 Polarity lines beside out_q and F4
+
+In the first drawing pol_q and pol_qb crossed the I half on the tracks on either side of out_q, and pol_q ran beside F4. They coupled 9.05 and 8.83 fF into out_q and 4.90 fF into F4, and each carried about 9.5 fF more than its I twin, whose latch sits at the left edge. The spread was 14.6 ps at tt and 8.9 ps at ff_cold. The four polarity lines now lie on tracks 1, 6, 11 and 16, 2 um apart, and each reaches its track by a 5.2 um jog in the left margin, so the four jogs are equal. No amplifier output and not F4 runs on a track next to a polarity line. The I lines run on past their latch, and their length is trimmed from the extracted core until pol_i and pol_ib are within 0.1 fF of pol_q and pol_qb. The spread became 4.2 ps at tt and 7.0 ps at ff_cold, and the count still holds at both corners. F4 still runs beside en_q, which makes en_q 3.2 fF heavier than en_i. Moving F4 beside sel_q balanced the enables but gave 8.4 ps at tt (4.7 ps at ff_cold), and moving it to the top track beside sel_i gave 21.9 ps at tt and 14.1 ps at ff_cold, so F4 was left beside en_q.
+
+#### 5.2.2 Polarity latches moved to the axis
+
+Both polarity latches were once moved next to the axis, with the make stack beside its window, to shorten en, mib and win. The polarity lines then ran 18 to 38 um on four neighbouring tracks, pol_ib coupled 7.8 fF into pol_q, and pol_i and pol_ib carried 33.9 and 30.4 fF. The count failed at tt (one F4 period of 8.8 input periods), the spread reached 19.6 ps at ff_cold, and ss_hot still failed. mib fell only from 12.7 to 9.9 fF, because most of its wiring is in the three gate columns that cross the whole channel. The placement was reverted.
+
+#### 5.2.3 Compact latch group
+
+The latch, the enable driver and the mib gate of the polarity gate (M24 with M27) were once placed next to each other, with the make stack and the window beside them, to shorten the latch nodes. mib fell from 13.7 to 8.7 fF, mi from 5.5 to 4.2 fF and win from 6.6 to 3.8 fF, but en rose to 13.5 fF and sel to 17 to 18 fF, the spread rose to 20.6 ps at tt and 42.8 ps at ff_cold, and ss_hot still failed, also with the keepers M59, M61, M76 and M78 at 1 um and the break stacks at 2 um in the extracted netlist. That placement was not kept.
+
+#### 5.2.4 Late break at ss_hot
+
+At ss_hot every phase step gives an F4 period of nine input periods in place of five, in the first drawing and in the present one. Probes of the first drawing's extracted core at a step from Q to I show the following sequence, in ps from the rise of F4 that opens the step.
+
+| Time (ps) | Event |
+|-----------|-------|
+| -471 | F4 falls, and pscctrl launches the request |
+| -115 | C0B rises |
+| -20 | mib falls (make of I) |
+| 71 | en_i crosses VDD/2 |
+| 180 | sel_i falls, and the break window of Q opens |
+| 609 | mqb crosses VDD/2, raised by its 0.4 um keeper |
+| 718 | Q rises again at out_q, while en_q is still high |
+| 849 | en_q crosses VDD/2 |
+
+The Q branch of the AND-OR gate therefore pulls merged low again, merged is high for only 142 ps, F4 does not fall, and one F4 pulse is lost. In the schematic at 4.3 GHz the old enable crosses VDD/2 some 225 ps before the old phase rises again (*prescaler: phase selection and design failures*, section 1.7). The wiring of the break chain (sel, brk, mi, mib, en and slope, 3 to 15 fF a net, against device capacitance only in the schematic) takes that margin. Wider keepers, break stacks, break inverters and make stacks and a stronger slope mirror were tried by editing the extracted netlist at ss_hot. None restored the count, and neither did halving the wiring capacitance of every latch, window, enable and slope net. Wider keepers oppose the make, and a faster slope cuts notches into F4. On the present core the prescaler bench (`signoff sim signoff/bulvane.toml prescaler --corner ss_hot --samples 0 --at fin_ghz=4.3 --at modulus=31`) gave 6 miscounts and a transfer margin of -695.3 ps, with a make lead of 48.4 ps and a break lead of -695.3 ps. This failure is not fixed. It needs the latch, window and enable nets near 3 fF each, which one channel of 19 tracks cannot give, because each complementary gate column spans the whole channel.
