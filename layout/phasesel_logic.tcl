@@ -1,7 +1,6 @@
-# ==============================================================================
-# phasesel_logic.tcl
-# Phase selector control: latches, windows, merge
-# ==============================================================================
+# ------------------------------------------------------------------------------
+# phasesel_logic.tcl    Phase selector control: latches, windows, merge
+# ------------------------------------------------------------------------------
 # run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/phasesel_logic.tcl
 # written to the current directory (the Makefile runs it in build/layout)
 
