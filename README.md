@@ -125,6 +125,19 @@ The shortest bench of each block was also run once at the four crossings of the 
 
 At ss_cold the operating point of the monitor's window run failed, while its fixture and calibration runs converged (Monitor bench notes, section 6.7), and the prescaler bench's operating point failed there too, at node xbias.ng of the bias cell. Neither the monitor reading nor the prescaler's count is therefore shown at ss_cold. The monitor16 and ripple3 runs were made before the filtered tail landed. The monitor16 run started on a version of the monitor bench that retried a failed operating point, which was taken out after it failed at ss_cold, and the record names the commit at the end of that run. The prescaler run was stopped at 14:06 UTC before the ff_wcs run at 4.3 GHz had begun its simulations, so the record holds none of its figures, and the prescaler figures above are read from each point's command.log in build/crossings/prescaler/spec. The ripple3 run was stopped by its 20-minute time-out while ff_wcs was running, so the record holds none of its figures, and the ripple3 figures above are read from the count check's logs of that run (build/crossings/ripple3/spec). The counters' hand bench, the osc bench and the loop bench were not run at the crossings, for the reasons given in the record. The runs whose figures the record holds took 32.0 core-minutes, the stopped prescaler run ran for 29 minutes of wall time with two simulations at once, and the stopped ripple3 run and the first four of the counters' 30 transients ran for about 20 and 4 more minutes of wall time, one simulation at a time, whose CPU time was not recorded. These open points stand in signoff/pending.
 
+The prescaler core, which holds div2fast, div2ms and phasesel with the 4 GHz and quadrature wiring between them, is drawn in Magic by one script a cell in `layout/` (`make layout`, plot in doc/prescaler_layout.png) and judged alone by the configuration signoff/prescaler.toml of kind analog. Its spread bench drives the core from the tank's impedance and swing at 4.0 GHz, with pscctrl and the counters running N = 31, and holds the spread of the four F4 step periods to the 1.0 ps that the quadrature line of the deterministic jitter budget allows. The figures of the drawn core are given in the following table. The layout figures were printed by `signoff run signoff/prescaler.toml --only drc,lvs,pex -v` at commit 3f6820a, the spread on the extracted layout by `signoff sim signoff/prescaler.toml spread --corner CORNER` at commit 66fd1c9 (the same drawing), and the spread on the schematic by the same bench with `--schematic` at commit 6809b93.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|--------|-------|----|--------|---------|
+| DRC errors in the kit's KLayout deck | 0 | 0 | | |
+| LVS against the schematic of the core | match | match | | |
+| prescaler_core.area_um2 (µm²) | | 4072.1 | | |
+| prescaler_core.wiring_fF, extracted wiring (fF) | | 575.93 | | |
+| f4_spread, extracted layout (ps) | at most 1.0 | 4.246 | no value, every step lasts 9 input periods | 6.966 |
+| f4_spread, schematic (ps) | at most 1.0 | 1.004 | 1.071 | 0.443 |
+
+The extraction loses an F4 pulse on every phase step at ss_hot. The break of the old amplifier comes after the old phase has risen again, because the latch, window and enable nets of phasesel carry 3 to 15 fF of wiring each, which its schematic leaves out (Layout notes, sections 1.2.5 and 5.2.4). The sign-off configuration signoff/bulvane.toml therefore still simulates the schematic of the core, so every other prescaler, loop and monitor figure of this README comes from the schematic, and the fix stands in signoff/pending (prescaler-extracted). The layout fault q_run_detour draws Q the long way round, 16.2 fF more than its three twins with DRC and LVS passing. It is aimed at f4_spread, which the clean core misses as well, so it stands in signoff/pending until that row is met. The circuit fault pscctrl_polarity_crossed, two output pins of pscctrl in each other's order, replaces the crossing that phasesel_iq_crossed planted on the line that now lies inside the drawn core. With it every one of the five mismatch samples at tt and 4.3 GHz miscounted (8 or 9 periods), against none on the clean netlists (prescaler bench, schematic, commit bb12dcf).
+
 ## 2 Closed Loop on Transistors
 
 The whole transistor run from a 30 ps phase error takes over an hour a corner, above the 30 minutes that the specification allows, so CI uses the two-run form, bench `loop` (`python3 benches/model.py loop`, the model bench's script). Its settling run keeps refbuf, bbpd and the logic as built, with a behavioural oscillator and dividers that carry the local fine steps, sub-step weights and code lag read on the loaded oscillator fixture at the corner. It starts from the preset codes with DIV 30 ps late, goes through the gears and must hold DIV within 10 ps of REF, with 32 oscillator periods a cycle, over its last 16 cycles, all in gear 3. The whole transistor top then runs ten cycles in gear 1 from the band and fine code that the settling run held, after a REF step of about 20 ps placed from the DIV edge that the tank's own period in the run predicts. Each cycle must hold 32 oscillator periods, and the corrections on the fine code and on the phase must have the right sign. The bench and its failures are described in the Closed loop notes.
@@ -181,13 +194,13 @@ The bench of each block is a plain ngspice deck or a Tcl script in `benches/`. T
 
 ## 4 Use
 
-The project needs the tools of the `chip` machine (ngspice 45 with d_cosim, xschem, Icarus Verilog, tclsh with tcllib, Python 3 with NumPy, SciPy and matplotlib) and the IHP SG13G2 PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands on the open list in `signoff/pending`, which CI prints.
+The project needs the tools of the `chip` machine (ngspice 45 with d_cosim, xschem, Magic, Icarus Verilog, tclsh with tcllib, Python 3 with NumPy, SciPy and matplotlib, and a Python with the klayout module, named by `PYTHON_EXE`, which `.ci/run` installs from pip where it is missing) and the IHP SG13G2 PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss stands on the open list in `signoff/pending`, which CI prints.
 
 Two commands set up the tools and run the tests:
 
 ```
 .ci/run          # installs the packages, then runs make test
-make test        # netlists, logic, unit tests, and signoff run on each configuration
+make test        # netlists, logic, layout, unit tests, and signoff run on each configuration
 ```
 
 `.ci/run` prints the CPU time of the whole run, user and system time of its children, as its last line. The whole CI must stay within 300 core-minutes. The clean-clone CI run of commit 357880e on the 8 cores printed 217.6 core-minutes and took 50.1 minutes of wall time, of which `signoff run` spent 44.4 on the rows and 5.2 on the faults. Every simulation runs on one core, so the sum of the wall times of a bench's runs bounds its CPU from above. These sums are given in the following table beside the minutes that the specification's plan allots.
@@ -203,6 +216,7 @@ make test        # netlists, logic, unit tests, and signoff run on each configur
 | model, 3 corners, and the fault bbpd_pair_crossed, 3 model runs | 14.9 and 7.9 | 24 |
 | loop, 3 corners | 90.9 | 45 |
 | logic bench and its fault | 0.3 | 4 |
+| prescaler core alone (signoff/prescaler.toml): DRC, LVS, extraction, the spread bench at 3 corners and the fault q_run_detour, 3 runs, by hand at commit af5a0ad | 23.2 | |
 
 The loop and monitor benches exceed their shares, and both stand in signoff/pending (loop-cpu, monitor-cost). Earlier estimates of about 470 core-minutes were read from benches that shared the 8 cores with 8 to 14 other processes, under which one run took up to 2.7 times its CPU alone (Loop model notes, section 6).
 
@@ -210,11 +224,12 @@ Further targets are listed in the following table.
 
 | Target | Action |
 |---|---|
-| `make` | Netlists every leaf cell from its xschem schematic and compiles the logic for d_cosim |
+| `make` | Netlists every leaf cell from its xschem schematic, compiles the logic for d_cosim and builds the drawn prescaler core's GDS |
+| `make layout-plot` | Redraws doc/prescaler_layout.png from the core's GDS |
 | `make test` | Unit tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make loop` | Whole transistor loop at tt from a 30 ps phase error, and the lock-transient plot |
 | `make phasesel-sweep` | Sweep of the phase selection by the load on C0 and C0B and by the break current, at ff_cold and ss_hot with 3.6 and 4.3 GHz, recorded in `doc/phasesel_sweep.txt` |
 | `make fine-carry` | Every step of the fine range at tt, ss_hot and ff_cold and in five fixed-seed mismatch samples at tt, recorded in `doc/fine_carry.txt` |
-| `make crossings` | Shortest bench of each block at the four crossings of the corner ranges, recorded in `doc/crossings.txt` (`BENCHES` picks some, `CROSSINGS_JOBS` sets the runs at once) |
+| `make crossings` | Shortest bench of each block at the four crossings of the corner ranges, recorded in `doc/crossings.txt` (`BENCHES` picks some, `CROSSINGS_JOBS` sets the runs at once, `CROSSINGS_RECORD` and `CROSSINGS_BUILD` give another record and run folder) |
 
-Leaf cells are in `cells/` (xschem), the levels above them in `spice/` (dco, prescaler, divider, pll_analog, bulvane), the logic in `rtl/`, the benches in `benches/` and the design-failure notes of each block in `doc/notes/`. The review of the plan and the test or run that covers each finding are in `doc/design_review.rst`.
+Leaf cells are in `cells/` (xschem), the drawn prescaler core's Magic scripts in `layout/`, the levels above them in `spice/` (dco, prescaler, divider, pll_analog, bulvane), the logic in `rtl/`, the benches in `benches/` and the design-failure notes of each block in `doc/notes/`. The review of the plan and the test or run that covers each finding are in `doc/design_review.rst`.
