@@ -14,7 +14,7 @@ Bulvane is a 4.000 GHz integer-N bang-bang digital PLL that makes the forwarded 
 
 ## 1 Results
 
-Every figure below comes from the schematic netlists of the blocks, with no layout extracted. The osc, fine, prescaler, detector, monitor, model and loop figures of this section were printed in the clean-clone CI run of commit 357880e (`signoff run signoff/bulvane.toml` through .ci/run, with an empty HOME), and the other figures name their runs. The rows of the specification are given in the following table.
+Every figure below comes from the schematic netlists of the blocks, with no layout extracted. The osc, fine, prescaler, detector, monitor, model and loop figures of this section were printed in the clean-clone CI run of commit 357880e (`signoff run signoff/bulvane.toml` through .ci/run, with an empty HOME), and the other figures name their runs. Since that run the estimated wires inside the drawn prescaler core were dropped from the prescaler level, which moved the figures of hand runs at tt by about 0.5 % or less, and settle_error from 0.0032 to 0.0198 MHz (prescaler: phase selection and design failures, section 3.3). The rows of the specification are given in the following table.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |-----|-------|----|--------|---------|-------|
