@@ -245,7 +245,7 @@ Findings R13 to R21 come from the review of the first closed loop on transistors
      - detector bench rows detector_offset (within +-5 ps at every corner) and detector_offset_mismatch (five fixed-seed samples at tt), with detector_hysteresis, detector_gray_zone and detector_early_margin.
    * - R21 Faults that the drawing would break
      - The fault that crossed C1 and C2 on the pscctrl instance line of the prescaler deck held the instance lines that the drawn core replaces as its context, so it is replaced by pscctrl_polarity_crossed, which places the C1 and C2 output pins of pscctrl in each other's order. The prescaler joins pscctrl by position, so the circuit is the same crossing, but the patch lies in pscctrl, which stays a schematic when the prescaler core is drawn. It is aimed at row prescaler_mismatch, five fixed-seed samples at tt, against 18 runs for prescaler_count, which it fails as well. The faults on bbpd and on the band search lie outside the drawn cells.
-     - Fault pscctrl_polarity_crossed. In signoff sim of the prescaler bench at tt, 4.3 GHz and N = 31 with five samples on a copy of commit bb12dcf with the patch applied (schematic), every sample counted 8 or 9 of its 8 or 9 DIV periods wrong, with periods of 27 to 29 input periods against 31. The same run at commit bb12dcf met the row with no miscount in any sample. The run on the drawn core is pending (prescaler-layout), and a fault in the layout itself stays pending (fault-layout).
+     - Fault pscctrl_polarity_crossed. In signoff sim of the prescaler bench at tt, 4.3 GHz and N = 31 with five samples on a copy of commit bb12dcf with the patch applied (schematic), every sample counted 8 or 9 of its 8 or 9 DIV periods wrong, with periods of 27 to 29 input periods against 31. The same run at commit bb12dcf met the row with no miscount in any sample. The run on the drawn core is pending, because the extracted core loses F4 pulses at ss_hot (prescaler-extracted). The layout fault q_run_detour is built, and stays pending while its row f4_spread is missed on the clean core.
 
 5 Departures from the plan
 ==========================
