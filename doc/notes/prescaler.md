@@ -238,3 +238,17 @@ The first AND-OR gate had 1 um PMOS in its pull-up. At ss_hot and 4.0 GHz both e
 ## 21 Operating point with the AND-OR gate
 
 In hand runs of the prescaler with MC held high, source stepping failed on about half of the fixed-seed samples once the AND-OR gate was in, and the nominal run passed or failed with a change of one device width. The benches now start merged at VDD and F4 at ground, their levels while RSTB is low, beside the divider's own initial conditions (section 11), and source stepping then converged. The loop and monitor benches, which hold the same prescaler, carry no such line.
+
+## 22 Latch, window and enable nets designed without their wiring
+
+The drawn core lost an F4 pulse on every phase step at ss_hot (*layout: drawn cells of the prescaler core*, sections 1.2.5 and 5.2.4). phasesel had been sized with device capacitance only, while the drawing puts 3 to 15 fF of wiring on each latch, window and enable net (mib 13.7 fF, en_i and en_q 11.7 and 14.9 fF, sel 14 to 15 fF) and over 30 fF on each amplifier output. A trial sizing for that wiring was made with the extracted values as kit wire loads (cparasitic) on the 42 inner nets of a copy of the schematic, and was not kept in the design. It widened the merged pull-up from 2 to 3 um, the sel NANDs to 2 um, the break inverters to 1 and 2 um, the break stacks from 1 to 2 um, the keepers M59, M61, M76 and M78 from 0.4 to 1 um, the make stacks from 2.5 to 4 um and M63 and M80 to 2 um, and shortened the slope mirror to 2/0.3 um for about 1.7 times the current. In the drawing M59 and M61 share a diffusion, so they must keep one width.
+
+The runs of that sizing are given in the following table (prescaler bench at N = 31 with `--samples 0`, 4.3 GHz at tt, band 15 at ss_hot, 3.6 GHz at ff_cold, and the spread bench at 4.0 GHz on the redrawn core's extraction).
+
+| Run | tt | ss_hot | ff_cold |
+|-----|----|--------|---------|
+| prescaler, schematic with the wire loads | 0 miscounts, margin 92.0 ps | 6 miscounts, margin -900.0 ps | 0 miscounts, margin 468.8 ps |
+| prescaler, schematic without them | 0 miscounts, margin 416.3 ps | 0 miscounts, but every F4 edge of unknown phase, so no margin | 0 miscounts, margin 607.9 ps |
+| spread, extracted | 0 miscounts, 16.022 ps | 1 miscount, 2 odd periods in 11 steps | 0 miscounts, 9.858 ps |
+
+Eight hand variants of the same sizing on the schematic with the loads (wider keepers or enable switches, shorter slope devices) all counted at tt but none at ss_hot, where steps lasted 3.3 to 10.7 input periods. The remaining delay is mib and en moving through 12 to 15 fF, which devices within the present rows of phasesel_logic cannot drive fast enough: a wider M61 needs a diffusion apart from M59, and a make stack over 4 um needs a taller NMOS row. The latch and break path therefore needs both a new drawing of the control half, with each gate's devices side by side, and sizes chosen on a schematic that carries that drawing's wiring. Neither is built, and the sign-off configuration simulates the schematic of the core until its extraction counts at every corner.
