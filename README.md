@@ -203,20 +203,20 @@ Two commands set up the tools and run the tests:
 make test        # netlists, logic, layout, unit tests, and signoff run on each configuration
 ```
 
-`.ci/run` prints the CPU time of the whole run, user and system time of its children, as its last line. The whole CI must stay within 300 core-minutes. The clean-clone CI run of commit 357880e on the 8 cores printed 217.6 core-minutes and took 50.1 minutes of wall time, of which `signoff run` spent 44.4 on the rows and 5.2 on the faults. Every simulation runs on one core, so the sum of the wall times of a bench's runs bounds its CPU from above. These sums are given in the following table beside the minutes that the specification's plan allots.
+`.ci/run` prints the CPU time of the whole run, user and system time of its children, as its last line. The whole CI must stay within 300 core-minutes. The clean-clone CI run of commit 1797ac9 on the 8 cores printed 240.6 core-minutes and took 68.6 minutes of wall time, with up to four simulations of a design run beside it for its first 35 minutes. The run before the drawn core, of commit 357880e, printed 217.6 core-minutes in 50.1 minutes. Every simulation runs on one core, so the sum of the wall times of a bench's runs bounds its CPU from above. These sums in the run of commit 1797ac9 are given in the following table beside the minutes that the specification's plan allots.
 
 | Runs | Core-minutes, CI run | Allotted |
 |------|----------------------|----------|
-| osc, 3 corners | 14.9 | 24 |
-| fine, 3 corners and 5 samples | 9.1 | 12 |
-| prescaler, 23 runs | 60.5 | 110 |
-| Fault phasesel_iq_crossed (the crossing that pscctrl_polarity_crossed now plants), 5 prescaler runs | 7.2 | 24 |
-| detector, 8 runs | 3.5 | |
-| monitor, 3 corners | 23.9 | 12 |
-| model, 3 corners, and the fault bbpd_pair_crossed, 3 model runs | 14.9 and 7.9 | 24 |
-| loop, 3 corners | 90.9 | 45 |
+| osc, 3 corners | 16.2 | 24 |
+| fine, 3 corners and 5 samples | 9.3 | 12 |
+| prescaler, 23 runs | 56.5 | 110 |
+| Fault pscctrl_polarity_crossed, 5 prescaler runs | 9.3 | 24 |
+| detector, 8 runs | 2.0 | |
+| monitor, 3 corners | 23.8 | 12 |
+| model, 3 corners, and the fault bbpd_pair_crossed, 3 model runs | 17.0 and 10.6 | 24 |
+| loop, 3 corners | 102.2 | 45 |
 | logic bench and its fault | 0.3 | 4 |
-| prescaler core alone (signoff/prescaler.toml): DRC, LVS, extraction, the spread bench at 3 corners and the fault q_run_detour, 3 runs, by hand at commit af5a0ad | 23.2 | |
+| prescaler core alone (signoff/prescaler.toml): the spread bench at 3 corners and the fault q_run_detour, 3 runs | 14.9 and 14.7 | |
 
 The loop and monitor benches exceed their shares, and both stand in signoff/pending (loop-cpu, monitor-cost). Earlier estimates of about 470 core-minutes were read from benches that shared the 8 cores with 8 to 14 other processes, under which one run took up to 2.7 times its CPU alone (Loop model notes, section 6).
 
