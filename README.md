@@ -33,6 +33,8 @@ Every figure below comes from the schematic netlists of the blocks, with no layo
 | model_agreement, model against transistors on a 20 ps REF step (%) | at most 20 | 3.89 | 72.36 | 1.36 | loop |
 | monitor, reading over a 64-cycle window at N = 32 | 511 to 513 | 512 | 512 | 512 | monitor |
 
+The clean-clone CI run of commit 1797ac9, after the estimated wires inside the drawn prescaler core were dropped and the oscillator fixture was loaded by the whole core held in reset, met every row of this table that the run of commit 357880e met except dj at tt, which read 8.043 ps against its limit of 8 (5.981 ps at ss_hot, 7.717 ps at ff_cold) and stands in signoff/pending. In that run lock_time read 6.168 to 7.064 us, model_fit 1.237 to 1.925 fs, power 14.333 mW, settle_error 0.0198, 0.0217 and 0.0038 MHz, and model_agreement 3.57, 59.93 and 1.60 % at tt, ss_hot and ff_cold.
+
 The power row is set at tt only. The loop bench printed 12.603 mW at ss_hot and 16.100 mW at ff_cold in the CI run. The loop figures are described in section 2.
 
 The monitor row was met at every corner in the CI run, with the filtered tail and the AND-OR phase selection (schematic). Earlier runs of `signoff sim signoff/bulvane.toml monitor --corner CORNER`, one corner at a time and before the filtered tail, took 12.1, 10.5 and 12.5 minutes of CPU at tt, ss_hot and ff_cold, against the 4 a corner that CI allots to it, because its 546 ns window run needs 170 to 250 Newton iterations a simulated nanosecond over the whole divider and ripple3 (Monitor bench notes, section 5). That cost stands in signoff/pending.
