@@ -121,15 +121,7 @@ set deck [join [list \
     [monitor::tank $fin $step $current] \
     [prescaler::bias] \
     "" \
-    "* reference, restart and rotation hold" \
-    "vref   ref_in 0 pulse(0 {vdd} $first_ref 50p 50p [expr {$period_ref / 2 - 50e-12}] $period_ref)" \
-    "rref   ref_in ref_src 100" \
-    "xref   REF ref_src VDD VSS sg13g2_buf_2" \
-    "xwref  REF VSS cparasitic C=20f" \
-    "vrst   restart_in 0 pwl(0 {vdd} 0.6n {vdd} 0.65n 0)" \
-    "xrst   RESTART restart_in VDD VSS sg13g2_buf_1" \
-    "vrstb  rstb_in 0 pwl(0 0 2n 0 2.05n {vdd})" \
-    "xrstb  RSTB rstb_in VDD VSS sg13g2_buf_1" \
+    [prescaler::controls "pulse(0 {vdd} $first_ref 50p 50p [expr {$period_ref / 2 - 50e-12}] $period_ref)"] \
     "" \
     "* program P = $program and swallow S = $swallow, static" \
     {*}$static \
@@ -138,13 +130,8 @@ set deck [join [list \
     "+ I IB Q QB F4 DIV DIVB PW VDDA VDD VSS divider" \
     "xmon I IB Q QB EN CLR MON2 MON1 MON0 VDD VSS ripple3" \
     "" \
-    "* detector's loads" \
-    "xwdiv  DIV VSS cparasitic C=10f" \
-    "xwdivb DIVB VSS cparasitic C=10f" \
-    "xldiv  div_load DIV VDD VSS sg13g2_inv_1" \
-    "xldivb divb_load DIVB VDD VSS sg13g2_inv_1" \
-    "xwpw   PW VSS cparasitic C=15f" \
-    "xlpw   pw_load PW VDD VSS sg13g2_inv_1" \
+    "* detector's and logic's loads" \
+    [prescaler::detector_loads] \
     "" \
     "* REF and MON into the logic through kit inverters" \
     "xload_ref  ref_n  REF  VDD VSS sg13g2_inv_1" \

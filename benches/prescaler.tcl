@@ -85,26 +85,6 @@ set period_ref [expr {$modulus / $fin}]
 set start 3e-9
 set stop [expr {$start + 9 * $period_ref + 1.5e-9}]
 set swallow [expr {$modulus - 28}]
-set program_bits {1 1 1}
-set swallow_bits [list [expr {($swallow >> 2) & 1}] [expr {($swallow >> 1) & 1}] [expr {$swallow & 1}]]
-
-set static {}
-foreach name {P2 P1 P0 S2 S1 S0} bit [concat $program_bits $swallow_bits] {
-    lappend static [format "v%s %s_in 0 %s" $name $name [expr {$bit ? "{vdd}" : 0}]]
-    lappend static [format "r%s %s_in %s 1k" $name $name $name]
-}
-
-set reference {0 0}
-set edges [list 0.3e-9 1e-9]
-for {set rise $start} {$rise < $stop} {set rise [expr {$rise + $period_ref}]} {
-    lappend edges $rise [expr {$period_ref / 2}]
-}
-foreach {rise width} $edges {
-    foreach {time level} [list $rise 0 [expr {$rise + 50e-12}] {vdd} \
-            [expr {$rise + $width}] {vdd} [expr {$rise + $width + 50e-12}] 0] {
-        lappend reference [format %.6e $time] $level
-    }
-}
 
 set deck [join [list \
     "Prescaler count check" \
@@ -115,33 +95,17 @@ set deck [join [list \
     [prescaler::tank $fin $current] \
     [prescaler::bias] \
     "" \
-    "* reference, restart and rotation hold" \
-    "vref   ref_in 0 pwl([join $reference { }])" \
-    "rref   ref_in ref_src 100" \
-    "xref   REF ref_src VDD VSS sg13g2_buf_2" \
-    "xwref  REF VSS cparasitic C=20f" \
-    "vrst   restart_in 0 pwl(0 {vdd} 0.6n {vdd} 0.65n 0)" \
-    "xrst   RESTART restart_in VDD VSS sg13g2_buf_1" \
-    "vrstb  rstb_in 0 pwl(0 0 2n 0 2.05n {vdd})" \
-    "xrstb  RSTB rstb_in VDD VSS sg13g2_buf_1" \
+    [prescaler::controls [prescaler::reference $start $stop $period_ref]] \
     "" \
     "* program P = 7 and swallow S, static" \
-    {*}$static \
+    [prescaler::program 7 $swallow] \
     "" \
     "xdiv LP LN VB IBMS IBPS RSTB REF RESTART P2 P1 P0 S2 S1 S0" \
     "+ I IB Q QB F4 DIV DIVB PW VDDA VDD VSS divider" \
     "" \
     "* monitor gated off, and the detector's and logic's loads" \
-    "ven    en_in 0 0" \
-    "ren    en_in EN 1k" \
-    "xmoni  I IB EN mon_ck VDD VSS rip_front" \
-    "xmonq  Q QB EN mon_dummy VDD VSS rip_front" \
-    "xwdiv  DIV VSS cparasitic C=10f" \
-    "xwdivb DIVB VSS cparasitic C=10f" \
-    "xldiv  div_load DIV VDD VSS sg13g2_inv_1" \
-    "xldivb divb_load DIVB VDD VSS sg13g2_inv_1" \
-    "xwpw   PW VSS cparasitic C=15f" \
-    "xlpw   pw_load PW VDD VSS sg13g2_inv_1" \
+    [prescaler::monitor_off] \
+    [prescaler::detector_loads] \
     "" \
     ".ic v($inner(xfast.master_p))={vdd} v($inner(xfast.master_n))={vdd-0.4}" \
     ".ic v(I)={vdd} v(IB)={vdd-0.4}" \

@@ -38,7 +38,9 @@ set fixture [join [list $header \
 set common [join [list $header \
     ".include $::env(SIGNOFF_NETLIST)" \
     [prescaler::cells {coil bias pscctrl counters rip_front}] \
-    ".include $stdcells"] "\n"]
+    ".include $stdcells" \
+    ".include $prescaler::root/spice/prescaler.spice" \
+    ".include $prescaler::root/spice/divider.spice"] "\n"]
 
 # Opposite levels on I and IB break the symmetry of both dividers. Inner
 # nets of the core are left free, because an extracted core renames them.
@@ -47,44 +49,15 @@ set start_levels ".ic v(I)={vdd} v(IB)={vdd-0.4} v(F4)=0"
 # ------------------------------------------------------------------------------
 # Drive
 # ------------------------------------------------------------------------------
-# The tank settles with a time constant near 1 ns, so the swing of the
-# calibration run is read from 5 ns on. The core is held in reset there.
-
 set oscillator [prescaler::oscillator_band $folder $fixture $fin]
 set target [dict get $oscillator swing]
-set guess [prescaler::tank_current $fin $coil_q $target]
-
-set deck [join [list \
-    "Drive calibration for the prescaler spread bench" \
-    $common \
-    [prescaler::supplies] \
-    [prescaler::tank $fin $guess] \
-    [prescaler::bias] \
-    "vc0   C0   0 0" \
-    "vc0b  C0B  0 {vdd}" \
-    "vc1   C1   0 0" \
-    "vc2   C2   0 0" \
-    "vrstb RSTB 0 0" \
-    "xcore LP LN VB IBMS IBPS C0 C0B C1 C2 RSTB I IB Q QB F4 VDDA VDD VSS prescaler_core" \
-    $start_levels \
-    ".option gminsteps=0" \
-    ".tran $step 6n 0 $step" \
-    ".control" \
-    "run" \
-    "set wr_singlescale" \
-    "set wr_vecnames" \
-    "wrdata calibration.txt v(lp)" \
-    ".endc" \
-    ".end"] "\n"]
-set table [waves::read [prescaler::simulate $folder calibration $deck]]
-set reached [prescaler::amplitude [prescaler::window \
-    [waves::column $table time] [waves::column $table v(lp)] 5e-9 6e-9]]
-set current [expr {$guess * $target / $reached}]
+set current [prescaler::drive_current $folder $common $fin $coil_q $target]
 
 # ------------------------------------------------------------------------------
 # Divider run
 # ------------------------------------------------------------------------------
-# Reference, restart and reset follow the prescaler bench: the counters start
+# The divider is the prescaler bench's, with the wires that leave the core
+# estimated in the levels above it. The counters start
 # on the REF edge at 3 ns and DIV lands about one REF period later. The run
 # ends 1.5 ns after the fifth divider edge that should follow, which leaves
 # four periods, twelve steps at N = 31. Each of the four steps then falls
@@ -96,25 +69,6 @@ set start 3e-9
 set stop [expr {$start + 5 * $period_ref + 1.5e-9}]
 set swallow [expr {$modulus - 28}]
 
-set static {}
-foreach name {P2 P1 P0 S2 S1 S0} bit [list 1 1 1 [expr {($swallow >> 2) & 1}] \
-        [expr {($swallow >> 1) & 1}] [expr {$swallow & 1}]] {
-    lappend static [format "v%s %s_in 0 %s" $name $name [expr {$bit ? "{vdd}" : 0}]]
-    lappend static [format "r%s %s_in %s 1k" $name $name $name]
-}
-
-set reference {0 0}
-set edges [list 0.3e-9 1e-9]
-for {set rise $start} {$rise < $stop} {set rise [expr {$rise + $period_ref}]} {
-    lappend edges $rise [expr {$period_ref / 2}]
-}
-foreach {rise width} $edges {
-    foreach {time level} [list $rise 0 [expr {$rise + 50e-12}] {vdd} \
-            [expr {$rise + $width}] {vdd} [expr {$rise + $width + 50e-12}] 0] {
-        lappend reference [format %.6e $time] $level
-    }
-}
-
 set deck [join [list \
     "Prescaler F4 step spread" \
     $common \
@@ -122,46 +76,17 @@ set deck [join [list \
     [prescaler::tank $fin $current] \
     [prescaler::bias] \
     "" \
-    "* reference, restart and reset" \
-    "vref   ref_in 0 pwl([join $reference { }])" \
-    "rref   ref_in ref_src 100" \
-    "xref   REF ref_src VDD VSS sg13g2_buf_2" \
-    "xwref  REF VSS cparasitic C=20f" \
-    "vrst   restart_in 0 pwl(0 {vdd} 0.6n {vdd} 0.65n 0)" \
-    "xrst   RESTART restart_in VDD VSS sg13g2_buf_1" \
-    "vrstb  rstb_in 0 pwl(0 0 2n 0 2.05n {vdd})" \
-    "xrstb  RSTB rstb_in VDD VSS sg13g2_buf_1" \
+    [prescaler::controls [prescaler::reference $start $stop $period_ref]] \
     "" \
     "* program P = 7 and swallow S, static" \
-    {*}$static \
+    [prescaler::program 7 $swallow] \
     "" \
-    "xcore  LP LN VB IBMS IBPS C0 C0B C1 C2 RSTB I IB Q QB F4 VDDA VDD VSS prescaler_core" \
-    "xctl   F4 MC RSTB C0 C0B C1 C2 VDD VSS pscctrl" \
-    "xcnt   F4 REF RESTART P2 P1 P0 S2 S1 S0 MC DIV DIVB PW VDD VSS counters" \
-    "" \
-    "* wires that leave the core, estimated" \
-    "xwi    I   VSS cparasitic C=10f" \
-    "xwib   IB  VSS cparasitic C=10f" \
-    "xwq    Q   VSS cparasitic C=10f" \
-    "xwqb   QB  VSS cparasitic C=10f" \
-    "xwc0   C0  VSS cparasitic C=10f" \
-    "xwc0b  C0B VSS cparasitic C=10f" \
-    "xwc1   C1  VSS cparasitic C=10f" \
-    "xwc2   C2  VSS cparasitic C=10f" \
-    "xwf4   F4  VSS cparasitic C=20f" \
-    "xwmc   MC  VSS cparasitic C=10f" \
+    "xdiv LP LN VB IBMS IBPS RSTB REF RESTART P2 P1 P0 S2 S1 S0" \
+    "+ I IB Q QB F4 DIV DIVB PW VDDA VDD VSS divider" \
     "" \
     "* monitor gated off, and the detector's and logic's loads" \
-    "ven    en_in 0 0" \
-    "ren    en_in EN 1k" \
-    "xmoni  I IB EN mon_ck VDD VSS rip_front" \
-    "xmonq  Q QB EN mon_dummy VDD VSS rip_front" \
-    "xwdiv  DIV VSS cparasitic C=10f" \
-    "xwdivb DIVB VSS cparasitic C=10f" \
-    "xldiv  div_load DIV VDD VSS sg13g2_inv_1" \
-    "xldivb divb_load DIVB VDD VSS sg13g2_inv_1" \
-    "xwpw   PW VSS cparasitic C=15f" \
-    "xlpw   pw_load PW VDD VSS sg13g2_inv_1" \
+    [prescaler::monitor_off] \
+    [prescaler::detector_loads] \
     "" \
     $start_levels \
     ".option gminsteps=0" \
@@ -171,7 +96,7 @@ set deck [join [list \
     "set wr_singlescale" \
     "set wr_vecnames" \
     "let vin = v(lp) - v(ln)" \
-    "wrdata divider.txt vin v(lp) v(i) v(ib) v(q) v(qb) v(div) v(f4) v(mc)" \
+    "wrdata divider.txt vin v(lp) v(i) v(ib) v(q) v(qb) v(div) v(f4) v(xdiv.mc)" \
     ".endc" \
     ".end"] "\n"]
 set table [waves::read [prescaler::simulate $folder divider $deck]]

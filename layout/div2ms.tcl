@@ -57,19 +57,21 @@ proc div2ms::mx {x} {
     return $x
 }
 
-proc div2ms::rect {layer x1 y1 x2 y2} {
+# Box over x1..x2, y1..y2, mirrored in x for the slave half
+proc div2ms::span {x1 y1 x2 y2} {
     set a [mx $x1]
     set b [mx $x2]
     if {$a > $b} {lassign [list $b $a] a b}
     box [format %.3fum $a] [format %.3fum $y1] [format %.3fum $b] [format %.3fum $y2]
+}
+
+proc div2ms::rect {layer x1 y1 x2 y2} {
+    span $x1 $y1 $x2 $y2
     paint $layer
 }
 
 proc div2ms::scrape {layer x1 y1 x2 y2} {
-    set a [mx $x1]
-    set b [mx $x2]
-    if {$a > $b} {lassign [list $b $a] a b}
-    box [format %.3fum $a] [format %.3fum $y1] [format %.3fum $b] [format %.3fum $y2]
+    span $x1 $y1 $x2 $y2
     erase $layer
 }
 

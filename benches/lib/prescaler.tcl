@@ -316,6 +316,74 @@ proc prescaler::bias {} {
     } "\n"]
 }
 
+# Program P and swallow S as static pins through 1k, for N = 4P + S
+proc prescaler::program {program swallow} {
+    set lines {}
+    set bits {}
+    foreach value [list $program $swallow] {
+        lappend bits [expr {($value >> 2) & 1}] [expr {($value >> 1) & 1}] [expr {$value & 1}]
+    }
+    foreach name {P2 P1 P0 S2 S1 S0} bit $bits {
+        lappend lines [format "v%s %s_in 0 %s" $name $name [expr {$bit ? "{vdd}" : 0}]]
+        lappend lines [format "r%s %s_in %s 1k" $name $name $name]
+    }
+    return [join $lines "\n"]
+}
+
+# REF as a PWL source: a first edge at 0.3 ns while RESTART is still high,
+# then regular from start on, with 50 ps edges
+proc prescaler::reference {start stop period} {
+    set points {0 0}
+    set edges [list 0.3e-9 1e-9]
+    for {set rise $start} {$rise < $stop} {set rise [expr {$rise + $period}]} {
+        lappend edges $rise [expr {$period / 2}]
+    }
+    foreach {rise width} $edges {
+        foreach {time level} [list $rise 0 [expr {$rise + 50e-12}] {vdd} \
+                [expr {$rise + $width}] {vdd} [expr {$rise + $width + 50e-12}] 0] {
+            lappend points [format %.6e $time] $level
+        }
+    }
+    return "pwl([join $points { }])"
+}
+
+# REF through its buffer, RESTART falling at 0.6 ns and RSTB rising at 2 ns,
+# as from the logic; source is the REF source's waveform
+proc prescaler::controls {source} {
+    return [join [list \
+        "* reference, restart and rotation hold" \
+        "vref   ref_in 0 $source" \
+        "rref   ref_in ref_src 100" \
+        "xref   REF ref_src VDD VSS sg13g2_buf_2" \
+        "xwref  REF VSS cparasitic C=20f" \
+        "vrst   restart_in 0 pwl(0 {vdd} 0.6n {vdd} 0.65n 0)" \
+        "xrst   RESTART restart_in VDD VSS sg13g2_buf_1" \
+        "vrstb  rstb_in 0 pwl(0 0 2n 0 2.05n {vdd})" \
+        "xrstb  RSTB rstb_in VDD VSS sg13g2_buf_1"] "\n"]
+}
+
+# The detector's loads on DIV and DIVB and the logic's on PW
+proc prescaler::detector_loads {} {
+    return [join {
+        "xwdiv  DIV VSS cparasitic C=10f"
+        "xwdivb DIVB VSS cparasitic C=10f"
+        "xldiv  div_load DIV VDD VSS sg13g2_inv_1"
+        "xldivb divb_load DIVB VDD VSS sg13g2_inv_1"
+        "xwpw   PW VSS cparasitic C=15f"
+        "xlpw   pw_load PW VDD VSS sg13g2_inv_1"
+    } "\n"]
+}
+
+# The monitor's two input stages on I, IB, Q and QB, gated off
+proc prescaler::monitor_off {} {
+    return [join {
+        "ven    en_in 0 0"
+        "ren    en_in EN 1k"
+        "xmoni  I IB EN mon_ck VDD VSS rip_front"
+        "xmonq  Q QB EN mon_dummy VDD VSS rip_front"
+    } "\n"]
+}
+
 # The tank's load in a drive run: the prescaler core on the bias, held in
 # reset with RSTB low and C0, C1, C2 and C0B at the levels that pscctrl
 # gives them there, so div2ms drives the inputs of phasesel as in the
