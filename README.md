@@ -138,6 +138,8 @@ The prescaler core, which holds div2fast, div2ms and phasesel with the 4 GHz and
 | f4_spread, extracted layout (ps) | at most 1.0 | 4.246 | no value, every step lasts 9 input periods | 6.966 |
 | f4_spread, schematic (ps) | at most 1.0 | 1.004 | 1.071 | 0.443 |
 
+The spread bench now builds the divider from the prescaler and divider levels, so I, IB, Q and QB carry 6 fF of estimated wire outside the core where its first version put 10 fF. On the same drawing it gave 3.9 ps at tt (`signoff sim signoff/prescaler.toml spread --corner tt` at commit 1d65a75, extracted layout).
+
 The extraction loses an F4 pulse on every phase step at ss_hot. The break of the old amplifier comes after the old phase has risen again, because the latch, window and enable nets of phasesel carry 3 to 15 fF of wiring each, which its schematic leaves out (Layout notes, sections 1.2.5 and 5.2.4). The sign-off configuration signoff/bulvane.toml therefore still simulates the schematic of the core, so every other prescaler, loop and monitor figure of this README comes from the schematic, and the fix stands in signoff/pending (prescaler-extracted). The layout fault q_run_detour draws Q the long way round, 16.2 fF more than its three twins with DRC and LVS passing. It is aimed at f4_spread, which the clean core misses as well, so it stands in signoff/pending until that row is met. The circuit fault pscctrl_polarity_crossed, two output pins of pscctrl in each other's order, replaces the crossing that phasesel_iq_crossed planted on the line that now lies inside the drawn core. With it every one of the five mismatch samples at tt and 4.3 GHz miscounted (8 or 9 periods), against none on the clean netlists (prescaler bench, schematic, commit bb12dcf).
 
 ## 2 Closed Loop on Transistors
