@@ -94,7 +94,7 @@ In the same run the cold starts locked within 5.27 to 6.30 us and the preset sta
 
 The present logic has the lock sum of 8 that the plan gives, the carry trim of the last gear and the loss after three windows, and its column was run after the plant read a late landing against its own REF edge (Loop model notes, section 7.24). A sweep took 9.5 to 13 core-minutes. It is run by hand and is not part of CI.
 
-The model rows come from the loop model, fitted at each corner from the schematic netlists of the blocks and closed around the RTL in Icarus (Loop model notes). The figures were printed by the model bench in the clean-clone CI run of commit 357880e, and are given in the following table. rj is an estimate from device noise.
+The model rows come from the loop model, fitted at each corner from the schematic netlists of the blocks and closed around the RTL in Icarus (Loop model notes). The figures were printed by the model bench in the clean-clone CI run of commit 357880e, and are given in the following table. rj is an estimate from device noise. lock_time counts from the release of RSTN after a supply ramp of up to about 2 us. After a slower ramp RSTN must stay low for about 1 ms, or the band search starts on a starved oscillator (Control logic notes, section 2.1).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |-----|-------|----|--------|---------|-------|
@@ -140,7 +140,7 @@ The prescaler core, which holds div2fast, div2ms and phasesel with the 4 GHz and
 
 The spread bench now builds the divider from the prescaler and divider levels, so I, IB, Q and QB carry 6 fF of estimated wire outside the core where its first version put 10 fF. On the same drawing it gave 3.9 ps at tt (`signoff sim signoff/prescaler.toml spread --corner tt` at commit 1d65a75, extracted layout).
 
-The extraction loses an F4 pulse on every phase step at ss_hot. The break of the old amplifier comes after the old phase has risen again, because the latch, window and enable nets of phasesel carry 3 to 15 fF of wiring each, which its schematic leaves out (Layout notes, sections 1.2.5 and 5.2.4). The sign-off configuration signoff/bulvane.toml therefore still simulates the schematic of the core, so every other prescaler, loop and monitor figure of this README comes from the schematic, and the fix stands in signoff/pending (prescaler-extracted). The layout fault q_run_detour draws Q the long way round, 16.2 fF more than its three twins with DRC and LVS passing. It is aimed at f4_spread, which the clean core misses as well, so it stands in signoff/pending until that row is met. The circuit fault pscctrl_polarity_crossed, two output pins of pscctrl in each other's order, replaces the crossing that phasesel_iq_crossed planted on the line that now lies inside the drawn core. With it every one of the five mismatch samples at tt and 4.3 GHz miscounted (8 or 9 periods), against none on the clean netlists (prescaler bench, schematic, commit bb12dcf).
+The extraction loses an F4 pulse on every phase step at ss_hot. The drawn core also miscounts at tt at 4.15 and 4.3 GHz, and at 4.3 GHz at the ss_cold crossing. With it the loop does not lock at ss_hot. The break of the old amplifier comes after the old phase has risen again, because the latch, window and enable nets of phasesel carry 3 to 15 fF of wiring each, which its schematic leaves out (Layout notes, sections 1.2.5 and 5.2.4). The sign-off configuration signoff/bulvane.toml therefore still simulates the schematic of the core, so every other prescaler, loop and monitor figure of this README comes from the schematic, and the fix stands in signoff/pending (prescaler-extracted). The layout fault q_run_detour draws Q the long way round, 16.2 fF more than its three twins with DRC and LVS passing. It is aimed at f4_spread, which the clean core misses as well, so it stands in signoff/pending until that row is met. The circuit fault pscctrl_polarity_crossed, two output pins of pscctrl in each other's order, replaces the crossing that phasesel_iq_crossed planted on the line that now lies inside the drawn core. With it every one of the five mismatch samples at tt and 4.3 GHz miscounted (8 or 9 periods), against none on the clean netlists (prescaler bench, schematic, commit bb12dcf).
 
 ## 2 Closed Loop on Transistors
 

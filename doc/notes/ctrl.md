@@ -48,7 +48,7 @@ The ports of `ctrl` are given in the following table. The straps and the registe
 
 With `preset_en` low the logic leaves reset with band 8, fine code 64, the quarter cells at mid-scale (011), four units on, N = 32 and the counters held in restart. It then runs the following steps:
 
-1. The bias settles for 25 cycles.
+1. The bias settles for 25 cycles. This covers supply ramps of up to about 2 us. After a slower ramp, RSTN must stay low for about 1 ms (dco notes, section 3.3).
 2. The band search sets the coarse bits from the top. Each trial band is read over a 32-cycle monitor window with the fine code at 64, and its bit is kept when the reading is at or below 8N.
 3. The chosen band is read over 64 cycles. If twice that reading lies more than 5 counts (about half a band) from 32N, the band moves by one towards the target and the new band is read over 128 cycles. The band whose reading lies nearer 32N is kept, and a tie keeps the first. Only one move is made, never past band 0 or 15. Without a move a second 64-cycle half is read and added to the first.
 4. The fine code is preset to 64 + 4 (32N - R), clipped to the bank, where R is the kept band's reading scaled to 128 cycles.
