@@ -121,13 +121,14 @@ variable width   33.2
 variable height  23.2
 
 variable capx    1.6                   ;# both MIMs share their left edge
-variable caplow  0.2
-variable caphigh 11.8
+variable caplow  0.1                   ;# bottom plates 11.2 um square, 0.6 um apart (M5.f),
+variable caphigh 11.9                  ;# each 1.4 um over its rail
 
-# LP and LN fold away from y = 9 by the same 4.42 um, mirror images of each other
+# LP and LN fold away from y = 9 by the same 4.52 um, mirror images of each
+# other. LN's TopMetal1 strap ends flush with C2's top plate (TM1.a).
 variable inx     1.0
-variable lpy     4.58
-variable lny     13.42
+variable lpy     4.48
+variable lny     13.52
 
 # Bias resistors under the MIMs, their gate ends at the right edge
 variable resx    1.45

@@ -43,7 +43,7 @@ The first extraction of the whole core (signoff sim signoff/prescaler.toml sprea
 
 ### 2.1 Design
 
-div2fast is drawn by layout/div2fast.tcl in Magic and measures 33.2 um by 23.2 um (770.2 um²). The two 10 um MIM couplers are stacked at the left edge, C1 (LP) below C2 (LN), and each overlaps one rail by 1.3 um. The bias resistors R1 and R2 lie under their couplers with their gate ends at the right edge, where a via stack reaches each bottom plate. The master and slave latches stand side by side to the right, each as a column of three strips of ABBA parts: the clock pair at the bottom, then the latch and data pairs in the master, and the data and latch pairs in the slave. Every pair is split into four parts of two fingers that share their source diffusion, so both devices of a pair have one centroid. Note that the generator's `w` is the width of one finger. A part of `nf 2` and `w 2` extracts as two devices of 2 um, and LVS merges the four parts into the schematic's `w=8u ng=4`.
+div2fast is drawn by layout/div2fast.tcl in Magic and measures 33.2 um by 23.2 um (770.2 um²). The two 10 um MIM couplers are stacked at the left edge, C1 (LP) below C2 (LN). Their Metal5 bottom plates, 11.2 um square, face each other over their whole width 0.6 um apart, the space that rule M5.f sets beside a line wider than 10 um over a run of more than 10 um, and each plate overlaps one rail by 1.4 um. The bias resistors R1 and R2 lie under their couplers with their gate ends at the right edge, where a via stack reaches each bottom plate. The master and slave latches stand side by side to the right, each as a column of three strips of ABBA parts: the clock pair at the bottom, then the latch and data pairs in the master, and the data and latch pairs in the slave. Every pair is split into four parts of two fingers that share their source diffusion, so both devices of a pair have one centroid. Note that the generator's `w` is the width of one finger. A part of `nf 2` and `w 2` extracts as two devices of 2 um, and LVS merges the four parts into the schematic's `w=8u ng=4`.
 
 Each strip has a Metal1 gate line below and above it, and Metal2 tracks over it join the sources and drains. The gate lines run straight across both columns. Because the slave stacks its data and latch pairs in the opposite order to the master, master_n, master_p, Q and QB cross between the latches as straight lines, each at one height, and gate_p and gate_n each run 7.95 um down from their bottom plates to their lines. LP and LN fold from their ports to their top plates as mirror images about y = 9.0 um. Each pair's source track runs between its two drain tracks, and a VSS shield runs beside the gate_n riser as the tap column runs beside gate_p, so both sides of each differential net have the same neighbours.
 
@@ -65,20 +65,20 @@ The ports are placed as given in the following table, in um from the cell's lowe
 
 ### 2.3 Checks
 
-layout/div2fast.tcl was run in build/layout as its first lines give. The GDS that Magic writes holds no EXTBlock, so it is passed through layout/extblock.py (`$PYTHON_EXE layout/extblock.py IN.gds OUT.gds`, OUT may be IN) before any check. The checks were run with `signoff run CONFIG --only drc,lvs,pex` on a configuration of kind analog that lists div2fast alone, with `layout = "build/layout/{cell}.gds"` and `schematic = "build/cells/{cell}.spice"`. Their results are given in the following table.
+layout/div2fast.tcl was run in build/layout as its first lines give. The GDS that Magic writes holds no EXTBlock, so it is passed through layout/extblock.py (`$PYTHON_EXE layout/extblock.py IN.gds OUT.gds`, OUT may be IN) before any check. The checks were run with `signoff run CONFIG --only drc,lvs,pex` on a configuration of kind analog that lists div2fast alone, with `layout = "build/layout/{cell}.gds"` and `schematic = "build/cells/{cell}.spice"`. Their results are given in the following table. The kit's KLayout deck, which signoff's drc runs, does not report M5.f between the two bottom plates: it passed them when they stood 0.4 um apart. Their space is therefore set from the rule's text in layout/div2fast.tcl, and was measured at 0.6 um on the GDS with KLayout's Python module.
 
 | Check | Result |
 |-------|--------|
 | drc (kit's KLayout deck) | no violation |
 | lvs | 20 devices and 7 ports match |
-| pex | 91.10 fF of wiring |
+| pex | 90.62 fF of wiring |
 
 The wiring capacitance of each differential net is given in the following table, summed from signoff's pex netlist of the extracted layout.
 
 | Net | Wiring (fF) | Net | Wiring (fF) |
 |-----|-------------|-----|-------------|
-| LP | 3.55 | LN | 3.54 |
-| gate_p | 11.90 | gate_n | 12.96 |
+| LP | 3.49 | LN | 3.48 |
+| gate_p | 11.44 | gate_n | 12.50 |
 | master_p | 9.78 | master_n | 11.63 |
 | Q | 9.79 | QB | 10.28 |
 
