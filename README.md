@@ -127,20 +127,20 @@ The shortest bench of each block was also run once at the four crossings of the 
 
 At ss_cold the operating point of the monitor's window run failed, while its fixture and calibration runs converged (Monitor bench notes, section 6.7), and the prescaler bench's operating point failed there too, at node xbias.ng of the bias cell. Neither the monitor reading nor the prescaler's count is therefore shown at ss_cold. The monitor16 and ripple3 runs were made before the filtered tail landed. The monitor16 run started on a version of the monitor bench that retried a failed operating point, which was taken out after it failed at ss_cold, and the record names the commit at the end of that run. The prescaler run was stopped at 14:06 UTC before the ff_wcs run at 4.3 GHz had begun its simulations, so the record holds none of its figures, and the prescaler figures above are read from each point's command.log in build/crossings/prescaler/spec. The ripple3 run was stopped by its 20-minute time-out while ff_wcs was running, so the record holds none of its figures, and the ripple3 figures above are read from the count check's logs of that run (build/crossings/ripple3/spec). The counters' hand bench, the osc bench and the loop bench were not run at the crossings, for the reasons given in the record. The runs whose figures the record holds took 32.0 core-minutes, the stopped prescaler run ran for 29 minutes of wall time with two simulations at once, and the stopped ripple3 run and the first four of the counters' 30 transients ran for about 20 and 4 more minutes of wall time, one simulation at a time, whose CPU time was not recorded. These open points stand in signoff/pending.
 
-The prescaler core, which holds div2fast, div2ms and phasesel with the 4 GHz and quadrature wiring between them, is drawn in Magic by one script a cell in `layout/` (`make layout`, plot in doc/prescaler_layout.png) and judged alone by the configuration signoff/prescaler.toml of kind analog. Its spread bench drives the core from the tank's impedance and swing at 4.0 GHz, with pscctrl and the counters running N = 31, and holds the spread of the four F4 step periods to the 1.0 ps that the quadrature line of the deterministic jitter budget allows. The figures of the drawn core are given in the following table. The layout figures were printed by `signoff run signoff/prescaler.toml --only drc,lvs,pex -v` at commit 3f6820a, the spread on the extracted layout by `signoff sim signoff/prescaler.toml spread --corner CORNER` at commit 66fd1c9 (the same drawing), and the spread on the schematic by the same bench with `--schematic` at commit 6809b93.
+The prescaler core, which holds div2fast, div2ms and phasesel with the 4 GHz and quadrature wiring between them, is drawn in Magic by one script a cell in `layout/` (`make layout`, plot in doc/prescaler_layout.png) and judged alone by the configuration signoff/prescaler.toml of kind analog. Its spread bench drives the core from the tank's impedance and swing at 4.0 GHz, with pscctrl and the counters running N = 31, and holds the spread of the four F4 step periods to the 1.0 ps that the quadrature line of the deterministic jitter budget allows. The figures of the drawn core are given in the following table. The layout figures were printed by `signoff run signoff/prescaler.toml --only drc,lvs,pex -v` and the spread on the extracted layout by `signoff sim signoff/prescaler.toml spread --corner CORNER`, both at commit 181885d, and the spread on the schematic by the same bench with `--schematic` at commit 6809b93.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |--------|-------|----|--------|---------|
 | DRC errors in the kit's KLayout deck | 0 | 0 | | |
 | LVS against the schematic of the core | match | match | | |
 | prescaler_core.area_um2 (µm²) | | 4072.1 | | |
-| prescaler_core.wiring_fF, extracted wiring (fF) | | 575.93 | | |
-| f4_spread, extracted layout (ps) | at most 1.0 | 4.246 | no value, every step lasts 9 input periods | 6.966 |
+| prescaler_core.wiring_fF, extracted wiring (fF) | | 575.44 | | |
+| f4_spread, extracted layout (ps) | at most 1.0 | 3.914 | no value, every step lasts 9 input periods | 6.963 |
 | f4_spread, schematic (ps) | at most 1.0 | 1.004 | 1.071 | 0.443 |
 
-The spread bench now builds the divider from the prescaler and divider levels, so I, IB, Q and QB carry 6 fF of estimated wire outside the core where its first version put 10 fF. On the same drawing it gave 3.9 ps at tt (`signoff sim signoff/prescaler.toml spread --corner tt` at commit 1d65a75, extracted layout).
+The spread bench builds the divider from the prescaler and divider levels, so I, IB, Q and QB carry 6 fF of estimated wire outside the core.
 
-The extraction loses an F4 pulse on every phase step at ss_hot. The drawn core also miscounts at tt at 4.15 and 4.3 GHz, and at 4.3 GHz at the ss_cold crossing. With it the loop does not lock at ss_hot. The break of the old amplifier comes after the old phase has risen again, because the latch, window and enable nets of phasesel carry 3 to 15 fF of wiring each, which its schematic leaves out (Layout notes, sections 1.2.5 and 5.2.4). The sign-off configuration signoff/bulvane.toml therefore still simulates the schematic of the core, so every other prescaler, loop and monitor figure of this README comes from the schematic, and the fix stands in signoff/pending (prescaler-extracted). The layout fault q_run_detour draws Q the long way round, 16.2 fF more than its three twins with DRC and LVS passing. It is aimed at f4_spread, which the clean core misses as well, so it stands in signoff/pending until that row is met. The circuit fault pscctrl_polarity_crossed, two output pins of pscctrl in each other's order, replaces the crossing that phasesel_iq_crossed planted on the line that now lies inside the drawn core. With it every one of the five mismatch samples at tt and 4.3 GHz miscounted (8 or 9 periods), against none on the clean netlists (prescaler bench, schematic, commit bb12dcf).
+The extraction loses an F4 pulse on every phase step at ss_hot. The drawn core also miscounts at tt at 4.15 and 4.3 GHz, and at 4.3 GHz at the ss_cold crossing. With it the loop does not lock at ss_hot. These counts and the loop were run by hand on the drawing of commit f5855cd, which differs from the present one only in the couplers of div2fast (Layout notes, section 2.1), and were not repeated on the present drawing. The break of the old amplifier comes after the old phase has risen again, because the latch, window and enable nets of phasesel carry 3 to 15 fF of wiring each, which its schematic leaves out (Layout notes, sections 1.2.5 and 5.2.4). The sign-off configuration signoff/bulvane.toml therefore still simulates the schematic of the core, so every other prescaler, loop and monitor figure of this README comes from the schematic, and the fix stands in signoff/pending (prescaler-extracted). The layout fault q_run_detour draws Q the long way round, 16.2 fF more than its three twins with DRC and LVS passing. It is aimed at f4_spread, which the clean core misses as well, so it stands in signoff/pending until that row is met. The circuit fault pscctrl_polarity_crossed, two output pins of pscctrl in each other's order, replaces the crossing that phasesel_iq_crossed planted on the line that now lies inside the drawn core. With it every one of the five mismatch samples at tt and 4.3 GHz miscounted (8 or 9 periods), against none on the clean netlists (prescaler bench, schematic, commit bb12dcf).
 
 ## 2 Closed Loop on Transistors
 

@@ -37,7 +37,7 @@ The VDDA join reached 0.1 um into div2ms at the height of div2fast's rail, 0.05 
 
 #### 1.2.5 F4 pulses lost at ss_hot on the extracted core
 
-The first extraction of the whole core (signoff sim signoff/prescaler.toml spread, 4.0 GHz, N = 31) lost an F4 pulse on every phase step at ss_hot, where each step period came out as 9 input periods instead of 5, and spread the four step periods by 14.586 ps at tt and 8.86 ps at ff_cold, against 1.004, 1.071 and 0.443 ps on the schematic. Waveforms of both runs at ss_hot showed a late break. After the break window opens, the break stack pulls mi low, and mib rises through the latch's 0.4 um PMOS (M61, M78 for Q) into about 16 fF, 12.7 fF of it wiring. mib took about 800 ps to rise against 250 ps on the schematic, so en_i fell only after I had risen again, and I's pulse merged with Q's. The schematic of phasesel carries no estimated wire inside the cell, so none of its latch, window and enable nets was designed with its wiring, which is 5 to 14 fF each in the drawing (mib 12.72 fF, sel_i 13.79 fF, out_i 39.94 fF). Runs of the extracted netlist with some capacitors removed by hand placed the fault. The count held at ss_hot with the wiring of mi, mib, mq and mqb alone removed, and failed with that of en, sel or win alone removed. With the wiring of those four nets cut to a third, M61 and M78 2.5 times wider and the break stacks twice as wide, the count held at tt and ss_hot, but the step periods still spread by 6.9 and 13.7 ps. The polarity lines pol_q and pol_qb ran beside out_q and F4 (9 fF of coupling) and carried 9.5 fF more than pol_i and pol_ib, and balancing them by hand took the tt spread from 14.6 to 6.5 ps. The second drawing of phasesel_logic, which moved the polarity lines and tried two placements of the latches, is recorded in section 5.2. No drawing so far holds the count at ss_hot, or at tt at 4.15 GHz and above, so the sign-off configuration still simulates the schematic of the core, and the fix is open (signoff/pending, prescaler-extracted).
+The first extraction of the whole core (signoff sim signoff/prescaler.toml spread, 4.0 GHz, N = 31) lost an F4 pulse on every phase step at ss_hot, where each step period came out as 9 input periods instead of 5, and spread the four step periods by 14.586 ps at tt and 8.86 ps at ff_cold, against 1.004, 1.071 and 0.443 ps on the schematic. Waveforms of both runs at ss_hot showed a late break. After the break window opens, the break stack pulls mi low, and mib rises through the latch's 0.4 um PMOS (M61, M78 for Q) into about 16 fF, 12.7 fF of it wiring. mib took about 800 ps to rise against 250 ps on the schematic, so en_i fell only after I had risen again, and I's pulse merged with Q's. The schematic of phasesel carries no estimated wire inside the cell, so none of its latch, window and enable nets was designed with its wiring, which is 5 to 14 fF each in the drawing (mib 12.72 fF, sel_i 13.79 fF, out_i 39.94 fF). Runs of the extracted netlist with some capacitors removed by hand placed the fault. The count held at ss_hot with the wiring of mi, mib, mq and mqb alone removed, and failed with that of en, sel or win alone removed. With the wiring of those four nets cut to a third, M61 and M78 2.5 times wider and the break stacks twice as wide, the count held at tt and ss_hot, but the step periods still spread by 6.9 and 13.7 ps. The polarity lines pol_q and pol_qb ran beside out_q and F4 (9 fF of coupling) and carried 9.5 fF more than pol_i and pol_ib, and balancing them by hand took the tt spread from 14.6 to 6.5 ps. The second drawing of phasesel_logic, which moved the polarity lines and tried two placements of the latches, is recorded in section 5.2. No drawing so far holds the count at ss_hot, and the drawing of commit f5855cd, which differs from the present one only in the couplers of div2fast (section 2.1), missed it at tt at 4.15 GHz and above, so the sign-off configuration still simulates the schematic of the core, and the fix is open (signoff/pending, prescaler-extracted).
 
 ## 2 div2fast
 
