@@ -65,7 +65,7 @@ The ports are placed as given in the following table, in um from the cell's lowe
 
 ### 2.3 Checks
 
-layout/div2fast.tcl was run in build/layout as its first lines give. The GDS that Magic writes holds no EXTBlock, so it is passed through layout/extblock.py (`$PYTHON_EXE layout/extblock.py IN.gds OUT.gds`, OUT may be IN) before any check. The checks were run with `signoff run CONFIG --only drc,lvs,pex` on a configuration of kind analog that lists div2fast alone, with `layout = "build/layout/{cell}.gds"` and `schematic = "build/cells/{cell}.spice"`. Their results are given in the following table. The kit's KLayout deck, which signoff's drc runs, does not report M5.f between the two bottom plates: it passed them when they stood 0.4 um apart. Their space is therefore set from the rule's text in layout/div2fast.tcl, and was measured at 0.6 um on the GDS with KLayout's Python module.
+layout/div2fast.tcl was run in build/layout as its first lines give. The GDS that Magic writes holds no EXTBlock, so it is passed through layout/extblock.py (`$PYTHON_EXE layout/extblock.py IN.gds OUT.gds`, OUT may be IN) before any check. The checks were run with `signoff run CONFIG --only drc,lvs,pex` on a configuration of kind analog that lists div2fast alone, with `layout = "build/layout/{cell}.gds"` and `schematic = "build/cells/{cell}.spice"`. Their results at commit 181885d are given in the following table. The kit's KLayout deck, which signoff's drc runs, does not report M5.f between the two bottom plates (section 2.4.6), so their 0.6 um space was measured on the GDS with KLayout's Python module.
 
 | Check | Result |
 |-------|--------|
@@ -82,7 +82,7 @@ The wiring capacitance of each differential net is given in the following table,
 | master_p | 9.78 | master_n | 11.63 |
 | Q | 9.79 | QB | 10.28 |
 
-The duty-cycle error that the layout adds is given in the following table. It comes from hand ngspice runs of div2fast alone, driven by an ideal 4.3 GHz sine of 0.5 V a side with VB at the bias cell's value for the corner, as the high time less the low time of Q - QB and of master_p - master_n in the 20th output period. The schematic gives 0.002 ps or less at every corner.
+The duty-cycle error that the layout adds is given in the following table. It comes from hand ngspice runs of div2fast alone, driven by an ideal 4.3 GHz sine of 0.5 V a side with VB at the bias cell's value for the corner, as the high time less the low time of Q - QB and of master_p - master_n in the 20th output period. The extracted figures are from the drawing of commit 181885d. The schematic gives 0.002 ps or less at every corner.
 
 | Corner | VB (V) | Q, extracted (ps) | master, extracted (ps) |
 |--------|--------|-------------------|------------------------|
@@ -114,6 +114,9 @@ The GDS that Magic writes has no EXTBlock (111/0), and read from that GDS the ce
 
 In one Magic session, `extract` after `gds write` found none of the six rppd, while the saved .mag extracted in a new session had all of them. layout/div2fast.tcl therefore saves its .mag always but writes the GDS only when it runs alone, so a parent script that sources it can still extract.
 
+#### 2.4.6 Coupler plates closer than M5.f
+
+The Metal5 bottom plates of C1 and C2 faced each other 0.4 um apart over 11.2 um, where M5.f asks 0.6 um beside a line wider than 10 um. The kit's KLayout deck passed it, and a run of the rule outside the deck found it. Each coupler now stands 0.1 um further from y = 11.6 um. C2's TopMetal1 then left a 0.1 um step beside LN's strap (TM1.a), so LP and LN fold 0.1 um further from y = 9 um and the strap ends flush with the plate.
 
 ## 3 div2ms
 
