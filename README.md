@@ -207,7 +207,7 @@ Two commands set up the tools and run the tests:
 make test        # netlists, logic, layout, unit tests, and signoff run on each configuration
 ```
 
-`.ci/run` prints the CPU time of the whole run, user and system time of its children, as its last line. The whole CI must stay within 300 core-minutes. The clean-clone CI run of commit 1797ac9 on the 8 cores printed 240.6 core-minutes and took 68.6 minutes of wall time, with up to four simulations of a design run beside it for its first 35 minutes. The run before the drawn core, of commit 357880e, printed 217.6 core-minutes in 50.1 minutes. The run of commit 96d992f, with the same benches and netlists on a slower host, printed 445.1 core-minutes and took 129 minutes, and that of commit f89f1dd on the same host 510.4 core-minutes in 133 minutes, over both the 300 core-minutes and CI's 120 minutes, and the spread bench of the drawn core reached its 10-minute time-out at every corner there (signoff/pending, ci-host-time). Every simulation runs on one core, so the sum of the wall times of a bench's runs bounds its CPU from above. These sums in the run of commit 1797ac9 are given in the following table beside the minutes that the specification's plan allots.
+`.ci/run` prints the CPU time of the whole run, user and system time of its children, as its last line. The whole CI must stay within 300 core-minutes. The clean-clone CI run of commit 1797ac9 on the 8 cores printed 240.6 core-minutes and took 68.6 minutes of wall time, with up to four simulations of a design run beside it for its first 35 minutes. The run before the drawn core, of commit 357880e, printed 217.6 core-minutes in 50.1 minutes. The run of commit 96d992f, with the same benches and netlists on a slower host, printed 445.1 core-minutes and took 129 minutes, and that of commit f89f1dd on the same host 510.4 core-minutes in 133 minutes, over both the 300 core-minutes and CI's 120 minutes, while the run of commit 0051694, on a host with an AMD EPYC processor, printed 270.7 core-minutes in 68 minutes, within both. The spread bench of the drawn core reached its 10-minute time-out at every corner in the runs of commits 96d992f and f89f1dd (signoff/pending, ci-host-time). Every simulation runs on one core, so the sum of the wall times of a bench's runs bounds its CPU from above. These sums in the run of commit 1797ac9 are given in the following table beside the minutes that the specification's plan allots.
 
 | Runs | Core-minutes, CI run | Allotted |
 |------|----------------------|----------|
