@@ -13,8 +13,8 @@ import sys
 # kernels, whose last digits can differ from those of the AVX2 ones, and the
 # noiseless runs of a bang-bang loop can carry such a difference into its
 # decisions. Every host takes the AVX2 kernels, which this project's CI hosts
-# seen so far all have, on one thread. Set before NumPy loads; the logic simulator, whose
-# plant imports NumPy too, inherits them.
+# seen so far all have, on one thread. Set before NumPy loads; the logic
+# simulator, whose plant imports NumPy too, inherits them.
 os.environ["NPY_DISABLE_CPU_FEATURES"] = "X86_V4 AVX512_ICL AVX512_SPR"
 os.environ["OPENBLAS_CORETYPE"] = "Haswell"
 os.environ["OPENBLAS_NUM_THREADS"] = "1"

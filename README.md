@@ -33,7 +33,7 @@ Every figure below comes from the schematic netlists of the blocks, with no layo
 | model_agreement, model against transistors on a 20 ps REF step (%) | at most 20 | 3.89 | 72.36 | 1.36 | loop |
 | monitor, reading over a 64-cycle window at N = 32 | 511 to 513 | 512 | 512 | 512 | monitor |
 
-The clean-clone CI run of commit 1797ac9 (schematic), after the estimated wires inside the drawn prescaler core were dropped and the oscillator fixture was loaded by the whole core held in reset, met every row that the run of commit 357880e met, in this table and the model's below, except dj at tt, which read 8.043 ps against its limit of 8 (5.981 ps at ss_hot, 7.717 ps at ff_cold). In that run, at tt, ss_hot and ff_cold, lock_time read 6.168, 7.064 and 6.680 us, model_fit 1.931, 1.240 and 1.770 fs, settle_error 0.0198, 0.0118 and 0.0162 MHz, and model_agreement 3.57, 59.93 and 1.60 %, and power read 14.333 mW at tt. The clean-clone CI run of commit 96d992f (schematic), with the same model, benches and netlists on a slower host, printed the same model_fit, settle_error, model_agreement and power, but dj read 7.781, 5.978 and 7.718 ps, which meets its limit at every corner, and lock_time 6.680, 7.704 and 6.680 us. The clean-clone CI run of commit 9fe2baf, on another host, read dj 8.043, 5.981 and 7.717 ps and lock_time 6.168 and 7.064 us at tt and ss_hot again, so dj at tt stands in signoff/pending as missed. What moves them is not traced. The model bench now has NumPy and OpenBLAS take their AVX2 kernels on one thread on every host, so that a processor with AVX-512 runs the same code as one without; on the host of commit 9fe2baf it read 8.043 ps and 6.168 us at tt as before, and it has not been run on the host of commit 96d992f since (signoff/pending, dj-scatter).
+The clean-clone CI run of commit 1797ac9 (schematic), after the estimated wires inside the drawn prescaler core were dropped and the oscillator fixture was loaded by the whole core held in reset, met every row that the run of commit 357880e met, in this table and the model's below, except dj at tt, which read 8.043 ps against its limit of 8 (5.981 ps at ss_hot, 7.717 ps at ff_cold). In that run, at tt, ss_hot and ff_cold, lock_time read 6.168, 7.064 and 6.680 us, model_fit 1.931, 1.240 and 1.770 fs, settle_error 0.0198, 0.0118 and 0.0162 MHz, and model_agreement 3.57, 59.93 and 1.60 %, and power read 14.333 mW at tt. The clean-clone CI run of commit 96d992f (schematic), with the same model, benches and netlists on a slower host, printed the same model_fit, settle_error, model_agreement and power, but dj read 7.781, 5.978 and 7.718 ps, which meets its limit at every corner, and lock_time 6.680, 7.704 and 6.680 us. The clean-clone CI run of commit 9fe2baf, on another host, read dj 8.043, 5.981 and 7.717 ps and lock_time 6.168 and 7.064 us at tt and ss_hot again, so dj at tt stands in signoff/pending as missed. What moves them is not traced. The model bench now has NumPy and OpenBLAS take their AVX2 kernels on one thread on every host, so that a processor with AVX-512 runs the same code as one without; the clean-clone CI run of commit 0051694 (schematic), on an AMD EPYC host without AVX-512, read dj 8.043 ps at tt and 5.981 ps at ss_hot again, and the bench has not been run on the host of commit 96d992f since (signoff/pending, dj-scatter).
 
 The power row is set at tt only. The loop bench printed 12.603 mW at ss_hot and 16.100 mW at ff_cold in the CI run. The loop figures are described in section 2.
 

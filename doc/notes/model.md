@@ -213,7 +213,7 @@ The figures of the bench at commit 851f6ae, before the change, and the figures t
 
 dj, bandwidth and the ss_hot lock time differ from the CI run, while the fit's residual is the same, and the detector's offset, hysteresis, gray zone and timing noise equal those of section 5. The plant's change since (section 7.24) does not account for it, because the fit and model stages of the commit before that change, run again on the measured files of each corner, printed the same figures as 851f6ae. The worst dj run takes the split F4 pattern, so the divider's operating point (section 7.25), which moved the measured pattern, does not reach it either. The cause was not traced. At 851f6ae dj at ff_cold is 7.890 ps, within its limit of 8.
 
-The bench now sets NumPy's dispatch and OpenBLAS to their AVX2 kernels on one thread before NumPy loads, because on a processor with AVX-512 both take other kernels, whose last digits can differ. On an AMD EPYC host without AVX-512, the clean-clone CI run of commit 9fe2baf printed dj 8.043 ps and lock_time 6.168 us at tt, and signoff sim signoff/bulvane.toml model --corner tt with the setting printed the same. No host with AVX-512 has run the bench with it, so whether those kernels moved dj between the CI hosts is not known.
+The bench now sets NumPy's dispatch and OpenBLAS to their AVX2 kernels on one thread before NumPy loads, because on a processor with AVX-512 both take other kernels, whose last digits can differ. On an AMD EPYC host without AVX-512, the clean-clone CI run of commit 9fe2baf printed dj 8.043 ps and lock_time 6.168 us at tt, and signoff sim signoff/bulvane.toml model --corner tt with the setting printed the same; the clean-clone CI run of commit 0051694, on that host, read dj 8.043 ps at tt and 5.981 ps at ss_hot. No host with AVX-512 has run the bench with it, so whether those kernels moved dj between the CI hosts is not known.
 
 ## 7 Failures Met
 
